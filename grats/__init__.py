@@ -1,0 +1,1 @@
+"""Grats: sizing, generation and sign-off of an analog crosspoint tile."""

@@ -1,0 +1,168 @@
+# ============================================================================
+# layout/sky130.py
+# Own SKY130 drawing primitives, nm on a 5 nm grid
+# ============================================================================
+
+from dataclasses import dataclass
+
+from grats.kits import sky130A as kit
+from grats.model import Box
+
+R = kit.RULES
+
+
+def snap(value):
+    return int(round(value / kit.GRID)) * kit.GRID
+
+
+def cuts(start, stop, size, space):
+    """Cut positions (low edges) centred in [start, stop] at the densest pitch."""
+    count = (stop - start + space) // (size + space)
+    if count < 1:
+        raise ValueError(f"no room for a {size} nm cut in {stop - start} nm")
+    span = count * size + (count - 1) * space
+    first = snap(start + (stop - start - span) / 2)
+    return [first + i * (size + space) for i in range(count)]
+
+
+@dataclass
+class Row:
+    """One drawn row of NMOS fingers: S/D regions, gates and the gate bar below."""
+    diffusion: Box
+    sources: list      # (x centre, net) per S/D region
+    gates: list        # Box per finger
+    bar: Box
+    contact_top: int   # top of the li1 straps on the S/D regions
+    contact_bottom: int
+
+
+class Drawer:
+    sd_width = 360
+    bar_gap = 270
+    bar_height = 330
+    strap_width = 260
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    # ------------------------------------------------------------------------
+    # Cuts and straps
+    # ------------------------------------------------------------------------
+
+    def cut_column(self, layer, x_centre, y0, y1, size, space, net=None):
+        x0 = snap(x_centre - size / 2)
+        return [self.cell.add(layer, Box(x0, y, x0 + size, y + size), net) for y in cuts(y0, y1, size, space)]
+
+    def cut_row(self, layer, y_centre, x0, x1, size, space, net=None):
+        y0 = snap(y_centre - size / 2)
+        return [self.cell.add(layer, Box(x, y0, x + size, y0 + size), net) for x in cuts(x0, x1, size, space)]
+
+    def metal1_strap(self, x_centre, y0, y1, net):
+        half = self.strap_width // 2
+        return self.cell.add("met1", Box(x_centre - half, y0, x_centre + half, y1), net)
+
+    def via_column(self, x_centre, y0, y1, net):
+        """Vias where a met1 strap crosses a met2 bus spanning [y0, y1]."""
+        return self.cut_column("via", x_centre, y0 + R["via_end"], y1 - R["via_end"], R["via"], R["via_space"], net)
+
+    def li_contacts(self, x_centre, y0, y1, net):
+        """li1 strap with mcons over [y0, y1], met1 left to the caller."""
+        half = R["li_width"] // 2
+        self.cell.add("li1", Box(x_centre - half, y0, x_centre + half, y1), net)
+        self.cut_column("mcon", x_centre, y0, y1, R["mcon"], R["mcon_space"], net)
+
+    # ------------------------------------------------------------------------
+    # NMOS row
+    # ------------------------------------------------------------------------
+
+    def nmos_row(self, x0, y0, finger_width, sd_nets, gate_net, length=150, bar_left=0, bar_right=0):
+        """Fingers left to right; S/D region k carries sd_nets[k]. The gate bar lies below."""
+        if length < R["gate_length_min"]:
+            raise ValueError(f"gate length {length} nm under the kit minimum")
+        pitch = self.sd_width + length
+        regions = len(sd_nets)
+        x1 = x0 + regions * self.sd_width + (regions - 1) * length
+        y1 = y0 + finger_width
+        diffusion = self.cell.add("diff", Box(x0, y0, x1, y1))
+        enclosure = R["implant_enclosure"]
+        self.cell.add("nsdm", Box(x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure))
+
+        bar_top = y0 - self.bar_gap
+        bar = Box(x0 + self.sd_width - bar_left, bar_top - self.bar_height, x1 - self.sd_width + bar_right, bar_top)
+        self.cell.add("poly", bar, gate_net)
+        gates = []
+        for j in range(regions - 1):
+            gx = x0 + self.sd_width + j * pitch
+            gates.append(self.cell.add("poly", Box(gx, bar_top, gx + length, y1 + R["poly_past_diff"]), gate_net))
+
+        # S/D contacts
+        sources = []
+        inner0, inner1 = y0 + R["li_end"], y1 - R["li_end"]
+        for k, net in enumerate(sd_nets):
+            xc = x0 + k * pitch + self.sd_width // 2
+            licons = self.cut_column("licon", xc, inner0, inner1, R["licon"], R["licon_space"], net)
+            top, bottom = licons[-1].y1 + R["li_end"], licons[0].y0 - R["li_end"]
+            self.li_contacts(xc, bottom, top, net)
+            sources.append((xc, net))
+
+        # gate bar contacts
+        centre = bar.y0 + self.bar_height // 2
+        end = R["licon_poly_end"]
+        licons = self.cut_row("licon", centre, bar.x0 + end, bar.x1 - end, R["licon"], R["licon_space"], gate_net)
+        half = R["li_width"] // 2
+        self.cell.add("li1", Box(bar.x0, centre - half, bar.x1, centre + half), gate_net)
+        npc = R["npc_enclosure"]
+        self.cell.add("npc", Box(licons[0].x0 - npc, licons[0].y0 - npc, licons[-1].x1 + npc, licons[0].y1 + npc))
+        return Row(diffusion, sources, gates, bar, top, bottom)
+
+    def gate_pad(self, row, side, net):
+        """mcon and a met1 pad on the end of a gate bar (side 'left' or 'right')."""
+        centre = row.bar.y0 + self.bar_height // 2
+        size = R["mcon"]
+        x0 = row.bar.x0 + R["licon_poly_end"] if side == "left" else row.bar.x1 - R["licon_poly_end"] - size
+        self.cell.add("mcon", Box(x0, centre - size // 2, x0 + size, centre - size // 2 + size), net)
+        return self.cell.add("met1", Box(x0 - 60, centre - 205, x0 + size + 140 + 60, centre + 205), net) \
+            if side == "left" else self.cell.add("met1", Box(x0 - 140 - 60, centre - 205, x0 + size + 60, centre + 205), net)
+
+    # ------------------------------------------------------------------------
+    # Substrate tie ring
+    # ------------------------------------------------------------------------
+
+    def tap_ring(self, inner, net, width=340):
+        """Closed p+ tap ring outside inner, with licons and li1 all round."""
+        outer = Box(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y1 + width)
+        sides = [Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
+                 Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
+        for side in sides:
+            self.cell.add("tap", side, net)
+        enclosure = R["implant_enclosure"]
+        grown = Box(outer.x0 - enclosure, outer.y0 - enclosure, outer.x1 + enclosure, outer.y1 + enclosure)
+        hole = Box(inner.x0 + enclosure, inner.y0 + enclosure, inner.x1 - enclosure, inner.y1 - enclosure)
+        for box in (Box(grown.x0, grown.y0, grown.x1, hole.y0), Box(grown.x0, hole.y1, grown.x1, grown.y1),
+                    Box(grown.x0, hole.y0, hole.x0, hole.y1), Box(hole.x1, hole.y0, grown.x1, hole.y1)):
+            self.cell.add("psdm", box)
+
+        # contacts along the centre line
+        mid = width // 2
+        half = R["li_width"] // 2
+        left, right = outer.x0 + mid, outer.x1 - mid
+        bottom, top = outer.y0 + mid, outer.y1 - mid
+        size, space = R["licon"], R["licon_space"]
+        self.cut_row("licon", bottom, left - half, right + half, size, space, net)
+        self.cut_row("licon", top, left - half, right + half, size, space, net)
+        self.cut_column("licon", left, bottom + half + space, top - half - space, size, space, net)
+        self.cut_column("licon", right, bottom + half + space, top - half - space, size, space, net)
+        for box in (Box(left - half - R["li_end"], bottom - half, right + half + R["li_end"], bottom + half),
+                    Box(left - half - R["li_end"], top - half, right + half + R["li_end"], top + half),
+                    Box(left - half, bottom - half, left + half, top + half),
+                    Box(right - half, bottom - half, right + half, top + half)):
+            self.cell.add("li1", box, net)
+        return outer
+
+    def ring_rail(self, outer, net, width=340):
+        """met1 over the bottom side of a tap ring, with mcons."""
+        centre = outer.y0 + width // 2
+        x0, x1 = outer.x0 + width, outer.x1 - width
+        self.cut_row("mcon", centre, x0, x1, R["mcon"], R["mcon_space"], net)
+        half = R["mcon"] // 2 + R["met1_mcon_end"]
+        return self.cell.add("met1", Box(x0 - R["met1_mcon_end"], centre - half, x1 + R["met1_mcon_end"], centre + half), net)
