@@ -44,7 +44,7 @@ def build(kit, sizes=Sizes(), name="tswitch"):
 
 def _nm(um):
     value = round(um * 1000)
-    if value % 5:
+    if abs(um * 1000 - value) > 1e-6 or value % 5:
         raise ValueError(f"{um} um is off the 5 nm grid")
     return value
 
@@ -74,9 +74,9 @@ def draw_sky130(cell, sizes):
 
     # buses in met2
     top = max(series.diffusion.y1, shunt.diffusion.y1)
-    row_bus = cell.add("met2", Box(series.diffusion.x0, top + 400, series.diffusion.x1, top + 1400), row)
-    mid_bus = cell.add("met2", Box(series.diffusion.x0, row_bus.y1 + 400, shunt.diffusion.x1, row_bus.y1 + 1400), mid)
-    col_bus = cell.add("met2", Box(series.diffusion.x0, series.bar.y0 - 1500, series.diffusion.x1, series.bar.y0 - 500), col)
+    row_bus = cell.add("met2", Box(series.diffusion.x0, top + 400, series.diffusion.x1, top + 2400), row)
+    mid_bus = cell.add("met2", Box(series.diffusion.x0, row_bus.y1 + 400, shunt.diffusion.x1, row_bus.y1 + 2400), mid)
+    col_bus = cell.add("met2", Box(series.diffusion.x0, series.bar.y0 - 2500, series.diffusion.x1, series.bar.y0 - 500), col)
 
     # tie ring and its met1 rail
     left = series.bar.x0 - 700

@@ -1,0 +1,119 @@
+..
+   ===========================================================================
+   blocks.rst
+   Rules for crosspoint blocks not yet built
+   ===========================================================================
+
+==================================
+Rules for blocks not built yet
+==================================
+
+The driver, the read-back and switching benches, grats size and the crossings
+run of the crosspoint tile do not exist yet. The rules below bind them when
+they are built, in addition to the plan of the crosspoint tile. Each rule comes
+from a case of the second review, listed in *Crosspoint tile design reviews*, section 2.
+
+1. Driver
+=========
+
+H4 is taken from the lowest terminal of the T-switch. At every instant,
+turn-on included, drv1 less the lowest of V(row), V(mid) and V(col) must stay
+within the limit given below for each kit.
+
+========  ==========
+Kit       H4 limit
+========  ==========
+SKY130    1.98 V
+SG13G2    1.32 V
+========  ==========
+
+The turn-on boost ends when node a is sensed to reach V(c) + V_LS. A timer
+must never end it alone, because a boost that outlasts the charging of the
+series gates keeps 20 uA in the level shift. That raises its drop and carries
+drv1 about 0.45 V above its static level (estimate of the second review,
+case 2), past H4.
+
+H1 must hold at vdd maximum with vhv minimum, not only at ss_hot. On SKY130
+that point leaves 1.02 V for V_LS against about 1.34 V as sized (hand
+calculation of the second review, case 3), so the present sizing fails H1
+there and must change before the driver is built.
+
+2. Read-back bench
+==================
+
+The bench writes and reads through the decoder at transistor level. Every
+step compares all 16 latch nets and dout with the expected state, and every
+mismatch counts as one error. The steps are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Step
+     - Action
+     - Expected
+   * - 1
+     - Checkerboard (a0 xor b0), then its inverse, over all 16 latches
+     - The written pattern
+   * - 2
+     - clr
+     - All latches OFF
+   * - 3
+     - For each of the 16 addresses in turn, write ON, read, then write OFF
+     - Only the addressed latch ON, dout high at that address only
+   * - 4
+     - Write all 16 latches ON
+     - All latches ON
+   * - 5
+     - clr
+     - All latches OFF
+
+Step 3 is needed because the checkerboard alone cannot see a decoder that
+ignores or swaps address bits. Step 4 makes the final clr act on every latch.
+
+3. Switching bench
+==================
+
+Besides t_on_ns, the bench reports the peak of drv1 less the lowest of
+V(row), V(mid) and V(col) over the whole turn-on transient and compares it
+with H4. It is run with the row source (50 ohm) at 10% and at 90% of vdd and
+the column loaded by 50 ohm to vss, at every corner. The cell is written
+through the decoder, so the boost and the latch edge are the real ones.
+
+4. grats size
+=============
+
+The mismatch budget is 0.8% sigma of Ron per path, which is about 5.7 mV
+(1 sigma) of overdrive in total. It is split in the proportions of the plan,
+scaled by 5.7/9, as given below.
+
+===================================  ==========
+Term                                 1 sigma
+===================================  ==========
+Replica Vgs                          3.2 mV
+I_LS source                          3.2 mV
+Follower offset                      2.5 mV
+Series pair thresholds               1.6 mV
+===================================  ==========
+
+Before any layout, grats size computes the mismatch row's own statistic from
+the budget. In each sample the Ron range over the 16 paths is divided by their
+mean, with the 1% nominal spread of the wiring added to the random terms, and
+the mean plus 3 sigma of that figure over the samples is compared with the
+specification's 5%.
+
+grats size also checks H1 with the real follower and I_LS source at vdd
+maximum with vhv minimum, at slow process, hot and cold.
+
+5. Crossings run
+================
+
+The crossings run adds the corners below to those of the plan, with vdd at
+its maximum and vhv at its minimum.
+
+========  =======  ======  ======  =============
+Kit       Process  vdd     vhv     Temperature
+========  =======  ======  ======  =============
+SKY130    ss       1.98 V  3.00 V  125 C, -40 C
+SG13G2    ss       1.32 V  3.00 V  125 C, -40 C
+========  =======  ======  ======  =============

@@ -1,0 +1,131 @@
+# ============================================================================
+# test_tswitch.py
+# T-switch netlist, drawing and one Ron point
+# ============================================================================
+
+import re
+
+import klayout.db as db
+import pytest
+
+from grats import ngspice
+from grats.circuits import tswitch
+
+# unit finger, tt, 27 C, Vgs 1.34 V, source at 0.9 V (cell documentation, section 3)
+RON_W_TT = 1286.4   # ohm um
+
+
+def devices_of(spice_text):
+    found = {}
+    for line in spice_text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            values = dict(word.split("=") for word in words[6:])
+            found[words[0][1:]] = (words[1:5], words[5], float(values["w"]), float(values["l"]), int(values["nf"]))
+    return found
+
+
+def test_netlist_sizes_equal_description(sky130, built_sky130):
+    text = (built_sky130 / "spice" / "tswitch.spice").read_text()
+    assert re.search(r"^\.subckt tswitch row col mid drv1 drv2 vss$", text, re.M)
+    assert " m=" not in text
+    found = devices_of(text)
+    described = tswitch.describe(sky130).devices
+    assert set(found) == {device.name for device in described}
+    for device in described:
+        nets, model, width, length, fingers = found[device.name]
+        assert nets == [device.drain.name, device.gate.name, device.source.name, device.bulk.name]
+        assert (model, width, length, fingers) == (device.model, device.width, device.length, device.fingers)
+    assert found["Ms1"][2:] == (110.0, 0.15, 22)
+    assert found["Msh"][0] == ["mid", "drv2", "vss", "vss"]
+
+
+def test_committed_views_are_current(built_sky130):
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    assert (root / "netlists/sky130A/tswitch.spice").read_text() == (built_sky130 / "spice/tswitch.spice").read_text()
+    assert (root / "lef/sky130A/tswitch.lef").read_text() == (built_sky130 / "lef/tswitch.lef").read_text()
+
+
+def gate_widths(gds):
+    """Drawn channel widths per gate region, um."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    region = lambda spec: db.Region(top.begin_shapes_rec(layout.layer(*spec)))
+    channels = region((65, 20)) & region((66, 20))
+    return sorted(round(box.height() * layout.dbu, 3) for box in (poly.bbox() for poly in channels.each()))
+
+
+def test_drawn_gates_match_description(sky130, built_sky130):
+    widths = gate_widths(built_sky130 / "gds" / "tswitch.gds")
+    sizes = tswitch.Sizes()
+    assert len(widths) == 2 * sizes.series_fingers + sizes.shunt_fingers
+    assert sum(widths) == pytest.approx(2 * sizes.series_width + sizes.shunt_width)
+
+
+def test_labels_on_metal(sky130, built_sky130):
+    layout = db.Layout()
+    layout.read(str(built_sky130 / "gds" / "tswitch.gds"))
+    top = layout.top_cell()
+    labels = {}
+    for name, spec in sky130.LABELS.items():
+        for shape in top.shapes(layout.layer(*spec)).each():
+            if shape.is_text():
+                labels[shape.text.string] = name
+    assert labels == {"row": "met2", "col": "met2", "mid": "met2", "drv1": "met1", "drv2": "met1", "vss": "met1"}
+
+
+def test_off_grid_width_refused(sky130):
+    with pytest.raises(ValueError):
+        tswitch.build(sky130, tswitch.Sizes(series_width=110.003))
+    with pytest.raises(ValueError):
+        tswitch.describe(sky130, tswitch.Sizes(series_length=0.1))
+
+
+def unit_deck(sky130, width):
+    return f"""* unit finger ron
+.lib {ngspice.model_lib(sky130)} tt
+Vg g 0 2.24
+Vd d 0 0.9025
+Vs s 0 0.8975
+X1 d g s 0 {sky130.SWITCH} w={width} l=0.15 nf=1
+.control
+op
+let ronw = 0.005 / i(vs) * {width}
+print ronw
+.endc
+.end
+"""
+
+
+def cell_deck(sky130, netlist):
+    return f"""* T-switch series Ron
+.lib {ngspice.model_lib(sky130)} tt
+.include {netlist}
+Vrow row 0 0.9025
+Vcol col 0 0.8975
+Bdrive drv1 0 v=v(mid)+1.34
+Vshunt drv2 0 0
+Vss vss 0 0
+X1 row col mid drv1 drv2 vss tswitch
+.control
+op
+let ron = -0.005 / i(vrow)
+print ron
+.endc
+.end
+"""
+
+
+def test_unit_finger_ron_w(sky130, tmp_path, needs_ngspice):
+    log = ngspice.run(unit_deck(sky130, 5), tmp_path, sky130)
+    assert ngspice.printed(log, ["ronw"])["ronw"] == pytest.approx(RON_W_TT, rel=0.02)
+
+
+def test_series_ron_against_hand_calculation(sky130, built_sky130, tmp_path, needs_ngspice):
+    sizes = tswitch.Sizes()
+    hand = 2 * RON_W_TT / sizes.series_width
+    log = ngspice.run(cell_deck(sky130, built_sky130 / "spice" / "tswitch.spice"), tmp_path, sky130)
+    ron = ngspice.printed(log, ["ron"])["ron"]
+    assert ron == pytest.approx(hand, rel=0.10)

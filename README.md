@@ -1,0 +1,54 @@
+# Grats
+
+Grats sizes, generates and signs off a 4x4 analog crosspoint tile on SKY130
+(sky130A) and IHP SG13G2 (ihp-sg13g2). Each crosspoint is a T-switch (series,
+shunt, series) whose ON gate drive tracks the signal with a fixed positive
+offset, so that Ron stays flat over the signal range. The tile holds a state
+latch per cell, a 2+2 address decoder with write and read-back, and a guard
+ring around every driver.
+
+## 1. Status
+
+The SKY130 T-switch cell is built and passes DRC, LVS, extraction and the
+LEF check. Everything not yet built or not yet met is listed, with its reason,
+in `signoff/pending`, which CI prints.
+
+## 2. Set-up of a new machine
+
+Two commands are needed. Both run from the repository's root.
+
+| Command     | Result                                                          |
+|-------------|-----------------------------------------------------------------|
+| `make`      | installs the Python package in `.venv` and builds every kit     |
+| `make test` | runs the tests (pytest) and the sign-off of every configuration |
+
+CI runs `.ci/run`, which installs its packages, calls `make` and `make test`
+and prints `signoff/pending`.
+
+## 3. Tools
+
+Grats needs ngspice, Magic, Netgen and KLayout with the PDKs in `$PDK_ROOT`,
+and the sign-off command `signoff`. The sign-off is `signoff run
+signoff/NAME.toml`, and its last line decides: only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+
+## 4. Commands
+
+The commands below are built. `fit`, `size` and `verify` are not built yet.
+
+| Command                                           | Result                            |
+|---------------------------------------------------|-----------------------------------|
+| `grats build --kit sky130A --ports 4x4 --out DIR` | SPICE, GDS and LEF of every built cell in DIR |
+
+A kit other than sky130A or ihp-sg13g2, or a malformed `--ports`, ends
+with a one-line error, exit code 2 and no output folder.
+
+## 5. Layout of the repository
+
+| Path                 | Contents                                               |
+|----------------------|--------------------------------------------------------|
+| `grats/`             | the package: CLI, kits, circuits, layout, views        |
+| `signoff/`           | sign-off configurations, locked limits, pending list   |
+| `netlists/`, `lef/`  | committed views, held equal to the built ones          |
+| `doc/`               | cell documentation and the design review table         |
+| `tests/`             | pytest                                                 |
