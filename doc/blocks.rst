@@ -11,7 +11,8 @@ Rules for blocks not built yet
 The driver, the read-back and switching benches, grats size and the crossings
 run of the crosspoint tile do not exist yet. The rules below bind them when
 they are built, in addition to the plan of the crosspoint tile. Each rule comes
-from a case of the second review, listed in *Crosspoint tile design reviews*, section 2.
+from a case of the second review, listed in *Crosspoint tile design reviews*,
+section 2.
 
 1. Driver
 =========
@@ -84,7 +85,8 @@ through the decoder, so the boost and the latch edge are the real ones.
 =============
 
 The mismatch budget is 0.8% sigma of Ron per path, which is about 5.7 mV
-(1 sigma) of overdrive in total. It is split in the proportions of the plan,
+(1 sigma) of overdrive in total (hand calculation of the second review,
+case 4). It is split in the proportions of the plan,
 scaled by 5.7/9, as given below.
 
 ===================================  ==========

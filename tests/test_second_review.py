@@ -27,7 +27,8 @@ op
 let from_mid = v(drv1) - v(mid)
 let from_col = v(drv1) - v(col)
 let from_row = v(drv1) - v(row)
-print from_mid from_col from_row
+let ron = (v(row) - v(col)) / (v(col) / 50)
+print from_mid from_col from_row ron
 .endc
 .end
 """
@@ -35,7 +36,8 @@ print from_mid from_col from_row
 
 def test_case5_h4_from_lowest_terminal(sky130, built_sky130, tmp_path, needs_ngspice):
     log = ngspice.run(h4_deck(sky130, built_sky130 / "spice" / "tswitch.spice"), tmp_path, sky130)
-    values = ngspice.printed(log, ["from_mid", "from_col", "from_row"])
+    values = ngspice.printed(log, ["from_mid", "from_col", "from_row", "ron"])
+    assert values.pop("ron") == pytest.approx(26.0, rel=0.03)
     assert values["from_mid"] == pytest.approx(V_LS, abs=1e-6)
 
     # the column end carries the highest oxide stress, not mid
