@@ -158,5 +158,5 @@ The runs so far are given below.
 ==========  ==============================================  =========  =====
 Step        Run                                             Time       Cores
 ==========  ==============================================  =========  =====
-T-switch    bash .ci/run on a clean clone, empty HOME       41 s       8
+T-switch    bash .ci/run on a clean clone, empty HOME       68 s       8
 ==========  ==============================================  =========  =====
