@@ -27,3 +27,9 @@ def built_sky130(tmp_path_factory):
 def needs_ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
+
+
+@pytest.fixture(scope="session")
+def needs_signoff():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not installed")

@@ -36,7 +36,7 @@ def test_netlist_sizes_equal_description(sky130, built_sky130):
         nets, model, width, length, fingers = found[device.name]
         assert nets == [device.drain.name, device.gate.name, device.source.name, device.bulk.name]
         assert (model, width, length, fingers) == (device.model, device.width, device.length, device.fingers)
-    assert found["Ms1"][2:] == (110.0, 0.15, 22)
+    assert found["Ms1"][2:] == (110.0, 0.15, 20)
     assert found["Msh"][0] == ["mid", "drv2", "vss", "vss"]
 
 

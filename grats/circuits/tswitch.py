@@ -13,7 +13,7 @@ PORTS = ["row", "col", "mid", "drv1", "drv2", "vss"]
 @dataclass(frozen=True)
 class Sizes:
     series_width: float = 110.0    # um per series device
-    series_fingers: int = 22
+    series_fingers: int = 20
     series_length: float = 0.15
     shunt_width: float = 10.0
     shunt_fingers: int = 2
