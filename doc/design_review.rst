@@ -40,20 +40,25 @@ in the Fix column are sections of the plan of the crosspoint tile.
    I_LS source (2.4, 5).", "Not built yet. The mc bench, grats size's Pelgrom
    table against a 40-sample run."
    5, "A shunt held off cannot fail the isolation row.", high, "New binding
-   row isolation_mid (40 dB), which the shunt fault targets (5, 6).", "Not
-   built yet. The ac bench, fault shunt_gate_tied_off."
+   row isolation_mid (40 dB), which the shunt fault targets (5, 6).", "The ac
+   bench on the T-switch prints isolation_mid_db, and the fault
+   shunt_gate_tied_off fails it in signoff run. The tile version is not built
+   yet."
    6, "The -3 dB point can lie beyond a 10 GHz sweep.", high, "Sweep to
-   50 GHz, no crossing given as a labelled lower bound (5).", "Not built yet.
-   The ac bench, agreement-check tests with no crossing and a first-point
-   crossing."
+   50 GHz, no crossing given as a labelled lower bound (5).", "The ac bench
+   sweeps to 50 GHz and prints bw_lower_bound. tests/test_figures.py holds
+   the cases with no crossing, a crossing at the first point and a lower
+   bound that the two computations disagree on."
    7, "OFF cells keep bias through floating mirror gates, hidden by
    subtraction.", high, "Mirror gates clamped to their rail while OFF, idrv
    with four ON over four and nothing subtracted (2.4, 5).", "Not built yet.
    The drive bench, all-OFF vhv current printed."
    8, "A shorted level-shift diode opens the path, and a voiding state check
    would crash the run.", medium, "state_ok printed and never voiding, extra
-   fault with a fixed resistor drop (5, 6).", "Not built yet. Faults
-   level_shift_diode_shorted and level_shift_fixed."
+   fault with a fixed resistor drop (5, 6).", "The ron bench prints state_ok
+   and never voids a run on it (tests/test_figures.py, a low drive gives 0).
+   The faults level_shift_diode_shorted and level_shift_fixed are not built
+   yet, because the driver is not."
    9, "I_LS alone turns the cell on far slower than the 30 ns stretch row.",
    medium, "Buffer PMOS source and well on node a, turn-on boost capped by H4
    (2.2, 2.5), now ended by sensing node a (section 2.2).", "Not built yet.
