@@ -6,10 +6,10 @@
 PYTHON  ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
-KITS    := sky130A
-CONFIGS := signoff/sky130.toml
+KITS    := sky130A ihp-sg13g2
+CONFIGS := signoff/sky130.toml signoff/sg13g2.toml
 
-.PHONY: all install build test pytest signoff clean
+.PHONY: all install build test pytest rules signoff clean
 
 all: build
 
@@ -24,10 +24,15 @@ $(VENV)/installed: pyproject.toml
 build: install
 	for kit in $(KITS); do $(BIN)/grats build --kit $$kit --ports 4x4 --out build/$$kit || exit 1; done
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: build
 	$(BIN)/python -m pytest -rx
+
+rules: build
+	for gds in build/ihp-sg13g2/gds/*.gds; do \
+	    $(BIN)/python rules/sg13g2_lu_b.py $$gds && $(BIN)/python rules/sg13g2_wide_spacing.py $$gds || exit 1; \
+	done
 
 signoff: build
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

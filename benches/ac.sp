@@ -1,7 +1,8 @@
 * ac: T-switch S-parameters, isolation and bandwidth
 
-* drv1 follows mid with a fixed offset until the driver exists
-.param vls    = 1.3
+* drv1 follows mid with a fixed offset until the driver exists; the 1.2 V
+* SG13G2 rail (vdd under 1.5 V) gets 1.1 V, under its 1.32 V oxide limit
+.param vls    = {vdd < 1.5 ? 1.1 : 1.3}
 .param on     = 1
 .param drive1 = 1
 .param drive2 = 0

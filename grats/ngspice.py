@@ -19,6 +19,12 @@ def model_lib(kit):
     return os.path.expandvars(kit.MODEL_LIB)
 
 
+def lib_line(kit, process):
+    """The .lib line of the switch models at a process corner (tt, ss, ff)."""
+    section = getattr(kit, "MODEL_SECTIONS", {}).get(process, process)
+    return f".lib {model_lib(kit)} {section}"
+
+
 def run(deck, folder, kit, timeout=300):
     """Run one deck in its own folder, on one thread; returns the log text."""
     folder = Path(folder)

@@ -43,12 +43,20 @@ def test_malformed_ports_fail_cleanly(tmp_path, ports):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_unbuilt_size_and_kit_fail_cleanly(tmp_path):
-    for args in (("--kit", "sky130A", "--ports", "8x8"), ("--kit", "ihp-sg13g2", "--ports", "4x4")):
-        result = run("build", *args, "--out", str(tmp_path / "out"))
+def test_unbuilt_size_fails_cleanly(tmp_path):
+    for kit in ("sky130A", "ihp-sg13g2"):
+        result = run("build", "--kit", kit, "--ports", "8x8", "--out", str(tmp_path / "out"))
         assert result.exit_code == 2
         assert len(result.output.strip().splitlines()) == 1
     assert list(tmp_path.iterdir()) == []
+
+
+def test_sg13g2_build_writes_views(tmp_path):
+    out = tmp_path / "out"
+    result = run("build", "--kit", "ihp-sg13g2", "--ports", "4x4", "--out", str(out))
+    assert result.exit_code == 0, result.output
+    assert result.output.splitlines() == [f"wrote {out}/{name}" for name in
+                                          ("gds/tswitch.gds", "lef/tswitch.lef", "spice/tswitch.spice")]
 
 
 def test_only_built_commands_offered():

@@ -11,7 +11,7 @@ import pytest
 from grats import ngspice
 from grats.circuits import tswitch
 
-# unit finger, tt, 27 C, Vgs 1.34 V, source at 0.9 V (cell documentation, section 3)
+# unit finger, tt, 27 C, Vgs 1.34 V, source at 0.9 V (SKY130 cell datasheet, section 3)
 RON_W_TT = 1286.4   # ohm um
 
 
@@ -131,7 +131,7 @@ def test_series_ron_against_hand_calculation(sky130, built_sky130, tmp_path, nee
     assert ron == pytest.approx(hand, rel=0.10)
 
 
-# unit finger Ron*W at Vgs = 1.34 V over the signal range (cell documentation, section 3)
+# unit finger Ron*W at Vgs = 1.34 V over the signal range (SKY130 cell datasheet, section 3)
 RON_W_TABLE = {
     ("ss", 125, 1.62): (1547.7, 1782.7, 1982.5),
     ("tt", 27, 1.80): (1117.5, 1286.4, 1419.4),

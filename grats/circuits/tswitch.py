@@ -20,7 +20,15 @@ class Sizes:
     shunt_length: float = 0.15
 
 
-def describe(kit, sizes=Sizes(), name="tswitch"):
+KIT_SIZES = {
+    "sky130": Sizes(),
+    "ihp":    Sizes(series_width=64.0, series_fingers=16, series_length=0.13,
+                    shunt_width=8.0, shunt_fingers=2, shunt_length=0.13),
+}
+
+
+def describe(kit, sizes=None, name="tswitch"):
+    sizes = sizes or KIT_SIZES[kit.FAMILY]
     if sizes.series_length < kit.SWITCH_LENGTH_MIN or sizes.shunt_length < kit.SWITCH_LENGTH_MIN:
         raise ValueError("a switch length is under the kit minimum")
     row, col, mid, drv1, drv2, vss = (Net(port) for port in PORTS)
@@ -33,12 +41,10 @@ def describe(kit, sizes=Sizes(), name="tswitch"):
     return cell
 
 
-def build(kit, sizes=Sizes(), name="tswitch"):
+def build(kit, sizes=None, name="tswitch"):
+    sizes = sizes or KIT_SIZES[kit.FAMILY]
     cell = describe(kit, sizes, name)
-    if kit.FAMILY == "sky130":
-        draw_sky130(cell, sizes)
-    else:
-        raise NotImplementedError(f"the {kit.NAME} T-switch is not drawn yet")
+    {"sky130": draw_sky130, "ihp": draw_sg13g2}[kit.FAMILY](cell, sizes)
     return cell
 
 
@@ -110,3 +116,70 @@ def draw_sky130(cell, sizes):
     cell.pin(drv2, "met1", drv2_pad)
     cell.pin(vss, "met1", Box(rail.x0, rail.y0, rail.x0 + width, rail.y1))
     return cell
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 layout
+# ----------------------------------------------------------------------------
+
+def draw_sg13g2(cell, sizes):
+    from grats.layout.sg13g2 import Drawer
+
+    row, col, mid, drv1, drv2, vss = (Net(port) for port in PORTS)
+    draw = Drawer(cell)
+    gap = 1000
+
+    # Ms1, Ms2 and the shunt side by side, mid strips down and the others up
+    devices = {device.name: device for device in cell.devices}
+
+    def place(name, x0, nets):
+        device = devices[name]
+        return draw.nmos(x0, 0, device.width, device.length, device.fingers, nets)
+
+    ms1 = place("Ms1", 0, [row, mid])
+    ms2 = place("Ms2", ms1.activ.x1 + gap, [col, mid])
+    shunt = place("Msh", ms2.activ.x1 + gap, [vss, mid])
+
+    # gate bars over the finger tops
+    series_bar = draw.gate_bar(ms1.fingers + ms2.fingers, drv1, left=1000)
+    shunt_bar = draw.gate_bar(shunt.fingers, drv2, right=1000)
+
+    # buses in Metal2
+    top = series_bar.y1 + 300
+    row_bus = cell.add("metal2", Box(ms1.activ.x0, top, ms1.activ.x1, top + 2000), row)
+    col_bus = cell.add("metal2", Box(ms2.activ.x0, top, ms2.activ.x1, top + 2000), col)
+    bottom = min(f.y0 for f in ms1.fingers) - 300
+    mid_bus = cell.add("metal2", Box(ms1.activ.x0, bottom - 2000, shunt.activ.x1, bottom), mid)
+
+    # tie ring, Metal1 all round
+    inner = Box(series_bar.x0 - 700, mid_bus.y0 - 700, shunt_bar.x1 + 700, row_bus.y1 + 700)
+    ring, rail = draw.tap_ring(inner, vss)
+
+    # straps from the S/D strips
+    for device, bus, net in ((ms1, row_bus, row), (ms2, col_bus, col)):
+        for k, (xc, strip) in enumerate(device.strips):
+            if k % 2 == 0:
+                draw.strap(xc, strip.y0, bus.y1, net)
+                draw.via_column(xc, bus.y0, bus.y1, net)
+            else:
+                draw.strap(xc, mid_bus.y0, strip.y1, mid)
+                draw.via_column(xc, mid_bus.y0, mid_bus.y1, mid)
+    for k, (xc, strip) in enumerate(shunt.strips):
+        if k % 2 == 0:
+            draw.strap(xc, strip.y0, rail.y1, vss)
+        else:
+            draw.strap(xc, mid_bus.y0, strip.y1, mid)
+            draw.via_column(xc, mid_bus.y0, mid_bus.y1, mid)
+
+    # gate pads and pins
+    drv1_pad = draw.gate_pad(series_bar, "left", drv1)
+    drv2_pad = draw.gate_pad(shunt_bar, "right", drv2)
+    width = 1000
+    cell.pin(row, "metal2", Box(row_bus.x0, row_bus.y0, row_bus.x0 + width, row_bus.y1))
+    cell.pin(col, "metal2", Box(col_bus.x1 - width, col_bus.y0, col_bus.x1, col_bus.y1))
+    cell.pin(mid, "metal2", Box(mid_bus.x0, mid_bus.y0, mid_bus.x0 + width, mid_bus.y1))
+    cell.pin(drv1, "metal1", drv1_pad)
+    cell.pin(drv2, "metal1", drv2_pad)
+    cell.pin(vss, "metal1", Box(rail.x0 + 1000, rail.y0, rail.x0 + 1000 + width, rail.y1))
+    return cell
+

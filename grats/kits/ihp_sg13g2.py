@@ -1,9 +1,77 @@
 # ============================================================================
 # kits/ihp_sg13g2.py
-# IHP SG13G2 names, not drawn yet
+# IHP SG13G2 layers, rules and device names
 # ============================================================================
 
 NAME = "ihp-sg13g2"
 FAMILY = "ihp"
-BUILT = False
+BUILT = True
+DBU_UM = 0.001
+GRID = 5
+TECHNOLOGY = "sg13g2"
+KLAYOUT = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "activ":   (1, 0),
+    "gatpoly": (5, 0),
+    "cont":    (6, 0),
+    "psd":     (14, 0),
+    "metal1":  (8, 0),
+    "via1":    (19, 0),
+    "metal2":  (10, 0),
+}
+LABELS = {"metal1": (8, 25), "metal2": (10, 25)}
+PINS = {"metal1": (8, 2), "metal2": (10, 2)}
+METALS = ("metal1", "metal2")
+LEF_LAYERS = {"metal1": "Metal1", "metal2": "Metal2"}
+
+# ----------------------------------------------------------------------------
+# Rules used by the drawing code, nm
+# ----------------------------------------------------------------------------
+
+RULES = {
+    "activ_space":        210,
+    "gatpoly_width":      130,
+    "gatpoly_space":      180,
+    "gatpoly_to_activ":    70,
+    "cont":               160,
+    "cont_space":         180,
+    "cont_activ_enc":      70,
+    "cont_poly_enc":       70,
+    "poly_cont_to_activ": 140,
+    "metal1_width":       160,
+    "metal1_space":       180,
+    "metal1_cont_end":     50,
+    "via1":               190,
+    "via1_space":         220,
+    "metal1_via1_side":    10,
+    "metal1_via1_end":     50,
+    "metal2_via1_side":     5,
+    "metal2_via1_end":     50,
+    "metal2_width":       200,
+    "metal2_space":       210,
+    "psd_activ_enc":       30,
+    "psd_to_nactiv":      180,
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
 SWITCH = "sg13_lv_nmos"
+SPICE_UNIT = "u"
+FINGERS = "ng"
+SWITCH_LENGTH_MIN = 0.13
+MODEL_LIB = "cornerMOSlv.lib"
+MODEL_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+SPICEINIT = [
+    "setcs sourcepath = ( $sourcepath $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )",
+    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
+    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'",
+    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'",
+    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'",
+]

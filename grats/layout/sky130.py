@@ -6,23 +6,10 @@
 from dataclasses import dataclass
 
 from grats.kits import sky130A as kit
+from grats.layout import cuts, snap
 from grats.model import Box
 
 R = kit.RULES
-
-
-def snap(value):
-    return int(round(value / kit.GRID)) * kit.GRID
-
-
-def cuts(start, stop, size, space):
-    """Cut positions (low edges) centred in [start, stop] at the densest pitch."""
-    count = (stop - start + space) // (size + space)
-    if count < 1:
-        raise ValueError(f"no room for a {size} nm cut in {stop - start} nm")
-    span = count * size + (count - 1) * space
-    first = snap(start + (stop - start - span) / 2)
-    return [first + i * (size + space) for i in range(count)]
 
 
 @dataclass

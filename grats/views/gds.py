@@ -19,7 +19,7 @@ def layout(cell, kit):
 
     for shape in cell.shapes:
         box = shape.box
-        top.shapes(layer(kit.LAYERS[shape.layer])).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+        top.shapes(layer(kit.LAYERS[shape.layer] if isinstance(shape.layer, str) else shape.layer)).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
 
     # pins: a pin shape and a label at its centre
     for pin in cell.pins:

@@ -12,6 +12,7 @@ def _rect(box, dbu):
 
 def abstract(cell, kit):
     dbu = kit.DBU_UM
+    names = getattr(kit, "LEF_LAYERS", {})
     bbox = cell.bbox()
     if (bbox.x0, bbox.y0) != (0, 0):
         raise ValueError(f"{cell.name} does not start at the origin")
@@ -29,7 +30,7 @@ def abstract(cell, kit):
         for metal in kit.METALS:
             boxes = [s.box for s in cell.shapes if s.layer == metal and s.net is not None and s.net.name == port]
             if boxes:
-                lines.append(f"      LAYER {metal} ;")
+                lines.append(f"      LAYER {names.get(metal, metal)} ;")
                 lines += [f"        {_rect(box, dbu)}" for box in boxes]
         lines += ["    END", f"  END {port}"]
 
@@ -40,7 +41,7 @@ def abstract(cell, kit):
         for metal in kit.METALS:
             boxes = [s.box for s in others if s.layer == metal]
             if boxes:
-                lines.append(f"    LAYER {metal} ;")
+                lines.append(f"    LAYER {names.get(metal, metal)} ;")
                 lines += [f"      {_rect(box, dbu)}" for box in boxes]
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY"]

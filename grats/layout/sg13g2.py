@@ -1,0 +1,166 @@
+# ============================================================================
+# layout/sg13g2.py
+# SG13G2 drawing on the kit's SG13_dev PCells
+# ============================================================================
+
+import contextlib
+import io
+import os
+import sys
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from grats.kits import ihp_sg13g2 as kit
+from grats.layout import cuts, snap
+from grats.model import Box
+
+R = kit.RULES
+KEPT = {(1, 0), (5, 0), (6, 0), (8, 0), (51, 0)}
+LAYER_NAMES = {spec: name for name, spec in kit.LAYERS.items()}
+
+
+_LIBRARY = []
+
+
+def pcell_library():
+    """The kit's SG13_dev library, loaded once from $PDK_ROOT."""
+    if not _LIBRARY:
+        root = os.path.expandvars(kit.KLAYOUT)
+        if not os.path.isdir(root):
+            raise RuntimeError(f"the SG13G2 KLayout folder {root} is missing")
+        for folder in ("python", "python/pycell4klayout-api/source/python"):
+            path = os.path.join(root, folder)
+            if path not in sys.path:
+                sys.path.append(path)
+
+        # the kit prints a warning per missing optional package on import
+        with contextlib.redirect_stdout(io.StringIO()):
+            import sg13g2_pycell_lib  # noqa: F401
+        library = db.Library.library_by_name("SG13_dev")
+        if library is None:
+            raise RuntimeError("the SG13_dev PCell library did not load")
+        _LIBRARY.append(library)
+    return _LIBRARY[0]
+
+
+@dataclass
+class Transistor:
+    activ: Box
+    strips: list      # (x centre, Metal1 box) left to right
+    fingers: list     # GatPoly boxes left to right
+
+
+class Drawer:
+    bar_height = 300
+    strap_width = 260
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    # ------------------------------------------------------------------------
+    # Kit PCell, copied flat into the cell
+    # ------------------------------------------------------------------------
+
+    def nmos(self, x0, y0, width_um, length_um, fingers, nets, model=kit.SWITCH):
+        """sg13_lv_nmos PCell at (x0, y0); S/D strip k carries nets[k % 2]."""
+        pcell_library()
+        scratch = db.Layout()
+        scratch.technology_name = kit.TECHNOLOGY
+        finger = round(width_um / fingers * 1000)
+        if abs(width_um / fingers * 1000 - finger) > 1e-6 or finger % 10:
+            raise ValueError(f"finger width {finger} nm is off the PCell's 10 nm grid")
+        with contextlib.redirect_stdout(io.StringIO()):
+            device = scratch.create_cell("nmos", "SG13_dev", {"model": model, "w": f"{width_um:g}u",
+                                                              "l": f"{length_um:g}u", "ng": str(fingers)})
+        if device is None:
+            raise RuntimeError("the SG13_dev nmos PCell could not be placed")
+        shift = db.Trans(x0, y0)
+        found = {}
+        for index in scratch.layer_indexes():
+            info = scratch.get_info(index)
+            spec = (info.layer, info.datatype)
+            if spec not in KEPT:
+                continue
+            region = db.Region(device.begin_shapes_rec(index)).merged().transformed(shift)
+            found[spec] = sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.left)
+
+        strips = found[kit.LAYERS["metal1"]]
+        if len(strips) != fingers + 1:
+            raise RuntimeError(f"the PCell gave {len(strips)} S/D strips for {fingers} fingers")
+        for spec, boxes in found.items():
+            for k, box in enumerate(boxes):
+                net = nets[k % 2] if spec == kit.LAYERS["metal1"] else None
+                self.cell.add(LAYER_NAMES.get(spec, spec), Box(box.left, box.bottom, box.right, box.top), net)
+        activ = found[kit.LAYERS["activ"]]
+        return Transistor(Box(activ[0].left, activ[0].bottom, activ[-1].right, activ[-1].top),
+                          [((b.left + b.right) // 2, Box(b.left, b.bottom, b.right, b.top)) for b in strips],
+                          [Box(b.left, b.bottom, b.right, b.top) for b in found[kit.LAYERS["gatpoly"]]])
+
+    # ------------------------------------------------------------------------
+    # Gates, straps and vias
+    # ------------------------------------------------------------------------
+
+    def gate_bar(self, fingers, net, left=0, right=0):
+        """GatPoly bar over the finger tops, from the first finger less left to the last plus right."""
+        top = fingers[0].y1
+        bar = Box(fingers[0].x0 - left, top, fingers[-1].x1 + right, top + self.bar_height)
+        return self.cell.add("gatpoly", bar, net)
+
+    def gate_pad(self, bar, side, net):
+        """Cont and a Metal1 pad on one end of a gate bar."""
+        size, enclosure = R["cont"], R["cont_poly_enc"]
+        x0 = bar.x0 + enclosure if side == "left" else bar.x1 - enclosure - size
+        y0 = bar.y0 + (self.bar_height - size) // 2
+        self.cell.add("cont", Box(x0, y0, x0 + size, y0 + size), net)
+        end = R["metal1_cont_end"]
+        return self.cell.add("metal1", Box(x0 - end, y0 - 120, x0 + size + end + 100, y0 + size + 120), net) \
+            if side == "left" else self.cell.add("metal1", Box(x0 - end - 100, y0 - 120, x0 + size + end, y0 + size + 120), net)
+
+    def strap(self, x_centre, y0, y1, net):
+        half = self.strap_width // 2
+        return self.cell.add("metal1", Box(x_centre - half, y0, x_centre + half, y1), net)
+
+    def via_column(self, x_centre, y0, y1, net):
+        size = R["via1"]
+        x0 = snap(x_centre - size / 2)
+        end = R["metal2_via1_end"]
+        for y in cuts(y0 + end, y1 - end, size, R["via1_space"]):
+            self.cell.add("via1", Box(x0, y, x0 + size, y + size), net)
+
+    # ------------------------------------------------------------------------
+    # Substrate tie ring
+    # ------------------------------------------------------------------------
+
+    def tap_ring(self, inner, net, width=360):
+        outer = Box(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y1 + width)
+        sides = [Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
+                 Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
+        for side in sides:
+            self.cell.add("activ", side, net)
+        enclosure = R["psd_activ_enc"]
+        grown = Box(outer.x0 - enclosure, outer.y0 - enclosure, outer.x1 + enclosure, outer.y1 + enclosure)
+        hole = Box(inner.x0 + enclosure, inner.y0 + enclosure, inner.x1 - enclosure, inner.y1 - enclosure)
+        for box in (Box(grown.x0, grown.y0, grown.x1, hole.y0), Box(grown.x0, hole.y1, grown.x1, grown.y1),
+                    Box(grown.x0, hole.y0, hole.x0, hole.y1), Box(hole.x1, hole.y0, grown.x1, hole.y1)):
+            self.cell.add("psd", box)
+
+        # contacts and Metal1 along the centre line
+        mid = width // 2
+        size, space = R["cont"], R["cont_space"]
+        left, right = outer.x0 + mid, outer.x1 - mid
+        bottom, top = outer.y0 + mid, outer.y1 - mid
+        half = size // 2
+        for y in (bottom, top):
+            for x in cuts(left - half, right + half, size, space):
+                self.cell.add("cont", Box(x, y - half, x + size, y + half), net)
+        for x in (left, right):
+            for y in cuts(bottom + half + space, top - half - space, size, space):
+                self.cell.add("cont", Box(x - half, y, x + half, y + size), net)
+        metal = half + R["metal1_cont_end"]
+        for box in (Box(left - metal, bottom - metal, right + metal, bottom + metal),
+                    Box(left - metal, top - metal, right + metal, top + metal),
+                    Box(left - metal, bottom - metal, left + metal, top + metal),
+                    Box(right - metal, bottom - metal, right + metal, top + metal)):
+            self.cell.add("metal1", box, net)
+        return outer, Box(left - metal, top - metal, right + metal, top + metal)
