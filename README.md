@@ -9,8 +9,10 @@ ring around every driver.
 
 ## 1. Status
 
-The SKY130 T-switch cell is built and passes DRC, LVS, extraction and the
-LEF check. Everything not yet built or not yet met is listed, with its reason,
+The T-switch cell is built on both kits and passes DRC, LVS, extraction and
+the LEF check, and the ron and ac benches run on its extracted netlist. On
+SG13G2 the project's own LU.b and wide-metal spacing scripts run on every
+build. Everything not yet built or not yet met is listed, with its reason,
 in `signoff/pending`, which CI prints.
 
 ## 2. Set-up of a new machine
@@ -20,7 +22,7 @@ Two commands are needed. Both run from the repository's root.
 | Command     | Result                                                          |
 |-------------|-----------------------------------------------------------------|
 | `make`      | installs the Python package in `.venv` and builds every kit     |
-| `make test` | runs the tests (pytest) and the sign-off of every configuration |
+| `make test` | runs the tests (pytest), the own rule scripts and the sign-off of every configuration |
 
 CI runs `.ci/run`, which installs its packages, calls `make` and `make test`
 and prints `signoff/pending`.
@@ -38,9 +40,9 @@ The commands below are built. `fit`, `size` and `verify` are not built yet.
 
 | Command                                           | Result                            |
 |---------------------------------------------------|-----------------------------------|
-| `grats build --kit sky130A --ports 4x4 --out DIR` | SPICE, GDS and LEF of every built cell in DIR |
+| `grats build --kit KIT --ports 4x4 --out DIR`     | SPICE, GDS and LEF of every built cell in DIR |
 
-A kit other than sky130A or ihp-sg13g2, or a malformed `--ports`, ends
+KIT is sky130A or ihp-sg13g2. Any other kit, or a malformed `--ports`, ends
 with a one-line error, exit code 2 and no output folder.
 
 ## 5. Layout of the repository
@@ -49,6 +51,8 @@ with a one-line error, exit code 2 and no output folder.
 |----------------------|--------------------------------------------------------|
 | `grats/`             | the package: CLI, kits, circuits, layout, views        |
 | `signoff/`           | sign-off configurations, locked limits, pending list   |
+| `benches/`           | ngspice decks and their post scripts                   |
+| `rules/`             | own KLayout rule scripts for SG13G2                    |
 | `netlists/`, `lef/`  | committed views, held equal to the built ones          |
-| `doc/`               | cell documentation and the design review table         |
-| `tests/`             | pytest                                                 |
+| `doc/`               | cell datasheets, figures, rule scripts, design reviews |
+| `tests/`             | pytest, with own inputs in `cases/` and fault patches in `faults/` |
