@@ -20,9 +20,18 @@ def model_lib(kit):
 
 
 def lib_line(kit, process):
-    """The .lib line of the switch models at a process corner (tt, ss, ff)."""
+    """The .lib line of the switch models at a process corner (tt, ss, ff, sf, fs)."""
     section = getattr(kit, "MODEL_SECTIONS", {}).get(process, process)
     return f".lib {model_lib(kit)} {section}"
+
+
+def lib_lines(kit, process):
+    """.lib lines of the low- and high-voltage devices."""
+    lines = [lib_line(kit, process)]
+    if hasattr(kit, "MODEL_LIB_HV"):
+        section = kit.MODEL_SECTIONS.get(process, process)
+        lines.append(f".lib {os.path.expandvars(kit.MODEL_LIB_HV)} {section}")
+    return lines
 
 
 def run(deck, folder, kit, timeout=300):

@@ -67,7 +67,8 @@ SPICE_UNIT = "u"
 FINGERS = "ng"
 SWITCH_LENGTH_MIN = 0.13
 MODEL_LIB = "cornerMOSlv.lib"
-MODEL_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+MODEL_LIB_HV = "cornerMOShv.lib"
+MODEL_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 SPICEINIT = [
     "setcs sourcepath = ( $sourcepath $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )",
     "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
@@ -75,3 +76,29 @@ SPICEINIT = [
     "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'",
     "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'",
 ]
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+HV_PMOS = "sg13_hv_pmos"
+VHV = 3.3
+FIT = {
+    "corners": {"tt": ("tt", 27), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40),
+                "sf": ("sf", 27), "fs": ("fs", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)},
+    "finger": 4.0,
+    "sd_length": 0.19,
+    "switch_lengths": [0.13, 0.26, 0.5],
+    "vgs": (0.7, 1.4, 0.1),
+    "vsb": (0.0, 1.2, 0.2),
+    "cap_levels": (0.0, 1.4, 0.1),
+    "replica_width": 1.0,
+    "replica_lengths": [0.13, 0.5, 1.0, 2.0],
+    "replica_current": (2e-6, 26e-6, 2e-6),
+    "pmos": (2.0, 1.0),
+    "pmos_currents": [2.5e-6, 5e-6, 10e-6, 20e-6],
+    "check": {"vgs": 1.05, "vsb": 0.5, "level": 0.55},
+    "vdd": {"tt": 1.2, "ff_cold": 1.32},
+    "h4": 1.32,
+    "v_ls_max": 1.1,
+}

@@ -74,3 +74,29 @@ SWITCH = "sky130_fd_pr__nfet_01v8"
 SWITCH_LENGTH_MIN = 0.15
 MODEL_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+HV_PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
+VHV = 3.3
+FIT = {
+    "corners": {"tt": ("tt", 27), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40),
+                "sf": ("sf", 27), "fs": ("fs", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)},
+    "finger": 5.0,
+    "sd_length": 0.18,
+    "switch_lengths": [0.15, 0.3, 0.5],
+    "vgs": (0.9, 2.0, 0.1),
+    "vsb": (0.0, 1.8, 0.3),
+    "cap_levels": (0.0, 2.0, 0.1),
+    "replica_width": 1.0,
+    "replica_lengths": [0.15, 0.5, 1.0, 2.0],
+    "replica_current": (2e-6, 26e-6, 2e-6),
+    "pmos": (2.0, 1.0),
+    "pmos_currents": [2.5e-6, 5e-6, 10e-6, 20e-6],
+    "check": {"vgs": 1.35, "vsb": 0.75, "level": 0.55},
+    "vdd": {"tt": 1.8, "ff_cold": 1.98},
+    "h4": 1.98,
+    "v_ls_max": 1.34,
+}

@@ -1,0 +1,250 @@
+# ============================================================================
+# fit/__init__.py
+# grats fit: batch sweeps per corner and the fitted device data
+# ============================================================================
+
+import json
+import math
+import os
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from grats import kits, ngspice
+from grats.fit import decks
+from grats.fit.equations import (FitError, fit_junction, fit_replica, fit_ron_w, flatness, pmos_points,
+                                 split_constant)
+
+TRIODE_LIMIT_PCT = 3.0
+REPLICA_LIMIT_MV = 10.0
+CAP_LIMIT_PCT = 3.0
+CAP_FROM_V = 0.2
+I_LS = 5e-6
+
+
+# ----------------------------------------------------------------------------
+# Sweep files
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns by name of a wrdata file written with wr_vecnames; repeated headers are skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"missing sweep file {path}")
+    names, rows = None, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if names is None or words == names:
+                names = words
+                continue
+            raise FitError(f"{path.name} line {number}: unreadable") from None
+        if names is None or len(values) != len(names):
+            raise FitError(f"{path.name} line {number}: {len(values)} fields for {names}")
+        rows.append(values)
+    if not rows:
+        raise FitError(f"{path.name} holds no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path.name} holds a value that is not finite")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# One corner
+# ----------------------------------------------------------------------------
+
+def fit_corner(kit, folder, temp_c):
+    fit = kit.FIT
+    finger = fit["finger"]
+    result = {}
+
+    # triode
+    triode = read_table(folder / "triode.txt")
+    vsb, vgs = triode["v(s)"], triode["v(g)"] - triode["v(s)"]
+    per_length = []
+    for k, length in enumerate(fit["switch_lengths"]):
+        ron = 0.0025 / np.abs(triode[f"i(vds{k})"]) * finger
+        per_length.append(fit_ron_w(vgs, vsb, ron, TRIODE_LIMIT_PCT))
+    result["triode"] = {f"{length:g}": data for length, data in zip(fit["switch_lengths"], per_length)}
+    result["series"] = split_constant(fit["switch_lengths"], per_length)
+
+    # replica
+    replica = read_table(folder / "replica.txt")
+    current, source = replica["i(vsense)"], replica["v(r)"]
+    result["replica"] = {}
+    for k, length in enumerate(fit["replica_lengths"]):
+        data = fit_replica(current / fit["replica_width"], source, replica[f"v(q{k})"] - source, temp_c, REPLICA_LIMIT_MV)
+        result["replica"][f"{length:g}"] = data
+
+    # OFF capacitances per um
+    caps = read_table(folder / "caps.txt")
+    result["off_caps"] = {}
+    for side, name in ((1, "drain"), (0, "source")):
+        pick = caps["side"] == side
+        levels = caps["level"][pick]
+        driven = np.abs(caps["c_drain" if side else "c_source"][pick])
+        across = np.abs(caps["c_source" if side else "c_drain"][pick])
+        gate = np.abs(caps["c_gate"][pick])
+        junction = (driven - gate - across) / finger
+        # the overlap bends sharply below 0.4 V when hot, so it is kept as a table;
+        # the junction fit starts at 0.2 V, below which the OFF gate sits near threshold
+        upper = levels >= CAP_FROM_V - 1e-9
+        result["off_caps"][name] = {"junction": fit_junction(levels[upper], junction[upper], CAP_LIMIT_PCT),
+                                    "levels_v": [float(v) for v in levels],
+                                    "junction_f_per_um": [float(v) for v in junction],
+                                    "overlap_f_per_um": [float(v) for v in gate / finger]}
+
+    # 3.3 V PMOS
+    pmos = read_table(folder / "pmos.txt")
+    vsg = np.round(kit.VHV - pmos["v(pg)"], 6)
+    vsd = np.round(kit.VHV - pmos["v(pd)"], 6)
+    width, length = fit["pmos"]
+    result["pmos"] = {"w_um": width, "l_um": length,
+                      "points": pmos_points(vsg, vsd, np.abs(pmos["i(vsd)"]), fit["pmos_currents"])}
+    return result
+
+
+def replica_study(kit, corners):
+    """Flatness of a replica at the switch's own L and at the longest L, at tt and ff_cold.
+
+    Each replica runs at I_LS in a 1 um wide device, and the constant element is
+    set so that V_LS at the top of the range equals the kit's V_LS,max.
+    """
+    fit = kit.FIT
+    study = {}
+    for name in ("tt", "ff_cold"):
+        vdd = fit["vdd"][name]
+        levels = [vdd * k / 10 for k in range(1, 10)]
+        triode = corners[name]["triode"][f"{fit['switch_lengths'][0]:g}"]
+        temp = fit["corners"][name][1]
+        study[name] = {}
+        for length in (fit["replica_lengths"][0], fit["replica_lengths"][-1]):
+            replica = corners[name]["replica"][f"{length:g}"]
+            density = I_LS / fit["replica_width"]
+
+            # the constant element sets V_LS at the top of the range to the kit's value
+            _, bare = flatness(triode, replica, temp, levels, density, 0.0)
+            shift = fit["v_ls_max"] - bare[-1]
+            value, offsets = flatness(triode, replica, temp, levels, density, shift)
+            study[name][f"{length:g}"] = {"flatness_pct": value, "shift_v": shift, "v_ls_v": offsets}
+    return study
+
+
+# ----------------------------------------------------------------------------
+# Pool and output
+# ----------------------------------------------------------------------------
+
+def run_corners(kit, folder, jobs, progress=sys.stderr):
+    corners = kit.FIT["corners"]
+    done, found = 0, {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(ngspice.run, decks.corner_deck(kit, process, temp), folder / name, kit, 600): name
+                   for name, (process, temp) in corners.items()}
+        for future in as_completed(futures):
+            future.result()
+            done += 1
+            print(f"\rgrats fit {kit.NAME}: {done}/{len(corners)} corners", end="", file=progress, flush=True)
+    print(file=progress)
+    for name, (_, temp) in corners.items():
+        found[name] = fit_corner(kit, folder / name, temp)
+    return found
+
+
+def fit_kit(kit_name, jobs=None, scratch=None):
+    kit = kits.load(kit_name)
+    if not hasattr(kit, "FIT"):
+        raise FitError(f"{kit_name} has no fit set-up")
+    jobs = jobs or max(1, min(len(kit.FIT["corners"]), os.cpu_count() or 1))
+    with tempfile.TemporaryDirectory(prefix="grats-fit-", dir=scratch) as folder:
+        corners = run_corners(kit, Path(folder), jobs)
+    return {
+        "generator": "grats fit (grats/fit), generated file, do not edit",
+        "command": f"grats fit --kit {kit_name}",
+        "kit": kit_name,
+        "switch": kit.SWITCH,
+        "hv_pmos": kit.HV_PMOS,
+        "conditions": {"corners": {name: {"process": p, "temp_c": t} for name, (p, t) in kit.FIT["corners"].items()},
+                       "finger_um": kit.FIT["finger"], "i_ls_a": I_LS, "v_ls_max_v": kit.FIT["v_ls_max"]},
+        "corners": corners,
+        "replica_flatness": replica_study(kit, corners),
+    }
+
+
+def write(data, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(round_floats(data), indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def round_floats(value, digits=6):
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}") if math.isfinite(value) else value
+    if isinstance(value, dict):
+        return {key: round_floats(item, digits) for key, item in value.items()}
+    if isinstance(value, list):
+        return [round_floats(item, digits) for item in value]
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the committed file
+# ----------------------------------------------------------------------------
+
+def differences(committed, fresh, relative=0.005, absolute=1e-18, where=""):
+    """Places where two fit files differ by more than the tolerance; keys must match."""
+    found = []
+    if isinstance(committed, dict) and isinstance(fresh, dict):
+        for key in sorted(set(committed) | set(fresh)):
+            if key not in committed or key not in fresh:
+                found.append(f"{where}{key}: only in the {'fresh' if key in fresh else 'committed'} file")
+            else:
+                found += differences(committed[key], fresh[key], relative, absolute, f"{where}{key}/")
+    elif isinstance(committed, list) and isinstance(fresh, list):
+        if len(committed) != len(fresh):
+            found.append(f"{where}: {len(committed)} against {len(fresh)} entries")
+        else:
+            for k, (one, other) in enumerate(zip(committed, fresh)):
+                found += differences(one, other, relative, absolute, f"{where}{k}/")
+    elif isinstance(committed, (int, float)) and isinstance(fresh, (int, float)) \
+            and not isinstance(committed, bool) and not isinstance(fresh, bool):
+        if not (math.isfinite(committed) and math.isfinite(fresh)) or \
+                abs(committed - fresh) > max(relative * max(abs(committed), abs(fresh)), absolute):
+            found.append(f"{where}: {committed} against {fresh}")
+    elif committed != fresh:
+        found.append(f"{where}: {committed!r} against {fresh!r}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Second simulation at points off the grids
+# ----------------------------------------------------------------------------
+
+def fitted_at_check(kit, corner):
+    """Fitted Ron*W and drain capacitance per um at the kit's check point."""
+    from grats.fit.equations import REPLICA_KEYS, TRIODE_KEYS, junction_cap, ron_w  # noqa: F401
+
+    check = kit.FIT["check"]
+    triode = corner["triode"][f"{kit.FIT['switch_lengths'][0]:g}"]
+    ron = float(ron_w(check["vgs"], check["vsb"], *[triode[k] for k in TRIODE_KEYS]))
+    drain = corner["off_caps"]["drain"]
+    junction = drain["junction"]
+    overlap = float(np.interp(check["level"], drain["levels_v"], drain["overlap_f_per_um"]))
+    cap = float(junction_cap(check["level"], junction["cj0_f_per_um"], junction["pb_v"], junction["m"])) + overlap
+    return {"ronw": ron, "cdrain": cap, "cgate": overlap}
+
+
+def second_check(kit, data, name, folder):
+    """(fitted, simulated) at the check point of one corner."""
+    process, temp = kit.FIT["corners"][name]
+    log = ngspice.run(decks.check_deck(kit, process, temp), Path(folder), kit)
+    simulated = ngspice.printed(log, ["ronw", "cdrain", "cgate"])
+    return fitted_at_check(kit, data["corners"][name]), simulated

@@ -36,11 +36,13 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## 4. Commands
 
-The commands below are built. `fit`, `size` and `verify` are not built yet.
+The commands below are built. `size` and `verify` are not built yet.
 
 | Command                                           | Result                            |
 |---------------------------------------------------|-----------------------------------|
 | `grats build --kit KIT --ports 4x4 --out DIR`     | SPICE, GDS and LEF of every built cell in DIR |
+| `grats fit --kit KIT`                             | `fits/KIT.json`: device fits per corner, from batch ngspice sweeps |
+| `grats fit --kit KIT --against FILE`              | a fresh fit compared with FILE within 0.5%, exit 1 on any difference |
 
 KIT is sky130A or ihp-sg13g2. Any other kit, or a malformed `--ports`, ends
 with a one-line error, exit code 2 and no output folder.
@@ -54,5 +56,6 @@ with a one-line error, exit code 2 and no output folder.
 | `benches/`           | ngspice decks and their post scripts                   |
 | `rules/`             | own KLayout rule scripts for SG13G2                    |
 | `netlists/`, `lef/`  | committed views, held equal to the built ones          |
+| `fits/`              | fitted device data, written by `grats fit`             |
 | `doc/`               | cell datasheets, figures, rule scripts, design reviews |
 | `tests/`             | pytest, with own inputs in `cases/` and fault patches in `faults/` |
