@@ -3,9 +3,7 @@
 # S-parameters and second computation of the ac bench's figures
 # ============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 from grats import figures
 
@@ -23,25 +21,13 @@ def runs(folder, state):
     return frequency, columns
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        frequency, on = runs(folder, "on")
-        frequency_off, off = runs(folder, "off")
-        if len(frequency_off) != len(frequency) or not (frequency_off == frequency).all():
-            raise figures.FigureError("the ON and OFF runs have different frequency grids")
-        script = figures.ac_figures(frequency, on, off)
-        deck = figures.deck_values(folder / "run.log", NAMES)
-    except figures.FigureError as error:
-        print(f"ac_post: {error}", file=sys.stderr)
-        return 1
-    for name in NAMES:
-        print(f"{name} = {script[name]:.6g}")
-    problems = figures.disagreements(deck, script)
-    for problem in problems:
-        print(f"ac_post: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+def compute(folder):
+    frequency, on = runs(folder, "on")
+    frequency_off, off = runs(folder, "off")
+    if len(frequency_off) != len(frequency) or not (frequency_off == frequency).all():
+        raise figures.FigureError("the ON and OFF runs have different frequency grids")
+    return figures.ac_figures(frequency, on, off)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(figures.post("ac_post", NAMES, compute))

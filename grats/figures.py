@@ -175,3 +175,23 @@ def deck_values(run_log, names):
         return ngspice.printed(path.read_text(), names)
     except ngspice.SimulationError as error:
         raise FigureError(f"{path.name}: {error}") from None
+
+
+def post(label, names, compute):
+    """Body of a bench's post script: compute, print the figures, fail on disagreement."""
+    import os
+    import sys
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        script = compute(folder)
+        deck = deck_values(folder / "run.log", names)
+    except FigureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"{name} = {script[name]:.6g}")
+    problems = disagreements(deck, script)
+    for problem in problems:
+        print(f"{label}: {problem}", file=sys.stderr)
+    return 1 if problems else 0

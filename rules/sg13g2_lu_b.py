@@ -6,9 +6,10 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+import layout_input
 
 NAME        = "sg13g2_lu_b"
 RULE        = "LU.b"
@@ -24,28 +25,11 @@ DIGISUB     = (60, 0)
 
 
 def fail(message):
-    print(f"{NAME}: {message}", file=sys.stderr)
-    sys.exit(2)
+    layout_input.fail(NAME, message)
 
 
 def open_top(path, top_name):
-    if not Path(path).is_file():
-        fail(f"no such file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        fail(f"cannot read {path} ({str(error).splitlines()[0]})")
-    if top_name is not None:
-        if not layout.has_cell(top_name):
-            fail(f"{path} has no cell {top_name}")
-        return layout, layout.cell(top_name)
-    tops = layout.top_cells()
-    if not tops:
-        fail(f"{path} has no top cell")
-    if len(tops) > 1:
-        fail(f"{path} has {len(tops)} top cells, name one with --top")
-    return layout, tops[0]
+    return layout_input.open_top(NAME, path, top_name)
 
 
 def region(layout, top, spec):

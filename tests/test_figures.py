@@ -181,3 +181,39 @@ def test_s_matrix_of_a_series_resistor():
     assert figures.at_frequency(frequency, np.array([0.0, 10.0]), 5.05e7) == pytest.approx(5.0)
     with pytest.raises(FigureError):
         figures.at_frequency(frequency, np.array([0.0, 10.0]), 2e8)
+
+
+# ----------------------------------------------------------------------------
+# post script body
+# ----------------------------------------------------------------------------
+
+def write_ron_run(folder, rons, printed):
+    source, row, col, mid, drive = ron_points(rons)
+    lines = [" ".join(f"0 {value:.9e}" for value in values) for values in zip(source, row, col, mid, drive)]
+    (folder / "ron_points.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
+
+
+def ron_compute(folder):
+    _, columns = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
+    return figures.ron_figures(*columns)
+
+
+NAMES = ["ron_max_ohm", "flatness_pct", "state_ok"]
+
+
+def test_post_agrees_and_disagrees(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rons = [30.0 + k for k in range(9)]
+    write_ron_run(tmp_path, rons, {"ron_max_ohm": 38.0, "flatness_pct": 26.6667, "state_ok": 1})
+    assert figures.post("ron_post", NAMES, ron_compute) == 0
+    assert "ron_max_ohm = 38" in capsys.readouterr().out
+    write_ron_run(tmp_path, rons, {"ron_max_ohm": 38.5, "flatness_pct": 26.6667, "state_ok": 1})
+    assert figures.post("ron_post", NAMES, ron_compute) == 1
+
+
+def test_post_fails_without_its_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.post("ron_post", NAMES, ron_compute) == 1
+    write_ron_run(tmp_path, [30.0] * 9, {"ron_max_ohm": 30.0})
+    assert figures.post("ron_post", NAMES, ron_compute) == 1
