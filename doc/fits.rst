@@ -85,24 +85,29 @@ The first design review, finding 1, found that a replica of the switch's own
 length under-compensates and a long one over-compensates. The fits give the
 device flatness of the switch with a replica at I_LS = 5 uA in a 1 um wide
 device, the constant element being set so that V_LS is 1.34 V (SKY130) or
-1.1 V (SG13G2) at the top of the range. The values come from the fits in
-``fits/KIT.json`` (``replica_flatness``).
+1.1 V (SG13G2) at the top of the range (``replica_flatness`` in
+``fits/KIT.json``). The same replica and switch finger, joined through an
+ideal shift in one ngspice run over the nine levels
+(``test_replica_flatness_against_simulation``), give the second column of
+each pair.
 
-=======  ========  ====================  ====================
-Kit      Corner    Replica at switch L   Replica at 2 um
-=======  ========  ====================  ====================
-SKY130   tt        7.6%                  23.5%
-SKY130   ff_cold   7.0%                  33.5%
-SG13G2   tt        9.3%                  5.7%
-SG13G2   ff_cold   11.4%                 8.9%
-=======  ========  ====================  ====================
+=======  ========  ==========================  ==========================
+Kit      Corner    Replica at switch L         Replica at 2 um
+                   (fits / simulation)         (fits / simulation)
+=======  ========  ==========================  ==========================
+SKY130   tt        7.6% / 5.5%                 23.5% / 21.2%
+SKY130   ff_cold   7.0% / 7.1%                 33.5% / 28.4%
+SG13G2   tt        9.3% / 10.2%                5.7% / 6.3%
+SG13G2   ff_cold   11.4% / 12.4%               8.9% / 9.6%
+=======  ========  ==========================  ==========================
 
-These differ from the hand figures of the review. On SKY130 the triode fit
-gives the short switch a weak body effect (gamma near 0.15), so a replica of
-the switch's own length tracks it and a long replica, with gamma near 0.4,
-over-compensates. On SG13G2 the long replica does better. Both results are
-model fits and not simulations of a level shift. ``grats size`` starts from
-them and must confirm the chosen replica with a simulation.
+These differ from the hand figures of the review. On SKY130 the short switch
+has a weak body effect (the triode fit gives gamma near 0.15), so a replica
+of the switch's own length tracks it and a long replica, with gamma near 0.4,
+over-compensates. On SG13G2 the long replica does better. The test accepts 2
+points between fits and simulation. It holds on SG13G2 and misses on SKY130
+by up to 5 points, which stays a listed expected failure, so ``grats size``
+must confirm the chosen replica by simulation.
 
 4. PMOS saturation
 ==================

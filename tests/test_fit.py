@@ -200,3 +200,26 @@ def test_committed_fits_name_their_generator():
         assert data["command"] == f"grats fit --kit {kit_name}"
         assert "grats fit" in data["generator"]
         assert set(data["corners"]) == {"tt", "ss_hot", "ff_cold", "sf", "fs", "ss_cold", "ff_hot"}
+
+
+FLATNESS_MISS = ("the SKY130 flatness from the fits lies 2 to 5 points from the simulation, because the replica fit "
+                 "misses by 6 to 8 mV there")
+
+
+@pytest.mark.parametrize("kit_name", [
+    pytest.param("sky130A", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=FLATNESS_MISS)),
+    "ihp-sg13g2"])
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+def test_replica_flatness_against_simulation(kit_name, corner, tmp_path, needs_ngspice):
+    from grats import ngspice
+    from grats.fit import decks
+
+    kit = kits.load(kit_name)
+    data = json.loads((ROOT / f"fits/{kit_name}.json").read_text())
+    process, temp = kit.FIT["corners"][corner]
+    for length, study in data["replica_flatness"][corner].items():
+        deck = decks.flatness_deck(kit, process, temp, kit.FIT["vdd"][corner], float(length), study["shift_v"],
+                                   fit.I_LS / kit.FIT["replica_width"])
+        log = ngspice.run(deck, tmp_path / length, kit)
+        simulated = ngspice.printed(log, ["flatness"])["flatness"]
+        assert study["flatness_pct"] == pytest.approx(simulated, abs=2.0), length

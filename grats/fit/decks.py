@@ -95,3 +95,19 @@ def check_deck(kit, process, temp):
         f"let cdrain = (abs(imag(i(vcd))) - abs(imag(i(vcs)))) / (2 * pi * 1e6) / {finger}",
         f"let cgate = abs(imag(i(vcg))) / (2 * pi * 1e6) / {finger}",
         "print cdrain cgate", ".endc", ".end", ""])
+
+
+def flatness_deck(kit, process, temp, vdd, length, shift, current):
+    """A replica at I_LS driving one switch finger through the constant shift, over the signal range."""
+    fit = kit.FIT
+    finger = fit["finger"]
+    return "\n".join([
+        f"* grats fit flatness check, {kit.NAME} {process} {temp} C", *ngspice.lib_lines(kit, process),
+        f".temp {temp}",
+        "Vr r 0 0", f"Irep 0 q {current}", device(kit, "R0", "q q r 0", kit.SWITCH, fit["replica_width"], length),
+        f"Bgate g 0 v = v(q) + {shift}", "Vds d r 0.0025",
+        device(kit, "T0", "d g r 0", kit.SWITCH, finger, fit["switch_lengths"][0]),
+        ".control", f"dc Vr {vdd * 0.1:.6g} {vdd * 0.9 + vdd * 0.05:.6g} {vdd * 0.1:.6g}",
+        f"let ronw = 0.0025 / abs(i(vds)) * {finger}",
+        "let flatness = (vecmax(ronw) - vecmin(ronw)) / vecmin(ronw) * 100",
+        "print flatness", ".endc", ".end", ""])
