@@ -25,13 +25,18 @@ in the Fix column are sections of the plan of the crosspoint tile.
 
    1, "A replica at the switch's own L runs saturated, so flatness fails. A
    long one over-compensates.", high, "Replica W, L and place, and I_LS, sized
-   per kit at the worst corner and crossings (2.2, 2.4).", "Not built yet.
-   grats size and the ron bench at every corner, the crossings run."
+   per kit at the worst corner and crossings (2.2, 2.4).", "grats fit gives
+   the flatness of a replica at the switch's L and at 2 um, at tt and
+   ff_cold, from its fits and from a simulation (*Device fits*, section 3).
+   grats size, the ron bench with the driver and the crossings run are not
+   built yet."
    2, "At ss_hot on SKY130 node a sits tens of mV below vhv, so the I_LS source
    sags.", high, "H1 with follower offset and source saturation, V_LS,max
    capped, constant element near 0.15 V, wider series devices, in-loop level
-   shift as fallback (2.2, 2.3).", "Not built yet. H1 in grats size with the
-   real source, the ron bench at ss_hot printing node a."
+   shift as fallback (2.2, 2.3).", "grats fit gives the saturation voltage
+   of the 3.3 V PMOS, 0.70 to 0.88 V at W/L = 2/1 on SKY130 (*Device fits*,
+   section 4). H1 in grats size with the real source and the ron bench at
+   ss_hot printing node a are not built yet."
    3, "A diode-connected PMOS constant element drops too much and breaks H1
    and H4.", high, "Poly resistor on both kits (2.2).", "Not built yet. The H4
    figure of grats size and the switching bench."
@@ -157,11 +162,15 @@ driver pending rows).
 ==========
 
 The whole .ci/run is timed on the machine that runs it, and the time is
-recorded below together with that machine's core count.
-The runs so far are given below.
+recorded below together with that machine's core count. Each run is bash
+.ci/run on a clean clone with an empty HOME, after the commit that ends the
+step.
 
-==========  ==============================================  =========  =====
-Step        Run                                             Time       Cores
-==========  ==============================================  =========  =====
-T-switch    bash .ci/run on a clean clone, empty HOME       68 s       8
-==========  ==============================================  =========  =====
+=========================  =========  =====
+Step                       Time       Cores
+=========================  =========  =====
+SKY130 T-switch            68 s       8
+ron and ac benches         104 s      8
+SG13G2 T-switch, rules     149 s      8
+grats fit                  206 s      8
+=========================  =========  =====
