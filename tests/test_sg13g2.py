@@ -6,6 +6,7 @@
 import klayout.db as db
 import pytest
 
+import finger_decks
 from grats import build as builder
 from grats import kits, ngspice
 from grats.circuits import tswitch
@@ -75,34 +76,9 @@ def test_off_grid_finger_refused(sg13g2):
                                             shunt_width=8.0, shunt_fingers=2, shunt_length=0.13))
 
 
-def table_deck(kit, process, temp, vdd):
-    levels = " ".join(f"{vdd * k / 10:.4f}" for k in (1, 5, 9))
-    return f"""* SG13G2 finger Ron*W over the range
-{ngspice.lib_line(kit, process)}
-.temp {temp}
-.param level=0.9
-Vg g 0 {{level+1.1}}
-Vd d 0 {{level+0.0025}}
-Vs s 0 {{level-0.0025}}
-XM1 d g s 0 {kit.SWITCH} w=4u l=0.13u ng=1
-.control
-let k = 0
-foreach v {levels}
-  alterparam level=$v
-  reset
-  op
-  let ronw$&k = 0.005 / i(vs) * 4
-  print ronw$&k
-  let k = k + 1
-end
-.endc
-.end
-"""
-
-
 @pytest.mark.parametrize("corner", list(RON_W_TABLE))
 def test_ron_w_table(sg13g2, tmp_path, needs_ngspice, corner):
-    log = ngspice.run(table_deck(sg13g2, *corner), tmp_path, sg13g2)
+    log = ngspice.run(finger_decks.ron_w_table(sg13g2, *corner, vgs=1.1, finger=4), tmp_path, sg13g2)
     values = ngspice.printed(log, ["ronw0", "ronw1", "ronw2"])
     assert [values[f"ronw{k}"] for k in range(3)] == pytest.approx(RON_W_TABLE[corner], rel=0.02)
 
@@ -130,19 +106,5 @@ print ron
 
 
 def test_shunt_ron_w(sg13g2, tmp_path, needs_ngspice):
-    deck = f"""* SG13G2 shunt Ron*W
-{ngspice.lib_line(sg13g2, "ss")}
-.temp 125
-Vg g 0 1.08
-Vd d 0 0.0025
-Vs s 0 -0.0025
-XM1 d g s 0 {sg13g2.SWITCH} w=4u l=0.13u ng=1
-.control
-op
-let ronw = 0.005 / i(vs) * 4
-print ronw
-.endc
-.end
-"""
-    log = ngspice.run(deck, tmp_path, sg13g2)
+    log = ngspice.run(finger_decks.shunt_ron_w(sg13g2, "ss", 125, 1.08, 4), tmp_path, sg13g2)
     assert ngspice.printed(log, ["ronw"])["ronw"] == pytest.approx(RON_W_SHUNT, rel=0.02)

@@ -8,6 +8,7 @@ import re
 import klayout.db as db
 import pytest
 
+import finger_decks
 from grats import ngspice
 from grats.circuits import tswitch
 
@@ -139,52 +140,13 @@ RON_W_TABLE = {
 }
 
 
-def table_deck(kit, process, temp, vdd):
-    levels = " ".join(f"{vdd * k / 10:.4f}" for k in (1, 5, 9))
-    return f"""* unit finger Ron*W over the range
-.lib {ngspice.model_lib(kit)} {process}
-.temp {temp}
-.param level=0.9
-Vg g 0 {{level+1.34}}
-Vd d 0 {{level+0.0025}}
-Vs s 0 {{level-0.0025}}
-X1 d g s 0 {kit.SWITCH} w=5 l=0.15 nf=1
-.control
-let k = 0
-foreach v {levels}
-  alterparam level=$v
-  reset
-  op
-  let ronw$&k = 0.005 / i(vs) * 5
-  print ronw$&k
-  let k = k + 1
-end
-.endc
-.end
-"""
-
-
 @pytest.mark.parametrize("corner", list(RON_W_TABLE))
 def test_ron_w_table(sky130, tmp_path, needs_ngspice, corner):
-    log = ngspice.run(table_deck(sky130, *corner), tmp_path, sky130)
+    log = ngspice.run(finger_decks.ron_w_table(sky130, *corner, vgs=1.34, finger=5), tmp_path, sky130)
     values = ngspice.printed(log, ["ronw0", "ronw1", "ronw2"])
     assert [values[f"ronw{k}"] for k in range(3)] == pytest.approx(RON_W_TABLE[corner], rel=0.02)
 
 
 def test_shunt_ron_w(sky130, tmp_path, needs_ngspice):
-    deck = f"""* shunt Ron*W, ss, 125 C, Vgs 1.62 V
-.lib {ngspice.model_lib(sky130)} ss
-.temp 125
-Vg g 0 1.62
-Vd d 0 0.0025
-Vs s 0 -0.0025
-X1 d g s 0 {sky130.SWITCH} w=5 l=0.15 nf=1
-.control
-op
-let ronw = 0.005 / i(vs) * 5
-print ronw
-.endc
-.end
-"""
-    log = ngspice.run(deck, tmp_path, sky130)
+    log = ngspice.run(finger_decks.shunt_ron_w(sky130, "ss", 125, 1.62, 5), tmp_path, sky130)
     assert ngspice.printed(log, ["ronw"])["ronw"] == pytest.approx(1166, rel=0.02)

@@ -1,0 +1,50 @@
+# ============================================================================
+# finger_decks.py
+# ngspice decks of one switch finger for the tests
+# ============================================================================
+
+from grats import ngspice
+from grats.fit.decks import device
+
+
+def ron_w_table(kit, process, temp, vdd, vgs, finger):
+    """Ron*W of one finger at 10%, 50% and 90% of vdd, printed as ronw0 to ronw2."""
+    levels = " ".join(f"{vdd * k / 10:.4f}" for k in (1, 5, 9))
+    return f"""* switch finger Ron*W over the range
+{ngspice.lib_line(kit, process)}
+.temp {temp}
+.param level=0.9
+Vg g 0 {{level+{vgs}}}
+Vd d 0 {{level+0.0025}}
+Vs s 0 {{level-0.0025}}
+{device(kit, "M1", "d g s 0", kit.SWITCH, finger, kit.SWITCH_LENGTH_MIN)}
+.control
+let k = 0
+foreach v {levels}
+  alterparam level=$v
+  reset
+  op
+  let ronw$&k = 0.005 / i(vs) * {finger}
+  print ronw$&k
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def shunt_ron_w(kit, process, temp, vgs, finger):
+    return f"""* shunt finger Ron*W
+{ngspice.lib_line(kit, process)}
+.temp {temp}
+Vg g 0 {vgs}
+Vd d 0 0.0025
+Vs s 0 -0.0025
+{device(kit, "M1", "d g s 0", kit.SWITCH, finger, kit.SWITCH_LENGTH_MIN)}
+.control
+op
+let ronw = 0.005 / i(vs) * {finger}
+print ronw
+.endc
+.end
+"""
