@@ -17,10 +17,24 @@ def sky130():
 
 
 @pytest.fixture(scope="session")
-def built_sky130(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build") / "sky130A"
-    builder.build("sky130A", "4x4", out)
+def sg13g2():
+    return kits.load("ihp-sg13g2")
+
+
+def built(tmp_path_factory, kit_name):
+    out = tmp_path_factory.mktemp("build") / kit_name
+    builder.build(kit_name, "4x4", out)
     return out
+
+
+@pytest.fixture(scope="session")
+def built_sky130(tmp_path_factory):
+    return built(tmp_path_factory, "sky130A")
+
+
+@pytest.fixture(scope="session")
+def built_sg13g2(tmp_path_factory):
+    return built(tmp_path_factory, "ihp-sg13g2")
 
 
 @pytest.fixture

@@ -48,3 +48,23 @@ print ronw
 .endc
 .end
 """
+
+
+def cell_ron(kit, netlist, level, vls):
+    """Series Ron of the T-switch at one level, drv1 held at V(mid) + vls, printed as ron."""
+    return f"""* T-switch series Ron
+{ngspice.lib_line(kit, "tt")}
+.include {netlist}
+Vrow row 0 {level + 0.0025}
+Vcol col 0 {level - 0.0025}
+Bdrive drv1 0 v=v(mid)+{vls}
+Vshunt drv2 0 0
+Vss vss 0 0
+X1 row col mid drv1 drv2 vss tswitch
+.control
+op
+let ron = -0.005 / i(vrow)
+print ron
+.endc
+.end
+"""

@@ -7,8 +7,7 @@ import klayout.db as db
 import pytest
 
 import finger_decks
-from grats import build as builder
-from grats import kits, ngspice
+from grats import ngspice
 from grats.circuits import tswitch
 
 # 4 um finger, Vgs 1.1 V over the signal range (SG13G2 cell datasheet, section 3)
@@ -20,20 +19,8 @@ RON_W_TABLE = {
 RON_W_SHUNT = 942.6   # ss, 125 C, Vgs 1.08 V
 
 
-@pytest.fixture(scope="module")
-def sg13g2():
-    return kits.load("ihp-sg13g2")
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build") / "ihp-sg13g2"
-    builder.build("ihp-sg13g2", "4x4", out)
-    return out
-
-
-def test_netlist_sizes_equal_description(sg13g2, built):
-    text = (built / "spice" / "tswitch.spice").read_text()
+def test_netlist_sizes_equal_description(sg13g2, built_sg13g2):
+    text = (built_sg13g2 / "spice" / "tswitch.spice").read_text()
     assert " m=" not in text
     lines = {line.split()[0][1:]: line.split() for line in text.splitlines() if line.startswith("X")}
     for device in tswitch.describe(sg13g2).devices:
@@ -44,9 +31,9 @@ def test_netlist_sizes_equal_description(sg13g2, built):
     assert lines["Ms1"][6:] == ["w=64u", "l=0.13u", "ng=16"]
 
 
-def test_drawn_gates_match_description(built):
+def test_drawn_gates_match_description(built_sg13g2):
     layout = db.Layout()
-    layout.read(str(built / "gds" / "tswitch.gds"))
+    layout.read(str(built_sg13g2 / "gds" / "tswitch.gds"))
     top = layout.top_cell()
     region = lambda spec: db.Region(top.begin_shapes_rec(layout.layer(*spec)))
     channels = (region((1, 0)) & region((5, 0))).merged()
@@ -57,9 +44,9 @@ def test_drawn_gates_match_description(built):
     assert lengths == {0.13}
 
 
-def test_labels_on_metal(sg13g2, built):
+def test_labels_on_metal(sg13g2, built_sg13g2):
     layout = db.Layout()
-    layout.read(str(built / "gds" / "tswitch.gds"))
+    layout.read(str(built_sg13g2 / "gds" / "tswitch.gds"))
     top = layout.top_cell()
     labels = {}
     for name, spec in sg13g2.LABELS.items():
@@ -83,23 +70,8 @@ def test_ron_w_table(sg13g2, tmp_path, needs_ngspice, corner):
     assert [values[f"ronw{k}"] for k in range(3)] == pytest.approx(RON_W_TABLE[corner], rel=0.02)
 
 
-def test_series_ron_against_hand_calculation(sg13g2, built, tmp_path, needs_ngspice):
-    deck = f"""* SG13G2 T-switch series Ron
-{ngspice.lib_line(sg13g2, "tt")}
-.include {built / "spice" / "tswitch.spice"}
-Vrow row 0 0.6025
-Vcol col 0 0.5975
-Bdrive drv1 0 v=v(mid)+1.1
-Vshunt drv2 0 0
-Vss vss 0 0
-X1 row col mid drv1 drv2 vss tswitch
-.control
-op
-let ron = -0.005 / i(vrow)
-print ron
-.endc
-.end
-"""
+def test_series_ron_against_hand_calculation(sg13g2, built_sg13g2, tmp_path, needs_ngspice):
+    deck = finger_decks.cell_ron(sg13g2, built_sg13g2 / "spice" / "tswitch.spice", 0.6, 1.1)
     ron = ngspice.printed(ngspice.run(deck, tmp_path, sg13g2), ["ron"])["ron"]
     hand = 2 * RON_W_TABLE[("tt", 27, 1.20)][1] / 64
     assert ron == pytest.approx(hand, rel=0.10)

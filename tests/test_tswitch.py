@@ -12,8 +12,12 @@ import finger_decks
 from grats import ngspice
 from grats.circuits import tswitch
 
-# unit finger, tt, 27 C, Vgs 1.34 V, source at 0.9 V (SKY130 cell datasheet, section 3)
-RON_W_TT = 1286.4   # ohm um
+# unit finger Ron*W at Vgs = 1.34 V over the signal range (SKY130 cell datasheet, section 3)
+RON_W_TABLE = {
+    ("ss", 125, 1.62): (1547.7, 1782.7, 1982.5),
+    ("tt", 27, 1.80): (1117.5, 1286.4, 1419.4),
+    ("ff", -40, 1.98): (803.5, 919.1, 1007.6),
+}
 
 
 def devices_of(spice_text):
@@ -84,60 +88,14 @@ def test_off_grid_width_refused(sky130):
         tswitch.describe(sky130, tswitch.Sizes(series_length=0.1))
 
 
-def unit_deck(sky130, width):
-    return f"""* unit finger ron
-.lib {ngspice.model_lib(sky130)} tt
-Vg g 0 2.24
-Vd d 0 0.9025
-Vs s 0 0.8975
-X1 d g s 0 {sky130.SWITCH} w={width} l=0.15 nf=1
-.control
-op
-let ronw = 0.005 / i(vs) * {width}
-print ronw
-.endc
-.end
-"""
-
-
-def cell_deck(sky130, netlist):
-    return f"""* T-switch series Ron
-.lib {ngspice.model_lib(sky130)} tt
-.include {netlist}
-Vrow row 0 0.9025
-Vcol col 0 0.8975
-Bdrive drv1 0 v=v(mid)+1.34
-Vshunt drv2 0 0
-Vss vss 0 0
-X1 row col mid drv1 drv2 vss tswitch
-.control
-op
-let ron = -0.005 / i(vrow)
-print ron
-.endc
-.end
-"""
-
-
-def test_unit_finger_ron_w(sky130, tmp_path, needs_ngspice):
-    log = ngspice.run(unit_deck(sky130, 5), tmp_path, sky130)
-    assert ngspice.printed(log, ["ronw"])["ronw"] == pytest.approx(RON_W_TT, rel=0.02)
-
-
 def test_series_ron_against_hand_calculation(sky130, built_sky130, tmp_path, needs_ngspice):
     sizes = tswitch.Sizes()
-    hand = 2 * RON_W_TT / sizes.series_width
-    log = ngspice.run(cell_deck(sky130, built_sky130 / "spice" / "tswitch.spice"), tmp_path, sky130)
+    hand = 2 * RON_W_TABLE[("tt", 27, 1.80)][1] / sizes.series_width
+    log = ngspice.run(finger_decks.cell_ron(sky130, built_sky130 / "spice" / "tswitch.spice", 0.9, 1.34), tmp_path, sky130)
     ron = ngspice.printed(log, ["ron"])["ron"]
     assert ron == pytest.approx(hand, rel=0.10)
 
 
-# unit finger Ron*W at Vgs = 1.34 V over the signal range (SKY130 cell datasheet, section 3)
-RON_W_TABLE = {
-    ("ss", 125, 1.62): (1547.7, 1782.7, 1982.5),
-    ("tt", 27, 1.80): (1117.5, 1286.4, 1419.4),
-    ("ff", -40, 1.98): (803.5, 919.1, 1007.6),
-}
 
 
 @pytest.mark.parametrize("corner", list(RON_W_TABLE))

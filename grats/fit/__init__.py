@@ -15,8 +15,8 @@ import numpy as np
 
 from grats import kits, ngspice
 from grats.fit import decks
-from grats.fit.equations import (FitError, fit_junction, fit_replica, fit_ron_w, flatness, pmos_points,
-                                 split_constant)
+from grats.fit.equations import (TRIODE_KEYS, FitError, fit_junction, fit_replica, fit_ron_w, flatness,
+                                 junction_cap, pmos_points, ron_w, split_constant)
 
 TRIODE_LIMIT_PCT = 3.0
 REPLICA_LIMIT_MV = 10.0
@@ -230,8 +230,6 @@ def differences(committed, fresh, relative=0.005, absolute=1e-18, where=""):
 
 def fitted_at_check(kit, corner):
     """Fitted Ron*W and drain capacitance per um at the kit's check point."""
-    from grats.fit.equations import REPLICA_KEYS, TRIODE_KEYS, junction_cap, ron_w  # noqa: F401
-
     check = kit.FIT["check"]
     triode = corner["triode"][f"{kit.FIT['switch_lengths'][0]:g}"]
     ron = float(ron_w(check["vgs"], check["vsb"], *[triode[k] for k in TRIODE_KEYS]))
