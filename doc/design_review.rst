@@ -62,8 +62,10 @@ in the Fix column are sections of the plan of the crosspoint tile.
    would crash the run.", medium, "state_ok printed and never voiding, extra
    fault with a fixed resistor drop (5, 6).", "The ron bench prints state_ok
    and never voids a run on it (tests/test_figures.py, a low drive gives 0).
-   The faults level_shift_diode_shorted and level_shift_fixed are not built
-   yet, because the driver is not."
+   The fault level_shift_diode_shorted is not built yet, because the driver
+   is not. The fault level_shift_fixed is retired, because with the body tie a
+   fixed drop is what the design intends against level (*Grats crosspoint
+   tile: architecture*, section 6)."
    9, "I_LS alone turns the cell on far slower than the 30 ns stretch row.",
    medium, "Buffer PMOS source and well on node a, turn-on boost capped by H4
    (2.2, 2.5), now ended by sensing node a (section 2.2).", "Not built yet.

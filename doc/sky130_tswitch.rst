@@ -100,9 +100,12 @@ shunt's Ron R_sh holds mid down, so that
 
     V(mid) / V(row) = 2 pi f C_rm R_sh, while R_sh << 1 / (2 pi f C_mid).
 
-The coupling through the OFF channel itself is about 0.07 fF in the kit's
-model (ngspice AC run on a 110 um device, gate and source at 0 V). The
-extracted netlist gives C_rm = 26.4 fF of wiring coupling (sum of the
+The coupling through the OFF channel itself is 0.010 to 0.015 fF in the
+kit's model at 10% to 90% of vdd (ngspice AC run at 100 MHz on a 110 um
+device at tt, gate and source at 0 V, drain at the level, in
+``tests/test_tswitch.py``, ``test_off_channel_coupling``). An earlier figure
+of 0.07 fF came from a run that was not kept, and the committed run does not
+give it. The extracted netlist gives C_rm = 26.4 fF of wiring coupling (sum of the
 capacitors between row and mid nets in the Magic extraction above), mostly
 between the adjacent met1 straps. A 5 um finger of the shunt at ss_hot with
 drv2 = vdd = 1.62 V and Vds near 0 gives Ron*W = 1166 ohm um

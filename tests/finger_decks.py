@@ -68,3 +68,29 @@ print ron
 .endc
 .end
 """
+
+
+def channel_coupling(kit, process, temp, width, fingers, levels):
+    """Drain-to-source capacitance of an OFF device, gate and source at 0 V, printed as cds0, cds1, ..."""
+    words = " ".join(f"{level:.4f}" for level in levels)
+    return f"""* OFF channel coupling
+{ngspice.lib_line(kit, process)}
+.temp {temp}
+.param level=0.9
+Vd d 0 dc {{level}} ac 1
+Vg g 0 0
+Vs s 0 0
+X1 d g s 0 {kit.SWITCH} w={width:g} l={kit.SWITCH_LENGTH_MIN:g} nf={fingers}
+.control
+let k = 0
+foreach v {words}
+  alterparam level=$v
+  reset
+  ac lin 1 100e6 100e6
+  let cds$&k = abs(imag(i(vs))) / (2 * pi * 100e6)
+  print cds$&k
+  let k = k + 1
+end
+.endc
+.end
+"""

@@ -96,6 +96,16 @@ def test_series_ron_against_hand_calculation(sky130, built_sky130, tmp_path, nee
     assert ron == pytest.approx(hand, rel=0.10)
 
 
+# 110 um device at tt, at 10%, 50% and 90% of vdd (SKY130 cell datasheet, section 4)
+CHANNEL_COUPLING_FF = (0.0103, 0.0136, 0.0147)
+
+
+def test_off_channel_coupling(sky130, tmp_path, needs_ngspice):
+    deck = finger_decks.channel_coupling(sky130, "tt", 27, 110, 20, [0.18, 0.9, 1.62])
+    values = ngspice.printed(ngspice.run(deck, tmp_path, sky130), ["cds0", "cds1", "cds2"])
+    coupling = [values[f"cds{k}"] * 1e15 for k in range(3)]
+    print("OFF channel coupling, 110 um at tt, fF at 10/50/90% of vdd:", " ".join(f"{c:.4f}" for c in coupling))
+    assert coupling == pytest.approx(CHANNEL_COUPLING_FF, rel=0.05)
 
 
 @pytest.mark.parametrize("corner", list(RON_W_TABLE))

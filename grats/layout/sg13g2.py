@@ -6,7 +6,9 @@
 import contextlib
 import io
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -34,9 +36,19 @@ def pcell_library():
             if path not in sys.path:
                 sys.path.append(path)
 
-        # the kit prints a warning per missing optional package on import
-        with contextlib.redirect_stdout(io.StringIO()):
-            import sg13g2_pycell_lib  # noqa: F401
+        # The kit writes each preprocessed PCell module to a fixed name under
+        # tempfile.gettempdir() and deletes it after import, so two processes
+        # loading it at once remove each other's files. Each load gets a folder
+        # of its own. The kit also prints a warning per missing optional package.
+        scratch = tempfile.mkdtemp(prefix="grats-pcell-")
+        shared = tempfile.tempdir
+        tempfile.tempdir = scratch
+        try:
+            with contextlib.redirect_stdout(io.StringIO()):
+                import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(scratch, ignore_errors=True)
         library = db.Library.library_by_name("SG13_dev")
         if library is None:
             raise RuntimeError("the SG13_dev PCell library did not load")
