@@ -9,7 +9,7 @@ BIN     := $(VENV)/bin
 KITS    := sky130A ihp-sg13g2
 CONFIGS := signoff/sky130.toml signoff/sg13g2.toml
 
-.PHONY: all install build test pytest fits rules signoff clean
+.PHONY: all install build test pytest fits sizes rules signoff clean
 
 all: build
 
@@ -24,13 +24,16 @@ $(VENV)/installed: pyproject.toml
 build: install
 	for kit in $(KITS); do $(BIN)/grats build --kit $$kit --ports 4x4 --out build/$$kit || exit 1; done
 
-test: pytest fits rules signoff
+test: pytest fits sizes rules signoff
 
 pytest: build
 	$(BIN)/python -m pytest -rx
 
 fits: install
 	for kit in $(KITS); do $(BIN)/grats fit --kit $$kit --against fits/$$kit.json || exit 1; done
+
+sizes: install
+	$(BIN)/grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz --against sizes/sky130A.json
 
 rules: build
 	for gds in build/ihp-sg13g2/gds/*.gds; do \

@@ -84,28 +84,13 @@ through the decoder, so the boost and the latch edge are the real ones.
 4. grats size
 =============
 
-The mismatch budget is 0.8% sigma of Ron per path, which is about 5.7 mV
-(1 sigma) of overdrive in total (hand calculation of the second review,
-case 4). It is split in the proportions of the plan,
-scaled by 5.7/9, as given below.
-
-===================================  ==========
-Term                                 1 sigma
-===================================  ==========
-Replica Vgs                          3.2 mV
-I_LS source                          3.2 mV
-Follower offset                      2.5 mV
-Series pair thresholds               1.6 mV
-===================================  ==========
-
-Before any layout, grats size computes the mismatch row's own statistic from
-the budget. In each sample the Ron range over the 16 paths is divided by their
-mean, with the 1% nominal spread of the wiring added to the random terms, and
-the mean plus 3 sigma of that figure over the samples is compared with the
-specification's 5%.
-
-grats size also checks H1 with the real follower and I_LS source at vdd
-maximum with vhv minimum, at slow process, hot and cold.
+grats size is built for SKY130 (*Sizing of the SKY130 cell*). The mismatch
+budget is 0.65% sigma of Ron per path, which holds the 95th percentile of the
+row's statistic near 4.6% with the 1% nominal spread (*Grats crosspoint tile:
+architecture*, section 2.4). grats size computes that statistic before layout
+from its Pelgrom table and the fitted Ron*W table, with every term drawn on
+its own at each of the three levels. H1 is checked at vdd maximum with vhv
+minimum at slow process, hot and cold, where V_LS may fall at the top levels.
 
 5. Crossings run
 ================

@@ -8,9 +8,10 @@
 Crosspoint tile design reviews
 ==============================
 
-The plan of the crosspoint tile has had two design reviews. The failing cases
+The plan of the crosspoint tile has had three design reviews. The failing cases
 they raised, the change made for each and the run that will cover it are
-recorded here. Only the SKY130 T-switch cell is built so far.
+recorded here. The T-switch cell of each kit and grats size on SKY130 are
+built so far.
 
 1. First design review
 ======================
@@ -120,8 +121,13 @@ Temp    V_LS = 1.34 V     V_LS = 1.02 V
 -40 C   27.0 ohm          185 ohm
 ======  ================  ================
 
-The case held, and is worse than the case estimated. Its test is kept as an
-expected failure, a listed miss, and the case stays open. grats size and the
+The case held, and is worse than the case estimated. The test now runs the
+built cell, whose bulk is still on vss, at the series width of grats size
+(202.4 um) with the drive that the crossing leaves at the top of the range
+(0.903 V at 125 C and 0.978 V at -40 C, from sizes/sky130A.json). It gives
+235 and 201 ohm of channel, so it is kept as an expected failure, a listed
+miss, until the body-tied cell exists. grats size gives 50.0 and 34.9 ohm
+for the body-tied pair at the same two points. grats size and the
 crossings run must include this point at slow process, hot and cold (*Rules
 for blocks not built yet*, sections 4 and 5, and pending row
 grats:doc:crossings).
@@ -143,24 +149,71 @@ tests/test_second_review.py ran the T-switch at tt and 27 C, with a 50 ohm
 source from 1.62 V (0.9 x vdd), a 50 ohm load to vss and drv1 held at
 V(mid) + 1.34 V. It gave the figures below.
 
-==================  ========
-Quantity            Value
-==================  ========
-drv1 - V(mid)       1.340 V
-drv1 - V(col)       1.481 V
-drv1 - V(row)       1.147 V
-Ron                 26.0 ohm
-==================  ========
+==================  ==============  ==============
+Quantity            110 um cell     202.4 um cell
+==================  ==============  ==============
+drv1 - V(mid)       1.340 V         1.340 V
+drv1 - V(col)       1.481 V         1.427 V
+drv1 - V(row)       1.147 V         1.238 V
+Ron                 26.0 ohm        13.2 ohm
+==================  ==============  ==============
 
-The case held, because the column end sees 0.14 V more than H4 measured from
-mid. The 1.48 V stays below the SKY130 limit of 1.98 V, but the same drop
+The first column is the cell of the first release. The second is the cell at
+the series width of grats size, from the same test on the present build. The
+case held, because the column end sees 0.09 to 0.14 V more than H4 measured
+from mid. The 1.48 V stays below the SKY130 limit of 1.98 V, but the same drop
 would break the SG13G2 limit of 1.32 V. H4 is now drv1 less the lowest of
 V(row), V(mid) and V(col), with the load and source as above. The test checks
 the new H4 on the SKY130 cell with the bench drive and passes. The driver is
 not built yet (*Rules for blocks not built yet*, sections 1 and 3, and the two
 driver pending rows).
 
-3. CI time
+3. Review of the change to a body-tied switch
+=============================================
+
+The five findings of the review of the change are listed below with the run
+or test that covers each. Numbers in the Fix column are sections of the plan
+of the crosspoint tile. The figures come from ``grats size --kit sky130A
+--ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz``, recorded in
+sizes/sky130A.json.
+
+.. csv-table::
+   :header: "#", "Failing case", "Severity", "Fix", "Covered by"
+   :widths: 4, 30, 9, 27, 30
+
+   1, "V_LS sized down to about 1.0 V puts Ron at 4.3 to 4.9% per 10 mV, and
+   the mismatch statistic near 14.5%.", high, "V_LS sized for the sign-off
+   corners, falling at the top levels only at the vdd-max, vhv-min crossing
+   (2.3, 2.4).", "grats size computes the statistic from the fitted Ron*W
+   table at tt (2.85% per 10 mV at the solved drive of 1.05 V). It gives 6.1%
+   median and 6.6% at the 95th percentile with the follower at its 2.5 mV
+   budget, so the row is not met before layout and the follower must stay
+   under about 1 mV (test_mismatch_row_before_layout, an expected failure).
+   The mc bench and the crossing run are not built yet."
+   2, "At the crossing the I_LS source has 0.2 V and sags, and a 40 dB loop
+   adds gain error.", high, "H3 at 50 dB, source sag budgeted, cascode where
+   H1 leaves room (2.3, 2.4).", "grats size finds no stack that meets H1 at
+   slow and cold with a cascoded source (0.30 V) and takes a simple one
+   (0.20 V), with 23 mV of H1 margin there. The source, the follower and the
+   ron bench on the real driver are the next issues."
+   3, "A resistor-sized shift fails H1 at its high corner and Ron at its low
+   one.", high, "A diode stack, at most a small trim, resistor corners in H1
+   (2.2, 2.3).", "grats size tries trims of 0, 5 and 10 kohm at +-20% and
+   takes none. H1 and Ron are judged at the trim's corners
+   (test_h1_holds_where_required, test_width_three_percent_under_fails_ron)."
+   4, "The 0.86% ceiling leaves out the spread, the three levels and the
+   sampling spread.", medium, "0.65% per path (2.4).", "grats size draws all
+   three, with the 1% nominal spread, over 2000 repeats of 40 samples, and a
+   second numpy computation agrees within 5% (test_mismatch_second_computation_agrees,
+   test_statistic_against_range_constants)."
+   5, "A 1/0.15 replica has 21.5 mV of Vgs sigma, and a wide one drops too
+   little.", high, "A stack of two wide replicas in one well on c (2.2,
+   2.4).", "grats size solves 2 x 80/0.15 um at 3 uA. The Pelgrom table of
+   grats fit gives 1.93 mV for it, and a 40-instance tt_mm run of the stack
+   gives 2.42 mV, a 20% disagreement that grats size prints (an expected
+   failure of test_equations_agree_with_ngspice)."
+
+4. CI time
 ==========
 
 The whole .ci/run is timed on the machine that runs it, and the time is

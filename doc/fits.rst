@@ -15,7 +15,8 @@ corner. The runs go to a worker pool with one thread each, in a run folder of
 their own, and a progress line counts the corners. SKY130 uses
 ``sky130.lib.spice`` of the combined models. SG13G2 uses the kit's OSDI
 models with ``cornerMOSlv.lib`` and ``cornerMOShv.lib``. The corners are those
-of the specification and the crossings, as listed below.
+of the specification and the crossings, as listed below. On SKY130 the
+Pelgrom table is one more run of the pool.
 
 =========  =======  ======
 Corner     Process  T (C)
@@ -47,6 +48,14 @@ Replica Vgs      diode-connected, 1 um wide, four lengths, 2 to 26 uA, Vsb on   
                  a grid; inverse EKV with a series term and DIBL
 3.3 V PMOS       W/L = 2/1 from vhv; gm/I and the Vsd at which the current is   none (table)
                  95% of its value at 1.2 V, at 2.5, 5, 10 and 20 uA
+Ron*W table      the triode sweep of the switch's own length kept as a table,   none (table)
+                 Vgs from 0.6 V in 50 mV steps, for grats size near threshold
+Body-tied        diode-connected, 8 fingers of 5 um at L = 0.15 um, 0.5 to      10 mV worst
+replica          20 uA, Vsb on a grid; the same inverse EKV
+Replica stack    two such replicas in one well on their bottom node, 1 to       15 mV worst
+                 10 uA, against the stack drop from the body-tied fit
+Pelgrom table    tt_mm, 40 pairs each of six sizes at L = 0.15 um (seed 7):     none (table)
+                 diode Vgs at 0.3 uA/um and triode Ron at Vgs = 1.2 V
 ===============  =============================================================  ============
 
 A fit whose worst residual is above its limit stops ``grats fit`` with an

@@ -17,6 +17,23 @@ def main():
     """Grats crosspoint tile generator."""
 
 
+def compare_with(command, against, data):
+    """Exit 2 on an unreadable committed file and 1 on any difference from the fresh data."""
+    from grats import fit as fitter
+
+    try:
+        committed = json.loads(Path(against).read_text())
+    except json.JSONDecodeError as error:
+        click.echo(f"grats {command}: {against} is not readable JSON ({error})", err=True)
+        sys.exit(2)
+    found = fitter.differences(committed, json.loads(json.dumps(fitter.round_floats(data))))
+    for line in found[:20]:
+        click.echo(f"grats {command}: differs at {line}", err=True)
+    if found:
+        click.echo(f"grats {command}: {len(found)} differences from {against}", err=True)
+        sys.exit(1)
+
+
 @main.command()
 @click.option("--kit", "kit_name", required=True, help="sky130A or ihp-sg13g2")
 @click.option("--ports", default="4x4", show_default=True, help="rows x columns")
@@ -50,21 +67,51 @@ def fit(kit_name, out, jobs, against):
         click.echo(f"grats fit: {error}", err=True)
         sys.exit(2)
     if against:
-        try:
-            committed = json.loads(Path(against).read_text())
-        except json.JSONDecodeError as error:
-            click.echo(f"grats fit: {against} is not readable JSON ({error})", err=True)
-            sys.exit(2)
-        found = fitter.differences(committed, json.loads(json.dumps(fitter.round_floats(data))))
-        for line in found[:20]:
-            click.echo(f"grats fit: differs at {line}", err=True)
-        if found:
-            click.echo(f"grats fit: {len(found)} differences from {against}", err=True)
-            sys.exit(1)
+        compare_with("fit", against, data)
         click.echo(f"{against} agrees with a fresh fit within 0.5%")
         return
     path = fitter.write(data, out or f"fits/{kit_name}.json")
     click.echo(f"wrote {path}")
+
+
+@main.command()
+@click.option("--kit", "kit_name", required=True, help="sky130A")
+@click.option("--ports", default="4x4", show_default=True, help="rows x columns")
+@click.option("--ron", required=True, help="Ron limit, ohm")
+@click.option("--flat", required=True, help="flatness limit, such as 10%")
+@click.option("--iso", required=True, help="isolation at a frequency, such as 50dB@100MHz")
+@click.option("--bw", required=True, help="bandwidth, such as 400MHz")
+@click.option("--out", type=click.Path(dir_okay=False), help="output file (default sizes/KIT.json)")
+@click.option("--jobs", type=click.IntRange(1, 64), help="ngspice runs at once (default: cores)")
+@click.option("--against", type=click.Path(dir_okay=False), help="compare the fresh solve with this file")
+def size(kit_name, ports, ron, flat, iso, bw, out, jobs, against):
+    """Series, shunt and level-shift sizes from the fits, checked in ngspice."""
+    import os
+    import tempfile
+
+    from grats import size as sizer
+
+    try:
+        if against and not Path(against).is_file():
+            raise sizer.SizeError(f"no file {against} to compare with")
+        with tempfile.TemporaryDirectory(prefix="grats-size-") as folder:
+            data = sizer.size_kit(kit_name, ports, ron, flat, iso, bw, folder, jobs or os.cpu_count() or 1)
+    except (sizer.SizeError, RuntimeError) as error:
+        click.echo(f"grats size: {error}", err=True)
+        sys.exit(2)
+    for line in sizer.report(data):
+        click.echo(line)
+    failures = sizer.check_failures(data)
+    if against:
+        compare_with("size", against, data)
+        click.echo(f"{against} agrees with a fresh solve within 0.5%; {len(failures)} disagreements over the "
+                   "check limits are recorded in it")
+        return
+    path = sizer.write(data, out or f"sizes/{kit_name}.json")
+    click.echo(f"wrote {path}")
+    if failures:
+        click.echo(f"grats size: {len(failures)} disagreements between the equations and ngspice", err=True)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

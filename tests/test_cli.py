@@ -62,9 +62,9 @@ def test_sg13g2_build_writes_views(tmp_path):
 def test_only_built_commands_offered():
     result = run("--help")
     assert result.exit_code == 0
-    for missing in ("size", "verify"):
-        assert f"  {missing} " not in result.output
-    assert "  build " in result.output and "  fit " in result.output
+    assert "  verify " not in result.output
+    for built in ("build", "fit", "size"):
+        assert f"  {built} " in result.output
 
 
 def test_parse_ports():

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import re
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
@@ -41,7 +42,8 @@ def test_netlist_sizes_equal_description(sky130, built_sky130):
         nets, model, width, length, fingers = found[device.name]
         assert nets == [device.drain.name, device.gate.name, device.source.name, device.bulk.name]
         assert (model, width, length, fingers) == (device.model, device.width, device.length, device.fingers)
-    assert found["Ms1"][2:] == (110.0, 0.15, 20)
+    sizes = tswitch.kit_sizes(sky130)
+    assert found["Ms1"][2:] == (sizes.series_width, 0.15, sizes.series_fingers)
     assert found["Msh"][0] == ["mid", "drv2", "vss", "vss"]
 
 
@@ -64,7 +66,7 @@ def gate_widths(gds):
 
 def test_drawn_gates_match_description(sky130, built_sky130):
     widths = gate_widths(built_sky130 / "gds" / "tswitch.gds")
-    sizes = tswitch.Sizes()
+    sizes = tswitch.kit_sizes(sky130)
     assert len(widths) == 2 * sizes.series_fingers + sizes.shunt_fingers
     assert sum(widths) == pytest.approx(2 * sizes.series_width + sizes.shunt_width)
 
@@ -83,13 +85,13 @@ def test_labels_on_metal(sky130, built_sky130):
 
 def test_off_grid_width_refused(sky130):
     with pytest.raises(ValueError):
-        tswitch.build(sky130, tswitch.Sizes(series_width=110.003))
+        tswitch.build(sky130, replace(tswitch.kit_sizes(sky130), series_width=110.003))
     with pytest.raises(ValueError):
-        tswitch.describe(sky130, tswitch.Sizes(series_length=0.1))
+        tswitch.describe(sky130, replace(tswitch.kit_sizes(sky130), series_length=0.1))
 
 
 def test_series_ron_against_hand_calculation(sky130, built_sky130, tmp_path, needs_ngspice):
-    sizes = tswitch.Sizes()
+    sizes = tswitch.kit_sizes(sky130)
     hand = 2 * RON_W_TABLE[("tt", 27, 1.80)][1] / sizes.series_width
     log = ngspice.run(finger_decks.cell_ron(sky130, built_sky130 / "spice" / "tswitch.spice", 0.9, 1.34), tmp_path, sky130)
     ron = ngspice.printed(log, ["ron"])["ron"]

@@ -12,23 +12,38 @@ PORTS = ["row", "col", "mid", "drv1", "drv2", "vss"]
 
 @dataclass(frozen=True)
 class Sizes:
-    series_width: float = 110.0    # um per series device
-    series_fingers: int = 20
-    series_length: float = 0.15
-    shunt_width: float = 10.0
-    shunt_fingers: int = 2
-    shunt_length: float = 0.15
+    series_width: float            # um per series device
+    series_fingers: int
+    series_length: float
+    shunt_width: float
+    shunt_fingers: int
+    shunt_length: float
 
 
+# kits that grats size does not solve yet
 KIT_SIZES = {
-    "sky130": Sizes(),
-    "ihp":    Sizes(series_width=64.0, series_fingers=16, series_length=0.13,
-                    shunt_width=8.0, shunt_fingers=2, shunt_length=0.13),
+    "ihp": Sizes(series_width=64.0, series_fingers=16, series_length=0.13,
+                 shunt_width=8.0, shunt_fingers=2, shunt_length=0.13),
 }
 
 
+def kit_sizes(kit):
+    """The committed sizes of grats size, or the fixed sizes of a kit that it does not solve yet."""
+    from grats.size import load_sizes
+
+    data = load_sizes(kit.NAME)
+    if data is None:
+        if kit.FAMILY not in KIT_SIZES:
+            raise ValueError(f"{kit.NAME} has no sizes/{kit.NAME}.json; run grats size first")
+        return KIT_SIZES[kit.FAMILY]
+    series, shunt = data["series"], data["shunt"]
+    return Sizes(series_width=series["width_um"], series_fingers=series["fingers"],
+                 series_length=series["length_um"], shunt_width=shunt["width_um"],
+                 shunt_fingers=shunt["fingers"], shunt_length=shunt["length_um"])
+
+
 def describe(kit, sizes=None, name="tswitch"):
-    sizes = sizes or KIT_SIZES[kit.FAMILY]
+    sizes = sizes or kit_sizes(kit)
     if sizes.series_length < kit.SWITCH_LENGTH_MIN or sizes.shunt_length < kit.SWITCH_LENGTH_MIN:
         raise ValueError("a switch length is under the kit minimum")
     row, col, mid, drv1, drv2, vss = (Net(port) for port in PORTS)
@@ -42,7 +57,7 @@ def describe(kit, sizes=None, name="tswitch"):
 
 
 def build(kit, sizes=None, name="tswitch"):
-    sizes = sizes or KIT_SIZES[kit.FAMILY]
+    sizes = sizes or kit_sizes(kit)
     cell = describe(kit, sizes, name)
     {"sky130": draw_sky130, "ihp": draw_sg13g2}[kit.FAMILY](cell, sizes)
     return cell

@@ -15,11 +15,12 @@ import numpy as np
 
 from grats import kits, ngspice
 from grats.fit import decks
-from grats.fit.equations import (TRIODE_KEYS, FitError, fit_junction, fit_replica, fit_ron_w, flatness,
-                                 junction_cap, pmos_points, ron_w, split_constant)
+from grats.fit.equations import (REPLICA_KEYS, TRIODE_KEYS, FitError, fit_junction, fit_replica, fit_ron_w, flatness,
+                                 junction_cap, pmos_points, replica_vgs, ron_w, split_constant)
 
 TRIODE_LIMIT_PCT = 3.0
 REPLICA_LIMIT_MV = 10.0
+STACK_LIMIT_MV = 15.0
 CAP_LIMIT_PCT = 3.0
 CAP_FROM_V = 0.2
 I_LS = 5e-6
@@ -76,6 +77,17 @@ def fit_corner(kit, folder, temp_c):
     result["triode"] = {f"{length:g}": data for length, data in zip(fit["switch_lengths"], per_length)}
     result["series"] = split_constant(fit["switch_lengths"], per_length)
 
+    # Ron*W of the switch's own length as a table, for sizing near threshold where the fit is not used
+    gates, bodies = np.unique(np.round(vgs, 6)), np.unique(np.round(vsb, 6))
+    ron = 0.0025 / np.abs(triode["i(vds0)"]) * finger
+    grid = {(round(g, 6), round(b, 6)): r for g, b, r in zip(vgs, vsb, ron)}
+    try:
+        table = [[float(grid[(g, b)]) for g in gates] for b in bodies]
+    except KeyError:
+        raise FitError("the triode sweep is not a full grid of Vgs and Vsb") from None
+    result["triode_table"] = {"vgs_v": [float(g) for g in gates], "vsb_v": [float(b) for b in bodies],
+                              "ron_w_ohm_um": table}
+
     # replica
     replica = read_table(folder / "replica.txt")
     current, source = replica["i(vsense)"], replica["v(r)"]
@@ -83,6 +95,11 @@ def fit_corner(kit, folder, temp_c):
     for k, length in enumerate(fit["replica_lengths"]):
         data = fit_replica(current / fit["replica_width"], source, replica[f"v(q{k})"] - source, temp_c, REPLICA_LIMIT_MV)
         result["replica"][f"{length:g}"] = data
+
+    # body-tied replica finger and the reference stack
+    tied = fit.get("body_tied")
+    if tied:
+        result["body_tied"] = fit_body_tied(tied, folder, temp_c)
 
     # OFF capacitances per um
     caps = read_table(folder / "caps.txt")
@@ -110,6 +127,37 @@ def fit_corner(kit, folder, temp_c):
     result["pmos"] = {"w_um": width, "l_um": length,
                       "points": pmos_points(vsg, vsd, np.abs(pmos["i(vsd)"]), fit["pmos_currents"])}
     return result
+
+
+def stack_drop(replica, density, count, temp_c, vsb=0.0):
+    """V_LS of a stack of body-tied replicas in one well on its bottom node: each one's Vsb is the drop below it."""
+    parameters = [replica[k] for k in REPLICA_KEYS]
+    below = np.zeros_like(np.asarray(density, dtype=float)) + vsb
+    total = 0.0
+    for _ in range(count):
+        drop = replica_vgs(density, below, temp_c, *parameters)
+        total = total + drop
+        below = below + drop
+    return total
+
+
+def fit_body_tied(tied, folder, temp_c):
+    finger = tied["finger"]
+    width = finger * tied["stack_fingers"]
+    sweep = read_table(folder / "tied.txt")
+    source = sweep["v(t)"]
+    replica = fit_replica(sweep["i(vfin)"] / width, source, sweep["v(qt)"] - source, temp_c, REPLICA_LIMIT_MV)
+
+    stack = read_table(folder / "stack.txt")
+    current, simulated = stack["i(vks)"], stack["v(k0)"]
+    modelled = stack_drop(replica, current / width, tied["stack_count"], temp_c)
+    worst = float(np.max(np.abs(modelled - simulated)) * 1000)
+    if worst > STACK_LIMIT_MV:
+        raise FitError(f"stack drop from the replica fit misses the simulation by {worst:.1f} mV")
+    return {"replica": replica,
+            "stack": {"finger_um": finger, "fingers": tied["stack_fingers"], "count": tied["stack_count"],
+                      "currents_a": [float(v) for v in current], "v_ls_v": [float(v) for v in simulated],
+                      "residual_mv": worst}}
 
 
 def replica_study(kit, corners):
@@ -143,19 +191,26 @@ def replica_study(kit, corners):
 # ----------------------------------------------------------------------------
 
 def run_corners(kit, folder, jobs, progress=sys.stderr):
+    """Fits per corner, and the Pelgrom table where the kit has a mismatch section."""
+    from grats.fit import mismatch
+
     corners = kit.FIT["corners"]
-    done, found = 0, {}
+    done, found, pelgrom = 0, {}, None
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(ngspice.run, decks.corner_deck(kit, process, temp), folder / name, kit, 600): name
                    for name, (process, temp) in corners.items()}
+        if kit.FIT.get("mismatch"):
+            futures[pool.submit(mismatch.fit_kit_mismatch, kit, folder / "mismatch")] = "mismatch"
         for future in as_completed(futures):
-            future.result()
+            result = future.result()
+            if futures[future] == "mismatch":
+                pelgrom = result
             done += 1
-            print(f"\rgrats fit {kit.NAME}: {done}/{len(corners)} corners", end="", file=progress, flush=True)
+            print(f"\rgrats fit {kit.NAME}: {done}/{len(futures)} runs", end="", file=progress, flush=True)
     print(file=progress)
     for name, (_, temp) in corners.items():
         found[name] = fit_corner(kit, folder / name, temp)
-    return found
+    return found, pelgrom
 
 
 def fit_kit(kit_name, jobs=None, scratch=None):
@@ -164,8 +219,8 @@ def fit_kit(kit_name, jobs=None, scratch=None):
         raise FitError(f"{kit_name} has no fit set-up")
     jobs = jobs or max(1, min(len(kit.FIT["corners"]), os.cpu_count() or 1))
     with tempfile.TemporaryDirectory(prefix="grats-fit-", dir=scratch) as folder:
-        corners = run_corners(kit, Path(folder), jobs)
-    return {
+        corners, pelgrom = run_corners(kit, Path(folder), jobs)
+    data = {
         "generator": "grats fit (grats/fit), generated file, do not edit",
         "command": f"grats fit --kit {kit_name}",
         "kit": kit_name,
@@ -176,6 +231,9 @@ def fit_kit(kit_name, jobs=None, scratch=None):
         "corners": corners,
         "replica_flatness": replica_study(kit, corners),
     }
+    if pelgrom is not None:
+        data["mismatch"] = pelgrom
+    return data
 
 
 def write(data, path):

@@ -56,6 +56,20 @@ def corner_deck(kit, process, temp):
     lines += [f"Vhv hv 0 {kit.VHV}", "Vsg hv pg 1", "Vsd hv pd 1.2",
               device(kit, "P0", "pd pg hv hv", kit.HV_PMOS, width, length)]
 
+    # body-tied replica finger and a stack in one well on c
+    tied = fit.get("body_tied")
+    if tied:
+        finger = tied["finger"]
+        lines += ["Vt t 0 0", "Ifin 0 y 1u", "Vfin y 0 0", "Ftied 0 qt Vfin 1",
+                  "Istack 0 ks 1u", "Vks ks k0 0"]
+        width = finger * tied["stack_fingers"]
+        lines.append(device(kit, "RT", "qt qt t 0", kit.SWITCH, width, kit.SWITCH_LENGTH_MIN)
+                     .replace("nf=1", f"nf={tied['stack_fingers']}").replace("ng=1", f"ng={tied['stack_fingers']}"))
+        for k in range(tied["stack_count"]):
+            lower = f"k{k + 1}" if k + 1 < tied["stack_count"] else "0"
+            lines.append(device(kit, f"RS{k}", f"k{k} k{k} {lower} 0", kit.SWITCH, width, kit.SWITCH_LENGTH_MIN)
+                         .replace("nf=1", f"nf={tied['stack_fingers']}").replace("ng=1", f"ng={tied['stack_fingers']}"))
+
     start, stop, step = fit["vgs"]
     bottom, top, rise = fit["vsb"]
     first, last, increment = fit["replica_current"]
@@ -67,7 +81,14 @@ def corner_deck(kit, process, temp):
               "wrdata replica.txt i(vsense) v(r) " + " ".join(f"v(q{k})" for k in range(len(fit["replica_lengths"]))),
               "dc Vsd 0.05 1.5 0.05 Vsg 0.6 2.4 0.05",
               "wrdata pmos.txt v(pg) v(pd) i(vsd)",
-              "set appendwrite", "shell rm -f caps.txt"]
+              ]
+    if tied:
+        low, high, rise = tied["vsb"]
+        lines += [f"dc Ifin {tied['current'][0]} {tied['current'][1]} {tied['current'][2]} Vt {low} {high} {rise}",
+                  "wrdata tied.txt i(vfin) v(t) v(qt)",
+                  "dc Istack {} {} {}".format(*tied["stack_current"]),
+                  "wrdata stack.txt i(vks) v(k0)"]
+    lines += ["set appendwrite", "shell rm -f caps.txt"]
     for side in (1, 0):
         for level in levels:
             lines += [f"alterparam level={level:g}", f"alterparam drain={side}", "reset", "ac lin 1 1e6 1e6",

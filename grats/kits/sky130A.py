@@ -87,7 +87,7 @@ FIT = {
     "finger": 5.0,
     "sd_length": 0.18,
     "switch_lengths": [0.15, 0.3, 0.5],
-    "vgs": (0.9, 2.0, 0.1),
+    "vgs": (0.6, 2.0, 0.05),
     "vsb": (0.0, 1.8, 0.3),
     "cap_levels": (0.0, 2.0, 0.1),
     "replica_width": 1.0,
@@ -99,4 +99,51 @@ FIT = {
     "vdd": {"tt": 1.8, "ff_cold": 1.98},
     "h4": 1.98,
     "v_ls_max": 1.34,
+    "mismatch": True,
+    "body_tied": {"finger": 5.0, "current": (0.5e-6, 20e-6, 0.5e-6), "vsb": (0.0, 1.2, 0.2),
+                  "stack_fingers": 8, "stack_count": 2, "stack_current": (1e-6, 10e-6, 1e-6)},
+}
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+LIMITS = "signoff/sky130.limits.toml"
+SIZE = {
+    # vdd at its maximum with vhv at its minimum, and the two crossings at low supply
+    "crossings": {
+        "ss_cold":   {"process": "ss", "temp": -40, "vdd": 1.62, "vhv": 3.00, "h1": True},
+        "ff_hot":    {"process": "ff", "temp": 125, "vdd": 1.62, "vhv": 3.00, "h1": True},
+        "hv_hot":    {"process": "ss", "temp": 125, "vdd": 1.98, "vhv": 3.00, "h1": False, "ron": True},
+        "hv_cold":   {"process": "ss", "temp": -40, "vdd": 1.98, "vhv": 3.00, "h1": False, "ron": True},
+    },
+    "budget": {
+        "contacts_ohm":      4.2,      # extracted T-switch at tt less its schematic
+        "follower_offset_v": 0.02,
+        "source_vsd_v":      {"cascoded": 0.30, "simple": 0.20},
+        "h1_margin_v":       0.02,
+        "h4_v":              1.98,
+        "stack_sigma_v":     2.5e-3,
+        "i_ls_source_v":     1.0e-3,
+        "follower_v":        2.5e-3,
+        "nominal_spread":    0.01,
+        "mid_margin_db":     6.0,
+    },
+    # tile lines: seven pitches of 50 um on 3 um met3 at 0.047 ohm per square
+    "lines": {"pitches": 7, "pitch_um": 50.0, "width_um": 3.0, "sheet_ohm": 0.047},
+    "finger_um": 5.0,
+    "shunt_vgs_from": "vdd",
+    "replica": {"counts": [1, 2, 3], "fingers": [2, 4, 6, 8, 10, 12, 16, 20, 24],
+                "currents_a": [2e-6, 2.5e-6, 3e-6, 4e-6, 5e-6, 6e-6], "trims_ohm": [0.0, 5e3, 10e3],
+                "trim_tolerance": 0.2},
+    # row to mid wiring of the extracted T-switch (26.4 fF at 110 um) and the direct row to column coupling
+    "wiring_row_mid_f_per_um": 0.24e-15,
+    "wiring_row_col_f":        0.38e-15,
+    "wiring_ground_f_per_um":  0.6e-15,
+    # p-well to deep n-well junction of the kit's pw2dn diode at tt
+    "well_junction": {"cj_f_per_um2": 0.3824e-15, "mj": 0.33982, "pb_v": 0.58758,
+                      "cjsw_f_per_um": 0.3743e-15, "mjsw": 0.23357, "php_v": 0.5348},
+    "well_overhead_um": 0.57,
+    "cox_f_per_um2": 8.3e-15,      # 4.15 nm gate oxide
+    "well_diode": "sky130_fd_pr__model__parasitic__diode_pw2dn",
 }

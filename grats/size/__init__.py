@@ -1,0 +1,607 @@
+# ============================================================================
+# size/__init__.py
+# grats size: series, shunt and level-shift sizes from the fits
+# ============================================================================
+
+import json
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from grats import kits
+from grats.fit.equations import REPLICA_KEYS, replica_vgs
+from grats.size import equations as eq
+from grats.size import mismatch
+from grats.size.equations import SizeError
+
+ROOT = Path(__file__).resolve().parents[2]
+GENERATOR = "grats size (grats/size), generated file, do not edit"
+
+
+# ----------------------------------------------------------------------------
+# Specification on the command line
+# ----------------------------------------------------------------------------
+
+UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
+NUMBER = r"([0-9]+(?:\.[0-9]*)?|\.[0-9]+)"
+
+
+def frequency(text, option):
+    match = re.fullmatch(NUMBER + r"\s*([kKmMgG]?[hH][zZ])", text or "")
+    if not match or float(match[1]) <= 0:
+        raise SizeError(f"malformed {option} '{text}' (expected a positive frequency such as 400MHz)")
+    return float(match[1]) * UNITS[match[2].lower()]
+
+
+def parse_spec(ron, flat, iso, bw):
+    match = re.fullmatch(NUMBER + r"\s*(ohm)?", ron or "")
+    if not match or float(match[1]) <= 0:
+        raise SizeError(f"malformed --ron '{ron}' (expected a positive resistance in ohm such as 50)")
+    ron_ohm = float(match[1])
+    match = re.fullmatch(NUMBER + r"%", flat or "")
+    if not match or not 0 < float(match[1]) < 100:
+        raise SizeError(f"malformed --flat '{flat}' (expected a percentage such as 10%)")
+    flat_pct = float(match[1])
+    match = re.fullmatch(NUMBER + r"dB@(.+)", iso or "")
+    if not match or float(match[1]) <= 0:
+        raise SizeError(f"malformed --iso '{iso}' (expected dB at a frequency such as 50dB@100MHz)")
+    return {"ron_ohm": ron_ohm, "flatness_pct": flat_pct, "isolation_db": float(match[1]),
+            "isolation_hz": frequency(match[2], "--iso"), "bandwidth_hz": frequency(bw, "--bw")}
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def load_kit(kit_name):
+    try:
+        kit = kits.load(kit_name)
+    except kits.KitError as error:
+        raise SizeError(str(error)) from None
+    if not hasattr(kit, "SIZE"):
+        raise SizeError(f"{kit_name}: grats size is not built for this kit yet")
+    return kit
+
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"no {what} file {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SizeError(f"{path} is not readable JSON ({error})") from None
+
+
+def read_limits(kit):
+    path = ROOT / kit.LIMITS
+    if not path.is_file():
+        raise SizeError(f"no limits file {path}")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path} is not readable TOML ({error})") from None
+    rows = {row["name"]: row for row in limits.get("spec", [])}
+    if "isolation_mid" not in rows or not limits.get("corner"):
+        raise SizeError(f"{path} has no corners or no isolation_mid row")
+    return limits, rows
+
+
+def fit_corner_of(fits, process, temp):
+    for name, condition in fits["conditions"]["corners"].items():
+        if condition["process"] == process and condition["temp_c"] == temp:
+            return name
+    raise SizeError(f"the fits hold no corner at {process} {temp} C")
+
+
+def sizing_points(kit, fits, limits):
+    """Sign-off corners of the limits file, then the kit's crossings."""
+    points = {}
+    for corner in limits["corner"]:
+        points[corner["name"]] = {"process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"],
+                                  "vhv": corner["params"]["vhv"], "res": corner.get("res"), "h1": True,
+                                  "signoff": True}
+    for name, crossing in kit.SIZE["crossings"].items():
+        points[name] = dict(crossing, res=None, signoff=False)
+    for point in points.values():
+        point["fit"] = fit_corner_of(fits, point["process"], point["temp"])
+    return points
+
+
+def lines_ohm(kit):
+    lines = kit.SIZE["lines"]
+    return lines["pitches"] * lines["pitch_um"] / lines["width_um"] * lines["sheet_ohm"]
+
+
+# ----------------------------------------------------------------------------
+# Replica stack
+# ----------------------------------------------------------------------------
+
+def pelgrom_sigma(pelgrom, width_um, length_um, fingers, key):
+    """Single-device sigma: the single-finger pairs at the finger width, over sqrt(fingers).
+
+    The kit draws one mismatch per instance and scales it with the finger, so
+    a wide device of many fingers does not follow A / sqrt(W L) of its total
+    area. The single-finger sigma sqrt(W L) is taken along log(W L) and held
+    flat past the ends of the table.
+    """
+    rows = sorted((row for row in pelgrom["sizes"] if row["nf"] == 1), key=lambda row: row["w"] * row["l"])
+    if len(rows) < 2:
+        raise SizeError("the Pelgrom table holds fewer than two single-finger sizes")
+    finger = width_um / fingers
+    areas = np.log([row["w"] * row["l"] for row in rows])
+    products = [row[key] * math.sqrt(row["w"] * row["l"]) for row in rows]
+    product = float(np.interp(math.log(finger * length_um), areas, products))
+    return product / math.sqrt(finger * length_um) / math.sqrt(fingers)
+
+
+def stack_sigma(pelgrom, stack, replica=None, temp_c=27):
+    """Vgs sigma of the stack (V). The well on c lets each replica's error raise the Vsb, and so the Vgs, of those above."""
+    single = pelgrom_sigma(pelgrom, stack["width_um"], stack["length_um"], stack["fingers"], "sigma_vgs_mv") * 1e-3
+    lift = 0.0
+    if replica is not None and stack["count"] > 1:
+        density = stack["i_ls_a"] / stack["width_um"]
+        below = eq.v_ls(replica, dict(stack, count=1, trim_ohm=0.0), temp_c)
+        step = 1e-3
+        parameters = [replica[k] for k in REPLICA_KEYS]
+        lift = float((replica_vgs(density, below + step, temp_c, *parameters)
+                      - replica_vgs(density, below - step, temp_c, *parameters)) / (2 * step))
+    weights = [(1 + lift) ** (stack["count"] - 1 - k) for k in range(stack["count"])]
+    return single * math.sqrt(sum(w * w for w in weights))
+
+
+def tied_replica(fits, points):
+    tt = "tt" if "tt" in points else sorted(points)[0]
+    return fits["corners"][points[tt]["fit"]]["body_tied"]["replica"]
+
+
+def stack_range(kit, fits, point, stack):
+    """(least, greatest) V_LS over the trim's resistor corners at one point."""
+    tied = fits["corners"][point["fit"]]["body_tied"]["replica"]
+    tolerance = kit.SIZE["replica"]["trim_tolerance"]
+    values = [eq.v_ls(tied, stack, point["temp"], factor) for factor in (1 - tolerance, 1, 1 + tolerance)]
+    return min(values), max(values)
+
+
+def judge_stack(kit, fits, points, budget, stack, source):
+    """Figures of one candidate stack, or None where it breaks H1, H4 or its sigma budget."""
+    if stack_sigma(fits["mismatch"], stack, tied_replica(fits, points)) > budget["stack_sigma_v"]:
+        return None
+    found = {}
+    for name, point in points.items():
+        low, high = stack_range(kit, fits, point, stack)
+        room = eq.h1_room(point, budget, source)
+        if point["h1"] and high > room - budget["h1_margin_v"]:
+            return None
+        if high + budget["follower_offset_v"] > budget["h4_v"]:
+            return None
+        found[name] = (low, high, room)
+    return found
+
+
+def choose_stack(kit, fits, points, budget, ron_limit):
+    """The stack that needs the narrowest series pair where Ron must hold; a cascoded source is preferred on a tie."""
+    grid = kit.SIZE["replica"]
+    finger = kit.SIZE["finger_um"]
+    best, tried = None, 0
+    for source in ("cascoded", "simple"):
+        for count in grid["counts"]:
+            for fingers in grid["fingers"]:
+                for current in grid["currents_a"]:
+                    for trim in grid["trims_ohm"]:
+                        stack = {"count": count, "fingers": fingers, "finger_um": finger,
+                                 "width_um": fingers * finger, "length_um": kit.SWITCH_LENGTH_MIN,
+                                 "i_ls_a": current, "trim_ohm": trim, "source": source}
+                        tried += 1
+                        found = judge_stack(kit, fits, points, budget, stack, source)
+                        if found is None:
+                            continue
+                        try:
+                            widths = series_widths(fits, points, budget, found, ron_limit)
+                        except SizeError:
+                            continue    # drive off the Ron*W table: no Ron known, so not a candidate
+                        needed = max(widths[name] for name in ron_points(points))
+                        score = (-round(needed, 1), source == "cascoded", -trim, -count * stack["width_um"], -current)
+                        if best is None or score > best[0]:
+                            best = (score, stack, found)
+    if best is None:
+        raise SizeError(f"no replica stack of {tried} candidates meets H1, H4 and its sigma budget")
+    return dict(best[1], candidates=tried), best[2]
+
+
+# ----------------------------------------------------------------------------
+# Series and shunt
+# ----------------------------------------------------------------------------
+
+def top_drive(point, budget, low, room):
+    """Gate drive of the series pair at the top level: V_LS, cut by the source's compliance, less the follower offset."""
+    return eq.drive_at_top(low, room) - budget["follower_offset_v"]
+
+
+def ron_points(points):
+    """Where the Ron limit must hold: the sign-off corners and vdd at its maximum with vhv at its minimum."""
+    return [name for name, point in points.items() if point["signoff"] or point.get("ron")]
+
+
+def series_widths(fits, points, budget, ranges, ron_limit, body_tied=True):
+    widths = {}
+    for name, point in points.items():
+        low, _, room = ranges[name]
+        triode = fits["corners"][point["fit"]]["triode_table"]
+        vsb = 0.0 if body_tied else 0.9 * point["vdd"]
+        widths[name] = eq.width_needed(triode, top_drive(point, budget, low, room), vsb, budget, ron_limit)
+    return widths
+
+
+def solve_series(kit, fits, points, budget, ranges, ron_limit):
+    widths = series_widths(fits, points, budget, ranges, ron_limit)
+    worst_name, needed = eq.worst({name: widths[name] for name in ron_points(points)})
+    fingers = max(2, 2 * math.floor(needed / kit.SIZE["finger_um"] / 2))
+    finger = math.ceil(needed / fingers / 0.005 - 1e-9) * 0.005
+    return {"width_um": round(fingers * finger, 3), "fingers": fingers, "finger_um": round(finger, 3),
+            "length_um": kit.SWITCH_LENGTH_MIN, "needed_um": needed, "worst": worst_name, "needed_by": widths}
+
+
+def off_coupling(kit, fits, point, width_um, body_tied):
+    drain = fits["corners"][point["fit"]]["off_caps"]["drain"]
+    level = 0.1 * point["vdd"]
+    return eq.coupling_row_mid(drain, width_um, level, kit.SIZE["wiring_row_mid_f_per_um"], body_tied)
+
+
+def shunt_ron_w(fits, point):
+    triode = fits["corners"][point["fit"]]["triode_table"]
+    return eq.ron_w_at(triode, point["vdd"], 0.0)
+
+
+def solve_shunt(kit, fits, points, budget, series_width, iso_mid_db, frequency_hz, body_tied=True):
+    """Smallest shunt that holds mid the margin below the isolation_mid row at every point."""
+    target = 10 ** (-(iso_mid_db + budget["mid_margin_db"]) / 20)
+    needed = {}
+    for name, point in points.items():
+        coupling = off_coupling(kit, fits, point, series_width, body_tied)
+        x = target / math.sqrt(1 - target * target)
+        shunt_max = x / (2 * math.pi * frequency_hz * coupling)
+        needed[name] = shunt_ron_w(fits, point) / shunt_max
+    worst_name, width = eq.worst(needed)
+    fingers = max(2, 2 * math.ceil(width / kit.SIZE["finger_um"] / 2))
+    finger = math.ceil(width / fingers / 0.005 - 1e-9) * 0.005
+    return {"width_um": round(fingers * finger, 3), "fingers": fingers, "finger_um": round(finger, 3),
+            "length_um": kit.SWITCH_LENGTH_MIN, "needed_um": width, "worst": worst_name, "needed_by": needed}
+
+
+def well_geometry(kit, series):
+    """Drawn extent of the series row (row, mid, col, mid regions) grown to the isolated p-well's edge."""
+    regions = 2 * series["fingers"] + 1
+    length = regions * 0.36 + 2 * series["fingers"] * series["length_um"]
+    height = series["finger_um"] + 0.27 + 0.33
+    grow = 2 * kit.SIZE["well_overhead_um"]
+    x, y = length + grow, height + grow
+    return {"area_um2": x * y, "perimeter_um": 2 * (x + y)}
+
+
+# ----------------------------------------------------------------------------
+# Figures per point
+# ----------------------------------------------------------------------------
+
+def junction_at(drain, width_um, reverse_v):
+    junction = drain["junction"]
+    return width_um * float(eq.junction_cap(reverse_v, junction["cj0_f_per_um"], junction["pb_v"], junction["m"]))
+
+
+def overlap_at(drain, width_um, level):
+    return width_um * float(np.interp(level, drain["levels_v"], drain["overlap_f_per_um"]))
+
+
+def point_figures(kit, fits, point, budget, stack_low, room, series, shunt, spec):
+    triode = fits["corners"][point["fit"]]["triode_table"]
+    drain = fits["corners"][point["fit"]]["off_caps"]["drain"]
+    vdd, width, narrow = point["vdd"], series["width_um"], shunt["width_um"]
+    channel = {}
+    for level in eq.levels(vdd):
+        room_here = point["vhv"] - level - budget["follower_offset_v"] - budget["source_vsd_v"][budget["source"]]
+        drive = min(stack_low, room_here) - budget["follower_offset_v"]
+        channel[f"{level:.4f}"] = 2 * eq.ron_w_at(triode, drive, 0.0) / width
+    ron = {level: value + budget["contacts_ohm"] + budget["lines_ohm"] for level, value in channel.items()}
+    top = min(stack_low, room) - budget["follower_offset_v"]
+
+    # OFF cell with its ports at 10% of vdd, mid held at 0 V by the shunt
+    low = 0.1 * vdd
+    coupling = off_coupling(kit, fits, point, width, True)
+    shunt_ohm = shunt_ron_w(fits, point) / narrow
+    c_mid_off = junction_at(drain, narrow, 0.0) + overlap_at(drain, 2 * width + narrow, 0.0)
+    iso_mid, iso = eq.off_figures(spec["isolation_hz"], shunt_ohm, coupling, c_mid_off, overlap_at(drain, width, low),
+                                  kit.SIZE["wiring_row_col_f"])
+
+    # ON cell at half of vdd, the gates following mid, the well junction on mid
+    well = well_geometry(kit, series)
+    c_well = eq.well_junction_f(well["area_um2"], well["perimeter_um"], kit.SIZE["well_junction"], 0.5 * vdd)
+    c_bridge = junction_at(drain, width, 0.0) + overlap_at(drain, width, 0.0) \
+        + width * series["length_um"] * kit.SIZE["cox_f_per_um2"] / 2
+    c_mid_on = c_well + junction_at(drain, narrow, 0.5 * vdd) + overlap_at(drain, narrow, 0.5 * vdd)
+    c_ground = kit.SIZE["wiring_ground_f_per_um"] * width
+    channel_top = 2 * eq.ron_w_at(triode, top, 0.0) / width
+    return {
+        "v_ls_v": stack_low, "h1_room_v": room, "drive_top_v": top,
+        "ron_ohm": ron, "ron_max_ohm": max(ron.values()), "channel_ohm": channel,
+        "flatness_pct": eq.flatness_pct(list(ron.values())),
+        "coupling_row_mid_f": coupling, "shunt_ohm": shunt_ohm, "isolation_mid_db": iso_mid, "isolation_db": iso,
+        "c_well_f": c_well, "c_bridge_f": c_bridge, "c_mid_on_f": c_mid_on, "c_row_f": c_ground,
+        "bandwidth_hz": eq.on_bandwidth_hz(channel_top, c_bridge, c_mid_on, c_ground),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Mismatch statistic
+# ----------------------------------------------------------------------------
+
+def mismatch_terms(fits, budget, stack, series, replica):
+    pelgrom = fits["mismatch"]
+    width, length, fingers = series["width_um"], series["length_um"], series["fingers"]
+    pair = pelgrom_sigma(pelgrom, width, length, fingers, "sigma_vgs_mv") * 1e-3 / math.sqrt(2)
+    pair_ron = pelgrom_sigma(pelgrom, width, length, fingers, "sigma_ron_pct") / 100 / math.sqrt(2)
+    terms = {"replica_stack": stack_sigma(pelgrom, stack, replica), "i_ls_source": budget["i_ls_source_v"],
+             "follower": budget["follower_v"], "series_pair": pair}
+    return terms, pair_ron
+
+
+def mismatch_row(fits, budget, stack, series, point, drive, repeats=2000):
+    terms, pair_ron = mismatch_terms(fits, budget, stack, series, fits["corners"][point["fit"]]["body_tied"]["replica"])
+    triode = fits["corners"][point["fit"]]["triode_table"]
+    first = mismatch.nonlinear(triode, drive, terms, pair_ron, budget["nominal_spread"], repeats=repeats)
+    sensitivity = eq.ron_sensitivity(triode, drive)
+    second, sigma = mismatch.linear(sensitivity, terms, pair_ron, budget["nominal_spread"], repeats=repeats)
+    return {"terms_v": terms, "series_pair_ron_rel": pair_ron,
+            "follower_for_row_v": follower_for_row(triode, drive, terms, pair_ron, budget, repeats), "sensitivity_per_10mv_pct": sensitivity * 0.01 * 100,
+            "sigma_path_pct": sigma * 100, "statistic": first, "second": second,
+            "disagreements": mismatch.agree(first, second), "repeats": repeats, "samples": 40}
+
+
+def follower_for_row(triode, drive, terms, pair_ron, budget, repeats, limit_pct=5.0):
+    """Largest follower offset sigma (V) that holds the 95th percentile of the statistic at the limit."""
+    def p95(sigma):
+        return mismatch.nonlinear(triode, drive, dict(terms, follower=sigma), pair_ron, budget["nominal_spread"],
+                                  repeats=repeats)["p95_pct"]
+
+    low, high = 0.0, 5e-3
+    if p95(low) > limit_pct:
+        return 0.0
+    for _ in range(12):
+        middle = (low + high) / 2
+        low, high = (middle, high) if p95(middle) <= limit_pct else (low, middle)
+    return low
+
+
+# ----------------------------------------------------------------------------
+# Whole solve
+# ----------------------------------------------------------------------------
+
+def solve(kit, fits, spec, limits, rows):
+    budget = dict(kit.SIZE["budget"], lines_ohm=lines_ohm(kit))
+    if "mismatch" not in fits:
+        raise SizeError("the fits hold no Pelgrom table (mismatch); run grats fit first")
+    fits = dict(fits, switch_length=kit.SWITCH_LENGTH_MIN)
+    points = sizing_points(kit, fits, limits)
+    stack, ranges = choose_stack(kit, fits, points, budget, spec["ron_ohm"])
+    budget["source"] = stack["source"]
+    series = solve_series(kit, fits, points, budget, ranges, spec["ron_ohm"])
+    iso_mid_db = rows["isolation_mid"]["min"]
+    shunt = solve_shunt(kit, fits, points, budget, series["width_um"], iso_mid_db, spec["isolation_hz"])
+
+    figures = {name: point_figures(kit, fits, point, budget, ranges[name][0], ranges[name][2], series, shunt, spec)
+               for name, point in points.items()}
+    for name, point in points.items():
+        low, high, room = ranges[name]
+        figures[name]["v_ls_high_v"] = high
+        figures[name]["h1_v"] = 0.9 * point["vdd"] + budget["follower_offset_v"] + high \
+            + budget["source_vsd_v"][stack["source"]]
+        figures[name]["h1_margin_v"] = room - high
+        figures[name]["h4_v"] = high + budget["follower_offset_v"]
+        figures[name]["h4_margin_v"] = budget["h4_v"] - figures[name]["h4_v"]
+
+    tt = "tt" if "tt" in points else sorted(points)[0]
+    row = mismatch_row(fits, budget, stack, series, points[tt], figures[tt]["drive_top_v"])
+    return {"spec": spec, "fits_mismatch": fits["mismatch"],
+            "points": points, "budget": budget, "stack": stack, "series": series, "shunt": shunt,
+            "well": well_geometry(kit, series), "figures": figures, "mismatch": row,
+            "comparison": bulk_comparison(kit, fits, points, budget, ranges, spec, iso_mid_db, series)}
+
+
+def bulk_comparison(kit, fits, points, budget, ranges, spec, iso_mid_db, series):
+    """Body tied against bulk on vss: width needed, device flatness with the stack, isolation_mid with the solved shunt."""
+    found = {}
+    for body_tied, label in ((True, "body_tied"), (False, "bulk_on_vss")):
+        widths = series_widths(fits, points, budget, ranges, spec["ron_ohm"], body_tied)
+        shunt = solve_shunt(kit, fits, points, budget, series["width_um"], iso_mid_db, spec["isolation_hz"], body_tied)
+        rows = {}
+        for name, point in points.items():
+            if not (point["signoff"] or name.startswith("hv_")):
+                continue
+            triode = fits["corners"][point["fit"]]["triode_table"]
+            low, _, room = ranges[name]
+            values = []
+            for level in eq.levels(point["vdd"]):
+                room_here = point["vhv"] - level - budget["follower_offset_v"] - budget["source_vsd_v"][budget["source"]]
+                drive = min(low, room_here) - budget["follower_offset_v"]
+                values.append(eq.ron_w_at(triode, drive, 0.0 if body_tied else level))
+            coupling = off_coupling(kit, fits, point, series["width_um"], body_tied)
+            shunt_ohm = shunt_ron_w(fits, point) / shunt["width_um"]
+            rows[name] = {"width_um": widths[name], "flatness_pct": eq.flatness_pct(values),
+                          "isolation_mid_db": eq.to_db(eq.mid_ratio(coupling, shunt_ohm, spec["isolation_hz"])),
+                          "shunt_um": shunt["width_um"]}
+        found[label] = rows
+    return found
+
+
+# ----------------------------------------------------------------------------
+# File
+# ----------------------------------------------------------------------------
+
+def command_line(kit_name, ports, ron, flat, iso, bw):
+    return f"grats size --kit {kit_name} --ports {ports} --ron {ron} --flat {flat} --iso {iso} --bw {bw}"
+
+
+def document(kit, spec, solved, checks, command):
+    return {"generator": GENERATOR, "command": command, "kit": kit.NAME, "spec": spec,
+            "budget": solved["budget"], "replica": solved["stack"], "series": solved["series"],
+            "shunt": solved["shunt"], "well": solved["well"], "points": solved["points"],
+            "figures": solved["figures"], "mismatch": solved["mismatch"], "comparison": solved["comparison"],
+            "checks": checks}
+
+
+def load_sizes(kit_name, path=None):
+    """The committed sizes file of a kit, or None where the kit has none."""
+    path = Path(path) if path else ROOT / "sizes" / f"{kit_name}.json"
+    if not path.is_file():
+        return None
+    data = read_json(path, "sizes")
+    if data.get("generator") != GENERATOR or data.get("kit") != kit_name:
+        raise SizeError(f"{path} was not written by grats size for {kit_name}")
+    return data
+
+
+# ----------------------------------------------------------------------------
+# ngspice checks
+# ----------------------------------------------------------------------------
+
+CHECK_LIMIT = 0.10
+SWEEP_LIMIT = 0.05
+
+
+def relative(equation, simulated):
+    return abs(equation - simulated) / abs(simulated) if simulated else math.inf
+
+
+def run_checks(kit, solved, folder, jobs):
+    """The solved point in ngspice at every point, the stack's mismatch and the width sweep at the worst corner."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from grats import ngspice
+    from grats.fit import mismatch as pairs
+    from grats.size import decks
+
+    folder = Path(folder)
+    points, figures, series = solved["points"], solved["figures"], solved["series"]
+    stack = solved["stack"]
+    worst_name = series["worst"]
+    worst = points[worst_name]
+    channel_room = eq.channel_budget(solved["budget"], solved["spec"]["ron_ohm"])
+    widths = [series["width_um"] * (0.90 + 0.02 * k) for k in range(11)]
+    drive = figures[worst_name]["drive_top_v"]
+    drives = [drive - 0.02, drive, drive + 0.02]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {name: pool.submit(ngspice.run, decks.point_deck(kit, solved, name, point, figures[name]),
+                                  folder / name, kit, 600)
+                for name, point in points.items()}
+        sweep = pool.submit(ngspice.run, decks.sweep_deck(kit, solved, worst, widths, drives), folder / "sweep", kit,
+                            600)
+        spread = pool.submit(pairs.stack_sigma, kit, folder / "stack", stack["width_um"], stack["fingers"],
+                             stack["length_um"], stack["count"], stack["i_ls_a"])
+        logs = {name: future.result() for name, future in runs.items()}
+        sweep_log, spread = sweep.result(), spread.result()
+
+    rows = []
+    for name, log in logs.items():
+        simulated = ngspice.printed(log, ["v_ls", "channel", "isolation_mid", "bandwidth"])
+        found = figures[name]
+        channel = found["channel_ohm"][f"{0.9 * points[name]['vdd']:.4f}"]
+        pairs_of = [("v_ls_v", found["v_ls_v"], simulated["v_ls"]),
+                    ("channel_ohm", channel, simulated["channel"]),
+                    ("isolation_mid_ratio", 10 ** (-found["isolation_mid_db"] / 20),
+                     10 ** (-simulated["isolation_mid"] / 20)),
+                    ("bandwidth_hz", found["bandwidth_hz"], simulated["bandwidth"])]
+        for quantity, equation, value in pairs_of:
+            rows.append({"point": name, "quantity": quantity, "equation": equation, "ngspice": value,
+                         "difference": relative(equation, value)})
+    sigma = solved["mismatch"]["terms_v"]["replica_stack"]
+    rows.append({"point": "tt_mm", "quantity": "stack_sigma_v", "equation": sigma,
+                 "ngspice": spread["sigma_mv"] * 1e-3, "difference": relative(sigma, spread["sigma_mv"] * 1e-3)})
+
+    names = [f"ron_{i}_{j}" for i in range(len(widths)) for j in range(len(drives))]
+    swept = ngspice.printed(sweep_log, names)
+    column = [swept[f"ron_{i}_1"] for i in range(len(widths))]
+    smallest = decks.smallest_passing(widths, column, channel_room)
+    return {"rows": rows, "over": [row for row in rows if row["difference"] > CHECK_LIMIT],
+            "sweep": {"point": worst_name, "widths_um": widths, "drives_v": drives,
+                      "ron_ohm": [[swept[f"ron_{i}_{j}"] for j in range(len(drives))] for i in range(len(widths))],
+                      "channel_limit_ohm": channel_room, "smallest_passing_um": smallest,
+                      "solved_um": series["needed_um"],
+                      "difference": None if smallest is None else relative(series["needed_um"], smallest)}}
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def size_kit(kit_name, ports, ron, flat, iso, bw, folder, jobs):
+    from grats import build as builder
+
+    spec = parse_spec(ron, flat, iso, bw)
+    try:
+        builder.parse_ports(ports)
+    except builder.BuildError as error:
+        raise SizeError(str(error)) from None
+    kit = load_kit(kit_name)
+    fits = read_json(ROOT / "fits" / f"{kit_name}.json", "fits")
+    limits, rows = read_limits(kit)
+    solved = solve(kit, fits, spec, limits, rows)
+    solved["replica"] = solved["stack"]
+    checks = run_checks(kit, solved, folder, jobs)
+    return document(kit, spec, solved, checks, command_line(kit_name, ports, ron, flat, iso, bw))
+
+
+def write(data, path):
+    from grats.fit import round_floats
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(round_floats(data), indent=1, sort_keys=True) + "\n")
+    return path
+
+
+def check_failures(data):
+    """Lines for every equation and ngspice disagreement over 10%, and a sweep over 5% or undecided."""
+    lines = [f"{row['point']} {row['quantity']}: equations {row['equation']:.4g}, ngspice {row['ngspice']:.4g} "
+             f"({row['difference'] * 100:.1f}%)" for row in data["checks"]["over"]]
+    sweep = data["checks"]["sweep"]
+    if sweep["difference"] is None:
+        lines.append(f"sweep at {sweep['point']}: no passing width inside the grid")
+    elif sweep["difference"] > SWEEP_LIMIT:
+        lines.append(f"sweep at {sweep['point']}: smallest passing {sweep['smallest_passing_um']:.1f} um against "
+                     f"{sweep['solved_um']:.1f} um solved ({sweep['difference'] * 100:.1f}%)")
+    return lines
+
+
+def report(data):
+    """The solved point, the H table and the disagreements, as printed lines."""
+    replica, series, shunt = data["replica"], data["series"], data["shunt"]
+    budget = data["budget"]
+    lines = [f"grats size {data['kit']}",
+             f"  replica stack   {replica['count']} x {replica['width_um']:g}/{replica['length_um']:g} um "
+             f"({replica['fingers']} fingers), I_LS {replica['i_ls_a'] * 1e6:g} uA, trim {replica['trim_ohm']:g} ohm, "
+             f"{replica['source']} I_LS source",
+             f"  series          {series['width_um']:g} um ({series['fingers']} x {series['finger_um']:g} um), "
+             f"needed {series['needed_um']:.1f} um at {series['worst']}",
+             f"  shunt           {shunt['width_um']:g} um ({shunt['fingers']} x {shunt['finger_um']:g} um), "
+             f"needed {shunt['needed_um']:.1f} um at {shunt['worst']}",
+             f"  contacts        {budget['contacts_ohm']:g} ohm, tile lines {budget['lines_ohm']:.2f} ohm",
+             "",
+             f"  {'point':<8} {'V_LS':>6} {'H1':>6} {'H1 m':>6} {'H4':>6} {'H4 m':>6} {'Ron max':>8} {'flat %':>7} "
+             f"{'iso_mid':>8} {'iso':>6} {'BW GHz':>7}"]
+    for name, found in data["figures"].items():
+        lines.append(f"  {name:<8} {found['v_ls_v']:6.3f} {found['h1_v']:6.3f} {found['h1_margin_v']:6.3f} "
+                     f"{found['h4_v']:6.3f} {found['h4_margin_v']:6.3f} {found['ron_max_ohm']:8.1f} "
+                     f"{found['flatness_pct']:7.2f} {found['isolation_mid_db']:8.1f} {found['isolation_db']:6.1f} "
+                     f"{found['bandwidth_hz'] / 1e9:7.2f}")
+    row = data["mismatch"]
+    lines += ["", f"  mismatch row at tt: median {row['statistic']['median_pct']:.2f}%, 95th percentile "
+                  f"{row['statistic']['p95_pct']:.2f}% against 5% ({row['repeats']} repeats of 40 samples), "
+                  f"{row['sigma_path_pct']:.2f}% per path; follower offset for the row "
+                  f"{row['follower_for_row_v'] * 1e3:.2f} mV"]
+    lines += ["", "  equations against ngspice, over 10%:"]
+    failures = check_failures(data)
+    lines += [f"    {line}" for line in failures] or ["    none"]
+    return lines

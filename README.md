@@ -22,7 +22,7 @@ Two commands are needed. Both run from the repository's root.
 | Command     | Result                                                          |
 |-------------|-----------------------------------------------------------------|
 | `make`      | installs the Python package in `.venv` and builds every kit     |
-| `make test` | runs the tests (pytest), the own rule scripts and the sign-off of every configuration |
+| `make test` | runs the tests (pytest), the fit and size comparisons, the own rule scripts and the sign-off of every configuration |
 
 CI runs `.ci/run`, which installs its packages, calls `make` and `make test`
 and prints `signoff/pending`.
@@ -36,13 +36,15 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## 4. Commands
 
-The commands below are built. `size` and `verify` are not built yet.
+The commands below are built. `verify` is not built yet, and `size` solves SKY130 only.
 
 | Command                                           | Result                            |
 |---------------------------------------------------|-----------------------------------|
 | `grats build --kit KIT --ports 4x4 --out DIR`     | SPICE, GDS and LEF of every built cell in DIR |
 | `grats fit --kit KIT`                             | `fits/KIT.json`: device fits per corner, from batch ngspice sweeps |
 | `grats fit --kit KIT --against FILE`              | a fresh fit compared with FILE within 0.5%, exit 1 on any difference |
+| `grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz` | `sizes/sky130A.json`: series, shunt and replica-stack sizes from the fits, checked in ngspice; exit 1 where equations and ngspice differ by more than 10% |
+| `grats size ... --against FILE`                   | a fresh solve compared with FILE within 0.5%, exit 1 on any difference |
 
 KIT is sky130A or ihp-sg13g2. Any other kit, or a malformed `--ports`, ends
 with a one-line error, exit code 2 and no output folder.
@@ -57,5 +59,6 @@ with a one-line error, exit code 2 and no output folder.
 | `rules/`             | own KLayout rule scripts for SG13G2                    |
 | `netlists/`, `lef/`  | committed views, held equal to the built ones          |
 | `fits/`              | fitted device data, written by `grats fit`             |
+| `sizes/`             | solved sizes, written by `grats size`                  |
 | `doc/`               | cell datasheets, figures, rule scripts, design reviews |
 | `tests/`             | pytest, with own inputs in `cases/` and fault patches in `faults/` |
