@@ -228,4 +228,6 @@ SKY130 T-switch            68 s       8
 ron and ac benches         104 s      8
 SG13G2 T-switch, rules     149 s      8
 grats fit                  206 s      8
+Parallel build repair      249 s      8
+grats size on SKY130       399 s      8
 =========================  =========  =====
