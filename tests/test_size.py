@@ -220,3 +220,12 @@ def test_h1_holds_where_required(committed):
         if point["h1"]:
             assert committed["figures"][name]["h1_margin_v"] >= committed["budget"]["h1_margin_v"], name
         assert committed["figures"][name]["h4_margin_v"] >= 0, name
+
+
+def test_fingers_reach_the_width_on_the_grid():
+    assert eq.fingers_for(202.2, 5.0, True) == (40, 5.055)
+    assert eq.fingers_for(21.8, 5.0, False) == (6, 3.635)
+    for at_least in (True, False):
+        count, finger = eq.fingers_for(100.001, 5.0, at_least)
+        assert count % 2 == 0 and count * finger >= 100.001
+        assert (finger >= 5.0) == at_least

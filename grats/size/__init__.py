@@ -239,9 +239,8 @@ def series_widths(fits, points, budget, ranges, ron_limit, body_tied=True):
 def solve_series(kit, fits, points, budget, ranges, ron_limit):
     widths = series_widths(fits, points, budget, ranges, ron_limit)
     worst_name, needed = eq.worst({name: widths[name] for name in ron_points(points)})
-    fingers = max(2, 2 * math.floor(needed / kit.SIZE["finger_um"] / 2))
-    finger = math.ceil(needed / fingers / 0.005 - 1e-9) * 0.005
-    return {"width_um": round(fingers * finger, 3), "fingers": fingers, "finger_um": round(finger, 3),
+    fingers, finger = eq.fingers_for(needed, kit.SIZE["finger_um"], True)
+    return {"width_um": round(fingers * finger, 3), "fingers": fingers, "finger_um": finger,
             "length_um": kit.SWITCH_LENGTH_MIN, "needed_um": needed, "worst": worst_name, "needed_by": widths}
 
 
@@ -266,9 +265,8 @@ def solve_shunt(kit, fits, points, budget, series_width, iso_mid_db, frequency_h
         shunt_max = x / (2 * math.pi * frequency_hz * coupling)
         needed[name] = shunt_ron_w(fits, point) / shunt_max
     worst_name, width = eq.worst(needed)
-    fingers = max(2, 2 * math.ceil(width / kit.SIZE["finger_um"] / 2))
-    finger = math.ceil(width / fingers / 0.005 - 1e-9) * 0.005
-    return {"width_um": round(fingers * finger, 3), "fingers": fingers, "finger_um": round(finger, 3),
+    fingers, finger = eq.fingers_for(width, kit.SIZE["finger_um"], False)
+    return {"width_um": round(fingers * finger, 3), "fingers": fingers, "finger_um": finger,
             "length_um": kit.SWITCH_LENGTH_MIN, "needed_um": width, "worst": worst_name, "needed_by": needed}
 
 
@@ -286,6 +284,15 @@ def well_geometry(kit, series):
 # Figures per point
 # ----------------------------------------------------------------------------
 
+def level_drives(point, budget, stack_low):
+    """(level, gate drive) over the nine levels: V_LS, cut where node a meets the source's compliance, less V_os."""
+    found = []
+    for level in eq.levels(point["vdd"]):
+        room = point["vhv"] - level - budget["follower_offset_v"] - budget["source_vsd_v"][budget["source"]]
+        found.append((level, min(stack_low, room) - budget["follower_offset_v"]))
+    return found
+
+
 def junction_at(drain, width_um, reverse_v):
     junction = drain["junction"]
     return width_um * float(eq.junction_cap(reverse_v, junction["cj0_f_per_um"], junction["pb_v"], junction["m"]))
@@ -299,11 +306,8 @@ def point_figures(kit, fits, point, budget, stack_low, room, series, shunt, spec
     triode = fits["corners"][point["fit"]]["triode_table"]
     drain = fits["corners"][point["fit"]]["off_caps"]["drain"]
     vdd, width, narrow = point["vdd"], series["width_um"], shunt["width_um"]
-    channel = {}
-    for level in eq.levels(vdd):
-        room_here = point["vhv"] - level - budget["follower_offset_v"] - budget["source_vsd_v"][budget["source"]]
-        drive = min(stack_low, room_here) - budget["follower_offset_v"]
-        channel[f"{level:.4f}"] = 2 * eq.ron_w_at(triode, drive, 0.0) / width
+    channel = {f"{level:.4f}": 2 * eq.ron_w_at(triode, drive, 0.0) / width
+               for level, drive in level_drives(point, budget, stack_low)}
     ron = {level: value + budget["contacts_ohm"] + budget["lines_ohm"] for level, value in channel.items()}
     top = min(stack_low, room) - budget["follower_offset_v"]
 
@@ -421,11 +425,8 @@ def bulk_comparison(kit, fits, points, budget, ranges, spec, iso_mid_db, series)
                 continue
             triode = fits["corners"][point["fit"]]["triode_table"]
             low, _, room = ranges[name]
-            values = []
-            for level in eq.levels(point["vdd"]):
-                room_here = point["vhv"] - level - budget["follower_offset_v"] - budget["source_vsd_v"][budget["source"]]
-                drive = min(low, room_here) - budget["follower_offset_v"]
-                values.append(eq.ron_w_at(triode, drive, 0.0 if body_tied else level))
+            values = [eq.ron_w_at(triode, drive, 0.0 if body_tied else level)
+                      for level, drive in level_drives(point, budget, low)]
             coupling = off_coupling(kit, fits, point, series["width_um"], body_tied)
             shunt_ohm = shunt_ron_w(fits, point) / shunt["width_um"]
             rows[name] = {"width_um": widths[name], "flatness_pct": eq.flatness_pct(values),

@@ -89,9 +89,13 @@ def width_needed(triode_fit, vgs, vsb, budget, ron_limit):
     return 2 * ron_w_at(triode_fit, vgs, vsb) / channel_budget(budget, ron_limit)
 
 
-def fingers_for(width_um, finger_target_um, grid_um=0.005):
-    """Finger count near the target finger width, and the finger width on the grid that reaches width_um."""
-    count = max(2, 2 * math.ceil(width_um / finger_target_um / 2))
+def fingers_for(width_um, finger_target_um, at_least_target, grid_um=0.005):
+    """Even finger count near the target finger width, and the finger width on the grid that reaches width_um.
+
+    With at_least_target the fingers are no narrower than the target, else no wider.
+    """
+    pick = math.floor if at_least_target else math.ceil
+    count = max(2, 2 * pick(width_um / finger_target_um / 2))
     finger = math.ceil(width_um / count / grid_um - 1e-9) * grid_um
     return count, round(finger, 3)
 
@@ -125,28 +129,6 @@ def to_db(ratio):
     if ratio <= 0 or not math.isfinite(ratio):
         raise SizeError(f"ratio {ratio} has no dB value")
     return -20 * math.log10(ratio)
-
-
-def isolation_db(coupling_f, shunt_ohm, frequency, row_col_f, port_ohm=50.0):
-    """Row to column of an OFF cell, 50 ohm ports: through mid held by the shunt, and the direct wiring."""
-    omega = 2 * math.pi * frequency
-    through_mid = mid_ratio(coupling_f, shunt_ohm, frequency) * omega * coupling_f * port_ohm / 2
-    direct = omega * row_col_f * port_ohm / 2
-    # S21 = 2 V(col) with the row at half the source
-    return to_db(2 * 0.5 * (through_mid + direct))
-
-
-# ----------------------------------------------------------------------------
-# ON path bandwidth by open-circuit time constants
-# ----------------------------------------------------------------------------
-
-def bandwidth_hz(ron_ohm, c_row_f, c_mid_f, c_col_f, port_ohm=50.0):
-    """Row, mid and column to ground; row-to-mid and mid-to-column junctions bypass the channel and are left out."""
-    half = ron_ohm / 2
-    r_row = port_ohm * (ron_ohm + port_ohm) / (ron_ohm + 2 * port_ohm)
-    r_mid = (port_ohm + half) / 2
-    tau = r_row * c_row_f + r_mid * c_mid_f + r_row * c_col_f
-    return 1 / (2 * math.pi * tau)
 
 
 def well_junction_f(area_um2, perimeter_um, junction, reverse_v):
