@@ -10,7 +10,7 @@ from pathlib import Path
 
 from grats import kits
 from grats.circuits import tswitch
-from grats.views import gds, lef, spice
+from grats.views import gds, lef, spice, wells
 
 SUPPORTED_PORTS = {(4, 4)}
 
@@ -56,6 +56,7 @@ def build(kit_name, ports_text, out):
             gds.write(cell, scratch / "gds" / f"{cell.name}.gds", kit)
             spice.write(cell, scratch / "spice" / f"{cell.name}.spice", kit)
             lef.write(cell, scratch / "lef" / f"{cell.name}.lef", kit)
+            wells.write(cell, scratch / "spice" / f"{cell.name}_wells.spice", kit)
         for path in sorted(scratch.rglob("*")):
             if path.is_file():
                 target = out / path.relative_to(scratch)

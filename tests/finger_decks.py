@@ -4,11 +4,12 @@
 # ============================================================================
 
 from grats import ngspice
+from grats.circuits import tswitch
 from grats.fit.decks import device
 
 
-def ron_w_table(kit, process, temp, vdd, vgs, finger):
-    """Ron*W of one finger at 10%, 50% and 90% of vdd, printed as ronw0 to ronw2."""
+def ron_w_table(kit, process, temp, vdd, vgs, finger, bulk="0"):
+    """Ron*W of one finger at 10%, 50% and 90% of vdd, printed as ronw0 to ronw2; bulk "s" ties the body."""
     levels = " ".join(f"{vdd * k / 10:.4f}" for k in (1, 5, 9))
     return f"""* switch finger Ron*W over the range
 {ngspice.lib_line(kit, process)}
@@ -17,7 +18,7 @@ def ron_w_table(kit, process, temp, vdd, vgs, finger):
 Vg g 0 {{level+{vgs}}}
 Vd d 0 {{level+0.0025}}
 Vs s 0 {{level-0.0025}}
-{device(kit, "M1", "d g s 0", kit.SWITCH, finger, kit.SWITCH_LENGTH_MIN)}
+{device(kit, "M1", f"d g s {bulk}", kit.SWITCH, finger, kit.SWITCH_LENGTH_MIN)}
 .control
 let k = 0
 foreach v {levels}
@@ -50,6 +51,11 @@ print ronw
 """
 
 
+def dut(kit, name="X1"):
+    """The T-switch instance with the kit's ports on same-named nodes."""
+    return f"{name} {' '.join(tswitch.ports(kit))} tswitch"
+
+
 def cell_ron(kit, netlist, level, vls):
     """Series Ron of the T-switch at one level, drv1 held at V(mid) + vls, printed as ron."""
     return f"""* T-switch series Ron
@@ -60,7 +66,8 @@ Vcol col 0 {level - 0.0025}
 Bdrive drv1 0 v=v(mid)+{vls}
 Vshunt drv2 0 0
 Vss vss 0 0
-X1 row col mid drv1 drv2 vss tswitch
+Vdd vdd 0 1.8
+{dut(kit)}
 .control
 op
 let ron = -0.005 / i(vrow)

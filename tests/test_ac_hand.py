@@ -13,6 +13,8 @@ import pytest
 
 from grats import ngspice
 
+from finger_decks import dut
+
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/sky130.sim.ac/spec"
 Z0 = 50.0
@@ -65,7 +67,8 @@ Vcol   col  0 dc {vdd / 2 - 0.0025} ac {{acol}}
 Bdrv1  drv1 0 v = v(mid) + {vls}
 Vdrv2  drv2 0 0
 Vss    vss  0 0
-Xdut   row col mid drv1 drv2 vss tswitch
+Vdd    vdd  0 {vdd}
+{dut(kit, "Xdut")}
 .control
 op
 let current = -i(vrow)

@@ -19,7 +19,7 @@ def test_build_writes_views(tmp_path):
     result = run("build", "--kit", "sky130A", "--ports", "4x4", "--out", str(out))
     assert result.exit_code == 0, result.output
     assert sorted(p.relative_to(out).as_posix() for p in out.rglob("*") if p.is_file()) == \
-        ["gds/tswitch.gds", "lef/tswitch.lef", "spice/tswitch.spice"]
+        ["gds/tswitch.gds", "lef/tswitch.lef", "spice/tswitch.spice", "spice/tswitch_wells.spice"]
 
 
 @pytest.mark.parametrize("kit", ["nokit", "", "SKY130A", "sky130"])
@@ -56,7 +56,8 @@ def test_sg13g2_build_writes_views(tmp_path):
     result = run("build", "--kit", "ihp-sg13g2", "--ports", "4x4", "--out", str(out))
     assert result.exit_code == 0, result.output
     assert result.output.splitlines() == [f"wrote {out}/{name}" for name in
-                                          ("gds/tswitch.gds", "lef/tswitch.lef", "spice/tswitch.spice")]
+                                          ("gds/tswitch.gds", "lef/tswitch.lef", "spice/tswitch.spice",
+                                                           "spice/tswitch_wells.spice")]
 
 
 def test_only_built_commands_offered():

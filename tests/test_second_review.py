@@ -10,6 +10,8 @@ import pytest
 
 from grats import ngspice
 
+from finger_decks import dut
+
 ROOT = Path(__file__).resolve().parents[1]
 H4_SKY130 = 1.98
 V_LS = 1.34
@@ -25,7 +27,8 @@ Rload col 0 50
 Bdrive drv1 0 v=v(mid)+{V_LS}
 Vshunt drv2 0 0
 Vss vss 0 0
-X1 row col mid drv1 drv2 vss tswitch
+Vdd vdd 0 1.8
+{dut(kit)}
 .control
 op
 let from_mid = v(drv1) - v(mid)
@@ -43,7 +46,7 @@ def test_case5_h4_from_lowest_terminal(sky130, built_sky130, tmp_path, needs_ngs
     log = ngspice.run(h4_deck(sky130, built_sky130 / "spice" / "tswitch.spice"), tmp_path, sky130)
     values = ngspice.printed(log, ["from_mid", "from_col", "from_row", "ron", "current"])
     ron, current = values.pop("ron"), values.pop("current")
-    assert ron == pytest.approx(13.21, rel=0.03)
+    assert ron == pytest.approx(11.00, rel=0.03)
     assert values["from_mid"] == pytest.approx(V_LS, abs=1e-6)
 
     # the column end carries the highest oxide stress, by near half the path's drop; the column-side device has
@@ -64,7 +67,8 @@ Vcol col 0 {{vs-0.005}}
 Bdrive drv1 0 v=v(mid)+vls
 Vshunt drv2 0 0
 Vss vss 0 0
-X1 row col mid drv1 drv2 vss tswitch
+Vdd vdd 0 1.98
+{dut(kit)}
 .control
 op
 let ron_crossing = -0.01 / i(vrow)
@@ -74,9 +78,6 @@ print ron_crossing
 """
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="second review case 3, open until the body-tied cell "
-                   "exists: the built cell still has its bulk on vss, and at vdd 1.98 V with vhv 3.00 V the drive "
-                   "that the crossing leaves at the top of the range is too low for it")
 @pytest.mark.parametrize("point, temp", [("hv_hot", 125), ("hv_cold", -40)])
 def test_case3_ron_at_high_vdd_low_vhv(sky130, built_sky130, tmp_path, needs_ngspice, point, temp):
     sizes = json.loads((ROOT / "sizes" / "sky130A.json").read_text())

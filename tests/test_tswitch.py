@@ -20,6 +20,13 @@ RON_W_TABLE = {
     ("ff", -40, 1.98): (803.5, 919.1, 1007.6),
 }
 
+# the same finger with its body on its source, equal at every level
+RON_W_TIED = {
+    ("ss", 125, 1.62): 1482.9,
+    ("tt", 27, 1.80): 1069.7,
+    ("ff", -40, 1.98): 770.2,
+}
+
 
 def devices_of(spice_text):
     found = {}
@@ -33,7 +40,7 @@ def devices_of(spice_text):
 
 def test_netlist_sizes_equal_description(sky130, built_sky130):
     text = (built_sky130 / "spice" / "tswitch.spice").read_text()
-    assert re.search(r"^\.subckt tswitch row col mid drv1 drv2 vss$", text, re.M)
+    assert re.search(r"^\.subckt tswitch row col mid drv1 drv2 vss vdd$", text, re.M)
     assert " m=" not in text
     found = devices_of(text)
     described = tswitch.describe(sky130).devices
@@ -44,6 +51,7 @@ def test_netlist_sizes_equal_description(sky130, built_sky130):
         assert (model, width, length, fingers) == (device.model, device.width, device.length, device.fingers)
     sizes = tswitch.kit_sizes(sky130)
     assert found["Ms1"][2:] == (sizes.series_width, 0.15, sizes.series_fingers)
+    assert found["Ms1"][0] == ["row", "drv1", "mid", "mid"]
     assert found["Msh"][0] == ["mid", "drv2", "vss", "vss"]
 
 
@@ -52,6 +60,8 @@ def test_committed_views_are_current(built_sky130):
     root = Path(__file__).resolve().parents[1]
     assert (root / "netlists/sky130A/tswitch.spice").read_text() == (built_sky130 / "spice/tswitch.spice").read_text()
     assert (root / "lef/sky130A/tswitch.lef").read_text() == (built_sky130 / "lef/tswitch.lef").read_text()
+    assert (root / "netlists/sky130A/tswitch_wells.spice").read_text() == \
+        (built_sky130 / "spice/tswitch_wells.spice").read_text()
 
 
 def gate_widths(gds):
@@ -80,7 +90,8 @@ def test_labels_on_metal(sky130, built_sky130):
         for shape in top.shapes(layout.layer(*spec)).each():
             if shape.is_text():
                 labels[shape.text.string] = name
-    assert labels == {"row": "met2", "col": "met2", "mid": "met2", "drv1": "met1", "drv2": "met1", "vss": "met1"}
+    assert labels == {"row": "met2", "col": "met2", "mid": "met2", "drv1": "met1", "drv2": "met1", "vss": "met1",
+                      "vdd": "met1"}
 
 
 def test_off_grid_width_refused(sky130):
@@ -92,10 +103,10 @@ def test_off_grid_width_refused(sky130):
 
 def test_series_ron_against_hand_calculation(sky130, built_sky130, tmp_path, needs_ngspice):
     sizes = tswitch.kit_sizes(sky130)
-    hand = 2 * RON_W_TABLE[("tt", 27, 1.80)][1] / sizes.series_width
+    hand = 2 * RON_W_TIED[("tt", 27, 1.80)] / sizes.series_width
     log = ngspice.run(finger_decks.cell_ron(sky130, built_sky130 / "spice" / "tswitch.spice", 0.9, 1.34), tmp_path, sky130)
     ron = ngspice.printed(log, ["ron"])["ron"]
-    assert ron == pytest.approx(hand, rel=0.10)
+    assert ron == pytest.approx(hand, rel=0.03)
 
 
 # 110 um device at tt, at 10%, 50% and 90% of vdd (SKY130 cell datasheet, section 4)
@@ -115,6 +126,13 @@ def test_ron_w_table(sky130, tmp_path, needs_ngspice, corner):
     log = ngspice.run(finger_decks.ron_w_table(sky130, *corner, vgs=1.34, finger=5), tmp_path, sky130)
     values = ngspice.printed(log, ["ronw0", "ronw1", "ronw2"])
     assert [values[f"ronw{k}"] for k in range(3)] == pytest.approx(RON_W_TABLE[corner], rel=0.02)
+
+
+@pytest.mark.parametrize("corner", list(RON_W_TIED))
+def test_ron_w_body_tied(sky130, tmp_path, needs_ngspice, corner):
+    log = ngspice.run(finger_decks.ron_w_table(sky130, *corner, vgs=1.34, finger=5, bulk="s"), tmp_path, sky130)
+    values = ngspice.printed(log, ["ronw0", "ronw1", "ronw2"])
+    assert [values[f"ronw{k}"] for k in range(3)] == pytest.approx([RON_W_TIED[corner]] * 3, rel=0.02)
 
 
 def test_shunt_ron_w(sky130, tmp_path, needs_ngspice):

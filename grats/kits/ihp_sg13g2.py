@@ -27,6 +27,8 @@ LAYERS = {
 LABELS = {"metal1": (8, 25), "metal2": (10, 25)}
 PINS = {"metal1": (8, 2), "metal2": (10, 2)}
 METALS = ("metal1", "metal2")
+ROLES = {"m1": "metal1", "m2": "metal2"}
+LAYOUT = "sg13g2"
 LEF_LAYERS = {"metal1": "Metal1", "metal2": "Metal2"}
 
 # ----------------------------------------------------------------------------
@@ -63,6 +65,8 @@ RULES = {
 # ----------------------------------------------------------------------------
 
 SWITCH = "sg13_lv_nmos"
+SWITCH_BODY_TIED = False      # bulk on vss until the SG13G2 isolated well is drawn
+WELL_JUNCTIONS = {}
 SPICE_UNIT = "u"
 FINGERS = "ng"
 SWITCH_LENGTH_MIN = 0.13

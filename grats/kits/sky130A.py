@@ -14,6 +14,8 @@ GRID = 5
 # ----------------------------------------------------------------------------
 
 LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
     "diff":  (65, 20),
     "tap":   (65, 44),
     "poly":  (66, 20),
@@ -30,6 +32,8 @@ LAYERS = {
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 PINS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16)}
 METALS = ("li1", "met1", "met2")
+ROLES = {"m1": "met1", "m2": "met2"}
+LAYOUT = "sky130"
 
 # ----------------------------------------------------------------------------
 # Rules used by the drawing code, nm
@@ -64,6 +68,13 @@ RULES = {
     "met2_space":          140,
     "implant_enclosure":   125,
     "implant_space":       380,
+    "diff_to_tap":         270,
+    "tap_to_nwell":        130,
+    "nwell_in_dnwell":    1030,
+    "nwell_out_dnwell":    400,
+    "nwell_tap_enclosure": 180,
+    "ndiff_to_nwell":      340,
+    "dnwell_space":       6300,
 }
 
 # ----------------------------------------------------------------------------
@@ -71,6 +82,9 @@ RULES = {
 # ----------------------------------------------------------------------------
 
 SWITCH = "sky130_fd_pr__nfet_01v8"
+SWITCH_BODY_TIED = True
+WELL_JUNCTIONS = {"pwell": "sky130_fd_pr__model__parasitic__diode_pw2dn",
+                  "dnwell": "sky130_fd_pr__model__parasitic__diode_ps2dn"}
 SWITCH_LENGTH_MIN = 0.15
 MODEL_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]

@@ -9,12 +9,10 @@ import os
 import shutil
 import sys
 import tempfile
-from dataclasses import dataclass
-
 import klayout.db as db
 
 from grats.kits import ihp_sg13g2 as kit
-from grats.layout import cuts, snap
+from grats.layout import Ring, Row, cuts, frame, grown, snap
 from grats.model import Box
 
 R = kit.RULES
@@ -56,13 +54,6 @@ def pcell_library():
     return _LIBRARY[0]
 
 
-@dataclass
-class Transistor:
-    activ: Box
-    strips: list      # (x centre, Metal1 box) left to right
-    fingers: list     # GatPoly boxes left to right
-
-
 class Drawer:
     bar_height = 300
     strap_width = 260
@@ -74,17 +65,17 @@ class Drawer:
     # Kit PCell, copied flat into the cell
     # ------------------------------------------------------------------------
 
-    def nmos(self, x0, y0, width_um, length_um, fingers, nets, model=kit.SWITCH):
-        """sg13_lv_nmos PCell at (x0, y0); S/D strip k carries nets[k % 2]."""
+    def row(self, x0, y0, finger_width, sd_nets, gate_net, length, bar_left=0, bar_right=0, model=kit.SWITCH):
+        """sg13_lv_nmos PCell at (x0, y0); S/D strip k carries sd_nets[k]. The gate bar lies below."""
         pcell_library()
+        if finger_width % 10:
+            raise ValueError(f"finger width {finger_width} nm is off the PCell's 10 nm grid")
+        fingers = len(sd_nets) - 1
         scratch = db.Layout()
         scratch.technology_name = kit.TECHNOLOGY
-        finger = round(width_um / fingers * 1000)
-        if abs(width_um / fingers * 1000 - finger) > 1e-6 or finger % 10:
-            raise ValueError(f"finger width {finger} nm is off the PCell's 10 nm grid")
         with contextlib.redirect_stdout(io.StringIO()):
-            device = scratch.create_cell("nmos", "SG13_dev", {"model": model, "w": f"{width_um:g}u",
-                                                              "l": f"{length_um:g}u", "ng": str(fingers)})
+            device = scratch.create_cell("nmos", "SG13_dev", {"model": model, "w": f"{finger_width * fingers / 1000:g}u",
+                                                              "l": f"{length / 1000:g}u", "ng": str(fingers)})
         if device is None:
             raise RuntimeError("the SG13_dev nmos PCell could not be placed")
         shift = db.Trans(x0, y0)
@@ -102,25 +93,27 @@ class Drawer:
             raise RuntimeError(f"the PCell gave {len(strips)} S/D strips for {fingers} fingers")
         for spec, boxes in found.items():
             for k, box in enumerate(boxes):
-                net = nets[k % 2] if spec == kit.LAYERS["metal1"] else None
+                net = sd_nets[k] if spec == kit.LAYERS["metal1"] else None
+                net = gate_net if spec == kit.LAYERS["gatpoly"] else net
                 self.cell.add(LAYER_NAMES.get(spec, spec), Box(box.left, box.bottom, box.right, box.top), net)
         activ = found[kit.LAYERS["activ"]]
-        return Transistor(Box(activ[0].left, activ[0].bottom, activ[-1].right, activ[-1].top),
-                          [((b.left + b.right) // 2, Box(b.left, b.bottom, b.right, b.top)) for b in strips],
-                          [Box(b.left, b.bottom, b.right, b.top) for b in found[kit.LAYERS["gatpoly"]]])
+        gates = found[kit.LAYERS["gatpoly"]]
+
+        # gate bar under the finger ends
+        bottom = min(gate.bottom for gate in gates)
+        bar = self.cell.add("gatpoly", Box(gates[0].left - bar_left, bottom - self.bar_height,
+                                           gates[-1].right + bar_right, bottom), gate_net)
+        return Row(Box(activ[0].left, activ[0].bottom, activ[-1].right, activ[-1].top),
+                   [((b.left + b.right) // 2, net) for b, net in zip(strips, sd_nets)], bar,
+                   max(b.top for b in strips), min(b.bottom for b in strips))
 
     # ------------------------------------------------------------------------
     # Gates, straps and vias
     # ------------------------------------------------------------------------
 
-    def gate_bar(self, fingers, net, left=0, right=0):
-        """GatPoly bar over the finger tops, from the first finger less left to the last plus right."""
-        top = fingers[0].y1
-        bar = Box(fingers[0].x0 - left, top, fingers[-1].x1 + right, top + self.bar_height)
-        return self.cell.add("gatpoly", bar, net)
-
-    def gate_pad(self, bar, side, net):
+    def gate_pad(self, row, side, net):
         """Cont and a Metal1 pad on one end of a gate bar."""
+        bar = row.bar
         size, enclosure = R["cont"], R["cont_poly_enc"]
         x0 = bar.x0 + enclosure if side == "left" else bar.x1 - enclosure - size
         y0 = bar.y0 + (self.bar_height - size) // 2
@@ -140,21 +133,25 @@ class Drawer:
         for y in cuts(y0 + end, y1 - end, size, R["via1_space"]):
             self.cell.add("via1", Box(x0, y, x0 + size, y + size), net)
 
+    def bus(self, box, net):
+        return self.cell.add("metal2", box, net)
+
+    def pin(self, net, role, box):
+        self.cell.pin(net, kit.ROLES[role], box)
+
     # ------------------------------------------------------------------------
-    # Substrate tie ring
+    # Tap rings
     # ------------------------------------------------------------------------
 
-    def tap_ring(self, inner, net, width=360):
-        outer = Box(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y1 + width)
-        sides = [Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
-                 Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
-        for side in sides:
+    def tap_ring(self, inner, net, implant="psd", rail="bottom", width=360):
+        """Closed p+ tap ring outside inner with Metal1 all round; rail is its bottom or left side."""
+        if implant != "psd":
+            raise NotImplementedError("only p+ tap rings are drawn on SG13G2 yet")
+        outer = grown(inner, width)
+        for side in frame(outer, inner):
             self.cell.add("activ", side, net)
         enclosure = R["psd_activ_enc"]
-        grown = Box(outer.x0 - enclosure, outer.y0 - enclosure, outer.x1 + enclosure, outer.y1 + enclosure)
-        hole = Box(inner.x0 + enclosure, inner.y0 + enclosure, inner.x1 - enclosure, inner.y1 - enclosure)
-        for box in (Box(grown.x0, grown.y0, grown.x1, hole.y0), Box(grown.x0, hole.y1, grown.x1, grown.y1),
-                    Box(grown.x0, hole.y0, hole.x0, hole.y1), Box(hole.x1, hole.y0, grown.x1, hole.y1)):
+        for box in frame(grown(outer, enclosure), grown(inner, -enclosure)):
             self.cell.add("psd", box)
 
         # contacts and Metal1 along the centre line
@@ -170,9 +167,16 @@ class Drawer:
             for y in cuts(bottom + half + space, top - half - space, size, space):
                 self.cell.add("cont", Box(x - half, y, x + half, y + size), net)
         metal = half + R["metal1_cont_end"]
-        for box in (Box(left - metal, bottom - metal, right + metal, bottom + metal),
-                    Box(left - metal, top - metal, right + metal, top + metal),
-                    Box(left - metal, bottom - metal, left + metal, top + metal),
-                    Box(right - metal, bottom - metal, right + metal, top + metal)):
+        sides = {"bottom": Box(left - metal, bottom - metal, right + metal, bottom + metal),
+                 "top": Box(left - metal, top - metal, right + metal, top + metal),
+                 "left": Box(left - metal, bottom - metal, left + metal, top + metal),
+                 "right": Box(right - metal, bottom - metal, right + metal, top + metal)}
+        for box in sides.values():
             self.cell.add("metal1", box, net)
-        return outer, Box(left - metal, top - metal, right + metal, top + metal)
+        return Ring(outer, inner, sides[rail] if rail else None)
+
+    def isolated_well(self, inner, body, isolation):
+        raise NotImplementedError("the SG13G2 isolated p-well is not drawn yet")
+
+    def body_tie(self, row, ring, net):
+        raise NotImplementedError("the SG13G2 isolated p-well is not drawn yet")

@@ -3,24 +3,11 @@
 # Own SKY130 drawing primitives, nm on a 5 nm grid
 # ============================================================================
 
-from dataclasses import dataclass
-
 from grats.kits import sky130A as kit
-from grats.layout import cuts, snap
+from grats.layout import Ring, Row, Well, cuts, frame, grown, snap
 from grats.model import Box
 
 R = kit.RULES
-
-
-@dataclass
-class Row:
-    """One drawn row of NMOS fingers: S/D regions, gates and the gate bar below."""
-    diffusion: Box
-    sources: list      # (x centre, net) per S/D region
-    gates: list        # Box per finger
-    bar: Box
-    contact_top: int   # top of the li1 straps on the S/D regions
-    contact_bottom: int
 
 
 class Drawer:
@@ -44,7 +31,7 @@ class Drawer:
         y0 = snap(y_centre - size / 2)
         return [self.cell.add(layer, Box(x, y0, x + size, y0 + size), net) for x in cuts(x0, x1, size, space)]
 
-    def metal1_strap(self, x_centre, y0, y1, net):
+    def strap(self, x_centre, y0, y1, net):
         half = self.strap_width // 2
         return self.cell.add("met1", Box(x_centre - half, y0, x_centre + half, y1), net)
 
@@ -62,7 +49,7 @@ class Drawer:
     # NMOS row
     # ------------------------------------------------------------------------
 
-    def nmos_row(self, x0, y0, finger_width, sd_nets, gate_net, length=150, bar_left=0, bar_right=0):
+    def row(self, x0, y0, finger_width, sd_nets, gate_net, length, bar_left=0, bar_right=0):
         """Fingers left to right; S/D region k carries sd_nets[k]. The gate bar lies below."""
         if length < R["gate_length_min"]:
             raise ValueError(f"gate length {length} nm under the kit minimum")
@@ -77,10 +64,9 @@ class Drawer:
         bar_top = y0 - self.bar_gap
         bar = Box(x0 + self.sd_width - bar_left, bar_top - self.bar_height, x1 - self.sd_width + bar_right, bar_top)
         self.cell.add("poly", bar, gate_net)
-        gates = []
         for j in range(regions - 1):
             gx = x0 + self.sd_width + j * pitch
-            gates.append(self.cell.add("poly", Box(gx, bar_top, gx + length, y1 + R["poly_past_diff"]), gate_net))
+            self.cell.add("poly", Box(gx, bar_top, gx + length, y1 + R["poly_past_diff"]), gate_net)
 
         # S/D contacts
         sources = []
@@ -100,7 +86,7 @@ class Drawer:
         self.cell.add("li1", Box(bar.x0, centre - half, bar.x1, centre + half), gate_net)
         npc = R["npc_enclosure"]
         self.cell.add("npc", Box(licons[0].x0 - npc, licons[0].y0 - npc, licons[-1].x1 + npc, licons[0].y1 + npc))
-        return Row(diffusion, sources, gates, bar, top, bottom)
+        return Row(diffusion, sources, bar, top, bottom)
 
     def gate_pad(self, row, side, net):
         """mcon and a met1 pad on the end of a gate bar (side 'left' or 'right')."""
@@ -112,22 +98,27 @@ class Drawer:
             if side == "left" else self.cell.add("met1", Box(x0 - 140 - 60, centre - 205, x0 + size + 60, centre + 205), net)
 
     # ------------------------------------------------------------------------
-    # Substrate tie ring
+    # Buses and pins
     # ------------------------------------------------------------------------
 
-    def tap_ring(self, inner, net, width=340):
-        """Closed p+ tap ring outside inner, with licons and li1 all round."""
-        outer = Box(inner.x0 - width, inner.y0 - width, inner.x1 + width, inner.y1 + width)
-        sides = [Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
-                 Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)]
-        for side in sides:
+    def bus(self, box, net):
+        return self.cell.add("met2", box, net)
+
+    def pin(self, net, role, box):
+        self.cell.pin(net, kit.ROLES[role], box)
+
+    # ------------------------------------------------------------------------
+    # Tap rings
+    # ------------------------------------------------------------------------
+
+    def tap_ring(self, inner, net, implant="psdm", rail="bottom", width=340):
+        """Closed tap ring outside inner, licons and li1 all round, met1 on one side (or none)."""
+        outer = grown(inner, width)
+        for side in frame(outer, inner):
             self.cell.add("tap", side, net)
         enclosure = R["implant_enclosure"]
-        grown = Box(outer.x0 - enclosure, outer.y0 - enclosure, outer.x1 + enclosure, outer.y1 + enclosure)
-        hole = Box(inner.x0 + enclosure, inner.y0 + enclosure, inner.x1 - enclosure, inner.y1 - enclosure)
-        for box in (Box(grown.x0, grown.y0, grown.x1, hole.y0), Box(grown.x0, hole.y1, grown.x1, grown.y1),
-                    Box(grown.x0, hole.y0, hole.x0, hole.y1), Box(hole.x1, hole.y0, grown.x1, hole.y1)):
-            self.cell.add("psdm", box)
+        for box in frame(grown(outer, enclosure), grown(inner, -enclosure)):
+            self.cell.add(implant, box)
 
         # contacts along the centre line
         mid = width // 2
@@ -144,12 +135,47 @@ class Drawer:
                     Box(left - half, bottom - half, left + half, top + half),
                     Box(right - half, bottom - half, right + half, top + half)):
             self.cell.add("li1", box, net)
-        return outer
+        return Ring(outer, inner, self._rail(outer, net, rail, width) if rail else None)
 
-    def ring_rail(self, outer, net, width=340):
-        """met1 over the bottom side of a tap ring, with mcons."""
-        centre = outer.y0 + width // 2
-        x0, x1 = outer.x0 + width, outer.x1 - width
-        self.cut_row("mcon", centre, x0, x1, R["mcon"], R["mcon_space"], net)
-        half = R["mcon"] // 2 + R["met1_mcon_end"]
-        return self.cell.add("met1", Box(x0 - R["met1_mcon_end"], centre - half, x1 + R["met1_mcon_end"], centre + half), net)
+    def _rail(self, outer, net, side, width):
+        """met1 with mcons along the bottom or left side of a ring."""
+        end = R["met1_mcon_end"]
+        half = R["mcon"] // 2 + end
+        if side == "bottom":
+            centre = outer.y0 + width // 2
+            x0, x1 = outer.x0 + width, outer.x1 - width
+            self.cut_row("mcon", centre, x0, x1, R["mcon"], R["mcon_space"], net)
+            return self.cell.add("met1", Box(x0 - end, centre - half, x1 + end, centre + half), net)
+        if side == "left":
+            centre = outer.x0 + width // 2
+            y0, y1 = outer.y0 + width, outer.y1 - width
+            self.cut_column("mcon", centre, y0, y1, R["mcon"], R["mcon_space"], net)
+            return self.cell.add("met1", Box(centre - half, y0 - end, centre + half, y1 + end), net)
+        raise ValueError(f"no rail side '{side}'")
+
+    # ------------------------------------------------------------------------
+    # Isolated p-well
+    # ------------------------------------------------------------------------
+
+    def isolated_well(self, inner, body, isolation):
+        """p-tap ring on body round inner, in a p-well over deep n-well, n-well ring and n-tap on isolation."""
+        body_ring = self.tap_ring(inner, body, rail=None)
+        hole = grown(body_ring.outer, R["tap_to_nwell"])
+        ring_width = R["nwell_in_dnwell"] + R["nwell_out_dnwell"]
+        nwell = grown(hole, ring_width)
+        for side in frame(nwell, hole):
+            self.cell.add("nwell", side)
+        deep = grown(hole, R["nwell_in_dnwell"])
+        self.cell.add("dnwell", deep)
+        tap = 340
+        enclosure = snap((ring_width - tap) / 2)
+        isolation_ring = self.tap_ring(grown(hole, enclosure), isolation, implant="nsdm", rail="left", width=tap)
+        return Well(body_ring, isolation_ring, deep, nwell)
+
+    def body_tie(self, row, ring, net):
+        """li1 from every S/D region of net up to the top side of the body ring."""
+        half = R["li_width"] // 2
+        top = ring.outer.y1 - (ring.outer.y1 - ring.inner.y1) // 2 + half
+        for xc, region in row.sources:
+            if region == net:
+                self.cell.add("li1", Box(xc - half, row.contact_top - R["li_width"], xc + half, top), net)

@@ -6,32 +6,32 @@ MACRO tswitch
   CLASS BLOCK ;
   FOREIGN tswitch ;
   ORIGIN 0 0 ;
-  SIZE 23.740 BY 11.440 ;
+  SIZE 23.840 BY 14.460 ;
   PIN row
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.820 3.570 1.980 7.570 ;
-        RECT 2.840 3.570 3.000 7.570 ;
-        RECT 3.860 3.570 4.020 7.570 ;
-        RECT 4.880 3.570 5.040 7.570 ;
-        RECT 5.900 3.570 6.060 7.570 ;
-        RECT 6.920 3.570 7.080 7.570 ;
-        RECT 7.940 3.570 8.100 7.570 ;
-        RECT 8.960 3.570 9.120 7.570 ;
-        RECT 9.980 3.570 10.140 7.570 ;
-        RECT 1.770 3.570 2.030 10.350 ;
-        RECT 2.790 3.570 3.050 10.350 ;
-        RECT 3.810 3.570 4.070 10.350 ;
-        RECT 4.830 3.570 5.090 10.350 ;
-        RECT 5.850 3.570 6.110 10.350 ;
-        RECT 6.870 3.570 7.130 10.350 ;
-        RECT 7.890 3.570 8.150 10.350 ;
-        RECT 8.910 3.570 9.170 10.350 ;
-        RECT 9.930 3.570 10.190 10.350 ;
+        RECT 2.520 4.270 2.680 8.270 ;
+        RECT 4.560 4.270 4.720 8.270 ;
+        RECT 6.600 4.270 6.760 8.270 ;
+        RECT 8.640 4.270 8.800 8.270 ;
+        RECT 10.680 4.270 10.840 8.270 ;
+        RECT 12.720 4.270 12.880 8.270 ;
+        RECT 14.760 4.270 14.920 8.270 ;
+        RECT 16.800 4.270 16.960 8.270 ;
+        RECT 18.840 4.270 19.000 8.270 ;
+        RECT 2.470 4.270 2.730 10.670 ;
+        RECT 4.510 4.270 4.770 10.670 ;
+        RECT 6.550 4.270 6.810 10.670 ;
+        RECT 8.590 4.270 8.850 10.670 ;
+        RECT 10.630 4.270 10.890 10.670 ;
+        RECT 12.670 4.270 12.930 10.670 ;
+        RECT 14.710 4.270 14.970 10.670 ;
+        RECT 16.750 4.270 17.010 10.670 ;
+        RECT 18.790 4.270 19.050 10.670 ;
       LAYER Metal2 ;
-        RECT 1.750 8.350 10.210 10.350 ;
+        RECT 2.450 8.670 19.070 10.670 ;
     END
   END row
   PIN col
@@ -39,26 +39,24 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 11.280 3.570 11.440 7.570 ;
-        RECT 12.300 3.570 12.460 7.570 ;
-        RECT 13.320 3.570 13.480 7.570 ;
-        RECT 14.340 3.570 14.500 7.570 ;
-        RECT 15.360 3.570 15.520 7.570 ;
-        RECT 16.380 3.570 16.540 7.570 ;
-        RECT 17.400 3.570 17.560 7.570 ;
-        RECT 18.420 3.570 18.580 7.570 ;
-        RECT 19.440 3.570 19.600 7.570 ;
-        RECT 11.230 3.570 11.490 10.350 ;
-        RECT 12.250 3.570 12.510 10.350 ;
-        RECT 13.270 3.570 13.530 10.350 ;
-        RECT 14.290 3.570 14.550 10.350 ;
-        RECT 15.310 3.570 15.570 10.350 ;
-        RECT 16.330 3.570 16.590 10.350 ;
-        RECT 17.350 3.570 17.610 10.350 ;
-        RECT 18.370 3.570 18.630 10.350 ;
-        RECT 19.390 3.570 19.650 10.350 ;
+        RECT 3.540 4.270 3.700 8.270 ;
+        RECT 5.580 4.270 5.740 8.270 ;
+        RECT 7.620 4.270 7.780 8.270 ;
+        RECT 9.660 4.270 9.820 8.270 ;
+        RECT 11.700 4.270 11.860 8.270 ;
+        RECT 13.740 4.270 13.900 8.270 ;
+        RECT 15.780 4.270 15.940 8.270 ;
+        RECT 17.820 4.270 17.980 8.270 ;
+        RECT 3.490 1.390 3.750 8.270 ;
+        RECT 5.530 1.390 5.790 8.270 ;
+        RECT 7.570 1.390 7.830 8.270 ;
+        RECT 9.610 1.390 9.870 8.270 ;
+        RECT 11.650 1.390 11.910 8.270 ;
+        RECT 13.690 1.390 13.950 8.270 ;
+        RECT 15.730 1.390 15.990 8.270 ;
+        RECT 17.770 1.390 18.030 8.270 ;
       LAYER Metal2 ;
-        RECT 11.210 8.350 19.670 10.350 ;
+        RECT 2.450 1.390 19.070 3.390 ;
     END
   END col
   PIN mid
@@ -66,42 +64,42 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.330 3.570 2.490 7.570 ;
-        RECT 3.350 3.570 3.510 7.570 ;
-        RECT 4.370 3.570 4.530 7.570 ;
-        RECT 5.390 3.570 5.550 7.570 ;
-        RECT 6.410 3.570 6.570 7.570 ;
-        RECT 7.430 3.570 7.590 7.570 ;
-        RECT 8.450 3.570 8.610 7.570 ;
-        RECT 9.470 3.570 9.630 7.570 ;
-        RECT 11.790 3.570 11.950 7.570 ;
-        RECT 12.810 3.570 12.970 7.570 ;
-        RECT 13.830 3.570 13.990 7.570 ;
-        RECT 14.850 3.570 15.010 7.570 ;
-        RECT 15.870 3.570 16.030 7.570 ;
-        RECT 16.890 3.570 17.050 7.570 ;
-        RECT 17.910 3.570 18.070 7.570 ;
-        RECT 18.930 3.570 19.090 7.570 ;
-        RECT 21.250 3.570 21.410 7.570 ;
-        RECT 2.280 1.090 2.540 7.570 ;
-        RECT 3.300 1.090 3.560 7.570 ;
-        RECT 4.320 1.090 4.580 7.570 ;
-        RECT 5.340 1.090 5.600 7.570 ;
-        RECT 6.360 1.090 6.620 7.570 ;
-        RECT 7.380 1.090 7.640 7.570 ;
-        RECT 8.400 1.090 8.660 7.570 ;
-        RECT 9.420 1.090 9.680 7.570 ;
-        RECT 11.740 1.090 12.000 7.570 ;
-        RECT 12.760 1.090 13.020 7.570 ;
-        RECT 13.780 1.090 14.040 7.570 ;
-        RECT 14.800 1.090 15.060 7.570 ;
-        RECT 15.820 1.090 16.080 7.570 ;
-        RECT 16.840 1.090 17.100 7.570 ;
-        RECT 17.860 1.090 18.120 7.570 ;
-        RECT 18.880 1.090 19.140 7.570 ;
-        RECT 21.200 1.090 21.460 7.570 ;
+        RECT 3.030 4.270 3.190 8.270 ;
+        RECT 4.050 4.270 4.210 8.270 ;
+        RECT 5.070 4.270 5.230 8.270 ;
+        RECT 6.090 4.270 6.250 8.270 ;
+        RECT 7.110 4.270 7.270 8.270 ;
+        RECT 8.130 4.270 8.290 8.270 ;
+        RECT 9.150 4.270 9.310 8.270 ;
+        RECT 10.170 4.270 10.330 8.270 ;
+        RECT 11.190 4.270 11.350 8.270 ;
+        RECT 12.210 4.270 12.370 8.270 ;
+        RECT 13.230 4.270 13.390 8.270 ;
+        RECT 14.250 4.270 14.410 8.270 ;
+        RECT 15.270 4.270 15.430 8.270 ;
+        RECT 16.290 4.270 16.450 8.270 ;
+        RECT 17.310 4.270 17.470 8.270 ;
+        RECT 18.330 4.270 18.490 8.270 ;
+        RECT 20.650 4.270 20.810 8.270 ;
+        RECT 2.980 4.270 3.240 13.070 ;
+        RECT 4.000 4.270 4.260 13.070 ;
+        RECT 5.020 4.270 5.280 13.070 ;
+        RECT 6.040 4.270 6.300 13.070 ;
+        RECT 7.060 4.270 7.320 13.070 ;
+        RECT 8.080 4.270 8.340 13.070 ;
+        RECT 9.100 4.270 9.360 13.070 ;
+        RECT 10.120 4.270 10.380 13.070 ;
+        RECT 11.140 4.270 11.400 13.070 ;
+        RECT 12.160 4.270 12.420 13.070 ;
+        RECT 13.180 4.270 13.440 13.070 ;
+        RECT 14.200 4.270 14.460 13.070 ;
+        RECT 15.220 4.270 15.480 13.070 ;
+        RECT 16.240 4.270 16.500 13.070 ;
+        RECT 17.260 4.270 17.520 13.070 ;
+        RECT 18.280 4.270 18.540 13.070 ;
+        RECT 20.600 4.270 20.860 13.070 ;
       LAYER Metal2 ;
-        RECT 1.750 1.090 21.990 3.090 ;
+        RECT 2.450 11.070 21.390 13.070 ;
     END
   END mid
   PIN drv1
@@ -109,7 +107,7 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.110 7.700 1.470 8.100 ;
+        RECT 1.410 3.740 1.770 4.140 ;
     END
   END drv1
   PIN drv2
@@ -117,7 +115,7 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 22.270 7.700 22.630 8.100 ;
+        RECT 22.070 3.740 22.430 4.140 ;
     END
   END drv2
   PIN vss
@@ -125,14 +123,14 @@ MACRO tswitch
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 20.740 3.570 20.900 7.570 ;
-        RECT 21.760 3.570 21.920 7.570 ;
-        RECT 0.080 0.080 23.660 0.340 ;
-        RECT 0.080 11.100 23.660 11.360 ;
-        RECT 0.080 0.080 0.340 11.360 ;
-        RECT 23.400 0.080 23.660 11.360 ;
-        RECT 20.690 3.570 20.950 11.360 ;
-        RECT 21.710 3.570 21.970 11.360 ;
+        RECT 20.140 4.270 20.300 8.270 ;
+        RECT 21.160 4.270 21.320 8.270 ;
+        RECT 0.080 0.080 23.760 0.340 ;
+        RECT 0.080 14.120 23.760 14.380 ;
+        RECT 0.080 0.080 0.340 14.380 ;
+        RECT 23.500 0.080 23.760 14.380 ;
+        RECT 20.090 0.080 20.350 8.270 ;
+        RECT 21.110 0.080 21.370 8.270 ;
     END
   END vss
 END tswitch

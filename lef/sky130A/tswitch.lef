@@ -6,57 +6,57 @@ MACRO tswitch
   CLASS BLOCK ;
   FOREIGN tswitch ;
   ORIGIN 0 0 ;
-  SIZE 49.990 BY 15.290 ;
+  SIZE 55.200 BY 15.830 ;
   PIN row
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.300 4.420 2.470 9.170 ;
-        RECT 4.340 4.420 4.510 9.170 ;
-        RECT 6.380 4.420 6.550 9.170 ;
-        RECT 8.420 4.420 8.590 9.170 ;
-        RECT 10.460 4.420 10.630 9.170 ;
-        RECT 12.500 4.420 12.670 9.170 ;
-        RECT 14.540 4.420 14.710 9.170 ;
-        RECT 16.580 4.420 16.750 9.170 ;
-        RECT 18.620 4.420 18.790 9.170 ;
-        RECT 20.660 4.420 20.830 9.170 ;
-        RECT 22.700 4.420 22.870 9.170 ;
-        RECT 24.740 4.420 24.910 9.170 ;
-        RECT 26.780 4.420 26.950 9.170 ;
-        RECT 28.820 4.420 28.990 9.170 ;
-        RECT 30.860 4.420 31.030 9.170 ;
-        RECT 32.900 4.420 33.070 9.170 ;
-        RECT 34.940 4.420 35.110 9.170 ;
-        RECT 36.980 4.420 37.150 9.170 ;
-        RECT 39.020 4.420 39.190 9.170 ;
-        RECT 41.060 4.420 41.230 9.170 ;
-        RECT 43.100 4.420 43.270 9.170 ;
+        RECT 5.040 4.660 5.210 9.410 ;
+        RECT 7.080 4.660 7.250 9.410 ;
+        RECT 9.120 4.660 9.290 9.410 ;
+        RECT 11.160 4.660 11.330 9.410 ;
+        RECT 13.200 4.660 13.370 9.410 ;
+        RECT 15.240 4.660 15.410 9.410 ;
+        RECT 17.280 4.660 17.450 9.410 ;
+        RECT 19.320 4.660 19.490 9.410 ;
+        RECT 21.360 4.660 21.530 9.410 ;
+        RECT 23.400 4.660 23.570 9.410 ;
+        RECT 25.440 4.660 25.610 9.410 ;
+        RECT 27.480 4.660 27.650 9.410 ;
+        RECT 29.520 4.660 29.690 9.410 ;
+        RECT 31.560 4.660 31.730 9.410 ;
+        RECT 33.600 4.660 33.770 9.410 ;
+        RECT 35.640 4.660 35.810 9.410 ;
+        RECT 37.680 4.660 37.850 9.410 ;
+        RECT 39.720 4.660 39.890 9.410 ;
+        RECT 41.760 4.660 41.930 9.410 ;
+        RECT 43.800 4.660 43.970 9.410 ;
+        RECT 45.840 4.660 46.010 9.410 ;
       LAYER met1 ;
-        RECT 2.255 4.420 2.515 11.725 ;
-        RECT 4.295 4.420 4.555 11.725 ;
-        RECT 6.335 4.420 6.595 11.725 ;
-        RECT 8.375 4.420 8.635 11.725 ;
-        RECT 10.415 4.420 10.675 11.725 ;
-        RECT 12.455 4.420 12.715 11.725 ;
-        RECT 14.495 4.420 14.755 11.725 ;
-        RECT 16.535 4.420 16.795 11.725 ;
-        RECT 18.575 4.420 18.835 11.725 ;
-        RECT 20.615 4.420 20.875 11.725 ;
-        RECT 22.655 4.420 22.915 11.725 ;
-        RECT 24.695 4.420 24.955 11.725 ;
-        RECT 26.735 4.420 26.995 11.725 ;
-        RECT 28.775 4.420 29.035 11.725 ;
-        RECT 30.815 4.420 31.075 11.725 ;
-        RECT 32.855 4.420 33.115 11.725 ;
-        RECT 34.895 4.420 35.155 11.725 ;
-        RECT 36.935 4.420 37.195 11.725 ;
-        RECT 38.975 4.420 39.235 11.725 ;
-        RECT 41.015 4.420 41.275 11.725 ;
-        RECT 43.055 4.420 43.315 11.725 ;
+        RECT 4.995 4.660 5.255 11.965 ;
+        RECT 7.035 4.660 7.295 11.965 ;
+        RECT 9.075 4.660 9.335 11.965 ;
+        RECT 11.115 4.660 11.375 11.965 ;
+        RECT 13.155 4.660 13.415 11.965 ;
+        RECT 15.195 4.660 15.455 11.965 ;
+        RECT 17.235 4.660 17.495 11.965 ;
+        RECT 19.275 4.660 19.535 11.965 ;
+        RECT 21.315 4.660 21.575 11.965 ;
+        RECT 23.355 4.660 23.615 11.965 ;
+        RECT 25.395 4.660 25.655 11.965 ;
+        RECT 27.435 4.660 27.695 11.965 ;
+        RECT 29.475 4.660 29.735 11.965 ;
+        RECT 31.515 4.660 31.775 11.965 ;
+        RECT 33.555 4.660 33.815 11.965 ;
+        RECT 35.595 4.660 35.855 11.965 ;
+        RECT 37.635 4.660 37.895 11.965 ;
+        RECT 39.675 4.660 39.935 11.965 ;
+        RECT 41.715 4.660 41.975 11.965 ;
+        RECT 43.755 4.660 44.015 11.965 ;
+        RECT 45.795 4.660 46.055 11.965 ;
       LAYER met2 ;
-        RECT 2.205 9.725 43.365 11.725 ;
+        RECT 4.945 9.965 46.105 11.965 ;
     END
   END row
   PIN col
@@ -64,49 +64,49 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.320 4.420 3.490 9.170 ;
-        RECT 5.360 4.420 5.530 9.170 ;
-        RECT 7.400 4.420 7.570 9.170 ;
-        RECT 9.440 4.420 9.610 9.170 ;
-        RECT 11.480 4.420 11.650 9.170 ;
-        RECT 13.520 4.420 13.690 9.170 ;
-        RECT 15.560 4.420 15.730 9.170 ;
-        RECT 17.600 4.420 17.770 9.170 ;
-        RECT 19.640 4.420 19.810 9.170 ;
-        RECT 21.680 4.420 21.850 9.170 ;
-        RECT 23.720 4.420 23.890 9.170 ;
-        RECT 25.760 4.420 25.930 9.170 ;
-        RECT 27.800 4.420 27.970 9.170 ;
-        RECT 29.840 4.420 30.010 9.170 ;
-        RECT 31.880 4.420 32.050 9.170 ;
-        RECT 33.920 4.420 34.090 9.170 ;
-        RECT 35.960 4.420 36.130 9.170 ;
-        RECT 38.000 4.420 38.170 9.170 ;
-        RECT 40.040 4.420 40.210 9.170 ;
-        RECT 42.080 4.420 42.250 9.170 ;
+        RECT 6.060 4.660 6.230 9.410 ;
+        RECT 8.100 4.660 8.270 9.410 ;
+        RECT 10.140 4.660 10.310 9.410 ;
+        RECT 12.180 4.660 12.350 9.410 ;
+        RECT 14.220 4.660 14.390 9.410 ;
+        RECT 16.260 4.660 16.430 9.410 ;
+        RECT 18.300 4.660 18.470 9.410 ;
+        RECT 20.340 4.660 20.510 9.410 ;
+        RECT 22.380 4.660 22.550 9.410 ;
+        RECT 24.420 4.660 24.590 9.410 ;
+        RECT 26.460 4.660 26.630 9.410 ;
+        RECT 28.500 4.660 28.670 9.410 ;
+        RECT 30.540 4.660 30.710 9.410 ;
+        RECT 32.580 4.660 32.750 9.410 ;
+        RECT 34.620 4.660 34.790 9.410 ;
+        RECT 36.660 4.660 36.830 9.410 ;
+        RECT 38.700 4.660 38.870 9.410 ;
+        RECT 40.740 4.660 40.910 9.410 ;
+        RECT 42.780 4.660 42.950 9.410 ;
+        RECT 44.820 4.660 44.990 9.410 ;
       LAYER met1 ;
-        RECT 3.275 1.165 3.535 9.170 ;
-        RECT 5.315 1.165 5.575 9.170 ;
-        RECT 7.355 1.165 7.615 9.170 ;
-        RECT 9.395 1.165 9.655 9.170 ;
-        RECT 11.435 1.165 11.695 9.170 ;
-        RECT 13.475 1.165 13.735 9.170 ;
-        RECT 15.515 1.165 15.775 9.170 ;
-        RECT 17.555 1.165 17.815 9.170 ;
-        RECT 19.595 1.165 19.855 9.170 ;
-        RECT 21.635 1.165 21.895 9.170 ;
-        RECT 23.675 1.165 23.935 9.170 ;
-        RECT 25.715 1.165 25.975 9.170 ;
-        RECT 27.755 1.165 28.015 9.170 ;
-        RECT 29.795 1.165 30.055 9.170 ;
-        RECT 31.835 1.165 32.095 9.170 ;
-        RECT 33.875 1.165 34.135 9.170 ;
-        RECT 35.915 1.165 36.175 9.170 ;
-        RECT 37.955 1.165 38.215 9.170 ;
-        RECT 39.995 1.165 40.255 9.170 ;
-        RECT 42.035 1.165 42.295 9.170 ;
+        RECT 6.015 1.505 6.275 9.410 ;
+        RECT 8.055 1.505 8.315 9.410 ;
+        RECT 10.095 1.505 10.355 9.410 ;
+        RECT 12.135 1.505 12.395 9.410 ;
+        RECT 14.175 1.505 14.435 9.410 ;
+        RECT 16.215 1.505 16.475 9.410 ;
+        RECT 18.255 1.505 18.515 9.410 ;
+        RECT 20.295 1.505 20.555 9.410 ;
+        RECT 22.335 1.505 22.595 9.410 ;
+        RECT 24.375 1.505 24.635 9.410 ;
+        RECT 26.415 1.505 26.675 9.410 ;
+        RECT 28.455 1.505 28.715 9.410 ;
+        RECT 30.495 1.505 30.755 9.410 ;
+        RECT 32.535 1.505 32.795 9.410 ;
+        RECT 34.575 1.505 34.835 9.410 ;
+        RECT 36.615 1.505 36.875 9.410 ;
+        RECT 38.655 1.505 38.915 9.410 ;
+        RECT 40.695 1.505 40.955 9.410 ;
+        RECT 42.735 1.505 42.995 9.410 ;
+        RECT 44.775 1.505 45.035 9.410 ;
       LAYER met2 ;
-        RECT 2.205 1.165 43.365 3.165 ;
+        RECT 4.945 1.505 46.105 3.505 ;
     END
   END col
   PIN mid
@@ -114,95 +114,139 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.810 4.420 2.980 9.170 ;
-        RECT 3.830 4.420 4.000 9.170 ;
-        RECT 4.850 4.420 5.020 9.170 ;
-        RECT 5.870 4.420 6.040 9.170 ;
-        RECT 6.890 4.420 7.060 9.170 ;
-        RECT 7.910 4.420 8.080 9.170 ;
-        RECT 8.930 4.420 9.100 9.170 ;
-        RECT 9.950 4.420 10.120 9.170 ;
-        RECT 10.970 4.420 11.140 9.170 ;
-        RECT 11.990 4.420 12.160 9.170 ;
-        RECT 13.010 4.420 13.180 9.170 ;
-        RECT 14.030 4.420 14.200 9.170 ;
-        RECT 15.050 4.420 15.220 9.170 ;
-        RECT 16.070 4.420 16.240 9.170 ;
-        RECT 17.090 4.420 17.260 9.170 ;
-        RECT 18.110 4.420 18.280 9.170 ;
-        RECT 19.130 4.420 19.300 9.170 ;
-        RECT 20.150 4.420 20.320 9.170 ;
-        RECT 21.170 4.420 21.340 9.170 ;
-        RECT 22.190 4.420 22.360 9.170 ;
-        RECT 23.210 4.420 23.380 9.170 ;
-        RECT 24.230 4.420 24.400 9.170 ;
-        RECT 25.250 4.420 25.420 9.170 ;
-        RECT 26.270 4.420 26.440 9.170 ;
-        RECT 27.290 4.420 27.460 9.170 ;
-        RECT 28.310 4.420 28.480 9.170 ;
-        RECT 29.330 4.420 29.500 9.170 ;
-        RECT 30.350 4.420 30.520 9.170 ;
-        RECT 31.370 4.420 31.540 9.170 ;
-        RECT 32.390 4.420 32.560 9.170 ;
-        RECT 33.410 4.420 33.580 9.170 ;
-        RECT 34.430 4.420 34.600 9.170 ;
-        RECT 35.450 4.420 35.620 9.170 ;
-        RECT 36.470 4.420 36.640 9.170 ;
-        RECT 37.490 4.420 37.660 9.170 ;
-        RECT 38.510 4.420 38.680 9.170 ;
-        RECT 39.530 4.420 39.700 9.170 ;
-        RECT 40.550 4.420 40.720 9.170 ;
-        RECT 41.570 4.420 41.740 9.170 ;
-        RECT 42.590 4.420 42.760 9.170 ;
-        RECT 44.970 4.385 45.140 7.775 ;
-        RECT 45.990 4.385 46.160 7.775 ;
-        RECT 47.010 4.385 47.180 7.775 ;
+        RECT 5.550 4.660 5.720 9.410 ;
+        RECT 6.570 4.660 6.740 9.410 ;
+        RECT 7.590 4.660 7.760 9.410 ;
+        RECT 8.610 4.660 8.780 9.410 ;
+        RECT 9.630 4.660 9.800 9.410 ;
+        RECT 10.650 4.660 10.820 9.410 ;
+        RECT 11.670 4.660 11.840 9.410 ;
+        RECT 12.690 4.660 12.860 9.410 ;
+        RECT 13.710 4.660 13.880 9.410 ;
+        RECT 14.730 4.660 14.900 9.410 ;
+        RECT 15.750 4.660 15.920 9.410 ;
+        RECT 16.770 4.660 16.940 9.410 ;
+        RECT 17.790 4.660 17.960 9.410 ;
+        RECT 18.810 4.660 18.980 9.410 ;
+        RECT 19.830 4.660 20.000 9.410 ;
+        RECT 20.850 4.660 21.020 9.410 ;
+        RECT 21.870 4.660 22.040 9.410 ;
+        RECT 22.890 4.660 23.060 9.410 ;
+        RECT 23.910 4.660 24.080 9.410 ;
+        RECT 24.930 4.660 25.100 9.410 ;
+        RECT 25.950 4.660 26.120 9.410 ;
+        RECT 26.970 4.660 27.140 9.410 ;
+        RECT 27.990 4.660 28.160 9.410 ;
+        RECT 29.010 4.660 29.180 9.410 ;
+        RECT 30.030 4.660 30.200 9.410 ;
+        RECT 31.050 4.660 31.220 9.410 ;
+        RECT 32.070 4.660 32.240 9.410 ;
+        RECT 33.090 4.660 33.260 9.410 ;
+        RECT 34.110 4.660 34.280 9.410 ;
+        RECT 35.130 4.660 35.300 9.410 ;
+        RECT 36.150 4.660 36.320 9.410 ;
+        RECT 37.170 4.660 37.340 9.410 ;
+        RECT 38.190 4.660 38.360 9.410 ;
+        RECT 39.210 4.660 39.380 9.410 ;
+        RECT 40.230 4.660 40.400 9.410 ;
+        RECT 41.250 4.660 41.420 9.410 ;
+        RECT 42.270 4.660 42.440 9.410 ;
+        RECT 43.290 4.660 43.460 9.410 ;
+        RECT 44.310 4.660 44.480 9.410 ;
+        RECT 45.330 4.660 45.500 9.410 ;
+        RECT 3.030 3.110 46.710 3.280 ;
+        RECT 3.030 9.920 46.710 10.090 ;
+        RECT 3.110 3.110 3.280 10.090 ;
+        RECT 46.460 3.110 46.630 10.090 ;
+        RECT 5.550 9.240 5.720 10.090 ;
+        RECT 6.570 9.240 6.740 10.090 ;
+        RECT 7.590 9.240 7.760 10.090 ;
+        RECT 8.610 9.240 8.780 10.090 ;
+        RECT 9.630 9.240 9.800 10.090 ;
+        RECT 10.650 9.240 10.820 10.090 ;
+        RECT 11.670 9.240 11.840 10.090 ;
+        RECT 12.690 9.240 12.860 10.090 ;
+        RECT 13.710 9.240 13.880 10.090 ;
+        RECT 14.730 9.240 14.900 10.090 ;
+        RECT 15.750 9.240 15.920 10.090 ;
+        RECT 16.770 9.240 16.940 10.090 ;
+        RECT 17.790 9.240 17.960 10.090 ;
+        RECT 18.810 9.240 18.980 10.090 ;
+        RECT 19.830 9.240 20.000 10.090 ;
+        RECT 20.850 9.240 21.020 10.090 ;
+        RECT 21.870 9.240 22.040 10.090 ;
+        RECT 22.890 9.240 23.060 10.090 ;
+        RECT 23.910 9.240 24.080 10.090 ;
+        RECT 24.930 9.240 25.100 10.090 ;
+        RECT 25.950 9.240 26.120 10.090 ;
+        RECT 26.970 9.240 27.140 10.090 ;
+        RECT 27.990 9.240 28.160 10.090 ;
+        RECT 29.010 9.240 29.180 10.090 ;
+        RECT 30.030 9.240 30.200 10.090 ;
+        RECT 31.050 9.240 31.220 10.090 ;
+        RECT 32.070 9.240 32.240 10.090 ;
+        RECT 33.090 9.240 33.260 10.090 ;
+        RECT 34.110 9.240 34.280 10.090 ;
+        RECT 35.130 9.240 35.300 10.090 ;
+        RECT 36.150 9.240 36.320 10.090 ;
+        RECT 37.170 9.240 37.340 10.090 ;
+        RECT 38.190 9.240 38.360 10.090 ;
+        RECT 39.210 9.240 39.380 10.090 ;
+        RECT 40.230 9.240 40.400 10.090 ;
+        RECT 41.250 9.240 41.420 10.090 ;
+        RECT 42.270 9.240 42.440 10.090 ;
+        RECT 43.290 9.240 43.460 10.090 ;
+        RECT 44.310 9.240 44.480 10.090 ;
+        RECT 45.330 9.240 45.500 10.090 ;
+        RECT 49.880 4.625 50.050 8.015 ;
+        RECT 50.900 4.625 51.070 8.015 ;
+        RECT 51.920 4.625 52.090 8.015 ;
       LAYER met1 ;
-        RECT 2.765 4.420 3.025 14.125 ;
-        RECT 3.785 4.420 4.045 14.125 ;
-        RECT 4.805 4.420 5.065 14.125 ;
-        RECT 5.825 4.420 6.085 14.125 ;
-        RECT 6.845 4.420 7.105 14.125 ;
-        RECT 7.865 4.420 8.125 14.125 ;
-        RECT 8.885 4.420 9.145 14.125 ;
-        RECT 9.905 4.420 10.165 14.125 ;
-        RECT 10.925 4.420 11.185 14.125 ;
-        RECT 11.945 4.420 12.205 14.125 ;
-        RECT 12.965 4.420 13.225 14.125 ;
-        RECT 13.985 4.420 14.245 14.125 ;
-        RECT 15.005 4.420 15.265 14.125 ;
-        RECT 16.025 4.420 16.285 14.125 ;
-        RECT 17.045 4.420 17.305 14.125 ;
-        RECT 18.065 4.420 18.325 14.125 ;
-        RECT 19.085 4.420 19.345 14.125 ;
-        RECT 20.105 4.420 20.365 14.125 ;
-        RECT 21.125 4.420 21.385 14.125 ;
-        RECT 22.145 4.420 22.405 14.125 ;
-        RECT 23.165 4.420 23.425 14.125 ;
-        RECT 24.185 4.420 24.445 14.125 ;
-        RECT 25.205 4.420 25.465 14.125 ;
-        RECT 26.225 4.420 26.485 14.125 ;
-        RECT 27.245 4.420 27.505 14.125 ;
-        RECT 28.265 4.420 28.525 14.125 ;
-        RECT 29.285 4.420 29.545 14.125 ;
-        RECT 30.305 4.420 30.565 14.125 ;
-        RECT 31.325 4.420 31.585 14.125 ;
-        RECT 32.345 4.420 32.605 14.125 ;
-        RECT 33.365 4.420 33.625 14.125 ;
-        RECT 34.385 4.420 34.645 14.125 ;
-        RECT 35.405 4.420 35.665 14.125 ;
-        RECT 36.425 4.420 36.685 14.125 ;
-        RECT 37.445 4.420 37.705 14.125 ;
-        RECT 38.465 4.420 38.725 14.125 ;
-        RECT 39.485 4.420 39.745 14.125 ;
-        RECT 40.505 4.420 40.765 14.125 ;
-        RECT 41.525 4.420 41.785 14.125 ;
-        RECT 42.545 4.420 42.805 14.125 ;
-        RECT 44.925 4.385 45.185 14.125 ;
-        RECT 45.945 4.385 46.205 14.125 ;
-        RECT 46.965 4.385 47.225 14.125 ;
+        RECT 5.505 4.660 5.765 14.365 ;
+        RECT 6.525 4.660 6.785 14.365 ;
+        RECT 7.545 4.660 7.805 14.365 ;
+        RECT 8.565 4.660 8.825 14.365 ;
+        RECT 9.585 4.660 9.845 14.365 ;
+        RECT 10.605 4.660 10.865 14.365 ;
+        RECT 11.625 4.660 11.885 14.365 ;
+        RECT 12.645 4.660 12.905 14.365 ;
+        RECT 13.665 4.660 13.925 14.365 ;
+        RECT 14.685 4.660 14.945 14.365 ;
+        RECT 15.705 4.660 15.965 14.365 ;
+        RECT 16.725 4.660 16.985 14.365 ;
+        RECT 17.745 4.660 18.005 14.365 ;
+        RECT 18.765 4.660 19.025 14.365 ;
+        RECT 19.785 4.660 20.045 14.365 ;
+        RECT 20.805 4.660 21.065 14.365 ;
+        RECT 21.825 4.660 22.085 14.365 ;
+        RECT 22.845 4.660 23.105 14.365 ;
+        RECT 23.865 4.660 24.125 14.365 ;
+        RECT 24.885 4.660 25.145 14.365 ;
+        RECT 25.905 4.660 26.165 14.365 ;
+        RECT 26.925 4.660 27.185 14.365 ;
+        RECT 27.945 4.660 28.205 14.365 ;
+        RECT 28.965 4.660 29.225 14.365 ;
+        RECT 29.985 4.660 30.245 14.365 ;
+        RECT 31.005 4.660 31.265 14.365 ;
+        RECT 32.025 4.660 32.285 14.365 ;
+        RECT 33.045 4.660 33.305 14.365 ;
+        RECT 34.065 4.660 34.325 14.365 ;
+        RECT 35.085 4.660 35.345 14.365 ;
+        RECT 36.105 4.660 36.365 14.365 ;
+        RECT 37.125 4.660 37.385 14.365 ;
+        RECT 38.145 4.660 38.405 14.365 ;
+        RECT 39.165 4.660 39.425 14.365 ;
+        RECT 40.185 4.660 40.445 14.365 ;
+        RECT 41.205 4.660 41.465 14.365 ;
+        RECT 42.225 4.660 42.485 14.365 ;
+        RECT 43.245 4.660 43.505 14.365 ;
+        RECT 44.265 4.660 44.525 14.365 ;
+        RECT 45.285 4.660 45.545 14.365 ;
+        RECT 49.835 4.625 50.095 14.365 ;
+        RECT 50.855 4.625 51.115 14.365 ;
+        RECT 51.875 4.625 52.135 14.365 ;
       LAYER met2 ;
-        RECT 2.205 12.125 47.785 14.125 ;
+        RECT 4.945 12.365 52.695 14.365 ;
     END
   END mid
   PIN drv1
@@ -210,9 +254,9 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.165 3.745 43.005 3.915 ;
+        RECT 3.905 3.985 45.745 4.155 ;
       LAYER met1 ;
-        RECT 1.185 3.625 1.615 4.035 ;
+        RECT 3.925 3.865 4.355 4.275 ;
     END
   END drv1
   PIN drv2
@@ -220,9 +264,9 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 44.725 3.745 48.825 3.915 ;
+        RECT 49.635 3.985 53.735 4.155 ;
       LAYER met1 ;
-        RECT 48.375 3.625 48.805 4.035 ;
+        RECT 53.285 3.865 53.715 4.275 ;
     END
   END drv2
   PIN vss
@@ -230,22 +274,35 @@ MACRO tswitch
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 44.460 4.385 44.630 7.775 ;
-        RECT 45.480 4.385 45.650 7.775 ;
-        RECT 46.500 4.385 46.670 7.775 ;
-        RECT 47.520 4.385 47.690 7.775 ;
-        RECT 0.130 0.210 49.860 0.380 ;
-        RECT 0.130 14.910 49.860 15.080 ;
-        RECT 0.210 0.210 0.380 15.080 ;
-        RECT 49.610 0.210 49.780 15.080 ;
+        RECT 49.370 4.625 49.540 8.015 ;
+        RECT 50.390 4.625 50.560 8.015 ;
+        RECT 51.410 4.625 51.580 8.015 ;
+        RECT 52.430 4.625 52.600 8.015 ;
+        RECT 0.130 0.210 55.070 0.380 ;
+        RECT 0.130 15.450 55.070 15.620 ;
+        RECT 0.210 0.210 0.380 15.620 ;
+        RECT 54.820 0.210 54.990 15.620 ;
       LAYER met1 ;
-        RECT 0.405 0.150 49.585 0.440 ;
-        RECT 44.415 0.150 44.675 7.775 ;
-        RECT 45.435 0.150 45.695 7.775 ;
-        RECT 46.455 0.150 46.715 7.775 ;
-        RECT 47.475 0.150 47.735 7.775 ;
+        RECT 0.405 0.150 54.795 0.440 ;
+        RECT 49.325 0.150 49.585 8.015 ;
+        RECT 50.345 0.150 50.605 8.015 ;
+        RECT 51.365 0.150 51.625 8.015 ;
+        RECT 52.385 0.150 52.645 8.015 ;
     END
   END vss
+  PIN vdd
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 2.015 2.095 47.725 2.265 ;
+        RECT 2.015 10.935 47.725 11.105 ;
+        RECT 2.095 2.095 2.265 11.105 ;
+        RECT 47.475 2.095 47.645 11.105 ;
+      LAYER met1 ;
+        RECT 2.035 2.290 2.325 10.910 ;
+    END
+  END vdd
 END tswitch
 
 END LIBRARY

@@ -1,0 +1,66 @@
+# ============================================================================
+# test_wells.py
+# Well junction view and footprint of the drawn cells
+# ============================================================================
+
+import klayout.db as db
+import pytest
+
+from grats.model import Box, Cell, Device, Net
+from grats.views import wells
+
+
+def well_cell(bodies=("mid",)):
+    """A 10 x 10 um deep n-well with an n-well ring from 0.4 um outside to 1.03 um inside its edge."""
+    cell = Cell("probe", ["mid", "other", "vss", "vdd"])
+    cell.add("dnwell", Box(0, 0, 10000, 10000))
+    cell.add("nwell", Box(-400, -400, 10400, 1030))
+    cell.add("nwell", Box(-400, 8970, 10400, 10400))
+    cell.add("nwell", Box(-400, 1030, 1030, 8970))
+    cell.add("nwell", Box(8970, 1030, 10400, 8970))
+    for k, body in enumerate(bodies):
+        cell.devices.append(Device(f"M{k}", "nfet", Net("mid"), Net("g"), Net("mid"), Net(body), 1.0, 0.15))
+    return cell
+
+
+def test_junctions_of_a_drawn_well(sky130):
+    lines = wells.subcircuit(well_cell(), sky130)
+    assert lines[0] == ".subckt probe_wells mid vss vdd"
+    # p-well 7.94 um square inside the ring, deep n-well 10 um square
+    assert lines[1] == "Xpw mid vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=63.0436 perim=31.7600"
+    assert lines[2] == "Xdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=100.0000 perim=40.0000"
+    assert lines[3] == ".ends probe_wells"
+
+
+@pytest.mark.parametrize("bodies", [("mid", "other"), ("other", "mid"), ("vss",)])
+def test_one_body_net_per_well(sky130, bodies):
+    with pytest.raises(ValueError):
+        wells.subcircuit(well_cell(bodies), sky130)
+
+
+def test_footprint_keeps_half_the_deep_well_spacing(sky130):
+    room = wells.footprint(well_cell(), sky130)
+    assert (room.x0, room.y0, room.x1, room.y1) == (-3150, -3150, 13150, 13150)
+
+
+def test_footprint_is_the_cell_without_a_deep_well(sg13g2):
+    cell = Cell("probe", ["vss"])
+    cell.add("metal1", Box(0, 0, 5000, 2000))
+    assert wells.footprint(cell, sg13g2) == Box(0, 0, 5000, 2000)
+    assert wells.subcircuit(cell, sg13g2) == [".subckt probe_wells vss", ".ends probe_wells"]
+
+
+def test_built_well_against_its_gds(sky130, built_sky130):
+    layout = db.Layout()
+    layout.read(str(built_sky130 / "gds" / "tswitch.gds"))
+    top = layout.top_cell()
+    region = lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*sky130.LAYERS[layer]))).merged()
+    deep = region("dnwell")
+    pwell = deep - region("nwell")
+    text = (built_sky130 / "spice" / "tswitch_wells.spice").read_text()
+    um2, um = layout.dbu ** 2, layout.dbu
+    assert f"Xpw mid vdd sky130_fd_pr__model__parasitic__diode_pw2dn area={pwell.area() * um2:.4f} " \
+           f"perim={pwell.perimeter() * um:.4f}" in text
+    assert f"Xdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area={deep.area() * um2:.4f} " \
+           f"perim={deep.perimeter() * um:.4f}" in text
+    assert deep.count() == 1 and pwell.count() == 1
