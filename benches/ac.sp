@@ -1,27 +1,34 @@
-* ac: T-switch S-parameters, isolation and bandwidth
+* ac: T-switch S-parameters, isolation, bandwidth and H4 stress
 
-* drv1 follows mid with a fixed offset until the driver exists; the 1.2 V
-* SG13G2 rail (vdd under 1.5 V) gets 1.1 V, under its 1.32 V oxide limit
-.param vls    = {vdd < 1.5 ? 1.1 : 1.3}
+* benches/run.py writes bench.spice into each run's folder. It holds the
+* corner's models and the extracted cell as Xdut, the kit's junctions of the
+* cell's isolated well as Xwells, and the corner's drive parameters vls, vos
+* and vsd.
+.include bench.spice
+
 .param on     = 1
 .param drive1 = 1
 .param drive2 = 0
 
-Xdut   row  col  mid  drv1 drv2 vss tswitch
+Vvdd   vdd  0    {vdd}
 Vss    vss  0    0
 Vport1 p1   0    dc {vdd / 2} ac {drive1}
 Rport1 p1   row  50
 Vport2 p2   0    dc {vdd / 2} ac {drive2}
 Rport2 p2   col  50
-Bdrv1  drv1 0    v = on * (v(mid) + vls)
 Vdrv2  drv2 0    {(1 - on) * vdd}
 
+* drv1 as the driver sets it when ON: the level shift, cut where node a meets
+* the compliance of the I_LS source, less the follower offset
+Bdrv1  drv1 0    v = on * (v(mid) + min(vls, vhv - v(mid) - vos - vsd) - vos)
+
 .control
-shell rm -f ac_on_1.txt ac_on_2.txt ac_off_1.txt ac_off_2.txt
+shell rm -f ac_op.txt ac_on_1.txt ac_on_2.txt ac_off_1.txt ac_off_2.txt
 let bw = vector(2)
 let bound = vector(2)
 let iso = vector(2)
 let middle = vector(2)
+let ends = vector(3)
 
 * ON, each port driven in turn
 let p = 1
@@ -105,5 +112,16 @@ if bw[1] < bw[0]
   let bw_lower_bound = bound[1]
 end
 print isolation_db isolation_mid_db bw_mhz bw_lower_bound
+
+* operating point of the ON cell
+alterparam on = 1
+reset
+op
+wrdata ac_op.txt v(row) v(col) v(mid) v(drv1)
+let ends[0] = v(row)
+let ends[1] = v(mid)
+let ends[2] = v(col)
+let stress_v = v(drv1) - vecmin(ends)
+print stress_v
 .endc
 .end

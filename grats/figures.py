@@ -71,6 +71,28 @@ def ron_figures(source, row, col, mid, drive):
 
 
 # ----------------------------------------------------------------------------
+# gate drive and oxide stress
+# ----------------------------------------------------------------------------
+
+def gate_drive(level, v_ls, vhv, offset, vsd):
+    """drv1 less mid: V_LS, cut where node a meets the source's compliance, less the follower offset."""
+    return np.minimum(v_ls, vhv - level - offset - vsd) - offset
+
+
+def drive_errors(mid, drive, v_ls, vhv, offset, vsd, tolerance=1e-4):
+    """Points where drv1 is not the driver's gate drive above mid."""
+    expected = mid + gate_drive(mid, v_ls, vhv, offset, vsd)
+    return [f"drv1 {actual:.6f} V at mid {level:.6f} V, expected {wanted:.6f} V"
+            for level, actual, wanted in zip(mid, drive, expected) if abs(actual - wanted) > tolerance]
+
+
+def stress_v(drive, row, mid, col):
+    """H4 stress: the largest drv1 less the lowest of row, mid and col."""
+    lowest = np.minimum(np.minimum(row, mid), col)
+    return float(np.max(np.asarray(drive) - lowest))
+
+
+# ----------------------------------------------------------------------------
 # ac bench
 # ----------------------------------------------------------------------------
 
@@ -177,15 +199,15 @@ def deck_values(run_log, names):
         raise FigureError(f"{path.name}: {error}") from None
 
 
-def post(label, names, compute):
-    """Body of a bench's post script: compute, print the figures, fail on disagreement."""
+def post(label, names, compute, folder=None, log="run.log"):
+    """Compute, print the figures, fail on disagreement with the deck's log in folder (default $SIGNOFF_DIR)."""
     import os
     import sys
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
     try:
         script = compute(folder)
-        deck = deck_values(folder / "run.log", names)
+        deck = deck_values(folder / log, names)
     except FigureError as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1

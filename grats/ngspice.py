@@ -34,14 +34,17 @@ def lib_lines(kit, process):
     return lines
 
 
-def run(deck, folder, kit, timeout=300):
+FAILED = re.compile(r"^\s*Error|error:|could not find|simulation\(s\) aborted", re.I)
+
+
+def run(deck, folder, kit, timeout=300, name="deck.sp"):
     """Run one deck in its own folder, on one thread; returns the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(kit.SPICEINIT + ["set num_threads=1"]) + "\n")
-    (folder / "deck.sp").write_text(deck)
+    (folder / name).write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                               timeout=timeout, env=os.environ | {"OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
@@ -49,9 +52,14 @@ def run(deck, folder, kit, timeout=300):
         raise SimulationError(f"ngspice timed out after {timeout} s in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*Error|error:|could not find", log, re.M | re.I):
+    if done.returncode != 0 or failed(log):
         raise SimulationError(f"ngspice failed in {folder}:\n{log[-2000:]}")
     return log
+
+
+def failed(log):
+    """An error line of ngspice, or None."""
+    return next((line.strip() for line in log.splitlines() if FAILED.search(line)), None)
 
 
 def printed(log, names):

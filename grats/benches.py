@@ -1,0 +1,240 @@
+# ============================================================================
+# benches.py
+# Runner of the ron and ac benches under signoff
+# ============================================================================
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from grats import figures, kits, ngspice
+from grats.size import load_sizes
+from grats.size.equations import SizeError
+
+GENERATOR = "benches/run.py (grats.benches)"
+NAMES = {
+    "ron": ["ron_max_ohm", "flatness_pct", "state_ok", "stress_v"],
+    "ac":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
+}
+NODES = ("row", "col", "mid", "drv1", "drv2", "vss", "vdd")
+INCLUDE = "bench.spice"
+TIMEOUT = 900
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Conditions of the run
+# ----------------------------------------------------------------------------
+
+def conditions(environ):
+    """Folder, files and corner that signoff gives a command bench."""
+    found = {}
+    for key in ("DIR", "HEADER", "NETLIST", "CORNER", "PROCESS"):
+        value = environ.get(f"SIGNOFF_{key}", "")
+        if not value:
+            raise BenchError(f"SIGNOFF_{key} is not set, so the bench is not running under signoff")
+        found[key.lower()] = value
+    for key in ("VDD", "VHV", "TEMP"):
+        try:
+            found[key.lower()] = float(environ[f"SIGNOFF_{key}"])
+        except (KeyError, ValueError):
+            raise BenchError(f"SIGNOFF_{key} is not a number ({environ.get(f'SIGNOFF_{key}')!r})") from None
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Gate drive
+# ----------------------------------------------------------------------------
+
+def bench_drive(kit_name, run, sizes_path):
+    """V_LS, follower offset and source Vsd of the run's corner, from the sizes file or the kit's table."""
+    kit = kits.load(kit_name)
+    sizes_path = Path(sizes_path)
+    try:
+        sizes = load_sizes(kit_name, sizes_path)
+    except (SizeError, OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"unreadable sizes file: {error}") from None
+
+    if sizes is None:
+        table = getattr(kit, "BENCH_DRIVE", None)
+        if table is None:
+            raise BenchError(f"{kit_name} has no sizes file ({sizes_path}) and no bench drive table")
+        return {"v_ls": table["v_ls_v"], "offset": table["follower_offset_v"], "vsd": table["source_vsd_v"],
+                "source": f"the bench drive of {kit_name}"}
+
+    corner = run["corner"]
+    try:
+        budget = sizes["budget"]
+        offset = float(budget["follower_offset_v"])
+        vsd = float(budget["source_vsd_v"][budget["source"]])
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"{sizes_path} holds no follower offset or source Vsd in its budget") from None
+    point = sizes.get("points", {}).get(corner)
+    at_corner = sizes.get("figures", {}).get(corner)
+    if not isinstance(at_corner, dict) or not isinstance(point, dict) or "v_ls_v" not in at_corner:
+        raise BenchError(f"{sizes_path} holds no V_LS for corner {corner}; run grats size with this corner")
+
+    # V_LS holds only at the point that grats size solved
+    wanted = (point.get("process"), point.get("vdd"), point.get("vhv"), point.get("temp"))
+    given = (run["process"], run["vdd"], run["vhv"], run["temp"])
+    if wanted[0] != given[0] or any(not isinstance(one, (int, float)) or abs(one - other) > 1e-9
+                                    for one, other in zip(wanted[1:], given[1:])):
+        raise BenchError(f"corner {corner} is {given[0]}, vdd {given[1]} V, vhv {given[2]} V, {given[3]} C, "
+                         f"but {sizes_path} sized it at {wanted[0]}, vdd {wanted[1]} V, vhv {wanted[2]} V, "
+                         f"{wanted[3]} C")
+    return {"v_ls": float(at_corner["v_ls_v"]), "offset": offset, "vsd": vsd,
+            "source": f"{sizes_path} at {corner}"}
+
+
+# ----------------------------------------------------------------------------
+# Subcircuit ports
+# ----------------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    """Ports of subcircuit name in a SPICE file, in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path} ({error.__class__.__name__})") from None
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    heads = [k for k, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)]
+    if len(heads) != 1:
+        raise BenchError(f"{path} holds {len(heads)} '.subckt {name}' lines, expected one")
+    if not any(re.match(rf"\s*\.ends(\s+{re.escape(name)})?\s*$", line, re.I) for line in lines[heads[0]:]):
+        raise BenchError(f"{path} has no .ends for {name}")
+    ports = []
+    for word in lines[heads[0]].split()[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
+    if len(set(port.lower() for port in ports)) != len(ports):
+        raise BenchError(f"{path}: {name} names a port twice ({' '.join(ports)})")
+    return ports
+
+
+def check_ports(ports, known, what, lacking):
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise BenchError(f"{what} has ports that {lacking}: {', '.join(unknown)}")
+
+
+# ----------------------------------------------------------------------------
+# Include of each run
+# ----------------------------------------------------------------------------
+
+def include_text(bench, run, cell, ports, wells, wells_ports, drive):
+    # Magic extracts the isolated-well junctions as fixed capacitors, three to five times low and with no diode,
+    # so the kit's junction models of the built cell are added on the same nodes.
+    return "\n".join([
+        f"* Generated by {GENERATOR} for the {bench} bench at {run['corner']}, do not edit",
+        "",
+        "* corner and cells",
+        f".include {run['header']}",
+        f".include {run['netlist']}",
+        "",
+        "* kit junctions of the isolated well, which Magic extracts as fixed capacitors without a diode",
+        f".include {wells}",
+        "",
+        f"* gate drive, from {drive['source']}",
+        f".param vls = {drive['v_ls']:.9g}",
+        f".param vos = {drive['offset']:.9g}",
+        f".param vsd = {drive['vsd']:.9g}",
+        "",
+        f"Xdut   {' '.join(ports)} {cell}",
+        f"Xwells {' '.join(wells_ports)} {cell}_wells",
+        "",
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Second computation
+# ----------------------------------------------------------------------------
+
+def check_drive(mid, drive, parameters, vhv):
+    errors = figures.drive_errors(mid, drive, parameters["v_ls"], vhv, parameters["offset"], parameters["vsd"])
+    if errors:
+        raise figures.FigureError(f"the bench drive is not the driver's: {errors[0]}")
+
+
+def ron_compute(folder, parameters, vhv):
+    _, (source, row, col, mid, drive) = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
+    check_drive(mid, drive, parameters, vhv)
+    found = figures.ron_figures(source, row, col, mid, drive)
+    found["stress_v"] = figures.stress_v(drive, row, mid, col)
+    return found
+
+
+def ac_runs(folder, state):
+    frequency, columns = None, []
+    for port in (1, 2):
+        scale, voltages = figures.read_wrdata(folder / f"ac_{state}_{port}.txt", 3, complex_values=True)
+        if frequency is not None and (len(scale) != len(frequency) or not (scale == frequency).all()):
+            raise figures.FigureError(f"ac_{state}_{port}.txt has another frequency grid")
+        frequency = scale
+        columns.append(voltages)
+    return frequency, columns
+
+
+def ac_compute(folder, parameters, vhv):
+    frequency, on = ac_runs(folder, "on")
+    frequency_off, off = ac_runs(folder, "off")
+    if len(frequency_off) != len(frequency) or not (frequency_off == frequency).all():
+        raise figures.FigureError("the ON and OFF runs have different frequency grids")
+    found = figures.ac_figures(frequency, on, off)
+    _, (row, col, mid, drive) = figures.read_wrdata(folder / "ac_op.txt", 4, rows=1)
+    check_drive(mid, drive, parameters, vhv)
+    found["stress_v"] = figures.stress_v(drive, row, mid, col)
+    return found
+
+
+COMPUTE = {"ron": ron_compute, "ac": ac_compute}
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run(bench, kit_name, cell, environ, root, wells=None, sizes=None):
+    """One run of a bench at signoff's corner; 0 when it ran and both computations agree."""
+    root = Path(root)
+    try:
+        kit = kits.load(kit_name)
+        conditions_now = conditions(environ)
+        folder = Path(conditions_now["dir"])
+        parameters = bench_drive(kit_name, conditions_now, sizes or root / "sizes" / f"{kit_name}.json")
+
+        ports = subckt_ports(conditions_now["netlist"], cell)
+        check_ports(ports, NODES, f"{cell} in {conditions_now['netlist']}", "the bench does not drive")
+        wells = Path(wells or root / "build" / kit_name / "spice" / f"{cell}_wells.spice").resolve()
+        wells_ports = subckt_ports(wells, f"{cell}_wells")
+        check_ports(wells_ports, ports, f"{cell}_wells in {wells}", f"{cell} lacks; rebuild the cell")
+
+        deck = (root / "benches" / f"{bench}.sp").read_text()
+        (folder / INCLUDE).write_text(include_text(bench, conditions_now, cell, ports, wells, wells_ports,
+                                                   parameters))
+        ngspice.run(deck, folder, kit, TIMEOUT, name=f"{bench}.sp")
+    except (BenchError, kits.KitError, ngspice.SimulationError, OSError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{bench}: gate drive V_LS {parameters['v_ls']:.6g} V, offset {parameters['offset']:.6g} V, "
+          f"source Vsd {parameters['vsd']:.6g} V, from {parameters['source']}")
+    return figures.post(bench, NAMES[bench], lambda path: COMPUTE[bench](path, parameters, conditions_now["vhv"]),
+                        folder=folder, log="ngspice.log")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/run.py", description="Run one bench at signoff's corner.")
+    parser.add_argument("bench", choices=sorted(NAMES))
+    parser.add_argument("--kit", required=True, choices=sorted(kits.KITS))
+    parser.add_argument("--cell", default="tswitch")
+    parser.add_argument("--wells", help="well junctions of the cell (default build/KIT/spice/CELL_wells.spice)")
+    parser.add_argument("--sizes", help="sizes file (default sizes/KIT.json)")
+    args = parser.parse_args(argv)
+    return run(args.bench, args.kit, args.cell, os.environ, Path("."), args.wells, args.sizes)
