@@ -102,6 +102,12 @@ against 62.2 dB from the ac bench at ss_hot.
 5. Bench figures
 ================
 
-The ron and ac benches and the two planted faults are those of the SKY130
-cell, with the bench offset at 1.1 V. The figures of both kits are given side
-by side in *Crosspoint cell figures*.
+The ron and ac benches, their runner and the two planted faults are those of
+the SKY130 cell. SG13G2 is not sized yet, so the runner takes the gate drive
+from a fixed bench table of the kit (V_LS = 1.1 V, no follower offset,
+V_sd = 0.2 V) in place of a sizes file. The compliance term leaves at least
+3.0 - 1.19 - 0.2 = 1.61 V at the corners (vdd 1.08 to 1.32 V, vhv 3.0 to
+3.6 V), so it never binds, and drv1 is V(mid) + 1.1 V at every level. The
+cell has no isolated well, and its junction file holds an empty subcircuit.
+The H4 stress is judged against 1.32 V. The figures of both kits are given
+side by side in *Crosspoint cell figures*.

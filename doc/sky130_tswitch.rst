@@ -118,33 +118,68 @@ cell has only the wiring coupling, so its isolation_mid lies well above the
 ================
 
 The ron and ac benches run on the cell extracted by Magic with wiring
-resistance and capacitance. Until the driver exists, the bench holds drv1 at
-V(mid) + 1.3 V with a controlled source and drives drv2 from 0 V (ON) or vdd
-(OFF). These sources belong to the bench. The ron bench steps the signal over
-nine levels from 10% to 90% of vdd with a 50 ohm source at the level + 5 mV
-and a 50 ohm load at the level - 5 mV. The ac bench sweeps 1 MHz to 50 GHz
-with each port driven in turn through 50 ohm, and forms the S-parameters in
-scikit-rf. Every figure is computed by the deck and again by the post script,
-which fails the run when the two differ by more than 1% (0.5 dB for dB
-figures).
+resistance and capacitance. signoff runs each bench once per corner through
+``benches/run.py``, which writes the corner's gate drive, the cell instance
+and the cell's well junctions into an include beside the deck. Until the
+driver exists, the bench holds drv1 with a controlled source at the drive that
+grats size assumes for the driver,
+
+    drv1 = V(mid) + min(V_LS, vhv - V(mid) - V_os - V_sd) - V_os,
+
+where V_LS is the level shift of the replica stack at the corner, V_os the
+follower offset and V_sd the compliance of the I_LS source, all read from
+``sizes/sky130A.json``. A corner that the file does not hold, or holds at
+another supply or temperature, fails the run. drv2 is driven from 0 V (ON) or
+vdd (OFF). These sources belong to the bench. The drive at each sign-off
+corner is given below. The compliance term does not bind at any of them.
+
+=======  ========  ========  ========  ==================
+Corner   V_LS (V)  V_os (V)  V_sd (V)  drv1 - V(mid) (V)
+=======  ========  ========  ========  ==================
+tt       1.070     0.020     0.20      1.050
+ss_hot   0.923     0.020     0.20      0.903
+ff_cold  1.111     0.020     0.20      1.091
+=======  ========  ========  ========  ==================
+
+The ron bench steps the signal over nine levels from 10% to 90% of vdd with a
+50 ohm source at the level + 5 mV and a 50 ohm load at the level - 5 mV. The
+ac bench sweeps 1 MHz to 50 GHz with each port driven in turn through 50 ohm,
+and forms the S-parameters in scikit-rf. The H4 stress is drv1 less the lowest
+of V(row), V(mid) and V(col), the largest over the nine levels of the ron
+bench and at the operating point of the ON cell in the ac bench, against
+1.98 V. Every figure is computed by the deck and again by the runner from the
+deck's data, and the run fails when the two differ by more than 1% (0.5 dB
+for dB figures) or when drv1 departs from the drive above at any level.
+
+Magic extracts the junctions of an isolated p-well as fixed capacitors, three
+to five times low and with no diode. The bench therefore instantiates the
+kit's pw2dn and ps2dn diodes from the cell's junction file
+(``build/sky130A/spice/tswitch_wells.spice``) on the same nodes as the cell.
+The cell of this section has no isolated well, so the file holds an empty
+subcircuit. grats build does not write the file yet, and the runs below used
+an empty subcircuit in its place.
 
 The figures below come from ``signoff run signoff/sky130.toml`` on the
-commit that sets the widths of grats size. The report gives the worst corner
-and the range over tt, ss_hot and ff_cold.
+commit that takes the bench drive from the sizes file. They are read from the
+run's spec/values.csv.
 
-==================  ==============  ===============  ============  =======
-Figure              Worst (corner)  Range            Limit         Status
-==================  ==============  ===============  ============  =======
-ron_max_ohm         24.8 (ss_hot)   14.3 to 24.8     at most 50    met
-flatness_pct        25.4 (ss_hot)   19.5 to 25.4     at most 10    missed
-isolation_db        78.9 (ff_cold)  78.9 to 79.2     at least 50   met
-isolation_mid_db    49.6 (ss_hot)   49.6 to 53.1     at least 40   met
-bw_mhz              9172 (ss_hot)   9172 to 13019    at least 400  met
-==================  ==============  ===============  ============  =======
+==================  ======  ======  =======  ============  =======
+Figure              tt      ss_hot  ff_cold  Limit         Status
+==================  ======  ======  =======  ============  =======
+ron_max_ohm         41.1    177.9   24.8     at most 50    missed
+flatness_pct        75.6    256.1   51.0     at most 10    missed
+isolation_db        79.2    79.2    78.9     at least 50   met
+isolation_mid_db    51.6    49.6    53.1     at least 40   met
+bw_mhz              10082   6970    12486    at least 400  met
+stress_v (ron)      1.051   0.906   1.091    at most 1.98  met
+stress_v (ac)       1.050   0.903   1.091    at most 1.98  met
+==================  ======  ======  =======  ============  =======
 
-The flatness is missed because the fixed offset leaves the body effect of the
-series devices uncancelled. The body-tied cell of the next issue removes it,
-so the row stays pending until then.
+Ron and flatness are missed because this cell still has its bulk on vss, while
+the sizes file gives the V_LS of the body-tied pair, which is lower than the
+former fixed 1.3 V at every corner. At ss_hot the series devices see the full
+body effect at 0.90 V of drive, and Ron rises from 50 ohm at 10% of vdd to
+178 ohm at 90%. Both rows stay pending until the body-tied cell exists.
 
 Two figures were compared at tt with hand calculations in
 ``tests/test_ac_hand.py`` on the cell of the first release. The OFF isolation follows from the extracted
@@ -165,7 +200,9 @@ quarter of its width and draws it with 5 of its 40 fingers, and must fail
 ron_max.
 ``shunt_gate_tied_off`` ties the shunt gate to vss in the schematic and the
 layout and must fail isolation_mid, because isolation cannot see the shunt
-(the first design review, finding 5). Both are caught in the run above.
+(the first design review, finding 5). The run above catches
+``shunt_gate_tied_off``. ``series_quarter_width`` can catch nothing while
+ron_max fails without it, so it stands pending with that row.
 
 6. Not yet measured
 ===================

@@ -55,7 +55,7 @@ with a one-line error, exit code 2 and no output folder.
 |----------------------|--------------------------------------------------------|
 | `grats/`             | the package: CLI, kits, circuits, layout, views        |
 | `signoff/`           | sign-off configurations, locked limits, pending list   |
-| `benches/`           | ngspice decks and their post scripts                   |
+| `benches/`           | ngspice decks and their runner under signoff           |
 | `rules/`             | own KLayout rule scripts for SG13G2                    |
 | `netlists/`, `lef/`  | committed views, held equal to the built ones          |
 | `fits/`              | fitted device data, written by `grats fit`             |
