@@ -121,7 +121,7 @@ def subckt_ports(path, name):
 def check_ports(ports, known, what, lacking):
     unknown = [port for port in ports if port not in known]
     if unknown:
-        raise BenchError(f"{what} has ports that {lacking}: {', '.join(unknown)}")
+        raise BenchError(f"{what} names ports that {lacking} ({', '.join(unknown)})")
 
 
 # ----------------------------------------------------------------------------
@@ -213,7 +213,7 @@ def run(bench, kit_name, cell, environ, root, wells=None, sizes=None):
         check_ports(ports, NODES, f"{cell} in {conditions_now['netlist']}", "the bench does not drive")
         wells = Path(wells or root / "build" / kit_name / "spice" / f"{cell}_wells.spice").resolve()
         wells_ports = subckt_ports(wells, f"{cell}_wells")
-        check_ports(wells_ports, ports, f"{cell}_wells in {wells}", f"{cell} lacks; rebuild the cell")
+        check_ports(wells_ports, ports, f"{cell}_wells in {wells}", f"{cell} lacks")
 
         deck = (root / "benches" / f"{bench}.sp").read_text()
         (folder / INCLUDE).write_text(include_text(bench, conditions_now, cell, ports, wells, wells_ports,

@@ -74,13 +74,10 @@ def ron_figures(source, row, col, mid, drive):
 # gate drive and oxide stress
 # ----------------------------------------------------------------------------
 
-def gate_drive(level, v_ls, vhv, offset, vsd):
-    """drv1 less mid: V_LS, cut where node a meets the source's compliance, less the follower offset."""
-    return np.minimum(v_ls, vhv - level - offset - vsd) - offset
-
-
 def drive_errors(mid, drive, v_ls, vhv, offset, vsd, tolerance=1e-4):
     """Points where drv1 is not the driver's gate drive above mid."""
+    from grats.size.equations import gate_drive
+
     expected = mid + gate_drive(mid, v_ls, vhv, offset, vsd)
     return [f"drv1 {actual:.6f} V at mid {level:.6f} V, expected {wanted:.6f} V"
             for level, actual, wanted in zip(mid, drive, expected) if abs(actual - wanted) > tolerance]

@@ -17,7 +17,7 @@ import pytest
 from grats import benches, figures, kits, ngspice
 from grats.benches import BenchError
 from grats.figures import FigureError
-from grats.size import level_drives
+from grats.size import equations, level_drives
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -44,19 +44,23 @@ def sizes_copy(tmp_path, change):
 def test_drive_equals_that_of_sizing():
     data = json.loads(SIZES.read_text())
     budget = data["budget"]
-    vsd = budget["source_vsd_v"][budget["source"]]
+    offset, vsd = budget["follower_offset_v"], budget["source_vsd_v"][budget["source"]]
+    capped = 0
     for name, point in data["points"].items():
         v_ls = data["figures"][name]["v_ls_v"]
         for level, drive in level_drives(point, budget, v_ls):
-            assert figures.gate_drive(level, v_ls, point["vhv"], budget["follower_offset_v"], vsd) == drive
+            room = point["vhv"] - level - offset - vsd
+            assert equations.gate_drive(level, v_ls, point["vhv"], offset, vsd) == drive == min(v_ls, room) - offset
+            capped += room < v_ls
+    assert capped > 0
 
 
 def test_drive_against_hand_values():
     # tt at half of vdd: V_LS 1.06984 V stands, less the 20 mV offset
-    assert figures.gate_drive(0.9, 1.06984, 3.3, 0.02, 0.2) == pytest.approx(1.04984, abs=1e-9)
+    assert equations.gate_drive(0.9, 1.06984, 3.3, 0.02, 0.2) == pytest.approx(1.04984, abs=1e-9)
 
     # hv_cold at 90% of 1.98 V: 3.0 - 1.782 - 0.02 - 0.2 = 0.998 V cuts V_LS 1.29909 V
-    assert figures.gate_drive(1.782, 1.29909, 3.0, 0.02, 0.2) == pytest.approx(0.978, abs=1e-9)
+    assert equations.gate_drive(1.782, 1.29909, 3.0, 0.02, 0.2) == pytest.approx(0.978, abs=1e-9)
 
 
 def test_sg13g2_drive_is_the_former_fixed_offset():
@@ -67,7 +71,7 @@ def test_sg13g2_drive_is_the_former_fixed_offset():
     table = kits.load("ihp-sg13g2").BENCH_DRIVE
     for vdd, vhv in itertools.product(vdds, vhvs):
         for k in range(1, 10):
-            drive = figures.gate_drive(vdd * k / 10, table["v_ls_v"], vhv, table["follower_offset_v"],
+            drive = equations.gate_drive(vdd * k / 10, table["v_ls_v"], vhv, table["follower_offset_v"],
                                        table["source_vsd_v"])
             assert drive == 1.1
 
@@ -137,7 +141,7 @@ def test_source_vsd_follows_the_chosen_source(tmp_path):
 
 def test_drive_errors_flag_a_drive_off_the_equation():
     mid = np.array([0.18, 0.9, 1.62])
-    drive = mid + figures.gate_drive(mid, 1.06984, 3.3, 0.02, 0.2)
+    drive = mid + equations.gate_drive(mid, 1.06984, 3.3, 0.02, 0.2)
     assert figures.drive_errors(mid, drive, 1.06984, 3.3, 0.02, 0.2) == []
     for k in range(3):
         for error in (2e-4, -2e-4):

@@ -286,11 +286,9 @@ def well_geometry(kit, series):
 
 def level_drives(point, budget, stack_low):
     """(level, gate drive) over the nine levels: V_LS, cut where node a meets the source's compliance, less V_os."""
-    found = []
-    for level in eq.levels(point["vdd"]):
-        room = point["vhv"] - level - budget["follower_offset_v"] - budget["source_vsd_v"][budget["source"]]
-        found.append((level, min(stack_low, room) - budget["follower_offset_v"]))
-    return found
+    offset, vsd = budget["follower_offset_v"], budget["source_vsd_v"][budget["source"]]
+    return [(level, float(eq.gate_drive(level, stack_low, point["vhv"], offset, vsd)))
+            for level in eq.levels(point["vdd"])]
 
 
 def junction_at(drain, width_um, reverse_v):

@@ -48,6 +48,11 @@ def drive_at_top(v_ls_value, room):
     return min(v_ls_value, room)
 
 
+def gate_drive(level, v_ls_value, vhv, offset, vsd):
+    """drv1 less mid at a level: V_LS, cut where node a meets the source's compliance, less the follower offset."""
+    return np.minimum(v_ls_value, vhv - level - offset - vsd) - offset
+
+
 # ----------------------------------------------------------------------------
 # Series width
 # ----------------------------------------------------------------------------
