@@ -121,16 +121,21 @@ Temp    V_LS = 1.34 V     V_LS = 1.02 V
 -40 C   27.0 ohm          185 ohm
 ======  ================  ================
 
-The case held, and is worse than the case estimated. The test now runs the
-built cell, whose bulk is still on vss, at the series width of grats size
-(202.4 um) with the drive that the crossing leaves at the top of the range
-(0.903 V at 125 C and 0.978 V at -40 C, from sizes/sky130A.json). It gives
-235 and 201 ohm of channel, so it is kept as an expected failure, a listed
-miss, until the body-tied cell exists. grats size gives 50.0 and 34.9 ohm
-for the body-tied pair at the same two points. grats size and the
-crossings run must include this point at slow process, hot and cold (*Rules
-for blocks not built yet*, sections 4 and 5, and pending row
-grats:doc:crossings).
+The case held, and is worse than the case estimated. On the bulk-on-vss cell
+of the previous release, at the series width of grats size (202.4 um) and
+with the drive that the crossing leaves at the top of the range (0.903 V at
+125 C and 0.978 V at -40 C, from sizes/sky130A.json), the test gave 235 and
+201 ohm of channel.
+
+The test now runs the body-tied cell (test_case3_ron_at_high_vdd_low_vhv,
+vdd 1.98 V, ss, schematic netlist with the well's isolation on 1.98 V). It
+gives 39.2 ohm of channel at 125 C and 24.7 ohm at -40 C, which with the
+contact (4.2 ohm) and tile-line (5.48 ohm) allowances of grats size is 48.9
+and 34.4 ohm, so the case is met and the test is an ordinary one. The margin
+at 125 C is 1.1 ohm. grats size gives 50.0 and 34.9 ohm at the same points.
+The crossings run on the extracted switch cell with its driver must still
+include this point at slow process, hot and cold (*Rules for blocks not built
+yet*, sections 4 and 5, and pending row grats:doc:crossings).
 
 2.4 Mismatch budget
 -------------------

@@ -138,7 +138,9 @@ def include_text(bench, run, cell, ports, wells, wells_ports, drive):
         f".include {run['header']}",
         f".include {run['netlist']}",
         "",
-        "* kit junctions of the isolated well, which Magic extracts as fixed capacitors without a diode",
+        "* kit junctions of the isolated well, which Magic extracts as fixed capacitors without a diode.",
+        "* They hang on 0 V sources: the kit's series resistance falls to picoohms at these areas, and",
+        "* tied straight to the cell's nets it broke current conservation at the operating point.",
         f".include {wells}",
         "",
         f"* gate drive, from {drive['source']}",
@@ -147,7 +149,8 @@ def include_text(bench, run, cell, ports, wells, wells_ports, drive):
         f".param vsd = {drive['vsd']:.9g}",
         "",
         f"Xdut   {' '.join(ports)} {cell}",
-        f"Xwells {' '.join(wells_ports)} {cell}_wells",
+        f"Xwells {' '.join('w' + port for port in wells_ports)} {cell}_wells",
+        *(f"Vw{port} {port} w{port} 0" for port in wells_ports),
         "",
     ])
 
@@ -162,10 +165,13 @@ def check_drive(mid, drive, parameters, vhv):
         raise figures.FigureError(f"the bench drive is not the driver's: {errors[0]}")
 
 
+LOAD_OFFSET = 0.010      # Vsrc at the level + 5 mV, Vload at the level - 5 mV
+
+
 def ron_compute(folder, parameters, vhv):
     _, (source, row, col, mid, drive) = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
     check_drive(mid, drive, parameters, vhv)
-    found = figures.ron_figures(source, row, col, mid, drive)
+    found = figures.ron_figures(source, row, col, mid, drive, load=source - LOAD_OFFSET)
     found["stress_v"] = figures.stress_v(drive, row, mid, col)
     return found
 

@@ -57,11 +57,22 @@ def read_wrdata(path, vectors, complex_values=False, rows=None):
 # ron bench
 # ----------------------------------------------------------------------------
 
-def ron_figures(source, row, col, mid, drive):
-    """ron_max_ohm, flatness_pct and state_ok of one path over its levels."""
+LEAK = 0.01
+
+
+def ron_figures(source, row, col, mid, drive, load=None):
+    """ron_max_ohm, flatness_pct and state_ok of one path over its levels.
+
+    With the load's voltage given, the current into the load must be within 1% of the source's.
+    """
     current = (source - row) / Z0
     if np.any(current <= 0):
         raise FigureError("no current flows from the source into the path")
+    if load is not None:
+        lost = np.abs(current - (col - load) / Z0) / current
+        if np.any(lost > LEAK):
+            k = int(np.argmax(lost))
+            raise FigureError(f"level {k + 1}: the load takes {lost[k]:.1%} less or more current than the source gives")
     ron = (row - col) / current
     if np.any(ron <= 0):
         raise FigureError("a level gives no positive Ron")
@@ -163,6 +174,8 @@ def ac_figures(frequency, on, off, at=100e6):
 RELATIVE = 0.01
 DECIBELS = 0.5
 EXACT = {"state_ok", "bw_lower_bound"}
+# a flat body-tied path leaves hundredths of a point, below the eight digits of wrdata
+ABSOLUTE = {"flatness_pct": 0.01}
 
 
 def disagreements(deck, script):
@@ -181,7 +194,7 @@ def disagreements(deck, script):
         elif name.endswith("_db"):
             if abs(one - other) > DECIBELS:
                 found.append(f"{name}: deck {one:.3f} dB, script {other:.3f} dB, over {DECIBELS} dB apart")
-        elif abs(one - other) > RELATIVE * max(abs(one), abs(other)):
+        elif abs(one - other) > max(RELATIVE * max(abs(one), abs(other)), ABSOLUTE.get(name, 0.0)):
             found.append(f"{name}: deck {one:.6g}, script {other:.6g}, over {RELATIVE:.0%} apart")
     return found
 

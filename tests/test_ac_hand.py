@@ -4,6 +4,7 @@
 # ============================================================================
 
 import csv
+import json
 import math
 import subprocess
 from collections import defaultdict
@@ -40,8 +41,9 @@ def coupling(netlist):
     return total
 
 
-ISOLATION_MISS = ("on the 202.4 um cell the row-to-column wiring alone gives 86.6 dB by hand against 79.2 dB from "
-                  "the bench, so another coupling path of the wider cell is missing from the hand calculation")
+ISOLATION_MISS = ("on the body-tied 202.4 um cell the row-to-column wiring alone gives 86.8 dB by hand against 77.5 "
+                  "dB from the bench at tt; the hand calculation leaves out the path from row through mid to the "
+                  "column across the shunt")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=ISOLATION_MISS)
@@ -56,19 +58,24 @@ def test_off_isolation_from_coupling(bench):
     assert values["isolation"] == pytest.approx(hand, abs=3.0)
 
 
-def node_deck(kit, netlist, vdd=1.8, vls=1.3):
+def node_deck(kit, netlist, wells, drive, vdd=1.8):
     return f"""* node capacitances and Ron of the ON cell
 .lib {ngspice.model_lib(kit)} tt
 .include {netlist}
+.include {wells}
 .param arow=1 amid=0 acol=0
 Vrow   row  0 dc {vdd / 2 + 0.0025} ac {{arow}}
 Vmid   mid  0 dc {vdd / 2} ac {{amid}}
 Vcol   col  0 dc {vdd / 2 - 0.0025} ac {{acol}}
-Bdrv1  drv1 0 v = v(mid) + {vls}
+Bdrv1  drv1 0 v = v(mid) + {drive}
 Vdrv2  drv2 0 0
 Vss    vss  0 0
 Vdd    vdd  0 {vdd}
 {dut(kit, "Xdut")}
+Xwells wmid wvss wvdd tswitch_wells
+Vwmid  mid  wmid 0
+Vwvss  vss  wvss 0
+Vwvdd  vdd  wvdd 0
 .control
 op
 let current = -i(vrow)
@@ -88,6 +95,12 @@ reset
 ac lin 1 1e6 1e6
 let c_col = imag(-i(vcol)) / (2 * pi * 1e6)
 print c_col
+alterparam arow=1
+alterparam amid=1
+reset
+ac lin 1 1e6 1e6
+let c_ground = imag(-i(vrow) - i(vmid) - i(vcol)) / (2 * pi * 1e6)
+print c_ground
 .endc
 .end
 """
@@ -95,16 +108,21 @@ print c_col
 
 def test_on_bandwidth_from_node_capacitances(bench, sky130, tmp_path, needs_ngspice):
     values, netlist = bench
-    log = ngspice.run(node_deck(sky130, netlist), tmp_path, sky130)
-    found = ngspice.printed(log, ["current", "c_row", "c_mid", "c_col"])
+    sizes = json.loads((ROOT / "sizes" / "sky130A.json").read_text())
+    drive = sizes["figures"]["tt"]["v_ls_v"] - sizes["budget"]["follower_offset_v"]
+    wells = ROOT / "build" / "sky130A" / "spice" / "tswitch_wells.spice"
+    log = ngspice.run(node_deck(sky130, netlist, wells, drive), tmp_path, sky130)
+    found = ngspice.printed(log, ["current", "c_row", "c_mid", "c_col", "c_ground"])
+    print("tt node capacitances, fF:", *(f"{name} {found[name] * 1e15:.1f}"
+                                         for name in ("c_row", "c_mid", "c_col", "c_ground")))
 
     # Ron from the operating point, only the series path conducts
     ron = 0.005 / found["current"]
     assert 15 < ron < 60
 
-    # open-circuit time constants of the row, mid and column nodes
-    outer = 1 / (1 / Z0 + 1 / (Z0 + ron))
-    middle = (Z0 + ron / 2) / 2
-    tau = found["c_row"] * outer + found["c_col"] * outer + found["c_mid"] * middle
+    # The body on mid and drv1 following mid bootstrap the channel, junction and gate capacitances, so the pole
+    # is set by what row, mid and column together see to ground, driven from both ports through half the path.
+    tau = found["c_ground"] * (Z0 + ron / 2) / 2
     hand = 1 / (2 * math.pi * tau) / 1e6
+    print(f"ON bandwidth at tt: hand {hand:.0f} MHz, bench {values['bandwidth']:.0f} MHz")
     assert values["bandwidth"] == pytest.approx(hand, rel=0.35)

@@ -228,11 +228,12 @@ def test_port_unknown_to_the_bench_fails():
 # ----------------------------------------------------------------------------
 
 def wrapped_cell(built, tmp_path, ports):
-    """The built schematic under a cell that adds the port vdd, with ports in the given order."""
+    """The built schematic under a cell with its ports in the given order."""
     text = (built / "spice" / "tswitch.spice").read_text()
+    core = benches.subckt_ports(built / "spice" / "tswitch.spice", "tswitch")
     text = re.sub(r"^\.subckt tswitch ", ".subckt tswitch_core ", text, flags=re.M | re.I)
     text = re.sub(r"^\.ends tswitch\b", ".ends tswitch_core", text, flags=re.M | re.I)
-    text += (f"\n.subckt tswitch {' '.join(ports)}\nX1 row col mid drv1 drv2 vss tswitch_core\n"
+    text += (f"\n.subckt tswitch {' '.join(ports)}\nX1 {' '.join(core)} tswitch_core\n"
              ".ends tswitch\n")
     path = tmp_path / "cells.spice"
     path.write_text(text)
@@ -269,7 +270,8 @@ def test_ron_run_passes_with_the_sized_drive(ron_run, needs_ngspice):
     folder = Path(env["SIGNOFF_DIR"])
     include = (folder / "bench.spice").read_text()
     assert "Xdut   vdd row col mid drv1 drv2 vss tswitch" in include
-    assert "Xwells mid vdd vss tswitch_wells" in include
+    assert "Xwells wmid wvdd wvss tswitch_wells" in include
+    assert all(f"Vw{port} {port} w{port} 0" in include for port in ("mid", "vdd", "vss"))
     assert ".param vls = 1.06984" in include
     _, (source, row, col, mid, drive) = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
     assert drive - mid == pytest.approx(np.full(9, 1.04984), abs=1e-6)
@@ -306,6 +308,12 @@ def ac_run(built, tmp_path, ports, wells):
     return ngspice.printed((Path(env["SIGNOFF_DIR"]) / "ngspice.log").read_text(), benches.NAMES["ac"])
 
 
+def mid_on(folder):
+    """|V(mid)| of the ON cell driven from the row, at the top of the sweep."""
+    frequency, (_, _, mid) = figures.read_wrdata(Path(folder) / "run" / "ac_on_1.txt", 3, complex_values=True)
+    return frequency[-1], abs(mid[-1])
+
+
 PORTS = ["row", "col", "mid", "drv1", "drv2", "vss", "vdd"]
 SHUFFLED = ["drv2", "vdd", "mid", "row", "vss", "col", "drv1"]
 
@@ -320,8 +328,11 @@ def test_ac_run_adds_the_well_junctions(built_sky130, tmp_path, needs_ngspice):
     plain = ac_run(built_sky130, tmp_path / "plain", PORTS, EMPTY_WELLS)
     wells = ac_run(built_sky130, tmp_path / "wells", SHUFFLED, WELLS)
 
-    # about 0.1 pF more on mid lowers the ON bandwidth, and leaves the operating point within ngspice's tolerance
-    assert wells["bw_mhz"] < 0.9 * plain["bw_mhz"]
+    # about 0.1 pF more on mid pulls it down at 50 GHz, and leaves the operating point within ngspice's tolerance
+    frequency, bare = mid_on(tmp_path / "plain")
+    _, loaded = mid_on(tmp_path / "wells")
+    assert frequency == pytest.approx(50e9)
+    assert loaded < 0.9 * bare
     assert wells["stress_v"] == pytest.approx(plain["stress_v"], abs=1e-3)
     assert wells["stress_v"] == pytest.approx(1.04984, abs=2e-3)
 
@@ -351,7 +362,9 @@ def test_run_with_garbled_wells_file_fails(plain_env, tmp_path, capsys):
 
 def test_wells_port_that_the_cell_lacks_fails(built_sky130, tmp_path, capsys):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((built_sky130 / "spice" / "tswitch.spice").read_text())
+    text = (built_sky130 / "spice" / "tswitch.spice").read_text()
+    netlist.write_text(re.sub(r"^(\.subckt tswitch .*) vdd$", r"\1", text, flags=re.M))
+    assert benches.subckt_ports(netlist, "tswitch") == ["row", "col", "mid", "drv1", "drv2", "vss"]
     env = environment(kits.load("sky130A"), tmp_path, netlist)
     assert benches.run("ron", "sky130A", "tswitch", env, ROOT, wells=WELLS, sizes=SIZES) == 1
     assert "tswitch lacks" in capsys.readouterr().err

@@ -37,6 +37,12 @@ def test_decibels_just_inside_tolerance_pass(script_value):
     assert not disagreements({"isolation_db": 60.0}, {"isolation_db": script_value})
 
 
+@pytest.mark.parametrize("one, other, fails", [(0.0, 0.0099, False), (0.0, 0.0101, True),
+                                               (0.0101, 0.0, True), (2.0, 2.0199, False), (2.0, 2.021, True)])
+def test_flatness_floor_of_a_hundredth_of_a_point(one, other, fails):
+    assert bool(disagreements({"flatness_pct": one}, {"flatness_pct": other})) == fails
+
+
 def test_lower_bound_must_agree():
     deck = {"bw_mhz": 50000.0, "bw_lower_bound": 1.0}
     assert disagreements(deck, {"bw_mhz": 50000.0, "bw_lower_bound": 0.0})
@@ -113,6 +119,18 @@ def test_state_ok_counts_a_low_drive():
     source, row, col, mid, drive = ron_points([30.0, 31.0])
     drive[1] = mid[1] + 0.4
     assert figures.ron_figures(source, row, col, mid, drive)["state_ok"] == 0.0
+
+
+@pytest.mark.parametrize("lost, fails", [(0.0095, False), (0.0105, True), (-0.0095, False), (-0.0105, True)])
+def test_current_lost_between_source_and_load(lost, fails):
+    source, row, col, mid, drive = ron_points([30.0, 31.0, 32.0])
+    load = col - 0.001 * figures.Z0
+    load[1] = col[1] - 0.001 * (1 - lost) * figures.Z0
+    if fails:
+        with pytest.raises(FigureError, match="level 2"):
+            figures.ron_figures(source, row, col, mid, drive, load=load)
+    else:
+        assert figures.ron_figures(source, row, col, mid, drive, load=load)["ron_max_ohm"] == pytest.approx(32.0)
 
 
 def test_reversed_current_is_refused():
