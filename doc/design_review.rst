@@ -194,6 +194,9 @@ sizes/sky130A.json.
    median and 6.6% at the 95th percentile with the follower at its 2.5 mV
    budget, so the row is not met before layout and the follower must stay
    under about 1 mV (test_mismatch_row_before_layout, an expected failure).
+   On the extracted body-tied cell the ron bench at the sized V_LS of each
+   sign-off corner gives 0.0005 to 0.0021% flatness, and at the crossing's
+   top-of-range drive the cell holds Ron (test_case3_ron_at_high_vdd_low_vhv).
    The mc bench and the crossing run are not built yet."
    2, "At the crossing the I_LS source has 0.2 V and sags, and a 40 dB loop
    adds gain error.", high, "H3 at 50 dB, source sag budgeted, cascode where
@@ -205,7 +208,9 @@ sizes/sky130A.json.
    one.", high, "A diode stack, at most a small trim, resistor corners in H1
    (2.2, 2.3).", "grats size tries trims of 0, 5 and 10 kohm at +-20% and
    takes none. H1 and Ron are judged at the trim's corners
-   (test_h1_holds_where_required, test_width_three_percent_under_fails_ron)."
+   (test_h1_holds_where_required, test_width_three_percent_under_fails_ron).
+   The ron bench at ss_hot, with V_LS = 0.923 V from the sizes file on the
+   extracted body-tied cell, gives 43.5 ohm (48.9 ohm with the tile's lines)."
    4, "The 0.86% ceiling leaves out the spread, the three levels and the
    sampling spread.", medium, "0.65% per path (2.4).", "grats size draws all
    three, with the 1% nominal spread, over 2000 repeats of 40 samples, and a
@@ -217,6 +222,12 @@ sizes/sky130A.json.
    grats fit gives 1.93 mV for it, and a 40-instance tt_mm run of the stack
    gives 2.42 mV, a 20% disagreement that grats size prints (an expected
    failure of test_equations_agree_with_ngspice)."
+
+Of what the reviewer found sound, the two planted faults still fail their
+rows on the body-tied cell in ``signoff run signoff/sky130.toml``. The
+isolation stays on vdd, above mid at every level, and the ron bench fails any
+level where the load current departs from the source current by more than
+1%, which a forward-biased well junction would cause.
 
 4. CI time
 ==========

@@ -39,22 +39,27 @@ vss   Metal1  substrate tie ring
 2. Layout
 =========
 
-Each device is one instance of the kit's ``nmos`` PCell from the SG13_dev
-library, placed through klayout.db and copied flat into the cell. Its
-Activ, GatPoly, Cont, Metal1 and HeatTrans shapes are kept, and its pin
-shapes and texts are dropped. The routing and the tie ring are drawn by the
-project's own code. Ms1, Ms2 and the shunt stand side by side. Their source
-and drain strips alternate between the outer net and mid. The outer strips
-of Ms1 and Ms2 rise in 0.26 um Metal1 to the row and column buses in Metal2
-above the devices, and every mid strip falls to the mid bus below. One
-GatPoly bar across the finger tops ties the gates of Ms1 and Ms2, with its
-contact at the left end, and a second bar ties the shunt's two fingers, with
-its contact at the right end. A closed ring of pSD Activ with contacts and
-Metal1 surrounds the cell.
+The cell is drawn with the code of the SKY130 cell through the interface of
+*Drawing interface*. Ms1 and Ms2 are one instance of the kit's ``nmos`` PCell
+from the SG13_dev library with 32 fingers, placed through klayout.db and
+copied flat into the cell. Its Activ, GatPoly, Cont, Metal1 and HeatTrans
+shapes are kept, and its pin shapes and texts are dropped. Its source and
+drain strips are given the nets row, mid, col, mid in turn, so every mid
+strip is shared by one finger of each device. The shunt is a second PCell
+instance with two fingers. The routing and the tie ring are drawn by the
+project's own code. The row and mid strips rise in 0.26 um Metal1 to the row
+and mid buses in Metal2 above the devices, and the col strips fall to the col
+bus below. One GatPoly bar under the finger ends ties the gates of Ms1 and
+Ms2, with its contact at the left end, and a second bar ties the shunt's two
+fingers, with its contact at the right end. A closed ring of pSD Activ with
+contacts and Metal1 surrounds the cell. The netlist is the same as that of
+the previous release, where the two devices stood side by side.
 
-The cell measures 23.74 um by 11.44 um (271.59 um2), from ``signoff run
-signoff/sg13g2.toml``, whose drc (the kit's KLayout deck), lvs, pex and lef
-checks pass on it. The project's own LU.b and wide-metal spacing scripts
+The cell measures 23.84 um by 14.46 um (344.73 um2), from ``signoff run
+signoff/sg13g2.toml`` on the commit that draws both kits through one
+interface, whose drc (the kit's KLayout deck), lvs, pex and lef checks pass
+on it. The previous layout measured 271.59 um2, and the third bus below the row
+adds 3 um of height. The project's own LU.b and wide-metal spacing scripts
 (``rules/``) report no violation on the built cell in ``make rules``.
 
 3. Series width
@@ -83,21 +88,20 @@ of channel, about the same share of the 50 ohm as on SKY130, which leaves
 At tt with the signal at 0.6 V, the hand calculation gives 2 x 836 / 64 =
 26.1 ohm, and ngspice on the cell's netlist with drv1 held at V(mid) + 1.1 V
 gives 26.11 ohm (``test_series_ron_against_hand_calculation``). The netlist
-extracted by Magic (``signoff extract signoff/sg13g2.toml tswitch``) gives
-28.83 ohm at the same point.
+extracted by Magic for the ron bench gives 27.67 ohm at the same point.
 
 4. Shunt width
 ==============
 
 The shunt is sized as on SKY130. A 4 um finger at ss_hot with drv2 = vdd =
 1.08 V gives Ron*W = 943 ohm um (``test_shunt_ron_w``), so W = 8 um gives
-R_sh = 118 ohm. The extraction above gives C_rm = 9.7 fF of coupling between
-row and mid, less than on SKY130 because the mid bus lies on the far side of
-the devices from the row bus. That gives
+R_sh = 118 ohm. The extraction gives C_rm = 18.4 fF of coupling between row
+and mid, mostly between the adjacent row and mid straps of the interdigitated
+row. That gives
 
-    2 pi x 100 MHz x 9.7 fF x 118 ohm = 7.2e-4, or 63 dB below the row,
+    2 pi x 100 MHz x 18.4 fF x 118 ohm = 1.37e-3, or 57.3 dB below the row,
 
-against 62.2 dB from the ac bench at ss_hot.
+against 56.6 dB from the ac bench at ss_hot.
 
 5. Bench figures
 ================

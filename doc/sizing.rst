@@ -170,3 +170,29 @@ With the bulk on vss the same stack leaves the body effect uncancelled, so
 the width grows four to nine times and the flatness exceeds the 10% row at
 every point. The body tie costs a shunt of 21.78 um against 7.25 um for the
 same isolation_mid.
+
+6. Against the drawn cell
+=========================
+
+The body-tied cell drawn at these sizes (*SKY130 T-switch cell*) was run
+through ``signoff run signoff/sky130.toml``. The sizing estimates are
+compared below with the drawn and extracted cell at ss_hot, where the width
+and the shunt are set.
+
+======================  ===================  ===================
+Quantity                grats size           drawn cell
+======================  ===================  ===================
+p-well area, perimeter  287.6 um2, 98.2 um   325.7 um2, 102.7 um
+Ron without lines       44.5 ohm             43.5 ohm
+contacts and buses      4.2 ohm              3.7 ohm (tt, 0.9 V)
+isolation_mid           46.0 dB              42.2 dB
+isolation               85.5 dB              76.5 dB
+bandwidth               15.0 GHz             25.9 GHz
+======================  ===================  ===================
+
+The Ron estimate holds within 2.3%. The well estimate leaves out the body
+ring and the gate bar, which lie inside the p-well. isolation_mid is 3.8 dB
+lower than estimated, so of the 6 dB margin only 2.2 dB is left on the drawn
+cell. The row-to-mid wiring allowance is still scaled from the first
+release's 110 um cell, where the extraction now gives 52.3 fF at 202.4 um
+against 48.6 fF from the allowance.

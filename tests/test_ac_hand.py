@@ -124,5 +124,5 @@ def test_on_bandwidth_from_node_capacitances(bench, sky130, tmp_path, needs_ngsp
     # is set by what row, mid and column together see to ground, driven from both ports through half the path.
     tau = found["c_ground"] * (Z0 + ron / 2) / 2
     hand = 1 / (2 * math.pi * tau) / 1e6
-    print(f"ON bandwidth at tt: hand {hand:.0f} MHz, bench {values['bandwidth']:.0f} MHz")
+    print(f"ON bandwidth at tt: Ron {ron:.2f} ohm, hand {hand:.0f} MHz, bench {values['bandwidth']:.0f} MHz")
     assert values["bandwidth"] == pytest.approx(hand, rel=0.35)

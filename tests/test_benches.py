@@ -478,7 +478,7 @@ def hand_capacitance(parameters, area, perimeter, reverse):
             + perimeter * parameters["cjsw"] / (1 + reverse / parameters["php"]) ** parameters["mjsw"])
 
 
-def junction_deck(kit, wells, mid, vdd):
+def junction_deck(kit, wells, mid, vdd, ports=("mid", "vdd", "vss")):
     return f"""* well junctions at one bias
 {ngspice.lib_line(kit, "tt")}
 .temp 27
@@ -486,7 +486,7 @@ def junction_deck(kit, wells, mid, vdd):
 Vmid mid 0 dc {mid} ac 1
 Vvdd vdd 0 {vdd}
 Vss  vss 0 dc 0 ac 1
-Xwells mid vdd vss tswitch_wells
+Xwells {" ".join(ports)} tswitch_wells
 .control
 ac lin 1 1e6 1e6
 let c_mid = imag(-i(vmid)) / (2 * pi * 1e6)
@@ -543,3 +543,19 @@ def test_swapped_junction_is_far_from_hand(sky130, tmp_path, needs_ngspice):
     hand_vss = hand_capacitance(model_parameters("sky130_fd_pr__model__parasitic__diode_ps2dn"), 435.3, 109.4, 1.8)
     assert not found["c_mid"] * 1e15 == pytest.approx(hand_mid * 1e15, rel=0.5)
     assert not found["c_vss"] * 1e15 == pytest.approx(hand_vss * 1e15, rel=0.5)
+
+
+def test_built_well_junctions_against_hand_calculation(sky130, built_sky130, tmp_path, needs_ngspice):
+    wells = built_sky130 / "spice" / "tswitch_wells.spice"
+    sizes = {match[1]: (float(match[2]), float(match[3]))
+             for match in re.finditer(r"^(X\w+) \S+ \S+ \S+ area=(\S+) perim=(\S+)$", wells.read_text(), re.M)}
+    assert set(sizes) == {"Xpw", "Xdn"}
+    ports = benches.subckt_ports(wells, "tswitch_wells")
+    found = ngspice.printed(ngspice.run(junction_deck(sky130, wells, 0.9, 1.8, ports), tmp_path, sky130),
+                            ["c_mid", "c_vss"])
+    hand_mid = hand_capacitance(model_parameters("sky130_fd_pr__model__parasitic__diode_pw2dn"), *sizes["Xpw"], 0.9)
+    hand_vss = hand_capacitance(model_parameters("sky130_fd_pr__model__parasitic__diode_ps2dn"), *sizes["Xdn"], 1.8)
+    print(f"drawn well at tt: mid {found['c_mid'] * 1e15:.2f} fF (hand {hand_mid * 1e15:.2f}), "
+          f"vss {found['c_vss'] * 1e15:.2f} fF (hand {hand_vss * 1e15:.2f})")
+    assert found["c_mid"] * 1e15 == pytest.approx(hand_mid * 1e15, rel=0.02)
+    assert found["c_vss"] * 1e15 == pytest.approx(hand_vss * 1e15, rel=0.02)

@@ -11,6 +11,8 @@ ring around every driver.
 
 The T-switch cell is built on both kits and passes DRC, LVS, extraction and
 the LEF check, and the ron and ac benches run on its extracted netlist. On
+SKY130 its series pair is body tied in an isolated p-well. Both kits' cells
+are drawn by one circuit file through a kit-neutral drawing interface. On
 SG13G2 the project's own LU.b and wide-metal spacing scripts run on every
 build. Everything not yet built or not yet met is listed, with its reason,
 in `signoff/pending`, which CI prints.
@@ -40,7 +42,7 @@ The commands below are built. `verify` is not built yet, and `size` solves SKY13
 
 | Command                                           | Result                            |
 |---------------------------------------------------|-----------------------------------|
-| `grats build --kit KIT --ports 4x4 --out DIR`     | SPICE, GDS and LEF of every built cell in DIR |
+| `grats build --kit KIT --ports 4x4 --out DIR`     | SPICE, GDS and LEF of every built cell in DIR, and each cell's well junctions and footprint (`spice/CELL_wells.spice`) |
 | `grats fit --kit KIT`                             | `fits/KIT.json`: device fits per corner, from batch ngspice sweeps |
 | `grats fit --kit KIT --against FILE`              | a fresh fit compared with FILE within 0.5%, exit 1 on any difference |
 | `grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz` | `sizes/sky130A.json`: series, shunt and replica-stack sizes from the fits, checked in ngspice; exit 1 where equations and ngspice differ by more than 10% |
