@@ -188,8 +188,10 @@ where V_LS is the level shift of the replica stack at the corner, V_os the
 follower offset and V_sd the compliance of the I_LS source, all read from
 ``sizes/sky130A.json``. A corner that the file does not hold, or holds at
 another supply or temperature, fails the run. drv2 is driven from 0 V (ON) or
-vdd (OFF), and vdd feeds the isolation. The drive at each sign-off corner is
-given below. The compliance term does not bind at any of them.
+vdd (OFF), and vdd feeds the isolation. Note that the controlled source
+follows mid at every frequency, so it bootstraps the gate capacitance in the
+ac bench as no real follower can; the ON bandwidth on the driven switch cell
+will be lower. The drive at each sign-off corner is given below. The compliance term does not bind at any of them.
 
 =======  ========  ========  ========  ==================
 Corner   V_LS (V)  V_os (V)  V_sd (V)  drv1 - V(mid) (V)
