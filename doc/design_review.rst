@@ -246,4 +246,5 @@ SG13G2 T-switch, rules     149 s      8
 grats fit                  206 s      8
 Parallel build repair      249 s      8
 grats size on SKY130       399 s      8
+Body-tied SKY130 T-switch  494 s      8
 =========================  =========  =====
