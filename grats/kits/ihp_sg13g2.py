@@ -65,6 +65,9 @@ RULES = {
 # ----------------------------------------------------------------------------
 
 SWITCH = "sg13_lv_nmos"
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+HV_NMOS = "sg13_hv_nmos"
 SWITCH_BODY_TIED = False      # bulk on vss until the SG13G2 isolated well is drawn
 WELL_JUNCTIONS = {}
 SPICE_UNIT = "u"

@@ -28,6 +28,8 @@ LAYERS = {
     "met1":  (68, 20),
     "via":   (68, 44),
     "met2":  (69, 20),
+    "hvi":   (75, 20),
+    "hvntm": (125, 20),
 }
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 PINS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16)}
@@ -48,6 +50,7 @@ RULES = {
     "licon":               170,
     "licon_space":         170,
     "licon_diff_end":       60,
+    "licon_tap_end":       120,      # licon.7
     "licon_to_gate":        55,
     "licon_poly_end":       80,
     "poly_licon_to_diff":  190,
@@ -75,6 +78,16 @@ RULES = {
     "nwell_tap_enclosure": 180,
     "ndiff_to_nwell":      340,
     "dnwell_space":       6300,
+    "finger_width_min":    420,      # diff/tap.2
+    "nwell_space":        1270,      # nwell.2a
+    "hv_gate_length_min":  500,      # poly.13
+    "hv_diff_to_tap":      370,      # diff/tap.15b in hvi, hvntm.3 and 6a outside it
+    "hv_nwell_enclosure":  330,      # hvdifftap.17, 19
+    "hv_nwell_to_diff":    430,      # hvdifftap.18, 24
+    "hv_nwell_to_tap":     430,      # hvdifftap.20
+    "hv_nwell_space":     2000,      # hvnwell.8, to any n-well
+    "hvi_enclosure":       185,      # hvdifftap.22 asks 180, and 185 keeps hvntm inside
+    "hvntm_enclosure":     185,      # hvntm.3
 }
 
 # ----------------------------------------------------------------------------
@@ -82,6 +95,17 @@ RULES = {
 # ----------------------------------------------------------------------------
 
 SWITCH = "sky130_fd_pr__nfet_01v8"
+NMOS = "sky130_fd_pr__nfet_01v8"
+PMOS = "sky130_fd_pr__pfet_01v8"
+HV_NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+
+# polarity and thick oxide of each device that the drawer's rows draw
+ROWS = {
+    "sky130_fd_pr__nfet_01v8":      ("n", False),
+    "sky130_fd_pr__pfet_01v8":      ("p", False),
+    "sky130_fd_pr__nfet_g5v0d10v5": ("n", True),
+    "sky130_fd_pr__pfet_g5v0d10v5": ("p", True),
+}
 SWITCH_BODY_TIED = True
 WELL_JUNCTIONS = {"pwell": "sky130_fd_pr__model__parasitic__diode_pw2dn",
                   "dnwell": "sky130_fd_pr__model__parasitic__diode_ps2dn"}

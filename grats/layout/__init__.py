@@ -54,7 +54,7 @@ def frame(outer, inner):
 
 @dataclass
 class Row:
-    """A row of NMOS fingers with its gate bar below the diffusion."""
+    """A row of fingers on one gate bar, below or above the diffusion."""
     diffusion: Box
     sources: list      # (x centre, net) per S/D region, left to right
     bar: Box
@@ -72,6 +72,13 @@ class Ring:
     outer: Box
     inner: Box
     rail: Box
+
+
+@dataclass
+class NWell(Ring):
+    """An n-tap ring in its n-well; space is the n-well's spacing to any other n-well."""
+    well: Box
+    space: int
 
 
 @dataclass

@@ -65,8 +65,13 @@ class Drawer:
     # Kit PCell, copied flat into the cell
     # ------------------------------------------------------------------------
 
-    def row(self, x0, y0, finger_width, sd_nets, gate_net, length, bar_left=0, bar_right=0, model=kit.SWITCH):
+    def row(self, x0, y0, finger_width, sd_nets, gate_net, length, bar_left=0, bar_right=0, model=kit.SWITCH,
+            bar="below"):
         """sg13_lv_nmos PCell at (x0, y0); S/D strip k carries sd_nets[k]. The gate bar lies below."""
+        if model != kit.NMOS:
+            raise NotImplementedError(f"only {kit.NMOS} rows are drawn on SG13G2 yet, not {model}")
+        if bar != "below":
+            raise NotImplementedError("SG13G2 rows have their gate bar below the diffusion only")
         pcell_library()
         if finger_width % 10:
             raise ValueError(f"finger width {finger_width} nm is off the PCell's 10 nm grid")
@@ -174,6 +179,15 @@ class Drawer:
         for box in sides.values():
             self.cell.add("metal1", box, net)
         return Ring(outer, inner, sides[rail] if rail else None)
+
+    def gate_strap(self, row, net):
+        raise NotImplementedError("gate straps are not drawn on SG13G2 yet")
+
+    def nwell(self, inner, net, thick=False, rail="bottom"):
+        raise NotImplementedError("n-wells are not drawn on SG13G2 yet")
+
+    def thick_oxide(self, box):
+        raise NotImplementedError("the SG13G2 thick-oxide marker is not drawn yet")
 
     def isolated_well(self, inner, body, isolation):
         raise NotImplementedError("the SG13G2 isolated p-well is not drawn yet")

@@ -4,7 +4,7 @@
 # ============================================================================
 
 from grats.kits import sky130A as kit
-from grats.layout import Ring, Row, Well, cuts, frame, grown, snap
+from grats.layout import NWell, Ring, Row, Well, cuts, frame, grown, snap
 from grats.model import Box
 
 R = kit.RULES
@@ -46,27 +46,63 @@ class Drawer:
         self.cut_column("mcon", x_centre, y0, y1, R["mcon"], R["mcon_space"], net)
 
     # ------------------------------------------------------------------------
-    # NMOS row
+    # Device rows
     # ------------------------------------------------------------------------
 
-    def row(self, x0, y0, finger_width, sd_nets, gate_net, length, bar_left=0, bar_right=0):
-        """Fingers left to right; S/D region k carries sd_nets[k]. The gate bar lies below."""
-        if length < R["gate_length_min"]:
-            raise ValueError(f"gate length {length} nm under the kit minimum")
+    def row(self, x0, y0, finger_width, sd_nets, gate_net, length, bar_left=0, bar_right=0,
+            model=kit.SWITCH, bar="below"):
+        """Fingers left to right; S/D region k carries sd_nets[k].
+
+        The gate bar lies below or above the diffusion, or bar is the bar of another row on the
+        same gate net, which the fingers reach and which is lengthened to span them.
+        """
+        if model not in kit.ROWS:
+            raise ValueError(f"no SKY130 row for the model '{model}'")
+        polarity, thick = kit.ROWS[model]
+        minimum = R["hv_gate_length_min"] if thick else R["gate_length_min"]
+        if length < minimum:
+            raise ValueError(f"gate length {length} nm under the {minimum} nm minimum of {model}")
+        if finger_width < R["finger_width_min"]:
+            raise ValueError(f"finger width {finger_width} nm under the kit minimum")
         pitch = self.sd_width + length
         regions = len(sd_nets)
         x1 = x0 + regions * self.sd_width + (regions - 1) * length
         y1 = y0 + finger_width
         diffusion = self.cell.add("diff", Box(x0, y0, x1, y1))
         enclosure = R["implant_enclosure"]
-        self.cell.add("nsdm", Box(x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure))
+        implant = "nsdm" if polarity == "n" else "psdm"
+        self.cell.add(implant, Box(x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure))
 
-        bar_top = y0 - self.bar_gap
-        bar = Box(x0 + self.sd_width - bar_left, bar_top - self.bar_height, x1 - self.sd_width + bar_right, bar_top)
-        self.cell.add("poly", bar, gate_net)
+        # gate bar and fingers
+        left, right = x0 + self.sd_width - bar_left, x1 - self.sd_width + bar_right
+        shared = isinstance(bar, Box)
+        if bar == "below":
+            bar_top = y0 - self.bar_gap
+            bar = Box(left, bar_top - self.bar_height, right, bar_top)
+            self.cell.add("poly", bar, gate_net)
+        elif bar == "above":
+            bar_bottom = y1 + self.bar_gap
+            bar = Box(left, bar_bottom, right, bar_bottom + self.bar_height)
+            self.cell.add("poly", bar, gate_net)
+        elif shared:
+            if bar.y0 < y1 + self.bar_gap and bar.y1 > y0 - self.bar_gap:
+                raise ValueError(f"the shared gate bar {bar} is within {self.bar_gap} nm of the diffusion")
+            span = Box(min(bar.x0, left), bar.y0, max(bar.x1, right), bar.y1)
+            if span != bar:
+                half = R["li_width"] // 2
+                centre = bar.y0 + self.bar_height // 2
+                self.cell.add("poly", span, gate_net)
+                self.cell.add("li1", Box(span.x0, centre - half, span.x1, centre + half), gate_net)
+            bar = span
+        else:
+            raise ValueError(f"no gate bar placement '{bar}'")
+        if bar.y1 <= y0:
+            reach = (bar.y1, y1 + R["poly_past_diff"])
+        else:
+            reach = (y0 - R["poly_past_diff"], bar.y0)
         for j in range(regions - 1):
             gx = x0 + self.sd_width + j * pitch
-            self.cell.add("poly", Box(gx, bar_top, gx + length, y1 + R["poly_past_diff"]), gate_net)
+            self.cell.add("poly", Box(gx, reach[0], gx + length, reach[1]), gate_net)
 
         # S/D contacts
         sources = []
@@ -78,15 +114,45 @@ class Drawer:
             self.li_contacts(xc, bottom, top, net)
             sources.append((xc, net))
 
-        # gate bar contacts
-        centre = bar.y0 + self.bar_height // 2
-        end = R["licon_poly_end"]
-        licons = self.cut_row("licon", centre, bar.x0 + end, bar.x1 - end, R["licon"], R["licon_space"], gate_net)
+        # gate bar contacts, drawn once by the row that owns the bar
+        if not shared:
+            centre = bar.y0 + self.bar_height // 2
+            end = R["licon_poly_end"]
+            licons = self.cut_row("licon", centre, bar.x0 + end, bar.x1 - end, R["licon"], R["licon_space"], gate_net)
+            half = R["li_width"] // 2
+            self.cell.add("li1", Box(bar.x0, centre - half, bar.x1, centre + half), gate_net)
+            npc = R["npc_enclosure"]
+            self.cell.add("npc", Box(licons[0].x0 - npc, licons[0].y0 - npc, licons[-1].x1 + npc, licons[0].y1 + npc))
+        row = Row(diffusion, sources, bar, top, bottom)
+
+        # thick oxide over the whole row, and the n-tip implant of a thick NMOS
+        if thick:
+            self.cell.add("hvi", grown(row.extent, R["hvi_enclosure"]))
+            if polarity == "n":
+                self.cell.add("hvntm", grown(row.extent, R["hvntm_enclosure"]))
+        return row
+
+    def gate_strap(self, row, net):
+        """li1 from every S/D region of net to the row's gate bar, for a diode or a gate-to-drain tie."""
         half = R["li_width"] // 2
-        self.cell.add("li1", Box(bar.x0, centre - half, bar.x1, centre + half), gate_net)
-        npc = R["npc_enclosure"]
-        self.cell.add("npc", Box(licons[0].x0 - npc, licons[0].y0 - npc, licons[-1].x1 + npc, licons[0].y1 + npc))
-        return Row(diffusion, sources, bar, top, bottom)
+        centre = row.bar.y0 + self.bar_height // 2
+        below = row.bar.y1 <= row.diffusion.y0
+        found = False
+        for xc, region in row.sources:
+            if region != net:
+                continue
+            found = True
+            if below:
+                self.cell.add("li1", Box(xc - half, centre - half, xc + half, row.contact_bottom + R["li_width"]), net)
+            else:
+                self.cell.add("li1", Box(xc - half, row.contact_top - R["li_width"], xc + half, centre + half), net)
+
+            # a region past the end of the bar gets a run along its centre line
+            if xc - half < row.bar.x0 or xc + half > row.bar.x1:
+                self.cell.add("li1", Box(min(xc - half, row.bar.x0), centre - half,
+                                         max(xc + half, row.bar.x1), centre + half), net)
+        if not found:
+            raise ValueError(f"the row has no S/D region on {net.name}")
 
     def gate_pad(self, row, side, net):
         """mcon and a met1 pad on the end of a gate bar (side 'left' or 'right')."""
@@ -126,8 +192,10 @@ class Drawer:
         left, right = outer.x0 + mid, outer.x1 - mid
         bottom, top = outer.y0 + mid, outer.y1 - mid
         size, space = R["licon"], R["licon_space"]
-        self.cut_row("licon", bottom, left - half, right + half, size, space, net)
-        self.cut_row("licon", top, left - half, right + half, size, space, net)
+        # the end cuts keep licon.7 along the side that runs into the corner
+        end = R["licon_tap_end"]
+        self.cut_row("licon", bottom, outer.x0 + end, outer.x1 - end, size, space, net)
+        self.cut_row("licon", top, outer.x0 + end, outer.x1 - end, size, space, net)
         self.cut_column("licon", left, bottom + half + space, top - half - space, size, space, net)
         self.cut_column("licon", right, bottom + half + space, top - half - space, size, space, net)
         for box in (Box(left - half - R["li_end"], bottom - half, right + half + R["li_end"], bottom + half),
@@ -152,6 +220,23 @@ class Drawer:
             self.cut_column("mcon", centre, y0, y1, R["mcon"], R["mcon_space"], net)
             return self.cell.add("met1", Box(centre - half, y0 - end, centre + half, y1 + end), net)
         raise ValueError(f"no rail side '{side}'")
+
+    # ------------------------------------------------------------------------
+    # n-wells and thick oxide
+    # ------------------------------------------------------------------------
+
+    def nwell(self, inner, net, thick=False, rail="bottom"):
+        """n-tap ring on net round inner, in an n-well of its own; a thick well lies under hvi."""
+        ring = self.tap_ring(inner, net, implant="nsdm", rail=rail)
+        enclosure = R["hv_nwell_enclosure"] if thick else R["nwell_tap_enclosure"]
+        well = self.cell.add("nwell", grown(ring.outer, enclosure), net)
+        if thick:
+            self.thick_oxide(well)
+        return NWell(ring.outer, ring.inner, ring.rail, well, R["hv_nwell_space"] if thick else R["nwell_space"])
+
+    def thick_oxide(self, box):
+        """hvi over box, to join the thick-oxide areas of rows and wells into one."""
+        return self.cell.add("hvi", box)
 
     # ------------------------------------------------------------------------
     # Isolated p-well

@@ -23,8 +23,8 @@ def subcircuit(cell, kit):
     return lines
 
 
-def write(cell, path, kit):
+def write(cell, path, kit, generator="grats build"):
     rule = "* " + "=" * 74
-    header = [rule, f"* {path.name}", f"* {cell.name} on {kit.NAME}, written by grats build", rule, ""]
+    header = [rule, f"* {path.name}", f"* {cell.name} on {kit.NAME}, written by {generator}", rule, ""]
     path.write_text("\n".join(header + subcircuit(cell, kit)) + "\n")
     return path
