@@ -76,8 +76,9 @@ def mirror(kit, name, model):
 
     # rows on one gate bar, the reference strapped to it
     lower = draw.row(0, 0, FINGER, [g, source, o1, source, g], g, length, bar_left=PAD, model=model, bar="above")
-    upper = draw.row(0, lower.bar.y1 + draw.bar_gap, FINGER, [o2, source, o2], g, length, model=model,
-                     bar=lower.bar)
+    # the second row runs past the end of the bar, which is lengthened under it
+    upper = draw.row(lower.sources[2][0], lower.bar.y1 + draw.bar_gap, FINGER, [o2, source, o2], g, length,
+                     model=model, bar=lower.bar)
     draw.gate_strap(lower, g)
 
     # output buses below and above
