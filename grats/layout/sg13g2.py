@@ -57,6 +57,7 @@ def pcell_library():
 class Drawer:
     bar_height = 300
     strap_width = 260
+    strap_space = R["metal1_space"]
 
     def __init__(self, cell):
         self.cell = cell

@@ -15,6 +15,7 @@ class Drawer:
     bar_gap = 270
     bar_height = 330
     strap_width = 260
+    strap_space = R["met1_space"]
 
     def __init__(self, cell):
         self.cell = cell
