@@ -57,6 +57,14 @@ an isolated well returns its two rings, the deep well and its outer edge.
 The circuit file places the rows, buses and rings from these boxes, so the
 same code holds on both kits.
 
+A cell with many nets, such as the driver, is wired by ``grats.layout.route``
+on top of the same calls. Its devices stand in one line, and each net gets
+one 0.5 um second-metal track above them, 0.5 um from the next, in the order
+of its first terminal. Every terminal (an S/D region or a gate pad) rises in
+a first-metal strap to its own track and is joined to it by a via column, so
+straps cross the other tracks without touching them. Two straps closer than
+the strap width plus the first-metal spacing are refused.
+
 2. Isolated p-well on SKY130
 ============================
 
