@@ -31,6 +31,17 @@ def test_one_track_per_net_in_order_of_first_terminal(draw):
     assert {shape.net for shape in vias if 6000 <= shape.box.y0 < 6500} == {A}
 
 
+def test_nets_apart_share_a_track(draw):
+    # b ends at 1400, a starts at 2600 with 500 to spare: one track; c reaches into a's span: the next
+    c = Net("c")
+    terminals = [route.Terminal(1000, 0, B), route.Terminal(3000, 0, A), route.Terminal(3899, 0, c)]
+    found = route.tracks(draw, terminals, 5000)
+    assert (found[B].y0, found[A].y0, found[c].y0) == (5000, 5000, 6000)
+    terminals = [route.Terminal(1000, 0, B), route.Terminal(2299, 0, A)]
+    found = route.tracks(draw, terminals, 5000)
+    assert (found[B].y0, found[A].y0) == (5000, 6000)
+
+
 @pytest.mark.parametrize("gap, fails", [(399, True), (400, False)])
 def test_touching_straps_refused(draw, gap, fails):
     terminals = [route.Terminal(1000, 0, A), route.Terminal(1000 + gap, 0, B)]

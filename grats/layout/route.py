@@ -26,9 +26,10 @@ def pad_terminal(pad, net):
 
 
 def tracks(draw, terminals, y0, width=500, space=500, reach=400):
-    """One second-metal track per net from y0 up, strapped and via'd to every terminal of its net.
+    """Second-metal tracks from y0 up, one per net, strapped and via'd to every terminal of its net.
 
-    Nets get tracks in the order of their first terminal; returns {net: track box}.
+    Nets are taken in the order of their first terminal, and each goes on the lowest track whose nets it
+    clears by space; returns {net: track box}.
     """
     order = []
     for terminal in terminals:
@@ -38,11 +39,17 @@ def tracks(draw, terminals, y0, width=500, space=500, reach=400):
     if any(later - earlier < draw.strap_width + draw.strap_space for earlier, later in zip(columns, columns[1:])):
         raise ValueError("two terminal straps would touch")
 
-    found = {}
-    for k, net in enumerate(order):
+    found, ends = {}, []
+    for net in order:
         xs = [terminal.x for terminal in terminals if terminal.net == net]
+        x0, x1 = min(xs) - reach, max(xs) + reach
+        k = next((k for k, end in enumerate(ends) if end + space <= x0), len(ends))
+        if k == len(ends):
+            ends.append(x1)
+        else:
+            ends[k] = x1
         y = y0 + k * (width + space)
-        found[net] = draw.bus(Box(min(xs) - reach, y, max(xs) + reach, y + width), net)
+        found[net] = draw.bus(Box(x0, y, x1, y + width), net)
     for terminal in terminals:
         track = found[terminal.net]
         if terminal.y >= track.y0:
