@@ -94,6 +94,9 @@ SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
 # ----------------------------------------------------------------------------
 
 HV_PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
+HV_NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+LV_PMOS = "sky130_fd_pr__pfet_01v8"
+DRIVER_RATINGS = {"lv": 1.98, "hv": 3.6}
 VHV = 3.3
 FIT = {
     "corners": {"tt": ("tt", 27), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40),
@@ -123,6 +126,34 @@ FIT = {
 # ----------------------------------------------------------------------------
 
 LIMITS = "signoff/sky130.limits.toml"
+
+# driver devices: W (um, all fingers), L (um), fingers; mirror ratios are finger counts of one unit
+DRIVER = {
+    "ibias_a": 1.0e-6,
+    "loop_gain_min_db": 50.0,
+    "source_fraction": 0.98,       # Vsd of the I_LS source where it gives this part of its current at 1 V
+    "off_drv1_max_v": 0.01,
+    "units": {"hv_n": (2.0, 2.0), "hv_p": (16.0, 4.0)},
+    "mirrors": {"Mbn0": ("hv_n", 1), "Mbn1": ("hv_n", 1), "Mtn": ("hv_n", 4),
+                "Mbp0": ("hv_p", 1), "Mtp": ("hv_p", 4), "Mext": ("hv_p", 4)},
+    "devices": {
+        "Minvp":   (1.0, 0.15, 1),  "Minvn":   (0.5, 0.15, 1),
+        "Mdrv2p":  (4.0, 0.15, 2),  "Mdrv2n":  (2.0, 0.15, 1),
+        "Mlsn1":   (4.0, 0.5, 2),   "Mlsn2":   (4.0, 0.5, 2),
+        "Mlsp1":   (1.0, 1.0, 1),   "Mlsp2":   (1.0, 1.0, 1),
+        "Mnpass":  (1.0, 0.5, 1),   "Mnclamp": (1.0, 0.5, 1),
+        "Mppass":  (1.0, 0.5, 1),   "Mpclamp": (1.0, 0.5, 1),
+        "Mpc":     (20.0, 2.0, 4),  "Mpm":     (20.0, 2.0, 4),
+        "Mnc":     (10.0, 1.0, 2),  "Mnm":     (10.0, 1.0, 2),
+        "Mdc":     (4.0, 2.0, 1),   "Mdm":     (4.0, 2.0, 1),
+        "Mfc":     (4.0, 2.0, 1),   "Mfm":     (4.0, 2.0, 1),
+        "Mn3":     (8.0, 4.0, 2),   "Mn4":     (8.0, 4.0, 2),
+        "Mout":    (40.0, 2.0, 4),
+        "Mzero":   (1.0, 2.0, 1),   "Mcomp":   (30.0, 10.0, 3),  "Mcomq":   (30.0, 10.0, 3),
+        "Mbufp":   (4.0, 0.5, 1),   "Mbufn":   (2.0, 0.5, 1),
+        "Mclg":    (1.0, 0.5, 1),   "Mclc":    (1.0, 0.5, 1),   "Mcla":    (1.0, 0.5, 1),
+    },
+}
 SIZE = {
     # vdd at its maximum with vhv at its minimum, and the two crossings at low supply
     "crossings": {
@@ -160,4 +191,5 @@ SIZE = {
     "well_overhead_um": 0.57,
     "cox_f_per_um2": 8.3e-15,      # 4.15 nm gate oxide
     "well_diode": "sky130_fd_pr__model__parasitic__diode_pw2dn",
+    "driver": DRIVER,
 }

@@ -1,0 +1,157 @@
+# ============================================================================
+# circuits/driver.py
+# Crosspoint driver: follower, level shift, buffer, bias
+# ============================================================================
+
+from grats.circuits import tswitch
+from grats.model import Cell, Device, Instance, Net
+
+PORTS = ["en", "mid", "drv1", "drv2", "vdd", "vhv", "vss", "ibias"]
+SWITCH_PORTS = ["row", "col", "en", "vdd", "vhv", "vss", "ibias"]
+
+
+class DriverError(ValueError):
+    pass
+
+
+# devices by role: (name, model role, drain, gate, source, bulk)
+TOPOLOGY = [
+    # enable in the vdd domain
+    ("Minvp",  "lv_p", "enb",    "en",     "vdd",  "vdd"),
+    ("Minvn",  "lv_n", "enb",    "en",     "vss",  "vss"),
+    ("Mdrv2p", "lv_p", "drv2",   "en",     "vdd",  "vdd"),
+    ("Mdrv2n", "lv_n", "drv2",   "en",     "vss",  "vss"),
+
+    # level shifter to vhv
+    ("Mlsn1",  "hv_n", "off_hv", "en",     "vss",  "vss"),
+    ("Mlsn2",  "hv_n", "on_hv",  "enb",    "vss",  "vss"),
+    ("Mlsp1",  "hv_p", "off_hv", "on_hv",  "vhv",  "vhv"),
+    ("Mlsp2",  "hv_p", "on_hv",  "off_hv", "vhv",  "vhv"),
+
+    # bias: the cell's own mirror, switched and clamped
+    ("Mbn0",   "hv_n", "ibias",  "ibias",  "vss",  "vss"),
+    ("Mnpass", "hv_n", "ibias",  "on_hv",  "nbs",  "vss"),
+    ("Mnclamp", "hv_n", "nbs",   "off_hv", "vss",  "vss"),
+    ("Mbn1",   "hv_n", "pb",     "nbs",    "vss",  "vss"),
+    ("Mbp0",   "hv_p", "pb",     "pb",     "vhv",  "vhv"),
+    ("Mppass", "hv_p", "pbs",    "off_hv", "pb",   "vhv"),
+    ("Mpclamp", "hv_p", "pbs",   "on_hv",  "vhv",  "vhv"),
+
+    # follower: complementary pairs summed into one NMOS mirror
+    ("Mtp",    "hv_p", "tp",     "pbs",    "vhv",  "vhv"),
+    ("Mpc",    "hv_p", "x1",     "fb",     "tp",   "tp"),
+    ("Mpm",    "hv_p", "g",      "mid",    "tp",   "tp"),
+    ("Mtn",    "hv_n", "tn",     "nbs",    "vss",  "vss"),
+    ("Mnc",    "hv_n", "dc",     "fb",     "tn",   "vss"),
+    ("Mnm",    "hv_n", "dm",     "mid",    "tn",   "vss"),
+    ("Mdc",    "hv_p", "dc",     "dc",     "vhv",  "vhv"),
+    ("Mdm",    "hv_p", "dm",     "dm",     "vhv",  "vhv"),
+    ("Mfc",    "hv_p", "g",      "dc",     "vhv",  "vhv"),
+    ("Mfm",    "hv_p", "x1",     "dm",     "vhv",  "vhv"),
+    ("Mn3",    "hv_n", "x1",     "x1",     "vss",  "vss"),
+    ("Mn4",    "hv_n", "g",      "x1",     "vss",  "vss"),
+    ("Mout",   "hv_n", "c",      "g",      "vss",  "vss"),
+    ("Mext",   "hv_p", "c",      "pbs",    "vhv",  "vhv"),
+    ("Mzero",  "hv_n", "g",      "vhv",    "z",    "vss"),
+    ("Mcomp",  "hv_p", "c",      "z",      "c",    "c"),
+    ("Mcomq",  "hv_p", "z",      "c",      "z",    "z"),
+
+    # level shift: I_LS source and the replica stack in one well on c
+    ("Mils",   "hv_p", "a",      "pbs",    "vhv",  "vhv"),
+    ("Mrep1",  "lv_n", "a",      "a",      "s1",   "c"),
+    ("Mrep2",  "lv_n", "s1",     "s1",     "c",    "c"),
+
+    # buffer on node a
+    ("Mbufp",  "hv_p", "drv1",   "off_hv", "a",    "a"),
+    ("Mbufn",  "hv_n", "drv1",   "off_hv", "vss",  "vss"),
+
+    # OFF clamps
+    ("Mclg",   "hv_n", "g",      "off_hv", "vss",  "vss"),
+    ("Mclc",   "hv_n", "c",      "off_hv", "vss",  "vss"),
+    ("Mcla",   "hv_n", "a",      "off_hv", "vss",  "vss"),
+]
+
+# replica stack devices take their size from the solved stack
+STACK = ("Mrep1", "Mrep2")
+
+
+def models(kit):
+    return {"lv_n": kit.SWITCH, "lv_p": kit.LV_PMOS, "hv_n": kit.HV_NMOS, "hv_p": kit.HV_PMOS}
+
+
+def ratings(kit):
+    """Largest voltage across any terminal pair, per model."""
+    return {kit.SWITCH: kit.DRIVER_RATINGS["lv"], kit.LV_PMOS: kit.DRIVER_RATINGS["lv"],
+            kit.HV_NMOS: kit.DRIVER_RATINGS["hv"], kit.HV_PMOS: kit.DRIVER_RATINGS["hv"]}
+
+
+def driver_sizes(kit, sizes=None):
+    """(device table, replica stack) from a sizes document, the committed file by default."""
+    if sizes is None:
+        from grats.size import load_sizes
+
+        sizes = load_sizes(kit.NAME)
+        if sizes is None:
+            raise DriverError(f"{kit.NAME} has no sizes/{kit.NAME}.json; run grats size first")
+    try:
+        table, stack = sizes["driver"]["devices"], sizes["replica"]
+    except (KeyError, TypeError):
+        raise DriverError("the sizes hold no driver section; run grats size") from None
+    return table, stack
+
+
+def describe(kit, sizes=None, name="driver", feedback="c"):
+    """The driver cell; feedback names the net of the follower's inverting input (c, or a port for a loop bench)."""
+    table, stack = driver_sizes(kit, sizes)
+    by_role = models(kit)
+    ports = list(PORTS) + (["c", feedback] if feedback != "c" else [])
+    cell = Cell(name, ports)
+    for device_name, role, *nets in TOPOLOGY:
+        nets = [feedback if net == "fb" else net for net in nets]
+        if device_name in STACK:
+            width, length, fingers = stack["width_um"], stack["length_um"], stack["fingers"]
+        else:
+            try:
+                entry = table[device_name]
+                width, length, fingers = float(entry["w_um"]), float(entry["l_um"]), int(entry["nf"])
+            except (KeyError, TypeError, ValueError):
+                raise DriverError(f"the driver sizes hold no usable entry for {device_name}") from None
+        if width <= 0 or length <= 0 or fingers < 1:
+            raise DriverError(f"{device_name} has a size that is not positive")
+        cell.devices.append(Device(device_name, by_role[role], *(Net(net) for net in nets), width, length, fingers))
+    return cell
+
+
+def switch_cell(kit, sizes=None, name="switch_cell"):
+    """T-switch and driver as two instances; mid and the gate drives run between them."""
+    switch = tswitch.describe(kit, tswitch.kit_sizes(kit) if sizes is None else sizes_of_switch(sizes))
+    driver = describe(kit, sizes)
+    nets = {port: Net(port) for port in set(switch.ports) | set(driver.ports)}
+    cell = Cell(name, list(SWITCH_PORTS))
+    cell.instances = [Instance("switch", switch, tuple(nets[port] for port in switch.ports)),
+                      Instance("driver", driver, tuple(nets[port] for port in driver.ports))]
+    return cell
+
+
+def sizes_of_switch(sizes):
+    series, shunt = sizes["series"], sizes["shunt"]
+    return tswitch.Sizes(series_width=series["width_um"], series_fingers=series["fingers"],
+                         series_length=series["length_um"], shunt_width=shunt["width_um"],
+                         shunt_fingers=shunt["fingers"], shunt_length=shunt["length_um"])
+
+
+def netlist(cell, kit):
+    """SPICE lines of a cell and every cell below it, each subcircuit once."""
+    from grats.views import spice
+
+    lines, seen = [], set()
+
+    def add(one):
+        for instance in one.instances:
+            add(instance.cell)
+        if one.name not in seen:
+            seen.add(one.name)
+            lines.extend(spice.subcircuit(one, kit))
+
+    add(cell)
+    return lines

@@ -1,0 +1,242 @@
+# ============================================================================
+# size/driver.py
+# Driver device sizes, currents and headroom checks
+# ============================================================================
+
+import math
+from pathlib import Path
+
+from grats.size.equations import SizeError
+
+
+def mirror_entry(unit, count):
+    width, length = unit
+    return {"w_um": round(width * count, 4), "l_um": length, "nf": count}
+
+
+def stack_well(kit, stack):
+    """Isolated p-well of the stack: all its replicas in one row, grown as the series pair's well is."""
+    from grats.size import well_geometry
+
+    row = {"fingers": stack["count"] * stack["fingers"], "length_um": stack["length_um"],
+           "finger_um": stack["width_um"] / stack["fingers"]}
+    return well_geometry(kit, row)
+
+
+def solve_driver(kit, stack):
+    """Device table of the driver; the I_LS source is the reference mirror's unit repeated I_LS / ibias times."""
+    table = kit.SIZE["driver"]
+    ibias = table["ibias_a"]
+    ratio = stack["i_ls_a"] / ibias
+    count = round(ratio)
+    if count < 1 or not math.isclose(ratio, count, rel_tol=1e-6):
+        raise SizeError(f"I_LS {stack['i_ls_a'] * 1e6:g} uA is not a whole multiple of ibias {ibias * 1e6:g} uA")
+
+    devices = {name: {"w_um": w, "l_um": l, "nf": nf} for name, (w, l, nf) in table["devices"].items()}
+    for name, (role, fingers) in table["mirrors"].items():
+        devices[name] = mirror_entry(table["units"][role], fingers)
+    devices["Mils"] = mirror_entry(table["units"]["hv_p"], count)
+
+    unit = {"hv_n": ibias / table["mirrors"]["Mbn0"][1], "hv_p": ibias / table["mirrors"]["Mbp0"][1]}
+    currents = {name: unit[role] * fingers for name, (role, fingers) in table["mirrors"].items()}
+    currents["Mils"] = stack["i_ls_a"]
+    return {"ibias_a": ibias, "devices": devices, "currents_a": currents, "stack_well": stack_well(kit, stack),
+            "static_vhv_a": currents["Mbn1"] + currents["Mtp"] + 2 * currents["Mtn"] + currents["Mext"]
+            + currents["Mils"]}
+
+
+# ----------------------------------------------------------------------------
+# Headroom deck: the switch cell ON at nine levels and OFF at three
+# ----------------------------------------------------------------------------
+
+ON_LEVELS = tuple(range(1, 10))
+OFF_LEVELS = (1, 5, 9)
+SWITCH_NETS = {"mid", "drv1", "drv2"}
+TOP_NETS = {"en": "en", "vdd": "vdd", "vhv": "vhv", "vss": "0", "ibias": "ibias"}
+WATCHED = ("Mils", "Mpc", "Mpm", "Mtp", "Mnc", "Mnm", "Mtn")
+PARAMETERS = ("id", "vds", "vdsat")
+
+
+def node_of(net):
+    """Name of a driver net in the headroom deck, where the switch cell is Xdut."""
+    if net in TOP_NETS:
+        return TOP_NETS[net]
+    if net in SWITCH_NETS:
+        return f"xdut.{net}"
+    return f"xdut.xdriver.{net}"
+
+
+def probe(kit, device, parameter):
+    return f"@m.xdut.xdriver.x{device.name.lower()}.m{device.model}[{parameter}]"
+
+
+def driver_nets(cell):
+    nets = []
+    for device in cell.devices:
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            if net.name not in nets:
+                nets.append(net.name)
+    return nets
+
+
+def headroom_deck(kit, sizes, name, fraction):
+    from grats import ngspice
+    from grats.circuits import driver
+
+    point = sizes["points"][name]
+    cell = driver.describe(kit, sizes)
+    devices = {device.name: device for device in cell.devices}
+    voltages = " ".join(f"v({node_of(net)})" for net in driver_nets(cell) if net != "vss")
+    probes = " ".join(probe(kit, devices[name], parameter) for name in WATCHED for parameter in PARAMETERS)
+    source = devices["Mils"]
+    lines = [f"* grats size driver headroom, {kit.NAME} {name}", ngspice.lib_line(kit, point["process"]),
+             f".temp {point['temp']:g}", f".param vdd = {point['vdd']:g} vhv = {point['vhv']:g}",
+             f".param ibias = {sizes['driver']['ibias_a']:g} step = 1 state = 1", ".param level = {vdd * step / 10}",
+             *driver.netlist(driver.switch_cell(kit, sizes), kit), "",
+             "Vvdd vdd 0 {vdd}", "Vvhv vhv 0 {vhv}", "Ven en 0 {vdd * state}", "Iibias 0 ibias {ibias}",
+             "Vsrc src 0 {level + 0.005}", "Rsrc src row 50", "Rload col load 50", "Vload load 0 {level - 0.005}",
+             "Xdut row col en vdd vhv 0 ibias switch_cell", "",
+             "* a copy of the I_LS source at the cell's gate bias, for its compliance",
+             "Ecopy gcopy 0 xdut.xdriver.pbs 0 1",
+             f"Xcopy dcopy gcopy vhv vhv {source.model} w={source.width:g} l={source.length:g} nf={source.fingers}",
+             "Vcopy vhv dcopy 1", "", ".control"]
+    for state, levels in ((1, ON_LEVELS), (0, OFF_LEVELS)):
+        for level in levels:
+            lines += [f"alterparam state = {state}", f"alterparam step = {level}", "reset", "op",
+                      f"print v(row) v(col) {voltages}", f"print {probes}"]
+    lines += ["alterparam state = 1", "alterparam step = 9", "reset", "dc vcopy 0.005 1 0.005",
+              "let copy = abs(i(vcopy))", "let ratio = copy / copy[length(copy) - 1]",
+              f"meas dc m_vsd when ratio={fraction:g} cross=1", "let source_vsd_v = m_vsd", "print source_vsd_v",
+              ".endc", ".end", ""]
+    return "\n".join(lines), cell
+
+
+def headroom(kit, sizes, name, log, cell, loop):
+    """H1 to H6 of one point from the headroom run and the loop bench's figures."""
+    from grats.circuits import driver
+    from grats.driver_benches import printed_series
+
+    point = sizes["points"][name]
+    table = kit.SIZE["driver"]
+    budget = sizes["budget"]
+    devices = {device.name: device for device in cell.devices}
+    nets = [net for net in driver_nets(cell) if net != "vss"]
+    names = ["v(row)", "v(col)"] + [f"v({node_of(net)})" for net in nets]
+    probes = [probe(kit, devices[device], parameter) for device in WATCHED for parameter in PARAMETERS]
+    states = len(ON_LEVELS) + len(OFF_LEVELS)
+    series = printed_series(log, [(tuple(names + probes), states), (("source_vsd_v",), 1)])
+
+    def volts(net, k):
+        return 0.0 if net == "vss" else series[f"v({node_of(net)})"][k]
+
+    def parameter(device, key, k):
+        return abs(series[probe(kit, devices[device], key)][k])
+
+    on = range(len(ON_LEVELS))
+    off = range(len(ON_LEVELS), states)
+    vsig_max, vsig_min = 0.9 * point["vdd"], 0.1 * point["vdd"]
+    top, bottom = len(ON_LEVELS) - 1, 0
+
+    # H1: node a below the source's compliance at the top of the range
+    offset_top = abs(volts("c", top) - volts("mid", top))
+    v_ls = [volts("a", k) - volts("c", k) for k in on]
+    vsd = series["source_vsd_v"][0]
+    h1 = vsig_max + offset_top + max(v_ls) + vsd
+    i_ls = [parameter("Mils", "id", k) for k in on]
+
+    # H2: the pairs that serve each level, with their devices saturated
+    def saturation(devices_of_pair, k):
+        return min(parameter(device, "vds", k) - parameter(device, "vdsat", k) for device in devices_of_pair)
+
+    pairs = {"p": ("Mtp", "Mpc", "Mpm"), "n": ("Mtn", "Mnc", "Mnm")}
+    served, h2_margin = [], math.inf
+    for k in on:
+        margins = {pair: saturation(members, k) for pair, members in pairs.items()}
+        serving = [pair for pair, margin in margins.items() if margin > 0]
+        served.append("".join(sorted(serving)) or "-")
+        h2_margin = min(h2_margin, max(margins.values()))
+
+    # H3: the output reaches the bottom while sinking I_LS, and the loop gain
+    offset_bottom = abs(volts("c", bottom) - volts("mid", bottom))
+
+    # H4: gate stress of the series pair; H5: an OFF cell holds drv1 at vss
+    stress = [volts("drv1", k) - min(series["v(row)"][k], volts("mid", k), series["v(col)"][k]) for k in on]
+    off_drv1 = max(abs(volts("drv1", k)) for k in off)
+
+    # H6: every terminal pair of every driver device, ON and OFF
+    rating = driver.ratings(kit)
+    worst = (math.inf, None, None)
+    for device in cell.devices:
+        terminals = [device.drain.name, device.gate.name, device.source.name, device.bulk.name]
+        for k in range(states):
+            values = [volts(net, k) for net in terminals]
+            margin = rating[device.model] - (max(values) - min(values))
+            if margin < worst[0]:
+                worst = (margin, device.name, "ON" if k in on else "OFF")
+
+    return {
+        "h1_v": h1, "h1_margin_v": point["vhv"] - h1, "h1_required": bool(point["h1"]),
+        "offset_top_v": offset_top, "v_ls_max_v": max(v_ls), "v_ls_v": v_ls, "source_vsd_v": vsd,
+        "i_ls_a": i_ls, "i_ls_sag": (max(i_ls) - min(i_ls)) / max(i_ls),
+        "node_a_v": [volts("a", k) for k in on],
+        "h2_served": served, "h2_margin_v": h2_margin, "h2_covered": "-" not in served,
+        "h3_offset_bottom_v": offset_bottom, "h3_offset_margin_v": budget["follower_offset_v"] - offset_bottom,
+        "h3_gain_min_db": loop["gain_min_db"], "h3_gain_margin_db": loop["gain_margin_db"],
+        "h3_handover_v": list(loop["handover_v"]), "h3_handover_gain_db": loop["handover_gain_min_db"],
+        "phase_margin_min_deg": loop["margin_min_deg"], "unity_max_hz": loop["unity_max_hz"],
+        "h4_v": max(stress), "h4_margin_v": budget["h4_v"] - max(stress),
+        "h5_v": off_drv1, "h5_margin_v": table["off_drv1_max_v"] - off_drv1,
+        "h6_margin_v": worst[0], "h6_device": worst[1], "h6_state": worst[2],
+    }
+
+
+def check_driver(kit, sizes, folder, jobs):
+    """H table at every point: the headroom deck and the loop bench, at most three ngspice runs at once."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from grats import driver_benches, ngspice
+
+    folder = Path(folder)
+    limit = kit.SIZE["driver"]["loop_gain_min_db"]
+    fraction = kit.SIZE["driver"]["source_fraction"]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, driver_benches.JOBS))) as pool:
+        runs = {}
+        for name in sizes["points"]:
+            deck, cell = headroom_deck(kit, sizes, name, fraction)
+            runs[name] = (pool.submit(ngspice.run, deck, folder / f"headroom_{name}", kit, 900), cell,
+                          pool.submit(driver_benches.run_point, "loop", kit, sizes, name, folder / f"loop_{name}"))
+        found = {}
+        for name, (headroom_run, cell, loop_run) in runs.items():
+            loop = driver_benches.loop_figures(loop_run.result(), limit)
+            found[name] = headroom(kit, sizes, name, headroom_run.result(), cell, loop)
+    return found
+
+
+def h_failures(table):
+    """Lines for every H inequality that a point misses; H1 only where the point requires it."""
+    lines = []
+    for name, row in table.items():
+        checks = [("H1", row["h1_margin_v"], row["h1_required"]), ("H2", row["h2_margin_v"], True),
+                  ("H3 offset", row["h3_offset_margin_v"], True), ("H3 gain", row["h3_gain_margin_db"], True),
+                  ("H4", row["h4_margin_v"], True), ("H5", row["h5_margin_v"], True),
+                  ("H6", row["h6_margin_v"], True)]
+        lines += [f"{name} {label}: margin {margin:.4g}" for label, margin, required in checks
+                  if required and margin < 0]
+        if not row["h2_covered"]:
+            lines.append(f"{name} H2: a level that no input pair serves")
+    return lines
+
+
+def h_report(table):
+    lines = ["  driver headroom, real devices (margins; H1 in V, H3 gain in dB, H6 worst device)",
+             f"  {'point':<8} {'H1':>6} {'H1 m':>7} {'H2 m':>6} {'served':>18} {'H3 os':>7} {'H3 dB':>6} "
+             f"{'H3 m':>6} {'H4':>6} {'H4 m':>6} {'H5 mV':>6} {'H6 m':>6} {'H6 at':>12}"]
+    for name, row in table.items():
+        mark = "" if row["h1_required"] else "*"
+        lines.append(f"  {name:<8} {row['h1_v']:6.3f} {row['h1_margin_v']:6.3f}{mark:1} {row['h2_margin_v']:6.3f} "
+                     f"{' '.join(row['h2_served']):>18} {row['h3_offset_bottom_v'] * 1e3:6.2f}m "
+                     f"{row['h3_gain_min_db']:6.1f} {row['h3_gain_margin_db']:6.1f} {row['h4_v']:6.3f} "
+                     f"{row['h4_margin_v']:6.3f} {row['h5_v'] * 1e3:6.2f} {row['h6_margin_v']:6.3f} "
+                     f"{row['h6_device'] + ' ' + row['h6_state']:>12}")
+    lines.append("  * H1 not required at this point: V_LS may fall at the top levels")
+    return lines
