@@ -3,8 +3,10 @@
 # Crosspoint driver: follower, level shift, buffer, bias
 # ============================================================================
 
+from grats import layout
 from grats.circuits import tswitch
-from grats.model import Cell, Device, Instance, Net
+from grats.layout import grown, nm, route, union
+from grats.model import Box, Cell, Device, Instance, Net
 
 PORTS = ["en", "mid", "drv1", "drv2", "vdd", "vhv", "vss", "ibias"]
 SWITCH_PORTS = ["row", "col", "en", "vdd", "vhv", "vss", "ibias"]
@@ -155,3 +157,107 @@ def netlist(cell, kit):
 
     add(cell)
     return lines
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+PAD = 1400          # gate bar run-out for the gate pad
+GAP = 1500          # between rows of one well
+MARGIN = 600        # rows to the ring round them
+WELL_GAP = 2500     # between wells and substrate groups
+DEEP_GAP = 5000     # deep n-well to any other n-well (nwell.7 asks 4.5 um)
+
+
+def well_groups(cell, kit):
+    """Devices grouped by the well they sit in, in drawing order: (kind, body net, thick, devices)."""
+    groups = {}
+    for device in cell.devices:
+        polarity, thick = kit.ROWS[device.model]
+        if polarity == "n":
+            kind = "substrate" if device.bulk.name == "vss" else "isolated"
+        else:
+            kind = "nwell"
+        groups.setdefault((kind, device.bulk.name, thick), []).append(device)
+    rank = {"substrate": 0, "nwell": 1, "isolated": 2}
+    return [(kind, body, thick, devices) for (kind, body, thick), devices
+            in sorted(groups.items(), key=lambda item: (item[0][2], rank[item[0][0]]))]
+
+
+def draw(cell, kit):
+    draw = layout.drawer(kit, cell)
+    enclosure = kit.RULES["implant_enclosure"]
+    x = 0
+    terminals, rings, tops = [], [], []
+    previous = None
+
+    for kind, body, thick, devices in well_groups(cell, kit):
+        ring_width = 340
+        overhead = {"substrate": MARGIN + ring_width + enclosure,
+                    "nwell": MARGIN + ring_width + kit.RULES["hv_nwell_enclosure" if thick else "nwell_tap_enclosure"],
+                    "isolated": MARGIN + ring_width + kit.RULES["tap_to_nwell"] + kit.RULES["nwell_in_dnwell"]
+                    + kit.RULES["nwell_out_dnwell"]}[kind]
+        if previous is not None:
+            x += DEEP_GAP if "isolated" in (kind, previous) else WELL_GAP
+        x += overhead
+
+        # rows, gate pad on the left
+        rows = []
+        for device in devices:
+            nets = [device.source if k % 2 == 0 else device.drain for k in range(device.fingers + 1)]
+            row = draw.row(x + PAD - draw.sd_width, 0, nm(device.width / device.fingers), nets, device.gate,
+                           nm(device.length), bar_left=PAD, model=device.model)
+            rows.append(row)
+            terminals += route.row_terminals(row)
+            terminals.append(route.pad_terminal(draw.gate_pad(row, "left", device.gate), device.gate))
+            x = row.extent.x1 + GAP
+        x -= GAP
+        extent = union(*(row.extent for row in rows))
+
+        # the well round them
+        inner = grown(extent, MARGIN)
+        if kind == "nwell":
+            ring = draw.nwell(inner, Net(body), thick=thick, rail="left")
+            rings.append((ring, Net(body)))
+            edge = ring.well
+        elif kind == "isolated":
+            well = draw.isolated_well(inner, Net(body), Net("vdd"))
+            for row in rows:
+                draw.body_tie(row, well.body, Net(body))
+            ring = well.isolation
+            rings.append((ring, Net("vdd")))
+            edge = well.outer
+        else:
+            # a p-tap ring round every substrate group, for the latch-up rule LU.2
+            ring = draw.tap_ring(inner, Net("vss"), rail="left", width=ring_width)
+            rings.append((ring, Net("vss")))
+            edge = grown(ring.outer, enclosure)
+        tops.append(edge.y1)
+        x = edge.x1
+        previous = kind
+
+    # one track per net above everything, then the substrate ring round it all
+    everything = union(*(shape.box for shape in cell.shapes))
+    for ring, net in rings:
+        terminals.append(route.Terminal((ring.rail.x0 + ring.rail.x1) // 2, ring.rail.y1 - 300, net))
+    ring_width = 340
+    left = everything.x0 - WELL_GAP - ring_width
+    terminals.append(route.Terminal(left + ring_width // 2, everything.y1, Net("vss")))
+    tracks = route.tracks(draw, terminals, everything.y1 + 1000)
+    top = max(track.y1 for track in tracks.values())
+    draw.tap_ring(Box(everything.x0 - WELL_GAP, everything.y0 - WELL_GAP, everything.x1 + WELL_GAP,
+                      top + WELL_GAP), Net("vss"), rail="left", width=ring_width)
+
+    # pins on the tracks
+    for port in cell.ports:
+        track = tracks.get(Net(port))
+        if track is None:
+            raise ValueError(f"{cell.name}: port {port} reaches no device")
+        draw.pin(Net(port), "m2", Box(track.x0, track.y0, track.x0 + 1000, track.y1))
+    return cell
+
+
+def build(kit, sizes=None, name="driver"):
+    cell = describe(kit, sizes, name)
+    return draw(cell, kit)

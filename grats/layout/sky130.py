@@ -41,10 +41,14 @@ class Drawer:
         return self.cut_column("via", x_centre, y0 + R["via_end"], y1 - R["via_end"], R["via"], R["via_space"], net)
 
     def li_contacts(self, x_centre, y0, y1, net):
-        """li1 strap with mcons over [y0, y1], met1 left to the caller."""
+        """li1 strap with mcons over [y0, y1], met1 left to the caller.
+
+        The mcons keep the met1 end enclosure from both ends, so a strap that stops at either end holds them.
+        """
         half = R["li_width"] // 2
+        end = R["met1_mcon_end"]
         self.cell.add("li1", Box(x_centre - half, y0, x_centre + half, y1), net)
-        self.cut_column("mcon", x_centre, y0, y1, R["mcon"], R["mcon_space"], net)
+        self.cut_column("mcon", x_centre, y0 + end, y1 - end, R["mcon"], R["mcon_space"], net)
 
     # ------------------------------------------------------------------------
     # Device rows
