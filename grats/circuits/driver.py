@@ -170,10 +170,10 @@ WELL_GAP = 2500     # between wells and substrate groups
 DEEP_GAP = 5000     # deep n-well to any other n-well (nwell.7 asks 4.5 um)
 
 
-def well_groups(cell, kit):
+def well_groups_of(devices, kit):
     """Devices grouped by the well they sit in, in drawing order: (kind, body net, thick, devices)."""
     groups = {}
-    for device in cell.devices:
+    for device in devices:
         polarity, thick = kit.ROWS[device.model]
         if polarity == "n":
             kind = "substrate" if device.bulk.name == "vss" else "isolated"
@@ -185,15 +185,13 @@ def well_groups(cell, kit):
             in sorted(groups.items(), key=lambda item: (item[0][2], rank[item[0][0]]))]
 
 
-def draw(cell, kit):
-    draw = layout.drawer(kit, cell)
+def place(draw, kit, devices, x):
+    """Rows of devices from x rightwards, grouped in their wells; (terminals, rings with their nets, right edge)."""
     enclosure = kit.RULES["implant_enclosure"]
-    x = 0
-    terminals, rings, tops = [], [], []
+    ring_width = 340
+    terminals, rings = [], []
     previous = None
-
-    for kind, body, thick, devices in well_groups(cell, kit):
-        ring_width = 340
+    for kind, body, thick, group in well_groups_of(devices, kit):
         overhead = {"substrate": MARGIN + ring_width + enclosure,
                     "nwell": MARGIN + ring_width + kit.RULES["hv_nwell_enclosure" if thick else "nwell_tap_enclosure"],
                     "isolated": MARGIN + ring_width + kit.RULES["tap_to_nwell"] + kit.RULES["nwell_in_dnwell"]
@@ -204,7 +202,7 @@ def draw(cell, kit):
 
         # rows, gate pad on the left
         rows = []
-        for device in devices:
+        for device in group:
             nets = [device.source if k % 2 == 0 else device.drain for k in range(device.fingers + 1)]
             row = draw.row(x + PAD - draw.sd_width, 0, nm(device.width / device.fingers), nets, device.gate,
                            nm(device.length), bar_left=PAD, model=device.model)
@@ -212,11 +210,9 @@ def draw(cell, kit):
             terminals += route.row_terminals(row)
             terminals.append(route.pad_terminal(draw.gate_pad(row, "left", device.gate), device.gate))
             x = row.extent.x1 + GAP
-        x -= GAP
-        extent = union(*(row.extent for row in rows))
+        inner = grown(union(*(row.extent for row in rows)), MARGIN)
 
         # the well round them
-        inner = grown(extent, MARGIN)
         if kind == "nwell":
             ring = draw.nwell(inner, Net(body), thick=thick, rail="left")
             rings.append((ring, Net(body)))
@@ -225,39 +221,77 @@ def draw(cell, kit):
             well = draw.isolated_well(inner, Net(body), Net("vdd"))
             for row in rows:
                 draw.body_tie(row, well.body, Net(body))
-            ring = well.isolation
-            rings.append((ring, Net("vdd")))
+            rings.append((well.isolation, Net("vdd")))
             edge = well.outer
         else:
             # a p-tap ring round every substrate group, for the latch-up rule LU.2
             ring = draw.tap_ring(inner, Net("vss"), rail="left", width=ring_width)
             rings.append((ring, Net("vss")))
             edge = grown(ring.outer, enclosure)
-        tops.append(edge.y1)
         x = edge.x1
         previous = kind
+    return terminals, rings, x
 
-    # one track per net above everything, then the substrate ring round it all
+
+def finish(draw, cell, terminals, rings):
+    """Tracks above everything drawn, then a substrate ring round it all; returns the tracks."""
+    ring_width = 340
     everything = union(*(shape.box for shape in cell.shapes))
     for ring, net in rings:
         terminals.append(route.Terminal((ring.rail.x0 + ring.rail.x1) // 2, ring.rail.y1 - 300, net))
-    ring_width = 340
     left = everything.x0 - WELL_GAP - ring_width
     terminals.append(route.Terminal(left + ring_width // 2, everything.y1, Net("vss")))
     tracks = route.tracks(draw, terminals, everything.y1 + 1000)
     top = max(track.y1 for track in tracks.values())
     draw.tap_ring(Box(everything.x0 - WELL_GAP, everything.y0 - WELL_GAP, everything.x1 + WELL_GAP,
                       top + WELL_GAP), Net("vss"), rail="left", width=ring_width)
+    return tracks
 
-    # pins on the tracks
-    for port in cell.ports:
+
+def pin_tracks(draw, cell, tracks, ports):
+    for port in ports:
         track = tracks.get(Net(port))
         if track is None:
             raise ValueError(f"{cell.name}: port {port} reaches no device")
         draw.pin(Net(port), "m2", Box(track.x0, track.y0, track.x0 + 1000, track.y1))
+
+
+def draw(cell, kit):
+    draw = layout.drawer(kit, cell)
+    terminals, rings, _ = place(draw, kit, cell.devices, 0)
+    pin_tracks(draw, cell, finish(draw, cell, terminals, rings), cell.ports)
     return cell
 
 
 def build(kit, sizes=None, name="driver"):
     cell = describe(kit, sizes, name)
     return draw(cell, kit)
+
+
+def draw_switch_cell(cell, kit, sizes=None):
+    """The T-switch with its driver to the right, wired on shared tracks above both."""
+    draw = layout.drawer(kit, cell)
+    switch, driver = (instance.cell for instance in cell.instances)
+    switch_sizes = tswitch.kit_sizes(kit) if sizes is None else sizes_of_switch(sizes)
+    handles = tswitch.draw(cell, kit, switch_sizes, draw=draw, pins=False)
+
+    # where the T-switch meets the driver's nets
+    mid, vss, vdd = Net("mid"), Net("vss"), Net("vdd")
+    terminals = [route.pad_terminal(pad, net) for net, pad in handles["pads"].items()]
+    xc = next(x for x, net in reversed(handles["shunt"].sources) if net == mid)
+    terminals.append(route.Terminal(xc, handles["buses"][mid].y0, mid))
+    rail = handles["ring"].rail
+    terminals.append(route.Terminal(rail.x0 + draw.strap_width // 2, rail.y0, vss))
+    isolation = handles["well"].isolation.rail
+    terminals.append(route.Terminal((isolation.x0 + isolation.x1) // 2, isolation.y1 - 300, vdd))
+
+    start = union(*(shape.box for shape in cell.shapes)).x1 + WELL_GAP
+    more, rings, _ = place(draw, kit, driver.devices, start)
+    tracks = finish(draw, cell, terminals + more, rings)
+
+    # row and column on the T-switch's buses, the rest on the tracks
+    for net in (Net("row"), Net("col")):
+        bus = handles["buses"][net]
+        draw.pin(net, "m2", Box(bus.x0, bus.y0, bus.x0 + tswitch.PIN, bus.y1))
+    pin_tracks(draw, cell, tracks, [port for port in cell.ports if port not in ("row", "col")])
+    return cell

@@ -82,9 +82,10 @@ BUS_SPACE = 400
 PIN = 1000
 
 
-def draw(cell, kit, sizes):
+def draw(cell, kit, sizes, draw=None, pins=True):
+    """The T-switch into cell, or into another cell's drawer; returns the boxes that a cell above it wires to."""
     row, col, mid, drv1, drv2, vss = (Net(port) for port in PORTS)
-    draw = layout.drawer(kit, cell)
+    draw = draw or layout.drawer(kit, cell)
     series_finger = nm(sizes.series_width / sizes.series_fingers)
     shunt_finger = nm(sizes.shunt_width / sizes.shunt_fingers)
 
@@ -137,8 +138,13 @@ def draw(cell, kit, sizes):
             draw.strap(xc, ring.rail.y0, shunt.contact_top, net)
 
     # gate pads and pins
-    draw.pin(drv1, "m1", draw.gate_pad(series, "left", drv1))
-    draw.pin(drv2, "m1", draw.gate_pad(shunt, "right", drv2))
+    pads = {drv1: draw.gate_pad(series, "left", drv1), drv2: draw.gate_pad(shunt, "right", drv2)}
+    handles = {"pads": pads, "ring": ring, "well": well, "shunt": shunt,
+               "buses": {row: row_bus, mid: mid_bus, col: col_bus}}
+    if not pins:
+        return handles
+    draw.pin(drv1, "m1", pads[drv1])
+    draw.pin(drv2, "m1", pads[drv2])
     draw.pin(row, "m2", Box(row_bus.x0, row_bus.y0, row_bus.x0 + PIN, row_bus.y1))
     draw.pin(mid, "m2", Box(mid_bus.x0, mid_bus.y0, mid_bus.x0 + PIN, mid_bus.y1))
     draw.pin(col, "m2", Box(col_bus.x0, col_bus.y0, col_bus.x0 + PIN, col_bus.y1))
@@ -146,4 +152,4 @@ def draw(cell, kit, sizes):
     if well is not None:
         rail = well.isolation.rail
         draw.pin(Net("vdd"), "m1", Box(rail.x0, rail.y1 - PIN, rail.x1, rail.y1))
-    return cell
+    return handles
