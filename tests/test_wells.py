@@ -10,7 +10,7 @@ from grats.model import Box, Cell, Device, Net
 from grats.views import wells
 
 
-def well_cell(bodies=("mid",)):
+def well_cell(bodies=("mid",), isolation=("vdd",)):
     """A 10 x 10 um deep n-well with an n-well ring from 0.4 um outside to 1.03 um inside its edge."""
     cell = Cell("probe", ["mid", "other", "vss", "vdd"])
     cell.add("dnwell", Box(0, 0, 10000, 10000))
@@ -18,8 +18,10 @@ def well_cell(bodies=("mid",)):
     cell.add("nwell", Box(-400, 8970, 10400, 10400))
     cell.add("nwell", Box(-400, 1030, 1030, 8970))
     cell.add("nwell", Box(8970, 1030, 10400, 8970))
+    for k, net in enumerate(isolation):
+        cell.add("tap", Box(200 + 2000 * k, 200, 1200 + 2000 * k, 600), Net(net))
     for k, body in enumerate(bodies):
-        cell.devices.append(Device(f"M{k}", "nfet", Net("mid"), Net("g"), Net("mid"), Net(body), 1.0, 0.15))
+        cell.add("tap", Box(2000 + 2000 * k, 2000, 3000 + 2000 * k, 2400), Net(body))
     return cell
 
 
@@ -32,10 +34,22 @@ def test_junctions_of_a_drawn_well(sky130):
     assert lines[3] == ".ends probe_wells"
 
 
-@pytest.mark.parametrize("bodies", [("mid", "other"), ("other", "mid"), ("vss",)])
-def test_one_body_net_per_well(sky130, bodies):
-    with pytest.raises(ValueError):
-        wells.subcircuit(well_cell(bodies), sky130)
+@pytest.mark.parametrize("bodies, isolation", [(("mid", "other"), ("vdd",)), (("other", "mid"), ("vdd",)),
+                                               ((), ("vdd",)), (("mid",), ()), (("mid",), ("vdd", "vhv"))])
+def test_one_body_and_one_isolation_net_per_well(sky130, bodies, isolation):
+    with pytest.raises(ValueError, match="one body and one isolation net"):
+        wells.subcircuit(well_cell(bodies, isolation), sky130)
+
+
+def test_two_wells_left_to_right(sky130):
+    cell = well_cell()
+    for shape in list(cell.shapes):
+        box = shape.box
+        cell.add(shape.layer, Box(box.x0 + 20000, box.y0, box.x1 + 20000, box.y1),
+                 Net("other") if shape.net == Net("mid") else shape.net)
+    lines = wells.subcircuit(cell, sky130)
+    assert [line.split()[:3] for line in lines[1:5]] == [["Xpw1", "mid", "vdd"], ["Xdn1", "vss", "vdd"],
+                                                         ["Xpw2", "other", "vdd"], ["Xdn2", "vss", "vdd"]]
 
 
 def test_footprint_keeps_half_the_deep_well_spacing(sky130):

@@ -19,7 +19,7 @@ def region(cell, layer):
 
 
 def geometry(cell, kit):
-    """Area (um2) and perimeter (um) of each isolated p-well and of the deep n-well under it."""
+    """Area (um2) and perimeter (um) of the isolated p-wells and of the deep n-wells under them, merged."""
     if not kit.WELL_JUNCTIONS:
         return {}
     deep = region(cell, "dnwell")
@@ -27,6 +27,19 @@ def geometry(cell, kit):
     um = kit.DBU_UM
     return {name: {"area_um2": found.area() * um * um, "perimeter_um": found.perimeter() * um}
             for name, found in (("pwell", pwell), ("dnwell", deep)) if not found.is_empty()}
+
+
+def tap_nets(cell, area, inside):
+    """Nets of the tap shapes that lie inside area (or only touch it, with inside False)."""
+    found = set()
+    for shape in cell.shapes:
+        if shape.layer == "tap" and shape.net is not None:
+            box = shape.box
+            piece = db.Region(db.Box(box.x0, box.y0, box.x1, box.y1))
+            if (not (piece - area).is_empty()) if inside else (piece & area).is_empty():
+                continue
+            found.add(shape.net.name)
+    return found
 
 
 def footprint(cell, kit):
@@ -40,16 +53,27 @@ def footprint(cell, kit):
 
 
 def junctions(cell, kit):
-    """(instance name, anode, cathode, model, area, perimeter) for each junction."""
-    found = geometry(cell, kit)
+    """(instance name, anode, cathode, model, size) for each p-well and each deep n-well, left to right."""
+    if not kit.WELL_JUNCTIONS:
+        return []
+    um = kit.DBU_UM
+    nwell = region(cell, "nwell")
+    deeps = sorted(region(cell, "dnwell").each(), key=lambda polygon: polygon.bbox().left)
     lines = []
-    if "pwell" in found:
-        body = {device.bulk.name for device in cell.devices if device.bulk.name != "vss"}
-        if len(body) != 1:
-            raise ValueError(f"{cell.name}: an isolated well needs one body net, found {sorted(body)}")
-        lines.append(("Xpw", body.pop(), "vdd", kit.WELL_JUNCTIONS["pwell"], found["pwell"]))
-    if "dnwell" in found:
-        lines.append(("Xdn", "vss", "vdd", kit.WELL_JUNCTIONS["dnwell"], found["dnwell"]))
+    for k, polygon in enumerate(deeps):
+        deep = db.Region(polygon)
+        pwell = deep - nwell
+        suffix = "" if len(deeps) == 1 else str(k + 1)
+        body = tap_nets(cell, pwell, inside=True)
+        isolation = tap_nets(cell, deep & nwell, inside=False) - body
+        if len(body) != 1 or len(isolation) != 1:
+            raise ValueError(f"{cell.name}: deep n-well {k + 1} needs one body and one isolation net, found "
+                             f"{sorted(body)} and {sorted(isolation)}")
+        body, isolation = body.pop(), isolation.pop()
+        for name, anode, found in ((f"Xpw{suffix}", body, pwell), (f"Xdn{suffix}", "vss", deep)):
+            size = {"area_um2": found.area() * um * um, "perimeter_um": found.perimeter() * um}
+            model = kit.WELL_JUNCTIONS["pwell" if name.startswith("Xpw") else "dnwell"]
+            lines.append((name, anode, isolation, model, size))
     return lines
 
 
