@@ -4,6 +4,7 @@
 # ============================================================================
 
 PYTHON  ?= python3
+JOBS    ?=
 VENV    := .venv
 BIN     := $(VENV)/bin
 KITS    := sky130A ihp-sg13g2
@@ -33,7 +34,7 @@ fits: install
 	for kit in $(KITS); do $(BIN)/grats fit --kit $$kit --against fits/$$kit.json || exit 1; done
 
 sizes: install
-	$(BIN)/grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz --against sizes/sky130A.json
+	$(BIN)/grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz $(if $(JOBS),--jobs $(JOBS)) --against sizes/sky130A.json
 
 rules: build
 	for gds in build/ihp-sg13g2/gds/*.gds; do \

@@ -3,7 +3,7 @@
 * grats.driver_benches writes driver_bench.spice into each run's folder. It
 * holds the point's models, temperature and supplies (vdd, vhv, ibias), the
 * T-switch, the driver with its follower's inverting input on port fb, and
-* the kit junctions of both isolated wells (cell_wells).
+* the junction capacitance of both isolated wells (cell_wells).
 .include driver_bench.spice
 
 .param infine = 0
@@ -64,7 +64,11 @@ while k < 9
   op
   let level_v = v(mida)
   let offset_v = v(ca) - v(mida)
-  print level_v offset_v
+
+  * saturation margin, |vds| - |vdsat|, of the worst device of each input pair and its tail
+  let pair_p_sat_v = min((abs(@m.xdrva.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])), min((abs(@m.xdrva.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])), (abs(@m.xdrva.xmpm.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmpm.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))))
+  let pair_n_sat_v = min((abs(@m.xdrva.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])), min((abs(@m.xdrva.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])), (abs(@m.xdrva.xmnm.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmnm.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))))
+  print level_v offset_v pair_p_sat_v pair_n_sat_v
   ac dec 20 1 1e9
 
   * opened by voltage injection

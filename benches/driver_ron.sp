@@ -2,7 +2,7 @@
 
 * grats.driver_benches writes driver_bench.spice into each run's folder. It
 * holds the point's models, temperature and supplies (vdd, vhv, ibias), the
-* switch cell and the kit junctions of its two isolated wells (cell_wells).
+* switch cell and the junction capacitance of its two isolated wells (cell_wells).
 * The bench drives only en, the supplies, ibias and the 50 ohm source and
 * load; drv1 comes from the driver.
 .include driver_bench.spice

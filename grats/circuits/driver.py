@@ -100,14 +100,22 @@ def driver_sizes(kit, sizes=None):
     return table, stack
 
 
-def describe(kit, sizes=None, name="driver", feedback="c"):
+# an input stage of one pair only, for the comparison of grats size: the other tail's gate on its rail
+LONE_PAIR = {"np": {}, "p": {"Mtn": "vss"}, "n": {"Mtp": "vhv"}}
+
+
+def describe(kit, sizes=None, name="driver", feedback="c", pairs="np"):
     """The driver cell; feedback names the net of the follower's inverting input (c, or a port for a loop bench)."""
+    if pairs not in LONE_PAIR:
+        raise DriverError(f"unknown input stage '{pairs}'")
     table, stack = driver_sizes(kit, sizes)
     by_role = models(kit)
     ports = list(PORTS) + (["c", feedback] if feedback != "c" else [])
     cell = Cell(name, ports)
     for device_name, role, *nets in TOPOLOGY:
         nets = [feedback if net == "fb" else net for net in nets]
+        if device_name in LONE_PAIR[pairs]:
+            nets[1] = LONE_PAIR[pairs][device_name]
         if device_name in STACK:
             width, length, fingers = stack["width_um"], stack["length_um"], stack["fingers"]
         else:

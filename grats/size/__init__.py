@@ -13,6 +13,7 @@ import numpy as np
 
 from grats import kits
 from grats.fit.equations import REPLICA_KEYS, replica_vgs
+from grats.size import driver as driver_size
 from grats.size import equations as eq
 from grats.size import mismatch
 from grats.size.equations import SizeError
@@ -405,7 +406,7 @@ def solve(kit, fits, spec, limits, rows):
 
     tt = "tt" if "tt" in points else sorted(points)[0]
     row = mismatch_row(fits, budget, stack, series, points[tt], figures[tt]["drive_top_v"])
-    return {"spec": spec, "fits_mismatch": fits["mismatch"],
+    return {"spec": spec, "fits_mismatch": fits["mismatch"], "driver": driver_size.solve_driver(kit, stack),
             "points": points, "budget": budget, "stack": stack, "series": series, "shunt": shunt,
             "well": well_geometry(kit, series), "figures": figures, "mismatch": row,
             "comparison": bulk_comparison(kit, fits, points, budget, ranges, spec, iso_mid_db, series)}
@@ -447,7 +448,7 @@ def document(kit, spec, solved, checks, command):
             "budget": solved["budget"], "replica": solved["stack"], "series": solved["series"],
             "shunt": solved["shunt"], "well": solved["well"], "points": solved["points"],
             "figures": solved["figures"], "mismatch": solved["mismatch"], "comparison": solved["comparison"],
-            "checks": checks}
+            "driver": solved["driver"], "checks": checks}
 
 
 def load_sizes(kit_name, path=None):
@@ -549,6 +550,8 @@ def size_kit(kit_name, ports, ron, flat, iso, bw, folder, jobs):
     solved = solve(kit, fits, spec, limits, rows)
     solved["replica"] = solved["stack"]
     checks = run_checks(kit, solved, folder, jobs)
+    solved["driver"]["headroom"] = driver_size.check_driver(kit, solved, Path(folder) / "driver", jobs)
+    solved["driver"]["input_stages"] = driver_size.compare_stages(kit, solved, Path(folder) / "stages", jobs)
     return document(kit, spec, solved, checks, command_line(kit_name, ports, ron, flat, iso, bw))
 
 
@@ -565,6 +568,7 @@ def check_failures(data):
     """Lines for every equation and ngspice disagreement over 10%, and a sweep over 5% or undecided."""
     lines = [f"{row['point']} {row['quantity']}: equations {row['equation']:.4g}, ngspice {row['ngspice']:.4g} "
              f"({row['difference'] * 100:.1f}%)" for row in data["checks"]["over"]]
+    lines += driver_size.h_failures(data["driver"]["headroom"])
     sweep = data["checks"]["sweep"]
     if sweep["difference"] is None:
         lines.append(f"sweep at {sweep['point']}: no passing width inside the grid")
@@ -600,7 +604,10 @@ def report(data):
                   f"{row['statistic']['p95_pct']:.2f}% against 5% ({row['repeats']} repeats of 40 samples), "
                   f"{row['sigma_path_pct']:.2f}% per path; follower offset for the row "
                   f"{row['follower_for_row_v'] * 1e3:.2f} mV"]
-    lines += ["", "  equations against ngspice, over 10%:"]
+    lines += [""] + driver_size.driver_report(data["driver"]) + [""] + driver_size.h_report(data["driver"]["headroom"])
+    lines += [""] + driver_size.stages_report(data["driver"]["input_stages"], data["driver"]["headroom"],
+                                              data["driver"]["loop_gain_min_db"], budget["follower_offset_v"])
+    lines += ["", "  equations against ngspice, over 10%, and missed H inequalities:"]
     failures = check_failures(data)
     lines += [f"    {line}" for line in failures] or ["    none"]
     return lines

@@ -40,7 +40,7 @@ def solve_driver(kit, stack):
     unit = {"hv_n": ibias / table["mirrors"]["Mbn0"][1], "hv_p": ibias / table["mirrors"]["Mbp0"][1]}
     currents = {name: unit[role] * fingers for name, (role, fingers) in table["mirrors"].items()}
     currents["Mils"] = stack["i_ls_a"]
-    return {"ibias_a": ibias, "devices": devices, "currents_a": currents, "stack_well": stack_well(kit, stack),
+    return {"ibias_a": ibias, "loop_gain_min_db": table["loop_gain_min_db"], "devices": devices, "currents_a": currents, "stack_well": stack_well(kit, stack),
             "static_vhv_a": currents["Mbn1"] + currents["Mtp"] + 2 * currents["Mtn"] + currents["Mext"]
             + currents["Mils"]}
 
@@ -82,6 +82,7 @@ def driver_nets(cell):
 def headroom_deck(kit, sizes, name, fraction):
     from grats import ngspice
     from grats.circuits import driver
+    from grats.driver_benches import wells_lines
 
     point = sizes["points"][name]
     cell = driver.describe(kit, sizes)
@@ -95,7 +96,8 @@ def headroom_deck(kit, sizes, name, fraction):
              *driver.netlist(driver.switch_cell(kit, sizes), kit), "",
              "Vvdd vdd 0 {vdd}", "Vvhv vhv 0 {vhv}", "Ven en 0 {vdd * state}", "Iibias 0 ibias {ibias}",
              "Vsrc src 0 {level + 0.005}", "Rsrc src row 50", "Rload col load 50", "Vload load 0 {level - 0.005}",
-             "Xdut row col en vdd vhv 0 ibias switch_cell", "",
+             "Xdut row col en vdd vhv 0 ibias switch_cell", *wells_lines(kit, sizes),
+             "Xwells xdut.mid xdut.xdriver.c vdd 0 cell_wells", "",
              "* a copy of the I_LS source at the cell's gate bias, for its compliance",
              "Ecopy gcopy 0 xdut.xdriver.pbs 0 1",
              f"Xcopy dcopy gcopy vhv vhv {source.model} w={source.width:g} l={source.length:g} nf={source.fingers}",
@@ -104,8 +106,11 @@ def headroom_deck(kit, sizes, name, fraction):
         for level in levels:
             lines += [f"alterparam state = {state}", f"alterparam step = {level}", "reset", "op",
                       f"print v(row) v(col) {voltages}", f"print {probes}"]
+    # the knee: where the current falls below the given part of the saturated line through 0.8 V and 1 V
     lines += ["alterparam state = 1", "alterparam step = 9", "reset", "dc vcopy 0.005 1 0.005",
-              "let copy = abs(i(vcopy))", "let ratio = copy / copy[length(copy) - 1]",
+              "let copy = abs(i(vcopy))", "let slope = (copy[199] - copy[159]) / 0.2",
+              "let vsd = v(vhv) - v(dcopy)", "let line = copy[199] + slope * (vsd - 1)",
+              "let ratio = copy / line",
               f"meas dc m_vsd when ratio={fraction:g} cross=1", "let source_vsd_v = m_vsd", "print source_vsd_v",
               ".endc", ".end", ""]
     return "\n".join(lines), cell
@@ -165,14 +170,16 @@ def headroom(kit, sizes, name, log, cell, loop):
 
     # H6: every terminal pair of every driver device, ON and OFF
     rating = driver.ratings(kit)
-    worst = (math.inf, None, None)
+    classes = {"lv": (kit.SWITCH, kit.LV_PMOS), "hv": (kit.HV_NMOS, kit.HV_PMOS)}
+    worst = {label: (math.inf, None, None) for label in classes}
     for device in cell.devices:
+        label = next(label for label, models in classes.items() if device.model in models)
         terminals = [device.drain.name, device.gate.name, device.source.name, device.bulk.name]
         for k in range(states):
             values = [volts(net, k) for net in terminals]
             margin = rating[device.model] - (max(values) - min(values))
-            if margin < worst[0]:
-                worst = (margin, device.name, "ON" if k in on else "OFF")
+            if margin < worst[label][0]:
+                worst[label] = (margin, device.name, "ON" if k in on else "OFF")
 
     return {
         "h1_v": h1, "h1_margin_v": point["vhv"] - h1, "h1_required": bool(point["h1"]),
@@ -186,7 +193,10 @@ def headroom(kit, sizes, name, log, cell, loop):
         "phase_margin_min_deg": loop["margin_min_deg"], "unity_max_hz": loop["unity_max_hz"],
         "h4_v": max(stress), "h4_margin_v": budget["h4_v"] - max(stress),
         "h5_v": off_drv1, "h5_margin_v": table["off_drv1_max_v"] - off_drv1,
-        "h6_margin_v": worst[0], "h6_device": worst[1], "h6_state": worst[2],
+        "loop_disagreements": loop["disagreements"],
+        "h6_margin_v": min(worst["lv"][0], worst["hv"][0]),
+        "h6_lv_margin_v": worst["lv"][0], "h6_lv_device": f"{worst['lv'][1]} {worst['lv'][2]}",
+        "h6_hv_margin_v": worst["hv"][0], "h6_hv_device": f"{worst['hv'][1]} {worst['hv'][2]}",
     }
 
 
@@ -212,6 +222,54 @@ def check_driver(kit, sizes, folder, jobs):
     return found
 
 
+# input stages compared where each lone pair is weakest: the top at vhv minimum, the bottom when hot
+STAGE_POINTS = ("hv_cold", "ss_hot")
+
+
+def compare_stages(kit, sizes, folder, jobs):
+    """Loop gain and offset over the range for a lone PMOS pair, a lone NMOS pair and both."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from grats import driver_benches
+
+    folder = Path(folder)
+    names = [name for name in STAGE_POINTS if name in sizes["points"]]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, driver_benches.JOBS))) as pool:
+        runs = {(name, pairs): pool.submit(driver_benches.run_point, "loop", kit, sizes, name,
+                                           folder / f"stage_{pairs}_{name}", pairs)
+                for name in names for pairs in ("p", "n")}
+        found = {}
+        for (name, pairs), run in runs.items():
+            series = run.result()
+            found.setdefault(name, {})[pairs] = {
+                "loop_gain_db": series["loop_gain_db"], "offset_v": series["offset_v"],
+                "saturation_v": series[f"pair_{pairs}_sat_v"], "h2_margin_v": min(series[f"pair_{pairs}_sat_v"]),
+                "gain_min_db": min(series["sweep_gain_db"] + series["loop_gain_db"]),
+                "offset_max_v": max(abs(value) for value in series["offset_v"])}
+    return found
+
+
+def stages_report(found, headroom, limit_db, offset_v):
+    lines = [f"  input stages compared (loop gain against {limit_db:g} dB, |V(c) - V(mid)| against "
+             f"{offset_v * 1e3:g} mV, over the nine levels and the fine sweep)",
+             f"  {'point':<8} {'stage':<14} {'H2 m (V)':>9} {'gain min':>9} {'offset max':>11}  verdict"]
+    for name, stages in found.items():
+        for pairs, label in (("p", "PMOS pair"), ("n", "NMOS pair")):
+            row = stages[pairs]
+            misses = [label for label, missed in (("H2", row["h2_margin_v"] < 0),
+                                                  ("H3", row["gain_min_db"] < limit_db
+                                                   or row["offset_max_v"] > offset_v)) if missed]
+            verdict = f"misses {', '.join(misses)}" if misses else "meets H2, H3"
+            lines.append(f"  {name:<8} {label:<14} {row['h2_margin_v']:9.3f} {row['gain_min_db']:8.1f}  "
+                         f"{row['offset_max_v'] * 1e3:9.1f}m  {verdict}")
+        both = headroom[name]
+        met = both["h3_gain_margin_db"] >= 0 and both["h2_covered"] and both["h2_margin_v"] >= 0
+        lines.append(f"  {name:<8} {'complementary':<14} {both['h2_margin_v']:9.3f} {both['h3_gain_min_db']:8.1f}  "
+                     f"{max(both['offset_top_v'], both['h3_offset_bottom_v']) * 1e3:9.1f}m  "
+                     f"{'meets H2, H3' if met else 'misses'}")
+    return lines
+
+
 def h_failures(table):
     """Lines for every H inequality that a point misses; H1 only where the point requires it."""
     lines = []
@@ -224,19 +282,38 @@ def h_failures(table):
                   if required and margin < 0]
         if not row["h2_covered"]:
             lines.append(f"{name} H2: a level that no input pair serves")
+        lines += [f"{name} loop bench: {line}" for line in row["loop_disagreements"]]
     return lines
 
 
 def h_report(table):
-    lines = ["  driver headroom, real devices (margins; H1 in V, H3 gain in dB, H6 worst device)",
-             f"  {'point':<8} {'H1':>6} {'H1 m':>7} {'H2 m':>6} {'served':>18} {'H3 os':>7} {'H3 dB':>6} "
-             f"{'H3 m':>6} {'H4':>6} {'H4 m':>6} {'H5 mV':>6} {'H6 m':>6} {'H6 at':>12}"]
+    lines = ["  driver headroom with the real devices: sums (V) and margins; H3 in dB",
+             f"  {'point':<8} {'H1':>6} {'H1 m':>7} {'V_os':>6} {'V_LS':>6} {'Vsd':>6} {'H2 m':>6} {'H3 dB':>6} "
+             f"{'H3 m':>6} {'os 10%':>7} {'H4':>6} {'H4 m':>6} {'H5':>8} {'H6 m lv':>8} {'H6 m hv':>8}"]
     for name, row in table.items():
         mark = "" if row["h1_required"] else "*"
-        lines.append(f"  {name:<8} {row['h1_v']:6.3f} {row['h1_margin_v']:6.3f}{mark:1} {row['h2_margin_v']:6.3f} "
-                     f"{' '.join(row['h2_served']):>18} {row['h3_offset_bottom_v'] * 1e3:6.2f}m "
-                     f"{row['h3_gain_min_db']:6.1f} {row['h3_gain_margin_db']:6.1f} {row['h4_v']:6.3f} "
-                     f"{row['h4_margin_v']:6.3f} {row['h5_v'] * 1e3:6.2f} {row['h6_margin_v']:6.3f} "
-                     f"{row['h6_device'] + ' ' + row['h6_state']:>12}")
-    lines.append("  * H1 not required at this point: V_LS may fall at the top levels")
+        lines.append(f"  {name:<8} {row['h1_v']:6.3f} {row['h1_margin_v']:6.3f}{mark:1} "
+                     f"{row['offset_top_v'] * 1e3:5.2f}m {row['v_ls_max_v']:6.3f} {row['source_vsd_v']:6.3f} "
+                     f"{row['h2_margin_v']:6.3f} {row['h3_gain_min_db']:6.1f} {row['h3_gain_margin_db']:6.1f} "
+                     f"{row['h3_offset_bottom_v'] * 1e3:6.2f}m {row['h4_v']:6.3f} {row['h4_margin_v']:6.3f} "
+                     f"{row['h5_v']:8.1e} {row['h6_lv_margin_v']:8.3f} {row['h6_hv_margin_v']:8.3f}")
+    lines += ["  * H1 not required at this point: V_LS may fall at the top levels", "",
+              "  input pairs serving each level (p, n, np both), the hand-over and the worst H6 devices"]
+    for name, row in table.items():
+        low, high = row["h3_handover_v"]
+        lines.append(f"  {name:<8} {' '.join(f'{s:>2}' for s in row['h2_served'])}   hand-over {low:.3f} to "
+                     f"{high:.3f} V at {row['h3_handover_gain_db']:.1f} dB or more   {row['h6_lv_device']}, "
+                     f"{row['h6_hv_device']}")
+    return lines
+
+
+def driver_report(section):
+    currents = section["currents_a"]
+    devices = section["devices"]
+    lines = [f"  driver          ibias {section['ibias_a'] * 1e6:g} uA into the cell; follower tails "
+             f"{currents['Mtp'] * 1e6:g} uA (PMOS pair) and {currents['Mtn'] * 1e6:g} uA (NMOS pair), "
+             f"output stage {currents['Mext'] * 1e6:g} uA + I_LS, I_LS {currents['Mils'] * 1e6:g} uA",
+             f"  {'':<15} I_LS source {devices['Mils']['w_um']:g}/{devices['Mils']['l_um']:g} um "
+             f"({devices['Mils']['nf']} fingers), static vhv current by design "
+             f"{section['static_vhv_a'] * 1e6:.1f} uA"]
     return lines

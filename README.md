@@ -38,7 +38,7 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## 4. Commands
 
-The commands below are built. `verify` is not built yet, and `size` solves SKY130 only.
+The commands below are built. `verify` is not built yet, and `size` solves SKY130 only, the driver included.
 
 | Command                                           | Result                            |
 |---------------------------------------------------|-----------------------------------|
@@ -47,6 +47,7 @@ The commands below are built. `verify` is not built yet, and `size` solves SKY13
 | `grats fit --kit KIT --against FILE`              | a fresh fit compared with FILE within 0.5%, exit 1 on any difference |
 | `grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz` | `sizes/sky130A.json`: series, shunt and replica-stack sizes from the fits, checked in ngspice; exit 1 where equations and ngspice differ by more than 10% |
 | `grats size ... --against FILE`                   | a fresh solve compared with FILE within 0.5%, exit 1 on any difference |
+| `.venv/bin/python benches/driver_run.py loop\|drive\|ron` | the driver's loop gain and phase margin, its supply current, and the switch cell's Ron on its own driver, at every point of `sizes/sky130A.json`; exit 1 on a miss |
 
 KIT is sky130A or ihp-sg13g2. Any other kit, or a malformed `--ports`, ends
 with a one-line error, exit code 2 and no output folder.
