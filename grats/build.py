@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from grats import kits
-from grats.circuits import tswitch
+from grats.circuits import driver, tswitch
 from grats.views import gds, lef, spice, wells
 
 SUPPORTED_PORTS = {(4, 4)}
@@ -30,9 +30,16 @@ def parse_ports(text):
 
 
 def cells(kit):
-    cell = tswitch.build(kit)
-    bbox = cell.bbox()
-    return [cell.moved(-bbox.x0, -bbox.y0)]
+    found = [tswitch.build(kit)]
+    if "driver" in kit.CELLS:
+        found.append(driver.build(kit))
+    if "switch_cell" in kit.CELLS:
+        found.append(driver.build_switch_cell(kit))
+    moved = []
+    for cell in found:
+        bbox = cell.bbox()
+        moved.append(cell.moved(-bbox.x0, -bbox.y0))
+    return moved
 
 
 def build(kit_name, ports_text, out):

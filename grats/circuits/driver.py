@@ -276,6 +276,11 @@ def build(kit, sizes=None, name="driver"):
     return draw(cell, kit)
 
 
+def build_switch_cell(kit, sizes=None, name="switch_cell"):
+    cell = switch_cell(kit, sizes, name)
+    return draw_switch_cell(cell, kit, sizes)
+
+
 def draw_switch_cell(cell, kit, sizes=None):
     """The T-switch with its driver to the right, wired on shared tracks above both."""
     draw = layout.drawer(kit, cell)

@@ -28,6 +28,7 @@ LABELS = {"metal1": (8, 25), "metal2": (10, 25)}
 PINS = {"metal1": (8, 2), "metal2": (10, 2)}
 METALS = ("metal1", "metal2")
 ROLES = {"m1": "metal1", "m2": "metal2"}
+CELLS = ("tswitch",)
 LAYOUT = "sg13g2"
 LEF_LAYERS = {"metal1": "Metal1", "metal2": "Metal2"}
 

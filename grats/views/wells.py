@@ -78,12 +78,25 @@ def junctions(cell, kit):
 
 
 def subcircuit(cell, kit):
+    """The junctions on the cell's ports as CELL_wells, and those on inner nets as CELL_wells_inside.
+
+    A bench hangs the first on the cell's ports. The second holds the nets that only the cell reaches.
+    """
     items = junctions(cell, kit)
-    nets = sorted({net for item in items for net in item[1:3]} | {"vss"}, key=cell.ports.index)
-    lines = [f".subckt {cell.name}_wells {' '.join(nets)}"]
-    for name, anode, cathode, model, size in items:
-        lines.append(f"{name} {anode} {cathode} {model} area={size['area_um2']:.4f} perim={size['perimeter_um']:.4f}")
-    lines.append(f".ends {cell.name}_wells")
+    outside = [item for item in items if all(net in cell.ports for net in item[1:3])]
+    inside = [item for item in items if item not in outside]
+    lines = []
+    for name, found, order in ((f"{cell.name}_wells", outside, cell.ports.index),
+                               (f"{cell.name}_wells_inside", inside, None)):
+        if name.endswith("_inside") and not found:
+            continue
+        nets = {net for item in found for net in item[1:3]} | ({"vss"} if order else set())
+        nets = sorted(nets, key=order) if order else sorted(nets)
+        lines.append(f".subckt {name} {' '.join(nets)}")
+        for item_name, anode, cathode, model, size in found:
+            lines.append(f"{item_name} {anode} {cathode} {model} "
+                         f"area={size['area_um2']:.4f} perim={size['perimeter_um']:.4f}")
+        lines.append(f".ends {name}")
     return lines
 
 
