@@ -16,9 +16,12 @@ from grats.size.equations import SizeError
 GENERATOR = "benches/run.py (grats.benches)"
 NAMES = {
     "ron": ["ron_max_ohm", "flatness_pct", "state_ok", "stress_v"],
+    "ron_driven": ["ron_max_ohm", "flatness_pct", "state_ok", "stress_v"],
+    "ac_driven":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
     "ac":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
 }
-NODES = ("row", "col", "mid", "drv1", "drv2", "vss", "vdd")
+NODES = ("row", "col", "mid", "drv1", "drv2", "vss", "vdd", "en", "vhv", "ibias")
+INNER = ("xdut.{net}", "xdut.xdriver_{net}")     # where an inner net of the extracted switch cell is named
 INCLUDE = "bench.spice"
 TIMEOUT = 900
 
@@ -128,7 +131,16 @@ def check_ports(ports, known, what, lacking):
 # Include of each run
 # ----------------------------------------------------------------------------
 
-def include_text(bench, run, cell, ports, wells, wells_ports, drive):
+def inner_node(net, netlist_text):
+    """The name under which an inner net of the cell appears in its extracted netlist, as seen from the bench."""
+    found = [form.format(net=net) for form in INNER
+             if re.search(rf"(^|\s){re.escape(form.format(net=net)[len('xdut.'):])}(\s|$)", netlist_text, re.M)]
+    if len(found) != 1:
+        raise BenchError(f"the inner net {net} is named {len(found)} ways in the extracted netlist, expected one")
+    return found[0]
+
+
+def include_text(bench, run, cell, ports, wells, wells_ports, drive, inside=None, ibias=None):
     # Magic extracts the isolated-well junctions as fixed capacitors, three to five times low and with no diode,
     # so the kit's junction models of the built cell are added on the same nodes.
     return "\n".join([
@@ -151,8 +163,19 @@ def include_text(bench, run, cell, ports, wells, wells_ports, drive):
         f"Xdut   {' '.join(ports)} {cell}",
         f"Xwells {' '.join('w' + port for port in wells_ports)} {cell}_wells",
         *(f"Vw{port} {port} w{port} 0" for port in wells_ports),
+        *inside_lines(cell, inside or {}),
+        *([f".param ibias = {ibias:.9g}"] if ibias is not None else []),
         "",
     ])
+
+
+def inside_lines(cell, inside):
+    """The junctions on inner nets, on 0 V sources to the nets' extracted names."""
+    if not inside:
+        return []
+    nets = list(inside)
+    return [f"Xwells_inside {' '.join('w_' + net for net in nets)} {cell}_wells_inside",
+            *(f"Vw_{net} {inside[net]} w_{net} 0" for net in nets)]
 
 
 # ----------------------------------------------------------------------------
@@ -199,7 +222,31 @@ def ac_compute(folder, parameters, vhv):
     return found
 
 
-COMPUTE = {"ron": ron_compute, "ac": ac_compute}
+def ron_driven_compute(folder, parameters, vhv):
+    """Figures of the driven switch cell; drv1 is the driver's, so it is not held to the bench drive."""
+    _, (source, row, col, mid, drive, node_a, node_c) = figures.read_wrdata(folder / "ron_points.txt", 7, rows=9)
+    found = figures.ron_figures(source, row, col, mid, drive, load=source - LOAD_OFFSET)
+    found["stress_v"] = figures.stress_v(drive, row, mid, col)
+    print("level (V)   mid (V)   node a (V)   V_LS (V)   drv1 - mid (V)")
+    for level, m, a, c, d in zip(source - LOAD_OFFSET / 2, mid, node_a, node_c, drive):
+        print(f"{level:9.4f} {m:9.4f} {a:12.4f} {a - c:10.4f} {d - m:14.4f}")
+    return found
+
+
+def ac_driven_compute(folder, parameters, vhv):
+    """Figures of the driven switch cell in the ac bench; drv1 is the driver's."""
+    frequency, on = ac_runs(folder, "on")
+    frequency_off, off = ac_runs(folder, "off")
+    if len(frequency_off) != len(frequency) or not (frequency_off == frequency).all():
+        raise figures.FigureError("the ON and OFF runs have different frequency grids")
+    found = figures.ac_figures(frequency, on, off)
+    _, (row, col, mid, drive) = figures.read_wrdata(folder / "ac_op.txt", 4, rows=1)
+    found["stress_v"] = figures.stress_v(drive, row, mid, col)
+    return found
+
+
+DRIVEN = ("ron_driven", "ac_driven")
+COMPUTE = {"ron": ron_compute, "ac": ac_compute, "ron_driven": ron_driven_compute, "ac_driven": ac_driven_compute}
 
 
 # ----------------------------------------------------------------------------
@@ -220,17 +267,26 @@ def run(bench, kit_name, cell, environ, root, wells=None, sizes=None):
         wells = Path(wells or root / "build" / kit_name / "spice" / f"{cell}_wells.spice").resolve()
         wells_ports = subckt_ports(wells, f"{cell}_wells")
         check_ports(wells_ports, ports, f"{cell}_wells in {wells}", f"{cell} lacks")
+        inside, ibias = {}, None
+        if bench in DRIVEN:
+            text = Path(conditions_now["netlist"]).read_text()
+            for net in subckt_ports(wells, f"{cell}_wells_inside"):
+                inside[net] = net if net in ports else inner_node(net, text)
+            ibias = float(load_sizes(kit_name, sizes or root / "sizes" / f"{kit_name}.json")["driver"]["ibias_a"])
 
         deck = (root / "benches" / f"{bench}.sp").read_text()
         (folder / INCLUDE).write_text(include_text(bench, conditions_now, cell, ports, wells, wells_ports,
-                                                   parameters))
+                                                   parameters, inside, ibias))
         ngspice.run(deck, folder, kit, TIMEOUT, name=f"{bench}.sp")
-    except (BenchError, kits.KitError, ngspice.SimulationError, OSError) as error:
+    except (BenchError, kits.KitError, ngspice.SimulationError, OSError, KeyError, TypeError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
 
-    print(f"{bench}: gate drive V_LS {parameters['v_ls']:.6g} V, offset {parameters['offset']:.6g} V, "
-          f"source Vsd {parameters['vsd']:.6g} V, from {parameters['source']}")
+    if bench in DRIVEN:
+        print(f"{bench}: drv1 from the cell's own driver, ibias {ibias:.6g} A")
+    else:
+        print(f"{bench}: gate drive V_LS {parameters['v_ls']:.6g} V, offset {parameters['offset']:.6g} V, "
+              f"source Vsd {parameters['vsd']:.6g} V, from {parameters['source']}")
     return figures.post(bench, NAMES[bench], lambda path: COMPUTE[bench](path, parameters, conditions_now["vhv"]),
                         folder=folder, log="ngspice.log")
 

@@ -371,10 +371,10 @@ def test_wells_port_that_the_cell_lacks_fails(built_sky130, tmp_path, capsys):
 
 
 def test_cell_port_unknown_to_the_bench_fails(built_sky130, tmp_path, capsys):
-    netlist = wrapped_cell(built_sky130, tmp_path, ["row", "col", "mid", "drv1", "drv2", "vss", "vdd", "ibias"])
+    netlist = wrapped_cell(built_sky130, tmp_path, ["row", "col", "mid", "drv1", "drv2", "vss", "vdd", "vbias"])
     env = environment(kits.load("sky130A"), tmp_path, netlist)
     assert benches.run("ron", "sky130A", "tswitch", env, ROOT, wells=EMPTY_WELLS, sizes=SIZES) == 1
-    assert "ibias" in capsys.readouterr().err
+    assert "vbias" in capsys.readouterr().err
 
 
 def test_run_with_missing_netlist_fails(plain_env, tmp_path, capsys):
@@ -559,3 +559,26 @@ def test_built_well_junctions_against_hand_calculation(sky130, built_sky130, tmp
           f"vss {found['c_vss'] * 1e15:.2f} fF (hand {hand_vss * 1e15:.2f})")
     assert found["c_mid"] * 1e15 == pytest.approx(hand_mid * 1e15, rel=0.02)
     assert found["c_vss"] * 1e15 == pytest.approx(hand_vss * 1e15, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Driven switch cell
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, net, node", [("R1 mid__a mid 1\n", "mid", "xdut.mid"),
+                                             ("R1 xdriver_c__w xdriver_c 1\n", "c", "xdut.xdriver_c")])
+def test_inner_net_found_by_its_extracted_name(text, net, node):
+    assert benches.inner_node(net, text) == node
+
+
+@pytest.mark.parametrize("text", ["R1 x y 1\n", "R1 c xdriver_c 1\n", "R1 c__a xdriver_c__b 1\n"])
+def test_inner_net_named_no_way_or_two_ways_fails(text):
+    with pytest.raises(BenchError, match="inner net c"):
+        benches.inner_node("c", text)
+
+
+def test_inner_junctions_hang_on_sense_sources():
+    lines = benches.inside_lines("switch_cell", {"c": "xdut.xdriver_c", "mid": "xdut.mid", "vdd": "vdd"})
+    assert lines == ["Xwells_inside w_c w_mid w_vdd switch_cell_wells_inside",
+                     "Vw_c xdut.xdriver_c w_c 0", "Vw_mid xdut.mid w_mid 0", "Vw_vdd vdd w_vdd 0"]
+    assert benches.inside_lines("tswitch", {}) == []
