@@ -8,9 +8,10 @@
 Rules for blocks not built yet
 ==================================
 
-The driver, the read-back and switching benches, grats size and the crossings
-run of the crosspoint tile do not exist yet. The rules below bind them when
-they are built, in addition to the plan of the crosspoint tile. Each rule comes
+The driver exists as a schematic only (*SKY130 driver*). Its layout and
+turn-on boost, the read-back and switching benches and the crossings run of
+the crosspoint tile do not exist yet. The rules below bind them when they are
+built, in addition to the plan of the crosspoint tile. Each rule comes
 from a case of the second review, listed in *Crosspoint tile design reviews*,
 section 2.
 
@@ -35,9 +36,10 @@ drv1 about 0.45 V above its static level (estimate of the second review,
 case 2), past H4.
 
 H1 must hold at vdd maximum with vhv minimum, not only at ss_hot. On SKY130
-that point leaves 1.02 V for V_LS against about 1.34 V as sized (hand
-calculation of the second review, case 3), so the present sizing fails H1
-there and must change before the driver is built.
+that point leaves 1.02 V for V_LS against about 1.34 V as first sized (hand
+calculation of the second review, case 3). The schematic driver holds H1
+with 80 mV at ss_cold, and at vdd maximum with vhv minimum V_LS falls at the
+top level only (*SKY130 driver*, section 2).
 
 2. Read-back bench
 ==================

@@ -196,3 +196,19 @@ lower than estimated, so of the 6 dB margin only 2.2 dB is left on the drawn
 cell. The row-to-mid wiring allowance is still scaled from the first
 release's 110 um cell, where the extraction now gives 52.3 fF at 202.4 um
 against 48.6 fF from the allowance.
+
+7. Driver
+=========
+
+grats size also writes the ``driver`` section of ``sizes/sky130A.json``. The
+device table comes from the kit's driver table, with the mirror ratios as
+finger counts of one unit, and the I_LS source is I_LS / ibias units of the
+PMOS mirror (three units of 16/4 um at 1 uA). grats size then runs the switch
+cell with its driver in ngspice at every point and prints H1 to H6 with the
+real devices, the loop gain of the follower and a comparison of the input
+stages (*SKY130 driver*, sections 2 and 3). A missed H inequality is listed
+with the disagreements and makes grats size exit with 1. None is missed at
+the commit that adds the driver. The real I_LS source needs 0.212 V at
+125 C against the 0.20 V that this sizing budgets, and the H1 margin at
+ss_cold is 80 mV with the real follower's offset against the 23 mV above.
+

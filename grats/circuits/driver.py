@@ -14,7 +14,7 @@ class DriverError(ValueError):
     pass
 
 
-# devices by role: (name, model role, drain, gate, source, bulk)
+# name, model role, drain, gate, source, bulk
 TOPOLOGY = [
     # enable in the vdd domain
     ("Minvp",  "lv_p", "enb",    "en",     "vdd",  "vdd"),

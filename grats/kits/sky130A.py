@@ -127,7 +127,7 @@ FIT = {
 
 LIMITS = "signoff/sky130.limits.toml"
 
-# driver devices: W (um, all fingers), L (um), fingers; mirror ratios are finger counts of one unit
+# driver devices as W (um, all fingers), L (um) and fingers, mirror ratios as finger counts of one unit
 DRIVER = {
     "ibias_a": 1.0e-6,
     "loop_gain_min_db": 50.0,

@@ -1,0 +1,291 @@
+.. ===========================================================================
+.. sky130_driver.rst
+.. SKY130 crosspoint driver datasheet, schematic level
+.. ===========================================================================
+
+=====================
+SKY130 driver
+=====================
+
+1. Design
+=========
+
+The cell ``driver`` sets the series gates of one T-switch to V(mid) + V_LS
+while the cell is ON and holds them at vss while it is OFF. It is described
+in ``grats/circuits/driver.py`` and sized from the ``driver`` section that
+grats size writes into ``sizes/sky130A.json``. The cell ``switch_cell`` holds
+one ``tswitch`` and one ``driver`` as two instances. Every device is a kit
+device, and the cells hold no ideal element and no m=.
+
+The driver has four parts, all fed from vhv except the enable inverters.
+
+1. Follower. A two-stage amplifier copies mid to node c. The input stage
+   holds a PMOS pair (``Mpc``, ``Mpm``, body on its tail node ``tp``) and an
+   NMOS pair (``Mnc``, ``Mnm``), both of pfet_g5v0d10v5 and nfet_g5v0d10v5.
+   The NMOS pair works into PMOS diodes whose mirrors (``Mfc``, ``Mfm``) add
+   its signal current to the PMOS pair's, in one NMOS mirror (``Mn3``,
+   ``Mn4``). The output device ``Mout`` sinks I_LS and the current of
+   ``Mext`` at node c, so c reaches 10% of vdd with ``Mout`` alone below it.
+   The loop is compensated by two PMOS capacitors between node z and c, one
+   in each orientation, so that one of the two is accumulated at every level,
+   behind the triode device ``Mzero``, whose resistance moves the
+   right-half-plane zero into the left half-plane.
+2. Level shift. ``Mils`` sources I_LS from vhv into node a. The stack of two
+   diode-connected nfet_01v8 replicas (``Mrep1``, ``Mrep2``, the sizes of
+   grats size) runs from a to c with its body on c, in one isolated p-well.
+3. Buffer. ``Mbufp`` has its source and n-well on node a, ``Mbufn`` its source
+   on vss, and the output is drv1. Its input is ``off_hv`` of the level
+   shifter. drv2 comes from its own inverter in the vdd domain
+   (``Mdrv2p``, ``Mdrv2n``).
+4. Bias. ibias enters the diode ``Mbn0``. The NMOS mirror gate ``nbs`` and the
+   PMOS mirror gate ``pbs`` are each reached through a pass device and
+   clamped to their rail while OFF. The nodes g, c and a are clamped to vss
+   while OFF, so that the stack never sees vhv across it.
+
+The ports are listed below.
+
+=====  =========  =======================================================
+Port   Domain     Use
+=====  =========  =======================================================
+en     vdd        enable from the latch, asserted (vdd) for ON
+mid    analog     middle node of the T-switch, sensed by the follower
+drv1   vhv        series gates: V(mid) + V_LS when ON, vss when OFF
+drv2   vdd        shunt gate: vss when ON, vdd when OFF
+vdd    supply     enable inverters, drv2
+vhv    supply     follower, I_LS source, buffer, level shifter, bias
+vss    supply     ground and substrate
+ibias  input      1 uA into the cell, always sunk by ``Mbn0``
+=====  =========  =======================================================
+
+``switch_cell`` has the ports row, col, en, vdd, vhv, vss and ibias. The
+follower's loop bench uses ``driver_open``, the same description with the
+inverting input on a port of its own (fb) and c brought out.
+
+The devices are listed below. Mirror ratios are finger counts of one unit
+(2/2 um NMOS, 16/4 um PMOS), and the I_LS source holds I_LS / ibias units.
+
+=======  ==============  ======  ======  ======  ====  ======  ======  =======
+Device   Model           Drain   Gate    Source  Bulk  W (um)  L (um)  Fingers
+=======  ==============  ======  ======  ======  ====  ======  ======  =======
+Minvp    pfet_01v8       enb     en      vdd     vdd   1       0.15    1
+Minvn    nfet_01v8       enb     en      vss     vss   0.5     0.15    1
+Mdrv2p   pfet_01v8       drv2    en      vdd     vdd   4       0.15    2
+Mdrv2n   nfet_01v8       drv2    en      vss     vss   2       0.15    1
+Mlsn1    nfet_g5v0d10v5  off_hv  en      vss     vss   4       0.5     2
+Mlsn2    nfet_g5v0d10v5  on_hv   enb     vss     vss   4       0.5     2
+Mlsp1    pfet_g5v0d10v5  off_hv  on_hv   vhv     vhv   1       1       1
+Mlsp2    pfet_g5v0d10v5  on_hv   off_hv  vhv     vhv   1       1       1
+Mbn0     nfet_g5v0d10v5  ibias   ibias   vss     vss   2       2       1
+Mnpass   nfet_g5v0d10v5  ibias   on_hv   nbs     vss   1       0.5     1
+Mnclamp  nfet_g5v0d10v5  nbs     off_hv  vss     vss   1       0.5     1
+Mbn1     nfet_g5v0d10v5  pb      nbs     vss     vss   2       2       1
+Mbp0     pfet_g5v0d10v5  pb      pb      vhv     vhv   16      4       1
+Mppass   pfet_g5v0d10v5  pbs     off_hv  pb      vhv   1       0.5     1
+Mpclamp  pfet_g5v0d10v5  pbs     on_hv   vhv     vhv   1       0.5     1
+Mtp      pfet_g5v0d10v5  tp      pbs     vhv     vhv   64      4       4
+Mpc      pfet_g5v0d10v5  x1      c       tp      tp    20      2       4
+Mpm      pfet_g5v0d10v5  g       mid     tp      tp    20      2       4
+Mtn      nfet_g5v0d10v5  tn      nbs     vss     vss   8       2       4
+Mnc      nfet_g5v0d10v5  dc      c       tn      vss   10      1       2
+Mnm      nfet_g5v0d10v5  dm      mid     tn      vss   10      1       2
+Mdc      pfet_g5v0d10v5  dc      dc      vhv     vhv   4       2       1
+Mdm      pfet_g5v0d10v5  dm      dm      vhv     vhv   4       2       1
+Mfc      pfet_g5v0d10v5  g       dc      vhv     vhv   4       2       1
+Mfm      pfet_g5v0d10v5  x1      dm      vhv     vhv   4       2       1
+Mn3      nfet_g5v0d10v5  x1      x1      vss     vss   8       4       2
+Mn4      nfet_g5v0d10v5  g       x1      vss     vss   8       4       2
+Mout     nfet_g5v0d10v5  c       g       vss     vss   40      2       4
+Mext     pfet_g5v0d10v5  c       pbs     vhv     vhv   64      4       4
+Mzero    nfet_g5v0d10v5  g       vhv     z       vss   1       2       1
+Mcomp    pfet_g5v0d10v5  c       z       c       c     30      10      3
+Mcomq    pfet_g5v0d10v5  z       c       z       z     30      10      3
+Mils     pfet_g5v0d10v5  a       pbs     vhv     vhv   48      4       3
+Mrep1    nfet_01v8       a       a       s1      c     80      0.15    16
+Mrep2    nfet_01v8       s1      s1      c       c     80      0.15    16
+Mbufp    pfet_g5v0d10v5  drv1    off_hv  a       a     4       0.5     1
+Mbufn    nfet_g5v0d10v5  drv1    off_hv  vss     vss   2       0.5     1
+Mclg     nfet_g5v0d10v5  g       off_hv  vss     vss   1       0.5     1
+Mclc     nfet_g5v0d10v5  c       off_hv  vss     vss   1       0.5     1
+Mcla     nfet_g5v0d10v5  a       off_hv  vss     vss   1       0.5     1
+=======  ==============  ======  ======  ======  ====  ======  ======  =======
+
+The currents per ON cell by design are given below.
+
+=======================  ====================================================
+Branch                   Current
+=======================  ====================================================
+ibias (``Mbn0``)         1 uA
+PMOS bias (``Mbp0``)     1 uA
+PMOS pair tail           4 uA
+NMOS pair tail           4 uA, drawn twice from vhv by the diodes and mirrors
+output stage (``Mext``)  4 uA
+I_LS (``Mils``)          3 uA
+=======================  ====================================================
+
+2. Headroom
+===========
+
+grats size checks H1 to H6 of *Grats crosspoint tile: architecture*
+(section 2.3) on the switch cell in ngspice, ON at the nine levels and OFF at
+10%, 50% and 90% of vdd. V_os is V(c) - V(mid) at the top level. Vsd is the
+compliance of the I_LS source, read on a copy of ``Mils`` at the cell's gate
+bias where its current falls 2% below the saturated line through 0.8 V and
+1 V. H2 is the least saturation margin |Vds| - |Vdsat| of the worst device of
+the pair that serves each level, tail included. H3 is the least loop gain over
+the range (section 3) and the follower's error at 10% of vdd against the
+20 mV budget. H5 is drv1 of the OFF cell. H6 is the least margin to the
+rating over every terminal pair of every driver device, ON and OFF. The
+figures below come from the commit that adds this document.
+
+=======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
+Point    H1     H1      V_os    V_LS   Vsd    H2      H3     H3 os    H4     H4       H6 lv   H6 hv
+         (V)    margin  (mV)    (V)    (V)    margin  (dB)   (mV)     (V)    margin   margin  margin
+=======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
+tt       2.871  0.429   0.60    1.071  0.179  0.234   70.5   0.68     1.071  0.909    0.180   0.300
+ss_hot   2.593  0.407   1.60    0.921  0.212  0.150   60.5   1.04     0.922  1.058    0.360   0.600
+ff_cold  3.059  0.541   0.45    1.114  0.163  0.297   77.2   0.55     1.114  0.866    0.000   0.000
+ss_cold  2.920  0.080   0.77    1.299  0.163  0.296   72.6   0.49     1.299  0.681    0.360   0.600
+ff_hot   2.452  0.548   0.91    0.782  0.211  0.111   59.7   1.28     0.783  1.197    0.360   0.600
+hv_hot   2.917  0.083   1.65    0.921  0.212  0.186   66.9   0.96     0.922  1.058    0.000   0.600
+hv_cold  3.244  -0.244  0.70    1.299  0.163  0.289   62.3   0.48     1.299  0.681    0.000   0.600
+=======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
+
+H5 holds at every point, with drv1 of the OFF cell below 1e-16 V. H1 is not
+required at hv_hot and hv_cold, where V_LS may fall at the top levels. H1
+binds at ss_cold, with 80 mV left. The H6 margins of 0 V come from the
+supplies themselves: a 1.8 V inverter across vdd = 1.98 V, and at vhv =
+3.60 V the level shifter and the buffer across vhv while OFF. Vsd is 0.212 V at
+125 C, 12 mV above the 0.20 V that the sizing budgets for a simple source.
+
+The input stages were compared by running the loop bench with one pair's tail
+held off. A PMOS pair alone keeps 59.4 dB at hv_cold, but its tail leaves
+saturation at the top level (H2 margin -0.064 V). An NMOS pair alone loses
+the bottom of the range (21.9 dB and 128 mV of error at hv_cold, 38.8 dB at
+ss_hot). The complementary stage is therefore kept.
+
+3. Follower loop
+================
+
+``benches/driver_loop.sp`` opens the loop with a series source between c and
+fb in a copy of the switch cell whose 50 ohm source and load sit at the level.
+The loop gain T = -V(c)/V(fb) is read at 1 Hz, and the phase margin and the
+unity-gain frequency f_u where |T| = 1. A fine sweep of 65 levels over the
+range gives the loop gain at 1 Hz, and the hand-over is the span where either
+pair's tail carries between 5% and 95% of its largest current. The bench adds
+the depletion capacitance of both isolated wells from the kit's pw2dn
+parameters at tt. The figures are given below.
+
+=======  ==========  =========  ===========  ==========  =========  ==========
+Point    Gain at     Gain at    Least gain   Hand-over   Least PM   Largest
+         10% (dB)    50% (dB)   (dB)         (V)         (deg)      f_u (MHz)
+=======  ==========  =========  ===========  ==========  =========  ==========
+tt       70.5        97.9       70.5         0.65-1.13   71.8       9.34
+ss_hot   60.5        90.7       60.5         0.51-1.03   80.7       9.59
+ff_cold  77.2        100.7      77.2         0.74-1.19   64.7       10.26
+ss_cold  72.6        94.9       72.6         0.81-1.18   88.0       11.45
+ff_hot   59.7        94.0       59.7         0.43-0.97   71.8       8.87
+hv_hot   66.9        91.2       66.9         0.52-1.78   80.9       9.58
+hv_cold  77.6        96.2       62.3         0.82-1.78   83.6       11.46
+=======  ==========  =========  ===========  ==========  =========  ==========
+
+The least gain lies at 10% of vdd, where ``Mout`` has 0.16 to 0.2 V across
+it, except at hv_cold, where it lies at the top level, where node a meets the
+source's compliance. The least phase margin is the lower of the voltage
+injection and Tian's method.
+
+Two second simulations run in the same deck. A copy with a current injected
+into fb gives Tian's loop gain, which is exact for any loading of fb. A closed
+copy driven at mid gives the error 1 - V(c)/V(mid), which is compared with
+1/(1 + T) a decade below f_u. The comparison at 1 Hz is not used, because
+there the error holds the follower's common-mode term (about 3e-3 at 10% of
+vdd) as well as 1/T. The bench fails where the phase margins differ by more
+than 5 degrees, the unity-gain frequencies by more than 10% or the errors by
+more than 1 dB at any level. At 50% of vdd at tt the margins are 73.5 and
+71.8 degrees, f_u 9.06 and 9.27 MHz, and the errors -21.38 and -21.58 dB.
+
+4. Supply current
+=================
+
+``benches/driver_drive.sp`` gives the vhv current and ibias of the ON switch
+cell at the nine levels, and the vhv current of the OFF cell at 10%, 50% and
+90% of vdd. The figures are given below against the 50 uA of the
+specification's driver_current row.
+
+=======  ===========  ===========  ==========  ===========
+Point    ON, largest  ON, 10%      OFF vhv     OFF drv1
+         (uA)         (uA)         (nA)
+=======  ===========  ===========  ==========  ===========
+tt       21.41        13.80        0.05        below 1 uV
+ss_hot   21.73        13.70        0.59        below 1 uV
+ff_cold  21.24        13.98        0.04        below 1 uV
+ss_cold  21.25        13.50        0.03        below 1 uV
+ff_hot   21.34        13.84        2.53        below 1 uV
+hv_hot   21.73        13.70        0.59        below 1 uV
+hv_cold  21.23        13.49        0.03        below 1 uV
+=======  ===========  ===========  ==========  ===========
+
+The current is lowest at 10% of vdd, where the NMOS pair is off and its
+diodes and mirrors carry nothing. Note that the OFF cell still sinks its
+1 uA of ibias in ``Mbn0``, because the input diode stays connected to the
+reference.
+
+5. Ron on the driver
+====================
+
+``benches/driver_ron.sp`` runs the switch cell with drv1 from its own driver.
+The bench drives only en, the supplies, ibias and the 50 ohm source and load,
+as the ron bench of the T-switch does. The netlists are schematics, so the
+Ron figures hold neither the 4.2 ohm of contacts and buses nor the 5.48 ohm
+of tile lines. The limit below is 50 ohm less the tile lines.
+
+=======  ========  ========  ========  ==========  ===========
+Point    Ron max   Limit     Flatness  H4 stress   state_ok
+         (ohm)     (ohm)     (%)       (V)
+=======  ========  ========  ========  ==========  ===========
+tt       17.18     44.52     0.87      1.071       1
+ss_hot   36.99     44.52     1.96      0.922       1
+ff_cold  11.26     44.52     0.71      1.114       1
+hv_hot   37.32     44.52     2.87      0.922       1
+hv_cold  12.32     44.52     17.82     1.299       1
+=======  ========  ========  ========  ==========  ===========
+
+With the contact allowance, hv_hot gives 41.5 ohm against 44.52 ohm. At
+hv_cold node a reaches 2.985 V at the top level on a 3.00 V rail, the I_LS
+source falls into triode and V_LS drops from 1.299 V to 1.204 V, which is the
+crossing miss that the architecture foresees. Node a and V_LS per level there
+are given below.
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Level   10%    20%    30%    40%    50%    60%    70%    80%    90%
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+a (V)   1.496  1.694  1.891  2.089  2.286  2.484  2.681  2.876  2.985
+V_LS    1.299  1.298  1.298  1.297  1.297  1.296  1.296  1.293  1.204
+Ron     10.46  10.46  10.47  10.48  10.49  10.50  10.51  10.56  12.32
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+At hv_hot V_LS falls from 0.921 V to 0.916 V over the range, node a reaches
+2.696 V, and the flatness is 2.87%.
+
+6. Commands
+===========
+
+The benches run at every point of ``sizes/sky130A.json`` (the ron bench at
+the sign-off corners and the two hv points), with at most three ngspice runs
+at once, and exit with 1 on a miss or on a run that cannot be read.
+
+================================================  ==========================
+Command                                           Result
+================================================  ==========================
+``.venv/bin/python benches/driver_run.py loop``   section 3
+``.venv/bin/python benches/driver_run.py drive``  section 4
+``.venv/bin/python benches/driver_run.py ron``    section 5
+================================================  ==========================
+
+7. Not yet measured
+===================
+
+The driver has no layout, guard ring or turn-on boost yet, and its input
+comes from en, not from a latch. The follower's random offset is not
+measured, and the mismatch row asks for 0.99 mV of it (*Sizing of the SKY130
+cell*, section 4). The junction capacitance of the wells takes the tt
+parameters at every corner. H6 is checked at DC only.
