@@ -288,4 +288,9 @@ The driver has no layout, guard ring or turn-on boost yet, and its input
 comes from en, not from a latch. The follower's random offset is not
 measured, and the mismatch row asks for 0.99 mV of it (*Sizing of the SKY130
 cell*, section 4). The junction capacitance of the wells takes the tt
-parameters at every corner. H6 is checked at DC only.
+parameters at every corner. H6 is checked at DC only. The behavioural
+capacitors of the well junctions stop a transient at its first step, so the
+transient benches need another form of them. With the kit's pw2dn diode in
+their place, the operating point at hv_cold settled with 7.3 uA through the
+reverse-biased junction of the stack's well and c held at 0.24 V, which is
+why the benches do not use it.

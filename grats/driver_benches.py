@@ -114,6 +114,7 @@ def include_text(bench, kit, sizes, name, pairs="np"):
               "* capacitance is added from the kit's pw2dn parameters at tt. The kit's own",
               "* diode is not used: its picoohm series resistance at these areas let the",
               "* operating point settle with microamperes through a reverse junction.",
+              "* These capacitors serve DC and AC only. A transient stops on them at once.",
               *wells_lines(kit, sizes), ""]
     return "\n".join(lines)
 
