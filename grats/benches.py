@@ -18,6 +18,7 @@ NAMES = {
     "ron": ["ron_max_ohm", "flatness_pct", "state_ok", "stress_v"],
     "ron_driven": ["ron_max_ohm", "flatness_pct", "state_ok", "stress_v"],
     "ac_driven":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
+    "drive":      ["idrv_ua", "ioff_na"],
     "ac":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
 }
 NODES = ("row", "col", "mid", "drv1", "drv2", "vss", "vdd", "en", "vhv", "ibias")
@@ -245,8 +246,18 @@ def ac_driven_compute(folder, parameters, vhv):
     return found
 
 
-DRIVEN = ("ron_driven", "ac_driven")
-COMPUTE = {"ron": ron_compute, "ac": ac_compute, "ron_driven": ron_driven_compute, "ac_driven": ac_driven_compute}
+def drive_compute(folder, parameters, vhv, ibias=None):
+    """ON current of the cell from vhv plus its ibias, and the OFF current from vhv, largest over the levels, uA."""
+    _, (supply_on, bias) = figures.read_wrdata(folder / "drive_on.txt", 2, rows=9)
+    _, (supply_off,) = figures.read_wrdata(folder / "drive_off.txt", 1, rows=9)
+    if ibias is None or ibias <= 0 or abs(bias - ibias).max() > 1e-3 * ibias:
+        raise figures.FigureError(f"the bias current in the bench is not the cell's {ibias} A")
+    return figures.drive_figures(supply_on, supply_off, ibias)
+
+
+DRIVEN = ("ron_driven", "ac_driven", "drive")
+COMPUTE = {"ron": ron_compute, "ac": ac_compute, "ron_driven": ron_driven_compute, "ac_driven": ac_driven_compute,
+           "drive": drive_compute}
 
 
 # ----------------------------------------------------------------------------
@@ -287,7 +298,10 @@ def run(bench, kit_name, cell, environ, root, wells=None, sizes=None):
     else:
         print(f"{bench}: gate drive V_LS {parameters['v_ls']:.6g} V, offset {parameters['offset']:.6g} V, "
               f"source Vsd {parameters['vsd']:.6g} V, from {parameters['source']}")
-    return figures.post(bench, NAMES[bench], lambda path: COMPUTE[bench](path, parameters, conditions_now["vhv"]),
+    compute = COMPUTE[bench]
+    if bench == "drive":
+        compute = lambda path, parameters, vhv: drive_compute(path, parameters, vhv, ibias)  # noqa: E731
+    return figures.post(bench, NAMES[bench], lambda path: compute(path, parameters, conditions_now["vhv"]),
                         folder=folder, log="ngspice.log")
 
 

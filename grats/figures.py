@@ -82,6 +82,18 @@ def ron_figures(source, row, col, mid, drive, load=None):
 
 
 # ----------------------------------------------------------------------------
+# drive bench
+# ----------------------------------------------------------------------------
+
+def drive_figures(supply_on, supply_off, ibias):
+    """idrv_ua (largest vhv current of the ON cell plus ibias) and ioff_na (largest vhv current while OFF)."""
+    supply_on, supply_off = np.asarray(supply_on, dtype=float), np.asarray(supply_off, dtype=float)
+    if np.any(supply_on <= 0):
+        raise FigureError("the ON cell draws no current from vhv")
+    return {"idrv_ua": float((supply_on.max() + ibias) * 1e6), "ioff_na": float(supply_off.max() * 1e9)}
+
+
+# ----------------------------------------------------------------------------
 # gate drive and oxide stress
 # ----------------------------------------------------------------------------
 

@@ -235,3 +235,21 @@ def test_post_fails_without_its_files(tmp_path, monkeypatch):
     assert figures.post("ron_post", NAMES, ron_compute) == 1
     write_ron_run(tmp_path, [30.0] * 9, {"ron_max_ohm": 30.0})
     assert figures.post("ron_post", NAMES, ron_compute) == 1
+
+
+# ----------------------------------------------------------------------------
+# drive bench
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drive_takes_the_largest_current_either_order(order):
+    on = np.array([20e-6, 20.5e-6, 19e-6])[::order]
+    off = np.array([1e-9, 3e-9, 2e-9])[::order]
+    found = figures.drive_figures(on, off, 1e-6)
+    assert found["idrv_ua"] == pytest.approx(21.5)
+    assert found["ioff_na"] == pytest.approx(3.0)
+
+
+def test_drive_without_on_current_is_refused():
+    with pytest.raises(FigureError):
+        figures.drive_figures(np.array([20e-6, 0.0]), np.array([1e-9, 1e-9]), 1e-6)
