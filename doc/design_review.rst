@@ -197,20 +197,29 @@ sizes/sky130A.json.
    On the extracted body-tied cell the ron bench at the sized V_LS of each
    sign-off corner gives 0.0005 to 0.0021% flatness, and at the crossing's
    top-of-range drive the cell holds Ron (test_case3_ron_at_high_vdd_low_vhv).
-   The mc bench and the crossing run are not built yet."
+   The crossing run of the extracted switch cell prints node a and V_LS
+   per level (*SKY130 driver*, section 8). The mc bench is not built yet."
    2, "At the crossing the I_LS source has 0.2 V and sags, and a 40 dB loop
    adds gain error.", high, "H3 at 50 dB, source sag budgeted, cascode where
    H1 leaves room (2.3, 2.4).", "grats size finds no stack that meets H1 at
    slow and cold with a cascoded source (0.30 V) and takes a simple one
-   (0.20 V), with 23 mV of H1 margin there. The source, the follower and the
-   ron bench on the real driver are the next issues."
+   (0.20 V), with 23 mV of H1 margin there. The real source needs 0.212 V
+   at 125 C. The follower's loop bench (benches/driver_run.py loop) gives
+   59.7 dB at the least, at ff_hot, over the range with the hand-over, and
+   grats size prints H3 at every point. The ron bench on the extracted
+   switch cell with its own driver gives 0.56 to 1.78% flatness at the
+   sign-off corners, and the crossing run (studies/sky130_crossings.toml)
+   13.8% at hv_cold, where V_LS falls from 1.30 to 1.20 V at the top level
+   only."
    3, "A resistor-sized shift fails H1 at its high corner and Ron at its low
    one.", high, "A diode stack, at most a small trim, resistor corners in H1
    (2.2, 2.3).", "grats size tries trims of 0, 5 and 10 kohm at +-20% and
    takes none. H1 and Ron are judged at the trim's corners
    (test_h1_holds_where_required, test_width_three_percent_under_fails_ron).
    The ron bench at ss_hot, with V_LS = 0.923 V from the sizes file on the
-   extracted body-tied cell, gives 43.5 ohm (48.9 ohm with the tile's lines)."
+   extracted body-tied cell, gives 43.5 ohm (48.9 ohm with the tile's lines),
+   and on the extracted switch cell with its own driver 40.3 ohm (45.8 ohm).
+   grats size prints H1 with the real I_LS source at every point."
    4, "The 0.86% ceiling leaves out the spread, the three levels and the
    sampling spread.", medium, "0.65% per path (2.4).", "grats size draws all
    three, with the 1% nominal spread, over 2000 repeats of 40 samples, and a
@@ -221,7 +230,8 @@ sizes/sky130A.json.
    2.4).", "grats size solves 2 x 80/0.15 um at 3 uA. The Pelgrom table of
    grats fit gives 1.93 mV for it, and a 40-instance tt_mm run of the stack
    gives 2.42 mV, a 20% disagreement that grats size prints (an expected
-   failure of test_equations_agree_with_ngspice)."
+   failure of test_equations_agree_with_ngspice). The stack's drop per corner
+   feeds H1 in grats size, and the driven ron bench prints V_LS per level."
 
 Of what the reviewer found sound, the two planted faults still fail their
 rows on the body-tied cell in ``signoff run signoff/sky130.toml``. The

@@ -1,6 +1,6 @@
 .. ===========================================================================
 .. sky130_driver.rst
-.. SKY130 crosspoint driver datasheet, schematic level
+.. SKY130 crosspoint driver and switch cell datasheet
 .. ===========================================================================
 
 =====================
@@ -266,7 +266,132 @@ Ron     10.46  10.46  10.47  10.48  10.49  10.50  10.51  10.56  12.32
 At hv_hot V_LS falls from 0.921 V to 0.916 V over the range, node a reaches
 2.696 V, and the flatness is 2.87%.
 
-6. Commands
+6. Layout
+=========
+
+The driver is drawn by ``grats/circuits/driver.py`` through the interface of
+*Drawing interface*. Its devices stand in one line, grouped by the well they
+sit in: the 1.8 V NMOS devices, the 1.8 V PMOS devices in an n-well on vdd,
+the 3.3 V NMOS devices, the 3.3 V PMOS devices in n-wells on vhv, tp, c, z
+and a, and the replica stack in an isolated p-well on c whose deep n-well
+is tied to vdd. Each device is one row with its gate pad on the left. Every
+substrate group has a p-tap ring on vss of its own, for the latch-up rule
+LU.2, every n-well its n-tap ring, and a p-tap ring on vss surrounds the
+cell. Each net runs on a 0.5 um met2 track above the devices, and every S/D
+region, gate pad and ring rail rises to its track in met1.
+
+``switch_cell`` is the T-switch with the driver placed 2.5 um to its right,
+both wired on one set of tracks above them. The T-switch's drv1 and drv2
+pads, a mid strap of the shunt, its substrate rail and its isolation rail
+rise to the tracks of drv1, drv2, mid, vss and vdd. row and col stay on the
+T-switch's buses.
+
+The cells measure as given below, from ``signoff run signoff/sky130.toml``
+on the commit that adds the drive bench, whose drc (the kit's KLayout deck
+and Magic's full rules), lvs, pex and lef checks pass on all three cells.
+
+============  ====================  ==========  ===================
+Cell          Size (um)             Area (um2)  LVS
+============  ====================  ==========  ===================
+driver        382.1 x 40.8          15592       40 devices, 8 ports
+switch_cell   439.8 x 42.2          18564       43 devices, 7 ports
+============  ====================  ==========  ===================
+
+The one-line placement is not compact. The two 30/10 um compensation
+capacitors alone take 63 um of the line, and a second line of devices would
+roughly halve the length.
+
+7. Sign-off benches on the extracted switch cell
+================================================
+
+From this cell on, the ron, ac and drive benches of ``signoff/sky130.toml``
+run on the extracted ``switch_cell`` (``benches/ron_driven.sp``,
+``benches/ac_driven.sp``, ``benches/drive.sp``, through ``benches/run.py``).
+They drive only en, vdd, vhv, ibias and the 50 ohm ports. No bench source sets
+drv1. The junctions of both isolated wells are added from the cell's
+junction file: the deep n-wells on the cell's ports, and the p-wells of the
+T-switch (mid) and the stack (c) on the extracted inner nets, all through
+0 V sources (*SKY130 T-switch cell*, section 5). The ron bench prints node a
+and V_LS at every level. The figures below come from ``signoff run
+signoff/sky130.toml`` on the commit that adds the drive bench.
+
+==================  ======  ======  =======  ============  =======
+Figure              tt      ss_hot  ff_cold  Limit         Status
+==================  ======  ======  =======  ============  =======
+ron_max_ohm         20.9    40.3    15.0     at most 50    met
+flatness_pct        0.74    1.78    0.56     at most 10    met
+isolation_db        71.5    69.8    72.4     at least 50   met
+isolation_mid_db    43.4    40.6    45.6     at least 40   met
+bw_mhz              14981   12087   18159    at least 400  met
+idrv_ua             21.34   21.46   21.48    at most 50    met
+ioff_na             0.089   1.01    0.084    printed
+stress_v (ron)      1.071   0.927   1.109    at most 1.98  met
+stress_v (ac)       1.068   0.923   1.107    at most 1.98  met
+==================  ======  ======  =======  ============  =======
+
+With the tile's lines (5.48 ohm in grats size), ron_max at ss_hot is 45.8 ohm.
+isolation_mid at ss_hot is 0.6 dB above the row, 1.6 dB below the T-switch
+alone with its gates held by the bench (42.2 dB), so the shunt holds the row
+with almost no margin. The bandwidth is about half that of the T-switch with
+the ideal bench source. The likely cause is that the real driver no longer
+bootstraps the gate capacitance at every frequency, which no run has
+separated. idrv_ua agrees with the schematic drive bench of section 4 within
+1.3% at the three corners. The OFF current is
+1.0 nA at ss_hot against 0.59 nA on the schematic, and 0.089 against
+0.05 nA at tt, so the two agree only within a factor of two, and no hand
+calculation of the leakage was made.
+
+The H1 terms of section 2 were compared at tt with the extracted run. At the
+top level (1.62 V) the ron bench gives node a = 2.686 V, and grats size gives
+1.62 + 0.0006 + 1.071 = 2.692 V for the signal, the follower offset and V_LS,
+which agree within 6 mV.
+
+The planted fault ``level_shift_diode_shorted`` shorts the upper replica
+(drain, gate and source on node a) in the schematic and the layout. It is run
+as two entries. The ron_max entry is caught: V_LS falls to 0.42 to 0.52 V and
+Ron rises to 15.6 to 38.0 kohm. The ron_flatness entry is not caught, and is
+listed in ``signoff/pending``: the body tie keeps the path flat at any fixed
+drive, so the flatness stays at 3.4% (tt), 3.9% (ss_hot) and 4.1% (ff_cold),
+under the 10% row. The design was not changed to catch it.
+
+8. Crossings
+============
+
+The ron bench on the extracted switch cell was run at the crossings with
+``signoff run studies/sky130_crossings.toml --only spec``, outside CI. The
+configuration holds tt and the crossings of grats size under their own
+names. The figures are given below.
+
+=======  =====  ======  ======  ========  ==========  =========
+Point    T (C)  vdd     vhv     Ron max   Ron with    Flatness
+                                (ohm)     lines       (%)
+=======  =====  ======  ======  ========  ==========  =========
+hv_hot   125    1.98 V  3.00 V  40.67     46.15       2.62
+hv_cold  -40    1.98 V  3.00 V  16.06     21.54       13.84
+ss_cold  -40    1.62 V  3.00 V  14.17     19.65       0.42
+ff_hot   125    1.62 V  3.00 V  77.25     82.73       2.23
+=======  =====  ======  ======  ========  ==========  =========
+
+Ron holds the limit at vdd maximum with vhv minimum, hot and cold, and at
+slow and cold with vdd 1.62 V. At hv_cold the
+flatness misses, as the architecture foresees at vdd maximum with vhv
+minimum (*Grats crosspoint tile: architecture*, section 2.3): node a meets
+the compliance of the I_LS source at the top of the range and V_LS falls
+there only. Node a and V_LS per level are given below.
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Level    10%    20%    30%    40%    50%    60%    70%    80%    90%
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+a (V)    1.501  1.699  1.896  2.094  2.291  2.489  2.686  2.881  2.986
+V_LS (V) 1.304  1.303  1.303  1.302  1.302  1.301  1.301  1.297  1.205
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+At hv_hot V_LS falls only from 0.926 V to 0.920 V, and node a reaches 2.70 V.
+At ff_hot the stack's V_LS is 0.78 V and Ron is 77.3 ohm. The specification
+holds no Ron there, and the miss stands in the crossings row of
+``signoff/pending``.
+
+9. Commands
 ===========
 
 The benches run at every point of ``sizes/sky130A.json`` (the ron bench at
@@ -281,14 +406,15 @@ Command                                           Result
 ``.venv/bin/python benches/driver_run.py ron``    section 5
 ================================================  ==========================
 
-7. Not yet measured
-===================
+10. Not yet measured
+====================
 
-The driver has no layout, guard ring or turn-on boost yet, and its input
-comes from en, not from a latch. The follower's random offset is not
+The driver has no guard ring or turn-on boost yet, and its input comes from
+en, not from a latch. The follower's random offset is not
 measured, and the mismatch row asks for 0.99 mV of it (*Sizing of the SKY130
-cell*, section 4). The junction capacitance of the wells takes the tt
-parameters at every corner. H6 is checked at DC only. The behavioural
+cell*, section 4). In the schematic benches of sections 3 to 5 the junction
+capacitance of the wells takes the tt parameters at every corner, while the
+sign-off benches of section 7 use the kit's diodes on 0 V sources. H6 is checked at DC only. The behavioural
 capacitors of the well junctions stop a transient at its first step, so the
 transient benches need another form of them. With the kit's pw2dn diode in
 their place, the operating point at hv_cold settled with 7.3 uA through the

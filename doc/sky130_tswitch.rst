@@ -175,6 +175,12 @@ pessimistic for the bandwidth.
 6. Bench figures
 ================
 
+The figures of this section are those of the T-switch alone with a bench
+source on drv1, from the commit that draws the body-tied cell. From the commit
+that adds the driver, ``signoff/sky130.toml`` runs the ron, ac and drive
+benches on the switch cell with its own driver instead (*SKY130 driver*,
+section 7).
+
 The ron and ac benches run on the cell extracted by Magic with wiring
 resistance and capacitance, with the well junctions of section 5. signoff
 runs each bench once per corner through ``benches/run.py``, which writes the

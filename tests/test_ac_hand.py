@@ -3,7 +3,6 @@
 # ac bench figures against hand calculations at tt
 # ============================================================================
 
-import csv
 import json
 import math
 import subprocess
@@ -12,23 +11,27 @@ from pathlib import Path
 
 import pytest
 
-from grats import ngspice
+from grats import benches, kits, ngspice
 
 from finger_decks import dut
+from test_benches import environment
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build/signoff/sky130.sim.ac/spec"
 Z0 = 50.0
 
 
 @pytest.fixture(scope="module")
-def bench(needs_signoff):
-    done = subprocess.run(["signoff", "sim", "signoff/sky130.toml", "ac", "--corner", "tt"],
+def bench(needs_signoff, tmp_path_factory):
+    """The ac bench on the T-switch alone, extracted, with the bench source on drv1, at tt."""
+    done = subprocess.run(["signoff", "extract", "signoff/sky130.toml", "tswitch"],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
-    values = {row["row"]: float(row["value"]) for row in csv.DictReader((RUNS / "values.csv").open())
-              if row["where"] == "tt"}
-    return values, RUNS / "ac/tt/cells.spice"
+    netlist = ROOT / "build/extracted/tswitch.spice"
+    folder = tmp_path_factory.mktemp("ac_hand")
+    env = environment(kits.load("sky130A"), folder, netlist)
+    assert benches.run("ac", "sky130A", "tswitch", env, ROOT) == 0
+    found = ngspice.printed((folder / "run" / "ngspice.log").read_text(), ["isolation_db", "bw_mhz"])
+    return {"isolation": found["isolation_db"], "bandwidth": found["bw_mhz"]}, netlist
 
 
 def coupling(netlist):

@@ -18,8 +18,10 @@ def test_build_writes_views(tmp_path):
     out = tmp_path / "out"
     result = run("build", "--kit", "sky130A", "--ports", "4x4", "--out", str(out))
     assert result.exit_code == 0, result.output
-    assert sorted(p.relative_to(out).as_posix() for p in out.rglob("*") if p.is_file()) == \
-        ["gds/tswitch.gds", "lef/tswitch.lef", "spice/tswitch.spice", "spice/tswitch_wells.spice"]
+    assert sorted(p.relative_to(out).as_posix() for p in out.rglob("*") if p.is_file()) == sorted(
+        [f"{kind}/{cell}.{ending}" for cell in ("driver", "switch_cell", "tswitch")
+         for kind, ending in (("gds", "gds"), ("lef", "lef"), ("spice", "spice"))] + \
+        [f"spice/{cell}_wells.spice" for cell in ("driver", "switch_cell", "tswitch")])
 
 
 @pytest.mark.parametrize("kit", ["nokit", "", "SKY130A", "sky130"])

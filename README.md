@@ -11,8 +11,10 @@ ring around every driver.
 
 The T-switch cell is built on both kits and passes DRC, LVS, extraction and
 the LEF check, and the ron and ac benches run on its extracted netlist. On
-SKY130 its series pair is body tied in an isolated p-well. Both kits' cells
-are drawn by one circuit file through a kit-neutral drawing interface. On
+SKY130 its series pair is body tied in an isolated p-well, and its driver
+and the switch cell (T-switch and driver) are built and signed off, with the
+benches run on the extracted switch cell. Both kits' cells are drawn by one
+circuit file through a kit-neutral drawing interface. On
 SG13G2 the project's own LU.b and wide-metal spacing scripts run on every
 build. Everything not yet built or not yet met is listed, with its reason,
 in `signoff/pending`, which CI prints.
@@ -48,6 +50,7 @@ The commands below are built. `verify` is not built yet, and `size` solves SKY13
 | `grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz` | `sizes/sky130A.json`: series, shunt and replica-stack sizes from the fits, checked in ngspice; exit 1 where equations and ngspice differ by more than 10% |
 | `grats size ... --against FILE`                   | a fresh solve compared with FILE within 0.5%, exit 1 on any difference |
 | `.venv/bin/python benches/driver_run.py loop\|drive\|ron` | the driver's loop gain and phase margin, its supply current, and the switch cell's Ron on its own driver, at every point of `sizes/sky130A.json`; exit 1 on a miss |
+| `signoff run studies/sky130_crossings.toml --only spec` | the ron bench of the extracted SKY130 switch cell at the crossings, outside CI |
 
 KIT is sky130A or ihp-sg13g2. Any other kit, or a malformed `--ports`, ends
 with a one-line error, exit code 2 and no output folder.
@@ -60,6 +63,7 @@ with a one-line error, exit code 2 and no output folder.
 | `signoff/`           | sign-off configurations, locked limits, pending list   |
 | `benches/`           | ngspice decks and their runner under signoff           |
 | `rules/`             | own KLayout rule scripts for SG13G2                    |
+| `studies/`           | configurations run outside CI, such as the crossings   |
 | `netlists/`, `lef/`  | committed views, held equal to the built ones          |
 | `fits/`              | fitted device data, written by `grats fit`             |
 | `sizes/`             | solved sizes, written by `grats size`                  |
