@@ -211,14 +211,16 @@ def ac_runs(folder, state):
     return frequency, columns
 
 
-def ac_compute(folder, parameters, vhv):
+def ac_compute(folder, parameters, vhv, bench_drive=True):
+    """ac figures; with bench_drive, drv1 of the ON cell must be the bench source's drive."""
     frequency, on = ac_runs(folder, "on")
     frequency_off, off = ac_runs(folder, "off")
     if len(frequency_off) != len(frequency) or not (frequency_off == frequency).all():
         raise figures.FigureError("the ON and OFF runs have different frequency grids")
     found = figures.ac_figures(frequency, on, off)
     _, (row, col, mid, drive) = figures.read_wrdata(folder / "ac_op.txt", 4, rows=1)
-    check_drive(mid, drive, parameters, vhv)
+    if bench_drive:
+        check_drive(mid, drive, parameters, vhv)
     found["stress_v"] = figures.stress_v(drive, row, mid, col)
     return found
 
@@ -236,14 +238,7 @@ def ron_driven_compute(folder, parameters, vhv):
 
 def ac_driven_compute(folder, parameters, vhv):
     """Figures of the driven switch cell in the ac bench; drv1 is the driver's."""
-    frequency, on = ac_runs(folder, "on")
-    frequency_off, off = ac_runs(folder, "off")
-    if len(frequency_off) != len(frequency) or not (frequency_off == frequency).all():
-        raise figures.FigureError("the ON and OFF runs have different frequency grids")
-    found = figures.ac_figures(frequency, on, off)
-    _, (row, col, mid, drive) = figures.read_wrdata(folder / "ac_op.txt", 4, rows=1)
-    found["stress_v"] = figures.stress_v(drive, row, mid, col)
-    return found
+    return ac_compute(folder, parameters, vhv, bench_drive=False)
 
 
 def drive_compute(folder, parameters, vhv, ibias=None):

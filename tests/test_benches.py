@@ -582,3 +582,35 @@ def test_inner_junctions_hang_on_sense_sources():
     assert lines == ["Xwells_inside w_c w_mid w_vdd switch_cell_wells_inside",
                      "Vw_c xdut.xdriver_c w_c 0", "Vw_mid xdut.mid w_mid 0", "Vw_vdd vdd w_vdd 0"]
     assert benches.inside_lines("tswitch", {}) == []
+
+
+def write_wrdata(path, columns):
+    """An op wrdata file: one row per point, each vector behind its own scale column."""
+    rows = zip(*columns)
+    path.write_text("".join(" ".join(f"{0.0:.8e} {value:.8e}" for value in row) + "\n" for row in rows))
+
+
+def test_drive_bench_with_another_bias_fails(tmp_path):
+    write_wrdata(tmp_path / "drive_on.txt", [[20e-6] * 9, [1e-6] * 9])
+    write_wrdata(tmp_path / "drive_off.txt", [[1e-9] * 9])
+    assert benches.drive_compute(tmp_path, {}, 3.3, ibias=1e-6)["idrv_ua"] == pytest.approx(21.0)
+    with pytest.raises(FigureError, match="bias current"):
+        benches.drive_compute(tmp_path, {}, 3.3, ibias=1.1e-6)
+    with pytest.raises(FigureError, match="bias current"):
+        benches.drive_compute(tmp_path, {}, 3.3, ibias=None)
+
+
+def test_driven_ron_prints_node_a_and_v_ls(tmp_path, capsys):
+    levels = np.linspace(0.18, 1.62, 9)
+    current = 0.010 / (50 + 20 + 50)
+    source = levels + 0.005
+    row = source - current * 50
+    col = row - current * 20
+    mid = (row + col) / 2
+    write_wrdata(tmp_path / "ron_points.txt", [source, row, col, mid, mid + 1.07, mid + 1.07, mid])
+    found = benches.ron_driven_compute(tmp_path, {}, 3.3)
+    assert found["ron_max_ohm"] == pytest.approx(20.0, rel=1e-4)
+    assert found["stress_v"] == pytest.approx(1.07 + current * 10, abs=1e-6)
+    table = capsys.readouterr().out.splitlines()
+    assert len(table) == 10 and "=" not in "".join(table)
+    assert table[1].split()[3] == "1.0700"

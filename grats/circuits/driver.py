@@ -78,12 +78,12 @@ STACK = ("Mrep1", "Mrep2")
 
 
 def models(kit):
-    return {"lv_n": kit.SWITCH, "lv_p": kit.LV_PMOS, "hv_n": kit.HV_NMOS, "hv_p": kit.HV_PMOS}
+    return {"lv_n": kit.SWITCH, "lv_p": kit.PMOS, "hv_n": kit.HV_NMOS, "hv_p": kit.HV_PMOS}
 
 
 def ratings(kit):
     """Largest voltage across any terminal pair, per model."""
-    return {kit.SWITCH: kit.DRIVER_RATINGS["lv"], kit.LV_PMOS: kit.DRIVER_RATINGS["lv"],
+    return {kit.SWITCH: kit.DRIVER_RATINGS["lv"], kit.PMOS: kit.DRIVER_RATINGS["lv"],
             kit.HV_NMOS: kit.DRIVER_RATINGS["hv"], kit.HV_PMOS: kit.DRIVER_RATINGS["hv"]}
 
 

@@ -119,8 +119,6 @@ SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
 # ----------------------------------------------------------------------------
 
 HV_PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
-HV_NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
-LV_PMOS = "sky130_fd_pr__pfet_01v8"
 DRIVER_RATINGS = {"lv": 1.98, "hv": 3.6}
 VHV = 3.3
 FIT = {
