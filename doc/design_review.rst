@@ -243,7 +243,8 @@ level where the load current departs from the source current by more than
 ==========
 
 The whole .ci/run is timed on the machine that runs it, and the time is
-recorded below together with that machine's core count. Each run is bash
+recorded below together with that machine's core count. The driver's run
+overlapped another CI run on the same machine for most of its length. Each run is bash
 .ci/run on a clean clone with an empty HOME, after the commit that ends the
 step.
 
@@ -257,4 +258,5 @@ grats fit                  206 s      8
 Parallel build repair      249 s      8
 grats size on SKY130       399 s      8
 Body-tied SKY130 T-switch  494 s      8
+SKY130 driver, switch cell 1078 s     8
 =========================  =========  =====
