@@ -258,5 +258,5 @@ grats fit                  206 s      8
 Parallel build repair      249 s      8
 grats size on SKY130       399 s      8
 Body-tied SKY130 T-switch  494 s      8
-SKY130 driver, switch cell 1078 s     8
+Driver and switch cell     1078 s     8
 =========================  =========  =====
