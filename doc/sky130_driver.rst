@@ -135,7 +135,9 @@ the pair that serves each level, tail included. H3 is the least loop gain over
 the range (section 3) and the follower's error at 10% of vdd against the
 20 mV budget. H5 is drv1 of the OFF cell. H6 is the least margin to the
 rating over every terminal pair of every driver device, ON and OFF. The
-figures below come from the commit that adds this document.
+figures below come from ``grats size --kit sky130A --ports 4x4 --ron 50
+--flat 10% --iso 50dB@100MHz --bw 400MHz`` on the commit that adds this
+document, as recorded in ``sizes/sky130A.json``.
 
 =======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
 Point    H1     H1      V_os    V_LS   Vsd    H2      H3     H3 os    H4     H4       H6 lv   H6 hv
@@ -173,7 +175,8 @@ unity-gain frequency f_u where |T| = 1. A fine sweep of 65 levels over the
 range gives the loop gain at 1 Hz, and the hand-over is the span where either
 pair's tail carries between 5% and 95% of its largest current. The bench adds
 the depletion capacitance of both isolated wells from the kit's pw2dn
-parameters at tt. The figures are given below.
+parameters at tt. The figures below come from ``.venv/bin/python
+benches/driver_run.py loop`` on the commit that adds this document.
 
 =======  ==========  =========  ===========  ==========  =========  ==========
 Point    Gain at     Gain at    Least gain   Hand-over   Least PM   Largest
@@ -208,8 +211,9 @@ more than 1 dB at any level. At 50% of vdd at tt the margins are 73.5 and
 
 ``benches/driver_drive.sp`` gives the vhv current and ibias of the ON switch
 cell at the nine levels, and the vhv current of the OFF cell at 10%, 50% and
-90% of vdd. The figures are given below against the 50 uA of the
-specification's driver_current row.
+90% of vdd. The figures below, from ``.venv/bin/python benches/driver_run.py
+drive`` on the commit that adds this document, are given against the 50 uA
+of the specification's driver_current row.
 
 =======  ===========  ===========  ==========  ===========
 Point    ON, largest  ON, 10%      OFF vhv     OFF drv1
@@ -236,7 +240,9 @@ reference.
 The bench drives only en, the supplies, ibias and the 50 ohm source and load,
 as the ron bench of the T-switch does. The netlists are schematics, so the
 Ron figures hold neither the 4.2 ohm of contacts and buses nor the 5.48 ohm
-of tile lines. The limit below is 50 ohm less the tile lines.
+of tile lines. The limit below is 50 ohm less the tile lines. The figures
+come from ``.venv/bin/python benches/driver_run.py ron`` on the commit that
+adds this document.
 
 =======  ========  ========  ========  ==========  ===========
 Point    Ron max   Limit     Flatness  H4 stress   state_ok

@@ -109,6 +109,15 @@ def test_corner_at_other_conditions_than_sized_fails(change):
         benches.bench_drive("sky130A", dict(TT, **change), SIZES)
 
 
+def write_case(path, text):
+    """A garbled input, as text or as raw bytes."""
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text)
+    return path
+
+
 @pytest.mark.parametrize("text", [
     SIZES.read_text()[:5000],
     b"\x89PNG\r\n\x1a\n\xff\xfe",
@@ -117,13 +126,8 @@ def test_corner_at_other_conditions_than_sized_fails(change):
     json.dumps({key: value for key, value in json.loads(SIZES.read_text()).items() if key != "budget"}),
 ], ids=["truncated", "binary", "generator", "kit", "budget"])
 def test_garbled_sizes_file_fails(tmp_path, text):
-    path = tmp_path / "sky130A.json"
-    if isinstance(text, bytes):
-        path.write_bytes(text)
-    else:
-        path.write_text(text)
     with pytest.raises(BenchError):
-        benches.bench_drive("sky130A", TT, path)
+        benches.bench_drive("sky130A", TT, write_case(tmp_path / "sky130A.json", text))
 
 
 def test_source_vsd_follows_the_chosen_source(tmp_path):
@@ -203,13 +207,8 @@ def test_ports_in_netlist_order(tmp_path):
     b"\xff\xfe\x00\x81.subckt",
 ], ids=["empty", "none", "other", "no_ends", "ends_before", "twice", "repeated_port", "binary"])
 def test_garbled_netlist_fails(tmp_path, text):
-    path = tmp_path / "cell.spice"
-    if isinstance(text, bytes):
-        path.write_bytes(text)
-    else:
-        path.write_text(text)
     with pytest.raises(BenchError):
-        benches.subckt_ports(path, "tswitch")
+        benches.subckt_ports(write_case(tmp_path / "cell.spice", text), "tswitch")
 
 
 def test_missing_netlist_fails(tmp_path):
