@@ -206,6 +206,41 @@ than 5 degrees, the unity-gain frequencies by more than 10% or the errors by
 more than 1 dB at any level. At 50% of vdd at tt the margins are 73.5 and
 71.8 degrees, f_u 9.06 and 9.27 MHz, and the errors -21.38 and -21.58 dB.
 
+The same loop is judged by signoff on the extracted switch cell, as the
+bench ``loop`` of ``signoff/sky130.toml`` (``benches/loop.sp`` and
+``benches/loop_sweep.sp`` through ``benches/run.py``). The runner opens the
+loop in a copy of the extracted netlist. The gates of every finger of
+``Mpc`` and ``Mnc`` are moved from their piece of net c to a new port fb,
+and the drains of the tails ``Mtp`` and ``Mtn`` to ports of their own, which
+0 V sources join to tp and tn to read the tail currents. The devices are
+found by the nets of their terminals, and their count must equal the fingers
+of the sizes. The opened copies lose only the wiring of c between its node
+and the inputs' gates. The nine levels run on three copies (voltage
+injection, current injection for Tian's method, and the closed cell), and a
+sweep of 33 levels at 1 Hz runs on the voltage-injected copy alone. The kit's
+junctions of both isolated wells are added to every copy. The runner
+computes every figure again from the wrdata files and fails where the two
+computations or the two openings disagree, with the tolerances given above.
+The figures below come from ``signoff run signoff/sky130.toml`` on the
+commit that adds the bench.
+
+=======  ==========  =========  ===========  ==========  =========  ==========
+Corner   Gain at     Gain at    Least gain   Hand-over   Least PM   Largest
+         10% (dB)    50% (dB)   (dB)         (V)         (deg)      f_u (MHz)
+=======  ==========  =========  ===========  ==========  =========  ==========
+tt       70.4        98.2       70.4         0.68-1.13   63.2       8.51
+ss_hot   60.4        90.9       60.4         0.53-1.01   67.8       8.70
+ff_cold  77.2        101.3      77.2         0.74-1.19   57.7       9.37
+=======  ==========  =========  ===========  ==========  =========  ==========
+
+The loop gain agrees with the schematic bench within 0.1 dB. The phase
+margin is 7 to 13 degrees lower on the extracted cell and f_u about 9%
+lower. The extracted wiring is the only difference between the two runs,
+and no run has separated which of its nodes costs the margin. The least margin, 57.7 degrees at ff_cold, lies at 50% of
+vdd, inside the hand-over. The offset V(c) - V(mid) of the extracted cell at
+10% of vdd is -0.62 mV at tt, against 0.68 mV in magnitude in the H table of
+section 2.
+
 4. Supply current
 =================
 
@@ -310,16 +345,19 @@ roughly halve the length.
 7. Sign-off benches on the extracted switch cell
 ================================================
 
-From this cell on, the ron, ac and drive benches of ``signoff/sky130.toml``
-run on the extracted ``switch_cell`` (``benches/ron_driven.sp``,
-``benches/ac_driven.sp``, ``benches/drive.sp``, through ``benches/run.py``).
+From this cell on, the ron, ac, drive and loop benches of
+``signoff/sky130.toml`` run on the extracted ``switch_cell``
+(``benches/ron_driven.sp``, ``benches/ac_driven.sp``, ``benches/drive.sp``
+and the loop decks of section 3, through ``benches/run.py``).
 They drive only en, vdd, vhv, ibias and the 50 ohm ports. No bench source sets
 drv1. The junctions of both isolated wells are added from the cell's
 junction file: the deep n-wells on the cell's ports, and the p-wells of the
 T-switch (mid) and the stack (c) on the extracted inner nets, all through
 0 V sources (*SKY130 T-switch cell*, section 5). The ron bench prints node a
-and V_LS at every level. The figures below come from ``signoff run
-signoff/sky130.toml`` on the commit that adds the drive bench.
+and V_LS at every level. The ac bench fails where, at 1 MHz, the far port
+takes more than 1% more or less current than the driven port gives. The
+figures below come from ``signoff run signoff/sky130.toml`` on the commit
+that adds the drive bench, and the loop rows from the run of section 3.
 
 ==================  ======  ======  =======  ============  =======
 Figure              tt      ss_hot  ff_cold  Limit         Status
@@ -331,6 +369,9 @@ isolation_mid_db    43.4    40.6    45.6     at least 40   met
 bw_mhz              14981   12087   18159    at least 400  met
 idrv_ua             21.34   21.46   21.48    at most 50    met
 ioff_na             0.089   1.01    0.084    printed
+loop_gain_db        70.4    60.4    77.2     at least 50   met
+handover_gain_db    94.4    88.2    96.9     at least 50   met
+phase_margin_deg    63.2    67.8    57.7     at least 45   met
 stress_v (ron)      1.071   0.927   1.109    at most 1.98  met
 stress_v (ac)       1.068   0.923   1.107    at most 1.98  met
 ==================  ======  ======  =======  ============  =======

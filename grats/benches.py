@@ -9,7 +9,10 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from grats import figures, kits, ngspice
+from grats.circuits import driver
 from grats.size import load_sizes
 from grats.size.equations import SizeError
 
@@ -19,6 +22,7 @@ NAMES = {
     "ron_driven": ["ron_max_ohm", "flatness_pct", "state_ok", "stress_v"],
     "ac_driven":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
     "drive":      ["idrv_ua", "ioff_na"],
+    "loop":       ["loop_gain_db", "handover_gain_db", "phase_margin_deg", "unity_max_hz"],
     "ac":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
 }
 NODES = ("row", "col", "mid", "drv1", "drv2", "vss", "vdd", "en", "vhv", "ibias")
@@ -180,6 +184,153 @@ def inside_lines(cell, inside):
 
 
 # ----------------------------------------------------------------------------
+# The follower's loop, opened in the extracted cell
+# ----------------------------------------------------------------------------
+# Magic's rc netlist names the pieces of a net NET__SUFFIX and one of them NET, and the driver's inner nets carry
+# its instance's prefix. Devices are matched by the nets of their terminals, since Magic renumbers them.
+
+DRIVER_PREFIX = "xdriver_"
+OPEN_SUFFIX = "_open"
+# the ports that the opened cell adds, after the cell's own: (name in the bench's copy, node in the cell)
+OPEN_PORTS = (("c", "xdriver_c"), ("fb", "fb"), ("mid", "mid"), ("tp", "xdriver_tp"), ("tailp", "tail_p"),
+              ("tn", "xdriver_tn"), ("tailn", "tail_n"))
+NEW_NODES = ("fb", "tail_p", "tail_n")
+TAIL_NODES = {"Mtp": "tail_p", "Mtn": "tail_n"}
+
+
+def base_net(node):
+    """The net of one piece of an rc netlist."""
+    return node.split("__", 1)[0].lower()
+
+
+def extracted_net(net):
+    """The extracted name of a net of the driver's topology inside the switch cell."""
+    return net if net in driver.PORTS else DRIVER_PREFIX + net
+
+
+def device_signature(kit, entry):
+    """(model, gate net, channel nets) of a topology device as extracted; fb is c in the closed cell."""
+    _, role, drain, gate, source, _ = entry
+    model = driver.models(kit)[role]
+    nets = ["c" if net == "fb" else net for net in (drain, gate, source)]
+    return model.lower(), extracted_net(nets[1]), frozenset((extracted_net(nets[0]), extracted_net(nets[2])))
+
+
+def open_loop(text, cell, kit, sizes):
+    """The extracted cell as CELL_open, its follower's inputs on port fb and its tails' drains on tail_p, tail_n."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    heads = [k for k, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    ends = [k for k, line in enumerate(lines) if re.match(rf"\s*\.ends(\s+{re.escape(cell)})?\s*$", line, re.I)]
+    if len(heads) != 1 or not [k for k in ends if k > heads[0]]:
+        raise BenchError(f"the extracted netlist holds no single subcircuit {cell}")
+    head, end = heads[0], min(k for k in ends if k > heads[0])
+    body = lines[head + 1:end]
+    nodes = set()
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "XxRrCcMm":
+            nodes.update(word.lower() for word in words[1:5] if "=" not in word)
+    for node in NEW_NODES:
+        if node in nodes:
+            raise BenchError(f"the extracted {cell} already names a node {node}")
+    for _, node in OPEN_PORTS:
+        if node not in NEW_NODES and node not in nodes:
+            raise BenchError(f"the extracted {cell} has no node {node}")
+
+    entries = {entry[0]: entry for entry in driver.TOPOLOGY}
+    signatures = {name: device_signature(kit, entry) for name, entry in entries.items()}
+    wanted = list(driver.FOLLOWER_INPUTS) + list(driver.FOLLOWER_TAILS)
+    for name in wanted:
+        twins = [other for other, signature in signatures.items() if signature == signatures[name] and other != name]
+        if twins:
+            raise BenchError(f"{name} has the terminals of {', '.join(twins)}, so the loop cannot be opened at it")
+    table = sizes["driver"]["devices"]
+    matched = {name: 0 for name in wanted}
+    models = {signature[0] for signature in signatures.values()}
+    out = []
+    for line in body:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "Xx" and words[5].lower() in models:
+            drain, gate, source = words[1], words[2], words[3]
+            found = (words[5].lower(), base_net(gate), frozenset((base_net(drain), base_net(source))))
+            for name in wanted:
+                if found != signatures[name]:
+                    continue
+                matched[name] += 1
+                if name in driver.FOLLOWER_INPUTS:
+                    words[2] = "fb"
+                else:
+                    drain_net = extracted_net(entries[name][2])
+                    index = 1 if base_net(drain) == drain_net else 3
+                    words[index] = TAIL_NODES[name]
+                line = " ".join(words)
+        out.append(line)
+    for name in wanted:
+        if matched[name] != int(table[name]["nf"]):
+            raise BenchError(f"{name} is {matched[name]} devices in the extracted {cell}, "
+                             f"but {table[name]['nf']} fingers in the sizes")
+    ports = lines[head].split()[2:]
+    header = f".subckt {cell}{OPEN_SUFFIX} {' '.join(ports)} {' '.join(node for _, node in OPEN_PORTS)}"
+    return "\n".join([f"* Generated by {GENERATOR} from the extracted {cell}, do not edit",
+                      f"* {' and '.join(driver.FOLLOWER_INPUTS)} take their gates from fb; "
+                      f"{' and '.join(driver.FOLLOWER_TAILS)} give their drains to tail_p and tail_n",
+                      header, *out, f".ends {cell}{OPEN_SUFFIX}", ""])
+
+
+LOOP_COPIES = ("a", "b", "c")       # a and b opened, c closed
+LOOP_OPEN = "open.spice"
+SWEEP_INCLUDE = "sweep.spice"
+SWEEP_POINTS = 33
+
+
+def run_loop(root, folder, kit, kit_name, run, cell, ports, wells, wells_ports, inside_ports, ibias, sizes):
+    """The nine levels on three copies, then the fine sweep on copy a; one log of both."""
+    netlist = Path(run["netlist"]).read_text()
+    (folder / LOOP_OPEN).write_text(open_loop(netlist, cell, kit, load_sizes(kit_name, sizes)))
+    (folder / INCLUDE).write_text(loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias))
+    levels = ngspice.run((root / "benches" / "loop.sp").read_text(), folder, kit, TIMEOUT, name="loop.sp")
+    (folder / "loop.log").write_text(levels)
+    least = ngspice.printed(levels, ["level_gain_min_db"])["level_gain_min_db"]
+
+    include = loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias, copies=("a",))
+    (folder / SWEEP_INCLUDE).write_text(include + f"\n.csparam level_gain_min = {least:.9g}\n")
+    sweep = ngspice.run((root / "benches" / "loop_sweep.sp").read_text(), folder, kit, TIMEOUT,
+                        name="loop_sweep.sp")
+    (folder / "ngspice.log").write_text(levels + sweep)
+
+
+def loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias, copies=LOOP_COPIES):
+    """Header, cells, the copies of the cell and the kit junctions of each."""
+    lines = [f"* Generated by {GENERATOR} for the loop bench at {run['corner']}, do not edit", "",
+             "* corner and cells", f".include {run['header']}", f".include {run['netlist']}", f".include {LOOP_OPEN}",
+             "", "* kit junctions of the isolated wells of each copy, on 0 V sources (see the ron bench)",
+             f".include {wells}", f".param ibias = {ibias:.9g}", ""]
+    for copy in copies:
+        local = {"row": f"row{copy}", "col": f"col{copy}", "ibias": f"ib{copy}"}
+        nets = [local.get(port, port) for port in ports]
+        if copy == "c":
+            lines.append(f"X{copy} {' '.join(nets)} {cell}")
+            inner = {"c": f"x{copy}.xdriver_c", "mid": f"x{copy}.mid"}
+        else:
+            added = [f"{name}{copy}" for name, _ in OPEN_PORTS]
+            lines.append(f"X{copy} {' '.join(nets + added)} {cell}{OPEN_SUFFIX}")
+            inner = {"c": f"c{copy}", "mid": f"mid{copy}"}
+        lines.append(f"Xwells_{copy} {' '.join(f'w{port}_{copy}' for port in wells_ports)} {cell}_wells")
+        lines += [f"Vw{port}_{copy} {local.get(port, port)} w{port}_{copy} 0" for port in wells_ports]
+        lines.append(f"Xwells_inside_{copy} {' '.join(f'w_{net}_{copy}' for net in inside_ports)} {cell}_wells_inside")
+        for net in inside_ports:
+            if net in inner:
+                node = inner[net]
+            elif net in ports:
+                node = local.get(net, net)
+            else:
+                raise BenchError(f"the junction of the inner net {net} has no node in the loop bench")
+            lines.append(f"Vw_{net}_{copy} {node} w_{net}_{copy} 0")
+        lines.append("")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
 # Second computation
 # ----------------------------------------------------------------------------
 
@@ -250,9 +401,96 @@ def drive_compute(folder, parameters, vhv, ibias=None):
     return figures.drive_figures(supply_on, supply_off, ibias)
 
 
-DRIVEN = ("ron_driven", "ac_driven", "drive")
+def crossing(frequency, values, level=0.0):
+    """First frequency where values cross level, linear between points as ngspice's meas; None if none."""
+    above = values - level
+    for k in range(1, len(values)):
+        if above[k - 1] == 0:
+            return frequency[k - 1]
+        if above[k - 1] * above[k] < 0:
+            share = above[k - 1] / (above[k - 1] - above[k])
+            return frequency[k - 1] + share * (frequency[k] - frequency[k - 1])
+    return None
+
+
+def interpolate(frequency, values, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise figures.FigureError(f"{at:.4g} Hz lies outside the sweep")
+    return float(np.interp(at, frequency, values))
+
+
+def degrees(values):
+    return np.degrees(np.unwrap(np.angle(values)))
+
+
+def loop_level(frequency, columns):
+    """Figures of one level: opened by voltage, Tian's, and the closed copy's error a decade below f_u."""
+    c_a, fb_a, i_a, fb_b, i_b, c_c, mid_c = columns
+    if frequency[0] != 1.0:
+        raise figures.FigureError(f"the ac sweep starts at {frequency[0]:g} Hz, not 1 Hz")
+    opened = -c_a / fb_a
+    tian = -1 / (1 - 1 / (2 * (i_a * fb_b - fb_a * i_b) + fb_a + i_b))
+    found = {}
+    for name, loop in (("", opened), ("tian_", tian)):
+        gain = figures.db(loop)
+        unity = crossing(frequency, gain)
+        if unity is None:
+            raise figures.FigureError(f"the {'Tian ' if name else ''}loop gain never crosses 0 dB")
+        found[f"{name}unity_hz"] = unity
+        found[f"{name}margin_deg"] = 180 + interpolate(frequency, degrees(loop), unity)
+    found["gain_db"] = float(figures.db(opened)[0])
+    decade = found["unity_hz"] / 10
+    found["closed_miss_db"] = interpolate(frequency, figures.db(1 - c_c / mid_c), decade)
+    found["predicted_miss_db"] = interpolate(frequency, figures.db(1 / (1 + opened)), decade)
+    return found
+
+
+def loop_compute(folder, parameters, vhv, limit_db=None):
+    """Loop gain over the range and the hand-over, and the least phase margin of both openings."""
+    from grats import driver_benches
+
+    _, (level, c_op, _, _) = figures.read_wrdata(folder / "loop_op.txt", 4, rows=9)
+    frequency, columns = figures.read_wrdata(folder / "loop_ac.txt", 7, complex_values=True)
+    if len(frequency) % 9:
+        raise figures.FigureError(f"loop_ac.txt holds {len(frequency)} rows, not nine sweeps")
+    points = len(frequency) // 9
+    levels = []
+    for k in range(9):
+        part = slice(k * points, (k + 1) * points)
+        if not (frequency[part] == frequency[:points]).all():
+            raise figures.FigureError(f"level {k + 1} has another frequency grid")
+        levels.append(loop_level(frequency[part], [column[part] for column in columns]))
+    _, (sweep_level, tail_p, tail_n) = figures.read_wrdata(folder / "sweep_op.txt", 3, rows=SWEEP_POINTS)
+    _, (sweep_c, sweep_fb) = figures.read_wrdata(folder / "sweep_ac.txt", 2, complex_values=True,
+                                                 rows=SWEEP_POINTS)
+    series = {"loop_gain_db": [one["gain_db"] for one in levels],
+              "phase_margin_deg": [one["margin_deg"] for one in levels],
+              "tian_margin_deg": [one["tian_margin_deg"] for one in levels],
+              "unity_hz": [one["unity_hz"] for one in levels],
+              "tian_unity_hz": [one["tian_unity_hz"] for one in levels],
+              "closed_miss_db": [one["closed_miss_db"] for one in levels],
+              "predicted_miss_db": [one["predicted_miss_db"] for one in levels],
+              "sweep_level_v": list(sweep_level), "sweep_gain_db": list(figures.db(-sweep_c / sweep_fb)),
+              "sweep_tail_p_a": list(tail_p), "sweep_tail_n_a": list(tail_n)}
+    try:
+        found = driver_benches.loop_figures(series, 0.0 if limit_db is None else limit_db)
+    except driver_benches.BenchError as error:
+        raise figures.FigureError(str(error)) from None
+    print("level (V)   c - mid (mV)   loop gain (dB)   f_u (MHz)   PM (deg)   Tian PM (deg)")
+    for k, one in enumerate(levels):
+        print(f"{level[k]:9.4f} {(c_op[k] - level[k]) * 1e3:14.3f} {one['gain_db']:16.2f} "
+              f"{one['unity_hz'] / 1e6:11.3f} {one['margin_deg']:10.2f} {one['tian_margin_deg']:15.2f}")
+    low, high = found["handover_v"]
+    print(f"hand-over {low:.4f} to {high:.4f} V; least gain there {found['handover_gain_min_db']:.2f} dB")
+    if found["disagreements"]:
+        raise figures.FigureError("the openings disagree: " + "; ".join(found["disagreements"]))
+    return {"loop_gain_db": found["gain_min_db"], "handover_gain_db": found["handover_gain_min_db"],
+            "phase_margin_deg": found["margin_min_deg"], "unity_max_hz": found["unity_max_hz"]}
+
+
+DRIVEN = ("ron_driven", "ac_driven", "drive", "loop")
 COMPUTE = {"ron": ron_compute, "ac": ac_compute, "ron_driven": ron_driven_compute, "ac_driven": ac_driven_compute,
-           "drive": drive_compute}
+           "drive": drive_compute, "loop": loop_compute}
 
 
 # ----------------------------------------------------------------------------
@@ -280,10 +518,14 @@ def run(bench, kit_name, cell, environ, root, wells=None, sizes=None):
                 inside[net] = net if net in ports else inner_node(net, text)
             ibias = float(load_sizes(kit_name, sizes or root / "sizes" / f"{kit_name}.json")["driver"]["ibias_a"])
 
-        deck = (root / "benches" / f"{bench}.sp").read_text()
-        (folder / INCLUDE).write_text(include_text(bench, conditions_now, cell, ports, wells, wells_ports,
-                                                   parameters, inside, ibias))
-        ngspice.run(deck, folder, kit, TIMEOUT, name=f"{bench}.sp")
+        deck = "" if bench == "loop" else (root / "benches" / f"{bench}.sp").read_text()
+        if bench == "loop":
+            run_loop(root, folder, kit, kit_name, conditions_now, cell, ports, wells, wells_ports, list(inside),
+                     ibias, sizes or root / "sizes" / f"{kit_name}.json")
+        else:
+            (folder / INCLUDE).write_text(include_text(bench, conditions_now, cell, ports, wells, wells_ports,
+                                                       parameters, inside, ibias))
+            ngspice.run(deck, folder, kit, TIMEOUT, name=f"{bench}.sp")
     except (BenchError, kits.KitError, ngspice.SimulationError, OSError, KeyError, TypeError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

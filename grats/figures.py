@@ -158,12 +158,25 @@ def db(values):
     return 20 * np.log10(magnitude)
 
 
+def ac_conservation(on):
+    """The ON path's current at the lowest frequency must leave by the far port, within LEAK."""
+    for port, (row, col, _) in enumerate(on, 1):
+        near, far = (row, col) if port == 1 else (col, row)
+        given = (1 - near[0]) / Z0
+        taken = far[0] / Z0
+        if abs(given) == 0 or abs(given - taken) > LEAK * abs(given):
+            raise FigureError(f"port {port} driven: the far port takes {abs(given - taken) / max(abs(given), 1e-30):.1%} "
+                              f"more or less current than the driven port gives at the lowest frequency")
+
+
 def ac_figures(frequency, on, off, at=100e6):
     """Figures of a two-port cell from its ON and OFF runs.
 
     on, off: per driven port, [V(row), V(col), V(mid)].
     """
     import skrf
+
+    ac_conservation(on)
 
     network_on = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
                               s=s_matrix([run[:2] for run in on]), z0=Z0)

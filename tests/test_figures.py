@@ -253,3 +253,36 @@ def test_drive_takes_the_largest_current_either_order(order):
 def test_drive_without_on_current_is_refused():
     with pytest.raises(FigureError):
         figures.drive_figures(np.array([20e-6, 0.0]), np.array([1e-9, 1e-9]), 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# ac current conservation
+# ----------------------------------------------------------------------------
+
+def conserved_runs(share_1=1.0, share_2=1.0):
+    """Both ON runs of a lossless 10 ohm path, the far port taking the given share of the current."""
+    given = 1 / (100 + 10)
+    near = np.array([1 - 50 * given, 0.5])
+    runs = []
+    for share in (share_1, share_2):
+        far = np.array([50 * given * share, 0.2])
+        runs.append([near, far, far] if len(runs) == 0 else [far, near, far])
+    return runs
+
+
+@pytest.mark.parametrize("share_1, share_2", [(1.0, 1.0), (0.991, 1.0), (1.0, 1.009)])
+def test_ac_current_conserved_within_the_limit(share_1, share_2):
+    figures.ac_conservation(conserved_runs(share_1, share_2))
+
+
+@pytest.mark.parametrize("share_1, share_2", [(0.989, 1.0), (1.0, 1.011), (1.011, 1.0), (1.0, 0.989)])
+def test_ac_current_lost_just_past_the_limit_fails(share_1, share_2):
+    with pytest.raises(FigureError, match="lowest frequency"):
+        figures.ac_conservation(conserved_runs(share_1, share_2))
+
+
+def test_ac_run_with_no_current_fails():
+    runs = conserved_runs()
+    runs[0][0] = np.array([1.0, 1.0])
+    with pytest.raises(FigureError):
+        figures.ac_conservation(runs)

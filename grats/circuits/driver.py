@@ -76,6 +76,10 @@ TOPOLOGY = [
 # replica stack devices take their size from the solved stack
 STACK = ("Mrep1", "Mrep2")
 
+# where a loop bench opens the follower: the gates of its inverting inputs, and the drains of its two tails
+FOLLOWER_INPUTS = tuple(name for name, _, _, gate, _, _ in TOPOLOGY if gate == "fb")
+FOLLOWER_TAILS = ("Mtp", "Mtn")
+
 
 def models(kit):
     return {"lv_n": kit.SWITCH, "lv_p": kit.PMOS, "hv_n": kit.HV_NMOS, "hv_p": kit.HV_PMOS}
