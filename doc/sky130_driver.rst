@@ -268,6 +268,25 @@ diodes and mirrors carry nothing. Note that the OFF cell still sinks its
 1 uA of ibias in ``Mbn0``, because the input diode stays connected to the
 reference.
 
+The OFF current was compared at tt and 50% of vdd with a second simulation
+by ``tests/test_off_current.py``, which fails where the two differ by more
+than 5%. The 13 driver devices that touch vhv, each held alone at the node
+voltages of the OFF cell, sum to 47.18 pA, and the cell draws 47.18 pA. Most
+of it is the gmin of ngspice (1 pS) across the junctions. With gmin at
+1e-15 S the cell draws 9.5 pA, of which 8.7 pA is the OFF current of
+``Mlsn1`` with vhv across it, and the clamped sources ``Mtp``, ``Mext`` and
+``Mils`` pass 14 fA each. The extracted switch cell of section 7 draws
+88.7 pA at the same point and 9.4 pA with gmin at 1e-15 S. Magic extracts
+each finger as a device of its own (187 devices against 43), and each carries
+its own gmin, so the schematic with its fingers apart draws 89.1 pA. No well
+junction that the sign-off benches add reaches vhv. At tt and ff_cold the
+printed ioff_na is therefore almost all gmin (84.4 pA against 0.25 pA at
+ff_cold). At ss_hot the extracted cell draws 1.01 nA, and 0.61 nA in a run of
+the sign-off deck with the S/D areas and perimeters of the extracted devices
+removed, so there the drawn junctions at 125 C make the difference. The test
+prints its figures with ``.venv/bin/python -m pytest tests/test_off_current.py
+-s``.
+
 5. Ron on the driver
 ====================
 
@@ -385,8 +404,8 @@ bootstraps the gate capacitance at every frequency, which no run has
 separated. idrv_ua agrees with the schematic drive bench of section 4 within
 1.3% at the three corners. The OFF current is
 1.0 nA at ss_hot against 0.59 nA on the schematic, and 0.089 against
-0.05 nA at tt, so the two agree only within a factor of two, and no hand
-calculation of the leakage was made.
+0.05 nA at tt. Section 4 gives the second simulation of the OFF current and
+the cause of the difference.
 
 The H1 terms of section 2 were compared at tt with the extracted run. At the
 top level (1.62 V) the ron bench gives node a = 2.686 V, and grats size gives
