@@ -7,6 +7,10 @@
 * cell at the same levels.
 .include bench.spice
 
+* gmin down from 1 pS, because across each of the extracted devices' junctions
+* it would pass about 90% of the OFF cell's current at tt
+.option gmin=1e-15
+
 .param on    = 1
 .param step  = 1
 .param level = {vdd * step / 10}

@@ -146,7 +146,10 @@ def extracted_deck(kit, point, netlist, ports, ibias, gmin=None):
                *([f".option gmin={gmin:g}"] if gmin is not None else []), ""]
     control = [".control", "alterparam on = 0", f"alterparam step = {STEP}", "reset", "op",
                "let cell_vhv_a = -i(vvhv)", "print cell_vhv_a", ".endc", ".end", ""]
-    return "\n".join(include), circuit_of("drive.sp") + "\n".join(control)
+    # the bench's own gmin gives way to the one under test
+    circuit = "\n".join(line for line in circuit_of("drive.sp").splitlines()
+                        if not line.lower().startswith(".option gmin")) + "\n"
+    return "\n".join(include), circuit + "\n".join(control)
 
 
 FINGERED = re.compile(r"^(X\S+) (.+) w=(\S+) l=(\S+) nf=(\d+)$")
