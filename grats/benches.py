@@ -23,6 +23,7 @@ NAMES = {
     "ac_driven":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
     "drive":      ["idrv_ua", "ioff_na"],
     "loop":       ["loop_gain_db", "handover_gain_db", "phase_margin_deg", "unity_max_hz"],
+    "spread":     ["offset_10_mv", "offset_mv", "offset_90_mv", "v_ls_10_mv", "v_ls_mv", "v_ls_90_mv"],
     "ac":  ["isolation_db", "isolation_mid_db", "bw_mhz", "bw_lower_bound", "stress_v"],
 }
 NODES = ("row", "col", "mid", "drv1", "drv2", "vss", "vdd", "en", "vhv", "ibias")
@@ -488,9 +489,61 @@ def loop_compute(folder, parameters, vhv, limit_db=None):
             "phase_margin_deg": found["margin_min_deg"], "unity_max_hz": found["unity_max_hz"]}
 
 
-DRIVEN = ("ron_driven", "ac_driven", "drive", "loop")
+# ----------------------------------------------------------------------------
+# spread bench
+# ----------------------------------------------------------------------------
+
+SPREAD_STEPS = (1, 5, 9)
+SPREAD_SUFFIXES = ("_10", "", "_90")
+MISMATCH_ON = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*1\s*$", re.I | re.M)
+MISMATCH_OFF = re.compile(r"^\s*\.param\s+(mc_mm_switch|mismatch_factor)\s*=\s*0\s*$", re.I | re.M)
+
+
+def check_mismatch(environ):
+    """A run with a signoff seed must load the kit's mismatch, or its samples would all be the nominal cell."""
+    seed = environ.get("SIGNOFF_SEED", "")
+    if not seed:
+        return False
+    try:
+        header = Path(environ["SIGNOFF_HEADER"]).read_text()
+    except (KeyError, OSError, UnicodeDecodeError) as error:
+        raise figures.FigureError(f"sample {seed}: the header cannot be read ({error.__class__.__name__})") from None
+    if not MISMATCH_ON.search(header) or MISMATCH_OFF.search(header):
+        raise figures.FigureError(f"sample {seed}: the header does not switch on the kit's mismatch "
+                                  "(.param MC_MM_SWITCH=1), so the sample is the nominal cell")
+    return True
+
+
+def spread_compute(folder, environ=None):
+    """Follower offset v(c) - v(mid) and V_LS = v(a) - v(c) at 10%, 50% and 90% of vdd, mV."""
+    environ = os.environ if environ is None else environ
+    sample = check_mismatch(environ)
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise figures.FigureError(f"SIGNOFF_VDD is not a number ({environ.get('SIGNOFF_VDD')!r})") from None
+
+    _, (source, mid, node_c, node_a) = figures.read_wrdata(Path(folder) / "spread_points.txt", 4,
+                                                           rows=len(SPREAD_STEPS))
+    levels = [vdd * step / 10 for step in SPREAD_STEPS]
+    for level, given in zip(levels, source - LOAD_OFFSET / 2):
+        if abs(given - level) > 1e-6:
+            raise figures.FigureError(f"the bench ran a level of {given:.6f} V, expected {level:.6f} V")
+
+    found = {}
+    print(f"{'level (V)':>9}   {'mid (V)':>9}   {'offset (mV)':>11}   {'V_LS (mV)':>9}"
+          f"   {'sample' if sample else 'nominal'}")
+    for suffix, level, m, c, a in zip(SPREAD_SUFFIXES, levels, mid, node_c, node_a):
+        found[f"offset{suffix}_mv"] = float((c - m) * 1e3)
+        found[f"v_ls{suffix}_mv"] = float((a - c) * 1e3)
+        print(f"{level:9.4f}   {m:9.4f}   {(c - m) * 1e3:11.4f}   {(a - c) * 1e3:9.3f}")
+    return found
+
+
+DRIVEN = ("ron_driven", "ac_driven", "drive", "loop", "spread")
 COMPUTE = {"ron": ron_compute, "ac": ac_compute, "ron_driven": ron_driven_compute, "ac_driven": ac_driven_compute,
-           "drive": drive_compute, "loop": loop_compute}
+           "drive": drive_compute, "loop": loop_compute,
+           "spread": lambda folder, parameters, vhv: spread_compute(folder)}
 
 
 # ----------------------------------------------------------------------------

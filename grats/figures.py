@@ -200,7 +200,8 @@ RELATIVE = 0.01
 DECIBELS = 0.5
 EXACT = {"state_ok", "bw_lower_bound"}
 # a flat body-tied path leaves hundredths of a point, below the eight digits of wrdata
-ABSOLUTE = {"flatness_pct": 0.01}
+# an offset near zero is the difference of two node voltages, each to 1e-5 mV in wrdata
+ABSOLUTE = {"flatness_pct": 0.01, "offset_10_mv": 1e-4, "offset_mv": 1e-4, "offset_90_mv": 1e-4}
 
 
 def disagreements(deck, script):

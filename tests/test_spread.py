@@ -1,0 +1,280 @@
+# ============================================================================
+# test_spread.py
+# Driver mismatch: spread bench, linearised sigma, record
+# ============================================================================
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from grats import benches, figures, spread
+from grats.figures import FigureError
+from grats.size import load_sizes
+from grats.spread import SpreadError
+
+ROOT = Path(__file__).resolve().parents[1]
+FET = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice"
+MC_HEADER = ".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.param mismatch_factor=1\n.option seed=7\n"
+NOMINAL_HEADER = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param mismatch_factor=1\n.option seed=1\n"
+SIGMA = {"offset_10_mv": 3.0, "offset_mv": 2.5, "offset_90_mv": 2.6, "v_ls_10_mv": 6.0, "v_ls_mv": 6.1,
+         "v_ls_90_mv": 6.2}
+
+
+# ----------------------------------------------------------------------------
+# Kit mismatch
+# ----------------------------------------------------------------------------
+
+def test_kit_coefficients_of_the_driver_models():
+    assert spread.kit_coefficient("sky130_fd_pr__nfet_g5v0d10v5") == 8.2e-3
+    assert spread.kit_coefficient("sky130_fd_pr__pfet_g5v0d10v5") == 12.0e-3
+    assert spread.kit_coefficient("sky130_fd_pr__nfet_01v8") == 3.356e-3
+
+
+def test_geometry_factor_against_hand_values():
+    # the 1.8 V NMOS scales its random term with L and W, the 5 V devices add it as it stands
+    hand = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 80 + 0.965) * (0.001 * 56 / 12 + 0.999)
+    assert spread.geometry_factor("sky130_fd_pr__nfet_01v8", 0.15, 80) == pytest.approx(hand, rel=1e-12)
+    assert spread.geometry_factor("sky130_fd_pr__nfet_g5v0d10v5", 2, 10) == 1.0
+    assert spread.geometry_factor("sky130_fd_pr__pfet_g5v0d10v5", 2, 20) == 1.0
+
+
+def test_drawn_copy_changes_only_the_random_term():
+    model = "sky130_fd_pr__nfet_g5v0d10v5"
+    kit_lines = spread.kit_subckt(model).splitlines()
+    drawn = spread.drawn_subckt(model)
+    changed = [(one, other) for one, other in zip(kit_lines, drawn) if one != other]
+    assert len(drawn) == len(kit_lines) and len(changed) == 3
+    assert drawn[0].endswith("mult=1 draw=0") and drawn[-1] == f".ends {model}__drawn"
+    assert "*mismatch_factor*draw/sqrt(l*w*mult)" in changed[1][1]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("AGAUSS(0,1.0,1)/sqrt(l*w*mult)}", "AGAUSS(0,2.0,1)/sqrt(l*w*mult)}"),
+    lambda text: text.replace("+ delvto = {", "+ delvto = {AGAUSS(0,1.0,1)+"),
+    lambda text: text.replace(".subckt  sky130_fd_pr__nfet_g5v0d10v5 ", ".subckt  other "),
+], ids=["other_draw", "second_draw", "no_subckt"])
+def test_kit_text_unlike_the_expected_fails(change):
+    import os
+
+    text = Path(os.path.expandvars(FET)).read_text()
+    with pytest.raises(SpreadError):
+        spread.drawn_subckt("sky130_fd_pr__nfet_g5v0d10v5", change(text))
+
+
+@pytest.mark.parametrize("text", ["", "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = x\n",
+                                  "+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 0\n"])
+def test_garbled_kit_coefficient_fails(text):
+    with pytest.raises(SpreadError):
+        spread.kit_coefficient("sky130_fd_pr__nfet_01v8", text)
+
+
+# ----------------------------------------------------------------------------
+# Runner of the spread bench
+# ----------------------------------------------------------------------------
+
+def write_points(folder, vdd, offsets, shifts):
+    levels = [vdd * step / 10 for step in benches.SPREAD_STEPS]
+    rows = []
+    for level, offset, shift in zip(levels, offsets, shifts):
+        mid = level - 1e-6
+        values = [level + 0.005, mid, mid + offset * 1e-3, mid + offset * 1e-3 + shift * 1e-3]
+        rows.append(" ".join(f"{0.0:.8e} {value:.8e}" for value in values))
+    (folder / "spread_points.txt").write_text("\n".join(rows) + "\n")
+
+
+def environ(tmp_path, header, seed="7", vdd="1.8"):
+    path = tmp_path / "header.spice"
+    path.write_text(header)
+    return {"SIGNOFF_SEED": seed, "SIGNOFF_HEADER": str(path), "SIGNOFF_VDD": vdd}
+
+
+def test_spread_figures_from_wrdata(tmp_path, capsys):
+    write_points(tmp_path, 1.8, [0.5, -1.25, 2.0], [1071.0, 1070.0, 1069.0])
+    found = benches.spread_compute(tmp_path, environ(tmp_path, MC_HEADER))
+    assert found["offset_mv"] == pytest.approx(-1.25, abs=1e-4)
+    assert found["offset_90_mv"] == pytest.approx(2.0, abs=1e-4)
+    assert found["v_ls_10_mv"] == pytest.approx(1071.0, abs=1e-4)
+    table = capsys.readouterr().out.splitlines()
+    assert len(table) == 4 and "=" not in "".join(table) and table[0].endswith("sample")
+
+
+@pytest.mark.parametrize("header", [NOMINAL_HEADER, MC_HEADER.replace("mismatch_factor=1", "mismatch_factor=0"), ""])
+def test_sample_without_the_kit_mismatch_fails(tmp_path, header):
+    write_points(tmp_path, 1.8, [0.5, -1.25, 2.0], [1071.0, 1070.0, 1069.0])
+    with pytest.raises(FigureError, match="mismatch"):
+        benches.spread_compute(tmp_path, environ(tmp_path, header))
+    assert benches.spread_compute(tmp_path, environ(tmp_path, header, seed=""))["offset_mv"] < 0
+
+
+def test_sample_with_unreadable_header_fails(tmp_path):
+    write_points(tmp_path, 1.8, [0.5, -1.25, 2.0], [1071.0, 1070.0, 1069.0])
+    env = environ(tmp_path, MC_HEADER)
+    env["SIGNOFF_HEADER"] = str(tmp_path / "none.spice")
+    with pytest.raises(FigureError, match="header"):
+        benches.spread_compute(tmp_path, env)
+
+
+def test_spread_at_other_levels_fails(tmp_path):
+    write_points(tmp_path, 1.8, [0.5, -1.25, 2.0], [1071.0, 1070.0, 1069.0])
+    with pytest.raises(FigureError, match="level"):
+        benches.spread_compute(tmp_path, environ(tmp_path, MC_HEADER, vdd="1.62"))
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "0 0.9 0 0.9 0 0.9 0 x\n" * 3])
+def test_garbled_spread_points_fail(tmp_path, text):
+    (tmp_path / "spread_points.txt").write_text(text)
+    with pytest.raises(FigureError):
+        benches.spread_compute(tmp_path, environ(tmp_path, MC_HEADER))
+
+
+SPREAD = {"offset_10_mv": 0.5, "offset_mv": -1.25, "offset_90_mv": 2.0, "v_ls_10_mv": 1071.0, "v_ls_mv": 1070.0,
+          "v_ls_90_mv": 1069.0}
+
+
+@pytest.mark.parametrize("name, value", [("offset_mv", -1.25 * 1.0102), ("offset_90_mv", 2.0 / 1.0102),
+                                         ("v_ls_mv", 1070.0 * 1.0102), ("offset_10_mv", 0.5 + 0.0051)])
+def test_spread_disagreement_just_past_tolerance_fails(tmp_path, name, value):
+    def post(deck, script):
+        (tmp_path / "ngspice.log").write_text("".join(f"{key} = {number:.9g}\n" for key, number in deck.items()))
+        return figures.post("spread", benches.NAMES["spread"], lambda folder: dict(script), folder=tmp_path,
+                            log="ngspice.log")
+
+    assert post(SPREAD, SPREAD) == 0
+    assert post(SPREAD, dict(SPREAD, **{name: value})) == 1
+    assert post(dict(SPREAD, **{name: value}), SPREAD) == 1
+
+
+def test_offset_near_zero_agrees_within_wrdata_digits(tmp_path):
+    (tmp_path / "ngspice.log").write_text("".join(f"{key} = {value:.9g}\n" for key, value in
+                                                  dict(SPREAD, offset_mv=2e-6).items()))
+    assert figures.post("spread", benches.NAMES["spread"], lambda folder: dict(SPREAD, offset_mv=-3e-6),
+                        folder=tmp_path, log="ngspice.log") == 0
+
+
+# ----------------------------------------------------------------------------
+# Monte Carlo record
+# ----------------------------------------------------------------------------
+
+def signoff_folder(tmp_path, samples, judged=None):
+    for k, sample in enumerate(samples, 1):
+        run = tmp_path / "spec" / "spread" / f"tt_sample_{k}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("spread: drv1 from the cell's own driver\n"
+                                         + "".join(f"{name} = {value:.6g}\n" for name, value in sample.items()))
+    judged = judged or {name: spread.sample_sigma([sample[name] for sample in samples])
+                        for name in ("offset_mv", "v_ls_mv")}
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        f"follower_offset_sigma,\"tt, sigma of 30 samples\",{judged['offset_mv']!r},mV,layout\n"
+        f"v_ls_sigma,\"tt, sigma of 30 samples\",{judged['v_ls_mv']!r},mV,layout\n")
+    return tmp_path
+
+
+def drawn_samples(count=30, seed=3):
+    draws = np.random.default_rng(seed).normal(size=(count, 2))
+    return [{"offset_10_mv": 3 * a, "offset_mv": 3 * a, "offset_90_mv": 3 * a + b, "v_ls_10_mv": 1070 + 6 * b,
+             "v_ls_mv": 1069 + 6 * b, "v_ls_90_mv": 1068 + 6 * b} for a, b in draws]
+
+
+def test_record_of_a_signoff_run(tmp_path):
+    samples = drawn_samples()
+    data = spread.record(signoff_folder(tmp_path, samples))
+    assert len(data["samples"]) == 30 and data["generated"].startswith("Generated by")
+    hand = float(np.std([float(f"{sample['offset_mv']:.6g}") for sample in samples], ddof=1))
+    assert data["sigma"]["offset_mv"] == pytest.approx(hand, rel=1e-12)
+
+
+def test_record_of_samples_without_mismatch_fails(tmp_path):
+    # mismatch that was not applied leaves every sample the nominal cell
+    samples = [drawn_samples()[0]] * 30
+    with pytest.raises(SpreadError, match="samples differ"):
+        spread.record(signoff_folder(tmp_path, samples, judged={"offset_mv": 0.0, "v_ls_mv": 0.0}))
+
+
+def test_record_that_signoff_judged_otherwise_fails(tmp_path):
+    samples = drawn_samples()
+    judged = {"offset_mv": spread.sample_sigma([sample["offset_mv"] for sample in samples]) * 1.001,
+              "v_ls_mv": spread.sample_sigma([sample["v_ls_mv"] for sample in samples])}
+    with pytest.raises(SpreadError, match="judged"):
+        spread.record(signoff_folder(tmp_path, samples, judged))
+
+
+def test_record_with_a_sample_short_fails(tmp_path):
+    with pytest.raises(SpreadError, match="29 samples"):
+        spread.record(signoff_folder(tmp_path, drawn_samples(29)))
+
+
+def write_record(path, change=None, text=None):
+    data = {"generated": "test", "samples": [{}] * 30, "sigma": dict(SIGMA)}
+    if change:
+        change(data)
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text if text is not None else json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change, text", [
+    (None, ""), (None, "{\"sigma\": "), (None, b"\xff\xfe{"),
+    (lambda data: data["sigma"].pop("v_ls_mv"), None),
+    (lambda data: data["sigma"].update(offset_mv="wide"), None),
+    (lambda data: data["sigma"].update(offset_mv=0.0), None),
+    (lambda data: data["sigma"].update(v_ls_mv=math.nan), None),
+    (lambda data: data.update(samples=[{}] * 29), None),
+], ids=["empty", "cut", "bytes", "missing_figure", "word", "zero", "nan", "short"])
+def test_garbled_record_fails(tmp_path, change, text):
+    assert spread.read_record(write_record(tmp_path / "good.json")) == SIGMA
+    with pytest.raises(SpreadError):
+        spread.read_record(write_record(tmp_path / "record.json", change, text))
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(SpreadError):
+        spread.read_record(tmp_path / "none.json")
+
+
+# ----------------------------------------------------------------------------
+# Agreement of the two sigmas
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("factor", [1.3501, 1 - 0.3501, 2.0, 0.5])
+def test_sigma_just_past_tolerance_fails(factor):
+    assert spread.disagreements(SIGMA, SIGMA) == []
+    assert spread.disagreements({name: value * 1.3499 for name, value in SIGMA.items()}, SIGMA) == []
+    assert spread.disagreements({name: value * (1 - 0.3499) for name, value in SIGMA.items()}, SIGMA) == []
+    found = spread.disagreements(dict(SIGMA, offset_mv=SIGMA["offset_mv"] * factor), SIGMA)
+    assert len(found) == 1 and found[0].startswith("offset_mv")
+
+
+def test_zero_or_missing_sigma_fails():
+    assert len(spread.disagreements(dict(SIGMA, v_ls_mv=0.0), SIGMA)) == 1
+    assert len(spread.disagreements(SIGMA, dict(SIGMA, v_ls_mv=0.0))) == 1
+    with pytest.raises(KeyError):
+        spread.disagreements({name: value for name, value in SIGMA.items() if name != "offset_mv"}, SIGMA)
+
+
+@pytest.fixture(scope="module")
+def linear(sky130, tmp_path_factory):
+    return spread.linearised(sky130, load_sizes("sky130A"), tmp_path_factory.mktemp("spread"))
+
+
+def test_linearised_sigma_agrees_with_monte_carlo(linear, needs_ngspice):
+    monte_carlo = spread.read_record()
+    print()
+    print(spread.table(linear, monte_carlo))
+    assert spread.disagreements(monte_carlo, linear["sigma"]) == []
+
+
+def test_linearised_run_draws_every_driver_device(linear, sky130, needs_ngspice):
+    from grats.circuits import driver
+
+    names = [device.name for device in driver.describe(sky130, load_sizes("sky130A")).devices]
+    assert list(linear["contributions"]) == names
+    assert linear["nominal"]["v_ls_mv"] == pytest.approx(1069.1, abs=1.0)
+    assert abs(linear["nominal"]["offset_mv"]) < 1.0
+    stack = [linear["contributions"][name]["v_ls_mv"] for name in ("Mrep1", "Mrep2")]
+    assert all(0.5 < abs(change) < 2.0 for change in stack)
