@@ -457,28 +457,119 @@ At ff_hot the stack's V_LS is 0.78 V and Ron is 77.3 ohm. The specification
 holds no Ron there, and the miss stands in the crossings row of
 ``signoff/pending``.
 
-9. Commands
-===========
+9. Random offset and V_LS spread
+================================
+
+The spread bench (``benches/spread.sp``, through ``benches/run.py``) runs the
+extracted switch cell ON with its 50 ohm source and load at 10%, 50% and 90%
+of vdd. It drives only en, vdd, vhv, ibias and the two 50 ohm ports, and
+prints the follower offset V(c) - V(mid) and V_LS = V(a) - V(c) at each
+level in mV. signoff runs it in 30 samples at tt, each with its own seed and
+the kit's mismatch section, and every sample keeps its draw over the three
+levels. A sample whose header does not switch on the kit's mismatch
+(MC_MM_SWITCH = 1) fails. The limits are the budgets of the mismatch row
+(*Sizing of the SKY130 cell*, section 4): 0.99 mV for the follower, and the
+replica stack (1.93 mV) with the I_LS source (1.0 mV) for V_LS, which give
+2.17 mV. Both rows are stretch rows, so they are printed and gate nothing.
+
+The sigmas are given below. The Monte Carlo figures come from ``signoff run
+signoff/sky130.toml --only spec`` on the commit that adds the bench, as the
+sigma with n - 1 that signoff takes, and the linearised ones from
+``.venv/bin/python benches/spread_run.py linear`` on the schematic.
+
+=====================  ======  ======  ======  ==============  ========
+Sigma (mV)             10%     50%     90%     Limit (50%)     Status
+=====================  ======  ======  ======  ==============  ========
+offset, Monte Carlo    3.96    3.57    3.69    at most 0.99    missed
+offset, linearised     3.25    3.37    3.44
+V_LS, Monte Carlo      6.70    6.73    6.74    at most 2.17    missed
+V_LS, linearised       6.31    6.33    6.35
+=====================  ======  ======  ======  ==============  ========
+
+The follower's offset misses its 0.99 mV by 2.58 mV, a factor of 3.6, and
+the V_LS spread misses 2.17 mV by a factor of 3.1. The sizes were not
+changed.
+
+The linearised sigma draws each of the 40 driver devices by one kit sigma
+alone and adds the changes as a root sum of squares. The drawn device takes
+a copy of the kit's subcircuit in which the random Vth term has a fixed draw
+in place of AGAUSS. The kit states that term as sw_mm_vth0 / sqrt(W L), with
+W and L in um: 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5
+and 3.356 mV um for nfet_01v8. The nfet_01v8 term is also scaled by the
+kit's L and W factors of its delvto, by 1.38 at 80/0.15 um. Every run checks
+that delvto of the drawn device moved by exactly that sigma. The tests hold
+the two sigmas within 35% of each other at every level, because the
+standard error of a 30-sample sigma is about 13%. The Monte Carlo runs on
+the extracted cell, whose stack is drawn per finger of 5 um, which the kit
+scales by 1.014 instead of 0.968.
+
+The devices that move either figure by more than 0.1 mV at 50% of vdd are
+listed below, with the change for one sigma of each. Every other device
+moves both by less than 0.03 mV.
+
+=======  ==============  =======  ==========  ==========  ==========
+Device   Model           W/L      Sigma Vth   Offset      V_LS
+                         (um)     (mV)        (mV)        (mV)
+=======  ==============  =======  ==========  ==========  ==========
+Mnc      nfet_g5v0d10v5  10/1     2.593       1.232       -0.003
+Mnm      nfet_g5v0d10v5  10/1     2.593       -1.229      0.003
+Mfc      pfet_g5v0d10v5  4/2      4.243       -1.088      0.002
+Mfm      pfet_g5v0d10v5  4/2      4.243       1.081       -0.002
+Mdc      pfet_g5v0d10v5  4/2      4.243       1.065       -0.002
+Mdm      pfet_g5v0d10v5  4/2      4.243       -1.057      0.002
+Mpm      pfet_g5v0d10v5  20/2     1.897       -1.023      0.002
+Mpc      pfet_g5v0d10v5  20/2     1.897       1.021       -0.002
+Mn4      nfet_g5v0d10v5  8/4      1.450       -0.902      0.002
+Mn3      nfet_g5v0d10v5  8/4      1.450       0.894       -0.002
+Mbn0     nfet_g5v0d10v5  2/2      4.100       -0.006      4.001
+Mbn1     nfet_g5v0d10v5  2/2      4.100       0.003       -4.080
+Mbp0     pfet_g5v0d10v5  16/4     1.500       0.001       -1.740
+Mrep2    nfet_01v8       80/0.15  1.335       0.000       1.381
+Mrep1    nfet_01v8       80/0.15  1.335       0.000       1.237
+Mils     pfet_g5v0d10v5  48/4     0.866       0.002       1.004
+=======  ==============  =======  ==========  ==========  ==========
+
+The offset comes from the input stage alone. Of its variance at 50% of vdd
+the PMOS diodes and mirrors of the NMOS pair (``Mdc``, ``Mdm``, ``Mfc``,
+``Mfm``) hold 41%, the NMOS pair 27%, the PMOS pair 18% and the NMOS mirror
+(``Mn3``, ``Mn4``) 14%. Because sigma falls with the square root of the gate
+area, 0.99 mV needs about 12 times the area of these ten devices at the same
+gm ratios. In V_LS the stack gives 1.85 mV against its 1.93 mV and ``Mils``
+1.00 mV against 1.0 mV. The spread comes from the cell's own bias mirror,
+which sets I_LS through ``Mils``. ``Mbn0`` and ``Mbn1`` (2/2 um) hold 81% of
+the variance and ``Mbp0`` 8%, so the I_LS term is 6.06 mV in all against its
+1.0 mV.
+
+The bench runs at the three corners and in the 30 samples, 33 runs, each
+one ngspice thread. It was timed in two pairs of runs of ``signoff run
+signoff/sky130.toml --only spec`` with and without it, on 8 cores that other
+simulations shared. It added 32 s (156 s against 124 s) and 68 s (140 s
+against 72 s), and 6.3 to 7.6 minutes of processor time.
+
+10. Commands
+============
 
 The benches run at every point of ``sizes/sky130A.json`` (the ron bench at
 the sign-off corners and the two hv points), with at most three ngspice runs
-at once, and exit with 1 on a miss or on a run that cannot be read.
+at once, and exit with 1 on a miss or on a run that cannot be read. The
+linearised spread runs at tt only, and exits with 1 where it lies more than
+35% from the Monte Carlo record of section 9.
 
-================================================  ==========================
-Command                                           Result
-================================================  ==========================
-``.venv/bin/python benches/driver_run.py loop``   section 3
-``.venv/bin/python benches/driver_run.py drive``  section 4
-``.venv/bin/python benches/driver_run.py ron``    section 5
-================================================  ==========================
+==================================================  ==========================
+Command                                             Result
+==================================================  ==========================
+``.venv/bin/python benches/driver_run.py loop``     section 3
+``.venv/bin/python benches/driver_run.py drive``    section 4
+``.venv/bin/python benches/driver_run.py ron``      section 5
+``.venv/bin/python benches/spread_run.py linear``   section 9
+==================================================  ==========================
 
-10. Not yet measured
+11. Not yet measured
 ====================
 
 The driver has no guard ring or turn-on boost yet, and its input comes from
-en, not from a latch. The follower's random offset is not
-measured, and the mismatch row asks for 0.99 mV of it (*Sizing of the SKY130
-cell*, section 4). In the schematic benches of sections 3 to 5 the junction
+en, not from a latch. The follower's random offset and the V_LS spread
+are measured at tt only (section 9). In the schematic benches of sections 3 to 5 the junction
 capacitance of the wells takes the tt parameters at every corner, while the
 sign-off benches of section 7 use the kit's diodes on 0 V sources. H6 is checked at DC only. The behavioural
 capacitors of the well junctions stop a transient at its first step, so the
