@@ -15,6 +15,9 @@
 * the loop gain runs in loop_sweep.sp on copy a alone.
 .include bench.spice
 
+* KLU takes a third of the time of the default solver on the three copies
+.options klu
+
 .param step   = 1
 .param level  = {vdd * step / 10}
 .param at     = {level}
@@ -51,7 +54,7 @@ Vloadc loadc 0     {at}
 
 .control
 set appendwrite
-shell rm -f loop_op.txt loop_ac.txt
+shell rm -f loop_ac.txt
 let gain = vector(9)
 let margin = vector(9)
 let tian_margin = vector(9)
@@ -63,11 +66,6 @@ while k < 9
   let s = k + 1
   alterparam step = $&s
   reset
-  op
-  let level_v = v(mida)
-  let offset_v = v(ca) - v(mida)
-  print level_v offset_v
-  wrdata loop_op.txt v(mida) v(ca) v(xc.mid) v(xc.xdriver_c)
   ac dec 20 1 1e9
   wrdata loop_ac.txt v(ca) v(fba) i(vinja) v(fbb) i(vinjb) v(xc.xdriver_c) v(xc.mid)
 

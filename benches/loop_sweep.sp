@@ -1,14 +1,15 @@
-* loop_sweep: the follower's loop gain over the range on the extracted switch cell
+* loop_sweep: the follower's loop gain in the hand-over on the extracted switch cell
 
 * benches/run.py writes sweep.spice into each run's folder: the corner's
 * models, the opened switch cell of the loop bench as copy a with its kit
-* junctions, ibias, and the least gain of the nine levels of loop.sp as
-* level_gain_min. The loop gain is taken at 1 Hz at 33 levels from 10% to
-* 90% of vdd, and the tail currents mark where the input pairs hand over.
+* junctions, ibias, vdd as a vector and the least gain of the nine levels of
+* loop.sp as level_gain_min. A DC sweep over 33 levels from 10% to 90% of vdd
+* gives the tail currents, and the loop gain is taken at 1 Hz at every level
+* where either tail carries between 5% and 95% of its largest current.
 .include sweep.spice
 
-.param fine  = 0
-.param at    = {vdd * (0.1 + 0.8 * fine / 32)}
+* KLU takes a third of the time of the default solver
+.options klu
 
 Vvdd   vdd  0    {vdd}
 Vvhv   vhv  0    {vhv}
@@ -16,10 +17,10 @@ Vss    vss  0    0
 Ven    en   0    {vdd}
 
 Iiba   0     iba   {ibias}
-Vsrca  srca  0     dc {at}
+Vsrca  srca  0     dc {vdd / 2}
 Rsrca  srca  rowa  50
 Rloada cola  loada 50
-Vloada loada 0     {at}
+Eloada loada 0     srca 0 1
 Vinja  fba   ca    dc 0 ac 1
 Vtpa   tailpa tpa  0
 Vtna   tailna tna  0
@@ -27,46 +28,46 @@ Vtna   tailna tna  0
 .control
 set appendwrite
 shell rm -f sweep_op.txt sweep_ac.txt
-let sweep_gain = vector(33)
-let tail_p = vector(33)
-let tail_n = vector(33)
-let k = 0
-while k < 33
-  alterparam fine = $&k
-  reset
-  op
-  let tail_p[k] = abs(i(vtpa))
-  let tail_n[k] = abs(i(vtna))
-  wrdata sweep_op.txt v(mida) i(vtpa) i(vtna)
-  ac lin 1 1 1
-  wrdata sweep_ac.txt v(ca) v(fba)
-  let t = -v(ca) / v(fba)
-  let sweep_gain[k] = db(t)
-  let k = k + 1
-end
+let found = vector(2)
+let found[0] = 1e9
+let found[1] = 0
 
-* hand-over: either tail between 5% and 95% of its largest current
-let top_p = vecmax(tail_p)
-let top_n = vecmax(tail_n)
-let handover_gain_db = 1e9
-let handover_points = 0
+* tails over the range
+let low = 0.1 * vdd_v
+let high = 0.9 * vdd_v
+let pitch = 0.8 * vdd_v / 32
+dc vsrca $&low $&high $&pitch
+wrdata sweep_op.txt v(mida) i(vtpa) i(vtna)
+let share_p = abs(i(vtpa)) / vecmax(abs(i(vtpa)))
+let share_n = abs(i(vtna)) / vecmax(abs(i(vtna)))
+setplot const
+let fp = dc1.share_p
+let fn = dc1.share_n
+
+* loop gain at 1 Hz in the hand-over
 let k = 0
 while k < 33
-  let fp = tail_p[k] / top_p
-  let fn = tail_n[k] / top_n
-  if ((fp > 0.05) & (fp < 0.95)) | ((fn > 0.05) & (fn < 0.95))
-    let handover_points = handover_points + 1
-    if sweep_gain[k] < handover_gain_db
-      let handover_gain_db = sweep_gain[k]
+  if ((fp[k] > 0.05) & (fp[k] < 0.95)) | ((fn[k] > 0.05) & (fn[k] < 0.95))
+    let at = low + k * pitch
+    alter vsrca dc = $&at
+    ac lin 1 1 1
+    wrdata sweep_ac.txt v(ca) v(fba)
+    let t = -v(ca) / v(fba)
+    let gain_now = db(t)
+    let found[1] = found[1] + 1
+    if gain_now < found[0]
+      let found[0] = gain_now
     end
   end
   let k = k + 1
 end
 
 * figures
-let loop_gain_db = vecmin(sweep_gain)
-if level_gain_min < loop_gain_db
-  let loop_gain_db = level_gain_min
+let handover_gain_db = found[0]
+let handover_points = found[1]
+let loop_gain_db = level_gain_min
+if handover_gain_db < loop_gain_db
+  let loop_gain_db = handover_gain_db
 end
 print loop_gain_db handover_gain_db handover_points
 .endc

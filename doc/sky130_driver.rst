@@ -216,9 +216,12 @@ and the drains of the tails ``Mtp`` and ``Mtn`` to ports of their own, which
 found by the nets of their terminals, and their count must equal the fingers
 of the sizes. The opened copies lose only the wiring of c between its node
 and the inputs' gates. The nine levels run on three copies (voltage
-injection, current injection for Tian's method, and the closed cell), and a
-sweep of 33 levels at 1 Hz runs on the voltage-injected copy alone. The kit's
-junctions of both isolated wells are added to every copy. The runner
+injection, current injection for Tian's method, and the closed cell). A DC
+sweep of 33 levels on the voltage-injected copy alone gives the tail
+currents, and the loop gain at 1 Hz is taken at every level of the
+hand-over. The kit's junctions of both isolated wells are added to every
+copy. Both decks use the KLU solver, because each operating point of the
+three copies otherwise takes about 25 s. The runner
 computes every figure again from the wrdata files and fails where the two
 computations or the two openings disagree, with the tolerances given above.
 The figures below come from ``signoff run signoff/sky130.toml`` on the
@@ -237,9 +240,7 @@ The loop gain agrees with the schematic bench within 0.1 dB. The phase
 margin is 7 to 13 degrees lower on the extracted cell and f_u about 9%
 lower. The extracted wiring is the only difference between the two runs,
 and no run has separated which of its nodes costs the margin. The least margin, 57.7 degrees at ff_cold, lies at 50% of
-vdd, inside the hand-over. The offset V(c) - V(mid) of the extracted cell at
-10% of vdd is -0.62 mV at tt, against 0.68 mV in magnitude in the H table of
-section 2.
+vdd, inside the hand-over.
 
 4. Supply current
 =================

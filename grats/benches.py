@@ -294,7 +294,8 @@ def run_loop(root, folder, kit, kit_name, run, cell, ports, wells, wells_ports, 
     least = ngspice.printed(levels, ["level_gain_min_db"])["level_gain_min_db"]
 
     include = loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias, copies=("a",))
-    (folder / SWEEP_INCLUDE).write_text(include + f"\n.csparam level_gain_min = {least:.9g}\n")
+    (folder / SWEEP_INCLUDE).write_text(include + f"\n.csparam level_gain_min = {least:.9g}\n"
+                                        f".csparam vdd_v = {run['vdd']:.9g}\n")
     sweep = ngspice.run((root / "benches" / "loop_sweep.sp").read_text(), folder, kit, TIMEOUT,
                         name="loop_sweep.sp")
     (folder / "ngspice.log").write_text(levels + sweep)
@@ -446,11 +447,40 @@ def loop_level(frequency, columns):
     return found
 
 
-def loop_compute(folder, parameters, vhv, limit_db=None):
-    """Loop gain over the range and the hand-over, and the least phase margin of both openings."""
+def handover_points(tail_p, tail_n):
+    """Sweep points where either tail carries between 5% and 95% of its largest current."""
     from grats import driver_benches
 
-    _, (level, c_op, _, _) = figures.read_wrdata(folder / "loop_op.txt", 4, rows=9)
+    try:
+        return driver_benches.handover({"sweep_tail_p_a": list(tail_p), "sweep_tail_n_a": list(tail_n)})
+    except driver_benches.BenchError as error:
+        raise figures.FigureError(str(error)) from None
+
+
+def level_disagreements(levels):
+    """Levels where the two openings, or the opened and the closed cell, disagree."""
+    from grats import driver_benches as schematic
+
+    found = []
+    for k, one in enumerate(levels, 1):
+        checks = [("closed-loop error a decade below f_u (dB)", one["predicted_miss_db"], one["closed_miss_db"],
+                   schematic.GAIN_AGREEMENT_DB, False),
+                  ("phase margin", one["margin_deg"], one["tian_margin_deg"], schematic.MARGIN_AGREEMENT_DEG, False),
+                  ("unity-gain frequency", one["unity_hz"], one["tian_unity_hz"], schematic.UNITY_AGREEMENT, True)]
+        for what, opened, closed, tolerance, relative in checks:
+            difference = abs(opened - closed) / abs(closed) if relative else abs(opened - closed)
+            if difference > tolerance:
+                found.append(f"level {k}: {what} {opened:.4g} opened, {closed:.4g} closed")
+    return found
+
+
+def loop_compute(folder, parameters, vhv, vdd=None):
+    """Loop gain over the range and the hand-over, and the least phase margin of both openings."""
+    if vdd is None:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise figures.FigureError(f"SIGNOFF_VDD is not a number ({os.environ.get('SIGNOFF_VDD')!r})") from None
     frequency, columns = figures.read_wrdata(folder / "loop_ac.txt", 7, complex_values=True)
     if len(frequency) % 9:
         raise figures.FigureError(f"loop_ac.txt holds {len(frequency)} rows, not nine sweeps")
@@ -461,32 +491,31 @@ def loop_compute(folder, parameters, vhv, limit_db=None):
         if not (frequency[part] == frequency[:points]).all():
             raise figures.FigureError(f"level {k + 1} has another frequency grid")
         levels.append(loop_level(frequency[part], [column[part] for column in columns]))
-    _, (sweep_level, tail_p, tail_n) = figures.read_wrdata(folder / "sweep_op.txt", 3, rows=SWEEP_POINTS)
-    _, (sweep_c, sweep_fb) = figures.read_wrdata(folder / "sweep_ac.txt", 2, complex_values=True,
-                                                 rows=SWEEP_POINTS)
-    series = {"loop_gain_db": [one["gain_db"] for one in levels],
-              "phase_margin_deg": [one["margin_deg"] for one in levels],
-              "tian_margin_deg": [one["tian_margin_deg"] for one in levels],
-              "unity_hz": [one["unity_hz"] for one in levels],
-              "tian_unity_hz": [one["tian_unity_hz"] for one in levels],
-              "closed_miss_db": [one["closed_miss_db"] for one in levels],
-              "predicted_miss_db": [one["predicted_miss_db"] for one in levels],
-              "sweep_level_v": list(sweep_level), "sweep_gain_db": list(figures.db(-sweep_c / sweep_fb)),
-              "sweep_tail_p_a": list(tail_p), "sweep_tail_n_a": list(tail_n)}
-    try:
-        found = driver_benches.loop_figures(series, 0.0 if limit_db is None else limit_db)
-    except driver_benches.BenchError as error:
-        raise figures.FigureError(str(error)) from None
-    print("level (V)   c - mid (mV)   loop gain (dB)   f_u (MHz)   PM (deg)   Tian PM (deg)")
+
+    sweep, (sweep_mid, tail_p, tail_n) = figures.read_wrdata(folder / "sweep_op.txt", 3, rows=SWEEP_POINTS)
+    expected = vdd * (0.1 + 0.8 * np.arange(SWEEP_POINTS) / (SWEEP_POINTS - 1))
+    if np.abs(sweep - expected).max() > 1e-6:
+        raise figures.FigureError("the DC sweep does not run from 10% to 90% of vdd in 32 steps")
+    inside = handover_points(tail_p, tail_n)
+    if not inside:
+        raise figures.FigureError("the sweep finds no level where an input pair hands over")
+    _, (sweep_c, sweep_fb) = figures.read_wrdata(folder / "sweep_ac.txt", 2, complex_values=True, rows=len(inside))
+    handover = figures.db(-sweep_c / sweep_fb)
+
+    print("level (V)   loop gain (dB)   f_u (MHz)   PM (deg)   Tian PM (deg)")
     for k, one in enumerate(levels):
-        print(f"{level[k]:9.4f} {(c_op[k] - level[k]) * 1e3:14.3f} {one['gain_db']:16.2f} "
-              f"{one['unity_hz'] / 1e6:11.3f} {one['margin_deg']:10.2f} {one['tian_margin_deg']:15.2f}")
-    low, high = found["handover_v"]
-    print(f"hand-over {low:.4f} to {high:.4f} V; least gain there {found['handover_gain_min_db']:.2f} dB")
-    if found["disagreements"]:
-        raise figures.FigureError("the openings disagree: " + "; ".join(found["disagreements"]))
-    return {"loop_gain_db": found["gain_min_db"], "handover_gain_db": found["handover_gain_min_db"],
-            "phase_margin_deg": found["margin_min_deg"], "unity_max_hz": found["unity_max_hz"]}
+        print(f"{vdd * (k + 1) / 10:9.4f} {one['gain_db']:16.2f} {one['unity_hz'] / 1e6:11.3f} "
+              f"{one['margin_deg']:10.2f} {one['tian_margin_deg']:15.2f}")
+    print(f"hand-over {sweep_mid[inside[0]]:.4f} to {sweep_mid[inside[-1]]:.4f} V at {len(inside)} levels; "
+          f"least gain there {handover.min():.2f} dB")
+    disagreements = level_disagreements(levels)
+    if disagreements:
+        raise figures.FigureError("the openings disagree: " + "; ".join(disagreements))
+    handover_gain = float(handover.min())
+    return {"loop_gain_db": min(min(one["gain_db"] for one in levels), handover_gain),
+            "handover_gain_db": handover_gain,
+            "phase_margin_deg": min(min(one["margin_deg"], one["tian_margin_deg"]) for one in levels),
+            "unity_max_hz": max(one["unity_hz"] for one in levels)}
 
 
 # ----------------------------------------------------------------------------

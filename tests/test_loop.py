@@ -173,13 +173,15 @@ def test_crossing(values, expected):
 # Figures of a run
 # ----------------------------------------------------------------------------
 
+def shares(count):
+    """PMOS tail falling and NMOS tail rising between 0.5 and 1.0 V over the sweep."""
+    sweep = 1.8 * (0.1 + 0.8 * np.arange(count) / (count - 1))
+    return sweep, np.clip((sweep - 0.5) / 0.5, 0, 1)
+
+
 def write_run(folder, gains, margins_second=None, sweep_gain=None):
-    """wrdata files of nine levels and the sweep of the ideal two-pole loop."""
+    """wrdata files of nine levels of the ideal two-pole loop, the DC sweep and its hand-over points."""
     frequency = np.logspace(0, 9, 181)
-    levels = [0.18 * (k + 1) for k in range(9)]
-    with open(folder / "loop_op.txt", "w") as out:
-        for level in levels:
-            out.write(f" 0 {level:.6e} 0 {level + 1e-4:.6e} 0 {level:.6e} 0 {level + 1e-4:.6e}\n")
     with open(folder / "loop_ac.txt", "w") as out:
         for k, gain in enumerate(gains):
             second = 2e6 if margins_second is None else margins_second[k]
@@ -187,26 +189,31 @@ def write_run(folder, gains, margins_second=None, sweep_gain=None):
             for row, f in enumerate(frequency):
                 out.write(" ".join(f"{f:.8e} {value[row].real:.8e} {value[row].imag:.8e}"
                                    for value in columns) + "\n")
-    sweep = np.linspace(0.18, 1.62, benches.SWEEP_POINTS)
-    tail = np.clip((sweep - 0.5) / 0.5, 0, 1)
+    sweep, share = shares(benches.SWEEP_POINTS)
     with open(folder / "sweep_op.txt", "w") as out:
-        for level, share in zip(sweep, tail):
-            out.write(f" 0 {level:.6e} 0 {4e-6 * (1 - share):.6e} 0 {4e-6 * share:.6e}\n")
+        for level, part in zip(sweep, share):
+            out.write(f" {level:.8e} {level:.8e} {level:.8e} {4e-6 * (1 - part):.6e} {level:.8e} "
+                      f"{4e-6 * part:.6e}\n")
     gains_sweep = sweep_gain if sweep_gain is not None else [90.0] * benches.SWEEP_POINTS
     with open(folder / "sweep_ac.txt", "w") as out:
-        for gain in gains_sweep:
-            loop = 10 ** (gain / 20)
-            fb = 1 / (1 + loop)
-            out.write(f" 1 {-loop * fb:.10e} 0 1 {fb:.10e} 0\n")
+        for gain, part in zip(gains_sweep, share):
+            if 0.05 < part < 0.95:
+                loop = 10 ** (gain / 20)
+                fb = 1 / (1 + loop)
+                out.write(f" 1 {-loop * fb:.10e} 0 1 {fb:.10e} 0\n")
 
 
-def test_run_takes_the_least_gain_over_levels_and_sweep(tmp_path):
+def compute(folder):
+    return benches.loop_compute(folder, {}, 3.3, vdd=1.8)
+
+
+def test_run_takes_the_least_gain_over_levels_and_hand_over(tmp_path):
     write_run(tmp_path, [80, 70, 80, 80, 80, 80, 80, 80, 80])
-    assert benches.loop_compute(tmp_path, {}, 3.3)["loop_gain_db"] == pytest.approx(70, abs=0.01)
+    assert compute(tmp_path)["loop_gain_db"] == pytest.approx(70, abs=0.01)
     sweep = [90.0] * benches.SWEEP_POINTS
     sweep[10] = 60.0
     write_run(tmp_path, [80] * 9, sweep_gain=sweep)
-    found = benches.loop_compute(tmp_path, {}, 3.3)
+    found = compute(tmp_path)
     assert found["loop_gain_db"] == pytest.approx(60, abs=0.01)
     assert found["handover_gain_db"] == pytest.approx(60, abs=0.01)
 
@@ -215,33 +222,67 @@ def test_run_takes_the_least_margin_in_either_order(tmp_path):
     seconds = [2e6] * 9
     seconds[2] = 1e6
     write_run(tmp_path, [80] * 9, margins_second=seconds)
-    low = benches.loop_compute(tmp_path, {}, 3.3)["phase_margin_deg"]
+    low = compute(tmp_path)["phase_margin_deg"]
     seconds = [1e6] + [2e6] * 8
     write_run(tmp_path, [80] * 9, margins_second=seconds)
-    assert benches.loop_compute(tmp_path, {}, 3.3)["phase_margin_deg"] == pytest.approx(low, abs=0.01)
+    assert compute(tmp_path)["phase_margin_deg"] == pytest.approx(low, abs=0.01)
     write_run(tmp_path, [80] * 9)
-    assert benches.loop_compute(tmp_path, {}, 3.3)["phase_margin_deg"] > low + 5
+    assert compute(tmp_path)["phase_margin_deg"] > low + 5
 
 
-def test_gain_outside_the_hand_over_is_not_the_hand_over_gain(tmp_path):
+def test_gain_outside_the_hand_over_comes_from_the_levels(tmp_path):
     sweep = [90.0] * benches.SWEEP_POINTS
     sweep[0] = 55.0
     write_run(tmp_path, [80] * 9, sweep_gain=sweep)
-    found = benches.loop_compute(tmp_path, {}, 3.3)
-    assert found["loop_gain_db"] == pytest.approx(55, abs=0.01)
+    found = compute(tmp_path)
+    assert found["loop_gain_db"] == pytest.approx(80, abs=0.01)
     assert found["handover_gain_db"] == pytest.approx(90, abs=0.01)
 
 
-@pytest.mark.parametrize("name", ["loop_op.txt", "loop_ac.txt", "sweep_op.txt", "sweep_ac.txt"])
+def test_hand_over_points_other_than_the_tails_fail(tmp_path):
+    write_run(tmp_path, [80] * 9)
+    lines = (tmp_path / "sweep_ac.txt").read_text().splitlines()
+    (tmp_path / "sweep_ac.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(FigureError, match="expected"):
+        compute(tmp_path)
+
+
+def test_sweep_off_its_levels_fails(tmp_path):
+    write_run(tmp_path, [80] * 9)
+    with pytest.raises(FigureError, match="10% to 90%"):
+        benches.loop_compute(tmp_path, {}, 3.3, vdd=1.62)
+
+
+def test_openings_that_disagree_fail(tmp_path):
+    write_run(tmp_path, [80] * 9)
+    lines = (tmp_path / "loop_ac.txt").read_text().splitlines()
+    changed = []
+    for line in lines:
+        words = line.split()
+        words[16] = f"{float(words[16]) * 1.3:.8e}"     # the closed copy's c, real part
+        changed.append(" ".join(words))
+    (tmp_path / "loop_ac.txt").write_text("\n".join(changed) + "\n")
+    with pytest.raises(FigureError, match="disagree"):
+        compute(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["loop_ac.txt", "sweep_op.txt", "sweep_ac.txt"])
 def test_missing_or_garbled_file_fails(tmp_path, name):
     write_run(tmp_path, [80] * 9)
     (tmp_path / name).unlink()
     with pytest.raises(FigureError, match="missing"):
-        benches.loop_compute(tmp_path, {}, 3.3)
+        compute(tmp_path)
     write_run(tmp_path, [80] * 9)
     with open(tmp_path / name, "a") as out:
         out.write(" 1 2 x\n")
     with pytest.raises(FigureError):
+        compute(tmp_path)
+
+
+def test_missing_vdd_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, [80] * 9)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(FigureError, match="SIGNOFF_VDD"):
         benches.loop_compute(tmp_path, {}, 3.3)
 
 
@@ -251,4 +292,4 @@ def test_levels_on_other_grids_fail(tmp_path):
     del lines[5]
     (tmp_path / "loop_ac.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(FigureError, match="not nine sweeps|another frequency grid"):
-        benches.loop_compute(tmp_path, {}, 3.3)
+        compute(tmp_path)
