@@ -59,7 +59,7 @@ in the Fix column are sections of the plan of the crosspoint tile.
    subtraction.", high, "Mirror gates clamped to their rail while OFF, idrv
    with four ON over four and nothing subtracted (2.4, 5).", "The tile is not
    built yet. The drive bench prints the vhv current of one OFF switch cell
-   (0.089 nA extracted at tt), and tests/test_off_current.py compares it on
+   (9.4 pA extracted at tt with gmin at 1e-15 S), and tests/test_off_current.py compares it on
    the schematic with the cell's vhv devices alone. The clamped sources pass
    14 fA each with gmin at 1e-15 S (*SKY130 driver*, section 4)."
    8, "A shorted level-shift diode opens the path, and a voiding state check

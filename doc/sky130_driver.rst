@@ -280,9 +280,9 @@ of it is the gmin of ngspice (1 pS) across the junctions. With gmin at
 88.7 pA at the same point and 9.4 pA with gmin at 1e-15 S. Magic extracts
 each finger as a device of its own (187 devices against 43), and each carries
 its own gmin, so the schematic with its fingers apart draws 89.1 pA. No well
-junction that the sign-off benches add reaches vhv. At tt and ff_cold the
-printed ioff_na is therefore almost all gmin (84.4 pA against 0.25 pA at
-ff_cold). At ss_hot the extracted cell draws 1.01 nA, and 0.61 nA in a run of
+junction that the sign-off benches add reaches vhv. At the bench's default
+gmin the OFF current at tt and ff_cold was almost all gmin (84.4 pA against
+0.25 pA at ff_cold), so the sign-off drive bench sets gmin to 1e-15 S. At ss_hot the extracted cell draws 1.01 nA, and 0.61 nA in a run of
 the sign-off deck with the S/D areas and perimeters of the extracted devices
 removed, so there the drawn junctions at 125 C make the difference. The test
 prints its figures with ``.venv/bin/python -m pytest tests/test_off_current.py
@@ -388,7 +388,7 @@ isolation_db        71.5    69.8    72.4     at least 50   met
 isolation_mid_db    43.4    40.6    45.6     at least 40   met
 bw_mhz              14981   12087   18159    at least 400  met
 idrv_ua             21.34   21.46   21.48    at most 50    met
-ioff_na             0.089   1.01    0.084    printed
+ioff_na             0.0094  0.93    0.00025  printed
 loop_gain_db        70.4    60.4    77.2     at least 50   met
 handover_gain_db    94.4    88.2    96.9     at least 50   met
 phase_margin_deg    63.2    67.8    57.7     at least 45   met
@@ -403,10 +403,10 @@ with almost no margin. The bandwidth is about half that of the T-switch with
 the ideal bench source. The likely cause is that the real driver no longer
 bootstraps the gate capacitance at every frequency, which no run has
 separated. idrv_ua agrees with the schematic drive bench of section 4 within
-1.3% at the three corners. The OFF current is
-1.0 nA at ss_hot against 0.59 nA on the schematic, and 0.089 against
-0.05 nA at tt. Section 4 gives the second simulation of the OFF current and
-the cause of the difference.
+1.3% at the three corners. The ioff_na row comes from the run of the
+commit that sets the drive bench's gmin to 1e-15 S. Section 4 gives the
+second simulation of the OFF current and the causes of its difference from
+the schematic.
 
 The H1 terms of section 2 were compared at tt with the extracted run. At the
 top level (1.62 V) the ron bench gives node a = 2.686 V, and grats size gives
@@ -457,6 +457,26 @@ At hv_hot V_LS falls only from 0.926 V to 0.920 V, and node a reaches 2.70 V.
 At ff_hot the stack's V_LS is 0.78 V and Ron is 77.3 ohm. The specification
 holds no Ron there, and the miss stands in the crossings row of
 ``signoff/pending``.
+
+The same configuration runs the loop bench of section 3 at the crossings.
+The figures below come from ``signoff run studies/sky130_crossings.toml
+--only spec`` on the commit that makes the loop bench faster.
+
+=======  ===========  ===========  ==========  =========  ==========
+Point    Least gain   Hand-over    Hand-over   Least PM   Largest
+         (dB)         gain (dB)    (V)         (deg)      f_u (MHz)
+=======  ===========  ===========  ==========  =========  ==========
+ff_hot   59.6         86.2         0.45-0.97   61.8       8.10
+hv_hot   66.8         86.2         0.54-1.78   68.4       8.70
+hv_cold  62.9         62.9         0.84-1.78   71.5       10.78
+ss_cold  72.5         95.2         0.81-1.17   80.0       10.76
+=======  ===========  ===========  ==========  =========  ==========
+
+Every crossing meets the three loop rows. At hv_hot and hv_cold, with vdd at
+1.98 V on a vhv of 3.00 V, the current of the PMOS pair's tail falls at the
+top of the range (from 3.9 uA to 1.9 uA at 90% of vdd at hv_cold), so the
+hand-over span reaches 90% of vdd and holds the least gain of hv_cold at that
+level.
 
 9. Random offset and V_LS spread
 ================================
@@ -572,7 +592,9 @@ The driver has no guard ring or turn-on boost yet, and its input comes from
 en, not from a latch. The follower's random offset and the V_LS spread
 are measured at tt only (section 9). In the schematic benches of sections 3 to 5 the junction
 capacitance of the wells takes the tt parameters at every corner, while the
-sign-off benches of section 7 use the kit's diodes on 0 V sources. H6 is checked at DC only. The behavioural
+sign-off benches of section 7 use the kit's diodes on 0 V sources. H6 is checked at DC only. The
+saturation margins of H2 are read from the models' Vdsat and have not been
+compared with a hand calculation. The behavioural
 capacitors of the well junctions stop a transient at its first step, so the
 transient benches need another form of them. With the kit's pw2dn diode in
 their place, the operating point at hv_cold settled with 7.3 uA through the
