@@ -212,7 +212,7 @@ sizes/sky130A.json.
    grats size prints H3 at every point. On the extracted switch cell the
    loop bench of signoff gives 60.4 dB at the least (ss_hot), 88.2 dB in
    the hand-over and 57.7 degrees of phase margin (ff_cold), and the fault
-   follower_compensation_open is run against the phase margin row. The ron bench on the extracted
+   follower_compensation_small is run against the phase margin row. The ron bench on the extracted
    switch cell with its own driver gives 0.56 to 1.78% flatness at the
    sign-off corners, and the crossing run (studies/sky130_crossings.toml)
    13.8% at hv_cold, where V_LS falls from 1.30 to 1.20 V at the top level

@@ -457,12 +457,20 @@ def handover_points(tail_p, tail_n):
         raise figures.FigureError(str(error)) from None
 
 
+# Near instability the closed cell peaks, and its error a decade below f_u no longer follows 1 / (1 + T). The
+# openings are compared only where both margins reach this; below it the margin row fails on its own.
+MARGIN_COMPARED_DEG = 30.0
+
+
 def level_disagreements(levels):
-    """Levels where the two openings, or the opened and the closed cell, disagree."""
+    """Levels where the two openings, or the opened and the closed cell, disagree; and the levels not compared."""
     from grats import driver_benches as schematic
 
-    found = []
+    found, skipped = [], []
     for k, one in enumerate(levels, 1):
+        if min(one["margin_deg"], one["tian_margin_deg"]) < MARGIN_COMPARED_DEG:
+            skipped.append(k)
+            continue
         checks = [("closed-loop error a decade below f_u (dB)", one["predicted_miss_db"], one["closed_miss_db"],
                    schematic.GAIN_AGREEMENT_DB, False),
                   ("phase margin", one["margin_deg"], one["tian_margin_deg"], schematic.MARGIN_AGREEMENT_DEG, False),
@@ -471,7 +479,7 @@ def level_disagreements(levels):
             difference = abs(opened - closed) / abs(closed) if relative else abs(opened - closed)
             if difference > tolerance:
                 found.append(f"level {k}: {what} {opened:.4g} opened, {closed:.4g} closed")
-    return found
+    return found, skipped
 
 
 def loop_compute(folder, parameters, vhv, vdd=None):
@@ -508,7 +516,10 @@ def loop_compute(folder, parameters, vhv, vdd=None):
               f"{one['margin_deg']:10.2f} {one['tian_margin_deg']:15.2f}")
     print(f"hand-over {sweep_mid[inside[0]]:.4f} to {sweep_mid[inside[-1]]:.4f} V at {len(inside)} levels; "
           f"least gain there {handover.min():.2f} dB")
-    disagreements = level_disagreements(levels)
+    disagreements, skipped = level_disagreements(levels)
+    if skipped:
+        print(f"openings not compared at level {', '.join(str(k) for k in skipped)}, where the phase margin is "
+              f"below {MARGIN_COMPARED_DEG:g} degrees")
     if disagreements:
         raise figures.FigureError("the openings disagree: " + "; ".join(disagreements))
     handover_gain = float(handover.min())

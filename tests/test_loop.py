@@ -293,3 +293,28 @@ def test_levels_on_other_grids_fail(tmp_path):
     (tmp_path / "loop_ac.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(FigureError, match="not nine sweeps|another frequency grid"):
         compute(tmp_path)
+
+
+def closed_copy_off_by(folder, factor):
+    lines = (folder / "loop_ac.txt").read_text().splitlines()
+    changed = []
+    for line in lines:
+        words = line.split()
+        words[16] = f"{float(words[16]) * factor:.8e}"
+        changed.append(" ".join(words))
+    (folder / "loop_ac.txt").write_text("\n".join(changed) + "\n")
+
+
+@pytest.mark.parametrize("second, compared", [(2.5e5, False), (3e5, True)])
+def test_openings_compared_only_with_margin(tmp_path, second, compared):
+    """A second pole at 250 kHz leaves 28.1 degrees, at 300 kHz 30.6."""
+    write_run(tmp_path, [80] * 9, margins_second=[second] * 9)
+    margin = benches.loop_level(np.logspace(0, 9, 181), ideal_columns(np.logspace(0, 9, 181),
+                                two_poles(np.logspace(0, 9, 181), second=second)))["margin_deg"]
+    assert (margin >= benches.MARGIN_COMPARED_DEG) == compared
+    closed_copy_off_by(tmp_path, 1.3)
+    if compared:
+        with pytest.raises(FigureError, match="disagree"):
+            compute(tmp_path)
+    else:
+        assert compute(tmp_path)["phase_margin_deg"] == pytest.approx(margin, abs=0.01)
