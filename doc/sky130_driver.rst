@@ -224,7 +224,10 @@ copy. Both decks use the KLU solver, because each operating point of the
 three copies otherwise takes about 25 s. The runner
 computes every figure again from the wrdata files and fails where the two
 computations or the two openings disagree, with the tolerances given above.
-The figures below come from ``signoff run signoff/sky130.toml`` on the
+The openings are compared only at levels where both phase margins reach
+30 degrees. Near instability the closed cell peaks and its error no longer
+follows 1/(1 + T), and such a level fails the 45 degree row by itself. The
+figures below come from ``signoff run signoff/sky130.toml`` on the
 commit that adds the bench.
 
 =======  ==========  =========  ===========  ==========  =========  ==========
