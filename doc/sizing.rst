@@ -212,3 +212,228 @@ the commit that adds the driver. The real I_LS source needs 0.212 V at
 125 C against the 0.20 V that this sizing budgets, and the H1 margin at
 ss_cold is 80 mV with the real follower's offset against the 23 mV above.
 
+
+8. Driver mismatch study
+========================
+
+The spread bench of the extracted switch cell gives a follower offset of
+3.57 mV and a V_LS spread of 6.73 mV (one sigma at 50% of vdd), against the
+0.99 mV and 2.17 mV that the mismatch row of section 4 leaves for them
+(*SKY130 driver*, section 9). This section records a study of the driver's
+device sizes and currents against both budgets, on the schematic. No size of
+``sizes/sky130A.json`` was changed.
+
+8.1 Method
+----------
+
+``.venv/bin/python studies/driver_mismatch.py`` applies each candidate to a
+copy of the committed sizes and writes that copy to its run folder
+(``build/driver_mismatch/NAME/sizes.json``). A candidate gives the NMOS and
+PMOS mirror units, the finger count of a mirror device, or a device its own
+W, L and fingers. I_LS stays 3 uA, so the I_LS source holds as many PMOS units
+as 3 uA needs. Every candidate gets the linearised sigmas of
+``benches/spread_run.py linear``: each of the 40 driver devices is drawn by
+one kit sigma alone at tt, and the changes are added as a root sum of
+squares. A candidate named after ``--check`` also gets, at the seven points
+of section 1, the headroom deck and H1 to H6 of grats size, the follower loop
+bench and the drive bench of *SKY130 driver* (sections 2 to 4). Every run is
+one ngspice thread, with at most three at once. ``--record`` merges the
+figures into ``studies/driver_mismatch.json``.
+
+The bars of the study are listed below. The phase margin bar holds the
+project's 45 degrees after the 7 to 13 degrees that the extracted cell loses
+against the schematic (*SKY130 driver*, section 3).
+
+===================================  ============================================
+Figure                               Bar
+===================================  ============================================
+offset sigma at 10, 50 and 90%       0.99 mV or less
+V_LS sigma at 10, 50 and 90%         2.17 mV or less
+H1 to H6                             as grats size checks them, H1 with 20 mV
+least loop gain, hand-over included  50 dB or more
+least phase margin                   58 degrees or more
+f_u                                  5 MHz or more, the least over the points
+                                     of each point's largest
+driver current per ON cell           35 uA or less
+===================================  ============================================
+
+8.2 Candidates
+--------------
+
+The candidates are listed below. Each changes the committed driver of
+*SKY130 driver* (section 1) as given. A mirror unit is one finger, and fixed
+W/L scales W and L by the same factor.
+
+==================  ===========================================================
+Candidate           Change
+==================  ===========================================================
+committed           none
+stage_x4            the ten devices of the input stage (pairs, PMOS diodes and
+                    mirrors, NMOS mirror) x4 in gate area at fixed W/L
+stage_x9            the same, x9
+pairs_big           pairs x9 (``Mpc``, ``Mpm`` 60/6 um) and x16 (``Mnc``,
+                    ``Mnm`` 40/4 um), mirrors as in mirrors_long
+tails_6u            pairs_big with both tails at 6 uA (``Mtp``, ``Mtn`` 6 units)
+mirrors_long        PMOS diodes and mirrors 2/4 um (their area, twice as long),
+                    ``Mn3``, ``Mn4`` 8/8 um
+bias_long_n         NMOS unit 2/16 um
+bias_long_n_big_p   NMOS unit 2/16 um, PMOS unit 32/8 um, ``Mbn1`` and ``Mbp0``
+                    3 units each
+bias                bias_long_n_big_p with ``Mtp`` and ``Mext`` kept at
+                    64/4 um
+bias_pmos_long      bias with the PMOS diodes and mirrors at 2/4 um
+bias_mirrors        bias_pmos_long with ``Mn3``, ``Mn4`` at 4/8 um
+bias_mirrors_pairs  bias_mirrors with the pairs x2.25 in area at fixed W/L and
+                    ``Mcomp``, ``Mcomq`` at 40/10 um
+==================  ===========================================================
+
+From bias_long_n_big_p on, ``Mbn1`` feeds 3 uA into ``Mbp0``, so the PMOS
+unit still carries 1 uA and ``Mils`` holds 3 units of 32/8 um. In bias and
+the candidates built on it, ``Mtp`` and ``Mext`` keep 64/4 um, whose W/L is
+that of 4 units of 32/8 um. This saves 1536 um2 of gate against
+bias_long_n_big_p.
+
+The linearised sigmas at tt are given below, with the change of the driver's
+gate area (1684 um2 committed) and the static vhv current by design, without
+ibias.
+
+==================  ======  ======  ======  ======  =======  =======
+Candidate           Offset  Offset  Offset  V_LS    Area     Current
+                    10%     50%     90%     50%     (um2)    (uA)
+                    (mV)    (mV)    (mV)    (mV)
+==================  ======  ======  ======  ======  =======  =======
+committed           3.25    3.37    3.44    6.33    0        20.0
+stage_x4            1.60    1.67    1.71    6.33    +588     20.0
+stage_x9            1.07    1.11    1.13    6.33    +1568    20.0
+pairs_big           1.28    1.42    1.37    6.33    +1004    20.0
+tails_6u            1.25    1.28    1.25    6.33    +1140    26.0
+mirrors_long        2.90    2.58    2.68    6.33    +64      20.0
+bias_long_n         3.25    3.28    3.46    2.85    +168     20.0
+bias_long_n_big_p   3.25    3.28    3.46    2.07    +3048    22.0
+bias                3.24    3.21    3.38    2.07    +1512    22.0
+bias_pmos_long      3.24    2.78    2.83    2.07    +1512    22.0
+bias_mirrors        2.94    2.53    2.65    2.07    +1512    22.0
+bias_mirrors_pairs  2.07    1.91    1.96    2.07    +1837    22.0
+==================  ======  ======  ======  ======  =======  =======
+
+8.3 Checks on the schematic
+---------------------------
+
+The candidates that were checked are given below. PM is the least phase
+margin over every level and point. f_u is the least over the points of each
+point's largest unity-gain frequency, the figure of *SKY130 driver*
+(section 3), and the lowest f_u over every level follows it. Gain is the
+least loop gain, and hand-over is the least gain inside the hand-over. Vsd is
+the compliance of the I_LS source over the points, and the H1 margin is that
+of ss_cold, where H1 binds. The current is the largest vhv current with
+ibias of the ON cell from the drive bench.
+
+==================  =====  =====  =====  =====  =====  ===========  ======  ======  =======
+Candidate           PM     f_u    f_u    Gain   Hand-  Vsd          H1      H2      Current
+                           low           over                margin  margin
+                    (deg)  (MHz)  (MHz)  (dB)   (dB)   (V)          (V)     (V)     (uA)
+==================  =====  =====  =====  =====  =====  ===========  ======  ======  =======
+committed           64.7   8.87   2.83   59.7   62.3   0.163-0.212  0.080   0.111   21.7
+stage_x4            39.7   6.93   2.62   64.6   74.2   0.163-0.212  0.080   0.135   21.5
+pairs_big           28.8   6.72   2.48   65.4   73.6   0.163-0.212  0.080   0.052   21.4
+bias                67.8   8.33   2.88   59.7   63.1   0.143-0.184  0.098   0.110   24.6
+bias_pmos_long      64.5   8.02   2.88   59.7   66.8   0.143-0.184  0.098   0.110   24.4
+bias_mirrors        60.1   7.58   0.05   6.1    67.2   0.143-0.184  0.097   -0.181  24.4
+==================  =====  =====  =====  =====  =====  ===========  ======  ======  =======
+
+stage_x4 and pairs_big also fail the loop bench's agreement of the opened
+and the closed loop, which grats size lists as a miss: pairs_big at every
+point, with phase margins up to 15 degrees apart, and stage_x4 at four
+points, mostly in the closed-loop error. bias_mirrors fails H2 at
+ff_hot, hv_hot and ss_hot, where the PMOS pair leaves saturation at the low
+levels and no pair serves them, because the 4/8 um NMOS mirror raises x1.
+H3 then fails at ff_hot and ss_hot, with 6.1 dB of loop gain and 107 mV of
+error at 10% of vdd at ff_hot.
+
+The loop bench itself, ``.venv/bin/python benches/driver_run.py loop --sizes
+build/driver_mismatch/bias_pmos_long/sizes.json``, gives the same figures for
+bias_pmos_long with no disagreement at any level and exit code 0: least gain
+59.7 dB at ff_hot, least phase margin 64.5 degrees at ff_cold and largest f_u
+8.02 to 11.86 MHz.
+
+8.4 Findings
+------------
+
+The follower offset falls with the square root of the input stage's gate
+area at fixed W/L (3.37, 1.67 and 1.11 mV at 50% of vdd for x1, x4 and x9),
+so 0.99 mV needs about x12. At x4 the least phase margin falls from 64.7 to
+39.7 degrees and the largest f_u at ff_hot from 8.87 to 6.93 MHz. The larger
+pairs with longer mirrors (pairs_big) reach 1.42 mV at 28.8 degrees. Which of
+the enlarged devices costs the margin was not separated. No candidate meets
+0.99 mV, and the two checked candidates under 2.5 mV lose 25 and 36 degrees.
+
+A longer mirror of the same area lowers its own term in proportion to its
+length, because its gm falls with its W/L while its Vth sigma stays. The
+PMOS diodes and mirrors at 2/4 um halve their terms (1.07 to 0.51 mV each at
+50%) for 3.3 degrees of margin (bias_pmos_long, 64.5 against 67.8 degrees
+of bias). The NMOS mirror cannot follow, because its gate voltage sets x1
+and so the PMOS pair's headroom at the bottom of the range (bias_mirrors).
+Raising both tails to 6 uA takes pairs_big from 1.42 to 1.28 mV for 6 uA
+more.
+
+The V_LS spread is set by the cell's bias mirror. The NMOS unit at 2/16 um
+(gm/Id lower, sigma Vth smaller) takes ``Mbn0`` and ``Mbn1`` from 4.0 mV each
+to 0.54 mV, which leaves 2.85 mV with ``Mbp0`` at 1.75 mV. The PMOS unit at
+32/8 um, with ``Mbp0`` fed 3 uA, brings ``Mbp0`` and ``Mils`` to 0.49 mV each
+and V_LS to 2.07 mV against 2.17 mV, of which the stack holds 1.85 mV. The
+longer PMOS unit at the same W/L also lowers the source's compliance from
+0.163 to 0.212 V to 0.143 to 0.184 V, so the H1 margin at ss_cold grows from
+80 to 98 mV. The source was therefore not moved toward weak inversion.
+
+8.5 Proposal
+------------
+
+bias_pmos_long is proposed. It meets the V_LS budget (2.07 mV), keeps every H
+inequality, 59.7 dB of loop gain, 64.5 degrees of phase margin and f_u of
+8.02 MHz or more, and draws 24.4 uA, for 1512 um2 more gate area and 2 uA
+more by design. Its sizes differ from the committed ones as listed below.
+
+======  ==============  ============  ============  =========
+Device  Model           Committed     Proposed      Current
+                        W/L (um), nf  W/L (um), nf  (uA)
+======  ==============  ============  ============  =========
+Mbn0    nfet_g5v0d10v5  2/2, 1        2/16, 1       1
+Mbn1    nfet_g5v0d10v5  2/2, 1        6/16, 3       3
+Mtn     nfet_g5v0d10v5  8/2, 4        8/16, 4       4
+Mbp0    pfet_g5v0d10v5  16/4, 1       96/8, 3       3
+Mils    pfet_g5v0d10v5  48/4, 3       96/8, 3       3
+Mdc     pfet_g5v0d10v5  4/2, 1        2/4, 1        up to 2
+Mdm     pfet_g5v0d10v5  4/2, 1        2/4, 1        up to 2
+Mfc     pfet_g5v0d10v5  4/2, 1        2/4, 1        up to 2
+Mfm     pfet_g5v0d10v5  4/2, 1        2/4, 1        up to 2
+======  ==============  ============  ============  =========
+
+It lowers the offset from 3.37 to 2.78 mV at 50% of vdd, but not at 10%
+(3.24 mV), where the PMOS pair and the NMOS mirror alone serve. The offset
+budget of 0.99 mV is not met by any candidate that keeps the loop's bars,
+so it needs a change beyond the sizes and currents of this follower, or a
+new split of the row's budget (section 4). The Monte Carlo spread bench on
+the extracted cell has not been run with these sizes.
+
+8.6 Commands
+------------
+
+The figures of this section come from the runs below, in this order, and
+``studies/driver_mismatch.json`` holds them. Each run merges its candidates
+into the record, and the last prints every candidate.
+
+1. ``.venv/bin/python studies/driver_mismatch.py --only
+   pairs_big,stage_x4,bias_long_n_big_p,committed,stage_x9,tails_6u,bias_long_n,mirrors_long
+   --check pairs_big,stage_x4 --record``
+2. ``.venv/bin/python studies/driver_mismatch.py --only bias_pmos_long
+   --check committed,bias_pmos_long --record``
+3. ``.venv/bin/python benches/driver_run.py loop --sizes
+   build/driver_mismatch/bias_pmos_long/sizes.json --out
+   build/driver_mismatch/bias_pmos_long/loop_bench``
+4. ``.venv/bin/python studies/driver_mismatch.py --only
+   bias,bias_mirrors,bias_mirrors_pairs --check bias,bias_mirrors --record``
+
+The first run was made before the script took ``--points`` and recorded the
+f_u column, and its two checks take that column from their points when the
+record is read. bias_mirrors_pairs was checked in an earlier run whose record
+was lost, so only its linearised sigmas are given here.
