@@ -212,7 +212,8 @@ sizes/sky130A.json.
    grats size prints H3 at every point. On the extracted switch cell the
    loop bench of signoff gives 60.4 dB at the least (ss_hot), 88.2 dB in
    the hand-over and 57.7 degrees of phase margin (ff_cold), and the fault
-   follower_compensation_small is run against the phase margin row. The ron bench on the extracted
+   follower_compensation_small is caught by the phase margin row (-29.9
+   to -31.1 degrees). The ron bench on the extracted
    switch cell with its own driver gives 0.56 to 1.78% flatness at the
    sign-off corners, and the crossing run (studies/sky130_crossings.toml)
    13.8% at hv_cold, where V_LS falls from 1.30 to 1.20 V at the top level
@@ -265,4 +266,10 @@ Parallel build repair      249 s      8
 grats size on SKY130       399 s      8
 Body-tied SKY130 T-switch  494 s      8
 Driver and switch cell     1078 s     8
+Loop and spread benches    2032 s     8
 =========================  =========  =====
+
+The loop and spread benches' run shared the machine with a study that ran
+three ngspice runs at once for part of its length. Its fault check took
+666 s, because the faults run each configuration on one core and the loop
+bench runs there at three corners, clean and planted.

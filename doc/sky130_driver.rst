@@ -424,6 +424,16 @@ listed in ``signoff/pending``: the body tie keeps the path flat at any fixed
 drive, so the flatness stays at 3.4% (tt), 3.9% (ss_hot) and 4.1% (ff_cold),
 under the 10% row. The design was not changed to catch it.
 
+The planted fault ``follower_compensation_small`` builds both compensation
+capacitors at a hundredth of their gate area (3/1 um in one finger) and runs
+the loop bench against the phase margin row. It is caught. The least margin
+falls to -30.6 degrees at tt, -29.9 at ss_hot and -31.1 at ff_cold, with f_u
+at 24 to 38 MHz, in the CI run of the commit that adds it. Two earlier forms
+of the fault were dropped, because their operating point at ff_cold fell to
+true gmin stepping and one level ran for more than ten minutes. One turned
+``Mzero`` off, which leaves node z floating. The other put every terminal of
+each capacitor on one net.
+
 8. Crossings
 ============
 
