@@ -439,7 +439,7 @@ def loop_level(frequency, columns):
         if unity is None:
             raise figures.FigureError(f"the {'Tian ' if name else ''}loop gain never crosses 0 dB")
         found[f"{name}unity_hz"] = unity
-        found[f"{name}margin_deg"] = 180 + interpolate(frequency, degrees(loop), unity)
+        found[f"{name or 'phase_'}margin_deg"] = 180 + interpolate(frequency, degrees(loop), unity)
     found["gain_db"] = float(figures.db(opened)[0])
     decade = found["unity_hz"] / 10
     found["closed_miss_db"] = interpolate(frequency, figures.db(1 - c_c / mid_c), decade)
@@ -460,26 +460,6 @@ def handover_points(tail_p, tail_n):
 # Near instability the closed cell peaks, and its error a decade below f_u no longer follows 1 / (1 + T). The
 # openings are compared only where both margins reach this; below it the margin row fails on its own.
 MARGIN_COMPARED_DEG = 30.0
-
-
-def level_disagreements(levels):
-    """Levels where the two openings, or the opened and the closed cell, disagree; and the levels not compared."""
-    from grats import driver_benches as schematic
-
-    found, skipped = [], []
-    for k, one in enumerate(levels, 1):
-        if min(one["margin_deg"], one["tian_margin_deg"]) < MARGIN_COMPARED_DEG:
-            skipped.append(k)
-            continue
-        checks = [("closed-loop error a decade below f_u (dB)", one["predicted_miss_db"], one["closed_miss_db"],
-                   schematic.GAIN_AGREEMENT_DB, False),
-                  ("phase margin", one["margin_deg"], one["tian_margin_deg"], schematic.MARGIN_AGREEMENT_DEG, False),
-                  ("unity-gain frequency", one["unity_hz"], one["tian_unity_hz"], schematic.UNITY_AGREEMENT, True)]
-        for what, opened, closed, tolerance, relative in checks:
-            difference = abs(opened - closed) / abs(closed) if relative else abs(opened - closed)
-            if difference > tolerance:
-                found.append(f"level {k}: {what} {opened:.4g} opened, {closed:.4g} closed")
-    return found, skipped
 
 
 def loop_compute(folder, parameters, vhv, vdd=None):
@@ -513,10 +493,12 @@ def loop_compute(folder, parameters, vhv, vdd=None):
     print("level (V)   loop gain (dB)   f_u (MHz)   PM (deg)   Tian PM (deg)")
     for k, one in enumerate(levels):
         print(f"{vdd * (k + 1) / 10:9.4f} {one['gain_db']:16.2f} {one['unity_hz'] / 1e6:11.3f} "
-              f"{one['margin_deg']:10.2f} {one['tian_margin_deg']:15.2f}")
+              f"{one['phase_margin_deg']:10.2f} {one['tian_margin_deg']:15.2f}")
     print(f"hand-over {sweep_mid[inside[0]]:.4f} to {sweep_mid[inside[-1]]:.4f} V at {len(inside)} levels; "
           f"least gain there {handover.min():.2f} dB")
-    disagreements, skipped = level_disagreements(levels)
+    from grats import driver_benches
+
+    disagreements, skipped = driver_benches.opening_disagreements(levels, MARGIN_COMPARED_DEG)
     if skipped:
         print(f"openings not compared at level {', '.join(str(k) for k in skipped)}, where the phase margin is "
               f"below {MARGIN_COMPARED_DEG:g} degrees")
@@ -525,7 +507,7 @@ def loop_compute(folder, parameters, vhv, vdd=None):
     handover_gain = float(handover.min())
     return {"loop_gain_db": min(min(one["gain_db"] for one in levels), handover_gain),
             "handover_gain_db": handover_gain,
-            "phase_margin_deg": min(min(one["margin_deg"], one["tian_margin_deg"]) for one in levels),
+            "phase_margin_deg": min(min(one["phase_margin_deg"], one["tian_margin_deg"]) for one in levels),
             "unity_max_hz": max(one["unity_hz"] for one in levels)}
 
 

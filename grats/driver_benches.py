@@ -153,24 +153,36 @@ def handover(series):
             if low < tail_p[k] / top_p < high or low < tail_n[k] / top_n < high]
 
 
+def opening_disagreements(levels, compared_from=None):
+    """Levels where the two openings, or the opened and the closed cell, disagree; and the levels not compared.
+
+    With compared_from, a level whose lesser phase margin falls below it is not compared.
+    """
+    found, skipped = [], []
+    for k, one in enumerate(levels, 1):
+        if compared_from is not None and min(one["phase_margin_deg"], one["tian_margin_deg"]) < compared_from:
+            skipped.append(k)
+            continue
+        checks = [("closed-loop error a decade below f_u (dB)", one["predicted_miss_db"], one["closed_miss_db"],
+                   GAIN_AGREEMENT_DB, False),
+                  ("phase margin", one["phase_margin_deg"], one["tian_margin_deg"], MARGIN_AGREEMENT_DEG, False),
+                  ("unity-gain frequency", one["unity_hz"], one["tian_unity_hz"], UNITY_AGREEMENT, True)]
+        for what, opened, closed, tolerance, relative in checks:
+            difference = abs(opened - closed) / abs(closed) if relative else abs(opened - closed)
+            if difference > tolerance:
+                found.append(f"level {k}: {what} {opened:.4g} opened, {closed:.4g} closed")
+    return found, skipped
+
+
 def loop_figures(series, limit_db):
     inside = handover(series)
     if not inside:
         raise BenchError("the fine sweep finds no level where an input pair hands over")
     gains = series["sweep_gain_db"]
     levels = series["sweep_level_v"]
-    disagreements = []
-    for k in range(9):
-        pairs = [("closed-loop error a decade below f_u (dB)", series["predicted_miss_db"][k],
-                  series["closed_miss_db"][k], GAIN_AGREEMENT_DB, False),
-                 ("phase margin", series["phase_margin_deg"][k], series["tian_margin_deg"][k],
-                  MARGIN_AGREEMENT_DEG, False),
-                 ("unity-gain frequency", series["unity_hz"][k], series["tian_unity_hz"][k], UNITY_AGREEMENT,
-                  True)]
-        for what, opened, closed, tolerance, relative in pairs:
-            difference = abs(opened - closed) / abs(closed) if relative else abs(opened - closed)
-            if difference > tolerance:
-                disagreements.append(f"level {k + 1}: {what} {opened:.4g} opened, {closed:.4g} closed")
+    names = ("phase_margin_deg", "tian_margin_deg", "unity_hz", "tian_unity_hz", "closed_miss_db",
+             "predicted_miss_db")
+    disagreements, _ = opening_disagreements([{name: series[name][k] for name in names} for k in range(9)])
     worst = min(range(len(gains)), key=lambda k: gains[k])
     handover_worst = min(inside, key=lambda k: gains[k])
     found = {

@@ -139,8 +139,8 @@ def test_level_against_hand_two_poles():
     unity, margin = hand_two_poles()
     assert found["gain_db"] == pytest.approx(80.0, abs=0.01)
     assert found["unity_hz"] == pytest.approx(unity, rel=0.01)
-    assert found["margin_deg"] == pytest.approx(margin, abs=0.5)
-    assert found["tian_margin_deg"] == pytest.approx(found["margin_deg"], abs=1e-6)
+    assert found["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert found["tian_margin_deg"] == pytest.approx(found["phase_margin_deg"], abs=1e-6)
     assert found["closed_miss_db"] == pytest.approx(found["predicted_miss_db"], abs=1e-6)
 
 
@@ -148,7 +148,7 @@ def test_second_pole_lower_gives_less_margin():
     frequency = np.logspace(0, 9, 181)
     near = benches.loop_level(frequency, ideal_columns(frequency, two_poles(frequency, second=1e6)))
     far = benches.loop_level(frequency, ideal_columns(frequency, two_poles(frequency, second=4e6)))
-    assert near["margin_deg"] < far["margin_deg"] - 10
+    assert near["phase_margin_deg"] < far["phase_margin_deg"] - 10
 
 
 def test_loop_that_never_crosses_fails():
@@ -207,15 +207,20 @@ def compute(folder):
     return benches.loop_compute(folder, {}, 3.3, vdd=1.8)
 
 
-def test_run_takes_the_least_gain_over_levels_and_hand_over(tmp_path):
+def test_run_takes_the_least_gain_over_the_levels(tmp_path):
     write_run(tmp_path, [80, 70, 80, 80, 80, 80, 80, 80, 80])
     assert compute(tmp_path)["loop_gain_db"] == pytest.approx(70, abs=0.01)
+
+
+@pytest.mark.parametrize("point, gain, least, handover", [(10, 60.0, 60.0, 60.0), (0, 55.0, 80.0, 90.0)])
+def test_sweep_gain_counts_only_in_the_hand_over(tmp_path, point, gain, least, handover):
+    """Point 10 lies in the hand-over and point 0 outside it, where the levels give the least gain."""
     sweep = [90.0] * benches.SWEEP_POINTS
-    sweep[10] = 60.0
+    sweep[point] = gain
     write_run(tmp_path, [80] * 9, sweep_gain=sweep)
     found = compute(tmp_path)
-    assert found["loop_gain_db"] == pytest.approx(60, abs=0.01)
-    assert found["handover_gain_db"] == pytest.approx(60, abs=0.01)
+    assert found["loop_gain_db"] == pytest.approx(least, abs=0.01)
+    assert found["handover_gain_db"] == pytest.approx(handover, abs=0.01)
 
 
 def test_run_takes_the_least_margin_in_either_order(tmp_path):
@@ -228,15 +233,6 @@ def test_run_takes_the_least_margin_in_either_order(tmp_path):
     assert compute(tmp_path)["phase_margin_deg"] == pytest.approx(low, abs=0.01)
     write_run(tmp_path, [80] * 9)
     assert compute(tmp_path)["phase_margin_deg"] > low + 5
-
-
-def test_gain_outside_the_hand_over_comes_from_the_levels(tmp_path):
-    sweep = [90.0] * benches.SWEEP_POINTS
-    sweep[0] = 55.0
-    write_run(tmp_path, [80] * 9, sweep_gain=sweep)
-    found = compute(tmp_path)
-    assert found["loop_gain_db"] == pytest.approx(80, abs=0.01)
-    assert found["handover_gain_db"] == pytest.approx(90, abs=0.01)
 
 
 def test_hand_over_points_other_than_the_tails_fail(tmp_path):
@@ -253,15 +249,20 @@ def test_sweep_off_its_levels_fails(tmp_path):
         benches.loop_compute(tmp_path, {}, 3.3, vdd=1.62)
 
 
-def test_openings_that_disagree_fail(tmp_path):
-    write_run(tmp_path, [80] * 9)
-    lines = (tmp_path / "loop_ac.txt").read_text().splitlines()
+def closed_copy_off_by(folder, factor):
+    """The closed copy's c, real part, scaled in every row."""
+    lines = (folder / "loop_ac.txt").read_text().splitlines()
     changed = []
     for line in lines:
         words = line.split()
-        words[16] = f"{float(words[16]) * 1.3:.8e}"     # the closed copy's c, real part
+        words[16] = f"{float(words[16]) * factor:.8e}"
         changed.append(" ".join(words))
-    (tmp_path / "loop_ac.txt").write_text("\n".join(changed) + "\n")
+    (folder / "loop_ac.txt").write_text("\n".join(changed) + "\n")
+
+
+def test_openings_that_disagree_fail(tmp_path):
+    write_run(tmp_path, [80] * 9)
+    closed_copy_off_by(tmp_path, 1.3)
     with pytest.raises(FigureError, match="disagree"):
         compute(tmp_path)
 
@@ -295,22 +296,12 @@ def test_levels_on_other_grids_fail(tmp_path):
         compute(tmp_path)
 
 
-def closed_copy_off_by(folder, factor):
-    lines = (folder / "loop_ac.txt").read_text().splitlines()
-    changed = []
-    for line in lines:
-        words = line.split()
-        words[16] = f"{float(words[16]) * factor:.8e}"
-        changed.append(" ".join(words))
-    (folder / "loop_ac.txt").write_text("\n".join(changed) + "\n")
-
-
 @pytest.mark.parametrize("second, compared", [(2.5e5, False), (3e5, True)])
 def test_openings_compared_only_with_margin(tmp_path, second, compared):
     """A second pole at 250 kHz leaves 28.1 degrees, at 300 kHz 30.6."""
     write_run(tmp_path, [80] * 9, margins_second=[second] * 9)
     margin = benches.loop_level(np.logspace(0, 9, 181), ideal_columns(np.logspace(0, 9, 181),
-                                two_poles(np.logspace(0, 9, 181), second=second)))["margin_deg"]
+                                two_poles(np.logspace(0, 9, 181), second=second)))["phase_margin_deg"]
     assert (margin >= benches.MARGIN_COMPARED_DEG) == compared
     closed_copy_off_by(tmp_path, 1.3)
     if compared:
