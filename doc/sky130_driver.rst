@@ -406,8 +406,9 @@ with almost no margin. The bandwidth is about half that of the T-switch with
 the ideal bench source. The likely cause is that the real driver no longer
 bootstraps the gate capacitance at every frequency, which no run has
 separated. idrv_ua agrees with the schematic drive bench of section 4 within
-1.3% at the three corners. The ioff_na row comes from the run of the
-commit that sets the drive bench's gmin to 1e-15 S. Section 4 gives the
+1.3% at the three corners. The ioff_na row comes from ``signoff run
+signoff/sky130.toml`` on the commit that makes the loop bench faster, whose
+drive bench runs at gmin 1e-15 S. Section 4 gives the
 second simulation of the OFF current and the causes of its difference from
 the schematic.
 
