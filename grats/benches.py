@@ -13,8 +13,7 @@ import numpy as np
 
 from grats import figures, kits, ngspice
 from grats.circuits import driver
-from grats.size import load_sizes
-from grats.size.equations import SizeError
+from grats.sizes_file import SizeError, load_sizes
 
 GENERATOR = "benches/run.py (grats.benches)"
 NAMES = {

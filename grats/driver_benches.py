@@ -12,6 +12,7 @@ from pathlib import Path
 
 from grats import kits, ngspice
 from grats.circuits import driver, tswitch
+from grats.sizes_file import load_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "benches/driver_run.py (grats.driver_benches)"
@@ -318,8 +319,6 @@ def bench_points(sizes, bench):
 
 def run(bench, kit_name, folder, sizes_path=None, points=None, jobs=JOBS):
     """Print the bench's tables; 0 when every point ran and its figures meet their limits."""
-    from grats.size import load_sizes
-
     try:
         kit = kits.load(kit_name)
         sizes = load_sizes(kit_name, sizes_path)

@@ -15,6 +15,7 @@ from pathlib import Path
 from grats import kits, ngspice
 from grats.circuits import driver
 from grats.driver_benches import wells_lines
+from grats.sizes_file import load_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "benches/spread_run.py (grats.spread)"
@@ -387,8 +388,6 @@ def main(argv=None):
             for figure in FIGURES:
                 print(f"{figure:14} sigma {data['sigma'][figure]:.4f} mV")
             return 0
-        from grats.size import load_sizes
-
         kit = kits.load("sky130A")
         result = linearised(kit, load_sizes("sky130A"), Path(args.out))
         print(table(result, read_record()))

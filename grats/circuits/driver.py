@@ -7,6 +7,7 @@ from grats import layout
 from grats.circuits import tswitch
 from grats.layout import grown, nm, route, union
 from grats.model import Box, Cell, Device, Instance, Net
+from grats.sizes_file import load_sizes
 
 PORTS = ["en", "mid", "drv1", "drv2", "vdd", "vhv", "vss", "ibias"]
 SWITCH_PORTS = ["row", "col", "en", "vdd", "vhv", "vss", "ibias"]
@@ -94,8 +95,6 @@ def ratings(kit):
 def driver_sizes(kit, sizes=None):
     """(device table, replica stack) from a sizes document, the committed file by default."""
     if sizes is None:
-        from grats.size import load_sizes
-
         sizes = load_sizes(kit.NAME)
         if sizes is None:
             raise DriverError(f"{kit.NAME} has no sizes/{kit.NAME}.json; run grats size first")

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from grats import layout
 from grats.layout import nm
 from grats.model import Box, Cell, Device, Net
+from grats.sizes_file import load_sizes
 
 PORTS = ["row", "col", "mid", "drv1", "drv2", "vss"]
 
@@ -31,8 +32,6 @@ KIT_SIZES = {
 
 def kit_sizes(kit):
     """The committed sizes of grats size, or the fixed sizes of a kit that it does not solve yet."""
-    from grats.size import load_sizes
-
     data = load_sizes(kit.NAME)
     if data is None:
         if kit.FAMILY not in KIT_SIZES:

@@ -16,10 +16,9 @@ from grats.fit.equations import REPLICA_KEYS, replica_vgs
 from grats.size import driver as driver_size
 from grats.size import equations as eq
 from grats.size import mismatch
-from grats.size.equations import SizeError
+from grats.size.equations import SizeError, well_geometry
+from grats.sizes_file import GENERATOR, ROOT, load_sizes, read_json  # noqa: F401
 
-ROOT = Path(__file__).resolve().parents[2]
-GENERATOR = "grats size (grats/size), generated file, do not edit"
 
 
 # ----------------------------------------------------------------------------
@@ -67,14 +66,6 @@ def load_kit(kit_name):
     return kit
 
 
-def read_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"no {what} file {path}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SizeError(f"{path} is not readable JSON ({error})") from None
 
 
 def read_limits(kit):
@@ -271,14 +262,6 @@ def solve_shunt(kit, fits, points, budget, series_width, iso_mid_db, frequency_h
             "length_um": kit.SWITCH_LENGTH_MIN, "needed_um": width, "worst": worst_name, "needed_by": needed}
 
 
-def well_geometry(kit, series):
-    """Drawn extent of the series row (row, mid, col, mid regions) grown to the isolated p-well's edge."""
-    regions = 2 * series["fingers"] + 1
-    length = regions * 0.36 + 2 * series["fingers"] * series["length_um"]
-    height = series["finger_um"] + 0.27 + 0.33
-    grow = 2 * kit.SIZE["well_overhead_um"]
-    x, y = length + grow, height + grow
-    return {"area_um2": x * y, "perimeter_um": 2 * (x + y)}
 
 
 # ----------------------------------------------------------------------------
@@ -451,15 +434,6 @@ def document(kit, spec, solved, checks, command):
             "driver": solved["driver"], "checks": checks}
 
 
-def load_sizes(kit_name, path=None):
-    """The committed sizes file of a kit, or None where the kit has none."""
-    path = Path(path) if path else ROOT / "sizes" / f"{kit_name}.json"
-    if not path.is_file():
-        return None
-    data = read_json(path, "sizes")
-    if data.get("generator") != GENERATOR or data.get("kit") != kit_name:
-        raise SizeError(f"{path} was not written by grats size for {kit_name}")
-    return data
 
 
 # ----------------------------------------------------------------------------

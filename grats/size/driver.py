@@ -6,7 +6,7 @@
 import math
 from pathlib import Path
 
-from grats.size.equations import SizeError
+from grats.size.equations import SizeError, well_geometry
 
 
 def mirror_entry(unit, count):
@@ -16,8 +16,6 @@ def mirror_entry(unit, count):
 
 def stack_well(kit, stack):
     """Isolated p-well of the stack: all its replicas in one row, grown as the series pair's well is."""
-    from grats.size import well_geometry
-
     row = {"fingers": stack["count"] * stack["fingers"], "length_um": stack["length_um"],
            "finger_um": stack["width_um"] / stack["fingers"]}
     return well_geometry(kit, row)

@@ -11,10 +11,7 @@ from scipy.interpolate import RectBivariateSpline
 
 from grats.fit.equations import junction_cap
 from grats.fit import stack_drop
-
-
-class SizeError(ValueError):
-    pass
+from grats.sizes_file import SizeError  # noqa: F401
 
 
 def worst(values, largest=True):
@@ -209,3 +206,17 @@ def on_bandwidth_hz(channel_ohm, c_bridge, c_mid, c_row, stop=50e9):
     k = below[0]
     fraction = (gain[0] - 3 - gain[k - 1]) / (gain[k] - gain[k - 1])
     return float(10 ** (math.log10(grid[k - 1]) + fraction * (math.log10(grid[k]) - math.log10(grid[k - 1]))))
+
+
+# ----------------------------------------------------------------------------
+# Isolated well of a row
+# ----------------------------------------------------------------------------
+
+def well_geometry(kit, series):
+    """Drawn extent of the series row (row, mid, col, mid regions) grown to the isolated p-well's edge."""
+    regions = 2 * series["fingers"] + 1
+    length = regions * 0.36 + 2 * series["fingers"] * series["length_um"]
+    height = series["finger_um"] + 0.27 + 0.33
+    grow = 2 * kit.SIZE["well_overhead_um"]
+    x, y = length + grow, height + grow
+    return {"area_um2": x * y, "perimeter_um": 2 * (x + y)}
