@@ -60,11 +60,8 @@ def read_wrdata(path, vectors, complex_values=False, rows=None):
 LEAK = 0.01
 
 
-def ron_figures(source, row, col, mid, drive, load=None):
-    """ron_max_ohm, flatness_pct and state_ok of one path over its levels.
-
-    With the load's voltage given, the current into the load must be within 1% of the source's.
-    """
+def path_ron(source, row, col, load=None):
+    """Ron of one path at each level; with the load's voltage given, its current must be the source's within 1%."""
     current = (source - row) / Z0
     if np.any(current <= 0):
         raise FigureError("no current flows from the source into the path")
@@ -76,6 +73,25 @@ def ron_figures(source, row, col, mid, drive, load=None):
     ron = (row - col) / current
     if np.any(ron <= 0):
         raise FigureError("a level gives no positive Ron")
+    return ron
+
+
+def pair_difference_pct(ron_a, ron_b):
+    """(Ron_a - Ron_b) over the pair's mean, percent, at each level."""
+    ron_a, ron_b = np.asarray(ron_a, dtype=float), np.asarray(ron_b, dtype=float)
+    if ron_a.shape != ron_b.shape or not ron_a.size:
+        raise FigureError("the two paths hold different numbers of levels")
+    if np.any(ron_a <= 0) or np.any(ron_b <= 0):
+        raise FigureError("a path gives no positive Ron")
+    return (ron_a - ron_b) / ((ron_a + ron_b) / 2) * 100
+
+
+def ron_figures(source, row, col, mid, drive, load=None):
+    """ron_max_ohm, flatness_pct and state_ok of one path over its levels.
+
+    With the load's voltage given, the current into the load must be within 1% of the source's.
+    """
+    ron = path_ron(source, row, col, load)
     return {"ron_max_ohm": float(ron.max()),
             "flatness_pct": float((ron.max() - ron.min()) / ron.min() * 100),
             "state_ok": float(np.all(drive - mid > 0.5))}
@@ -201,7 +217,10 @@ DECIBELS = 0.5
 EXACT = {"state_ok", "bw_lower_bound"}
 # a flat body-tied path leaves hundredths of a point, below the eight digits of wrdata
 # an offset near zero is the difference of two node voltages, each to 1e-5 mV in wrdata
-ABSOLUTE = {"flatness_pct": 0.01, "offset_10_mv": 1e-4, "offset_mv": 1e-4, "offset_90_mv": 1e-4}
+# a pair difference near zero rests on two Ron figures, each from mV differences of node voltages that wrdata
+# gives to 1e-8 V at the top level, so to about 5e-6 of itself
+ABSOLUTE = {"flatness_pct": 0.01, "offset_10_mv": 1e-4, "offset_mv": 1e-4, "offset_90_mv": 1e-4,
+            "pair_mismatch_10_pct": 2e-3, "pair_mismatch_pct": 2e-3, "pair_mismatch_90_pct": 2e-3}
 
 
 def disagreements(deck, script):
