@@ -266,21 +266,21 @@ def linearised(kit, sizes, folder, jobs=JOBS):
 VALUE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
-def sample_values(folder):
-    """Figures of every sample in a signoff run folder of the spread bench (spec/spread/tt_sample_N)."""
+def sample_values(folder, bench="spread", names=FIGURES, count=SAMPLES, corner="tt"):
+    """Figures of every sample of a bench in a signoff run folder (spec/BENCH/CORNER_sample_N)."""
     folder = Path(folder)
-    runs = sorted(folder.glob("spec/spread/tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(runs) != SAMPLES:
-        raise SpreadError(f"{folder} holds {len(runs)} samples of the spread bench, expected {SAMPLES}")
+    runs = sorted(folder.glob(f"spec/{bench}/{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(runs) != count:
+        raise SpreadError(f"{folder} holds {len(runs)} samples of the {bench} bench at {corner}, expected {count}")
     samples = []
     for run in runs:
         try:
             text = (run / "command.log").read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise SpreadError(f"cannot read {run}/command.log ({error.__class__.__name__})") from None
-        found = {match[1]: match[2] for match in VALUE.finditer(text) if match[1] in FIGURES}
+        found = {match[1]: match[2] for match in VALUE.finditer(text) if match[1] in names}
         try:
-            samples.append({figure: float(found[figure]) for figure in FIGURES})
+            samples.append({figure: float(found[figure]) for figure in names})
         except (KeyError, ValueError):
             raise SpreadError(f"{run}/command.log does not print every figure as a number") from None
     return samples
