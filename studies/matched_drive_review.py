@@ -153,18 +153,15 @@ def stack_name(stack):
 
 
 def denser_stacks(kit, committed):
-    """The committed stack, then the kit's grid at fewer fingers and the same I_LS, or more I_LS on the same fingers."""
+    """The committed stack, then the kit's grid at fewer fingers and the same I_LS, or more I_LS at the same width."""
     grid = kit.SIZE["replica"]
-    density = committed["i_ls_a"] / committed["width_um"]
     found = [dict(committed)]
     for fingers in grid["fingers"]:
-        for current in grid["currents_a"]:
-            same = fingers == committed["fingers"], math.isclose(current, committed["i_ls_a"])
-            if all(same) or not any(same):
-                continue
-            width = fingers * committed["finger_um"]
-            if current / width > density * (1 + 1e-9):
-                found.append(dict(committed, fingers=fingers, width_um=width, i_ls_a=current))
+        if fingers < committed["fingers"]:
+            found.append(dict(committed, fingers=fingers, width_um=fingers * committed["finger_um"]))
+    for current in grid["currents_a"]:
+        if current > committed["i_ls_a"] * (1 + 1e-9):
+            found.append(dict(committed, i_ls_a=current))
     return found
 
 

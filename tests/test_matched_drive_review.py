@@ -5,7 +5,6 @@
 
 import importlib.util
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -138,11 +137,26 @@ def test_denser_stacks_come_from_the_grid():
     stacks = review.denser_stacks(kit, committed)
     assert stacks[0] == committed
     density = committed["i_ls_a"] / committed["width_um"]
+    grid = kit.SIZE["replica"]
     for stack in stacks[1:]:
         assert stack["i_ls_a"] / stack["width_um"] > density
-        assert (stack["fingers"] == committed["fingers"]) != math.isclose(stack["i_ls_a"], committed["i_ls_a"])
-        assert stack["fingers"] in kit.SIZE["replica"]["fingers"]
-        assert stack["i_ls_a"] in kit.SIZE["replica"]["currents_a"]
+        if stack["i_ls_a"] == committed["i_ls_a"]:
+            assert stack["fingers"] in grid["fingers"] and stack["fingers"] < committed["fingers"]
+        else:
+            assert stack["i_ls_a"] in grid["currents_a"] and stack["width_um"] == committed["width_um"]
+    assert len(stacks) == 1 + sum(f < committed["fingers"] for f in grid["fingers"]) \
+        + sum(i > committed["i_ls_a"] for i in grid["currents_a"])
+
+
+def test_denser_stacks_off_the_grid():
+    # a stack of 21 fingers at 4 uA still gets both families
+    kit = kits.load("sky130A")
+    committed = dict(review.read_sizes()["replica"], fingers=21, width_um=105.0, i_ls_a=4e-6)
+    stacks = review.denser_stacks(kit, committed)
+    fewer = [stack for stack in stacks[1:] if stack["i_ls_a"] == 4e-6]
+    more = [stack for stack in stacks[1:] if stack["i_ls_a"] > 4e-6]
+    assert max(stack["fingers"] for stack in fewer) == 20
+    assert [(stack["i_ls_a"], stack["width_um"]) for stack in more] == [(5e-6, 105.0), (6e-6, 105.0)]
 
 
 # ----------------------------------------------------------------------------
