@@ -207,9 +207,9 @@ def stack_row(kit, fits, sizes, stack):
 
 def measured_h1_bound(sizes):
     """The H1 bound at slow and cold with the real source and follower of the committed driver."""
-    point = field(sizes, f"driver.headroom.{COLD}")
+    headroom = f"driver.headroom.{COLD}"
     vdd, vhv = number(sizes, f"points.{COLD}.vdd"), number(sizes, f"points.{COLD}.vhv")
-    return vhv - 0.9 * vdd - float(point["offset_top_v"]) - float(point["source_vsd_v"]) \
+    return vhv - 0.9 * vdd - number(sizes, f"{headroom}.offset_top_v") - number(sizes, f"{headroom}.source_vsd_v") \
         - number(sizes, "budget.h1_margin_v")
 
 
@@ -254,6 +254,9 @@ def stack_deck(kit, sizes, point_name, case):
         stack = case["stacks"][name]["stack"]
         nodes = [f"a{k}"] + [f"s{k}_{j}" for j in range(1, stack["count"])] + [f"c{k}"]
         lines += [f"* {name}", f"Vc{k} c{k} 0 {0.5 * vdd:g}", f"Ils{k} 0 a{k} {stack['i_ls_a']:g}"]
+        if stack["trim_ohm"] > 0:
+            nodes[-1] = f"t{k}"
+            lines.append(f"Rtrim{k} t{k} c{k} {stack['trim_ohm']:g}")
         for j in range(stack["count"]):
             lines.append(decks.device(kit, f"R{k}_{j}", f"{nodes[j]} {nodes[j]} {nodes[j + 1]} c{k}",
                                       stack["width_um"], stack["length_um"], stack["fingers"]))

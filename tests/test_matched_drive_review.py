@@ -159,6 +159,15 @@ def test_denser_stacks_off_the_grid():
     assert [(stack["i_ls_a"], stack["width_um"]) for stack in more] == [(5e-6, 105.0), (6e-6, 105.0)]
 
 
+def test_stack_deck_carries_a_trim():
+    kit = kits.load("sky130A")
+    sizes, fits = review.read_sizes(), review.read_fits()
+    sizes["replica"] = dict(sizes["replica"], trim_ohm=5e3)
+    deck = review.stack_deck(kit, sizes, "ss_cold", review.stack_case(kit, fits, sizes))
+    assert "Rtrim0 t0 c0 5000" in deck.splitlines()
+    assert any(line.startswith("XR0_1 s0_1 s0_1 t0 c0 ") for line in deck.splitlines())
+
+
 # ----------------------------------------------------------------------------
 # Missing or garbled input
 # ----------------------------------------------------------------------------
