@@ -43,6 +43,7 @@ rules: build
 
 signoff: build
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(BIN)/python benches/mc_run.py linear build/signoff/sky130 --out build/pair
 
 clean:
 	rm -rf build

@@ -53,6 +53,17 @@ def committed_entries(sizes):
     return {name: (entry["w_um"], entry["l_um"], entry["nf"]) for name, entry in sizes["driver"]["devices"].items()}
 
 
+# the bias chain before it was rebuilt of long devices, which the candidates of the first study change
+FIRST_CHAIN = {"units": {"hv_n": (2.0, 2.0), "hv_p": (16.0, 4.0)}, "mirrors": {"Mbn1": 1, "Mbp0": 1}}
+PMOS_TAILS = {"Mtp": (64.0, 4.0, 4), "Mext": (64.0, 4.0, 4)}
+
+
+def chain(unit_n, unit_p, count):
+    """An I_LS chain of the given units, Mbn1 and Mbp0 of count units, the PMOS tails kept at 64/4 um."""
+    return {"units": {"hv_n": unit_n, "hv_p": unit_p}, "mirrors": {"Mbn1": count, "Mbp0": count},
+            "devices": dict(PMOS_TAILS)}
+
+
 def candidates(sizes):
     """Each candidate: a line of what changes, device entries (W, L, fingers), bias units and mirror counts."""
     base = committed_entries(sizes)
@@ -68,8 +79,8 @@ def candidates(sizes):
     bias = {"units": {**long_n_unit, **big_p_unit}, "mirrors": {"Mbn1": 3, "Mbp0": 3},
             "devices": {"Mtp": base["Mtp"], "Mext": base["Mext"]}}
     larger_cc = {"Mcomp": (40.0, 10.0, 4), "Mcomq": (40.0, 10.0, 4)}
-    return {
-        "committed": {"change": "committed sizes"},
+    first = {
+        "committed_first": {"change": "the first bias chain (NMOS unit 2/2, PMOS unit 16/4 um)"},
         "stage_x4": {"change": "input stage gate area x4 at fixed W/L",
                      "devices": group(base, INPUT_STAGE, 2.0)},
         "stage_x9": {"change": "input stage gate area x9 at fixed W/L",
@@ -95,11 +106,30 @@ def candidates(sizes):
                                **bias, "devices": {**bias["devices"], **narrow_mirrors, **larger_cc,
                                                    **group(base, pairs, 1.5)}},
     }
+    for entry in first.values():
+        entry["units"] = {**FIRST_CHAIN["units"], **entry.get("units", {})}
+        entry["mirrors"] = {**FIRST_CHAIN["mirrors"], **entry.get("mirrors", {})}
+
+    # I_LS chains of long devices, the input stage as committed
+    chains = {
+        "committed": {"change": "committed sizes"},
+        "chain_bias": {"change": "NMOS unit 2/16 um, PMOS unit 32/8 um, Mbn1 and Mbp0 3 units",
+                       **chain((2.0, 16.0), (32.0, 8.0), 3)},
+        "chain_n20_p12": {"change": "NMOS unit 4/20 um, PMOS unit 48/12 um, Mbn1 and Mbp0 4 units",
+                          **chain((4.0, 20.0), (48.0, 12.0), 4)},
+        "chain_n20_p16": {"change": "NMOS unit 4/20 um, PMOS unit 64/16 um, Mbn1 and Mbp0 4 units",
+                          **chain((4.0, 20.0), (64.0, 16.0), 4)},
+        "chain_n2_20_p12": {"change": "NMOS unit 2/20 um, PMOS unit 48/12 um, Mbn1 and Mbp0 4 units",
+                            **chain((2.0, 20.0), (48.0, 12.0), 4)},
+    }
+    return {**first, **chains}
 
 
 def apply(kit, sizes, candidate):
     """A copy of the sizes with the candidate's driver devices and currents."""
     table = kit.SIZE["driver"]
+    if set(candidate) == {"change"}:
+        return copy.deepcopy(sizes)
     units = {**table["units"], **candidate.get("units", {})}
     mirrors = {name: (role, candidate.get("mirrors", {}).get(name, fingers))
                for name, (role, fingers) in table["mirrors"].items()}

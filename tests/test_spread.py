@@ -278,3 +278,88 @@ def test_linearised_run_draws_every_driver_device(linear, sky130, needs_ngspice)
     assert abs(linear["nominal"]["offset_mv"]) < 1.0
     stack = [linear["contributions"][name]["v_ls_mv"] for name in ("Mrep1", "Mrep2")]
     assert all(0.5 < abs(change) < 2.0 for change in stack)
+
+
+# ----------------------------------------------------------------------------
+# Monte Carlo of I_LS
+# ----------------------------------------------------------------------------
+
+def currents_with(sigma_pct, mean=4e-6, count=spread.I_LS_SAMPLES):
+    """Distinct currents whose sigma (n - 1) is exactly sigma_pct of their mean."""
+    draws = np.random.default_rng(3).normal(size=count)
+    draws = (draws - draws.mean()) / draws.std(ddof=1)
+    return [float(value) for value in mean * (1 + sigma_pct / 100 * draws)]
+
+
+@pytest.mark.parametrize("sigma_pct, missed", [(1.49, False), (1.501, True), (1.5, True), (0.8, False)])
+def test_current_sigma_just_past_the_limit_fails(sigma_pct, missed):
+    found = spread.current_sigma_pct(currents_with(sigma_pct))
+    assert found == pytest.approx(sigma_pct, rel=1e-9)
+    assert bool(spread.current_misses(found)) == missed
+
+
+@pytest.mark.parametrize("change", ["short", "long", "nan", "zero", "negative", "text", "repeated"])
+def test_garbled_current_samples_fail(change):
+    currents = currents_with(1.0)
+    if change == "short":
+        currents = currents[:-1]
+    elif change == "long":
+        currents = currents + [4e-6]
+    elif change == "repeated":
+        currents[7] = currents[3]
+    else:
+        currents[5] = {"nan": math.nan, "zero": 0.0, "negative": -4e-6, "text": "4e-6"}[change]
+    with pytest.raises(SpreadError):
+        spread.current_sigma_pct(currents)
+
+
+def test_current_sigma_that_is_not_a_number_is_a_miss():
+    assert spread.current_misses(math.nan) and spread.current_misses(math.inf)
+
+
+@pytest.mark.parametrize("log", ["", "i_ls_a = 4e-06\ni_ls_a = 4e-06\n", "i_ls_a = x\n", "i_ls_a = -4e-06\n",
+                                 "i_ls_a = 0\n", "i_ls_a = nan\n", "Error: no such vector\n"])
+def test_garbled_or_missing_current_run_fails(log):
+    assert spread.sample_current("i_ls_a = 4.0123e-06\n") == pytest.approx(4.0123e-6)
+    with pytest.raises(SpreadError):
+        spread.sample_current(log)
+
+
+def test_mismatch_header_from_a_missing_or_unlike_library_fails(tmp_path):
+    from types import SimpleNamespace
+
+    kit = SimpleNamespace(MODEL_LIB=str(tmp_path / "none.lib.spice"))
+    with pytest.raises(SpreadError):
+        spread.mismatch_header(kit, "tt", 1)
+    library = tmp_path / "plain.lib.spice"
+    library.write_text(".lib tt\n.include continuous/models_fet.spice\n.endl tt\n")
+    kit = SimpleNamespace(MODEL_LIB=str(library))
+    with pytest.raises(SpreadError, match="MC_MM_SWITCH"):
+        spread.mismatch_header(kit, "tt", 1)
+    with pytest.raises(SpreadError, match="section"):
+        spread.mismatch_header(kit, "ss", 1)
+
+
+def test_mismatch_header_switches_the_kit_mismatch_on(sky130):
+    lines = spread.mismatch_header(sky130, "tt", 12)
+    assert ".param MC_MM_SWITCH=1" in lines and ".param mismatch_factor=1" in lines
+    assert lines[-1] == ".option seed=12"
+    assert not any("MC_MM_SWITCH=0" in line for line in lines)
+    assert all(Path(line.split()[1]).is_absolute() for line in lines if line.startswith(".include"))
+
+
+@pytest.fixture(scope="module")
+def current_run(sky130, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("current")
+    return spread.current_monte_carlo(sky130, load_sizes("sky130A"), folder), folder
+
+
+def test_i_ls_sigma_under_its_limit(current_run, needs_ngspice):
+    found, folder = current_run
+    assert found["seeds"] == list(range(1, spread.I_LS_SAMPLES + 1))
+    deck = (folder / "sample_1" / "spread_current.sp").read_text()
+    assert ".param MC_MM_SWITCH=1" in deck and ".option seed=1" in deck
+    mean = sum(found["currents_a"]) / len(found["currents_a"])
+    print(f"\nI_LS mean {mean * 1e6:.4f} uA, sigma {found['sigma_pct']:.3f}% of 30 samples")
+    assert mean == pytest.approx(load_sizes("sky130A")["replica"]["i_ls_a"], rel=0.1)
+    assert spread.current_misses(found["sigma_pct"]) == []

@@ -156,9 +156,13 @@ DRIVER = {
     "loop_gain_min_db": 50.0,
     "source_fraction": 0.98,       # Vsd of the I_LS source where it gives this part of its current at 1 V
     "off_drv1_max_v": 0.01,
-    "units": {"hv_n": (2.0, 2.0), "hv_p": (16.0, 4.0)},
-    "mirrors": {"Mbn0": ("hv_n", 1), "Mbn1": ("hv_n", 1), "Mtn": ("hv_n", 4),
-                "Mbp0": ("hv_p", 1), "Mtp": ("hv_p", 4), "Mext": ("hv_p", 4)},
+    # long units so that the I_LS chain holds about 1% of sigma; the PMOS unit carries 1 uA and is drawn in
+    # two fingers of 24 um, because a 48 um finger puts its diffusion over 15 um from the n-well tap (LU.3)
+    "units": {"hv_n": (4.0, 20.0), "hv_p": (48.0, 12.0, 2)},
+    "mirrors": {"Mbn0": ("hv_n", 1), "Mbn1": ("hv_n", 4), "Mtn": ("hv_n", 4),
+                "Mbp0": ("hv_p", 4), "Mtp": ("hv_p", 4), "Mext": ("hv_p", 4)},
+    # PMOS tails kept at 64/4 um, the W/L of four units, so the follower's headroom stays as it was
+    "mirror_shapes": {"Mtp": (64.0, 4.0, 4), "Mext": (64.0, 4.0, 4)},
     "devices": {
         "Minvp":   (1.0, 0.15, 1),  "Minvn":   (0.5, 0.15, 1),
         "Mdrv2p":  (4.0, 0.15, 2),  "Mdrv2n":  (2.0, 0.15, 1),
@@ -191,17 +195,19 @@ SIZE = {
         "source_vsd_v":      {"cascoded": 0.30, "simple": 0.20},
         "h1_margin_v":       0.02,
         "h4_v":              1.98,
-        "stack_sigma_v":     2.5e-3,
-        "i_ls_source_v":     1.0e-3,
+        "stack_sigma_v":     1.70e-3,  # V_LS line of 1.9 mV less the I_LS chain
+        "i_ls_source_v":     0.85e-3,  # I_LS chain through the stack at 125 C
         "follower_v":        2.5e-3,
         "nominal_spread":    0.01,
-        "mid_margin_db":     6.0,
+        # the extracted switch cell holds mid 6.2 dB nearer its row than these equations at ss_hot (39.8 against
+        # 46.0 dB), where the driver's tracks add coupling to mid that the T-switch's wiring term leaves out
+        "mid_margin_db":     7.5,
     },
     # tile lines: seven pitches of 50 um on 3 um met3 at 0.047 ohm per square
     "lines": {"pitches": 7, "pitch_um": 50.0, "width_um": 3.0, "sheet_ohm": 0.047},
     "finger_um": 5.0,
     "shunt_vgs_from": "vdd",
-    "replica": {"counts": [1, 2, 3], "fingers": [2, 4, 6, 8, 10, 12, 16, 20, 24],
+    "replica": {"counts": [1, 2, 3], "fingers": [2, 4, 6, 8, 10, 12, 16, 20, 21, 24],
                 "currents_a": [2e-6, 2.5e-6, 3e-6, 4e-6, 5e-6, 6e-6], "trims_ohm": [0.0, 5e3, 10e3],
                 "trim_tolerance": 0.2},
     # row to mid wiring of the extracted T-switch (26.4 fF at 110 um) and the direct row to column coupling

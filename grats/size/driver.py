@@ -10,8 +10,9 @@ from grats.size.equations import SizeError, well_geometry
 
 
 def mirror_entry(unit, count):
-    width, length = unit
-    return {"w_um": round(width * count, 4), "l_um": length, "nf": count}
+    """count units of a mirror; a unit is (W, L) in one finger or (W, L, fingers)."""
+    width, length, fingers = (*unit, 1) if len(unit) == 2 else unit
+    return {"w_um": round(width * count, 4), "l_um": length, "nf": count * fingers}
 
 
 def stack_well(kit, stack):
@@ -21,21 +22,42 @@ def stack_well(kit, stack):
     return well_geometry(kit, row)
 
 
+def mirror_shape(name, unit, count, shape):
+    """A mirror device drawn at its own W, L and fingers; its W/L must stay that of count units."""
+    width, length, fingers = shape
+    if not math.isclose(width / length, count * unit[0] / unit[1], rel_tol=1e-6):
+        raise SizeError(f"{name} is drawn at W/L {width / length:g}, not the {count * unit[0] / unit[1]:g} "
+                        f"of {count} units of {unit[0]:g}/{unit[1]:g} um")
+    return {"w_um": width, "l_um": length, "nf": fingers}
+
+
+def unit_currents(table, ibias):
+    """Current of one NMOS and one PMOS unit: ibias in the NMOS diode, Mbn1's current in the PMOS diode."""
+    mirrors = table["mirrors"]
+    unit_n = ibias / mirrors["Mbn0"][1]
+    return {"hv_n": unit_n, "hv_p": unit_n * mirrors["Mbn1"][1] / mirrors["Mbp0"][1]}
+
+
 def solve_driver(kit, stack):
-    """Device table of the driver; the I_LS source is the reference mirror's unit repeated I_LS / ibias times."""
+    """Device table of the driver; the I_LS source is the PMOS unit repeated I_LS / (unit current) times."""
     table = kit.SIZE["driver"]
     ibias = table["ibias_a"]
-    ratio = stack["i_ls_a"] / ibias
+    unit = unit_currents(table, ibias)
+    ratio = stack["i_ls_a"] / unit["hv_p"]
     count = round(ratio)
     if count < 1 or not math.isclose(ratio, count, rel_tol=1e-6):
-        raise SizeError(f"I_LS {stack['i_ls_a'] * 1e6:g} uA is not a whole multiple of ibias {ibias * 1e6:g} uA")
+        raise SizeError(f"I_LS {stack['i_ls_a'] * 1e6:g} uA is not a whole number of PMOS units of "
+                        f"{unit['hv_p'] * 1e6:g} uA")
 
     devices = {name: {"w_um": w, "l_um": l, "nf": nf} for name, (w, l, nf) in table["devices"].items()}
+    shapes = table.get("mirror_shapes", {})
     for name, (role, fingers) in table["mirrors"].items():
-        devices[name] = mirror_entry(table["units"][role], fingers)
+        if name in shapes:
+            devices[name] = mirror_shape(name, table["units"][role], fingers, shapes[name])
+        else:
+            devices[name] = mirror_entry(table["units"][role], fingers)
     devices["Mils"] = mirror_entry(table["units"]["hv_p"], count)
 
-    unit = {"hv_n": ibias / table["mirrors"]["Mbn0"][1], "hv_p": ibias / table["mirrors"]["Mbp0"][1]}
     currents = {name: unit[role] * fingers for name, (role, fingers) in table["mirrors"].items()}
     currents["Mils"] = stack["i_ls_a"]
     return {"ibias_a": ibias, "loop_gain_min_db": table["loop_gain_min_db"], "devices": devices, "currents_a": currents, "stack_well": stack_well(kit, stack),

@@ -6,7 +6,7 @@ MACRO driver
   CLASS BLOCK ;
   FOREIGN driver ;
   ORIGIN 0 0 ;
-  SIZE 382.145 BY 40.800 ;
+  SIZE 736.645 BY 48.800 ;
   PIN en
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -16,20 +16,20 @@ MACRO driver
         RECT 7.545 5.545 9.095 5.715 ;
         RECT 14.140 5.545 15.690 5.715 ;
         RECT 17.550 5.545 19.610 5.715 ;
-        RECT 57.775 5.545 60.535 5.715 ;
+        RECT 62.875 5.545 65.635 5.715 ;
       LAYER met1 ;
         RECT 4.155 5.425 4.585 5.835 ;
         RECT 7.565 5.425 7.995 5.835 ;
         RECT 14.160 5.425 14.590 5.835 ;
         RECT 17.570 5.425 18.000 5.835 ;
-        RECT 57.795 5.425 58.225 5.835 ;
-        RECT 4.240 5.425 4.500 26.835 ;
-        RECT 7.650 5.425 7.910 26.835 ;
-        RECT 14.245 5.425 14.505 26.835 ;
-        RECT 17.655 5.425 17.915 26.835 ;
-        RECT 57.880 5.425 58.140 26.835 ;
+        RECT 62.895 5.425 63.325 5.835 ;
+        RECT 4.240 5.425 4.500 34.835 ;
+        RECT 7.650 5.425 7.910 34.835 ;
+        RECT 14.245 5.425 14.505 34.835 ;
+        RECT 17.655 5.425 17.915 34.835 ;
+        RECT 62.980 5.425 63.240 34.835 ;
       LAYER met2 ;
-        RECT 3.970 26.335 58.410 26.835 ;
+        RECT 3.970 34.335 63.510 34.835 ;
     END
   END en
   PIN mid
@@ -37,15 +37,15 @@ MACRO driver
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 103.015 5.545 106.775 5.715 ;
-        RECT 284.730 5.545 295.210 5.715 ;
+        RECT 277.195 5.545 280.955 5.715 ;
+        RECT 639.230 5.545 649.710 5.715 ;
       LAYER met1 ;
-        RECT 103.035 5.425 103.465 5.835 ;
-        RECT 284.750 5.425 285.180 5.835 ;
-        RECT 103.120 5.425 103.380 33.835 ;
-        RECT 284.835 5.425 285.095 33.835 ;
+        RECT 277.215 5.425 277.645 5.835 ;
+        RECT 639.250 5.425 639.680 5.835 ;
+        RECT 277.300 5.425 277.560 41.835 ;
+        RECT 639.335 5.425 639.595 41.835 ;
       LAYER met2 ;
-        RECT 102.850 33.335 285.365 33.835 ;
+        RECT 277.030 41.335 639.865 41.835 ;
     END
   END mid
   PIN drv1
@@ -53,13 +53,13 @@ MACRO driver
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 151.470 6.220 151.640 7.910 ;
-        RECT 377.645 6.200 377.815 9.930 ;
+        RECT 325.650 6.220 325.820 7.910 ;
+        RECT 732.145 6.200 732.315 9.930 ;
       LAYER met1 ;
-        RECT 151.425 6.220 151.685 37.835 ;
-        RECT 377.600 6.200 377.860 37.835 ;
+        RECT 325.605 6.220 325.865 45.835 ;
+        RECT 732.100 6.200 732.360 45.835 ;
       LAYER met2 ;
-        RECT 151.155 37.335 378.130 37.835 ;
+        RECT 325.335 45.335 732.630 45.835 ;
     END
   END drv1
   PIN drv2
@@ -70,10 +70,10 @@ MACRO driver
         RECT 9.190 6.220 9.360 7.910 ;
         RECT 19.195 6.220 19.365 7.910 ;
       LAYER met1 ;
-        RECT 9.145 6.220 9.405 27.835 ;
-        RECT 19.150 6.220 19.410 27.835 ;
+        RECT 9.145 6.220 9.405 35.835 ;
+        RECT 19.150 6.220 19.410 35.835 ;
       LAYER met2 ;
-        RECT 8.875 27.335 19.680 27.835 ;
+        RECT 8.875 35.335 19.680 35.835 ;
     END
   END drv2
   PIN vdd
@@ -88,20 +88,20 @@ MACRO driver
         RECT 13.205 8.750 20.905 8.920 ;
         RECT 13.285 4.610 13.455 8.920 ;
         RECT 20.655 4.610 20.825 8.920 ;
-        RECT 26.640 3.595 51.160 3.765 ;
-        RECT 26.640 12.765 51.160 12.935 ;
+        RECT 26.640 3.595 56.260 3.765 ;
+        RECT 26.640 12.765 56.260 12.935 ;
         RECT 26.720 3.595 26.890 12.935 ;
-        RECT 50.910 3.595 51.080 12.935 ;
+        RECT 56.010 3.595 56.180 12.935 ;
       LAYER met1 ;
         RECT 13.225 4.805 13.515 8.725 ;
         RECT 26.660 3.790 26.950 12.740 ;
-        RECT 15.230 6.230 15.490 28.835 ;
-        RECT 18.640 6.220 18.900 28.835 ;
-        RECT 19.660 6.220 19.920 28.835 ;
-        RECT 13.240 8.425 13.500 28.835 ;
-        RECT 26.675 12.440 26.935 28.835 ;
+        RECT 15.230 6.230 15.490 36.835 ;
+        RECT 18.640 6.220 18.900 36.835 ;
+        RECT 19.660 6.220 19.920 36.835 ;
+        RECT 13.240 8.425 13.500 36.835 ;
+        RECT 26.675 12.440 26.935 36.835 ;
       LAYER met2 ;
-        RECT 12.970 28.335 27.205 28.835 ;
+        RECT 12.970 36.335 27.205 36.835 ;
     END
   END vdd
   PIN vhv
@@ -109,50 +109,64 @@ MACRO driver
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 144.215 5.545 147.615 5.715 ;
-        RECT 168.985 6.230 169.155 6.900 ;
-        RECT 173.245 6.230 173.415 6.900 ;
-        RECT 177.505 6.080 177.675 22.050 ;
-        RECT 188.525 6.230 188.695 6.900 ;
-        RECT 192.285 6.080 192.455 22.050 ;
-        RECT 201.005 6.080 201.175 22.050 ;
-        RECT 209.725 6.080 209.895 22.050 ;
-        RECT 212.625 6.200 212.795 9.930 ;
-        RECT 217.885 6.200 218.055 9.930 ;
-        RECT 223.145 6.200 223.315 9.930 ;
-        RECT 228.405 6.200 228.575 9.930 ;
-        RECT 233.665 6.080 233.835 22.050 ;
-        RECT 242.385 6.080 242.555 22.050 ;
-        RECT 251.105 6.080 251.275 22.050 ;
-        RECT 254.005 6.080 254.175 22.050 ;
-        RECT 262.725 6.080 262.895 22.050 ;
-        RECT 166.915 4.610 268.285 4.780 ;
-        RECT 166.915 22.750 268.285 22.920 ;
-        RECT 166.995 4.610 167.165 22.920 ;
-        RECT 268.035 4.610 268.205 22.920 ;
+        RECT 318.395 5.545 321.795 5.715 ;
+        RECT 343.165 6.230 343.335 6.900 ;
+        RECT 347.425 6.230 347.595 6.900 ;
+        RECT 351.685 6.170 351.855 29.960 ;
+        RECT 376.405 6.170 376.575 29.960 ;
+        RECT 401.125 6.170 401.295 29.960 ;
+        RECT 425.845 6.170 426.015 29.960 ;
+        RECT 450.565 6.170 450.735 29.960 ;
+        RECT 457.225 6.230 457.395 6.900 ;
+        RECT 460.985 6.080 461.155 22.050 ;
+        RECT 469.705 6.080 469.875 22.050 ;
+        RECT 478.425 6.080 478.595 22.050 ;
+        RECT 481.325 6.200 481.495 9.930 ;
+        RECT 486.585 6.200 486.755 9.930 ;
+        RECT 491.845 6.200 492.015 9.930 ;
+        RECT 497.105 6.200 497.275 9.930 ;
+        RECT 502.365 6.080 502.535 22.050 ;
+        RECT 511.085 6.080 511.255 22.050 ;
+        RECT 519.805 6.080 519.975 22.050 ;
+        RECT 522.705 6.170 522.875 29.960 ;
+        RECT 547.425 6.170 547.595 29.960 ;
+        RECT 572.145 6.170 572.315 29.960 ;
+        RECT 596.865 6.170 597.035 29.960 ;
+        RECT 621.585 6.170 621.755 29.960 ;
+        RECT 341.095 4.610 622.785 4.780 ;
+        RECT 341.095 30.750 622.785 30.920 ;
+        RECT 341.175 4.610 341.345 30.920 ;
+        RECT 622.535 4.610 622.705 30.920 ;
       LAYER met1 ;
-        RECT 144.235 5.425 144.665 5.835 ;
-        RECT 166.935 4.805 167.225 22.725 ;
-        RECT 144.320 5.425 144.580 36.835 ;
-        RECT 168.940 6.230 169.200 36.835 ;
-        RECT 173.200 6.230 173.460 36.835 ;
-        RECT 177.460 6.080 177.720 36.835 ;
-        RECT 188.480 6.230 188.740 36.835 ;
-        RECT 192.240 6.080 192.500 36.835 ;
-        RECT 200.960 6.080 201.220 36.835 ;
-        RECT 209.680 6.080 209.940 36.835 ;
-        RECT 212.580 6.200 212.840 36.835 ;
-        RECT 217.840 6.200 218.100 36.835 ;
-        RECT 223.100 6.200 223.360 36.835 ;
-        RECT 228.360 6.200 228.620 36.835 ;
-        RECT 233.620 6.080 233.880 36.835 ;
-        RECT 242.340 6.080 242.600 36.835 ;
-        RECT 251.060 6.080 251.320 36.835 ;
-        RECT 253.960 6.080 254.220 36.835 ;
-        RECT 262.680 6.080 262.940 36.835 ;
-        RECT 166.950 22.425 167.210 36.835 ;
+        RECT 318.415 5.425 318.845 5.835 ;
+        RECT 341.115 4.805 341.405 30.725 ;
+        RECT 318.500 5.425 318.760 44.835 ;
+        RECT 343.120 6.230 343.380 44.835 ;
+        RECT 347.380 6.230 347.640 44.835 ;
+        RECT 351.640 6.170 351.900 44.835 ;
+        RECT 376.360 6.170 376.620 44.835 ;
+        RECT 401.080 6.170 401.340 44.835 ;
+        RECT 425.800 6.170 426.060 44.835 ;
+        RECT 450.520 6.170 450.780 44.835 ;
+        RECT 457.180 6.230 457.440 44.835 ;
+        RECT 460.940 6.080 461.200 44.835 ;
+        RECT 469.660 6.080 469.920 44.835 ;
+        RECT 478.380 6.080 478.640 44.835 ;
+        RECT 481.280 6.200 481.540 44.835 ;
+        RECT 486.540 6.200 486.800 44.835 ;
+        RECT 491.800 6.200 492.060 44.835 ;
+        RECT 497.060 6.200 497.320 44.835 ;
+        RECT 502.320 6.080 502.580 44.835 ;
+        RECT 511.040 6.080 511.300 44.835 ;
+        RECT 519.760 6.080 520.020 44.835 ;
+        RECT 522.660 6.170 522.920 44.835 ;
+        RECT 547.380 6.170 547.640 44.835 ;
+        RECT 572.100 6.170 572.360 44.835 ;
+        RECT 596.820 6.170 597.080 44.835 ;
+        RECT 621.540 6.170 621.800 44.835 ;
+        RECT 341.130 30.425 341.390 44.835 ;
       LAYER met2 ;
-        RECT 144.050 36.335 263.210 36.835 ;
+        RECT 318.230 44.335 622.070 44.835 ;
     END
   END vhv
   PIN vss
@@ -166,67 +180,71 @@ MACRO driver
         RECT 3.200 8.750 10.390 8.920 ;
         RECT 3.280 4.610 3.450 8.920 ;
         RECT 10.140 4.610 10.310 8.920 ;
-        RECT 58.910 6.220 59.080 7.910 ;
-        RECT 60.630 6.220 60.800 7.910 ;
-        RECT 63.530 6.220 63.700 7.910 ;
-        RECT 65.250 6.220 65.420 7.910 ;
-        RECT 68.150 6.220 68.320 7.910 ;
-        RECT 77.170 6.230 77.340 6.900 ;
-        RECT 80.930 6.220 81.100 7.910 ;
-        RECT 86.190 6.220 86.360 7.910 ;
-        RECT 90.910 6.220 91.080 7.910 ;
-        RECT 95.630 6.220 95.800 7.910 ;
-        RECT 109.770 6.200 109.940 9.930 ;
-        RECT 118.490 6.200 118.660 9.930 ;
-        RECT 121.390 6.200 121.560 9.930 ;
-        RECT 130.110 6.200 130.280 9.930 ;
-        RECT 133.010 6.140 133.180 15.990 ;
-        RECT 137.730 6.140 137.900 15.990 ;
-        RECT 142.450 6.140 142.620 15.990 ;
-        RECT 150.610 6.220 150.780 7.910 ;
-        RECT 154.370 6.230 154.540 6.900 ;
-        RECT 158.130 6.230 158.300 6.900 ;
-        RECT 161.890 6.230 162.060 6.900 ;
-        RECT 56.840 4.610 163.950 4.780 ;
-        RECT 56.840 16.750 163.950 16.920 ;
-        RECT 56.920 4.610 57.090 16.920 ;
-        RECT 163.700 4.610 163.870 16.920 ;
-        RECT 0.235 0.210 382.015 0.380 ;
-        RECT 0.235 40.420 382.015 40.590 ;
-        RECT 0.315 0.210 0.485 40.590 ;
-        RECT 381.765 0.210 381.935 40.590 ;
+        RECT 64.010 6.220 64.180 7.910 ;
+        RECT 65.730 6.220 65.900 7.910 ;
+        RECT 68.630 6.220 68.800 7.910 ;
+        RECT 70.350 6.220 70.520 7.910 ;
+        RECT 73.250 6.200 73.420 9.930 ;
+        RECT 100.270 6.230 100.440 6.900 ;
+        RECT 104.030 6.200 104.200 9.930 ;
+        RECT 144.750 6.200 144.920 9.930 ;
+        RECT 185.470 6.200 185.640 9.930 ;
+        RECT 188.370 6.200 188.540 9.930 ;
+        RECT 229.090 6.200 229.260 9.930 ;
+        RECT 269.810 6.200 269.980 9.930 ;
+        RECT 283.950 6.200 284.120 9.930 ;
+        RECT 292.670 6.200 292.840 9.930 ;
+        RECT 295.570 6.200 295.740 9.930 ;
+        RECT 304.290 6.200 304.460 9.930 ;
+        RECT 307.190 6.140 307.360 15.990 ;
+        RECT 311.910 6.140 312.080 15.990 ;
+        RECT 316.630 6.140 316.800 15.990 ;
+        RECT 324.790 6.220 324.960 7.910 ;
+        RECT 328.550 6.230 328.720 6.900 ;
+        RECT 332.310 6.230 332.480 6.900 ;
+        RECT 336.070 6.230 336.240 6.900 ;
+        RECT 61.940 4.610 338.130 4.780 ;
+        RECT 61.940 16.750 338.130 16.920 ;
+        RECT 62.020 4.610 62.190 16.920 ;
+        RECT 337.880 4.610 338.050 16.920 ;
+        RECT 0.235 0.210 736.515 0.380 ;
+        RECT 0.235 48.420 736.515 48.590 ;
+        RECT 0.315 0.210 0.485 48.590 ;
+        RECT 736.265 0.210 736.435 48.590 ;
       LAYER met1 ;
         RECT 3.220 4.805 3.510 8.725 ;
-        RECT 56.860 4.805 57.150 16.725 ;
-        RECT 5.225 6.150 5.485 24.835 ;
-        RECT 8.635 6.220 8.895 24.835 ;
-        RECT 58.865 6.220 59.125 24.835 ;
-        RECT 60.585 6.220 60.845 24.835 ;
-        RECT 63.485 6.220 63.745 24.835 ;
-        RECT 65.205 6.220 65.465 24.835 ;
-        RECT 68.105 6.220 68.365 24.835 ;
-        RECT 77.125 6.230 77.385 24.835 ;
-        RECT 80.885 6.220 81.145 24.835 ;
-        RECT 86.145 6.220 86.405 24.835 ;
-        RECT 90.865 6.220 91.125 24.835 ;
-        RECT 95.585 6.220 95.845 24.835 ;
-        RECT 109.725 6.200 109.985 24.835 ;
-        RECT 118.445 6.200 118.705 24.835 ;
-        RECT 121.345 6.200 121.605 24.835 ;
-        RECT 130.065 6.200 130.325 24.835 ;
-        RECT 132.965 6.140 133.225 24.835 ;
-        RECT 137.685 6.140 137.945 24.835 ;
-        RECT 142.405 6.140 142.665 24.835 ;
-        RECT 150.565 6.220 150.825 24.835 ;
-        RECT 154.325 6.230 154.585 24.835 ;
-        RECT 158.085 6.230 158.345 24.835 ;
-        RECT 161.845 6.230 162.105 24.835 ;
-        RECT 3.235 8.425 3.495 24.835 ;
-        RECT 56.875 16.425 57.135 24.835 ;
-        RECT 0.270 23.335 0.530 24.835 ;
-        RECT 0.255 0.405 0.545 40.395 ;
+        RECT 61.960 4.805 62.250 16.725 ;
+        RECT 5.225 6.150 5.485 32.835 ;
+        RECT 8.635 6.220 8.895 32.835 ;
+        RECT 63.965 6.220 64.225 32.835 ;
+        RECT 65.685 6.220 65.945 32.835 ;
+        RECT 68.585 6.220 68.845 32.835 ;
+        RECT 70.305 6.220 70.565 32.835 ;
+        RECT 73.205 6.200 73.465 32.835 ;
+        RECT 100.225 6.230 100.485 32.835 ;
+        RECT 103.985 6.200 104.245 32.835 ;
+        RECT 144.705 6.200 144.965 32.835 ;
+        RECT 185.425 6.200 185.685 32.835 ;
+        RECT 188.325 6.200 188.585 32.835 ;
+        RECT 229.045 6.200 229.305 32.835 ;
+        RECT 269.765 6.200 270.025 32.835 ;
+        RECT 283.905 6.200 284.165 32.835 ;
+        RECT 292.625 6.200 292.885 32.835 ;
+        RECT 295.525 6.200 295.785 32.835 ;
+        RECT 304.245 6.200 304.505 32.835 ;
+        RECT 307.145 6.140 307.405 32.835 ;
+        RECT 311.865 6.140 312.125 32.835 ;
+        RECT 316.585 6.140 316.845 32.835 ;
+        RECT 324.745 6.220 325.005 32.835 ;
+        RECT 328.505 6.230 328.765 32.835 ;
+        RECT 332.265 6.230 332.525 32.835 ;
+        RECT 336.025 6.230 336.285 32.835 ;
+        RECT 3.235 8.425 3.495 32.835 ;
+        RECT 61.975 16.425 62.235 32.835 ;
+        RECT 0.270 31.335 0.530 32.835 ;
+        RECT 0.255 0.405 0.545 48.395 ;
       LAYER met2 ;
-        RECT 0.000 24.335 162.375 24.835 ;
+        RECT 0.000 32.335 336.555 32.835 ;
     END
   END vss
   PIN ibias
@@ -234,16 +252,16 @@ MACRO driver
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 70.510 6.220 70.680 7.910 ;
-        RECT 67.015 5.545 70.415 5.715 ;
-        RECT 74.270 6.230 74.440 6.900 ;
+        RECT 93.610 6.200 93.780 9.930 ;
+        RECT 72.115 5.545 93.515 5.715 ;
+        RECT 97.370 6.230 97.540 6.900 ;
       LAYER met1 ;
-        RECT 67.035 5.425 67.465 5.835 ;
-        RECT 70.465 6.220 70.725 27.835 ;
-        RECT 67.120 5.425 67.380 27.835 ;
-        RECT 74.225 6.230 74.485 27.835 ;
+        RECT 72.135 5.425 72.565 5.835 ;
+        RECT 93.565 6.200 93.825 35.835 ;
+        RECT 72.220 5.425 72.480 35.835 ;
+        RECT 97.325 6.230 97.585 35.835 ;
       LAYER met2 ;
-        RECT 66.850 27.335 74.755 27.835 ;
+        RECT 71.950 35.335 97.855 35.835 ;
     END
   END ibias
   OBS
@@ -267,12 +285,12 @@ MACRO driver
       RECT 36.865 6.190 37.035 10.940 ;
       RECT 37.375 6.190 37.545 10.940 ;
       RECT 37.885 6.190 38.055 10.940 ;
-      RECT 28.590 5.545 37.790 5.715 ;
-      RECT 40.785 6.190 40.955 10.940 ;
-      RECT 41.295 6.190 41.465 10.940 ;
-      RECT 41.805 6.190 41.975 10.940 ;
-      RECT 42.315 6.190 42.485 10.940 ;
-      RECT 42.825 6.190 42.995 10.940 ;
+      RECT 38.395 6.190 38.565 10.940 ;
+      RECT 38.905 6.190 39.075 10.940 ;
+      RECT 39.415 6.190 39.585 10.940 ;
+      RECT 39.925 6.190 40.095 10.940 ;
+      RECT 40.435 6.190 40.605 10.940 ;
+      RECT 28.590 5.545 40.340 5.715 ;
       RECT 43.335 6.190 43.505 10.940 ;
       RECT 43.845 6.190 44.015 10.940 ;
       RECT 44.355 6.190 44.525 10.940 ;
@@ -285,303 +303,337 @@ MACRO driver
       RECT 47.925 6.190 48.095 10.940 ;
       RECT 48.435 6.190 48.605 10.940 ;
       RECT 48.945 6.190 49.115 10.940 ;
-      RECT 39.650 5.545 48.850 5.715 ;
-      RECT 27.655 4.610 50.145 4.780 ;
-      RECT 27.655 11.750 50.145 11.920 ;
+      RECT 49.455 6.190 49.625 10.940 ;
+      RECT 49.965 6.190 50.135 10.940 ;
+      RECT 50.475 6.190 50.645 10.940 ;
+      RECT 50.985 6.190 51.155 10.940 ;
+      RECT 51.495 6.190 51.665 10.940 ;
+      RECT 52.005 6.190 52.175 10.940 ;
+      RECT 52.515 6.190 52.685 10.940 ;
+      RECT 53.025 6.190 53.195 10.940 ;
+      RECT 53.535 6.190 53.705 10.940 ;
+      RECT 54.045 6.190 54.215 10.940 ;
+      RECT 42.200 5.545 53.950 5.715 ;
+      RECT 27.655 4.610 55.245 4.780 ;
+      RECT 27.655 11.750 55.245 11.920 ;
       RECT 27.735 4.610 27.905 11.920 ;
-      RECT 49.895 4.610 50.065 11.920 ;
-      RECT 40.785 10.770 40.955 11.920 ;
-      RECT 41.805 10.770 41.975 11.920 ;
-      RECT 42.825 10.770 42.995 11.920 ;
-      RECT 43.845 10.770 44.015 11.920 ;
-      RECT 44.865 10.770 45.035 11.920 ;
-      RECT 45.885 10.770 46.055 11.920 ;
-      RECT 46.905 10.770 47.075 11.920 ;
-      RECT 47.925 10.770 48.095 11.920 ;
-      RECT 48.945 10.770 49.115 11.920 ;
-      RECT 59.770 6.220 59.940 7.910 ;
-      RECT 64.390 6.220 64.560 7.910 ;
-      RECT 62.395 5.545 65.155 5.715 ;
-      RECT 73.410 6.230 73.580 6.900 ;
-      RECT 72.275 5.545 74.175 5.715 ;
-      RECT 78.030 6.230 78.200 6.900 ;
-      RECT 76.035 5.545 77.935 5.715 ;
-      RECT 83.290 6.220 83.460 7.910 ;
-      RECT 79.795 5.545 83.195 5.715 ;
-      RECT 88.550 6.220 88.720 7.910 ;
-      RECT 93.270 6.220 93.440 7.910 ;
-      RECT 85.055 5.545 95.535 5.715 ;
-      RECT 98.530 6.190 98.700 10.940 ;
-      RECT 99.890 6.190 100.060 10.940 ;
-      RECT 101.250 6.190 101.420 10.940 ;
-      RECT 97.395 5.545 101.155 5.715 ;
-      RECT 104.150 6.190 104.320 10.940 ;
-      RECT 105.510 6.190 105.680 10.940 ;
-      RECT 106.870 6.190 107.040 10.940 ;
-      RECT 114.130 6.200 114.300 9.930 ;
-      RECT 108.635 5.545 118.395 5.715 ;
-      RECT 125.750 6.200 125.920 9.930 ;
-      RECT 120.255 5.545 130.015 5.715 ;
-      RECT 135.370 6.140 135.540 15.990 ;
-      RECT 140.090 6.140 140.260 15.990 ;
-      RECT 131.875 5.545 142.355 5.715 ;
-      RECT 145.350 6.230 145.520 6.900 ;
-      RECT 147.710 6.230 147.880 6.900 ;
-      RECT 149.475 5.545 151.375 5.715 ;
-      RECT 155.230 6.230 155.400 6.900 ;
-      RECT 153.235 5.545 155.135 5.715 ;
-      RECT 158.990 6.230 159.160 6.900 ;
-      RECT 156.995 5.545 158.895 5.715 ;
-      RECT 162.750 6.230 162.920 6.900 ;
-      RECT 160.755 5.545 162.655 5.715 ;
-      RECT 170.345 6.230 170.515 6.900 ;
-      RECT 167.850 5.545 170.250 5.715 ;
-      RECT 174.605 6.230 174.775 6.900 ;
-      RECT 172.110 5.545 174.510 5.715 ;
-      RECT 181.865 6.080 182.035 22.050 ;
-      RECT 176.370 5.545 181.770 5.715 ;
-      RECT 184.765 6.230 184.935 6.900 ;
-      RECT 185.625 6.230 185.795 6.900 ;
-      RECT 183.630 5.545 185.530 5.715 ;
-      RECT 189.385 6.230 189.555 6.900 ;
-      RECT 187.390 5.545 189.290 5.715 ;
-      RECT 196.645 6.080 196.815 22.050 ;
-      RECT 205.365 6.080 205.535 22.050 ;
-      RECT 191.150 5.545 209.630 5.715 ;
-      RECT 214.985 6.200 215.155 9.930 ;
-      RECT 211.490 5.545 214.890 5.715 ;
-      RECT 220.245 6.200 220.415 9.930 ;
-      RECT 216.750 5.545 220.150 5.715 ;
-      RECT 225.505 6.200 225.675 9.930 ;
-      RECT 222.010 5.545 225.410 5.715 ;
-      RECT 230.765 6.200 230.935 9.930 ;
-      RECT 227.270 5.545 230.670 5.715 ;
-      RECT 238.025 6.080 238.195 22.050 ;
-      RECT 246.745 6.080 246.915 22.050 ;
-      RECT 232.530 5.545 251.010 5.715 ;
-      RECT 258.365 6.080 258.535 22.050 ;
-      RECT 267.085 6.080 267.255 22.050 ;
-      RECT 252.870 5.545 266.990 5.715 ;
-      RECT 273.525 6.190 273.695 10.940 ;
-      RECT 275.885 6.190 276.055 10.940 ;
-      RECT 278.245 6.190 278.415 10.940 ;
-      RECT 280.605 6.190 280.775 10.940 ;
-      RECT 282.965 6.190 283.135 10.940 ;
-      RECT 272.390 5.545 282.870 5.715 ;
-      RECT 285.865 6.190 286.035 10.940 ;
-      RECT 288.225 6.190 288.395 10.940 ;
-      RECT 290.585 6.190 290.755 10.940 ;
-      RECT 292.945 6.190 293.115 10.940 ;
-      RECT 295.305 6.190 295.475 10.940 ;
-      RECT 271.455 4.610 296.505 4.780 ;
-      RECT 271.455 11.750 296.505 11.920 ;
-      RECT 271.535 4.610 271.705 11.920 ;
-      RECT 296.255 4.610 296.425 11.920 ;
-      RECT 301.745 6.140 301.915 15.990 ;
-      RECT 312.105 6.140 312.275 15.990 ;
-      RECT 322.465 6.140 322.635 15.990 ;
-      RECT 332.825 6.140 332.995 15.990 ;
-      RECT 300.610 5.545 332.730 5.715 ;
-      RECT 299.675 4.610 334.025 4.780 ;
-      RECT 299.675 16.750 334.025 16.920 ;
-      RECT 299.755 4.610 299.925 16.920 ;
-      RECT 333.775 4.610 333.945 16.920 ;
-      RECT 339.265 6.140 339.435 15.990 ;
-      RECT 349.625 6.140 349.795 15.990 ;
-      RECT 359.985 6.140 360.155 15.990 ;
-      RECT 370.345 6.140 370.515 15.990 ;
-      RECT 338.130 5.545 370.250 5.715 ;
-      RECT 337.195 4.610 371.545 4.780 ;
-      RECT 337.195 16.750 371.545 16.920 ;
-      RECT 337.275 4.610 337.445 16.920 ;
-      RECT 371.295 4.610 371.465 16.920 ;
-      RECT 376.785 6.200 376.955 9.930 ;
-      RECT 375.650 5.545 377.550 5.715 ;
-      RECT 374.715 4.610 378.845 4.780 ;
-      RECT 374.715 10.750 378.845 10.920 ;
-      RECT 374.795 4.610 374.965 10.920 ;
-      RECT 378.595 4.610 378.765 10.920 ;
+      RECT 54.995 4.610 55.165 11.920 ;
+      RECT 43.335 10.770 43.505 11.920 ;
+      RECT 44.355 10.770 44.525 11.920 ;
+      RECT 45.375 10.770 45.545 11.920 ;
+      RECT 46.395 10.770 46.565 11.920 ;
+      RECT 47.415 10.770 47.585 11.920 ;
+      RECT 48.435 10.770 48.605 11.920 ;
+      RECT 49.455 10.770 49.625 11.920 ;
+      RECT 50.475 10.770 50.645 11.920 ;
+      RECT 51.495 10.770 51.665 11.920 ;
+      RECT 52.515 10.770 52.685 11.920 ;
+      RECT 53.535 10.770 53.705 11.920 ;
+      RECT 64.870 6.220 65.040 7.910 ;
+      RECT 69.490 6.220 69.660 7.910 ;
+      RECT 67.495 5.545 70.255 5.715 ;
+      RECT 96.510 6.230 96.680 6.900 ;
+      RECT 95.375 5.545 97.275 5.715 ;
+      RECT 101.130 6.230 101.300 6.900 ;
+      RECT 99.135 5.545 101.035 5.715 ;
+      RECT 124.390 6.200 124.560 9.930 ;
+      RECT 165.110 6.200 165.280 9.930 ;
+      RECT 102.895 5.545 185.375 5.715 ;
+      RECT 208.730 6.200 208.900 9.930 ;
+      RECT 249.450 6.200 249.620 9.930 ;
+      RECT 187.235 5.545 269.715 5.715 ;
+      RECT 272.710 6.190 272.880 10.940 ;
+      RECT 274.070 6.190 274.240 10.940 ;
+      RECT 275.430 6.190 275.600 10.940 ;
+      RECT 271.575 5.545 275.335 5.715 ;
+      RECT 278.330 6.190 278.500 10.940 ;
+      RECT 279.690 6.190 279.860 10.940 ;
+      RECT 281.050 6.190 281.220 10.940 ;
+      RECT 288.310 6.200 288.480 9.930 ;
+      RECT 282.815 5.545 292.575 5.715 ;
+      RECT 299.930 6.200 300.100 9.930 ;
+      RECT 294.435 5.545 304.195 5.715 ;
+      RECT 309.550 6.140 309.720 15.990 ;
+      RECT 314.270 6.140 314.440 15.990 ;
+      RECT 306.055 5.545 316.535 5.715 ;
+      RECT 319.530 6.230 319.700 6.900 ;
+      RECT 321.890 6.230 322.060 6.900 ;
+      RECT 323.655 5.545 325.555 5.715 ;
+      RECT 329.410 6.230 329.580 6.900 ;
+      RECT 327.415 5.545 329.315 5.715 ;
+      RECT 333.170 6.230 333.340 6.900 ;
+      RECT 331.175 5.545 333.075 5.715 ;
+      RECT 336.930 6.230 337.100 6.900 ;
+      RECT 334.935 5.545 336.835 5.715 ;
+      RECT 344.525 6.230 344.695 6.900 ;
+      RECT 342.030 5.545 344.430 5.715 ;
+      RECT 348.785 6.230 348.955 6.900 ;
+      RECT 346.290 5.545 348.690 5.715 ;
+      RECT 364.045 6.170 364.215 29.960 ;
+      RECT 388.765 6.170 388.935 29.960 ;
+      RECT 413.485 6.170 413.655 29.960 ;
+      RECT 438.205 6.170 438.375 29.960 ;
+      RECT 350.550 5.545 450.470 5.715 ;
+      RECT 453.465 6.230 453.635 6.900 ;
+      RECT 454.325 6.230 454.495 6.900 ;
+      RECT 452.330 5.545 454.230 5.715 ;
+      RECT 458.085 6.230 458.255 6.900 ;
+      RECT 456.090 5.545 457.990 5.715 ;
+      RECT 465.345 6.080 465.515 22.050 ;
+      RECT 474.065 6.080 474.235 22.050 ;
+      RECT 459.850 5.545 478.330 5.715 ;
+      RECT 483.685 6.200 483.855 9.930 ;
+      RECT 480.190 5.545 483.590 5.715 ;
+      RECT 488.945 6.200 489.115 9.930 ;
+      RECT 485.450 5.545 488.850 5.715 ;
+      RECT 494.205 6.200 494.375 9.930 ;
+      RECT 490.710 5.545 494.110 5.715 ;
+      RECT 499.465 6.200 499.635 9.930 ;
+      RECT 495.970 5.545 499.370 5.715 ;
+      RECT 506.725 6.080 506.895 22.050 ;
+      RECT 515.445 6.080 515.615 22.050 ;
+      RECT 501.230 5.545 519.710 5.715 ;
+      RECT 535.065 6.170 535.235 29.960 ;
+      RECT 559.785 6.170 559.955 29.960 ;
+      RECT 584.505 6.170 584.675 29.960 ;
+      RECT 609.225 6.170 609.395 29.960 ;
+      RECT 521.570 5.545 621.490 5.715 ;
+      RECT 628.025 6.190 628.195 10.940 ;
+      RECT 630.385 6.190 630.555 10.940 ;
+      RECT 632.745 6.190 632.915 10.940 ;
+      RECT 635.105 6.190 635.275 10.940 ;
+      RECT 637.465 6.190 637.635 10.940 ;
+      RECT 626.890 5.545 637.370 5.715 ;
+      RECT 640.365 6.190 640.535 10.940 ;
+      RECT 642.725 6.190 642.895 10.940 ;
+      RECT 645.085 6.190 645.255 10.940 ;
+      RECT 647.445 6.190 647.615 10.940 ;
+      RECT 649.805 6.190 649.975 10.940 ;
+      RECT 625.955 4.610 651.005 4.780 ;
+      RECT 625.955 11.750 651.005 11.920 ;
+      RECT 626.035 4.610 626.205 11.920 ;
+      RECT 650.755 4.610 650.925 11.920 ;
+      RECT 656.245 6.140 656.415 15.990 ;
+      RECT 666.605 6.140 666.775 15.990 ;
+      RECT 676.965 6.140 677.135 15.990 ;
+      RECT 687.325 6.140 687.495 15.990 ;
+      RECT 655.110 5.545 687.230 5.715 ;
+      RECT 654.175 4.610 688.525 4.780 ;
+      RECT 654.175 16.750 688.525 16.920 ;
+      RECT 654.255 4.610 654.425 16.920 ;
+      RECT 688.275 4.610 688.445 16.920 ;
+      RECT 693.765 6.140 693.935 15.990 ;
+      RECT 704.125 6.140 704.295 15.990 ;
+      RECT 714.485 6.140 714.655 15.990 ;
+      RECT 724.845 6.140 725.015 15.990 ;
+      RECT 692.630 5.545 724.750 5.715 ;
+      RECT 691.695 4.610 726.045 4.780 ;
+      RECT 691.695 16.750 726.045 16.920 ;
+      RECT 691.775 4.610 691.945 16.920 ;
+      RECT 725.795 4.610 725.965 16.920 ;
+      RECT 731.285 6.200 731.455 9.930 ;
+      RECT 730.150 5.545 732.050 5.715 ;
+      RECT 729.215 4.610 733.345 4.780 ;
+      RECT 729.215 10.750 733.345 10.920 ;
+      RECT 729.295 4.610 729.465 10.920 ;
+      RECT 733.095 4.610 733.265 10.920 ;
     LAYER met1 ;
       RECT 28.610 5.425 29.040 5.835 ;
-      RECT 39.670 5.425 40.100 5.835 ;
-      RECT 62.415 5.425 62.845 5.835 ;
-      RECT 72.295 5.425 72.725 5.835 ;
-      RECT 76.055 5.425 76.485 5.835 ;
-      RECT 79.815 5.425 80.245 5.835 ;
-      RECT 85.075 5.425 85.505 5.835 ;
-      RECT 97.415 5.425 97.845 5.835 ;
-      RECT 108.655 5.425 109.085 5.835 ;
-      RECT 120.275 5.425 120.705 5.835 ;
-      RECT 131.895 5.425 132.325 5.835 ;
-      RECT 149.495 5.425 149.925 5.835 ;
-      RECT 153.255 5.425 153.685 5.835 ;
-      RECT 157.015 5.425 157.445 5.835 ;
-      RECT 160.775 5.425 161.205 5.835 ;
-      RECT 167.870 5.425 168.300 5.835 ;
-      RECT 172.130 5.425 172.560 5.835 ;
-      RECT 176.390 5.425 176.820 5.835 ;
-      RECT 183.650 5.425 184.080 5.835 ;
-      RECT 187.410 5.425 187.840 5.835 ;
-      RECT 191.170 5.425 191.600 5.835 ;
-      RECT 211.510 5.425 211.940 5.835 ;
-      RECT 216.770 5.425 217.200 5.835 ;
-      RECT 222.030 5.425 222.460 5.835 ;
-      RECT 227.290 5.425 227.720 5.835 ;
-      RECT 232.550 5.425 232.980 5.835 ;
-      RECT 252.890 5.425 253.320 5.835 ;
-      RECT 272.410 5.425 272.840 5.835 ;
-      RECT 271.475 4.805 271.765 11.725 ;
-      RECT 300.630 5.425 301.060 5.835 ;
-      RECT 299.695 4.805 299.985 16.725 ;
-      RECT 338.150 5.425 338.580 5.835 ;
-      RECT 337.215 4.805 337.505 16.725 ;
-      RECT 375.670 5.425 376.100 5.835 ;
-      RECT 374.735 4.805 375.025 10.725 ;
-      RECT 5.735 6.150 5.995 25.835 ;
-      RECT 15.740 6.230 16.000 25.835 ;
-      RECT 29.680 6.190 29.940 27.835 ;
-      RECT 30.190 6.190 30.450 28.835 ;
-      RECT 30.700 6.190 30.960 27.835 ;
-      RECT 31.210 6.190 31.470 28.835 ;
-      RECT 31.720 6.190 31.980 27.835 ;
-      RECT 32.230 6.190 32.490 28.835 ;
-      RECT 32.740 6.190 33.000 27.835 ;
-      RECT 33.250 6.190 33.510 28.835 ;
-      RECT 33.760 6.190 34.020 27.835 ;
-      RECT 34.270 6.190 34.530 28.835 ;
-      RECT 34.780 6.190 35.040 27.835 ;
-      RECT 35.290 6.190 35.550 28.835 ;
-      RECT 35.800 6.190 36.060 27.835 ;
-      RECT 36.310 6.190 36.570 28.835 ;
-      RECT 36.820 6.190 37.080 27.835 ;
-      RECT 37.330 6.190 37.590 28.835 ;
-      RECT 37.840 6.190 38.100 27.835 ;
-      RECT 28.695 5.425 28.955 28.835 ;
-      RECT 40.740 6.190 41.000 29.835 ;
-      RECT 41.250 6.190 41.510 27.835 ;
-      RECT 41.760 6.190 42.020 29.835 ;
-      RECT 42.270 6.190 42.530 27.835 ;
-      RECT 42.780 6.190 43.040 29.835 ;
-      RECT 43.290 6.190 43.550 27.835 ;
-      RECT 43.800 6.190 44.060 29.835 ;
-      RECT 44.310 6.190 44.570 27.835 ;
-      RECT 44.820 6.190 45.080 29.835 ;
-      RECT 45.330 6.190 45.590 27.835 ;
-      RECT 45.840 6.190 46.100 29.835 ;
-      RECT 46.350 6.190 46.610 27.835 ;
-      RECT 46.860 6.190 47.120 29.835 ;
-      RECT 47.370 6.190 47.630 27.835 ;
-      RECT 47.880 6.190 48.140 29.835 ;
-      RECT 48.390 6.190 48.650 27.835 ;
-      RECT 48.900 6.190 49.160 29.835 ;
-      RECT 39.755 5.425 40.015 27.835 ;
-      RECT 59.725 6.220 59.985 26.835 ;
-      RECT 64.345 6.220 64.605 25.835 ;
-      RECT 62.500 5.425 62.760 25.835 ;
-      RECT 73.365 6.230 73.625 30.835 ;
-      RECT 72.380 5.425 72.640 25.835 ;
-      RECT 77.985 6.230 78.245 30.835 ;
-      RECT 76.140 5.425 76.400 26.835 ;
-      RECT 83.245 6.220 83.505 27.835 ;
-      RECT 79.900 5.425 80.160 30.835 ;
-      RECT 88.505 6.220 88.765 30.835 ;
-      RECT 93.225 6.220 93.485 30.835 ;
-      RECT 85.160 5.425 85.420 30.835 ;
-      RECT 98.485 6.190 98.745 30.835 ;
-      RECT 99.845 6.190 100.105 31.835 ;
-      RECT 101.205 6.190 101.465 30.835 ;
-      RECT 97.500 5.425 97.760 29.835 ;
-      RECT 104.105 6.190 104.365 30.835 ;
-      RECT 105.465 6.190 105.725 32.835 ;
-      RECT 106.825 6.190 107.085 30.835 ;
-      RECT 114.085 6.200 114.345 30.835 ;
-      RECT 108.740 5.425 109.000 30.835 ;
-      RECT 125.705 6.200 125.965 34.835 ;
-      RECT 120.360 5.425 120.620 30.835 ;
-      RECT 135.325 6.140 135.585 29.835 ;
-      RECT 140.045 6.140 140.305 29.835 ;
-      RECT 131.980 5.425 132.240 34.835 ;
-      RECT 145.305 6.230 145.565 35.835 ;
-      RECT 147.665 6.230 147.925 34.835 ;
-      RECT 149.580 5.425 149.840 26.835 ;
-      RECT 155.185 6.230 155.445 34.835 ;
-      RECT 153.340 5.425 153.600 26.835 ;
-      RECT 158.945 6.230 159.205 29.835 ;
-      RECT 157.100 5.425 157.360 26.835 ;
-      RECT 162.705 6.230 162.965 28.835 ;
-      RECT 160.860 5.425 161.120 26.835 ;
-      RECT 170.300 6.230 170.560 26.835 ;
-      RECT 167.955 5.425 168.215 25.835 ;
-      RECT 174.560 6.230 174.820 25.835 ;
-      RECT 172.215 5.425 172.475 26.835 ;
-      RECT 181.820 6.080 182.080 27.835 ;
-      RECT 176.475 5.425 176.735 27.835 ;
-      RECT 184.720 6.230 184.980 27.835 ;
-      RECT 185.580 6.230 185.840 24.835 ;
-      RECT 183.735 5.425 183.995 26.835 ;
-      RECT 189.340 6.230 189.600 24.835 ;
-      RECT 187.495 5.425 187.755 25.835 ;
-      RECT 196.600 6.080 196.860 25.835 ;
-      RECT 205.320 6.080 205.580 25.835 ;
-      RECT 191.255 5.425 191.515 24.835 ;
-      RECT 214.940 6.200 215.200 31.835 ;
-      RECT 211.595 5.425 211.855 31.835 ;
-      RECT 220.200 6.200 220.460 32.835 ;
-      RECT 216.855 5.425 217.115 32.835 ;
-      RECT 225.460 6.200 225.720 34.835 ;
-      RECT 222.115 5.425 222.375 31.835 ;
-      RECT 230.720 6.200 230.980 30.835 ;
-      RECT 227.375 5.425 227.635 32.835 ;
-      RECT 237.980 6.080 238.240 29.835 ;
-      RECT 246.700 6.080 246.960 29.835 ;
-      RECT 232.635 5.425 232.895 24.835 ;
-      RECT 258.320 6.080 258.580 28.835 ;
-      RECT 267.040 6.080 267.300 28.835 ;
-      RECT 252.975 5.425 253.235 24.835 ;
-      RECT 273.480 6.190 273.740 25.835 ;
-      RECT 275.840 6.190 276.100 30.835 ;
-      RECT 278.200 6.190 278.460 25.835 ;
-      RECT 280.560 6.190 280.820 30.835 ;
-      RECT 282.920 6.190 283.180 25.835 ;
-      RECT 272.495 5.425 272.755 29.835 ;
-      RECT 285.820 6.190 286.080 25.835 ;
-      RECT 288.180 6.190 288.440 34.835 ;
-      RECT 290.540 6.190 290.800 25.835 ;
-      RECT 292.900 6.190 293.160 34.835 ;
-      RECT 295.260 6.190 295.520 25.835 ;
-      RECT 301.700 6.140 301.960 29.835 ;
-      RECT 312.060 6.140 312.320 29.835 ;
-      RECT 322.420 6.140 322.680 29.835 ;
-      RECT 332.780 6.140 333.040 29.835 ;
-      RECT 300.715 5.425 300.975 35.835 ;
-      RECT 339.220 6.140 339.480 35.835 ;
-      RECT 349.580 6.140 349.840 35.835 ;
-      RECT 359.940 6.140 360.200 35.835 ;
-      RECT 370.300 6.140 370.560 35.835 ;
-      RECT 338.235 5.425 338.495 29.835 ;
-      RECT 376.740 6.200 377.000 28.835 ;
-      RECT 375.755 5.425 376.015 26.835 ;
-      RECT 271.490 11.425 271.750 25.835 ;
-      RECT 299.710 16.425 299.970 29.835 ;
-      RECT 337.230 16.425 337.490 35.835 ;
-      RECT 374.750 10.425 375.010 28.835 ;
+      RECT 42.220 5.425 42.650 5.835 ;
+      RECT 67.515 5.425 67.945 5.835 ;
+      RECT 95.395 5.425 95.825 5.835 ;
+      RECT 99.155 5.425 99.585 5.835 ;
+      RECT 102.915 5.425 103.345 5.835 ;
+      RECT 187.255 5.425 187.685 5.835 ;
+      RECT 271.595 5.425 272.025 5.835 ;
+      RECT 282.835 5.425 283.265 5.835 ;
+      RECT 294.455 5.425 294.885 5.835 ;
+      RECT 306.075 5.425 306.505 5.835 ;
+      RECT 323.675 5.425 324.105 5.835 ;
+      RECT 327.435 5.425 327.865 5.835 ;
+      RECT 331.195 5.425 331.625 5.835 ;
+      RECT 334.955 5.425 335.385 5.835 ;
+      RECT 342.050 5.425 342.480 5.835 ;
+      RECT 346.310 5.425 346.740 5.835 ;
+      RECT 350.570 5.425 351.000 5.835 ;
+      RECT 452.350 5.425 452.780 5.835 ;
+      RECT 456.110 5.425 456.540 5.835 ;
+      RECT 459.870 5.425 460.300 5.835 ;
+      RECT 480.210 5.425 480.640 5.835 ;
+      RECT 485.470 5.425 485.900 5.835 ;
+      RECT 490.730 5.425 491.160 5.835 ;
+      RECT 495.990 5.425 496.420 5.835 ;
+      RECT 501.250 5.425 501.680 5.835 ;
+      RECT 521.590 5.425 522.020 5.835 ;
+      RECT 626.910 5.425 627.340 5.835 ;
+      RECT 625.975 4.805 626.265 11.725 ;
+      RECT 655.130 5.425 655.560 5.835 ;
+      RECT 654.195 4.805 654.485 16.725 ;
+      RECT 692.650 5.425 693.080 5.835 ;
+      RECT 691.715 4.805 692.005 16.725 ;
+      RECT 730.170 5.425 730.600 5.835 ;
+      RECT 729.235 4.805 729.525 10.725 ;
+      RECT 5.735 6.150 5.995 33.835 ;
+      RECT 15.740 6.230 16.000 33.835 ;
+      RECT 29.680 6.190 29.940 35.835 ;
+      RECT 30.190 6.190 30.450 36.835 ;
+      RECT 30.700 6.190 30.960 35.835 ;
+      RECT 31.210 6.190 31.470 36.835 ;
+      RECT 31.720 6.190 31.980 35.835 ;
+      RECT 32.230 6.190 32.490 36.835 ;
+      RECT 32.740 6.190 33.000 35.835 ;
+      RECT 33.250 6.190 33.510 36.835 ;
+      RECT 33.760 6.190 34.020 35.835 ;
+      RECT 34.270 6.190 34.530 36.835 ;
+      RECT 34.780 6.190 35.040 35.835 ;
+      RECT 35.290 6.190 35.550 36.835 ;
+      RECT 35.800 6.190 36.060 35.835 ;
+      RECT 36.310 6.190 36.570 36.835 ;
+      RECT 36.820 6.190 37.080 35.835 ;
+      RECT 37.330 6.190 37.590 36.835 ;
+      RECT 37.840 6.190 38.100 35.835 ;
+      RECT 38.350 6.190 38.610 36.835 ;
+      RECT 38.860 6.190 39.120 35.835 ;
+      RECT 39.370 6.190 39.630 36.835 ;
+      RECT 39.880 6.190 40.140 35.835 ;
+      RECT 40.390 6.190 40.650 36.835 ;
+      RECT 28.695 5.425 28.955 36.835 ;
+      RECT 43.290 6.190 43.550 37.835 ;
+      RECT 43.800 6.190 44.060 35.835 ;
+      RECT 44.310 6.190 44.570 37.835 ;
+      RECT 44.820 6.190 45.080 35.835 ;
+      RECT 45.330 6.190 45.590 37.835 ;
+      RECT 45.840 6.190 46.100 35.835 ;
+      RECT 46.350 6.190 46.610 37.835 ;
+      RECT 46.860 6.190 47.120 35.835 ;
+      RECT 47.370 6.190 47.630 37.835 ;
+      RECT 47.880 6.190 48.140 35.835 ;
+      RECT 48.390 6.190 48.650 37.835 ;
+      RECT 48.900 6.190 49.160 35.835 ;
+      RECT 49.410 6.190 49.670 37.835 ;
+      RECT 49.920 6.190 50.180 35.835 ;
+      RECT 50.430 6.190 50.690 37.835 ;
+      RECT 50.940 6.190 51.200 35.835 ;
+      RECT 51.450 6.190 51.710 37.835 ;
+      RECT 51.960 6.190 52.220 35.835 ;
+      RECT 52.470 6.190 52.730 37.835 ;
+      RECT 52.980 6.190 53.240 35.835 ;
+      RECT 53.490 6.190 53.750 37.835 ;
+      RECT 54.000 6.190 54.260 35.835 ;
+      RECT 42.305 5.425 42.565 35.835 ;
+      RECT 64.825 6.220 65.085 34.835 ;
+      RECT 69.445 6.220 69.705 33.835 ;
+      RECT 67.600 5.425 67.860 33.835 ;
+      RECT 96.465 6.230 96.725 38.835 ;
+      RECT 95.480 5.425 95.740 33.835 ;
+      RECT 101.085 6.230 101.345 38.835 ;
+      RECT 99.240 5.425 99.500 34.835 ;
+      RECT 124.345 6.200 124.605 35.835 ;
+      RECT 165.065 6.200 165.325 35.835 ;
+      RECT 103.000 5.425 103.260 38.835 ;
+      RECT 208.685 6.200 208.945 38.835 ;
+      RECT 249.405 6.200 249.665 38.835 ;
+      RECT 187.340 5.425 187.600 38.835 ;
+      RECT 272.665 6.190 272.925 38.835 ;
+      RECT 274.025 6.190 274.285 39.835 ;
+      RECT 275.385 6.190 275.645 38.835 ;
+      RECT 271.680 5.425 271.940 37.835 ;
+      RECT 278.285 6.190 278.545 38.835 ;
+      RECT 279.645 6.190 279.905 40.835 ;
+      RECT 281.005 6.190 281.265 38.835 ;
+      RECT 288.265 6.200 288.525 38.835 ;
+      RECT 282.920 5.425 283.180 38.835 ;
+      RECT 299.885 6.200 300.145 42.835 ;
+      RECT 294.540 5.425 294.800 38.835 ;
+      RECT 309.505 6.140 309.765 37.835 ;
+      RECT 314.225 6.140 314.485 37.835 ;
+      RECT 306.160 5.425 306.420 42.835 ;
+      RECT 319.485 6.230 319.745 43.835 ;
+      RECT 321.845 6.230 322.105 42.835 ;
+      RECT 323.760 5.425 324.020 34.835 ;
+      RECT 329.365 6.230 329.625 42.835 ;
+      RECT 327.520 5.425 327.780 34.835 ;
+      RECT 333.125 6.230 333.385 37.835 ;
+      RECT 331.280 5.425 331.540 34.835 ;
+      RECT 336.885 6.230 337.145 36.835 ;
+      RECT 335.040 5.425 335.300 34.835 ;
+      RECT 344.480 6.230 344.740 34.835 ;
+      RECT 342.135 5.425 342.395 33.835 ;
+      RECT 348.740 6.230 349.000 33.835 ;
+      RECT 346.395 5.425 346.655 34.835 ;
+      RECT 364.000 6.170 364.260 35.835 ;
+      RECT 388.720 6.170 388.980 35.835 ;
+      RECT 413.440 6.170 413.700 35.835 ;
+      RECT 438.160 6.170 438.420 35.835 ;
+      RECT 350.655 5.425 350.915 35.835 ;
+      RECT 453.420 6.230 453.680 35.835 ;
+      RECT 454.280 6.230 454.540 32.835 ;
+      RECT 452.435 5.425 452.695 34.835 ;
+      RECT 458.040 6.230 458.300 32.835 ;
+      RECT 456.195 5.425 456.455 33.835 ;
+      RECT 465.300 6.080 465.560 33.835 ;
+      RECT 474.020 6.080 474.280 33.835 ;
+      RECT 459.955 5.425 460.215 32.835 ;
+      RECT 483.640 6.200 483.900 39.835 ;
+      RECT 480.295 5.425 480.555 39.835 ;
+      RECT 488.900 6.200 489.160 40.835 ;
+      RECT 485.555 5.425 485.815 40.835 ;
+      RECT 494.160 6.200 494.420 42.835 ;
+      RECT 490.815 5.425 491.075 39.835 ;
+      RECT 499.420 6.200 499.680 38.835 ;
+      RECT 496.075 5.425 496.335 40.835 ;
+      RECT 506.680 6.080 506.940 37.835 ;
+      RECT 515.400 6.080 515.660 37.835 ;
+      RECT 501.335 5.425 501.595 32.835 ;
+      RECT 535.020 6.170 535.280 36.835 ;
+      RECT 559.740 6.170 560.000 36.835 ;
+      RECT 584.460 6.170 584.720 36.835 ;
+      RECT 609.180 6.170 609.440 36.835 ;
+      RECT 521.675 5.425 521.935 32.835 ;
+      RECT 627.980 6.190 628.240 33.835 ;
+      RECT 630.340 6.190 630.600 38.835 ;
+      RECT 632.700 6.190 632.960 33.835 ;
+      RECT 635.060 6.190 635.320 38.835 ;
+      RECT 637.420 6.190 637.680 33.835 ;
+      RECT 626.995 5.425 627.255 37.835 ;
+      RECT 640.320 6.190 640.580 33.835 ;
+      RECT 642.680 6.190 642.940 42.835 ;
+      RECT 645.040 6.190 645.300 33.835 ;
+      RECT 647.400 6.190 647.660 42.835 ;
+      RECT 649.760 6.190 650.020 33.835 ;
+      RECT 656.200 6.140 656.460 37.835 ;
+      RECT 666.560 6.140 666.820 37.835 ;
+      RECT 676.920 6.140 677.180 37.835 ;
+      RECT 687.280 6.140 687.540 37.835 ;
+      RECT 655.215 5.425 655.475 43.835 ;
+      RECT 693.720 6.140 693.980 43.835 ;
+      RECT 704.080 6.140 704.340 43.835 ;
+      RECT 714.440 6.140 714.700 43.835 ;
+      RECT 724.800 6.140 725.060 43.835 ;
+      RECT 692.735 5.425 692.995 37.835 ;
+      RECT 731.240 6.200 731.500 36.835 ;
+      RECT 730.255 5.425 730.515 34.835 ;
+      RECT 625.990 11.425 626.250 33.835 ;
+      RECT 654.210 16.425 654.470 37.835 ;
+      RECT 691.730 16.425 691.990 43.835 ;
+      RECT 729.250 10.425 729.510 36.835 ;
     LAYER met2 ;
-      RECT 5.465 25.335 63.030 25.835 ;
-      RECT 29.410 27.335 48.920 27.835 ;
-      RECT 28.425 28.335 377.270 28.835 ;
-      RECT 40.470 29.335 338.765 29.835 ;
-      RECT 59.455 26.335 376.285 26.835 ;
-      RECT 64.075 25.335 188.025 25.835 ;
-      RECT 73.095 30.335 85.690 30.835 ;
-      RECT 82.975 27.335 185.250 27.835 ;
-      RECT 88.235 30.335 107.355 30.835 ;
-      RECT 99.575 31.335 222.645 31.835 ;
-      RECT 105.195 32.335 227.905 32.835 ;
-      RECT 108.470 30.335 281.090 30.835 ;
-      RECT 125.435 34.335 293.430 34.835 ;
-      RECT 145.035 35.335 370.830 35.835 ;
-      RECT 185.310 24.335 253.505 24.835 ;
-      RECT 196.330 25.335 295.790 25.835 ;
+      RECT 5.465 33.335 68.130 33.835 ;
+      RECT 29.410 35.335 54.530 35.835 ;
+      RECT 28.425 36.335 731.770 36.835 ;
+      RECT 43.020 37.335 693.265 37.835 ;
+      RECT 64.555 34.335 730.785 34.835 ;
+      RECT 69.175 33.335 456.725 33.835 ;
+      RECT 96.195 38.335 187.870 38.835 ;
+      RECT 124.075 35.335 453.950 35.835 ;
+      RECT 208.415 38.335 281.535 38.835 ;
+      RECT 273.755 39.335 491.345 39.835 ;
+      RECT 279.375 40.335 496.605 40.835 ;
+      RECT 282.650 38.335 635.590 38.835 ;
+      RECT 299.615 42.335 647.930 42.835 ;
+      RECT 319.215 43.335 725.330 43.835 ;
+      RECT 454.010 32.335 522.205 32.835 ;
+      RECT 465.030 33.335 650.290 33.835 ;
   END
 END driver
 

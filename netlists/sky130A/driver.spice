@@ -12,17 +12,17 @@ XMlsn1 off_hv en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2
 XMlsn2 on_hv enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2
 XMlsp1 off_hv on_hv vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
 XMlsp2 on_hv off_hv vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
-XMbn0 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1
+XMbn0 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1
 XMnpass ibias on_hv nbs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMnclamp nbs off_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
-XMbn1 pb nbs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1
-XMbp0 pb pb vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 nf=1
+XMbn1 pb nbs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 nf=4
+XMbp0 pb pb vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=192 l=12 nf=8
 XMppass pbs off_hv pb vhv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMpclamp pbs on_hv vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMtp tp pbs vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=4
 XMpc x1 c tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=4
 XMpm g mid tp tp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=4
-XMtn tn nbs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=4
+XMtn tn nbs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 nf=4
 XMnc dc c tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2
 XMnm dm mid tn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2
 XMdc dc dc vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
@@ -36,9 +36,9 @@ XMext c pbs vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=4
 XMzero g vhv z vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 XMcomp c z c c sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=3
 XMcomq z c z z sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 nf=3
-XMils a pbs vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=48 l=4 nf=3
-XMrep1 a a s1 c sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
-XMrep2 s1 s1 c c sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
+XMils a pbs vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=192 l=12 nf=8
+XMrep1 a a s1 c sky130_fd_pr__nfet_01v8 w=105 l=0.15 nf=21
+XMrep2 s1 s1 c c sky130_fd_pr__nfet_01v8 w=105 l=0.15 nf=21
 XMbufp drv1 off_hv a a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 XMbufn drv1 off_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 XMclg g off_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
