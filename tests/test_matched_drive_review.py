@@ -89,7 +89,7 @@ def test_slope_against_hand_value():
 
 
 def test_stack_slope_of_committed_stack_near_weak_inversion_figure():
-    # two diodes at 3 uA near 2 n Ut / I; moderate inversion raises it
+    # two diodes at the committed I_LS near 2 n Ut / I; moderate inversion raises it
     sizes, fits = review.read_sizes(), review.read_fits()
     replica = fits["corners"]["tt"]["body_tied"]["replica"]
     weak = 2 * replica["n"] * 0.02569 / sizes["replica"]["i_ls_a"]
@@ -125,6 +125,23 @@ def test_settling_band_just_past_its_limit():
     assert review.settle_time(time, wave, 0.0) == pytest.approx(5e-9)
 
 
+def test_rise_just_short_of_its_fraction():
+    time = np.arange(10) * 1e-9
+    wave = np.zeros(10)
+    wave[-1] = 1.0
+    wave[5] = review.RISEN
+    assert review.rise_time(time, wave, 1e-9) == pytest.approx(4e-9)
+    wave[5] = review.RISEN * 0.99
+    assert review.rise_time(time, wave, 1e-9) == pytest.approx(8e-9)
+    with pytest.raises(ReviewError):
+        review.rise_time(time, -wave, 0.0)
+
+
+def test_bias_gates_of_the_hand_start_up():
+    assert review.bias_gates() == ["Mbp0", "Mtp", "Mext", "Mils"]
+    assert review.bias_gates(review.NBIAS_NETS) == ["Mbn1", "Mtn"]
+
+
 def test_a_moving_tail_is_not_quiet():
     time = np.linspace(0, 3e-6, 301)
     assert review.quiet(time, np.full_like(time, 1.0))
@@ -149,14 +166,16 @@ def test_denser_stacks_come_from_the_grid():
 
 
 def test_denser_stacks_off_the_grid():
-    # a stack of 21 fingers at 4 uA still gets both families
+    # 18 fingers at 3.5 uA are on neither axis of the grid and still get both families
     kit = kits.load("sky130A")
-    committed = dict(review.read_sizes()["replica"], fingers=21, width_um=105.0, i_ls_a=4e-6)
+    grid = kit.SIZE["replica"]
+    assert 18 not in grid["fingers"] and 3.5e-6 not in grid["currents_a"]
+    committed = dict(review.read_sizes()["replica"], fingers=18, width_um=90.0, i_ls_a=3.5e-6)
     stacks = review.denser_stacks(kit, committed)
-    fewer = [stack for stack in stacks[1:] if stack["i_ls_a"] == 4e-6]
-    more = [stack for stack in stacks[1:] if stack["i_ls_a"] > 4e-6]
-    assert max(stack["fingers"] for stack in fewer) == 20
-    assert [(stack["i_ls_a"], stack["width_um"]) for stack in more] == [(5e-6, 105.0), (6e-6, 105.0)]
+    fewer = [stack for stack in stacks[1:] if stack["i_ls_a"] == 3.5e-6]
+    more = [stack for stack in stacks[1:] if stack["i_ls_a"] > 3.5e-6]
+    assert max(stack["fingers"] for stack in fewer) == 16
+    assert [(stack["i_ls_a"], stack["width_um"]) for stack in more] == [(4e-6, 90.0), (5e-6, 90.0), (6e-6, 90.0)]
 
 
 def test_stack_deck_carries_a_trim():
