@@ -280,15 +280,27 @@ bench runs there at three corners, clean and planted.
 The review of the matched drive (*Design review of the crosspoint tile plan*,
 section 4) raised five findings. Findings 1 and 2 came with their worked cases
 and are fixed in section 2.6 of the plan. Findings 3 to 5 came as a summary,
-so their cases were worked by ``.venv/bin/python
-studies/matched_drive_review.py``, which writes
+so their cases are worked by ``studies/matched_drive_review.py``, which writes
 ``studies/matched_drive_review.json``. The script reads the committed sizes,
 the fits and the pair rows of signoff/sky130.toml at run time and makes seven
-ngspice runs on the schematic, one thread each and at most three at once
-(about 17 s). Every figure of sections 5.1 to 5.3 comes from that record, at
-the committed sizes (stack 2 x 80/0.15 um at 3 uA, series 202.4 um).
+ngspice runs on the schematic, one thread each and at most three at once.
 tests/test_matched_drive_review.py checks each hand formula against a hand
 value, and reruns the script against the record within 2e-5.
+
+The cases were first worked on the sizes before the resize of commit 5678fb6
+(stack 2 x 80/0.15 um at 3 uA, NMOS mirror unit 2/2 um). Every figure of
+sections 5.1 to 5.3 now comes from the one run given below, on the resized
+sizes, and the figures of the old sizes are quoted only where a finding moved.
+
+============  ================================================================
+Run           Value
+============  ================================================================
+Command       ``.venv/bin/python studies/matched_drive_review.py``
+Commit        ac24a87, with the sizes of 5678fb6
+Sizes         stack 2 x 105/0.15 um at 4 uA, series 200.8 um, shunt 25.65 um
+ngspice       seven runs, one thread each, at most three at once
+Wall time     14 s on 8 cores
+============  ================================================================
 
 The five findings are listed below with what covers each.
 
@@ -299,8 +311,8 @@ The five findings are listed below with what covers each.
    1, "The V_LS line is spent by the two 80/0.15 um replicas alone, so one
    path has 0.70% against 0.65%.", high, "mc bench, signoff/sky130.toml
    (pair rows at tt and ss_hot), and the resize of the I_LS chain and the
-   stack in grats size", "Fixed in the plan. The committed sizes still hold
-   the 80/0.15 um stack at 3 uA."
+   stack in grats size", "Fixed in the plan. The committed sizes hold the
+   2 x 105/0.15 um stack at 4 uA since the resize."
    2, "The split is set at tt, where the sensitivity is lower than at
    ss_hot.", high, "mc bench, signoff/sky130.toml (pair rows at tt and
    ss_hot)", "Fixed in the plan. The pair rows run at both corners."
@@ -314,68 +326,81 @@ The five findings are listed below with what covers each.
    failure)", "Holds. The asymmetry alone is 5.6 to 50 times the per-path
    budget."
    5, "A start-up case of medium severity.", medium, "Section 5.3.
-   test_turn_on_holds_h4", "Worked for en rising. The boost and the
-   switching bench are not built."
+   test_turn_on_holds_h4", "Worked for en rising. The start-up is more than
+   twice as long with the resized chain. The boost and the switching bench are not
+   built."
 
 5.1 Denser stacks
 -----------------
 
 The case takes the committed stack and every denser stack of the kit's
 candidate grid at the same count, either with fewer fingers at the same I_LS
-or with more I_LS on the same 16 fingers. V_LS is grats size's stack solve on
-the body-tied replica fit of each corner. The H1 bound at ss -40 C (vdd
-1.62 V, vhv 3.00 V) is the one that grats size judges a stack by,
-3.00 - 1.458 - 0.02 - 0.20 - 0.02 = 1.302 V with the simple source. The
-sensitivity S is grats size's -d ln(Ron)/dVgs of the fitted Ron*W table, at
-the drive of the top level. An ngspice run of every stack at the three
-corners, and of the ON pair stepped 5 mV either side of each drive at tt and
-ss_hot, agrees within 0.8% on V_LS and 2.8% on S.
+or with more I_LS on the same 21 fingers. With the resize the family holds
+eight narrower stacks at 4 uA and two at 5 and 6 uA, where it held six and
+three for the old stack. V_LS is grats size's stack solve on the body-tied
+replica fit of each corner. The H1 bound at ss -40 C (vdd 1.62 V, vhv
+3.00 V) is the one that grats size judges a stack by,
+3.00 - 1.458 - 0.02 - 0.20 - 0.02 = 1.302 V with the simple source, and the
+resize did not change it. The sensitivity S is grats size's
+-d ln(Ron)/dVgs of the fitted Ron*W table, at the drive of the top level. An
+ngspice run of every stack at the three corners, and of the ON pair stepped
+5 mV either side of each drive at tt and ss_hot, agrees within 0.8% on V_LS
+and 2.2% on S.
 
-The stacks are listed below, with the committed one first (V_LS in V, S in %
-per 10 mV, stack sigma in mV from the Pelgrom table against 2.5 mV).
+The stacks of the run of commit ac24a87 are listed below, with the committed
+one first (V_LS in V, S in % per 10 mV, stack sigma in mV from the Pelgrom
+table against the budget of 1.70 mV).
 
 =========================  =====  ======  =======  ====  ====  ======  =====
 Stack                      V_LS   V_LS    V_LS     H1    S     S       Sigma
                            tt     ss_hot  ss -40C        tt    ss_hot
 =========================  =====  ======  =======  ====  ====  ======  =====
-2 x 80/0.15 um at 3 uA     1.070  0.923   1.299    yes   2.85  4.84    1.93
-2 x 10/0.15 um at 3 uA     1.240  1.152   1.439    no    1.66  1.94    5.45
-2 x 20/0.15 um at 3 uA     1.182  1.073   1.391    no    1.96  2.54    3.86
-2 x 30/0.15 um at 3 uA     1.149  1.029   1.363    no    2.17  3.02    3.15
-2 x 40/0.15 um at 3 uA     1.125  0.997   1.344    no    2.34  3.45    2.73
-2 x 50/0.15 um at 3 uA     1.107  0.973   1.330    no    2.49  3.83    2.44
-2 x 60/0.15 um at 3 uA     1.093  0.954   1.318    no    2.62  4.19    2.23
+2 x 105/0.15 um at 4 uA    1.071  0.925   1.300    yes   2.83  4.81    1.69
+2 x 10/0.15 um at 4 uA     1.265  1.185   1.460    no    1.55  1.76    5.45
+2 x 20/0.15 um at 4 uA     1.206  1.105   1.410    no    1.82  2.26    3.86
+2 x 30/0.15 um at 4 uA     1.172  1.060   1.383    no    2.02  2.67    3.15
+2 x 40/0.15 um at 4 uA     1.149  1.029   1.363    no    2.17  3.02    2.73
+2 x 50/0.15 um at 4 uA     1.130  1.004   1.348    no    2.30  3.34    2.44
+2 x 60/0.15 um at 4 uA     1.116  0.985   1.336    no    2.41  3.65    2.23
 2 x 80/0.15 um at 4 uA     1.093  0.954   1.318    no    2.62  4.19    1.93
-2 x 80/0.15 um at 5 uA     1.111  0.978   1.332    no    2.46  3.76    1.93
-2 x 80/0.15 um at 6 uA     1.125  0.997   1.344    no    2.34  3.45    1.93
+2 x 100/0.15 um at 4 uA    1.075  0.930   1.303    no    2.79  4.69    1.73
+2 x 105/0.15 um at 5 uA    1.089  0.948   1.315    no    2.65  4.30    1.69
+2 x 105/0.15 um at 6 uA    1.103  0.968   1.326    no    2.52  3.93    1.69
 =========================  =====  ======  =======  ====  ====  ======  =====
 
-No denser stack raises V_LS at tt within H1. The committed stack lies 2.9 mV
-under the bound at ss -40 C, and the smallest step of the grid (a third more
-current per width) raises V_LS by 23 mV at tt and by 19 mV at ss -40 C, so it
-passes the bound by 16 mV. The spread of V_LS from ss -40 C to ss 125 C falls
-with density (376 mV committed, 287 mV at 2 x 10/0.15 um), but too slowly to
-help. The ngspice run gives the same result at every stack.
+As before the resize, no denser stack raises V_LS at tt within H1. The
+committed stack lies 1.9 mV under the bound at ss -40 C (2.9 mV for the old
+stack). The grid now offers a smaller step, one finger fewer
+(2 x 100/0.15 um, 5% more current per width), which raises V_LS by 3.9 mV at
+tt and by 3.1 mV at ss -40 C, so it passes the bound by 1.2 mV. The smallest
+step of current (5 uA) passes it by 12.5 mV. The spread of V_LS from
+ss -40 C to ss 125 C falls with density (376 mV committed, 275 mV at
+2 x 10/0.15 um), but too slowly to help. The ngspice run gives the same
+result at every stack.
 
-The binding corner is ss_hot, where the committed stack has 4.84% per 10 mV
-against 2.85% at tt. Within this family the ranking by S is the same at tt
-and at ss_hot, because V_LS rises with density at both. A choice made at tt
-would therefore pick the same stack, but it understates the gain at the
-binding corner by 1.4 to 1.7 times (one step lowers S by 8.0% at tt and by
-13.5% at ss_hot). Note that grats size picks the stack that needs the
-narrowest series pair, not the least S at any corner, so the rule of the
+The binding corner is still ss_hot, where the committed stack has 4.81% per
+10 mV against 2.83% at tt. Within this family the ranking by S is the same at
+tt and at ss_hot, because V_LS rises with density at both. A choice made at
+tt would therefore pick the same stack, but it understates the gain at the
+binding corner by 1.4 to 1.7 times (one step of current lowers S by 6.3% at
+tt and by 10.6% at ss_hot). Only the committed stack of the family holds
+H1, so no choice by S is left within the budgets of grats size. The resize
+did not change how grats size chooses. It still picks the stack that needs
+the narrowest series pair, not the least S at any corner, so the rule of the
 plan's section 2.6 is not in its code yet.
 
 The reach depends on the H1 budgets. With the source and follower of the
 committed driver as grats size's headroom deck measures them at ss -40 C
-(0.163 V and 0.8 mV in place of 0.20 V and 20 mV), the bound is 1.359 V.
-Then every stack from 2 x 50/0.15 um at 3 uA to 2 x 80/0.15 um at 6 uA in
-the table holds H1 and the stack sigma budget. The least S at ss_hot among
-them is 3.45% per 10 mV at 6 uA, and 3.83% at the committed 3 uA
-(2 x 50/0.15 um), against 4.84%. This is not settled, because the measured
-figures leave out the mismatch of the follower and the source, the source was
-measured at 3 uA only, and none of these stacks has been run in the headroom
-deck.
+(0.144 V and 0.8 mV in place of 0.20 V and 20 mV), the bound is 1.377 V,
+against 1.359 V with the old source (0.163 V at 3 uA). Every stack from
+2 x 40/0.15 um at 4 uA on then holds H1, but the resize also lowered the
+stack sigma budget from 2.5 to 1.70 mV, and every narrower stack exceeds it
+(1.73 mV at 2 x 100/0.15 um). Only more current on the committed 21 fingers
+holds both, with S at ss_hot of 4.30% per 10 mV at 5 uA and 3.93% at 6 uA
+against 4.81%. Before the resize five denser stacks held both, down to 3.45%.
+This is not settled, because the measured figures leave out the mismatch of
+the follower and the source, the source was measured at 4 uA only, and
+neither stack has been run in the headroom deck.
 
 5.2 Row-shared fallback
 -----------------------
@@ -384,29 +409,32 @@ With the follower on the row line, drv1 is V(row) + V_LS, so the drive of the
 series pair against mid moves by the signal current times one device's
 channel, in the direction of that current. The current is that of a 50 ohm
 source at the level into a 50 ohm load to vss through the path at tt
-(27.8 ohm). One device's channel is half of 18.1 ohm. The contacts and the
+(27.9 ohm). One device's channel is half of 18.2 ohm. The contacts and the
 row line between the sensed point and the cell add to it and are left out, so
 the figures below are the least. The linear Ron change uses the sensitivity
-of the sizes file (2.85% per 10 mV at tt). The fitted Ron*W table and an
+of the sizes file (2.83% per 10 mV at tt). The fitted Ron*W table and an
 ngspice run of the ON pair at tt, with the drive sensed on mid or on the row
 and the source on either side, give the other columns (row sources / row
-sinks).
+sinks). The figures of the run of commit ac24a87 are given below.
 
-=====  ======  =========  ======  =============  ==============
-Level  I       Vgs shift  Linear  Ron*W table    ngspice
-(vdd)  (mA)    (mV)       (%)     (%)            (%)
-=====  ======  =========  ======  =============  ==============
-10%    1.41    12.8       3.63    -3.49 / +3.79  -3.67 / +4.10
-90%    12.67   114.9      32.7    -23.6 / +52.1  -29.9 / +167.9
-=====  ======  =========  ======  =============  ==============
+=====  ======  =========  ======  ===============  ===============
+Level  I       Vgs shift  Linear  Ron*W table      ngspice
+(vdd)  (mA)    (mV)       (%)     (%)              (%)
+=====  ======  =========  ======  ===============  ===============
+10%    1.41    12.8       3.63    -3.48 / +3.79    -3.69 / +4.11
+90%    12.67   115.3      32.7    -23.6 / +52.1    -30.0 / +168.9
+=====  ======  =========  ======  ===============  ===============
 
-The pair rows allow 2.76 / (3 sqrt 2) = 0.65% per path. The shift is
-systematic, but it follows the direction of the signal. The shift of one path
-alone is 5.6 times the budget at 10% of vdd and 50 times at 90% by the linear
-figure, and two paths of one row that carry current in opposite directions
-differ by about twice as much. With the current into the row at 90%, the channel
-rises from 21.0 to 56.3 ohm on the schematic, because the lower drive raises
-the resistance that sets the shift. The fault is high, as reported.
+The pair rows allow 2.76 / (3 sqrt 2) = 0.65% per path. The resize left the
+asymmetry nearly where it was (115.3 mV of shift at 90% against 114.9 mV),
+because the series pair (200.8 um against 202.4 um) and the drive at the top
+level hardly changed. The shift is systematic, but it follows the direction
+of the signal. The shift of one path alone is 5.6 times the budget at 10% of
+vdd and 50 times at 90% by the linear figure, and two paths of one row that
+carry current in opposite directions differ by about twice as much. With the
+current into the row at 90%, the channel rises from 21.2 to 56.9 ohm on the
+schematic, because the lower drive raises the resistance that sets the
+shift. The fault is high, as reported.
 
 The series gates of one cell hold 0.72 pF at tt (2 W L Cox with the kit's
 8.3 fF/um2, and four gate edges of overlap from the fits). When a cell turns
@@ -414,86 +442,108 @@ on, its buffer joins its discharged gates to the row's node a. With the
 gates of k other ON cells on node a, and the node's own capacitance left
 out, node a falls at once by drv1 / (k + 1), and I_LS must then refill one
 cell's gate charge. The drop and the refill time are given below, at one
-cell's 3 uA and at four times that.
+cell's 4 uA and at four times that.
 
 =====  =====  =====  =====  =====  ========  ========
 Level  drv1   Drop   Drop   Drop   Refill    Refill
-(vdd)  (V)    k = 1  k = 2  k = 3  at 3 uA   at 12 uA
+(vdd)  (V)    k = 1  k = 2  k = 3  at 4 uA   at 16 uA
 =====  =====  =====  =====  =====  ========  ========
-10%    1.250  0.625  0.417  0.312  301 ns    75 ns
-90%    2.690  1.345  0.897  0.672  648 ns    162 ns
+10%    1.251  0.626  0.417  0.313  224 ns    56 ns
+90%    2.691  1.346  0.897  0.673  482 ns    121 ns
 =====  =====  =====  =====  =====  ========  ========
 
-Every ON cell of the row therefore loses 0.31 to 1.35 V of drive for
-75 to 648 ns whenever another cell of the row turns on, which is a
-disturbance of the signal path and not only of its Ron. The case holds.
+Every ON cell of the row therefore loses 0.31 to 1.35 V of drive for 56 to
+482 ns whenever another cell of the row turns on, which is a disturbance of
+the signal path and not only of its Ron. The drops are nearly those of the
+old sizes, and the refill is a quarter shorter (75 to 648 ns at 3 uA) because
+I_LS rose by a third. The case holds.
 
 One follower then serves four buffers and one stack. If the row's stack is
-four times wider at four times I_LS, its V_LS is unchanged (1.070 V) and the
+four times wider at four times I_LS, its V_LS is unchanged (1.071 V) and the
 figures of node a are those of one cell, as listed below.
 
 =============================  ==========  ==========  ==================
 Figure                         Per cell    Row         Row at one cell's
                                                        I_LS
 =============================  ==========  ==========  ==================
-Gates on node a                0.72 pF     2.89 pF     2.89 pF
-Stack slope dV_LS/dI_LS        26.4 kohm   6.6 kohm    26.4 kohm
-Pole of node a                 8.3 MHz     8.3 MHz     2.1 MHz
-Slew of node a                 4.15 V/us   4.15 V/us   1.04 V/us
-Current sunk by the follower   7 uA        16 uA       7 uA
+Gates on node a                0.72 pF     2.87 pF     2.87 pF
+Stack slope dV_LS/dI_LS        19.8 kohm   4.95 kohm   19.8 kohm
+Pole of node a                 11.2 MHz    11.2 MHz    2.8 MHz
+Slew of node a                 5.58 V/us   5.58 V/us   1.39 V/us
+Current sunk by the follower   8 uA        20 uA       8 uA
 =============================  ==========  ==========  ==================
 
-The row driver keeps the pole and slew of node a only at four times I_LS,
-where its follower sinks 16 uA into four buffers' load. Its loop was not run
-with that load. The fallback fails the pair rows by the asymmetry alone, so
-its comparison in grats size is needed only if the per-cell driver cannot
-meet the split.
+The pole and slew of node a rose by about a third with I_LS (8.3 MHz and
+4.15 V/us per cell at 3 uA). The row driver keeps them only at four times
+I_LS, where its follower sinks 20 uA into four buffers' load, against 16 uA
+with the old sizes. Its loop was not run with that load. The fallback fails
+the pair rows by the asymmetry alone, so its comparison in grats size is
+needed only if the per-cell driver cannot meet the split.
 
 5.3 Start-up at en rising
 -------------------------
 
 While the cell is OFF, the switched PMOS mirror node pbs (the gates of the
 I_LS source Mils, the follower's tail Mtp and its output source Mext) is
-clamped to vhv, and node a, c and g are clamped to vss. At en rising the
-clamps release, and pbs, with the mirror's diode node pb, must fall from vhv
-to its bias on the 1 uA of Mbn1 alone. Neither I_LS nor the follower's tail flows until pbs has fallen by a
-threshold. I_LS then charges the series gates through the buffer to V(mid) +
-V_LS. The hand figure is the sum of the two times, C_bias (vhv - V(pbs)) /
-I(Mbn1) + C_gates (level + V_LS) / I_LS. C_bias (1.14 pF) is the sum of cgg
-of the four PMOS on pbs and pb at the ON operating point, and C_gates is that
-of section 5.2.
+clamped to vhv, the switched NMOS mirror node nbs (the gates of Mbn1 and the
+follower's tail Mtn) is clamped to vss, and node a, c and g are clamped to
+vss. At en rising the clamps release. Mnpass joins nbs to the diode node of
+Mbn0, and nbs must rise to its bias on the 1 uA of ibias alone. Only then
+can Mbn1 pull pbs, with the mirror's diode node pb, down from vhv on its
+4 uA. Neither I_LS nor the follower's PMOS tail flows until pbs has fallen
+by a threshold. I_LS then charges the series gates through the buffer to
+V(mid) + V_LS.
+
+The hand figure is the sum of the three times, C_nbs V(nbs) / I_bias +
+C_bias (vhv - V(pbs)) / I(Mbn1) + C_gates (level + V_LS) / I_LS. The charge
+of the diode node of Mbn0 is shared with nbs at en and returns to the same
+level, so only the gates on nbs count in C_nbs. C_nbs (1.57 pF) is the sum
+of cgg of Mbn1 and Mtn, C_bias (7.7 pF) that of the four PMOS on pbs and pb,
+both at the ON operating point, and C_gates is that of section 5.2. The nbs
+term is new. The long units of the resized I_LS chain put 640 um2 of gate on
+nbs, 32 times the area of the old chain, and raise C_bias from 1.14 to
+7.7 pF, while Mbn1 carries 4 uA in place of 1 uA.
 
 The transient run holds the schematic switch cell at 50% of vdd with 50 ohm
 at each end, en rising at 20 ns, and the well junctions as fixed capacitors
 at the level. A waveform is settled when it stays within 10 mV of its final
-value, timed from the en edge. The results are given below.
+value, timed from the en edge. nbs is timed to 90% of its final value
+instead, because it moves again while pbs falls. The results of the run of
+commit ac24a87 are given below.
 
-=======  =====  =====  =====  =====  ======  ======  ======  =====
-Point    Hand   Hand   Hand   pbs    Drive   Lowest  Lowest  H4
-         bias   gates  total  (us)   (us)    a (V)   c (V)   peak
-         (us)   (us)   (us)                                  (V)
-=======  =====  =====  =====  =====  ======  ======  ======  =====
-tt       1.28   0.47   1.75   1.31   1.41    -0.416  -0.180  1.223
-ss_hot   1.16   0.38   1.54   1.25   1.28    -0.377  -0.175  0.956
-ff_cold  1.34   0.50   1.84   1.35   1.47    -0.334  -0.154  1.348
-=======  =====  =====  =====  =====  ======  ======  ======  =====
+=======  =====  =====  =====  =====  =====  =====  =====  ======  ======  =====
+Point    Hand   Hand   Hand   Hand   nbs    pbs    Drive  Lowest  Lowest  H4
+         nbs    bias   gates  total  90%    (us)   (us)   a (V)   c (V)   peak
+         (us)   (us)   (us)   (us)   (us)                                 (V)
+=======  =====  =====  =====  =====  =====  =====  =====  ======  ======  =====
+tt       1.75   2.16   0.35   4.26   1.34   3.06   3.14   -0.475  -0.191  1.170
+ss_hot   1.69   1.96   0.28   3.93   1.47   3.24   3.29   -0.492  -0.207  0.947
+ff_cold  1.77   2.27   0.37   4.42   1.27   2.87   3.10   -0.372  -0.161  1.311
+=======  =====  =====  =====  =====  =====  =====  =====  ======  ======  =====
 
-The cell takes 1.3 to 1.5 us from en to its settled drive at the sign-off
-corners, and 1.2 to 1.35 us of that is pbs leaving its clamp, not I_LS
-charging the gates. The hand sum lies 20 to 25% above the run, because I_LS
-starts before pbs settles. The shunt releases at the en edge, so
-break-before-make holds, but the path stays open with mid floating for that
-time. The drive settles without passing H4 (1.35 V at the most against
-1.98 V). While pbs falls, node a goes 0.33 to 0.42 V below vss and c 0.15 to
-0.18 V below. Node a carries the n-well of the buffer PMOS, so that well is
-forward biased against the substrate by as much. The schematic holds no well
-diode, and the run does not show which coupling pulls node a down.
+The cell now takes 3.1 to 3.3 us from en to its settled drive at the
+sign-off corners, more than twice the 1.3 to 1.5 us of the old sizes. nbs
+takes 1.3 to 1.5 us to reach 90% of its level, pbs settles 1.6 to 1.8 us
+after that, and I_LS charging the gates is the smallest part. The hand sum
+lies 20 to 43% above the run, because Mbn1 starts before nbs reaches its
+level, I_LS starts before pbs settles, and cgg at the ON point overstates the
+gate charge below threshold. Without the nbs term it would lie 15 to 32%
+below the run. The shunt releases at the en edge, so break-before-make
+holds, but the path stays open with mid floating for that time. The drive
+settles without passing H4 (1.31 V at the most against 1.98 V).
+
+After en, node a goes 0.37 to 0.49 V below vss and c 0.16 to 0.21 V below,
+deeper than the 0.33 to 0.42 V and 0.15 to 0.18 V of the old sizes, and
+deepest at ss_hot (125 C). Node a carries the n-well of the buffer PMOS, so
+that well is forward biased against the substrate by as much. The schematic
+holds no well diode, and the run does not show which coupling pulls node a
+down.
 
 The case holds as medium. Left for the turn-on boost: the boost of the plan's
 section 2.5 raises the current into node a and the follower's tail, but both
-are mirrored from pbs, so a boost fed from the same mirror cannot start before
-pbs has fallen. The boost must also pull pb and pbs down at en. Left for the
-switching bench: the time from en to the settled drive, the lowest node a and
-c with the extracted cell's well diodes, and H4, at every corner and at
-ss -40 C. vhv arriving before vdd and ibias arriving after en were not
-worked.
+are mirrored from pbs, and pbs cannot fall before nbs has risen, so a boost
+fed from the same mirrors cannot start before both have settled. The boost
+must also pull nbs up and pb and pbs down at en. Left for the switching
+bench: the time from en to the settled drive, the lowest node a and c with
+the extracted cell's well diodes, and H4, at every corner and at ss -40 C.
+vhv arriving before vdd and ibias arriving after en were not worked.
