@@ -503,27 +503,29 @@ level in mV. signoff runs it in 30 samples at tt, each with its own seed and
 the kit's mismatch section, and every sample keeps its draw over the three
 levels. A sample whose header does not switch on the kit's mismatch
 (MC_MM_SWITCH = 1) fails. The limits are the budgets of the mismatch row
-(*Sizing of the SKY130 cell*, section 4): 0.99 mV for the follower, and the
-replica stack (1.93 mV) with the I_LS source (1.0 mV) for V_LS, which give
-2.17 mV. Both rows are stretch rows, so they are printed and gate nothing.
+(*Sizing of the SKY130 cell*, section 4): 0.99 mV for the follower, and for
+V_LS the replica stack (1.70 mV) with the I_LS chain taken at 125 C
+(0.85 mV), about 1.9 mV together, under the row's 2.17 mV. Both rows are
+stretch rows, so they are printed and gate nothing.
 
 The sigmas are given below. The Monte Carlo figures come from ``signoff run
-signoff/sky130.toml --only spec`` on the commit that adds the bench, as the
-sigma with n - 1 that signoff takes, and the linearised ones from
-``.venv/bin/python benches/spread_run.py linear`` on the schematic.
+signoff/sky130.toml`` on commit 5678fb6, as the sigma with n - 1 that signoff
+takes, and the linearised ones from ``.venv/bin/python benches/spread_run.py
+linear`` on the schematic of the same commit.
 
 =====================  ======  ======  ======  ==============  ========
 Sigma (mV)             10%     50%     90%     Limit (50%)     Status
 =====================  ======  ======  ======  ==============  ========
-offset, Monte Carlo    3.96    3.57    3.69    at most 0.99    missed
-offset, linearised     3.25    3.37    3.44
-V_LS, Monte Carlo      6.70    6.73    6.74    at most 2.17    missed
-V_LS, linearised       6.31    6.33    6.35
+offset, Monte Carlo    4.18    3.99    4.16    at most 0.99    missed
+offset, linearised     3.24    3.24    3.38
+V_LS, Monte Carlo      1.73    1.73    1.73    at most 2.17    met
+V_LS, linearised       1.73    1.74    1.74
 =====================  ======  ======  ======  ==============  ========
 
-The follower's offset misses its 0.99 mV by 2.58 mV, a factor of 3.6, and
-the V_LS spread misses 2.17 mV by a factor of 3.1. The sizes were not
-changed.
+The follower's offset misses its 0.99 mV by a factor of 4.0, and its sizes
+were not changed here. The V_LS spread fell from 6.73 mV to 1.73 mV when the
+I_LS chain was rebuilt of long devices and the stack widened to 105/0.15 um
+per replica at 4 uA.
 
 The linearised sigma draws each of the 40 driver devices by one kit sigma
 alone and adds the changes as a root sum of squares. The drawn device takes
@@ -531,55 +533,124 @@ a copy of the kit's subcircuit in which the random Vth term has a fixed draw
 in place of AGAUSS. The kit states that term as sw_mm_vth0 / sqrt(W L), with
 W and L in um: 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5
 and 3.356 mV um for nfet_01v8. The nfet_01v8 term is also scaled by the
-kit's L and W factors of its delvto, by 1.38 at 80/0.15 um. Every run checks
-that delvto of the drawn device moved by exactly that sigma. The tests hold
-the two sigmas within 35% of each other at every level, because the
-standard error of a 30-sample sigma is about 13%. The Monte Carlo runs on
-the extracted cell, whose stack is drawn per finger of 5 um, which the kit
-scales by 1.014 instead of 0.968.
+kit's L and W factors of its delvto. Every run checks that delvto of the
+drawn device moved by exactly that sigma. The tests hold the two sigmas
+within 35% of each other at every level, because the standard error of a
+30-sample sigma is about 13%. The offset lies 19 to 23% under its Monte
+Carlo figure, inside that bar. The Monte Carlo runs on the extracted cell,
+whose stack is drawn per finger of 5 um.
 
-The devices that move either figure by more than 0.1 mV at 50% of vdd are
-listed below, with the change for one sigma of each. Every other device
-moves both by less than 0.03 mV.
+The devices that move either figure by more than 0.1 mV at 50% of vdd at tt
+are listed below, with the change for one sigma of each. Every other device
+moves both by less than 0.01 mV.
 
-=======  ==============  =======  ==========  ==========  ==========
-Device   Model           W/L      Sigma Vth   Offset      V_LS
-                         (um)     (mV)        (mV)        (mV)
-=======  ==============  =======  ==========  ==========  ==========
-Mnc      nfet_g5v0d10v5  10/1     2.593       1.232       -0.003
-Mnm      nfet_g5v0d10v5  10/1     2.593       -1.229      0.003
-Mfc      pfet_g5v0d10v5  4/2      4.243       -1.088      0.002
-Mfm      pfet_g5v0d10v5  4/2      4.243       1.081       -0.002
-Mdc      pfet_g5v0d10v5  4/2      4.243       1.065       -0.002
-Mdm      pfet_g5v0d10v5  4/2      4.243       -1.057      0.002
-Mpm      pfet_g5v0d10v5  20/2     1.897       -1.023      0.002
-Mpc      pfet_g5v0d10v5  20/2     1.897       1.021       -0.002
-Mn4      nfet_g5v0d10v5  8/4      1.450       -0.902      0.002
-Mn3      nfet_g5v0d10v5  8/4      1.450       0.894       -0.002
-Mbn0     nfet_g5v0d10v5  2/2      4.100       -0.006      4.001
-Mbn1     nfet_g5v0d10v5  2/2      4.100       0.003       -4.080
-Mbp0     pfet_g5v0d10v5  16/4     1.500       0.001       -1.740
-Mrep2    nfet_01v8       80/0.15  1.335       0.000       1.381
-Mrep1    nfet_01v8       80/0.15  1.335       0.000       1.237
-Mils     pfet_g5v0d10v5  48/4     0.866       0.002       1.004
-=======  ==============  =======  ==========  ==========  ==========
+=======  ==============  ========  ==========  ==========  ==========  ======
+Device   Model           W/L       Sigma Vth   Offset      V_LS        I_LS
+                         (um)      (mV)        (mV)        (mV)        (%)
+=======  ==============  ========  ==========  ==========  ==========  ======
+Mpm      pfet_g5v0d10v5  20/2      1.897       -1.178      0.004       0.004
+Mpc      pfet_g5v0d10v5  20/2      1.897       1.176       -0.004      -0.004
+Mnc      nfet_g5v0d10v5  10/1      2.593       1.024       -0.003      -0.004
+Mnm      nfet_g5v0d10v5  10/1      2.593       -1.021      0.003       0.004
+Mfc      pfet_g5v0d10v5  4/2       4.243       -0.996      0.003       0.004
+Mfm      pfet_g5v0d10v5  4/2       4.243       0.991       -0.003      -0.004
+Mdc      pfet_g5v0d10v5  4/2       4.243       0.971       -0.003      -0.004
+Mdm      pfet_g5v0d10v5  4/2       4.243       -0.964      0.003       0.004
+Mn4      nfet_g5v0d10v5  8/4       1.450       -0.948      0.003       0.004
+Mn3      nfet_g5v0d10v5  8/4       1.450       0.940       -0.003      -0.004
+Mbn0     nfet_g5v0d10v5  4/20      0.917       -0.001      0.442       0.538
+Mils     pfet_g5v0d10v5  192/12    0.250       0.001       0.285       0.346
+Mbp0     pfet_g5v0d10v5  192/12    0.250       0.000       -0.284      -0.344
+Mbn1     nfet_g5v0d10v5  16/20     0.458       0.000       -0.222      -0.269
+Mrep2    nfet_01v8       105/0.15  1.163       -0.000      1.202       -0.004
+Mrep1    nfet_01v8       105/0.15  1.163       -0.000      1.077       -0.004
+=======  ==============  ========  ==========  ==========  ==========  ======
 
-The offset comes from the input stage alone. Of its variance at 50% of vdd
-the PMOS diodes and mirrors of the NMOS pair (``Mdc``, ``Mdm``, ``Mfc``,
-``Mfm``) hold 41%, the NMOS pair 27%, the PMOS pair 18% and the NMOS mirror
-(``Mn3``, ``Mn4``) 14%. Because sigma falls with the square root of the gate
-area, 0.99 mV needs about 12 times the area of these ten devices at the same
-gm ratios. In V_LS the stack gives 1.85 mV against its 1.93 mV and ``Mils``
-1.00 mV against 1.0 mV. The spread comes from the cell's own bias mirror,
-which sets I_LS through ``Mils``. ``Mbn0`` and ``Mbn1`` (2/2 um) hold 81% of
-the variance and ``Mbp0`` 8%, so the I_LS term is 6.06 mV in all against its
-1.0 mV.
+The offset comes from the input stage alone, spread over its ten devices
+much as before. In V_LS the stack gives 1.61 mV and the I_LS chain 0.64 mV
+at tt. The chain's I_LS sigma is 0.78% by the linearised table, and 0.83% in
+30 fixed-seed samples of the kit's mismatch on the schematic
+(``.venv/bin/python benches/spread_run.py current``, mean 4.048 uA), both
+under the 1.5% that the chain is built for.
+
+The chain's term is largest when hot, so the table was also run at ss_hot
+(125 C) with ``.venv/bin/python benches/spread_run.py linear --point
+ss_hot``. The figures are given below.
+
+=========================  ========  ========  ==========
+Term at ss_hot             Sigma     Budget    Status
+=========================  ========  ========  ==========
+I_LS chain in V_LS         0.70 mV   0.85 mV   met
+stack in V_LS              1.67 mV   1.70 mV   met
+V_LS                       1.81 mV   2.17 mV   met
+I_LS                       0.63%     1.5%      met
+=========================  ========  ========  ==========
 
 The bench runs at the three corners and in the 30 samples, 33 runs, each
-one ngspice thread. It was timed in two pairs of runs of ``signoff run
-signoff/sky130.toml --only spec`` with and without it, on 8 cores that other
-simulations shared. It added 32 s (156 s against 124 s) and 68 s (140 s
-against 72 s), and 6.3 to 7.6 minutes of processor time.
+one ngspice thread. With the earlier driver it was timed in two pairs of
+runs of ``signoff run signoff/sky130.toml --only spec`` with and without it,
+on 8 cores that other simulations shared. It added 32 s and 68 s, and 6.3 to
+7.6 minutes of processor time.
+
+10. Pair Monte Carlo
+====================
+
+The mc bench (``benches/mc.sp``, through ``benches/run.py``) holds two
+extracted switch cells side by side, each with its own driver, ibias source,
+well junctions and 50 ohm source and load. It drives only en, vdd, vhv,
+ibias and the ports, and takes Ron of both paths at 10%, 50% and 90% of vdd
+with 10 mV between each source and its load. Each sample prints (Ron_a - Ron_b) over the
+pair's mean Ron in percent at each level and keeps its draw over the three
+levels. signoff runs it with fixed seeds at tt and at ss_hot, where Ron is
+most sensitive to the drive, and a sample whose header does not switch on
+the kit's mismatch fails. The project rows pair_mismatch_10, pair_mismatch
+and pair_mismatch_90 take 3 sigma of the 20 samples at each level against
+2.76%, the sum of two paths of 0.65% each at 3 sigma (*Grats crosspoint
+tile: architecture*, section 2.6). The locked ron_mismatch row runs the same
+bench at tt in 40 samples and stays open until the tile exists.
+
+The figures below come from ``signoff run signoff/sky130.toml`` on commit
+5678fb6. signoff reports the worst corner, ss_hot, as 3 sigma plus the
+absolute mean. The tt column is the same statistic of samples 1 to 20 at tt,
+computed from their logs.
+
+=========  ============  ============  ==========  ========
+Level      tt (%)        ss_hot (%)    Limit (%)   Status
+=========  ============  ============  ==========  ========
+10%        3.50          6.31          2.76        missed
+50%        3.63          6.81          2.76        missed
+90%        3.93          7.46          2.76        missed
+=========  ============  ============  ==========  ========
+
+The pair misses its rows by a factor of 2.5 to 2.7 at ss_hot. Before the
+I_LS chain and the stack were rebuilt, the same bench gave 6.96%, 8.11% and
+8.88% at ss_hot. The follower's random offset (section 9) is now the largest
+term of the drive error, 3.99 mV against 1.73 mV for V_LS at tt.
+
+The bench is compared with a linearised figure by ``.venv/bin/python
+benches/mc_run.py linear build/signoff/sky130``, which ``make test`` runs
+after the sign-off. It steps the drive of the schematic switch cell by 5 mV
+either side of its operating point at tt to find the Ron sensitivity S, and
+takes the drive sigma as the root sum of squares of the spread bench's
+offset and V_LS sigmas at the same level. The series pair adds the Vth
+sigma of its devices as a drive error and its Ron spread as grats size
+takes them. The linearised 3 sigma of the difference is 3 sqrt(2) times the
+path's sigma. The two must agree within 35% at tt. The figures are given
+below, from that command on commit 5678fb6 against the sign-off run of the
+same commit, with the Monte Carlo taken as 3 sigma of all 40 samples.
+
+=========  ==========  ============  ============  ============
+Level      S           Drive sigma   Linearised    Monte Carlo
+           (%/10 mV)   (mV)          3 sigma (%)   3 sigma (%)
+=========  ==========  ============  ============  ============
+10%        2.19        4.33          4.09          3.33
+50%        2.19        4.36          4.11          3.35
+90%        2.19        4.56          4.30          3.69
+=========  ==========  ============  ============  ============
+
+The two agree within 14 to 19%. The sensitivity comes from one operating
+point at 50% of vdd and is used at all three levels, because the schematic
+bench steps a single drive.
 
 10. Commands
 ============

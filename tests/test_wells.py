@@ -78,3 +78,36 @@ def test_built_well_against_its_gds(sky130, built_sky130):
     assert f"Xdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area={deep.area() * um2:.4f} " \
            f"perim={deep.perimeter() * um:.4f}" in text
     assert deep.count() == 1 and pwell.count() == 1
+
+
+# ----------------------------------------------------------------------------
+# isolated p-well junction in ngspice
+# ----------------------------------------------------------------------------
+
+JUNCTION_DECK = """* isolated p-well junction, reverse biased
+{libs}
+Vsource source 0 1.616
+Rsource source anode 1k
+Vanode  anode well 0
+Vdeep   deep 0 1.8
+Xpw well deep sky130_fd_pr__model__parasitic__diode_pw2dn area={area} perim=72.04
+.control
+op
+print i(vanode) i(vdeep)
+.endc
+.end
+"""
+
+
+# ngspice-45 with the kit's pw2dn model loses about 48 uA from the anode of this junction at 211.1505 um2, and none at 211.15 um2; the
+# switch cell of the series_quarter_width fault draws its p-well at that area, so its ron bench stops on the lost
+# current instead of reporting Ron
+@pytest.mark.parametrize("area", [211.15, pytest.param(211.1505, marks=pytest.mark.xfail(
+    strict=True, reason="ngspice-45 with the kit's pw2dn model sinks about 48 uA from the anode at this area"))])
+def test_reverse_biased_well_junction_carries_no_current(sky130, tmp_path, area):
+    from grats import ngspice
+    libs = "\n".join(ngspice.lib_lines(sky130, "tt"))
+    log = ngspice.run(JUNCTION_DECK.format(libs=libs, area=area), tmp_path, sky130)
+    currents = ngspice.printed(log, ["i(vanode)", "i(vdeep)"])
+    assert abs(currents["i(vanode)"]) < 1e-9
+    assert abs(currents["i(vanode)"] + currents["i(vdeep)"]) < 1e-9
