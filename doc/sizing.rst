@@ -15,7 +15,9 @@ Sizing of the SKY130 cell
 body-tied T-switch from ``fits/sky130A.json`` and writes
 ``sizes/sky130A.json``, which ``grats build`` draws from. CI solves again and
 compares with the committed file within 0.5%. Every figure below comes from
-that command on the commit that adds this document.
+that command on the commit that adds this document, except those of the
+replica stack, I_LS and the driver's bias chain, which come from the same
+command with ``--jobs 3`` on commit 5678fb6.
 
 The points of the solve are the sign-off corners of the specification and
 four crossings, listed below.
@@ -32,11 +34,13 @@ hv_hot     ss       125     1.98    3.00    Ron, V_LS falls at the top
 hv_cold    ss       -40     1.98    3.00    Ron, V_LS falls at the top
 =========  =======  ======  ======  ======  ==========================
 
-The replica stack is chosen from 972 candidates (one to three replicas of 2
-to 24 fingers of 5 um at L = 0.15 um, 2 to 6 uA, trims of 0 to 10 kohm at
-+-20%, a cascoded or a simple I_LS source). A candidate must hold H1 with
-20 mV of margin at every point but the two hv points, H4 at every point, and
-its own Vgs sigma within 2.5 mV. Of those, the one that needs the narrowest
+The replica stack is chosen from 1080 candidates (one to three replicas of
+ten finger counts from 2 to 24, 21 among them, of 5 um at L = 0.15 um, 2 to
+6 uA, trims of 0 to 10 kohm at +-20%, a cascoded or a simple I_LS source). A
+candidate must hold H1 with 20 mV of margin at every point but the two hv
+points, H4 at every point, and its own Vgs sigma within 1.70 mV. That budget
+is the 1.9 mV of the V_LS line with the 0.85 mV of the I_LS chain taken out
+as a root sum of squares. Of those, the one that needs the narrowest
 series pair where Ron must hold is taken. The series width then holds 50 ohm
 with the drive at the top of the range, which is the stack's least V_LS over
 the trim's corners, cut where node a meets the source's compliance, less the
@@ -66,7 +70,7 @@ The solved sizes are listed below.
 ==============  ==========================================================
 Part            Size
 ==============  ==========================================================
-replica stack   2 x 80/0.15 um (16 fingers each), I_LS 3 uA, no trim
+replica stack   2 x 105/0.15 um (21 fingers each), I_LS 4 uA, no trim
 I_LS source     simple, because no stack meets H1 at ss_cold with a cascode
 series pair     202.4 um each (40 x 5.06 um), 202.2 um needed at ss_hot
 shunt           21.78 um (6 x 3.63 um), 21.8 um needed at ss_hot
@@ -113,14 +117,15 @@ Point     Quantity             Equations   ngspice     Difference
 ff_cold   isolation_mid ratio  0.001643    0.001827    10.1%
 ff_cold   bandwidth            16.84 GHz   18.91 GHz   10.9%
 ff_hot    isolation_mid ratio  0.004208    0.003421    23.0%
-tt        stack sigma          1.93 mV     2.42 mV     20.0%
+tt        stack sigma          1.69 mV     2.11 mV     19.9%
 ========  ===================  ==========  ==========  ==========
 
 ``grats size`` exits with 1 on these, and the test that requires none is an
 expected failure. The stack's sigma comes from the Pelgrom table of grats
 fit, taken per finger and over the square root of the fingers, because the
 kit draws one mismatch per instance. A 40-instance tt_mm run of the stack
-gives 2.42 mV, which is still within the 2.5 mV budget.
+gives 2.11 mV, which misses the 1.70 mV budget by 0.41 mV. The stack is sized
+on the equations' 1.69 mV.
 
 A grid of eleven widths from 90% to 110% of the solved one and three drives
 at hv_hot in ngspice gives a smallest passing width of 197.2 um at the
@@ -131,7 +136,7 @@ solved drive, 2.5% under the 202.2 um solved.
 
 The row's statistic is drawn at tt for 2000 repeats of 40 samples. In each
 sample every path and level gets its own draws of the replica stack
-(1.93 mV), the I_LS source (1.0 mV, its budget), the follower (2.5 mV, its
+(1.69 mV), the I_LS chain (0.85 mV, its budget), the follower (2.5 mV, its
 budget) and the series pair (0.57 mV in Vth, 0.11% in Ron), on the 1%
 nominal spread, and Ron is taken from the fitted Ron*W table at the drive
 less the draw. The sensitivity at the solved drive of 1.05 V is 2.85% per
@@ -202,15 +207,20 @@ against 48.6 fF from the allowance.
 
 grats size also writes the ``driver`` section of ``sizes/sky130A.json``. The
 device table comes from the kit's driver table, with the mirror ratios as
-finger counts of one unit, and the I_LS source is I_LS / ibias units of the
-PMOS mirror (three units of 16/4 um at 1 uA). grats size then runs the switch
-cell with its driver in ngspice at every point and prints H1 to H6 with the
-real devices, the loop gain of the follower and a comparison of the input
-stages (*SKY130 driver*, sections 2 and 3). A missed H inequality is listed
+counts of one unit. The NMOS unit is 4/20 um in one finger and the PMOS unit
+48/12 um in two fingers of 24 um. ``Mbn0`` holds one NMOS unit, ``Mbn1`` and
+``Mtn`` four, and ``Mbp0`` four PMOS units, so that ``Mbn1`` feeds 4 uA into
+``Mbp0`` and a PMOS unit carries 1 uA. The I_LS source ``Mils`` is I_LS over
+that unit current, four units at 4 uA. The PMOS tails ``Mtp`` and ``Mext``
+keep 64/4 um in four fingers, the W/L of four units. grats size then runs the
+switch cell with its driver in ngspice at every point and prints H1 to H6
+with the real devices, the loop gain of the follower and a comparison of the
+input stages (*SKY130 driver*, sections 2 and 3). A missed H inequality is listed
 with the disagreements and makes grats size exit with 1. None is missed at
-the commit that adds the driver. The real I_LS source needs 0.212 V at
-125 C against the 0.20 V that this sizing budgets, and the H1 margin at
-ss_cold is 80 mV with the real follower's offset against the 23 mV above.
+the commit that adds the driver. On commit 5678fb6 the real I_LS source
+needs 0.183 V at 125 C, within the 0.20 V that this sizing budgets, and the
+H1 margin at ss_cold is 98 mV with the real follower's offset against the
+23 mV above.
 
 
 8. Driver mismatch study
@@ -260,9 +270,11 @@ driver current per ON cell           35 uA or less
 8.2 Candidates
 --------------
 
-The candidates are listed below. Each changes the committed driver of
-*SKY130 driver* (section 1) as given. A mirror unit is one finger, and fixed
-W/L scales W and L by the same factor.
+The candidates are listed below. Each changes the driver as it was committed
+before the I_LS chain was rebuilt of long devices, with an NMOS unit of
+2/2 um, a PMOS unit of 16/4 um, ``Mbn1`` and ``Mbp0`` of one unit each and
+I_LS at 3 uA. The candidate committed is that driver. A mirror unit is one
+finger, and fixed W/L scales W and L by the same factor.
 
 ==================  ===========================================================
 Candidate           Change

@@ -37,10 +37,11 @@ The driver has four parts, all fed from vhv except the enable inverters.
    on vss, and the output is drv1. Its input is ``off_hv`` of the level
    shifter. drv2 comes from its own inverter in the vdd domain
    (``Mdrv2p``, ``Mdrv2n``).
-4. Bias. ibias enters the diode ``Mbn0``. The NMOS mirror gate ``nbs`` and the
-   PMOS mirror gate ``pbs`` are each reached through a pass device and
-   clamped to their rail while OFF. The nodes g, c and a are clamped to vss
-   while OFF, so that the stack never sees vhv across it.
+4. Bias. ibias enters the diode ``Mbn0``, and ``Mbn1`` mirrors it four times
+   into the PMOS diode ``Mbp0``. The NMOS mirror gate ``nbs`` and the PMOS
+   mirror gate ``pbs`` are each reached through a pass device and clamped to
+   their rail while OFF. The nodes g, c and a are clamped to vss while OFF,
+   so that the stack never sees vhv across it.
 
 The ports are listed below.
 
@@ -61,8 +62,14 @@ ibias  input      1 uA into the cell, always sunk by ``Mbn0``
 follower's loop bench uses ``driver_open``, the same description with the
 inverting input on a port of its own (fb) and c brought out.
 
-The devices are listed below. Mirror ratios are finger counts of one unit
-(2/2 um NMOS, 16/4 um PMOS), and the I_LS source holds I_LS / ibias units.
+The I_LS chain is built of long devices, so that I_LS holds a sigma of about
+1% at tt (0.83% in 30 samples from ``.venv/bin/python benches/spread_run.py
+current`` on commit 5678fb6). Mirror ratios are counts of one unit, 4/20 um
+in one finger for the NMOS and 48/12 um in two fingers of 24 um for the PMOS.
+A PMOS unit carries 1 uA, so the I_LS source holds I_LS / 1 uA units. The
+PMOS tails ``Mtp`` and ``Mext`` are drawn at 64/4 um in four fingers, the W/L
+of four PMOS units, so that the follower keeps its headroom. The devices are
+listed below, with W the total width of all fingers.
 
 =======  ==============  ======  ======  ======  ====  ======  ======  =======
 Device   Model           Drain   Gate    Source  Bulk  W (um)  L (um)  Fingers
@@ -75,17 +82,17 @@ Mlsn1    nfet_g5v0d10v5  off_hv  en      vss     vss   4       0.5     2
 Mlsn2    nfet_g5v0d10v5  on_hv   enb     vss     vss   4       0.5     2
 Mlsp1    pfet_g5v0d10v5  off_hv  on_hv   vhv     vhv   1       1       1
 Mlsp2    pfet_g5v0d10v5  on_hv   off_hv  vhv     vhv   1       1       1
-Mbn0     nfet_g5v0d10v5  ibias   ibias   vss     vss   2       2       1
+Mbn0     nfet_g5v0d10v5  ibias   ibias   vss     vss   4       20      1
 Mnpass   nfet_g5v0d10v5  ibias   on_hv   nbs     vss   1       0.5     1
 Mnclamp  nfet_g5v0d10v5  nbs     off_hv  vss     vss   1       0.5     1
-Mbn1     nfet_g5v0d10v5  pb      nbs     vss     vss   2       2       1
-Mbp0     pfet_g5v0d10v5  pb      pb      vhv     vhv   16      4       1
+Mbn1     nfet_g5v0d10v5  pb      nbs     vss     vss   16      20      4
+Mbp0     pfet_g5v0d10v5  pb      pb      vhv     vhv   192     12      8
 Mppass   pfet_g5v0d10v5  pbs     off_hv  pb      vhv   1       0.5     1
 Mpclamp  pfet_g5v0d10v5  pbs     on_hv   vhv     vhv   1       0.5     1
 Mtp      pfet_g5v0d10v5  tp      pbs     vhv     vhv   64      4       4
 Mpc      pfet_g5v0d10v5  x1      c       tp      tp    20      2       4
 Mpm      pfet_g5v0d10v5  g       mid     tp      tp    20      2       4
-Mtn      nfet_g5v0d10v5  tn      nbs     vss     vss   8       2       4
+Mtn      nfet_g5v0d10v5  tn      nbs     vss     vss   16      20      4
 Mnc      nfet_g5v0d10v5  dc      c       tn      vss   10      1       2
 Mnm      nfet_g5v0d10v5  dm      mid     tn      vss   10      1       2
 Mdc      pfet_g5v0d10v5  dc      dc      vhv     vhv   4       2       1
@@ -99,9 +106,9 @@ Mext     pfet_g5v0d10v5  c       pbs     vhv     vhv   64      4       4
 Mzero    nfet_g5v0d10v5  g       vhv     z       vss   1       2       1
 Mcomp    pfet_g5v0d10v5  c       z       c       c     30      10      3
 Mcomq    pfet_g5v0d10v5  z       c       z       z     30      10      3
-Mils     pfet_g5v0d10v5  a       pbs     vhv     vhv   48      4       3
-Mrep1    nfet_01v8       a       a       s1      c     80      0.15    16
-Mrep2    nfet_01v8       s1      s1      c       c     80      0.15    16
+Mils     pfet_g5v0d10v5  a       pbs     vhv     vhv   192     12      8
+Mrep1    nfet_01v8       a       a       s1      c     105     0.15    21
+Mrep2    nfet_01v8       s1      s1      c       c     105     0.15    21
 Mbufp    pfet_g5v0d10v5  drv1    off_hv  a       a     4       0.5     1
 Mbufn    nfet_g5v0d10v5  drv1    off_hv  vss     vss   2       0.5     1
 Mclg     nfet_g5v0d10v5  g       off_hv  vss     vss   1       0.5     1
@@ -109,18 +116,20 @@ Mclc     nfet_g5v0d10v5  c       off_hv  vss     vss   1       0.5     1
 Mcla     nfet_g5v0d10v5  a       off_hv  vss     vss   1       0.5     1
 =======  ==============  ======  ======  ======  ====  ======  ======  =======
 
-The currents per ON cell by design are given below.
+The currents per ON cell by design are given below. Besides ibias they add
+up to 24 uA from vhv, as ``grats size`` prints it on commit 5678fb6.
 
-=======================  ====================================================
-Branch                   Current
-=======================  ====================================================
-ibias (``Mbn0``)         1 uA
-PMOS bias (``Mbp0``)     1 uA
-PMOS pair tail           4 uA
-NMOS pair tail           4 uA, drawn twice from vhv by the diodes and mirrors
-output stage (``Mext``)  4 uA
-I_LS (``Mils``)          3 uA
-=======================  ====================================================
+==============================  =============================================
+Branch                          Current
+==============================  =============================================
+ibias (``Mbn0``)                1 uA
+PMOS bias (``Mbn1``, ``Mbp0``)  4 uA
+PMOS pair tail (``Mtp``)        4 uA
+NMOS pair tail (``Mtn``)        4 uA, drawn twice from vhv by the diodes and
+                                mirrors
+output stage (``Mext``)         4 uA
+I_LS (``Mils``)                 4 uA
+==============================  =============================================
 
 2. Headroom
 ===========
@@ -136,34 +145,36 @@ the range (section 3) and the follower's error at 10% of vdd against the
 20 mV budget. H5 is drv1 of the OFF cell. H6 is the least margin to the
 rating over every terminal pair of every driver device, ON and OFF. The
 figures below come from ``grats size --kit sky130A --ports 4x4 --ron 50
---flat 10% --iso 50dB@100MHz --bw 400MHz`` on the commit that adds this
-document, as recorded in ``sizes/sky130A.json``.
+--flat 10% --iso 50dB@100MHz --bw 400MHz --jobs 3`` on commit 5678fb6, whose
+output equals the ``sizes/sky130A.json`` of that commit. The run misses no H
+inequality. It exits with 1 on three disagreements between its equations and
+ngspice (*Sizing of the SKY130 cell*, section 3).
 
 =======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
 Point    H1     H1      V_os    V_LS   Vsd    H2      H3     H3 os    H4     H4       H6 lv   H6 hv
          (V)    margin  (mV)    (V)    (V)    margin  (dB)   (mV)     (V)    margin   margin  margin
 =======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
-tt       2.871  0.429   0.60    1.071  0.179  0.234   70.5   0.68     1.071  0.909    0.180   0.300
-ss_hot   2.593  0.407   1.60    0.921  0.212  0.150   60.5   1.04     0.922  1.058    0.360   0.600
-ff_cold  3.059  0.541   0.45    1.114  0.163  0.297   77.2   0.55     1.114  0.866    0.000   0.000
-ss_cold  2.920  0.080   0.77    1.299  0.163  0.296   72.6   0.49     1.299  0.681    0.360   0.600
-ff_hot   2.452  0.548   0.91    0.782  0.211  0.111   59.7   1.28     0.783  1.197    0.360   0.600
-hv_hot   2.917  0.083   1.65    0.921  0.212  0.186   66.9   0.96     0.922  1.058    0.000   0.600
-hv_cold  3.244  -0.244  0.70    1.299  0.163  0.289   62.3   0.48     1.299  0.681    0.000   0.600
+tt       2.851  0.449   0.58    1.070  0.160  0.229   69.4   0.66     1.070  0.910    0.180   0.300
+ss_hot   2.564  0.436   1.50    0.921  0.183  0.148   59.4   0.94     0.922  1.058    0.360   0.600
+ff_cold  3.038  0.562   0.45    1.113  0.143  0.291   76.1   0.56     1.113  0.867    0.000   0.000
+ss_cold  2.902  0.098   0.76    1.299  0.144  0.202   71.3   0.49     1.299  0.681    0.360   0.600
+ff_hot   2.421  0.579   0.87    0.781  0.182  0.110   58.6   1.19     0.782  1.198    0.360   0.600
+hv_hot   2.888  0.112   1.55    0.921  0.183  0.184   65.9   0.87     0.922  1.058    0.000   0.600
+hv_cold  3.226  -0.226  0.65    1.299  0.144  0.273   61.2   0.48     1.299  0.681    0.000   0.600
 =======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
 
 H5 holds at every point, with drv1 of the OFF cell below 1e-16 V. H1 is not
 required at hv_hot and hv_cold, where V_LS may fall at the top levels. H1
-binds at ss_cold, with 80 mV left. The H6 margins of 0 V come from the
+binds at ss_cold, with 98 mV left. The H6 margins of 0 V come from the
 supplies themselves: a 1.8 V inverter across vdd = 1.98 V, and at vhv =
-3.60 V the level shifter and the buffer across vhv while OFF. Vsd is 0.212 V at
-125 C, 12 mV above the 0.20 V that the sizing budgets for a simple source.
+3.60 V the level shifter and the buffer across vhv while OFF. Vsd is 0.183 V at
+125 C, 17 mV below the 0.20 V that the sizing budgets for a simple source.
 
-The input stages were compared by running the loop bench with one pair's tail
-held off. A PMOS pair alone keeps 59.4 dB at hv_cold, but its tail leaves
-saturation at the top level (H2 margin -0.064 V). An NMOS pair alone loses
-the bottom of the range (21.9 dB and 128 mV of error at hv_cold, 38.8 dB at
-ss_hot). The complementary stage is therefore kept.
+The input stages were compared in the same run with one pair's tail held off.
+A PMOS pair alone keeps 58.3 dB at hv_cold, but leaves saturation at the top
+level (H2 margin -0.073 V). An NMOS pair alone loses the bottom of the range
+(22.3 dB and 130 mV of error at hv_cold, 38.4 dB at ss_hot). The
+complementary stage is therefore kept.
 
 3. Follower loop
 ================
@@ -176,25 +187,28 @@ range gives the loop gain at 1 Hz, and the hand-over is the span where either
 pair's tail carries between 5% and 95% of its largest current. The bench adds
 the depletion capacitance of both isolated wells from the kit's pw2dn
 parameters at tt. The figures below come from ``.venv/bin/python
-benches/driver_run.py loop`` on the commit that adds this document.
+benches/driver_run.py loop`` on commit 5678fb6, which exits with 0. The bench
+does not print the least gain of the fine sweep, which was read from its logs
+by the bench's own figure code.
 
 =======  ==========  =========  ===========  ==========  =========  ==========
 Point    Gain at     Gain at    Least gain   Hand-over   Least PM   Largest
          10% (dB)    50% (dB)   (dB)         (V)         (deg)      f_u (MHz)
 =======  ==========  =========  ===========  ==========  =========  ==========
-tt       70.5        97.9       70.5         0.65-1.13   71.8       9.34
-ss_hot   60.5        90.7       60.5         0.51-1.03   80.7       9.59
-ff_cold  77.2        100.7      77.2         0.74-1.19   64.7       10.26
-ss_cold  72.6        94.9       72.6         0.81-1.18   88.0       11.45
-ff_hot   59.7        94.0       59.7         0.43-0.97   71.8       8.87
-hv_hot   66.9        91.2       66.9         0.52-1.78   80.9       9.58
-hv_cold  77.6        96.2       62.3         0.82-1.78   83.6       11.46
+tt       69.4        96.2       69.4         0.65-1.19   74.4       9.62
+ss_hot   59.4        90.0       59.4         0.51-1.15   81.8       9.12
+ff_cold  76.1        98.8       76.1         0.74-1.19   68.3       10.41
+ss_cold  71.3        93.8       71.3         0.81-1.24   91.7       13.08
+ff_hot   58.6        92.9       58.6         0.45-1.09   73.7       8.89
+hv_hot   65.9        90.6       65.9         0.52-1.78   82.0       9.19
+hv_cold  76.5        94.9       61.2         0.82-1.78   88.0       12.99
 =======  ==========  =========  ===========  ==========  =========  ==========
 
 The least gain lies at 10% of vdd, where ``Mout`` has 0.16 to 0.2 V across
-it, except at hv_cold, where it lies at the top level, where node a meets the
-source's compliance. The least phase margin is the lower of the voltage
-injection and Tian's method.
+it, except at hv_cold, where it lies near the top of the range (1.71 V),
+where node a meets the source's compliance. The least phase margin is the
+lower of the voltage injection and Tian's method. Every point meets the
+50 dB row by 8.6 dB or more.
 
 Two second simulations run in the same deck. A copy with a current injected
 into fb gives Tian's loop gain, which is exact for any loading of fb. A closed
@@ -203,8 +217,10 @@ copy driven at mid gives the error 1 - V(c)/V(mid), which is compared with
 there the error holds the follower's common-mode term (about 3e-3 at 10% of
 vdd) as well as 1/T. The bench fails where the phase margins differ by more
 than 5 degrees, the unity-gain frequencies by more than 10% or the errors by
-more than 1 dB at any level. At 50% of vdd at tt the margins are 73.5 and
-71.8 degrees, f_u 9.06 and 9.27 MHz, and the errors -21.38 and -21.58 dB.
+more than 1 dB at any level. No level disagrees at any point. At 50% of vdd
+at tt the margins are 75.9 degrees by voltage injection and 74.4 degrees by
+Tian's method, f_u is 8.64 and 8.80 MHz, and the closed-loop error and
+1/(1 + T) are both -21.35 dB.
 
 The same loop is judged by signoff on the extracted switch cell, as the
 bench ``loop`` of ``signoff/sky130.toml`` (``benches/loop.sp`` and
@@ -227,8 +243,10 @@ computations or the two openings disagree, with the tolerances given above.
 The openings are compared only at levels where both phase margins reach
 30 degrees. Near instability the closed cell peaks and its error no longer
 follows 1/(1 + T), and such a level fails the 45 degree row by itself. The
-figures below come from ``signoff run signoff/sky130.toml`` on the
-commit that adds the bench.
+figures below come from ``signoff run signoff/sky130.toml`` on commit
+cc4983f, with the earlier I_LS chain (units of 2/2 um and 16/4 um, I_LS 3 uA)
+and a replica stack of 2 x 80/0.15 um. The bench has not been run on the
+resized cell.
 
 =======  ==========  =========  ===========  ==========  =========  ==========
 Corner   Gain at     Gain at    Least gain   Hand-over   Least PM   Largest
@@ -239,11 +257,11 @@ ss_hot   60.4        90.9       60.4         0.53-1.01   67.8       8.70
 ff_cold  77.2        101.3      77.2         0.74-1.19   57.7       9.37
 =======  ==========  =========  ===========  ==========  =========  ==========
 
-The loop gain agrees with the schematic bench within 0.1 dB. The phase
-margin is 7 to 13 degrees lower on the extracted cell and f_u about 9%
-lower. The extracted wiring is the only difference between the two runs,
-and no run has separated which of its nodes costs the margin. The least margin, 57.7 degrees at ff_cold, lies at 50% of
-vdd, inside the hand-over.
+At those sizes the loop gain agreed with the schematic bench within 0.1 dB.
+The phase margin was 7 to 13 degrees lower on the extracted cell and f_u
+about 9% lower. The extracted wiring was the only difference between the two
+runs, and no run has separated which of its nodes costs the margin. The least
+margin, 57.7 degrees at ff_cold, lay at 50% of vdd, inside the hand-over.
 
 4. Supply current
 =================
@@ -251,45 +269,50 @@ vdd, inside the hand-over.
 ``benches/driver_drive.sp`` gives the vhv current and ibias of the ON switch
 cell at the nine levels, and the vhv current of the OFF cell at 10%, 50% and
 90% of vdd. The figures below, from ``.venv/bin/python benches/driver_run.py
-drive`` on the commit that adds this document, are given against the 50 uA
-of the specification's driver_current row.
+drive`` on commit 5678fb6, are given against the 50 uA of the specification's
+driver_current row. The run exits with 0.
 
 =======  ===========  ===========  ==========  ===========
 Point    ON, largest  ON, 10%      OFF vhv     OFF drv1
          (uA)         (uA)         (nA)
 =======  ===========  ===========  ==========  ===========
-tt       21.41        13.80        0.05        below 1 uV
-ss_hot   21.73        13.70        0.59        below 1 uV
-ff_cold  21.24        13.98        0.04        below 1 uV
-ss_cold  21.25        13.50        0.03        below 1 uV
-ff_hot   21.34        13.84        2.53        below 1 uV
-hv_hot   21.73        13.70        0.59        below 1 uV
-hv_cold  21.23        13.49        0.03        below 1 uV
+tt       26.10        18.48        0.05        below 1 uV
+ss_hot   25.71        17.87        0.48        below 1 uV
+ff_cold  26.77        19.23        0.04        below 1 uV
+ss_cold  26.39        18.85        0.03        below 1 uV
+ff_hot   25.57        17.93        2.28        below 1 uV
+hv_hot   25.70        17.86        0.48        below 1 uV
+hv_cold  26.38        18.84        0.03        below 1 uV
 =======  ===========  ===========  ==========  ===========
 
-The current is lowest at 10% of vdd, where the NMOS pair is off and its
-diodes and mirrors carry nothing. Note that the OFF cell still sinks its
-1 uA of ibias in ``Mbn0``, because the input diode stays connected to the
+The current is lowest at the bottom of the range, where the NMOS pair is off
+and its diodes and mirrors carry nothing. From 10% to 40% of vdd it stays
+within 0.2 uA of the figure at 10%. The largest current lies at 70% to 90% of
+vdd. At hv_cold the current falls to 21.03 uA at the top level, where the
+I_LS source leaves saturation (section 5). Note that the OFF cell still sinks
+its 1 uA of ibias in ``Mbn0``, because the input diode stays connected to the
 reference.
 
 The OFF current was compared at tt and 50% of vdd with a second simulation
 by ``tests/test_off_current.py``, which fails where the two differ by more
 than 5%. The 13 driver devices that touch vhv, each held alone at the node
-voltages of the OFF cell, sum to 47.18 pA, and the cell draws 47.18 pA. Most
-of it is the gmin of ngspice (1 pS) across the junctions. With gmin at
-1e-15 S the cell draws 9.5 pA, of which 8.7 pA is the OFF current of
-``Mlsn1`` with vhv across it, and the clamped sources ``Mtp``, ``Mext`` and
-``Mils`` pass 14 fA each. The extracted switch cell of section 7 draws
-88.7 pA at the same point and 9.4 pA with gmin at 1e-15 S. Magic extracts
-each finger as a device of its own (187 devices against 43), and each carries
-its own gmin, so the schematic with its fingers apart draws 89.1 pA. No well
-junction that the sign-off benches add reaches vhv. At the bench's default
-gmin the OFF current at tt and ff_cold was almost all gmin (84.4 pA against
-0.25 pA at ff_cold), so the sign-off drive bench sets gmin to 1e-15 S. At ss_hot the extracted cell draws 1.01 nA, and 0.61 nA in a run of
-the sign-off deck with the S/D areas and perimeters of the extracted devices
-removed, so there the drawn junctions at 125 C make the difference. The test
-prints its figures with ``.venv/bin/python -m pytest tests/test_off_current.py
--s``.
+voltages of the OFF cell, sum to 46.77 pA, and the cell draws 46.78 pA. Most
+of it is the gmin of ngspice (1 pS) across the junctions, and with gmin at
+1e-15 S the cell draws 8.88 pA. The extracted switch cell draws 113.35 pA at
+the same point and 8.79 pA with gmin at 1e-15 S. Magic extracts each finger
+as a device of its own (212 devices against 43), and each carries its own
+gmin, so the schematic with its fingers apart draws 113.79 pA. These figures
+come from ``.venv/bin/python -m pytest tests/test_off_current.py -s`` on
+commit 5678fb6, whose 16 tests pass. No well junction that the sign-off
+benches add reaches vhv.
+
+At the bench's default gmin the OFF current at tt and ff_cold was almost all
+gmin (84.4 pA against 0.25 pA at ff_cold, in the runs of commit e6a42e2 with
+the earlier sizes), so the sign-off drive bench sets gmin to 1e-15 S. In
+those runs the extracted cell drew 1.01 nA at ss_hot, and 0.61 nA in a run
+of the sign-off deck with the S/D areas and perimeters of the extracted
+devices removed, so there the drawn junctions at 125 C make the difference.
+Neither figure has been measured on the resized cell.
 
 5. Ron on the driver
 ====================
@@ -299,50 +322,67 @@ The bench drives only en, the supplies, ibias and the 50 ohm source and load,
 as the ron bench of the T-switch does. The netlists are schematics, so the
 Ron figures hold neither the 4.2 ohm of contacts and buses nor the 5.48 ohm
 of tile lines. The limit below is 50 ohm less the tile lines. The figures
-come from ``.venv/bin/python benches/driver_run.py ron`` on the commit that
-adds this document.
+come from ``.venv/bin/python benches/driver_run.py ron`` on commit 5678fb6,
+which exits with 0.
 
 =======  ========  ========  ========  ==========  ===========
 Point    Ron max   Limit     Flatness  H4 stress   state_ok
          (ohm)     (ohm)     (%)       (V)
 =======  ========  ========  ========  ==========  ===========
-tt       17.18     44.52     0.87      1.071       1
-ss_hot   36.99     44.52     1.96      0.922       1
-ff_cold  11.26     44.52     0.71      1.114       1
-hv_hot   37.32     44.52     2.87      0.922       1
-hv_cold  12.32     44.52     17.82     1.299       1
+tt       17.42     44.52     1.17      1.070       1
+ss_hot   37.54     44.52     2.25      0.922       1
+ff_cold  11.51     44.52     1.04      1.113       1
+hv_hot   37.79     44.52     2.93      0.922       1
+hv_cold  12.43     44.52     17.92     1.299       1
 =======  ========  ========  ========  ==========  ===========
 
-With the contact allowance, hv_hot gives 41.5 ohm against 44.52 ohm. At
+With the contact allowance, hv_hot gives 42.0 ohm against 44.52 ohm. At
 hv_cold node a reaches 2.985 V at the top level on a 3.00 V rail, the I_LS
-source falls into triode and V_LS drops from 1.299 V to 1.204 V, which is the
-crossing miss that the architecture foresees. Node a and V_LS per level there
-are given below.
+source falls into triode and V_LS drops from 1.299 V to 1.204 V. The
+flatness there misses the 10% row, which is the crossing miss that the
+architecture foresees. Node a, V_LS and Ron per level there are given below.
 
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Level   10%    20%    30%    40%    50%    60%    70%    80%    90%
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-a (V)   1.496  1.694  1.891  2.089  2.286  2.484  2.681  2.876  2.985
-V_LS    1.299  1.298  1.298  1.297  1.297  1.296  1.296  1.293  1.204
-Ron     10.46  10.46  10.47  10.48  10.49  10.50  10.51  10.56  12.32
+a (V)   1.497  1.694  1.892  2.089  2.286  2.484  2.681  2.876  2.985
+V_LS    1.299  1.299  1.298  1.297  1.297  1.296  1.296  1.293  1.204
+Ron     10.54  10.55  10.56  10.57  10.58  10.60  10.61  10.65  12.43
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-At hv_hot V_LS falls from 0.921 V to 0.916 V over the range, node a reaches
-2.696 V, and the flatness is 2.87%.
+At hv_hot V_LS falls from 0.921 V to 0.915 V over the range, node a reaches
+2.696 V, and the flatness is 2.93%.
 
 6. Layout
 =========
 
 The driver is drawn by ``grats/circuits/driver.py`` through the interface of
 *Drawing interface*. Its devices stand in one line, grouped by the well they
-sit in: the 1.8 V NMOS devices, the 1.8 V PMOS devices in an n-well on vdd,
-the 3.3 V NMOS devices, the 3.3 V PMOS devices in n-wells on vhv, tp, c, z
-and a, and the replica stack in an isolated p-well on c whose deep n-well
-is tied to vdd. Each device is one row with its gate pad on the left. Every
-substrate group has a p-tap ring on vss of its own, for the latch-up rule
-LU.2, every n-well its n-tap ring, and a p-tap ring on vss surrounds the
-cell. Each net runs on a 0.5 um met2 track above the devices, and every S/D
-region, gate pad and ring rail rises to its track in met1.
+sit in. From left to right these are the 1.8 V NMOS devices, the 1.8 V PMOS
+devices in an n-well on vdd, the replica stack in an isolated p-well on c
+whose deep n-well is tied to vdd, the 3.3 V NMOS devices, and the 3.3 V PMOS
+devices in n-wells on vhv, tp, c, z and a. Each device is one row of fingers
+with its gate pad on the left. Every substrate group has a p-tap ring on vss
+of its own, for the latch-up rule LU.2, every n-well its n-tap ring, and a
+p-tap ring on vss surrounds the cell. Each net runs on a 0.5 um met2 track
+above the devices, and every S/D region, gate pad and ring rail rises to its
+track in met1.
+
+The fingers of the replica stack and of the I_LS chain are given below. The
+PMOS unit of 48/12 um is drawn in two fingers of 24 um, because a single
+48 um finger would put its diffusion more than 15 um from the n-well tap
+(LU.3).
+
+====================  ==============  ==========  =======
+Device                Model           Finger W/L  Fingers
+                                      (um)        each
+====================  ==============  ==========  =======
+``Mrep1``, ``Mrep2``  nfet_01v8       5/0.15      21
+``Mbn0``              nfet_g5v0d10v5  4/20        1
+``Mbn1``, ``Mtn``     nfet_g5v0d10v5  4/20        4
+``Mbp0``, ``Mils``    pfet_g5v0d10v5  24/12       8
+``Mtp``, ``Mext``     pfet_g5v0d10v5  16/4        4
+====================  ==============  ==========  =======
 
 ``switch_cell`` is the T-switch with the driver placed 2.5 um to its right,
 both wired on one set of tracks above them. The T-switch's drv1 and drv2
@@ -350,20 +390,25 @@ pads, a mid strap of the shunt, its substrate rail and its isolation rail
 rise to the tracks of drv1, drv2, mid, vss and vdd. row and col stay on the
 T-switch's buses.
 
-The cells measure as given below, from ``signoff run signoff/sky130.toml``
-on the commit that adds the drive bench, whose drc (the kit's KLayout deck
-and Magic's full rules), lvs, pex and lef checks pass on all three cells.
+The cells measure as given below. The sizes are the LEF SIZE of ``make
+build`` on commit 5678fb6. ``signoff run signoff/sky130.toml --only
+drc,lvs,lef -j 3`` on that build passes drc (the kit's KLayout deck and
+Magic's full rules), lvs and lef on all three cells and gives the areas and
+the LVS column. The pex check was not run on the resized cells.
 
 ============  ====================  ==========  ===================
 Cell          Size (um)             Area (um2)  LVS
 ============  ====================  ==========  ===================
-driver        382.1 x 40.8          15592       40 devices, 8 ports
-switch_cell   439.8 x 42.2          18564       43 devices, 7 ports
+driver        736.6 x 48.8          35948       40 devices, 8 ports
+switch_cell   794.3 x 50.2          39880       43 devices, 7 ports
 ============  ====================  ==========  ===================
 
-The one-line placement is not compact. The two 30/10 um compensation
-capacitors alone take 63 um of the line, and a second line of devices would
-roughly halve the length.
+The one-line placement is not compact. In the rows that ``grats build``
+draws on commit 5678fb6, the five long devices of the I_LS chain take 388 um
+of the driver's 736.6 um (``Mbp0`` and ``Mils`` 100.3 um each, ``Mbn1`` and
+``Mtn`` 82.8 um each, ``Mbn0`` 21.8 um), and the two 30/10 um compensation
+capacitors 65 um. The rows of ``Mbp0`` and ``Mils``, 24.6 um high, are the
+highest in the cell and set its height.
 
 7. Sign-off benches on the extracted switch cell
 ================================================
@@ -588,29 +633,55 @@ The benches run at every point of ``sizes/sky130A.json`` (the ron bench at
 the sign-off corners and the two hv points), with at most three ngspice runs
 at once, and exit with 1 on a miss or on a run that cannot be read. The
 linearised spread runs at tt only, and exits with 1 where it lies more than
-35% from the Monte Carlo record of section 9.
+35% from the Monte Carlo record of section 9. The I_LS run draws the
+schematic switch cell in 30 samples of the kit's mismatch at tt, with fixed
+seeds, and exits with 1 where the sigma of I_LS reaches 1.5%. The pair run
+reads the folder of a sign-off run and compares 3 sigma of the mc bench's
+pair difference at tt with the spread bench's sigmas times the Ron
+sensitivity to a 5 mV step of drive. It exits with 1 where the two lie more
+than 35% apart.
 
-==================================================  ==========================
-Command                                             Result
-==================================================  ==========================
-``.venv/bin/python benches/driver_run.py loop``     section 3
-``.venv/bin/python benches/driver_run.py drive``    section 4
-``.venv/bin/python benches/driver_run.py ron``      section 5
-``.venv/bin/python benches/spread_run.py linear``   section 9
-==================================================  ==========================
+==================================================================  ==============================
+Command                                                             Result
+==================================================================  ==============================
+``.venv/bin/python benches/driver_run.py loop``                     section 3
+``.venv/bin/python benches/driver_run.py drive``                    section 4
+``.venv/bin/python benches/driver_run.py ron``                      section 5
+``.venv/bin/python benches/spread_run.py linear``                   section 9
+``.venv/bin/python benches/spread_run.py current``                  sigma of I_LS at tt
+``.venv/bin/python benches/mc_run.py linear build/signoff/sky130``  pair statistic against its
+                                                                    linearised figure
+==================================================================  ==============================
 
 11. Not yet measured
 ====================
 
 The driver has no guard ring or turn-on boost yet, and its input comes from
-en, not from a latch. The follower's random offset and the V_LS spread
-are measured at tt only (section 9). In the schematic benches of sections 3 to 5 the junction
-capacitance of the wells takes the tt parameters at every corner, while the
-sign-off benches of section 7 use the kit's diodes on 0 V sources. H6 is checked at DC only. The
-saturation margins of H2 are read from the models' Vdsat and have not been
-compared with a hand calculation. The behavioural
-capacitors of the well junctions stop a transient at its first step, so the
-transient benches need another form of them. With the kit's pw2dn diode in
-their place, the operating point at hv_cold settled with 7.3 uA through the
-reverse-biased junction of the stack's well and c held at 0.24 V, which is
-why the benches do not use it.
+en, not from a latch. The follower's random offset and the V_LS spread are
+measured at tt only (section 9). In the schematic benches of sections 3 to 5
+the junction capacitance of the wells takes the tt parameters at every
+corner, while the sign-off benches of section 7 use the kit's diodes on 0 V
+sources. The loop bench on the extracted switch cell (section 3) has not been
+run at the resized I_LS chain and replica stack. H6 is checked at DC only.
+
+The saturation margins of H2 are read from the models' Vdsat.
+``tests/test_h2_hand.py`` compares them with a hand Vdsat, (Vgst + 2 Vt) / n
+with Vgst taken from Vgs - Vth through the moderate-inversion interpolation
+and n = 1 + gmbs/gm, for the six devices of both input pairs (``Mtp``,
+``Mpc``, ``Mpm``, ``Mtn``, ``Mnc``, ``Mnm``). It runs the headroom deck of
+grats size at tt and holds every device margin within 15% of the hand Vdsat
+at 10% and 50% of vdd, and it checks that the pairs served at each of the
+nine levels and the H2 margin follow from the hand margins. The same
+comparison at ss_hot and 50% of vdd misses on ``Mtp`` and is kept as a strict
+expected failure. The reason recorded with it gives the hand Vdsat there as
+176 mV against the model's 144 mV (+23%), and 11% apart at tt. The model's
+Vdsat implies a bulk-charge factor near 1.6 for pfet_g5v0d10v5 at 64/4 um,
+where the hand takes 1.32 from gmbs/gm. On commit 5678fb6 ``.venv/bin/python
+-m pytest -rx tests/test_h2_hand.py`` gives 20 passes and this expected
+failure.
+
+The behavioural capacitors of the well junctions stop a transient at its
+first step, so the transient benches need another form of them. With the
+kit's pw2dn diode in their place, the operating point at hv_cold settled with
+7.3 uA through the reverse-biased junction of the stack's well and c held at
+0.24 V, which is why the benches do not use it.
