@@ -697,7 +697,7 @@ The two agree within 14 to 19%. The sensitivity comes from one operating
 point at 50% of vdd and is used at all three levels, because the schematic
 bench steps a single drive.
 
-10. Commands
+11. Commands
 ============
 
 The benches run at every point of ``sizes/sky130A.json`` (the ron bench at
@@ -724,7 +724,7 @@ Command                                                             Result
                                                                     linearised figure
 ==================================================================  ==============================
 
-11. Not yet measured
+12. Not yet measured
 ====================
 
 The driver has no guard ring or turn-on boost yet, and its input comes from
@@ -756,3 +756,16 @@ first step, so the transient benches need another form of them. With the
 kit's pw2dn diode in their place, the operating point at hv_cold settled with
 7.3 uA through the reverse-biased junction of the stack's well and c held at
 0.24 V, which is why the benches do not use it.
+
+The same diode misbehaves in the sign-off benches at some areas. In
+ngspice-45 with the kit's pw2dn model, a junction of 211.1505 um2 held
+0.18 V in reverse sinks about 48 uA from its anode to ground, while one of
+211.15 um2 carries 0.2 pA (``tests/test_wells.py``, kept as an expected
+failure). The switch cell of the planted fault ``series_quarter_width`` draws
+its mid p-well at exactly that area, so its ron bench loses 8 to 59% of the
+path current into mid and stops on the 1% balance check instead of printing
+Ron. The fault is therefore not caught as a Ron failure and stands in
+``signoff/pending``. The cause inside ngspice has not been found. The ron
+and mc benches check the current balance of each path at every level, and
+the ac bench that of its ports at 1 MHz, so a loss of this kind stops them
+rather than passing. The spread bench has no such check.
