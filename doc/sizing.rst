@@ -14,10 +14,10 @@ Sizing of the SKY130 cell
 --bw 400MHz`` solves the series pair, the shunt and the replica stack of the
 body-tied T-switch from ``fits/sky130A.json`` and writes
 ``sizes/sky130A.json``, which ``grats build`` draws from. CI solves again and
-compares with the committed file within 0.5%. Every figure below comes from
-that command on the commit that adds this document, except those of the
-replica stack, I_LS and the driver's bias chain, which come from the same
-command with ``--jobs 3`` on commit 5678fb6.
+compares with the committed file within 0.5%. Unless a section names
+another run, the figures below come from that command with ``--jobs 8`` on
+commit 5678fb6, either from its printout or from the ``sizes/sky130A.json``
+that it wrote, which is the committed file.
 
 The points of the solve are the sign-off corners of the specification and
 four crossings, listed below.
@@ -44,9 +44,9 @@ as a root sum of squares. Of those, the one that needs the narrowest
 series pair where Ron must hold is taken. The series width then holds 50 ohm
 with the drive at the top of the range, which is the stack's least V_LS over
 the trim's corners, cut where node a meets the source's compliance, less the
-20 mV follower offset. The shunt width holds isolation_mid 6 dB above the
+20 mV follower offset. The shunt width holds isolation_mid 7.5 dB above the
 specification's 40 dB at every point with the row junctions of the body-tied
-pair coupling row to mid.
+pair coupling row to mid. Section 6 gives the reason for that margin.
 
 The allowances in the budget are given below.
 
@@ -71,35 +71,43 @@ The solved sizes are listed below.
 Part            Size
 ==============  ==========================================================
 replica stack   2 x 105/0.15 um (21 fingers each), I_LS 4 uA, no trim
-I_LS source     simple, because no stack meets H1 at ss_cold with a cascode
-series pair     202.4 um each (40 x 5.06 um), 202.2 um needed at ss_hot
-shunt           21.78 um (6 x 3.63 um), 21.8 um needed at ss_hot
+I_LS source     simple
+series pair     200.8 um each (40 x 5.02 um), 200.6 um needed at hv_hot
+                and at ss_hot
+shunt           25.65 um (6 x 4.275 um), 25.6 um needed at ss_hot
 ==============  ==========================================================
 
+The solve of commit 22c0612, on the earlier candidates, took the simple
+source because no stack then met H1 at ss_cold with a cascode. The run on
+5678fb6 takes the simple source again but prints no reason, and that reason
+was not checked again.
+
 The headroom table below gives V_LS, the node a sum of H1 and its margin,
-drv1 less mid (H4, against 1.98 V), the path Ron at its worst level, and the
-OFF and ON figures of the cell.
+drv1 less mid (H4, against 1.98 V), the path Ron at its worst level, the
+flatness of the path, and the OFF and ON figures of the cell.
 
-=========  ======  ======  =======  ======  =======  ========  =====  ======
-Point      V_LS    H1 (V)  H1 mrg   H4 (V)  Ron max  iso_mid   iso    BW
-                                            (ohm)    (dB)      (dB)   (GHz)
-=========  ======  ======  =======  ======  =======  ========  =====  ======
-tt         1.070   2.910   0.390    1.090   27.8     50.5      89.1   16.2
-ss_hot     0.923   2.601   0.399    0.943   50.0     46.0      85.5   15.0
-ff_cold    1.111   3.113   0.487    1.131   21.7     55.7      91.4   16.8
-ss_cold    1.299   2.977   0.023    1.319   20.6     49.8      88.3   16.6
-ff_hot     0.781   2.459   0.541    0.801   93.8     47.5      87.8   18.0
-hv_hot     0.923   2.925   0.075    0.943   50.0     47.7      86.9   15.3
-hv_cold    1.299   3.301   -0.301   1.319   34.9     51.6      89.4   15.8
-=========  ======  ======  =======  ======  =======  ========  =====  ======
+=========  ======  ======  =======  ======  =======  ======  ========  =====  ======
+Point      V_LS    H1 (V)  H1 mrg   H4 (V)  Ron max  Flat    iso_mid   iso    BW
+                                            (ohm)    (%)     (dB)      (dB)   (GHz)
+=========  ======  ======  =======  ======  =======  ======  ========  =====  ======
+tt         1.071   2.911   0.389    1.091   27.9     0.00    52.0      89.9   16.19
+ss_hot     0.925   2.603   0.397    0.945   50.0     0.00    47.5      86.7   15.01
+ff_cold    1.111   3.113   0.487    1.131   21.7     0.00    57.2      91.7   16.86
+ss_cold    1.300   2.978   0.022    1.320   20.6     0.00    51.3      89.2   16.61
+ff_hot     0.783   2.461   0.539    0.803   93.4     0.00    49.0      88.8   17.82
+hv_hot     0.925   2.927   0.073    0.945   50.0     0.00    49.1      87.9   15.24
+hv_cold    1.300   3.302   -0.302   1.320   35.1     70.04   53.1      90.1   15.78
+=========  ======  ======  =======  ======  =======  ======  ========  =====  ======
 
-H1 binds at ss_cold, where the stack's drop is highest, and the stack's
-tempco then leaves only 0.92 V at 125 C. The width is therefore set at the
-hot corners. At hv_cold node a meets the source's compliance at the upper
-levels, V_LS falls to 1.0 V there and the flatness of that crossing is 70%,
-the crossing miss that the plan foresees. At ff_hot, where the specification
-asks for no Ron, the pair gives 93.8 ohm, because the stack falls to 0.78 V.
-That miss is listed in the crossings row of the pending list.
+H1 binds at ss_cold, where the stack's drop is highest and 22 mV is left
+against the 20 mV required. The stack's tempco then leaves only 0.925 V at
+125 C, so the width is set at the hot points, where hv_hot and ss_hot need
+the same 200.6 um. At hv_cold node a meets the source's compliance at the
+upper levels and V_LS falls to 1.0 V there. The flatness of that crossing is
+70%, which misses the 10% row. This is the crossing miss that the plan
+foresees. At ff_hot, where the specification asks for no Ron, the pair gives
+93.4 ohm, because the stack falls to 0.78 V. That miss is listed in the
+crossings row of the pending list.
 
 3. Checks against ngspice
 =========================
@@ -107,17 +115,17 @@ That miss is listed in the crossings row of the pending list.
 Each point is run in one ngspice deck: the stack as sized in one well on c,
 the ON pair at the top level with its drive, the OFF cell with its ports at
 10% of vdd and the ON cell with the kit's pw2dn diode on mid. The equations
-take the same lumped model in a three-node solve. The rows over 10% are
-listed below. V_LS agrees within 0.8% and the channel Ron within 3% at every
-point.
+take the same lumped model in a three-node solve. V_LS agrees within 0.8% and
+the channel Ron within 3% at every point. Three rows differ by more than 10%,
+which misses the agreement that grats size requires. They are listed below,
+with the difference taken against ngspice.
 
 ========  ===================  ==========  ==========  ==========
 Point     Quantity             Equations   ngspice     Difference
 ========  ===================  ==========  ==========  ==========
-ff_cold   isolation_mid ratio  0.001643    0.001827    10.1%
-ff_cold   bandwidth            16.84 GHz   18.91 GHz   10.9%
-ff_hot    isolation_mid ratio  0.004208    0.003421    23.0%
-tt        stack sigma          1.69 mV     2.11 mV     19.9%
+ff_cold   bandwidth            16.86 GHz   18.93 GHz   11.0%
+ff_hot    isolation_mid ratio  0.003545    0.003059    15.9%
+tt_mm     stack sigma          1.69 mV     2.11 mV     19.9%
 ========  ===================  ==========  ==========  ==========
 
 ``grats size`` exits with 1 on these, and the test that requires none is an
@@ -127,9 +135,9 @@ kit draws one mismatch per instance. A 40-instance tt_mm run of the stack
 gives 2.11 mV, which misses the 1.70 mV budget by 0.41 mV. The stack is sized
 on the equations' 1.69 mV.
 
-A grid of eleven widths from 90% to 110% of the solved one and three drives
-at hv_hot in ngspice gives a smallest passing width of 197.2 um at the
-solved drive, 2.5% under the 202.2 um solved.
+A grid of eleven widths from 90% to 110% of the series width and three drives
+at hv_hot in ngspice gives a smallest passing width of 195.6 um at the
+solved drive, 2.5% under the 200.6 um solved.
 
 4. Mismatch row before layout
 =============================
@@ -137,70 +145,91 @@ solved drive, 2.5% under the 202.2 um solved.
 The row's statistic is drawn at tt for 2000 repeats of 40 samples. In each
 sample every path and level gets its own draws of the replica stack
 (1.69 mV), the I_LS chain (0.85 mV, its budget), the follower (2.5 mV, its
-budget) and the series pair (0.57 mV in Vth, 0.11% in Ron), on the 1%
+budget) and the series pair (0.58 mV in Vth, 0.11% in Ron), on the 1%
 nominal spread, and Ron is taken from the fitted Ron*W table at the drive
-less the draw. The sensitivity at the solved drive of 1.05 V is 2.85% per
-10 mV, so one path has 0.96% of sigma. A second computation, linear in one
-combined sigma with another seed, agrees within 0.5%.
+less the draw. The sensitivity at the solved drive of 1.05 V is 2.83% per
+10 mV, so one path has 0.91% of sigma. A second computation, linear in one
+combined sigma with another seed, agrees within 0.5%. Both are given below.
 
 ===============  ==========  ==========
 Statistic        First       Second
 ===============  ==========  ==========
-median           6.10%       6.11%
-95th percentile  6.60%       6.62%
+median           5.79%       5.80%
+95th percentile  6.26%       6.28%
 ===============  ==========  ==========
 
-The row is not met before layout. It holds the 95th percentile at 5% only
-with the follower's offset at 0.99 mV or less, which the follower of the next
-issue must meet.
+The row is not met before layout, because the 95th percentile is 6.26%
+against 5%. It holds 5% only with the follower's offset at 1.49 mV or less,
+which the follower of the next issue must meet. In ``signoff run
+signoff/sky130.toml`` on commit 5678fb6 the spread bench of the extracted
+switch cell gives 3.99 mV at 50% of vdd, 2.7 times that bound
+(*SKY130 driver*, section 9).
 
 5. Bulk connections compared
 ============================
 
 The width needed, the device flatness with the stack and isolation_mid with
-the shunt sized for each are given below for the two bulk connections.
+the shunt sized for each are given below for the two bulk connections, as
+the run on 5678fb6 writes them to the sizes file.
 
 =========  ============  ============  ===========  ===========  =========  =========
 Point      Width, tied   Width, vss    Flat, tied   Flat, vss    iso_mid    iso_mid
            (um)          (um)          (%)          (%)          tied (dB)  vss (dB)
 =========  ============  ============  ===========  ===========  =========  =========
-tt         91            190           0            91           50.5       49.9
-ss_hot     202           904           0            284          46.0       46.2
-ff_cold    60            109           0            67           55.7       53.9
-hv_hot     202           1274          0            422          47.7       47.7
-hv_cold    126           1111          132          1801         51.6       51.6
+tt         91            189           0            90           52.0       51.4
+ss_hot     201           885           0            279          47.5       47.7
+ff_cold    60            108           0            66           57.2       55.4
+hv_hot     201           1245          0            415          49.1       49.2
+hv_cold    126           1111          132          1804         53.1       53.1
 =========  ============  ============  ===========  ===========  =========  =========
 
-With the bulk on vss the same stack leaves the body effect uncancelled, so
-the width grows four to nine times and the flatness exceeds the 10% row at
-every point. The body tie costs a shunt of 21.78 um against 7.25 um for the
-same isolation_mid.
+With the bulk on vss the same stack leaves the body effect uncancelled. The
+width grows 1.8 times at ff_cold, about twice at tt and 4.4 to 8.8 times at
+the hot and hv points, and the flatness exceeds the 10% row at every point.
+The body tie costs a shunt of 25.65 um against 8.55 um for the same
+isolation_mid.
 
 6. Against the drawn cell
 =========================
 
-The body-tied cell drawn at these sizes (*SKY130 T-switch cell*) was run
-through ``signoff run signoff/sky130.toml``. The sizing estimates are
-compared below with the drawn and extracted cell at ss_hot, where the width
-and the shunt are set.
+The body-tied T-switch was drawn at the sizes of commit 22c0612 (series
+202.4 um, shunt 21.78 um) and run through ``signoff run signoff/sky130.toml``
+on the commit that draws the body-tied cell (*SKY130 T-switch cell*,
+sections 2 to 6). ``grats build`` on commit 5678fb6 draws the cell at
+200.8 um and 25.65 um, but *SKY130 T-switch cell* still gives the figures of
+the earlier cell, and they were not rerun for this comparison. The table
+compares them at ss_hot, where the width and the shunt are set, with the
+estimates of the solve that the cell was drawn from and of the run on
+5678fb6.
 
-======================  ===================  ===================
-Quantity                grats size           drawn cell
-======================  ===================  ===================
-p-well area, perimeter  287.6 um2, 98.2 um   325.7 um2, 102.7 um
-Ron without lines       44.5 ohm             43.5 ohm
-contacts and buses      4.2 ohm              3.7 ohm (tt, 0.9 V)
-isolation_mid           46.0 dB              42.2 dB
-isolation               85.5 dB              76.5 dB
-bandwidth               15.0 GHz             25.9 GHz
-======================  ===================  ===================
+======================  ===================  ===================  ===================
+Quantity                grats size, 22c0612  drawn cell           grats size, 5678fb6
+======================  ===================  ===================  ===================
+series, shunt           202.4 um, 21.78 um   202.4 um, 21.78 um   200.8 um, 25.65 um
+p-well area, perimeter  287.6 um2, 98.2 um   325.7 um2, 102.7 um  285.9 um2, 98.1 um
+Ron without lines       44.5 ohm             43.5 ohm             44.5 ohm
+contacts and buses      4.2 ohm              3.7 ohm (tt, 0.9 V)  4.2 ohm
+isolation_mid           46.0 dB              42.2 dB              47.5 dB
+isolation               85.5 dB              76.5 dB              86.7 dB
+bandwidth               15.0 GHz             25.9 GHz             15.0 GHz
+======================  ===================  ===================  ===================
 
-The Ron estimate holds within 2.3%. The well estimate leaves out the body
-ring and the gate bar, which lie inside the p-well. isolation_mid is 3.8 dB
-lower than estimated, so of the 6 dB margin only 2.2 dB is left on the drawn
-cell. The row-to-mid wiring allowance is still scaled from the first
-release's 110 um cell, where the extraction now gives 52.3 fF at 202.4 um
-against 48.6 fF from the allowance.
+On the earlier cell the Ron estimate held within 2.3%. The well estimate
+leaves out the body ring and the gate bar, which lie inside the p-well.
+isolation_mid was 3.8 dB lower than estimated, so of the 6.0 dB margin of
+that solve only 2.2 dB was left on the drawn T-switch. Commit 5678fb6 raised
+the margin to 7.5 dB. The reason recorded with the kit's budget is that the
+extracted switch cell holds mid 6.2 dB nearer its row than the equations at
+ss_hot (39.8 against 46.0 dB), because the driver's tracks add coupling to
+mid that the T-switch's wiring term leaves out. The run behind the 39.8 dB is
+not named there. If the same 6.2 dB holds at the new sizes, 1.3 dB of margin
+is left on the switch cell. No isolation_mid of the resized cell is given
+here.
+
+The row-to-mid wiring allowance is still scaled from the first release's
+110 um cell. The extraction of the earlier cell gives 52.3 fF at 202.4 um
+against 48.6 fF from the allowance. At 200.8 um the allowance gives 48.2 fF,
+and the extracted wiring of the resized cell was not read for this document.
 
 7. Driver
 =========
@@ -211,27 +240,31 @@ counts of one unit. The NMOS unit is 4/20 um in one finger and the PMOS unit
 48/12 um in two fingers of 24 um. ``Mbn0`` holds one NMOS unit, ``Mbn1`` and
 ``Mtn`` four, and ``Mbp0`` four PMOS units, so that ``Mbn1`` feeds 4 uA into
 ``Mbp0`` and a PMOS unit carries 1 uA. The I_LS source ``Mils`` is I_LS over
-that unit current, four units at 4 uA. The PMOS tails ``Mtp`` and ``Mext``
-keep 64/4 um in four fingers, the W/L of four units. grats size then runs the
-switch cell with its driver in ngspice at every point and prints H1 to H6
-with the real devices, the loop gain of the follower and a comparison of the
-input stages (*SKY130 driver*, sections 2 and 3). A missed H inequality is listed
-with the disagreements and makes grats size exit with 1. None is missed at
-the commit that adds the driver. On commit 5678fb6 the real I_LS source
-needs 0.183 V at 125 C, within the 0.20 V that this sizing budgets, and the
-H1 margin at ss_cold is 98 mV with the real follower's offset against the
-23 mV above.
+that unit current, four units at 4 uA (192/12 um in 8 fingers). The PMOS
+tails ``Mtp`` and ``Mext`` keep 64/4 um in four fingers, the W/L of four
+units. grats size then runs the switch cell with its driver in ngspice at
+every point and prints H1 to H6 with the real devices, the loop gain of the
+follower and a comparison of the input stages (*SKY130 driver*, sections 2
+and 3). A missed H inequality is listed with the disagreements and makes
+grats size exit with 1. None is missed at the commit that adds the driver or
+in the run on 5678fb6. In that run the real I_LS source needs 0.183 V at
+125 C, within the 0.20 V that this sizing budgets, and the H1 margin at
+ss_cold is 98 mV with the real follower's offset, against the 22 mV of
+section 2.
 
 
 8. Driver mismatch study
 ========================
 
-The spread bench of the extracted switch cell gives a follower offset of
-3.57 mV and a V_LS spread of 6.73 mV (one sigma at 50% of vdd), against the
-0.99 mV and 2.17 mV that the mismatch row of section 4 leaves for them
-(*SKY130 driver*, section 9). This section records a study of the driver's
-device sizes and currents against both budgets, on the schematic. No size of
-``sizes/sky130A.json`` was changed.
+This section records a study of the driver's device sizes and currents on
+the schematic, made before commit 5678fb6 rebuilt the I_LS chain. No size of
+``sizes/sky130A.json`` was changed by it. At that time the spread bench of
+the extracted switch cell gave a follower offset of 3.57 mV and a V_LS spread
+of 6.73 mV (one sigma at 50% of vdd), against the 0.99 mV and 2.17 mV that
+the mismatch row of the earlier solve left for them. In the sign-off run on
+commit 5678fb6 the spread bench gives 3.99 mV and 1.73 mV (*SKY130 driver*,
+section 9), and the row leaves 1.49 mV for the follower (section 4). The study was not rerun, so
+its bars and figures below are those of the earlier driver.
 
 8.1 Method
 ----------
@@ -342,7 +375,7 @@ ibias of the ON cell from the drive bench.
 
 ==================  =====  =====  =====  =====  =====  ===========  ======  ======  =======
 Candidate           PM     f_u    f_u    Gain   Hand-  Vsd          H1      H2      Current
-                           low           over                margin  margin
+                                  low           over                margin  margin
                     (deg)  (MHz)  (MHz)  (dB)   (dB)   (V)          (V)     (V)     (uA)
 ==================  =====  =====  =====  =====  =====  ===========  ======  ======  =======
 committed           64.7   8.87   2.83   59.7   62.3   0.163-0.212  0.080   0.111   21.7
@@ -424,8 +457,11 @@ It lowers the offset from 3.37 to 2.78 mV at 50% of vdd, but not at 10%
 (3.24 mV), where the PMOS pair and the NMOS mirror alone serve. The offset
 budget of 0.99 mV is not met by any candidate that keeps the loop's bars,
 so it needs a change beyond the sizes and currents of this follower, or a
-new split of the row's budget (section 4). The Monte Carlo spread bench on
-the extracted cell has not been run with these sizes.
+new split of the row's budget (section 4). Against the 1.49 mV of the run on
+commit 5678fb6 the outcome is the same. The linearised offsets of stage_x9,
+pairs_big and tails_6u lie under 1.49 mV, but pairs_big misses the phase
+margin bar and the other two were not checked. The Monte Carlo spread bench
+on the extracted cell has not been run with these sizes.
 
 8.6 Commands
 ------------
