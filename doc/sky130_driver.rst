@@ -486,16 +486,17 @@ each capacitor on one net.
 The ron bench on the extracted switch cell was run at the crossings with
 ``signoff run studies/sky130_crossings.toml --only spec``, outside CI. The
 configuration holds tt and the crossings of grats size under their own
-names. The figures are given below.
+names. The figures below come from that command on commit 5678fb6, on the
+resized I_LS chain and stack.
 
 =======  =====  ======  ======  ========  ==========  =========
 Point    T (C)  vdd     vhv     Ron max   Ron with    Flatness
                                 (ohm)     lines       (%)
 =======  =====  ======  ======  ========  ==========  =========
-hv_hot   125    1.98 V  3.00 V  40.67     46.15       2.62
-hv_cold  -40    1.98 V  3.00 V  16.06     21.54       13.84
-ss_cold  -40    1.62 V  3.00 V  14.17     19.65       0.42
-ff_hot   125    1.62 V  3.00 V  77.25     82.73       2.23
+hv_hot   125    1.98 V  3.00 V  41.28     46.76       2.73
+hv_cold  -40    1.98 V  3.00 V  16.19     21.67       13.95
+ss_cold  -40    1.62 V  3.00 V  14.28     19.76       0.51
+ff_hot   125    1.62 V  3.00 V  80.63     86.11       2.97
 =======  =====  ======  ======  ========  ==========  =========
 
 Ron holds the limit at vdd maximum with vhv minimum, hot and cold, and at
@@ -508,32 +509,32 @@ there only. Node a and V_LS per level are given below.
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Level    10%    20%    30%    40%    50%    60%    70%    80%    90%
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-a (V)    1.501  1.699  1.896  2.094  2.291  2.489  2.686  2.881  2.986
-V_LS (V) 1.304  1.303  1.303  1.302  1.302  1.301  1.301  1.297  1.205
+a (V)    1.501  1.699  1.896  2.093  2.291  2.488  2.685  2.880  2.986
+V_LS (V) 1.304  1.303  1.302  1.302  1.301  1.300  1.300  1.297  1.204
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-At hv_hot V_LS falls only from 0.926 V to 0.920 V, and node a reaches 2.70 V.
-At ff_hot the stack's V_LS is 0.78 V and Ron is 77.3 ohm. The specification
+At hv_hot V_LS falls only from 0.926 V to 0.919 V, and node a reaches 2.70 V.
+At ff_hot the stack's V_LS is 0.77 to 0.78 V and Ron is 80.6 ohm. The specification
 holds no Ron there, and the miss stands in the crossings row of
 ``signoff/pending``.
 
 The same configuration runs the loop bench of section 3 at the crossings.
-The figures below come from ``signoff run studies/sky130_crossings.toml
---only spec`` on the commit that makes the loop bench faster.
+The figures below come from the same run.
 
 =======  ===========  ===========  ==========  =========  ==========
 Point    Least gain   Hand-over    Hand-over   Least PM   Largest
          (dB)         gain (dB)    (V)         (deg)      f_u (MHz)
 =======  ===========  ===========  ==========  =========  ==========
-ff_hot   59.6         86.2         0.45-0.97   61.8       8.10
-hv_hot   66.8         86.2         0.54-1.78   68.4       8.70
-hv_cold  62.9         62.9         0.84-1.78   71.5       10.78
-ss_cold  72.5         95.2         0.81-1.17   80.0       10.76
+ff_hot   58.3         85.4         0.45-1.09   60.9       7.72
+hv_hot   65.8         87.4         0.54-1.78   66.4       8.00
+hv_cold  61.9         61.9         0.84-1.78   70.7       11.83
+ss_cold  71.2         94.2         0.81-1.22   78.5       11.93
 =======  ===========  ===========  ==========  =========  ==========
 
 Every crossing meets the three loop rows. At hv_hot and hv_cold, with vdd at
 1.98 V on a vhv of 3.00 V, the current of the PMOS pair's tail falls at the
-top of the range (from 3.9 uA to 1.9 uA at 90% of vdd at hv_cold), so the
+top of the range (from 3.9 uA to 1.9 uA at 90% of vdd at hv_cold, in the
+run before the resize), so the
 hand-over span reaches 90% of vdd and holds the least gain of hv_cold at that
 level.
 

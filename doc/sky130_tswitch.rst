@@ -17,14 +17,16 @@ length. Ms1 and Ms2 sit in one isolated p-well whose body is tied to mid, over
 a deep n-well whose n-well ring is tied to vdd. Msh stays in the substrate
 with its bulk on vss. The widths are those of ``sizes/sky130A.json``, which
 grats size solves for this body-tied pair (*Sizing of the SKY130 cell*). The
-devices are listed below.
+devices are listed below, at the sizes of commit 5678fb6. The Ron and
+isolation figures of sections 3 and 4 come from the cell drawn before it, at
+202.4 um and 21.78 um, and were not rerun at these sizes.
 
 ======  =======  =====  ======  =====  ======  =======  ========  =======
 Device  Drain    Gate   Source  Bulk   W (um)  L (um)   Fingers   Finger
 ======  =======  =====  ======  =====  ======  =======  ========  =======
-Ms1     row      drv1   mid     mid    202.4   0.15     40        5.06 um
-Ms2     col      drv1   mid     mid    202.4   0.15     40        5.06 um
-Msh     mid      drv2   vss     vss    21.78   0.15     6         3.63 um
+Ms1     row      drv1   mid     mid    200.8   0.15     40        5.02 um
+Ms2     col      drv1   mid     mid    200.8   0.15     40        5.02 um
+Msh     mid      drv2   vss     vss    25.65   0.15     6         4.275 um
 ======  =======  =====  ======  =====  ======  =======  ========  =======
 
 The ports below are labelled on metal in the top cell.

@@ -78,7 +78,7 @@ def test_sg13g2_drive_is_the_former_fixed_offset():
 
 def test_drive_from_sizes_file():
     drive = benches.bench_drive("sky130A", TT, SIZES)
-    assert (drive["v_ls"], drive["offset"], drive["vsd"]) == (1.06984, 0.02, 0.2)
+    assert (drive["v_ls"], drive["offset"], drive["vsd"]) == (1.07109, 0.02, 0.2)
 
 
 def test_drive_from_kit_table_without_sizes(tmp_path):
@@ -98,7 +98,7 @@ def test_kit_with_neither_fails(tmp_path):
 ], ids=["figures", "v_ls", "point"])
 def test_corner_just_missing_from_sizes_fails(tmp_path, change):
     ss_hot = {"corner": "ss_hot", "process": "ss", "vdd": 1.62, "vhv": 3.0, "temp": 125.0}
-    assert benches.bench_drive("sky130A", ss_hot, SIZES)["v_ls"] == 0.922935
+    assert benches.bench_drive("sky130A", ss_hot, SIZES)["v_ls"] == 0.924614
     with pytest.raises(BenchError, match="no V_LS for corner ss_hot"):
         benches.bench_drive("sky130A", ss_hot, sizes_copy(tmp_path, change))
 
@@ -271,9 +271,9 @@ def test_ron_run_passes_with_the_sized_drive(ron_run, needs_ngspice):
     assert "Xdut   vdd row col mid drv1 drv2 vss tswitch" in include
     assert "Xwells wmid wvdd wvss tswitch_wells" in include
     assert all(f"Vw{port} {port} w{port} 0" in include for port in ("mid", "vdd", "vss"))
-    assert ".param vls = 1.06984" in include
+    assert ".param vls = 1.07109" in include
     _, (source, row, col, mid, drive) = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
-    assert drive - mid == pytest.approx(np.full(9, 1.04984), abs=1e-6)
+    assert drive - mid == pytest.approx(np.full(9, 1.05109), abs=1e-6)
 
     # the column end is lowest while the row source drives the path
     deck = ngspice.printed((folder / "ngspice.log").read_text(), benches.NAMES["ron"])

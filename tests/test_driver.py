@@ -61,7 +61,11 @@ def test_follower_and_level_shift_devices(sky130, committed):
                                                                   stack["fingers"])
     assert (devices["Mbufp"].source.name, devices["Mbufp"].bulk.name) == ("a", "a")
     assert devices["Mils"].drain.name == "a" and devices["Mils"].source.name == "vhv"
-    assert devices["Mils"].fingers == round(stack["i_ls_a"] / committed["driver"]["ibias_a"])
+    table = sky130.SIZE["driver"]
+    unit = table["units"]["hv_p"]
+    units = round(stack["i_ls_a"] / driver_size.unit_currents(table, committed["driver"]["ibias_a"])["hv_p"])
+    assert devices["Mils"].fingers == units * unit[2]
+    assert devices["Mils"].width == pytest.approx(units * unit[0])
 
 
 def test_switched_mirror_gates_clamped_to_their_rails(sky130, committed):
@@ -118,7 +122,8 @@ def test_level_shift_current_must_be_a_multiple_of_ibias(sky130, committed):
     with pytest.raises(SizeError):
         driver_size.solve_driver(sky130, stack)
     solved = driver_size.solve_driver(sky130, committed["replica"])
-    assert solved["devices"]["Mils"]["nf"] == 3
+    # 4 uA from PMOS units of 1 uA, each drawn in two fingers
+    assert solved["devices"]["Mils"]["nf"] == 8
     assert solved["currents_a"]["Mils"] == committed["replica"]["i_ls_a"]
 
 

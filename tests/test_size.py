@@ -193,8 +193,8 @@ def test_committed_sizes_equal_the_build(committed, sky130):
     assert sizes.series_width < committed["series"]["needed_um"] * 1.01
 
 
-EQUATION_MISSES = ("equations and ngspice differ by more than 10% at ff_cold (isolation_mid 10.1%, bandwidth "
-                   "10.9%), ff_hot (isolation_mid 23%) and on the stack's sigma (20%)")
+EQUATION_MISSES = ("equations and ngspice differ by more than 10% at ff_cold (bandwidth 11.0%), ff_hot "
+                   "(isolation_mid 15.9%) and on the stack's sigma (19.9%)")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=EQUATION_MISSES)
@@ -202,8 +202,8 @@ def test_equations_agree_with_ngspice(committed):
     assert size.check_failures(committed) == []
 
 
-MISMATCH_MISS = ("the mismatch statistic at tt exceeds 5% with the follower at its 2.5 mV budget; the row needs "
-                 "the follower under about 1 mV")
+MISMATCH_MISS = ("the mismatch statistic at tt is 6.26% at the 95th percentile with the follower at its 2.5 mV "
+                 "budget; the row needs the follower under about 1.5 mV")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISMATCH_MISS)
