@@ -424,61 +424,64 @@ T-switch (mid) and the stack (c) on the extracted inner nets, all through
 0 V sources (*SKY130 T-switch cell*, section 5). The ron bench prints node a
 and V_LS at every level. The ac bench fails where, at 1 MHz, the far port
 takes more than 1% more or less current than the driven port gives. The
-figures below come from ``signoff run signoff/sky130.toml`` on the commit
-that adds the drive bench, and the loop rows from the run of section 3.
+figures below come from ``signoff run signoff/sky130.toml --only
+spec,faults`` on the sizes of commit 5678fb6 (the resized I_LS chain and
+stack, and the 25.65 um shunt).
 
 ==================  ======  ======  =======  ============  =======
 Figure              tt      ss_hot  ff_cold  Limit         Status
 ==================  ======  ======  =======  ============  =======
-ron_max_ohm         20.9    40.3    15.0     at most 50    met
-flatness_pct        0.74    1.78    0.56     at most 10    met
-isolation_db        71.5    69.8    72.4     at least 50   met
-isolation_mid_db    43.4    40.6    45.6     at least 40   met
-bw_mhz              14981   12087   18159    at least 400  met
-idrv_ua             21.34   21.46   21.48    at most 50    met
-ioff_na             0.0094  0.93    0.00025  printed
-loop_gain_db        70.4    60.4    77.2     at least 50   met
-handover_gain_db    94.4    88.2    96.9     at least 50   met
-phase_margin_deg    63.2    67.8    57.7     at least 45   met
-stress_v (ron)      1.071   0.927   1.109    at most 1.98  met
-stress_v (ac)       1.068   0.923   1.107    at most 1.98  met
+ron_max_ohm         21.1    41.0    15.3     at most 50    met
+flatness_pct        1.02    2.11    0.84     at most 10    met
+isolation_db        71.6    70.1    72.5     at least 50   met
+isolation_mid_db    43.9    41.3    46.3     at least 40   met
+bw_mhz              14317   11323   17451    at least 400  met
+idrv_ua             25.85   25.40   26.66    at most 50    met
+ioff_na             0.0088  0.93    0.00028  printed
+loop_gain_db        69.2    59.2    75.9     at least 50   met
+handover_gain_db    93.2    87.4    95.6     at least 50   met
+phase_margin_deg    63.0    66.0    58.7     at least 45   met
+stress_v (ron)      1.070   0.926   1.109    at most 1.98  met
+stress_v (ac)       1.067   0.922   1.106    at most 1.98  met
 ==================  ======  ======  =======  ============  =======
 
-With the tile's lines (5.48 ohm in grats size), ron_max at ss_hot is 45.8 ohm.
-isolation_mid at ss_hot is 0.6 dB above the row, 1.6 dB below the T-switch
-alone with its gates held by the bench (42.2 dB), so the shunt holds the row
-with almost no margin. The bandwidth is about half that of the T-switch with
+With the tile's lines (5.48 ohm in grats size), ron_max at ss_hot is 46.5 ohm.
+isolation_mid at ss_hot is 1.3 dB above the row. Before the shunt was
+widened from 21.78 um to 25.65 um it was 0.6 dB above the row, and the first
+solve at the new driver sizes (21.6 um) gave 39.8 dB, under it, which is why
+grats size now keeps 7.5 dB of margin on mid in place of 6 dB. The bandwidth is about half that of the T-switch with
 the ideal bench source. The likely cause is that the real driver no longer
 bootstraps the gate capacitance at every frequency, which no run has
-separated. idrv_ua agrees with the schematic drive bench of section 4 within
-1.3% at the three corners. The ioff_na row comes from ``signoff run
-signoff/sky130.toml`` on the commit that makes the loop bench faster, whose
-drive bench runs at gmin 1e-15 S. Section 4 gives the
+separated. The drive bench runs at gmin 1e-15 S. Section 4 gives the
 second simulation of the OFF current and the causes of its difference from
 the schematic.
 
 The H1 terms of section 2 were compared at tt with the extracted run. At the
-top level (1.62 V) the ron bench gives node a = 2.686 V, and grats size gives
-1.62 + 0.0006 + 1.071 = 2.692 V for the signal, the follower offset and V_LS,
+top level (1.62 V) the ron bench gives node a = 2.685 V, and grats size gives
+1.62 + 0.0006 + 1.070 = 2.691 V for the signal, the follower offset and V_LS,
 which agree within 6 mV.
 
 The planted fault ``level_shift_diode_shorted`` shorts the upper replica
 (drain, gate and source on node a) in the schematic and the layout. It is run
 as two entries. The ron_max entry is caught: V_LS falls to 0.42 to 0.52 V and
-Ron rises to 15.6 to 38.0 kohm. The ron_flatness entry is not caught, and is
+Ron rises to 15.9 to 40.1 kohm. The ron_flatness entry is not caught, and is
 listed in ``signoff/pending``: the body tie keeps the path flat at any fixed
-drive, so the flatness stays at 3.4% (tt), 3.9% (ss_hot) and 4.1% (ff_cold),
+drive, so the flatness stays at 5.2% (tt), 4.8% (ss_hot) and 6.6% (ff_cold),
 under the 10% row. The design was not changed to catch it.
 
 The planted fault ``follower_compensation_small`` builds both compensation
 capacitors at a hundredth of their gate area (3/1 um in one finger) and runs
 the loop bench against the phase margin row. It is caught. The least margin
-falls to -30.6 degrees at tt, -29.9 at ss_hot and -31.1 at ff_cold, with f_u
-at 24 to 38 MHz, in the CI run of the commit that adds it. Two earlier forms
+falls to -26.7 degrees at tt, -25.3 at ss_hot and -27.3 at ff_cold, with f_u
+at 20 to 34 MHz, in the same run. Two earlier forms
 of the fault were dropped, because their operating point at ff_cold fell to
 true gmin stepping and one level ran for more than ten minutes. One turned
 ``Mzero`` off, which leaves node z floating. The other put every terminal of
 each capacitor on one net.
+
+The planted fault ``series_quarter_width`` is no longer caught on the
+resized cell, because ngspice loses current in the p-well junction of the
+faulted cell (section 12).
 
 8. Crossings
 ============
@@ -759,14 +762,17 @@ kit's pw2dn diode in their place, the operating point at hv_cold settled with
 0.24 V, which is why the benches do not use it.
 
 The same diode misbehaves in the sign-off benches at some areas. In
-ngspice-45 with the kit's pw2dn model, a junction of 211.1505 um2 held
-0.18 V in reverse sinks about 48 uA from its anode to ground, while one of
-211.15 um2 carries 0.2 pA (``tests/test_wells.py``, kept as an expected
-failure). The switch cell of the planted fault ``series_quarter_width`` draws
-its mid p-well at exactly that area, so its ron bench loses 8 to 59% of the
-path current into mid and stops on the 1% balance check instead of printing
-Ron. The fault is therefore not caught as a Ron failure and stands in
-``signoff/pending``. The cause inside ngspice has not been found. The ron
-and mc benches check the current balance of each path at every level, and
-the ac bench that of its ports at 1 MHz, so a loss of this kind stops them
-rather than passing. The spread bench has no such check.
+ngspice-45 with the kit's pw2dn model, a junction of 211.1505 um2 held 0.18
+V in reverse sinks about 48 uA from its anode to ground, while one of 211.15
+um2 carries 0.2 pA (``tests/test_wells.py``, kept as an expected failure).
+The switch cell of the planted fault ``series_quarter_width`` draws its mid
+p-well at exactly that area, so its ron bench loses 8 to 59% of the path
+current into mid and stops on the 1% balance check instead of printing Ron.
+The fault is therefore not caught as a Ron failure and stands in
+``signoff/pending``. The loss goes with the model's series resistance: a
+copy of the subcircuit without its rs line carries 0.2 pA at the same area
+(one ngspice run of that deck with the copied subcircuit, not kept). The
+cause inside ngspice has not been found. The ron and mc benches check the
+current balance of each path at every level, and the ac bench that of its
+ports at 1 MHz, so a loss of this kind stops them rather than passing. The
+spread bench has no such check.

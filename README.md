@@ -13,7 +13,9 @@ The T-switch cell is built on both kits and passes DRC, LVS, extraction and
 the LEF check, and the ron and ac benches run on its extracted netlist. On
 SKY130 its series pair is body tied in an isolated p-well, and its driver
 and the switch cell (T-switch and driver) are built and signed off, with the
-benches run on the extracted switch cell. Both kits' cells are drawn by one
+benches run on the extracted switch cell. A Monte Carlo bench runs a pair of
+extracted SKY130 switch cells, and the pair's Ron matching still misses its
+row. Both kits' cells are drawn by one
 circuit file through a kit-neutral drawing interface. On
 SG13G2 the project's own LU.b and wide-metal spacing scripts run on every
 build. Everything not yet built or not yet met is listed, with its reason,
