@@ -536,14 +536,18 @@ def check_mismatch(environ):
     return True
 
 
-def spread_compute(folder, environ=None):
-    """Follower offset v(c) - v(mid) and V_LS = v(a) - v(c) at 10%, 50% and 90% of vdd, mV."""
-    environ = os.environ if environ is None else environ
+def sample_and_vdd(environ):
+    """Whether the run is a mismatch sample, and its vdd."""
     sample = check_mismatch(environ)
     try:
-        vdd = float(environ["SIGNOFF_VDD"])
+        return sample, float(environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise figures.FigureError(f"SIGNOFF_VDD is not a number ({environ.get('SIGNOFF_VDD')!r})") from None
+
+
+def spread_compute(folder, environ=None):
+    """Follower offset v(c) - v(mid) and V_LS = v(a) - v(c) at 10%, 50% and 90% of vdd, mV."""
+    sample, vdd = sample_and_vdd(os.environ if environ is None else environ)
 
     _, (source, mid, node_c, node_a) = figures.read_wrdata(Path(folder) / "spread_points.txt", 4,
                                                            rows=len(SPREAD_STEPS))
@@ -598,12 +602,7 @@ def pair_include_text(run, cell, ports, wells, wells_ports, inside, ibias):
 
 def mc_compute(folder, environ=None):
     """(Ron_a - Ron_b) over the pair's mean at 10%, 50% and 90% of vdd, percent."""
-    environ = os.environ if environ is None else environ
-    sample = check_mismatch(environ)
-    try:
-        vdd = float(environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise figures.FigureError(f"SIGNOFF_VDD is not a number ({environ.get('SIGNOFF_VDD')!r})") from None
+    sample, vdd = sample_and_vdd(os.environ if environ is None else environ)
 
     _, columns = figures.read_wrdata(Path(folder) / "mc_points.txt", 5 * len(PAIR_COPIES), rows=len(PAIR_STEPS))
     levels = [vdd * step / 10 for step in PAIR_STEPS]

@@ -162,6 +162,20 @@ def drawn_netlist(kit, sizes, name):
     return lines
 
 
+# switch cell ON between its 50 ohm source and load
+SOURCES = ["Xdut   row col en vdd vhv vss ibias switch_cell",
+           "Xwells xdut.mid xdut.xdriver.c vdd vss cell_wells",
+           "Vvdd   vdd  0     {vdd}",
+           "Vvhv   vhv  0     {vhv}",
+           "Vss    vss  0     0",
+           "Ven    en   0     {vdd}",
+           "Iibias 0    ibias {ibias}",
+           "Vsrc   src  0     {level + 0.005}",
+           "Rsrc   src  row   50",
+           "Rload  col  load  50",
+           "Vload  load 0     {level - 0.005}"]
+
+
 def deck_text(kit, sizes, name, drawn_models, probes, point_name="tt"):
     try:
         point = sizes["points"][point_name]
@@ -178,17 +192,7 @@ def deck_text(kit, sizes, name, drawn_models, probes, point_name="tt"):
         lines += drawn_subckt(model) + [""]
     lines += drawn_netlist(kit, sizes, name) + [""]
     lines += [*wells_lines(kit, sizes), "",
-              "Xdut   row col en vdd vhv vss ibias switch_cell",
-              "Xwells xdut.mid xdut.xdriver.c vdd vss cell_wells",
-              "Vvdd   vdd  0     {vdd}",
-              "Vvhv   vhv  0     {vhv}",
-              "Vss    vss  0     0",
-              "Ven    en   0     {vdd}",
-              "Iibias 0    ibias {ibias}",
-              "Vsrc   src  0     {level + 0.005}",
-              "Rsrc   src  row   50",
-              "Rload  col  load  50",
-              "Vload  load 0     {level - 0.005}", "",
+              *SOURCES, "",
               ".control", "set numdgt=12"]
     for step in STEPS:
         lines += [f"alterparam step = {step}", "reset", "op",
@@ -420,17 +424,7 @@ def current_deck(kit, sizes, seed, point_name="tt"):
              f".param ibias = {sizes['driver']['ibias_a']:g}", ".param level = {vdd / 2}", "",
              *driver.netlist(driver.switch_cell(kit, sizes), kit), "",
              *wells_lines(kit, sizes), "",
-             "Xdut   row col en vdd vhv vss ibias switch_cell",
-             "Xwells xdut.mid xdut.xdriver.c vdd vss cell_wells",
-             "Vvdd   vdd  0     {vdd}",
-             "Vvhv   vhv  0     {vhv}",
-             "Vss    vss  0     0",
-             "Ven    en   0     {vdd}",
-             "Iibias 0    ibias {ibias}",
-             "Vsrc   src  0     {level + 0.005}",
-             "Rsrc   src  row   50",
-             "Rload  col  load  50",
-             "Vload  load 0     {level - 0.005}", "",
+             *SOURCES, "",
              ".control", "set numdgt=12", "op",
              f"let i_ls_a = abs(@m.xdut.xdriver.xmils.m{models['Mils']}[id])", "print i_ls_a",
              ".endc", ".end", ""]
