@@ -300,3 +300,26 @@ def test_ron_flatness_at_hv_cold(tmp_path, committed, needs_ngspice, sky130):
     found = benches.ron_figures(series, 50.0 - committed["budget"]["lines_ohm"])
     assert found["ron_margin_ohm"] > 0
     assert found["flatness_pct"] < committed["spec"]["flatness_pct"]
+
+
+def test_mirror_units_in_fingers():
+    assert driver_size.mirror_entry((4.0, 20.0), 4) == {"w_um": 16.0, "l_um": 20.0, "nf": 4}
+    assert driver_size.mirror_entry((48.0, 12.0, 2), 4) == {"w_um": 192.0, "l_um": 12.0, "nf": 8}
+
+
+@pytest.mark.parametrize("width, fails", [(64.0, False), (64.1, True), (63.9, True)])
+def test_mirror_shape_keeps_the_ratio_of_its_units(width, fails):
+    if fails:
+        with pytest.raises(SizeError, match="W/L"):
+            driver_size.mirror_shape("Mtp", (48.0, 12.0, 2), 4, (width, 4.0, 4))
+    else:
+        assert driver_size.mirror_shape("Mtp", (48.0, 12.0, 2), 4, (width, 4.0, 4)) == {
+            "w_um": 64.0, "l_um": 4.0, "nf": 4}
+
+
+def test_unit_currents_by_hand(sky130):
+    # 1 uA into one NMOS unit, four units in Mbn1 feed four PMOS units in Mbp0: 1 uA per PMOS unit
+    table = sky130.SIZE["driver"]
+    assert driver_size.unit_currents(table, 1e-6) == pytest.approx({"hv_n": 1e-6, "hv_p": 1e-6})
+    doubled = dict(table, mirrors=dict(table["mirrors"], Mbn1=("hv_n", 8)))
+    assert driver_size.unit_currents(doubled, 1e-6)["hv_p"] == pytest.approx(2e-6)
