@@ -497,7 +497,8 @@ def table(result, monte_carlo):
     lines.append("")
     lines.append(f"{'Figure':14} {'linearised':>11} {'Monte Carlo':>12}")
     for figure in FIGURES + CURRENTS:
-        lines.append(f"{figure:14} {result['sigma'][figure]:11.3f} {monte_carlo.get(figure, math.nan):12.3f}")
+        recorded = f"{monte_carlo[figure]:12.3f}" if figure in monte_carlo else f"{'none':>12}"
+        lines.append(f"{figure:14} {result['sigma'][figure]:11.3f} {recorded}")
     return "\n".join(lines)
 
 
@@ -536,6 +537,7 @@ def main(argv=None):
         result = linearised(kit, load_sizes("sky130A"), Path(args.out) / args.point, point_name=args.point)
         if args.point != "tt":
             print(table(result, {}))
+            print(f"the Monte Carlo record holds tt only, so nothing is compared at {args.point}")
             return 0
         print(table(result, read_record()))
         problems = disagreements(read_record(), result["sigma"])
