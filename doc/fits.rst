@@ -63,16 +63,17 @@ error, and so does a missing or unreadable sweep file. CI runs ``grats fit
 --kit KIT --against fits/KIT.json`` on both kits, which fails when any number
 of a fresh fit differs from the committed file by more than 0.5%.
 
-Both files were fitted again in commit 7a37ea5, because a fresh fit on the machine of that step differed from them
-in 22 places on sky130A and 44 on ihp-sg13g2. The same happened with the code
-of 28cfd03 and with scipy 1.17.0 and 1.16.3 in place of 1.17.1, so the
-cause lies outside the fit code and was not found. Most of the differences
-are in the replica's series resistance and DIBL terms, which the replica
-data hardly constrain (r_ohm moved between 1e-10 and 0.6 ohm), and the
-largest in a well-defined term is 1% on the ss_cold replica's vth0. The
-committed SKY130 sizes agree with a fresh solve on the new fits within 0.5%.
-The figures of sections 2 and 3 come from the earlier files and were not
-rerun, while the tests that produce them pass on the new ones.
+Both files were fitted again in commit 7a37ea5, because a fresh fit on the
+machine of that step differed from them in 22 places on sky130A and 44 on
+ihp-sg13g2. The same happened with the code of 28cfd03 and with scipy 1.17.0
+and 1.16.3 in place of 1.17.1, so the cause lies outside the fit code and
+was not found. Most of the differences are in the replica's series
+resistance and DIBL terms, which the replica data hardly constrain (r_ohm
+moved between 1e-10 and 0.6 ohm), and the largest in a well-defined term is
+1% on the ss_cold replica's vth0. The committed SKY130 sizes agree with a
+fresh solve on the new fits within 0.5%. The figures of sections 2 and 3
+come from the earlier files and were not rerun, while the tests that produce
+them pass on the new ones.
 
 The replica fit does not reach 5 mV at the shortest lengths, where its
 residual is 6 to 8 mV on SKY130 at the corners above, so ``grats size`` must
