@@ -769,10 +769,14 @@ The switch cell of the planted fault ``series_quarter_width`` draws its mid
 p-well at exactly that area, so its ron bench loses 8 to 59% of the path
 current into mid and stops on the 1% balance check instead of printing Ron.
 The fault is therefore not caught as a Ron failure and stands in
-``signoff/pending``. The loss goes with the model's series resistance: a
-copy of the subcircuit without its rs line carries 0.2 pA at the same area
-(one ngspice run of that deck with the copied subcircuit, not kept). The
-cause inside ngspice has not been found. The ron and mc benches check the
-current balance of each path at every level, and the ac bench that of its
-ports at 1 MHz, so a loss of this kind stops them rather than passing. The
-spread bench has no such check.
+``signoff/pending``. The loss goes with the model's series resistance. The
+kit's rs of 900e-12 ohm is divided by the area in um2, so the junction
+carries about 4e-12 ohm (2.3e11 S) in series, and one rounding step of a
+node voltage near 1.6 V (about 3.5e-16 V) is already 80 uA in it. A copy of
+the subcircuit without its rs line carries 0.2 pA at the same area, and the
+same deck with ``.option klu`` gives -16.7 uA in place of 48 uA (single
+ngspice runs of that deck, not kept). The error is therefore one of
+conditioning, and its size depends on the exact area. The ron and mc benches
+check the current balance of each path at every level, and the ac bench that
+of its ports at 1 MHz, so a loss of this kind stops them rather than
+passing. The spread bench has no such check.

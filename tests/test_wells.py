@@ -99,9 +99,9 @@ print i(vanode) i(vdeep)
 """
 
 
-# ngspice-45 with the kit's pw2dn model loses about 48 uA from the anode of this junction at 211.1505 um2, and none at 211.15 um2; the
-# switch cell of the series_quarter_width fault draws its p-well at that area, so its ron bench stops on the lost
-# current instead of reporting Ron
+# The kit's pw2dn rs over the area in um2 leaves about 4e-12 ohm in series, so a rounding step of the anode voltage
+# is tens of uA in it: at 211.1505 um2 the solution loses about 48 uA from the anode, at 211.15 um2 none. The switch
+# cell of the series_quarter_width fault draws its p-well at that area, so its ron bench stops on the lost current.
 @pytest.mark.parametrize("area", [211.15, pytest.param(211.1505, marks=pytest.mark.xfail(
     strict=True, reason="ngspice-45 with the kit's pw2dn model sinks about 48 uA from the anode at this area"))])
 def test_reverse_biased_well_junction_carries_no_current(sky130, tmp_path, area):
