@@ -296,7 +296,8 @@ sizes, and the figures of the old sizes are quoted only where a finding moved.
 Run           Value
 ============  ================================================================
 Command       ``.venv/bin/python studies/matched_drive_review.py``
-Commit        ac24a87, with the sizes of 5678fb6
+Commit        ac24a87, with the sizes of 5678fb6 (record rerun on the
+              fits of 7a37ea5, unchanged to five digits)
 Sizes         stack 2 x 105/0.15 um at 4 uA, series 200.8 um, shunt 25.65 um
 ngspice       seven runs, one thread each, at most three at once
 Wall time     14 s on 8 cores
