@@ -267,12 +267,19 @@ grats size on SKY130       399 s      8
 Body-tied SKY130 T-switch  494 s      8
 Driver and switch cell     1078 s     8
 Loop and spread benches    2032 s     8
+Pair bench, I_LS chain     1006 s     8
 =========================  =========  =====
 
 The loop and spread benches' run shared the machine with a study that ran
 three ngspice runs at once for part of its length. Its fault check took
 666 s, because the faults run each configuration on one core and the loop
 bench runs there at three corners, clean and planted.
+
+The pair bench's run (commit 7d924f6, with the regenerated fits)
+had the machine to itself. It adds 60 samples of two extracted switch cells
+to the SKY130 spec check, which took 410 s in a separate run of ``signoff
+run signoff/sky130.toml``, and the run as a whole was shorter than the
+previous one, whose time was taken on a shared machine.
 
 5. Review of the matched drive
 ==============================
