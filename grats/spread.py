@@ -51,19 +51,24 @@ def mismatch_term(model):
     return f"sw_mm_vth0_{model}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
 
 
+def single_positive(found, what):
+    """The one value found, as a positive finite number."""
+    if len(found) != 1:
+        raise SpreadError(f"{what} is given {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SpreadError(f"unreadable {what} '{found[0]}'") from None
+    if not (math.isfinite(value) and value > 0):
+        raise SpreadError(f"{what} is {value}, not positive")
+    return value
+
+
 def kit_coefficient(model, text=None):
     """sw_mm_vth0 of a model (V um), the kit's per-device Vth mismatch at 1 um2."""
     text = read_kit("models_global.spice") if text is None else text
     found = re.findall(rf"^\+\s*sw_mm_vth0_{re.escape(model)}\s*=\s*(\S+)", text, re.M)
-    if len(found) != 1:
-        raise SpreadError(f"the kit states sw_mm_vth0 of {model} {len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SpreadError(f"unreadable sw_mm_vth0 of {model} ({found[0]})") from None
-    if not value > 0:
-        raise SpreadError(f"sw_mm_vth0 of {model} is not positive ({value})")
-    return value
+    return single_positive(found, f"sw_mm_vth0 of {model} in the kit")
 
 
 def kit_subckt(model, text=None):
@@ -433,16 +438,7 @@ def current_deck(kit, sizes, seed, point_name="tt"):
 
 def sample_current(log):
     """I_LS (A) that one sample printed; exactly once and positive."""
-    found = I_LS_PRINTED.findall(log)
-    if len(found) != 1:
-        raise SpreadError(f"i_ls_a printed {len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SpreadError(f"unreadable i_ls_a '{found[0]}'") from None
-    if not (math.isfinite(value) and value > 0):
-        raise SpreadError(f"i_ls_a is {value}, not a positive current")
-    return value
+    return single_positive(I_LS_PRINTED.findall(log), "i_ls_a in the log")
 
 
 def current_sigma_pct(currents, samples=I_LS_SAMPLES):

@@ -8,6 +8,7 @@ import pytest
 
 from grats import benches, figures
 from grats.figures import FigureError
+from sample_inputs import environ
 
 MC_HEADER = ".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.param mismatch_factor=1\n.option seed=7\n"
 NOMINAL_HEADER = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param mismatch_factor=1\n.option seed=1\n"
@@ -29,12 +30,6 @@ def write_points(folder, vdd, rons_a, rons_b, drive=1.07):
     columns = path_columns(vdd, rons_a, drive) + path_columns(vdd, rons_b, drive)
     rows = [" ".join(f"{0.0:.8e} {column[k]:.8e}" for column in columns) for k in range(len(benches.PAIR_STEPS))]
     (folder / "mc_points.txt").write_text("\n".join(rows) + "\n")
-
-
-def environ(tmp_path, header, seed="7", vdd="1.8"):
-    path = tmp_path / "header.spice"
-    path.write_text(header)
-    return {"SIGNOFF_SEED": seed, "SIGNOFF_HEADER": str(path), "SIGNOFF_VDD": vdd}
 
 
 # ----------------------------------------------------------------------------

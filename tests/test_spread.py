@@ -14,6 +14,7 @@ from grats import benches, figures, spread
 from grats.figures import FigureError
 from grats.size import load_sizes
 from grats.spread import SpreadError
+from sample_inputs import environ
 
 ROOT = Path(__file__).resolve().parents[1]
 FET = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice"
@@ -83,12 +84,6 @@ def write_points(folder, vdd, offsets, shifts):
         values = [level + 0.005, mid, mid + offset * 1e-3, mid + offset * 1e-3 + shift * 1e-3]
         rows.append(" ".join(f"{0.0:.8e} {value:.8e}" for value in values))
     (folder / "spread_points.txt").write_text("\n".join(rows) + "\n")
-
-
-def environ(tmp_path, header, seed="7", vdd="1.8"):
-    path = tmp_path / "header.spice"
-    path.write_text(header)
-    return {"SIGNOFF_SEED": seed, "SIGNOFF_HEADER": str(path), "SIGNOFF_VDD": vdd}
 
 
 def test_spread_figures_from_wrdata(tmp_path, capsys):
