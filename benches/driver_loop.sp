@@ -69,7 +69,7 @@ while k < 9
   let pair_p_sat_v = min((abs(@m.xdrva.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmtp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])), min((abs(@m.xdrva.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmpc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])), (abs(@m.xdrva.xmpm.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmpm.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))))
   let pair_n_sat_v = min((abs(@m.xdrva.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmtn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])), min((abs(@m.xdrva.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])), (abs(@m.xdrva.xmnm.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdrva.xmnm.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))))
   print level_v offset_v pair_p_sat_v pair_n_sat_v
-  ac dec 20 1 1e9
+  ac dec 20 0.01 1e9
 
   * opened by voltage injection
   let t = -v(ca) / v(fba)

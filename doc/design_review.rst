@@ -310,6 +310,12 @@ ngspice       seven runs, one thread each, at most three at once
 Wall time     14 s on 8 cores
 ============  ================================================================
 
+The record was run again on the sizes of the matched drive (commit
+CODECOMMIT: stack 2 x 210/0.15 um at 12 uA, series 166.24 um, shunt
+21.24 um, the follower of *Sizing of the SKY130 cell*, section 9) with the
+same command. Sections 5.1 to 5.3 keep the figures of the run of commit
+ac24a87 as they were; section 5.4 gives what the new run moved.
+
 The five findings are listed below with what covers each.
 
 .. csv-table::
@@ -555,3 +561,30 @@ must also pull nbs up and pb and pbs down at en. Left for the switching
 bench: the time from en to the settled drive, the lowest node a and c with
 the extracted cell's well diodes, and H4, at every corner and at ss -40 C.
 vhv arriving before vdd and ibias arriving after en were not worked.
+
+5.4 Run on the matched drive
+----------------------------
+
+``.venv/bin/python studies/matched_drive_review.py`` on the sizes of commit
+CODECOMMIT wrote the committed record. What moved:
+
+* Finding 3. The committed stack is now 2 x 210/0.15 um at 12 uA, chosen by
+  grats size for the least path sigma of Ron at ss_hot (*Sizing of the
+  SKY130 cell*, section 9.2). It gives V_LS 1.103, 0.968 and 1.326 V at tt,
+  ss_hot and ss -40 C, against the bound of 1.332 V there, with S of 2.52 and
+  3.93% per 10 mV at tt and ss_hot and 1.19 mV of stack sigma. None of the
+  twelve narrower stacks at 12 uA holds H1, so the family again offers no
+  raise of V_LS within H1, and the ranking by S is the same at tt and ss_hot.
+  With the measured source the bound at ss -40 C is 1.378 V. The finding
+  holds, and grats size now ranks by sensitivity at the binding corner.
+* Finding 4. At tt the row-sensed drive shifts Vgs by 14.0 mV at 10% of vdd
+  and 125.9 mV at 90% (3.52% and 31.7% of Ron linear, -3.38 / +3.68% and
+  -22.96 / +50.52% from the Ron*W table), 5.4 to 48.7 times the per-path
+  budget. The finding holds.
+* Finding 5. From en to the settled drive the schematic now takes 5.01, 5.47
+  and 4.63 us at tt, ss_hot and ff_cold (3.1 to 3.3 us before), because the
+  I_LS source of 576/12 um and the output stage's 192/4 um load pbs; pbs
+  settles 4.84 to 5.42 us after en. Node a goes down to -0.378 to -0.509 V
+  and the H4 peak is 0.965 to 1.137 V against 1.98 V. The boost of the next
+  issue must cover it.
+

@@ -15,9 +15,10 @@ Sizing of the SKY130 cell
 body-tied T-switch from ``fits/sky130A.json`` and writes
 ``sizes/sky130A.json``, which ``grats build`` draws from. CI solves again and
 compares with the committed file within 0.5%. Unless a section names
-another run, the figures below come from that command with ``--jobs 8`` on
-commit 5678fb6, either from its printout or from the ``sizes/sky130A.json``
-that it wrote, which is the committed file.
+another run, the figures of sections 1 to 4, 7 and 9 come from that command
+with ``--jobs 4`` on the tree of commit CODECOMMIT, either from its printout or
+from the ``sizes/sky130A.json`` that it wrote, which is the committed file.
+Sections 5, 6 and 8 name their own, older runs.
 
 The points of the solve are the sign-off corners of the specification and
 four crossings, listed below.
@@ -34,14 +35,21 @@ hv_hot     ss       125     1.98    3.00    Ron, V_LS falls at the top
 hv_cold    ss       -40     1.98    3.00    Ron, V_LS falls at the top
 =========  =======  ======  ======  ======  ==========================
 
-The replica stack is chosen from 1080 candidates (one to three replicas of
-ten finger counts from 2 to 24, 21 among them, of 5 um at L = 0.15 um, 2 to
-6 uA, trims of 0 to 10 kohm at +-20%, a cascoded or a simple I_LS source). A
-candidate must hold H1 with 20 mV of margin at every point but the two hv
-points, H4 at every point, and its own Vgs sigma within 1.70 mV. That budget
-is the 1.9 mV of the V_LS line with the 0.85 mV of the I_LS chain taken out
-as a root sum of squares. Of those, the one that needs the narrowest
-series pair where Ron must hold is taken. The series width then holds 50 ohm
+The replica stack is chosen from 2016 candidates (one to three replicas of
+fourteen finger counts from 2 to 48 of 5 um at L = 0.15 um, 2 to 12 uA in
+whole units of the I_LS source, trims of 0 to 10 kohm at +-20%, a cascoded or
+a simple I_LS source). A candidate must hold H1 with 20 mV of margin at every
+point but the two hv points, H4 at every point, its own Vgs sigma within
+1.70 mV, and the driver's static current by design (28 uA of mirror, tails
+and output stage, plus I_LS) within 80% of the 50 uA driver_current row,
+which leaves 12 uA for I_LS. The 1.70 mV is the 1.9 mV of the V_LS line with
+the 0.85 mV of the I_LS chain taken out as a root sum of squares. Of those,
+the one whose path sigma of Ron is least at the sign-off corner where it is
+largest is taken: the Ron sensitivity to the drive at 50% of vdd from the
+fitted Ron*W table, times the root sum of squares of the stack's sigma, the
+I_LS chain (with any trim's I_LS * R at 1.5% of current sigma), the
+follower's 1.1 mV and the series pair's thresholds (section 9). The series
+width then holds 50 ohm
 with the drive at the top of the range, which is the stack's least V_LS over
 the trim's corners, cut where node a meets the source's compliance, less the
 20 mV follower offset. The shunt width holds isolation_mid 7.5 dB above the
@@ -58,7 +66,10 @@ contacts and buses              4.2 ohm, the extracted cell of the first
 tile lines                      5.48 ohm, seven pitches of 50 um on 3 um met3
                                 at 0.047 ohm per square
 follower offset                 20 mV
-I_LS source saturation          0.30 V cascoded, 0.20 V simple
+I_LS source saturation          0.30 V cascoded, 0.17 V simple (the real
+                                source needs 0.143 to 0.183 V, section 7)
+follower offset sigma           1.1 mV (matched drive split)
+driver static current           80% of the driver_current row
 row to mid wiring               0.24 fF per um of series width
 ==============================  ============================================
 
@@ -70,17 +81,16 @@ The solved sizes are listed below.
 ==============  ==========================================================
 Part            Size
 ==============  ==========================================================
-replica stack   2 x 105/0.15 um (21 fingers each), I_LS 4 uA, no trim
+replica stack   2 x 210/0.15 um (42 fingers each), I_LS 12 uA, no trim
 I_LS source     simple
-series pair     200.8 um each (40 x 5.02 um), 200.6 um needed at hv_hot
-                and at ss_hot
-shunt           25.65 um (6 x 4.275 um), 25.6 um needed at ss_hot
+series pair     166.24 um each (32 x 5.195 um), 166.1 um needed at hv_hot
+shunt           21.24 um (6 x 3.54 um), 21.2 um needed at ss_hot
 ==============  ==========================================================
 
 The solve of commit 22c0612, on the earlier candidates, took the simple
-source because no stack then met H1 at ss_cold with a cascode. The run on
-5678fb6 takes the simple source again but prints no reason, and that reason
-was not checked again.
+source because no stack then met H1 at ss_cold with a cascode. The present
+solve takes the simple source again, and the comparison of section 9 lists
+no cascoded stack among its best eight.
 
 The headroom table below gives V_LS, the node a sum of H1 and its margin,
 drv1 less mid (H4, against 1.98 V), the path Ron at its worst level, the
@@ -90,23 +100,23 @@ flatness of the path, and the OFF and ON figures of the cell.
 Point      V_LS    H1 (V)  H1 mrg   H4 (V)  Ron max  Flat    iso_mid   iso    BW
                                             (ohm)    (%)     (dB)      (dB)   (GHz)
 =========  ======  ======  =======  ======  =======  ======  ========  =====  ======
-tt         1.071   2.911   0.389    1.091   27.9     0.00    52.0      89.9   16.19
-ss_hot     0.925   2.603   0.397    0.945   50.0     0.00    47.5      86.7   15.01
-ff_cold    1.111   3.113   0.487    1.131   21.7     0.00    57.2      91.7   16.86
-ss_cold    1.300   2.978   0.022    1.320   20.6     0.00    51.3      89.2   16.61
-ff_hot     0.783   2.461   0.539    0.803   93.4     0.00    49.0      88.8   17.82
-hv_hot     0.925   2.927   0.073    0.945   50.0     0.00    49.1      87.9   15.24
-hv_cold    1.300   3.302   -0.302   1.320   35.1     70.04   53.1      90.1   15.78
+tt         1.103   2.913   0.387    1.123   29.9     0.00    52.0      90.5   19.36
+ss_hot     0.968   2.616   0.384    0.988   50.0     0.00    47.5      87.9   18.10
+ff_cold    1.136   3.108   0.492    1.156   23.4     0.00    57.2      91.9   20.18
+ss_cold    1.326   2.974   0.026    1.346   22.4     0.00    51.3      90.0   19.87
+ff_hot     0.823   2.471   0.529    0.843   85.4     0.00    49.0      89.6   20.29
+hv_hot     0.968   2.940   0.060    0.988   50.0     0.00    49.1      88.9   18.39
+hv_cold    1.326   3.298   -0.298   1.346   36.4     62.65   53.1      90.7   18.96
 =========  ======  ======  =======  ======  =======  ======  ========  =====  ======
 
-H1 binds at ss_cold, where the stack's drop is highest and 22 mV is left
-against the 20 mV required. The stack's tempco then leaves only 0.925 V at
+H1 binds at ss_cold, where the stack's drop is highest and 26 mV is left
+against the 20 mV required. The stack's tempco then leaves 0.968 V at
 125 C, so the width is set at the hot points, where hv_hot and ss_hot need
-the same 200.6 um. At hv_cold node a meets the source's compliance at the
-upper levels and V_LS falls to 1.0 V there. The flatness of that crossing is
-70%, which misses the 10% row. This is the crossing miss that the plan
-foresees. At ff_hot, where the specification asks for no Ron, the pair gives
-93.4 ohm, because the stack falls to 0.78 V. That miss is listed in the
+the same 166.1 um. At hv_cold node a meets the source's compliance at the
+upper levels and V_LS falls there. The equations give a flatness of 62.65%
+at that crossing, which misses the 10% row. This is the crossing miss that
+the plan foresees. At ff_hot, where the specification asks for no Ron, the
+pair gives 85.4 ohm, because the stack falls to 0.82 V. That miss is listed in the
 crossings row of the pending list.
 
 3. Checks against ngspice
@@ -115,55 +125,59 @@ crossings row of the pending list.
 Each point is run in one ngspice deck: the stack as sized in one well on c,
 the ON pair at the top level with its drive, the OFF cell with its ports at
 10% of vdd and the ON cell with the kit's pw2dn diode on mid. The equations
-take the same lumped model in a three-node solve. V_LS agrees within 0.8% and
-the channel Ron within 3% at every point. Three rows differ by more than 10%,
+take the same lumped model in a three-node solve. V_LS agrees within 0.6% and
+the channel Ron within 9.0% at every point (ff_hot is the 9.0%, where the
+top level leaves the drive nearest the threshold). Five rows differ by more than 10%,
 which misses the agreement that grats size requires. They are listed below,
 with the difference taken against ngspice.
 
 ========  ===================  ==========  ==========  ==========
 Point     Quantity             Equations   ngspice     Difference
 ========  ===================  ==========  ==========  ==========
-ff_cold   bandwidth            16.86 GHz   18.93 GHz   11.0%
-ff_hot    isolation_mid ratio  0.003545    0.003059    15.9%
-tt_mm     stack sigma          1.69 mV     2.11 mV     19.9%
+ff_cold   isolation_mid ratio  0.001384    0.001546    10.5%
+ff_cold   bandwidth            20.18 GHz   22.95 GHz   12.1%
+ff_hot    isolation_mid ratio  0.003544    0.002878    23.1%
+ff_hot    bandwidth            20.29 GHz   24.39 GHz   16.8%
+tt_mm     stack sigma          1.19 mV     1.49 mV     19.7%
 ========  ===================  ==========  ==========  ==========
 
 ``grats size`` exits with 1 on these, and the test that requires none is an
 expected failure. The stack's sigma comes from the Pelgrom table of grats
 fit, taken per finger and over the square root of the fingers, because the
 kit draws one mismatch per instance. A 40-instance tt_mm run of the stack
-gives 2.11 mV, which misses the 1.70 mV budget by 0.41 mV. The stack is sized
-on the equations' 1.69 mV.
+gives 1.49 mV, within the 1.70 mV budget, against the equations' 1.19 mV on
+which the stack is ranked. The extracted cell's Monte Carlo gives the V_LS
+spread with the I_LS chain (section 9). The equations were not brought
+within 10% of ngspice on these five rows, and they stay listed.
 
 A grid of eleven widths from 90% to 110% of the series width and three drives
-at hv_hot in ngspice gives a smallest passing width of 195.6 um at the
-solved drive, 2.5% under the 200.6 um solved.
+at hv_hot in ngspice gives a smallest passing width of 162.4 um at the
+solved drive, 2.3% under the 166.1 um solved.
 
 4. Mismatch row before layout
 =============================
 
 The row's statistic is drawn at tt for 2000 repeats of 40 samples. In each
 sample every path and level gets its own draws of the replica stack
-(1.69 mV), the I_LS chain (0.85 mV, its budget), the follower (2.5 mV, its
-budget) and the series pair (0.58 mV in Vth, 0.11% in Ron), on the 1%
-nominal spread, and Ron is taken from the fitted Ron*W table at the drive
-less the draw. The sensitivity at the solved drive of 1.05 V is 2.83% per
-10 mV, so one path has 0.91% of sigma. A second computation, linear in one
-combined sigma with another seed, agrees within 0.5%. Both are given below.
+(1.19 mV), the I_LS chain (0.85 mV, its budget), the follower (1.1 mV, its
+budget of the matched drive) and the series pair (0.63 mV in Vth, 0.12% in
+Ron), on the 1% nominal spread, and Ron is taken from the fitted Ron*W table
+at the drive less the draw. The sensitivity at the solved drive of 1.08 V is
+2.52% per 10 mV, so one path has 0.50% of sigma. A second computation,
+linear in one combined sigma with another seed, agrees within 1%. Both are
+given below.
 
 ===============  ==========  ==========
 Statistic        First       Second
 ===============  ==========  ==========
-median           5.79%       5.80%
-95th percentile  6.26%       6.28%
+median           3.50%       3.51%
+95th percentile  3.77%       3.79%
 ===============  ==========  ==========
 
-The row is not met before layout, because the 95th percentile is 6.26%
-against 5%. It holds 5% only with the follower's offset at 1.49 mV or less,
-which the follower of the next issue must meet. In ``signoff run
-signoff/sky130.toml`` on commit 5678fb6 the spread bench of the extracted
-switch cell gives 3.99 mV at 50% of vdd, 2.7 times that bound
-(*SKY130 driver*, section 9).
+The row's statistic is met before layout, 3.77% against 5% at the 95th
+percentile. It would hold 5% with the follower's offset up to 2.25 mV. The
+tile's 16-path form of the row is not built, so the row itself stays
+pending; the pair rows of the mc bench stand in (section 9).
 
 5. Bulk connections compared
 ============================
@@ -236,21 +250,24 @@ and the extracted wiring of the resized cell was not read for this document.
 
 grats size also writes the ``driver`` section of ``sizes/sky130A.json``. The
 device table comes from the kit's driver table, with the mirror ratios as
-counts of one unit. The NMOS unit is 4/20 um in one finger and the PMOS unit
-48/12 um in two fingers of 24 um. ``Mbn0`` holds one NMOS unit, ``Mbn1`` and
-``Mtn`` four, and ``Mbp0`` four PMOS units, so that ``Mbn1`` feeds 4 uA into
-``Mbp0`` and a PMOS unit carries 1 uA. The I_LS source ``Mils`` is I_LS over
-that unit current, four units at 4 uA (192/12 um in 8 fingers). The PMOS
-tails ``Mtp`` and ``Mext`` keep 64/4 um in four fingers, the W/L of four
-units. grats size then runs the switch cell with its driver in ngspice at
-every point and prints H1 to H6 with the real devices, the loop gain of the
-follower and a comparison of the input stages (*SKY130 driver*, sections 2
-and 3). A missed H inequality is listed with the disagreements and makes
-grats size exit with 1. None is missed at the commit that adds the driver or
-in the run on 5678fb6. In that run the real I_LS source needs 0.183 V at
-125 C, within the 0.20 V that this sizing budgets, and the H1 margin at
-ss_cold is 98 mV with the real follower's offset, against the 22 mV of
-section 2.
+counts of one unit; grats size solves the stack, I_LS and the I_LS source,
+but not yet the follower's devices, which are the kit's table of section 9.
+The NMOS unit is 4/20 um in one finger and the PMOS unit 48/12 um in two
+fingers of 24 um. ``Mbn0`` holds one NMOS unit, ``Mbn1`` and ``Mtn`` four,
+and ``Mbp0`` four PMOS units, so that ``Mbn1`` feeds 4 uA into ``Mbp0`` and a
+PMOS unit carries 1 uA. The I_LS source ``Mils`` is I_LS over that unit
+current, twelve units at 12 uA (576/12 um in 24 fingers). The PMOS tail
+``Mtp`` keeps 64/4 um in four fingers and the output stage's ``Mext``
+192/4 um in twelve, the W/L of four and twelve units (4 and 12 uA). The
+static current by design is 40 uA. grats size then runs the switch cell with
+its driver in ngspice at every point and prints H1 to H6 with the real
+devices, the loop gain of the follower and a comparison of the input stages
+(*SKY130 driver*, sections 2 and 3). A missed H inequality is listed with the
+disagreements and makes grats size exit with 1. None is missed in the run of
+section 1. The real I_LS source needs 0.143 to 0.183 V (0.183 V at 125 C),
+within the 0.17 V that the sizing budgets except at the hot points, where
+H1 has 384 to 537 mV in hand; the H1 margin at ss_cold is 72 mV with the
+real source and follower, against the 26 mV of section 2.
 
 
 8. Driver mismatch study
@@ -485,3 +502,127 @@ The first run was made before the script took ``--points`` and recorded the
 f_u column, and its two checks take that column from their points when the
 record is read. bias_mirrors_pairs was checked in an earlier run whose record
 was lost, so only its linearised sigmas are given here.
+
+
+9. Matched drive
+================
+
+The pair rows of the mc bench ask 2.76% (3 sigma of the difference of two
+paths) at tt and at ss_hot. The split of the plan gives 1.1 mV to the
+follower's offset, 1.9 mV to V_LS and 0.6 mV to the series pair's
+thresholds. Before this sizing the extracted pair gave 6.31 to 7.46% at
+ss_hot and 3.50 to 3.93% at tt, with a follower offset of 3.99 mV
+(*SKY130 driver*, section 10).
+
+9.1 Follower
+------------
+
+The linearised run (each driver device drawn one kit sigma alone on the
+schematic switch cell at tt, ``benches/spread_run.py linear``) put 1.18,
+1.02, 0.99, 0.97 and 0.94 mV of offset on the PMOS pair, the NMOS pair, the
+PMOS mirror of the folded branch, its diodes and the NMOS mirror, 3.24 mV in
+all at 50% of vdd. In strong inversion a mirror device's share referred to the
+input goes as its Pelgrom coefficient over L, whatever its width, so the
+mirrors were made long and the pairs large in gate area. Three recorded
+attempts led to the sizes now in the kit's driver table. Each is a file of
+``studies/follower_attempts/`` and was run by
+``.venv/bin/python studies/follower_attempts.py ATTEMPT OUT --base
+build/base_sizes.json --jobs 3`` on the sizes of commit ed7667c (stack
+2 x 105/0.15 um at 4 uA), which print the linearised offset at tt and the H
+table with the loop bench at all seven points.
+
+==========  ===================================  ===================  =======================
+Attempt     Change against ed7667c               Offset at 10/50/90%  Loop
+                                                 (mV, linearised)
+==========  ===================================  ===================  =======================
+1           pairs 80/4 and 40/4 um, PMOS         1.10 / 0.94 / 0.89   phase margin 25.5 to
+            mirrors 4/8 um, NMOS mirror 8/12 um                       44.4 deg; H2 missed at
+                                                                      ff_hot; the two
+                                                                      openings disagree at
+                                                                      every point
+2           pairs 160/4 and 60/4 um, PMOS        0.87 / 0.81 / 0.79   phase margin 58.3 to
+            mirrors 6/8 um, NMOS mirror 16/10                         72.9 deg; the openings
+            um, output stage 20 uA, Miller                            disagree by 5 to 10 deg
+            capacitors 60/10 um                                       at six points
+3           pairs 160/4 and 60/4 um, PMOS        0.87 / 0.74 / 0.71   phase margin 56.2 to
+            mirrors 8/12 um, NMOS mirror 16/10                        61.9 deg, no
+            um, output stage 12 uA, Miller                            disagreement, H1 to H6
+            capacitors 240/10 um, Mzero 8/2 um                        held; f_u 1.26 to
+                                                                      1.71 MHz
+==========  ===================================  ===================  =======================
+
+The openings of attempt 2 disagree because the voltage injection at the
+follower's inverting input holds only while the output impedance at c is
+well below the input impedance there. A Middlebrook reading of the two
+injections of attempt 2 at ss_hot (output over input impedance, from the
+voltage and Tian loop gains) gave 4% at 10% of vdd and 13% at 60%. Mzero of
+1/2 um put the compensation's zero near the crossover, so the Miller path
+stopped holding c low there. Attempt 3 sets that zero well above the
+crossover with Mzero 8/2 um and four times the Miller capacitance, and the
+openings agree within the bench's 5 degrees at every level and point. The
+cost is a slower follower: its largest crossover falls from 13.1 to 1.7 MHz.
+Attempt 3 is the committed follower; with the stack of section 9.2 its
+linearised offset is the same (0.87 / 0.74 / 0.71 mV) and its least phase
+margin on the schematic 61.1 degrees at ff_hot, with loop gain of 56.9 dB
+or more (section 7).
+
+9.2 Stack
+---------
+
+A V_LS sigma of 1.81 mV at ss_hot (stack 1.67 mV, I_LS chain 0.70 mV) and a
+sensitivity near 3.6% per 10 mV there leave no room for the pair rows at
+ss_hot even with no follower offset. grats size therefore ranks the stacks
+by the path sigma of Ron at the corner where it is largest (section 1), with
+I_LS up to the 12 uA that the current share leaves. The best eight of the 82
+candidates that hold H1, H4 and their sigma are printed and listed below.
+Every one binds at ss_hot and uses the simple source without a trim.
+
+=====  ======  ======  ======  =========  ========  ========  ======  =========
+Count  W (um)  I_LS    V_LS    S (% per   Stack     Drive     Path    Series
+               (uA)    hot     10 mV)     (mV)      (mV)      (%)     (um)
+=====  ======  ======  ======  =========  ========  ========  ======  =========
+2      210     12      0.968   3.93       1.192     1.935     0.760   166.1
+2      240     12      0.954   4.19       1.115     1.883     0.790   176.1
+2      180     10      0.965   3.98       1.288     1.996     0.794   168.1
+2      210     10      0.948   4.30       1.193     1.927     0.828   180.0
+2      150     8       0.961   4.06       1.411     2.075     0.842   171.1
+2      240     10      0.934   4.59       1.116     1.876     0.862   191.8
+2      180     8       0.941   4.45       1.288     1.986     0.883   185.9
+2      105     6       0.968   3.93       1.686     2.273     0.892   166.1
+=====  ======  ======  ======  =========  ========  ========  ======  =========
+
+The denser stack raises V_LS at 125 C (0.968 V against 0.925 V of the old
+2 x 105/0.15 um at 4 uA) because each replica sits nearer its zero-tempco
+point, and the cold corner rises less (1.326 V against 1.300 V), within H1's
+26 mV of margin there. The sensitivity at ss_hot falls from 4.81 to 3.93% per
+10 mV (equations), and the wider stack's sigma from 1.69 to 1.19 mV. The
+cost is 8 uA more static current, 40 uA by design. The comparison is made
+on the equations only, and its S is that of the fitted Ron*W table, which
+lies above the slope measured on the extracted cell (2.52 against 2.19% per
+10 mV at tt before this sizing, *SKY130 driver*, section 10).
+
+9.3 What grats size prints
+--------------------------
+
+grats size now also draws every driver device one kit sigma alone at tt and
+at ss_hot, prints the offset at 10, 50 and 90% of vdd and V_LS for each
+device that moves one by 0.05 mV or more, and predicts the pair statistic
+from those sigmas, the sensitivity of the equations and the series pair
+(3 sqrt 2 times the path sigma). The run of section 1 gives the figures
+below.
+
+======  =====================  ========  ============  =====================
+Point   Offset 10/50/90%       V_LS      S (% per      Pair predicted
+        (mV)                   (mV)      10 mV)        10/50/90% (%)
+======  =====================  ========  ============  =====================
+tt      0.865 / 0.744 / 0.711  1.286     2.52          1.86 / 1.80 / 1.79
+ss_hot  0.875 / 0.774 / 0.742  1.346     3.93          2.92 / 2.84 / 2.82
+======  =====================  ========  ============  =====================
+
+The prediction at ss_hot misses 2.76% with the equations' sensitivity. The
+extracted pair of section 9.4 is the measurement that the rows take.
+
+9.4 Extracted pair
+------------------
+
+PAIRRESULTS

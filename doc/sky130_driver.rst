@@ -67,9 +67,11 @@ The I_LS chain is built of long devices, so that I_LS holds a sigma of about
 current`` on commit 5678fb6). Mirror ratios are counts of one unit, 4/20 um
 in one finger for the NMOS and 48/12 um in two fingers of 24 um for the PMOS.
 A PMOS unit carries 1 uA, so the I_LS source holds I_LS / 1 uA units. The
-PMOS tails ``Mtp`` and ``Mext`` are drawn at 64/4 um in four fingers, the W/L
-of four PMOS units, so that the follower keeps its headroom. The devices are
-listed below, with W the total width of all fingers.
+PMOS tails ``Mtp`` and ``Mext`` are drawn at L = 4 um with the W/L of four
+and twelve PMOS units, so that the follower keeps its headroom. The input
+pairs are sized by gate area for offset and the devices that fold and
+mirror their current are long (*Sizing of the SKY130 cell*, section 9). The
+devices are listed below, with W the total width of all fingers.
 
 =======  ==============  ======  ======  ======  ====  ======  ======  =======
 Device   Model           Drain   Gate    Source  Bulk  W (um)  L (um)  Fingers
@@ -90,25 +92,25 @@ Mbp0     pfet_g5v0d10v5  pb      pb      vhv     vhv   192     12      8
 Mppass   pfet_g5v0d10v5  pbs     off_hv  pb      vhv   1       0.5     1
 Mpclamp  pfet_g5v0d10v5  pbs     on_hv   vhv     vhv   1       0.5     1
 Mtp      pfet_g5v0d10v5  tp      pbs     vhv     vhv   64      4       4
-Mpc      pfet_g5v0d10v5  x1      c       tp      tp    20      2       4
-Mpm      pfet_g5v0d10v5  g       mid     tp      tp    20      2       4
+Mpc      pfet_g5v0d10v5  x1      c       tp      tp    160     4       16
+Mpm      pfet_g5v0d10v5  g       mid     tp      tp    160     4       16
 Mtn      nfet_g5v0d10v5  tn      nbs     vss     vss   16      20      4
-Mnc      nfet_g5v0d10v5  dc      c       tn      vss   10      1       2
-Mnm      nfet_g5v0d10v5  dm      mid     tn      vss   10      1       2
-Mdc      pfet_g5v0d10v5  dc      dc      vhv     vhv   4       2       1
-Mdm      pfet_g5v0d10v5  dm      dm      vhv     vhv   4       2       1
-Mfc      pfet_g5v0d10v5  g       dc      vhv     vhv   4       2       1
-Mfm      pfet_g5v0d10v5  x1      dm      vhv     vhv   4       2       1
-Mn3      nfet_g5v0d10v5  x1      x1      vss     vss   8       4       2
-Mn4      nfet_g5v0d10v5  g       x1      vss     vss   8       4       2
-Mout     nfet_g5v0d10v5  c       g       vss     vss   40      2       4
-Mext     pfet_g5v0d10v5  c       pbs     vhv     vhv   64      4       4
-Mzero    nfet_g5v0d10v5  g       vhv     z       vss   1       2       1
-Mcomp    pfet_g5v0d10v5  c       z       c       c     30      10      3
-Mcomq    pfet_g5v0d10v5  z       c       z       z     30      10      3
-Mils     pfet_g5v0d10v5  a       pbs     vhv     vhv   192     12      8
-Mrep1    nfet_01v8       a       a       s1      c     105     0.15    21
-Mrep2    nfet_01v8       s1      s1      c       c     105     0.15    21
+Mnc      nfet_g5v0d10v5  dc      c       tn      vss   60      4       6
+Mnm      nfet_g5v0d10v5  dm      mid     tn      vss   60      4       6
+Mdc      pfet_g5v0d10v5  dc      dc      vhv     vhv   8       12      1
+Mdm      pfet_g5v0d10v5  dm      dm      vhv     vhv   8       12      1
+Mfc      pfet_g5v0d10v5  g       dc      vhv     vhv   8       12      1
+Mfm      pfet_g5v0d10v5  x1      dm      vhv     vhv   8       12      1
+Mn3      nfet_g5v0d10v5  x1      x1      vss     vss   16      10      2
+Mn4      nfet_g5v0d10v5  g       x1      vss     vss   16      10      2
+Mout     nfet_g5v0d10v5  c       g       vss     vss   80      2       8
+Mext     pfet_g5v0d10v5  c       pbs     vhv     vhv   192     4       12
+Mzero    nfet_g5v0d10v5  g       vhv     z       vss   8       2       2
+Mcomp    pfet_g5v0d10v5  c       z       c       c     240     10      24
+Mcomq    pfet_g5v0d10v5  z       c       z       z     240     10      24
+Mils     pfet_g5v0d10v5  a       pbs     vhv     vhv   576     12      24
+Mrep1    nfet_01v8       a       a       s1      c     210     0.15    42
+Mrep2    nfet_01v8       s1      s1      c       c     210     0.15    42
 Mbufp    pfet_g5v0d10v5  drv1    off_hv  a       a     4       0.5     1
 Mbufn    nfet_g5v0d10v5  drv1    off_hv  vss     vss   2       0.5     1
 Mclg     nfet_g5v0d10v5  g       off_hv  vss     vss   1       0.5     1
@@ -117,7 +119,7 @@ Mcla     nfet_g5v0d10v5  a       off_hv  vss     vss   1       0.5     1
 =======  ==============  ======  ======  ======  ====  ======  ======  =======
 
 The currents per ON cell by design are given below. Besides ibias they add
-up to 24 uA from vhv, as ``grats size`` prints it on commit 5678fb6.
+up to 40 uA from vhv, as ``grats size`` prints it on commit CODECOMMIT.
 
 ==============================  =============================================
 Branch                          Current
@@ -127,8 +129,8 @@ PMOS bias (``Mbn1``, ``Mbp0``)  4 uA
 PMOS pair tail (``Mtp``)        4 uA
 NMOS pair tail (``Mtn``)        4 uA, drawn twice from vhv by the diodes and
                                 mirrors
-output stage (``Mext``)         4 uA
-I_LS (``Mils``)                 4 uA
+output stage (``Mext``)         12 uA
+I_LS (``Mils``)                 12 uA
 ==============================  =============================================
 
 2. Headroom

@@ -122,8 +122,9 @@ def test_level_shift_current_must_be_a_multiple_of_ibias(sky130, committed):
     with pytest.raises(SizeError):
         driver_size.solve_driver(sky130, stack)
     solved = driver_size.solve_driver(sky130, committed["replica"])
-    # 4 uA from PMOS units of 1 uA, each drawn in two fingers
-    assert solved["devices"]["Mils"]["nf"] == 8
+    # 12 uA from PMOS units of 1 uA, each drawn in two fingers
+    assert committed["replica"]["i_ls_a"] == pytest.approx(12e-6)
+    assert solved["devices"]["Mils"]["nf"] == 24
     assert solved["currents_a"]["Mils"] == committed["replica"]["i_ls_a"]
 
 

@@ -175,7 +175,8 @@ def test_denser_stacks_off_the_grid():
     fewer = [stack for stack in stacks[1:] if stack["i_ls_a"] == 3.5e-6]
     more = [stack for stack in stacks[1:] if stack["i_ls_a"] > 3.5e-6]
     assert max(stack["fingers"] for stack in fewer) == 16
-    assert [(stack["i_ls_a"], stack["width_um"]) for stack in more] == [(4e-6, 90.0), (5e-6, 90.0), (6e-6, 90.0)]
+    assert [(stack["i_ls_a"], stack["width_um"]) for stack in more] == [(current, 90.0)
+                                                                         for current in (4e-6, 5e-6, 6e-6, 8e-6, 10e-6, 12e-6)]
 
 
 def test_stack_deck_carries_a_trim():

@@ -193,8 +193,8 @@ def test_committed_sizes_equal_the_build(committed, sky130):
     assert sizes.series_width < committed["series"]["needed_um"] * 1.01
 
 
-EQUATION_MISSES = ("equations and ngspice differ by more than 10% at ff_cold (bandwidth 11.0%), ff_hot "
-                   "(isolation_mid 15.9%) and on the stack's sigma (19.9%)")
+EQUATION_MISSES = ("equations and ngspice differ by more than 10% at ff_cold (isolation_mid 10.5%, bandwidth "
+                   "12.1%), ff_hot (isolation_mid 23.1%, bandwidth 16.8%) and on the stack's sigma (19.7%)")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=EQUATION_MISSES)
@@ -202,12 +202,9 @@ def test_equations_agree_with_ngspice(committed):
     assert size.check_failures(committed) == []
 
 
-MISMATCH_MISS = ("the mismatch statistic at tt is 6.26% at the 95th percentile with the follower at its 2.5 mV "
-                 "budget; the row needs the follower under about 1.5 mV")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISMATCH_MISS)
 def test_mismatch_row_before_layout(committed):
+    """The row's statistic from the Pelgrom table with the follower at its 1.1 mV budget."""
+    assert committed["budget"]["follower_v"] == pytest.approx(1.1e-3)
     assert committed["mismatch"]["statistic"]["p95_pct"] <= 5.0
 
 
@@ -229,3 +226,128 @@ def test_fingers_reach_the_width_on_the_grid():
         count, finger = eq.fingers_for(100.001, 5.0, at_least)
         assert count % 2 == 0 and count * finger >= 100.001
         assert (finger >= 5.0) == at_least
+
+
+# ----------------------------------------------------------------------------
+# replica stacks compared by the path sigma of Ron
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit():
+    return size.load_kit("sky130A")
+
+
+def test_static_current_less_source_against_hand_sum(kit):
+    # Mbn1 4 uA, Mtp 4 uA, the NMOS tail twice (its pair's loads and their mirror) 8 uA, Mext 12 uA
+    assert size.static_without_source(kit) == pytest.approx(28e-6)
+
+
+def test_whole_units_of_the_source(kit):
+    assert size.whole_units(kit, 12e-6)
+    assert size.whole_units(kit, 1e-6)
+    assert not size.whole_units(kit, 2.5e-6)
+    assert not size.whole_units(kit, 0.5e-6)
+    assert not size.whole_units(kit, 0.0)
+
+
+def points_with(first, second):
+    base = {"process": "tt", "temp": 27, "vdd": 1.8, "vhv": 3.3, "h1": True, "signoff": True}
+    return {"one": dict(base, fit=first), "two": dict(base, fit=second), "off": dict(base, fit="x", signoff=False)}
+
+
+@pytest.mark.parametrize("first, second, expected", [("low", "high", "two"), ("high", "low", "one")])
+def test_binding_sensitivity_takes_the_largest_in_both_orders(monkeypatch, first, second, expected):
+    values = {"low": 0.2, "high": 0.3, "x": 9.0}
+    fits = {"corners": {name: {"triode_table": name} for name in values}}
+    monkeypatch.setattr(size.eq, "ron_sensitivity", lambda table, drive: values[table])
+    budget = {"follower_offset_v": 0.02, "source_vsd_v": {"simple": 0.2}, "source": "simple"}
+    found = {name: (1.0, 1.0, 2.0) for name in ("one", "two", "off")}
+    value, corner = size.binding_sensitivity(fits, points_with(first, second), budget, found)
+    assert corner == expected and value == pytest.approx(0.3)
+
+
+def stack_inputs(kit, fits, share):
+    limits, rows = size.read_limits(kit)
+    fits = dict(fits, switch_length=kit.SWITCH_LENGTH_MIN)
+    points = size.sizing_points(kit, fits, limits)
+    budget = dict(kit.SIZE["budget"], lines_ohm=size.lines_ohm(kit), driver_current_a=50e-6,
+                  driver_current_share=share)
+    return fits, points, budget
+
+
+def test_stack_choice_holds_the_current_share_just_under_it(kit, fits):
+    # a share that leaves 11.9 uA for I_LS: the 12 uA stacks drop out
+    fits, points, budget = stack_inputs(kit, fits, (28e-6 + 11.9e-6) / 50e-6)
+    stack, _, compared = size.choose_stack(kit, fits, points, budget, 50.0)
+    assert stack["i_ls_a"] <= 11.9e-6 and all(entry["i_ls_a"] <= 11.9e-6 for entry in compared)
+
+
+def test_stack_choice_ranks_by_path_sigma(kit, fits):
+    fits, points, budget = stack_inputs(kit, fits, 0.8)
+    stack, _, compared = size.choose_stack(kit, fits, points, budget, 50.0)
+    paths = [entry["path_sigma_pct"] for entry in compared]
+    assert paths == sorted(paths)
+    best = compared[0]
+    assert (best["width_um"], best["i_ls_a"]) == (stack["width_um"], stack["i_ls_a"])
+    # the path sigma is the sensitivity (percent per 10 mV) times the drive sigma (mV) over 10
+    assert best["path_sigma_pct"] == pytest.approx(best["sensitivity_per_10mv_pct"] * best["drive_sigma_v"] * 1e3 / 10)
+
+
+def test_no_stack_within_a_share_below_the_other_currents(kit, fits):
+    fits, points, budget = stack_inputs(kit, fits, 28e-6 / 50e-6)
+    with pytest.raises(SizeError, match="current share"):
+        size.choose_stack(kit, fits, points, budget, 50.0)
+
+
+def test_solve_refuses_limits_without_a_driver_current_row(kit, fits, monkeypatch):
+    limits, rows = size.read_limits(kit)
+    rows = {name: row for name, row in rows.items() if name != "driver_current"}
+    spec = size.parse_spec("50", "10%", "50dB@100MHz", "400MHz")
+    with pytest.raises(SizeError, match="driver_current"):
+        size.solve(kit, json.loads((ROOT / "fits" / "sky130A.json").read_text()), spec, limits, rows)
+
+
+# ----------------------------------------------------------------------------
+# matched drive: the pair predicted from the linearised sigmas
+# ----------------------------------------------------------------------------
+
+def linear_with(offset_mv, v_ls_mv):
+    sigma = {}
+    for suffix in ("_10", "", "_90"):
+        sigma[f"offset{suffix}_mv"], sigma[f"v_ls{suffix}_mv"] = offset_mv, v_ls_mv
+    return {"sigma": sigma}
+
+
+def test_pair_prediction_against_hand_calculation():
+    # drive sqrt(0.8^2 + 1.2^2) = 1.4422 mV with the series pair's 0.6 mV: 1.5620 mV at 0.25% per mV is 0.3905%;
+    # with 0.1% of the series pair's own Ron the path is 0.4031%, and 3 sqrt(2) times that is 1.7103%
+    values = size.pair_prediction(linear_with(0.8, 1.2), [2.5, 2.5, 2.5], 0.6e-3, 0.001)
+    assert values == pytest.approx([1.7103] * 3, abs=2e-4)
+
+
+def test_pair_prediction_scales_with_the_sensitivity():
+    low = size.pair_prediction(linear_with(0.8, 1.2), [2.5, 2.5, 2.5], 0.6e-3, 0.0)
+    high = size.pair_prediction(linear_with(0.8, 1.2), [5.0, 5.0, 5.0], 0.6e-3, 0.0)
+    assert high == pytest.approx([2 * value for value in low])
+
+
+def test_pair_prediction_refuses_a_sensitivity_that_is_not_positive():
+    from grats.pair import PairError
+
+    with pytest.raises(PairError):
+        size.pair_prediction(linear_with(0.8, 1.2), [0.0, 2.5, 2.5], 0.6e-3, 0.001)
+
+
+@pytest.mark.parametrize("value, verdict", [(2.76, "meets"), (2.77, "misses")])
+def test_matched_report_verdict_at_the_limit(value, verdict):
+    found = {"pair_limit_pct": 2.76, "sensitivity_per_10mv_pct": {"tt": [2.5, 2.5, 2.5]},
+             "points": {"tt": {"devices": {}, "i_ls_sigma_pct": 0.7, "pair_pct": [1.0, value, 1.0],
+                               "sigma_mv": {key: 1.0 for key in ("offset_10_mv", "offset_mv", "offset_90_mv",
+                                                                 "v_ls_10_mv", "v_ls_mv", "v_ls_90_mv")}}}}
+    assert size.matched_report(found)[-1].endswith(verdict)
+
+
+def test_committed_matched_drive_names_both_pair_corners(committed):
+    found = committed["matched_drive"]
+    assert set(found["points"]) == {"tt", "ss_hot"}
+    assert set(found["sensitivity_per_10mv_pct"]) == set(committed["points"])

@@ -160,9 +160,10 @@ DRIVER = {
     # two fingers of 24 um, because a 48 um finger puts its diffusion over 15 um from the n-well tap (LU.3)
     "units": {"hv_n": (4.0, 20.0), "hv_p": (48.0, 12.0, 2)},
     "mirrors": {"Mbn0": ("hv_n", 1), "Mbn1": ("hv_n", 4), "Mtn": ("hv_n", 4),
-                "Mbp0": ("hv_p", 4), "Mtp": ("hv_p", 4), "Mext": ("hv_p", 4)},
-    # PMOS tails kept at 64/4 um, the W/L of four units, so the follower's headroom stays as it was
-    "mirror_shapes": {"Mtp": (64.0, 4.0, 4), "Mext": (64.0, 4.0, 4)},
+                "Mbp0": ("hv_p", 4), "Mtp": ("hv_p", 4), "Mext": ("hv_p", 12)},
+    # PMOS tails at L = 4 um with the W/L of their units, so the follower's headroom stays as it was; the output
+    # stage carries 12 uA so that its output impedance stays well below the follower's input at the crossover
+    "mirror_shapes": {"Mtp": (64.0, 4.0, 4), "Mext": (192.0, 4.0, 8)},
     "devices": {
         "Minvp":   (1.0, 0.15, 1),  "Minvn":   (0.5, 0.15, 1),
         "Mdrv2p":  (4.0, 0.15, 2),  "Mdrv2n":  (2.0, 0.15, 1),
@@ -170,13 +171,16 @@ DRIVER = {
         "Mlsp1":   (1.0, 1.0, 1),   "Mlsp2":   (1.0, 1.0, 1),
         "Mnpass":  (1.0, 0.5, 1),   "Mnclamp": (1.0, 0.5, 1),
         "Mppass":  (1.0, 0.5, 1),   "Mpclamp": (1.0, 0.5, 1),
-        "Mpc":     (20.0, 2.0, 4),  "Mpm":     (20.0, 2.0, 4),
-        "Mnc":     (10.0, 1.0, 2),  "Mnm":     (10.0, 1.0, 2),
-        "Mdc":     (4.0, 2.0, 1),   "Mdm":     (4.0, 2.0, 1),
-        "Mfc":     (4.0, 2.0, 1),   "Mfm":     (4.0, 2.0, 1),
-        "Mn3":     (8.0, 4.0, 2),   "Mn4":     (8.0, 4.0, 2),
-        "Mout":    (40.0, 2.0, 4),
-        "Mzero":   (1.0, 2.0, 1),   "Mcomp":   (30.0, 10.0, 3),  "Mcomq":   (30.0, 10.0, 3),
+        # input pairs sized by gate area for offset; the folding and mirroring devices long, at low gm/ID
+        "Mpc":     (160.0, 4.0, 8), "Mpm":     (160.0, 4.0, 8),
+        "Mnc":     (60.0, 4.0, 4),  "Mnm":     (60.0, 4.0, 4),
+        "Mdc":     (8.0, 12.0, 1),  "Mdm":     (8.0, 12.0, 1),
+        "Mfc":     (8.0, 12.0, 1),  "Mfm":     (8.0, 12.0, 1),
+        "Mn3":     (16.0, 10.0, 2), "Mn4":     (16.0, 10.0, 2),
+        "Mout":    (80.0, 2.0, 4),
+        # Miller capacitance as two MOS capacitors in anti-parallel, its zero set by Mzero well above the crossover;
+        # the wide devices are drawn in fingers of 15 to 24 um, which keeps the extracted cell's network small
+        "Mzero":   (8.0, 2.0, 2),   "Mcomp":   (240.0, 10.0, 10), "Mcomq":  (240.0, 10.0, 10),
         "Mbufp":   (4.0, 0.5, 1),   "Mbufn":   (2.0, 0.5, 1),
         "Mclg":    (1.0, 0.5, 1),   "Mclc":    (1.0, 0.5, 1),   "Mcla":    (1.0, 0.5, 1),
     },
@@ -192,12 +196,16 @@ SIZE = {
     "budget": {
         "contacts_ohm":      4.2,      # extracted T-switch at tt less its schematic
         "follower_offset_v": 0.02,
-        "source_vsd_v":      {"cascoded": 0.30, "simple": 0.20},
+        "source_vsd_v":      {"cascoded": 0.30, "simple": 0.17},
         "h1_margin_v":       0.02,
         "h4_v":              1.98,
         "stack_sigma_v":     1.70e-3,  # V_LS line of 1.9 mV less the I_LS chain
         "i_ls_source_v":     0.85e-3,  # I_LS chain through the stack at 125 C
-        "follower_v":        2.5e-3,
+        "follower_v":        1.1e-3,   # follower offset of the matched drive's split, worst of 10, 50 and 90%
+        "i_ls_sigma":        0.015,    # I_LS chain's current sigma at its limit, for a trim's I_LS * R term
+        # the driver's static current by design held to this share of the driver_current row: the measured
+        # current runs up to 11% above the design sum (ff_cold), so the share keeps about 10% in hand
+        "driver_current_share": 0.8,
         "nominal_spread":    0.01,
         # the extracted switch cell holds mid 6.2 dB nearer its row than these equations at ss_hot (39.8 against
         # 46.0 dB), where the driver's tracks add coupling to mid that the T-switch's wiring term leaves out
@@ -207,8 +215,8 @@ SIZE = {
     "lines": {"pitches": 7, "pitch_um": 50.0, "width_um": 3.0, "sheet_ohm": 0.047},
     "finger_um": 5.0,
     "shunt_vgs_from": "vdd",
-    "replica": {"counts": [1, 2, 3], "fingers": [2, 4, 6, 8, 10, 12, 16, 20, 21, 24],
-                "currents_a": [2e-6, 2.5e-6, 3e-6, 4e-6, 5e-6, 6e-6], "trims_ohm": [0.0, 5e3, 10e3],
+    "replica": {"counts": [1, 2, 3], "fingers": [2, 4, 6, 8, 10, 12, 16, 20, 21, 24, 30, 36, 42, 48],
+                "currents_a": [2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 8e-6, 10e-6, 12e-6], "trims_ohm": [0.0, 5e3, 10e3],
                 "trim_tolerance": 0.2},
     # row to mid wiring of the extracted T-switch (26.4 fF at 110 um) and the direct row to column coupling
     "wiring_row_mid_f_per_um": 0.24e-15,

@@ -174,11 +174,65 @@ def judge_stack(kit, fits, points, budget, stack, source):
     return found
 
 
+def static_without_source(kit):
+    """Static vhv current of the driver by design, less I_LS: the reference mirror, the tails and the output stage."""
+    table = kit.SIZE["driver"]
+    unit = driver_size.unit_currents(table, table["ibias_a"])
+    current = {name: unit[role] * count for name, (role, count) in table["mirrors"].items()}
+    return current["Mbn1"] + current["Mtp"] + 2 * current["Mtn"] + current["Mext"]
+
+
+def whole_units(kit, current):
+    """True where I_LS is a whole number of the I_LS source's PMOS units."""
+    table = kit.SIZE["driver"]
+    ratio = current / driver_size.unit_currents(table, table["ibias_a"])["hv_p"]
+    return round(ratio) >= 1 and math.isclose(ratio, round(ratio), rel_tol=1e-6)
+
+
+MID_LEVEL = 4       # index of 50% of vdd among the nine levels
+
+
+def drive_sigma(fits, budget, stack, series_width):
+    """One-sigma drive error of a path (V): stack, I_LS chain (with any trim's I_LS * R), follower and series pair."""
+    pelgrom = fits["mismatch"]
+    width, fingers = series_width_fingers(series_width, fits)
+    series = pelgrom_sigma(pelgrom, width, fits["switch_length"], fingers, "sigma_vgs_mv") * 1e-3 / math.sqrt(2)
+    chain = math.hypot(budget["i_ls_source_v"], stack["i_ls_a"] * stack["trim_ohm"] * budget["i_ls_sigma"])
+    terms = {"replica_stack": stack_sigma(pelgrom, stack, tied_replica(fits, fits["points"])),
+             "i_ls_chain": chain, "follower": budget["follower_v"], "series_pair": series}
+    return math.sqrt(sum(value * value for value in terms.values())), terms
+
+
+def series_width_fingers(width_um, fits):
+    fingers = max(1, math.ceil(width_um / fits["finger_um"] - 1e-9))
+    return fingers * fits["finger_um"], fingers
+
+
+def binding_sensitivity(fits, points, budget, found):
+    """Largest Ron sensitivity to the drive (per V) over the sign-off corners at 50% of vdd, and its corner."""
+    worst = None
+    for name, point in points.items():
+        if not point["signoff"]:
+            continue
+        low, _, _ = found[name]
+        drive = level_drives(point, budget, low)[MID_LEVEL][1]
+        value = eq.ron_sensitivity(fits["corners"][point["fit"]]["triode_table"], drive)
+        if worst is None or value > worst[0]:
+            worst = (value, name)
+    return worst
+
+
 def choose_stack(kit, fits, points, budget, ron_limit):
-    """The stack that needs the narrowest series pair where Ron must hold; a cascoded source is preferred on a tie."""
+    """The stack whose path sigma of Ron (sensitivity times drive sigma) is least at the corner where it is largest.
+
+    A candidate must hold H1, H4, its sigma budget, a whole number of I_LS source units and the driver's
+    static current within its share of the driver_current row; ties go to the narrower series pair.
+    """
     grid = kit.SIZE["replica"]
     finger = kit.SIZE["finger_um"]
-    best, tried = None, 0
+    room_a = budget["driver_current_a"] * budget["driver_current_share"] - static_without_source(kit)
+    fits = dict(fits, points=points, finger_um=finger)
+    ranked, tried = [], 0
     for source in ("cascoded", "simple"):
         for count in grid["counts"]:
             for fingers in grid["fingers"]:
@@ -188,6 +242,8 @@ def choose_stack(kit, fits, points, budget, ron_limit):
                                  "width_um": fingers * finger, "length_um": kit.SWITCH_LENGTH_MIN,
                                  "i_ls_a": current, "trim_ohm": trim, "source": source}
                         tried += 1
+                        if current > room_a * (1 + 1e-9) or not whole_units(kit, current):
+                            continue
                         found = judge_stack(kit, fits, points, budget, stack, source)
                         if found is None:
                             continue
@@ -196,12 +252,29 @@ def choose_stack(kit, fits, points, budget, ron_limit):
                         except SizeError:
                             continue    # drive off the Ron*W table: no Ron known, so not a candidate
                         needed = max(widths[name] for name in ron_points(points))
-                        score = (-round(needed, 1), source == "cascoded", -trim, -count * stack["width_um"], -current)
-                        if best is None or score > best[0]:
-                            best = (score, stack, found)
-    if best is None:
-        raise SizeError(f"no replica stack of {tried} candidates meets H1, H4 and its sigma budget")
-    return dict(best[1], candidates=tried), best[2]
+                        sensitivity, corner = binding_sensitivity(fits, points, dict(budget, source=source), found)
+                        sigma, terms = drive_sigma(fits, budget, stack, needed)
+                        path_pct = sensitivity * sigma * 100
+                        score = (-round(path_pct, 4), -round(needed, 1), source == "cascoded", -trim,
+                                 -count * stack["width_um"], -current)
+                        ranked.append((score, stack, found, {
+                            "count": count, "width_um": stack["width_um"], "i_ls_a": current, "trim_ohm": trim,
+                            "source": source, "corner": corner, "v_ls_v": found[corner][0],
+                            "sensitivity_per_10mv_pct": sensitivity * 1e-2 * 100, "drive_sigma_v": sigma,
+                            "stack_sigma_v": terms["replica_stack"], "path_sigma_pct": path_pct,
+                            "series_needed_um": needed,
+                            "h1_margin_min_v": min(found[name][2] - found[name][1] for name, point in points.items()
+                                                   if point["h1"])}))
+    if not ranked:
+        raise SizeError(f"no replica stack of {tried} candidates meets H1, H4, its sigma budget and the current "
+                        f"share of {room_a * 1e6:.1f} uA for I_LS")
+    ranked.sort(key=lambda item: item[0], reverse=True)
+    _, stack, found, _ = ranked[0]
+    compared = [entry for _, _, _, entry in ranked[:STACKS_PRINTED]]
+    return dict(stack, candidates=tried, passing=len(ranked)), found, compared
+
+
+STACKS_PRINTED = 8
 
 
 # ----------------------------------------------------------------------------
@@ -366,11 +439,14 @@ def follower_for_row(triode, drive, terms, pair_ron, budget, repeats, limit_pct=
 
 def solve(kit, fits, spec, limits, rows):
     budget = dict(kit.SIZE["budget"], lines_ohm=lines_ohm(kit))
+    if "driver_current" not in rows or "max" not in rows["driver_current"]:
+        raise SizeError("the limits hold no driver_current row with a max")
+    budget["driver_current_a"] = float(rows["driver_current"]["max"]) * 1e-6
     if "mismatch" not in fits:
         raise SizeError("the fits hold no Pelgrom table (mismatch); run grats fit first")
     fits = dict(fits, switch_length=kit.SWITCH_LENGTH_MIN)
     points = sizing_points(kit, fits, limits)
-    stack, ranges = choose_stack(kit, fits, points, budget, spec["ron_ohm"])
+    stack, ranges, compared = choose_stack(kit, fits, points, budget, spec["ron_ohm"])
     budget["source"] = stack["source"]
     series = solve_series(kit, fits, points, budget, ranges, spec["ron_ohm"])
     iso_mid_db = rows["isolation_mid"]["min"]
@@ -392,7 +468,8 @@ def solve(kit, fits, spec, limits, rows):
     return {"spec": spec, "fits_mismatch": fits["mismatch"], "driver": driver_size.solve_driver(kit, stack),
             "points": points, "budget": budget, "stack": stack, "series": series, "shunt": shunt,
             "well": well_geometry(kit, series), "figures": figures, "mismatch": row,
-            "comparison": bulk_comparison(kit, fits, points, budget, ranges, spec, iso_mid_db, series)}
+            "comparison": bulk_comparison(kit, fits, points, budget, ranges, spec, iso_mid_db, series),
+            "stack_comparison": compared}
 
 
 def bulk_comparison(kit, fits, points, budget, ranges, spec, iso_mid_db, series):
@@ -431,7 +508,8 @@ def document(kit, spec, solved, checks, command):
             "budget": solved["budget"], "replica": solved["stack"], "series": solved["series"],
             "shunt": solved["shunt"], "well": solved["well"], "points": solved["points"],
             "figures": solved["figures"], "mismatch": solved["mismatch"], "comparison": solved["comparison"],
-            "driver": solved["driver"], "checks": checks}
+            "driver": solved["driver"], "stack_comparison": solved["stack_comparison"],
+            "matched_drive": solved["matched_drive"], "checks": checks}
 
 
 
@@ -507,6 +585,92 @@ def run_checks(kit, solved, folder, jobs):
 
 
 # ----------------------------------------------------------------------------
+# Matched drive: linearised sigmas, sensitivity and the pair they predict
+# ----------------------------------------------------------------------------
+
+MATCHED_POINTS = ("tt", "ss_hot")       # where the mc bench runs the pair
+PAIR_LEVELS = (0, 4, 8)                  # 10%, 50% and 90% of vdd among the nine levels
+PAIR_LIMIT_PCT = 2.76
+SHOWN_MV = 0.05                          # devices that move a figure less than this are not printed
+NOISE_MV = 1e-3
+
+
+def level_sensitivities(fits, points, budget, figures):
+    """Ron sensitivity to the drive at 10, 50 and 90% of vdd, percent per 10 mV, at every point."""
+    found = {}
+    for name, point in points.items():
+        triode = fits["corners"][point["fit"]]["triode_table"]
+        drives = level_drives(point, budget, figures[name]["v_ls_v"])
+        found[name] = [eq.ron_sensitivity(triode, drives[k][1]) * 1e-2 * 100 for k in PAIR_LEVELS]
+    return found
+
+
+def pair_prediction(linear, sensitivity_10mv, series_v, series_ron_rel):
+    """3 sigma of the pair's difference at 10, 50 and 90% of vdd from the linearised drive sigmas."""
+    from grats import pair
+
+    values = []
+    for k, suffix in enumerate(("_10", "", "_90")):
+        drive_mv = math.hypot(linear["sigma"][f"offset{suffix}_mv"], linear["sigma"][f"v_ls{suffix}_mv"])
+        values.append(pair.predicted(sensitivity_10mv[k] / 10, drive_mv, series_v * 1e3, series_ron_rel * 100))
+    return values
+
+
+def matched_drive(kit, fits, solved, folder, jobs):
+    """Each driver device drawn one kit sigma at tt and ss_hot, and the pair statistic that the sigmas predict."""
+    from grats import spread
+
+    sensitivity = level_sensitivities(fits, solved["points"], solved["budget"], solved["figures"])
+    terms = solved["mismatch"]
+    found = {"sensitivity_per_10mv_pct": sensitivity, "points": {}, "pair_limit_pct": PAIR_LIMIT_PCT}
+    for name in MATCHED_POINTS:
+        if name not in solved["points"]:
+            raise SizeError(f"the sizing points hold no {name} for the matched drive")
+        linear = spread.linearised(kit, solved, Path(folder) / f"linear_{name}", jobs=max(1, jobs), point_name=name)
+        # a change under NOISE_MV is the solver's noise, not the device's, and is written as 0
+        shown = {device: {key: (0.0 if key.endswith("_mv") and key != "sigma_vth_mv" and abs(entry[key]) < NOISE_MV
+                                else entry[key])
+                          for key in ("offset_10_mv", "offset_mv", "offset_90_mv", "v_ls_mv", "sigma_vth_mv", "w_um",
+                                      "l_um")}
+                 for device, entry in linear["contributions"].items()
+                 if max(abs(entry[key]) for key in spread.FIGURES) >= SHOWN_MV}
+        found["points"][name] = {
+            "sigma_mv": {key: linear["sigma"][key] for key in spread.FIGURES},
+            "i_ls_sigma_pct": linear["sigma"]["i_ls_pct"], "devices": shown,
+            "pair_pct": pair_prediction(linear, sensitivity[name], terms["terms_v"]["series_pair"],
+                                        terms["series_pair_ron_rel"])}
+    return found
+
+
+def matched_report(found):
+    lines = ["  matched drive: each driver device drawn one kit sigma alone (mV of follower offset at 10, 50 and 90% "
+             "of vdd, and of V_LS at 50%)"]
+    for name, entry in found["points"].items():
+        lines.append(f"  at {name}:  {'device':8} {'W/L (um)':>12} {'sigma Vth':>9} {'os 10%':>7} {'os 50%':>7} "
+                     f"{'os 90%':>7} {'V_LS':>7}")
+        ranked = sorted(entry["devices"].items(), key=lambda item: -max(abs(item[1]["offset_10_mv"]),
+                                                                         abs(item[1]["offset_mv"]),
+                                                                         abs(item[1]["v_ls_mv"])))
+        for device, row in ranked:
+            size_text = f"{row['w_um']:g}/{row['l_um']:g}"
+            lines.append(f"  {'':11}{device:8} {size_text:>12} {row['sigma_vth_mv']:9.3f} {row['offset_10_mv']:7.3f} "
+                         f"{row['offset_mv']:7.3f} {row['offset_90_mv']:7.3f} {row['v_ls_mv']:7.3f}")
+        sigma = entry["sigma_mv"]
+        lines.append(f"  {'':11}{'sigma':8} {'':>12} {'':>9} {sigma['offset_10_mv']:7.3f} {sigma['offset_mv']:7.3f} "
+                     f"{sigma['offset_90_mv']:7.3f} {sigma['v_ls_mv']:7.3f}   I_LS {entry['i_ls_sigma_pct']:.3f}%")
+    lines += ["", "  Ron sensitivity to the drive (% per 10 mV at 10, 50 and 90% of vdd) and the pair statistic "
+                  f"predicted (3 sigma, %, against {found['pair_limit_pct']:g}%)"]
+    for name, values in found["sensitivity_per_10mv_pct"].items():
+        pair_text = ""
+        if name in found["points"]:
+            predicted = found["points"][name]["pair_pct"]
+            verdict = "meets" if max(predicted) <= found["pair_limit_pct"] else "misses"
+            pair_text = f"   pair {' '.join(f'{value:5.2f}' for value in predicted)}  {verdict}"
+        lines.append(f"  {name:<8} {' '.join(f'{value:5.2f}' for value in values)}{pair_text}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -526,6 +690,8 @@ def size_kit(kit_name, ports, ron, flat, iso, bw, folder, jobs):
     checks = run_checks(kit, solved, folder, jobs)
     solved["driver"]["headroom"] = driver_size.check_driver(kit, solved, Path(folder) / "driver", jobs)
     solved["driver"]["input_stages"] = driver_size.compare_stages(kit, solved, Path(folder) / "stages", jobs)
+    solved["matched_drive"] = matched_drive(kit, dict(fits, switch_length=kit.SWITCH_LENGTH_MIN), solved,
+                                            Path(folder) / "matched", jobs)
     return document(kit, spec, solved, checks, command_line(kit_name, ports, ron, flat, iso, bw))
 
 
@@ -552,6 +718,21 @@ def check_failures(data):
     return lines
 
 
+def stack_report(compared):
+    """The best stacks by path sigma of Ron at the corner where it is largest."""
+    lines = ["  replica stacks compared: Ron sensitivity to the drive at 50% of vdd where it is largest, times the "
+             "drive sigma (stack, I_LS chain, follower, series pair)",
+             f"  {'count':>5} {'W (um)':>7} {'I_LS uA':>7} {'trim':>6} {'source':<9} {'corner':<7} {'V_LS':>6} "
+             f"{'%/10mV':>7} {'stack mV':>8} {'drive mV':>8} {'path %':>7} {'series um':>9} {'H1 m':>6}"]
+    for entry in compared:
+        lines.append(f"  {entry['count']:5d} {entry['width_um']:7g} {entry['i_ls_a'] * 1e6:7g} {entry['trim_ohm']:6g} "
+                     f"{entry['source']:<9} {entry['corner']:<7} {entry['v_ls_v']:6.3f} "
+                     f"{entry['sensitivity_per_10mv_pct']:7.2f} {entry['stack_sigma_v'] * 1e3:8.3f} "
+                     f"{entry['drive_sigma_v'] * 1e3:8.3f} {entry['path_sigma_pct']:7.3f} "
+                     f"{entry['series_needed_um']:9.1f} {entry['h1_margin_min_v']:6.3f}")
+    return lines
+
+
 def report(data):
     """The solved point, the H table and the disagreements, as printed lines."""
     replica, series, shunt = data["replica"], data["series"], data["shunt"]
@@ -573,6 +754,7 @@ def report(data):
                      f"{found['h4_v']:6.3f} {found['h4_margin_v']:6.3f} {found['ron_max_ohm']:8.1f} "
                      f"{found['flatness_pct']:7.2f} {found['isolation_mid_db']:8.1f} {found['isolation_db']:6.1f} "
                      f"{found['bandwidth_hz'] / 1e9:7.2f}")
+    lines += [""] + stack_report(data["stack_comparison"])
     row = data["mismatch"]
     lines += ["", f"  mismatch row at tt: median {row['statistic']['median_pct']:.2f}%, 95th percentile "
                   f"{row['statistic']['p95_pct']:.2f}% against 5% ({row['repeats']} repeats of 40 samples), "
@@ -581,6 +763,7 @@ def report(data):
     lines += [""] + driver_size.driver_report(data["driver"]) + [""] + driver_size.h_report(data["driver"]["headroom"])
     lines += [""] + driver_size.stages_report(data["driver"]["input_stages"], data["driver"]["headroom"],
                                               data["driver"]["loop_gain_min_db"], budget["follower_offset_v"])
+    lines += [""] + matched_report(data["matched_drive"])
     lines += ["", "  equations against ngspice, over 10%, and missed H inequalities:"]
     failures = check_failures(data)
     lines += [f"    {line}" for line in failures] or ["    none"]

@@ -6,7 +6,7 @@ MACRO driver
   CLASS BLOCK ;
   FOREIGN driver ;
   ORIGIN 0 0 ;
-  SIZE 736.645 BY 48.800 ;
+  SIZE 1264.985 BY 48.800 ;
   PIN en
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -16,20 +16,20 @@ MACRO driver
         RECT 7.545 5.545 9.095 5.715 ;
         RECT 14.140 5.545 15.690 5.715 ;
         RECT 17.550 5.545 19.610 5.715 ;
-        RECT 62.875 5.545 65.635 5.715 ;
+        RECT 84.295 5.545 87.055 5.715 ;
       LAYER met1 ;
         RECT 4.155 5.425 4.585 5.835 ;
         RECT 7.565 5.425 7.995 5.835 ;
         RECT 14.160 5.425 14.590 5.835 ;
         RECT 17.570 5.425 18.000 5.835 ;
-        RECT 62.895 5.425 63.325 5.835 ;
+        RECT 84.315 5.425 84.745 5.835 ;
         RECT 4.240 5.425 4.500 34.835 ;
         RECT 7.650 5.425 7.910 34.835 ;
         RECT 14.245 5.425 14.505 34.835 ;
         RECT 17.655 5.425 17.915 34.835 ;
-        RECT 62.980 5.425 63.240 34.835 ;
+        RECT 84.400 5.425 84.660 34.835 ;
       LAYER met2 ;
-        RECT 3.970 34.335 63.510 34.835 ;
+        RECT 3.970 34.335 84.930 34.835 ;
     END
   END en
   PIN mid
@@ -37,15 +37,15 @@ MACRO driver
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 277.195 5.545 280.955 5.715 ;
-        RECT 639.230 5.545 649.710 5.715 ;
+        RECT 313.335 5.545 331.815 5.715 ;
+        RECT 997.090 5.545 1033.010 5.715 ;
       LAYER met1 ;
-        RECT 277.215 5.425 277.645 5.835 ;
-        RECT 639.250 5.425 639.680 5.835 ;
-        RECT 277.300 5.425 277.560 41.835 ;
-        RECT 639.335 5.425 639.595 41.835 ;
+        RECT 313.355 5.425 313.785 5.835 ;
+        RECT 997.110 5.425 997.540 5.835 ;
+        RECT 313.440 5.425 313.700 41.835 ;
+        RECT 997.195 5.425 997.455 41.835 ;
       LAYER met2 ;
-        RECT 277.030 41.335 639.865 41.835 ;
+        RECT 313.170 41.335 997.725 41.835 ;
     END
   END mid
   PIN drv1
@@ -53,13 +53,13 @@ MACRO driver
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 325.650 6.220 325.820 7.910 ;
-        RECT 732.145 6.200 732.315 9.930 ;
+        RECT 402.870 6.220 403.040 7.910 ;
+        RECT 1260.485 6.200 1260.655 9.930 ;
       LAYER met1 ;
-        RECT 325.605 6.220 325.865 45.835 ;
-        RECT 732.100 6.200 732.360 45.835 ;
+        RECT 402.825 6.220 403.085 45.835 ;
+        RECT 1260.440 6.200 1260.700 45.835 ;
       LAYER met2 ;
-        RECT 325.335 45.335 732.630 45.835 ;
+        RECT 402.555 45.335 1260.970 45.835 ;
     END
   END drv1
   PIN drv2
@@ -88,10 +88,10 @@ MACRO driver
         RECT 13.205 8.750 20.905 8.920 ;
         RECT 13.285 4.610 13.455 8.920 ;
         RECT 20.655 4.610 20.825 8.920 ;
-        RECT 26.640 3.595 56.260 3.765 ;
-        RECT 26.640 12.765 56.260 12.935 ;
+        RECT 26.640 3.595 77.680 3.765 ;
+        RECT 26.640 12.765 77.680 12.935 ;
         RECT 26.720 3.595 26.890 12.935 ;
-        RECT 56.010 3.595 56.180 12.935 ;
+        RECT 77.430 3.595 77.600 12.935 ;
       LAYER met1 ;
         RECT 13.225 4.805 13.515 8.725 ;
         RECT 26.660 3.790 26.950 12.740 ;
@@ -109,64 +109,84 @@ MACRO driver
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 318.395 5.545 321.795 5.715 ;
-        RECT 343.165 6.230 343.335 6.900 ;
-        RECT 347.425 6.230 347.595 6.900 ;
-        RECT 351.685 6.170 351.855 29.960 ;
-        RECT 376.405 6.170 376.575 29.960 ;
-        RECT 401.125 6.170 401.295 29.960 ;
-        RECT 425.845 6.170 426.015 29.960 ;
-        RECT 450.565 6.170 450.735 29.960 ;
-        RECT 457.225 6.230 457.395 6.900 ;
-        RECT 460.985 6.080 461.155 22.050 ;
-        RECT 469.705 6.080 469.875 22.050 ;
-        RECT 478.425 6.080 478.595 22.050 ;
-        RECT 481.325 6.200 481.495 9.930 ;
-        RECT 486.585 6.200 486.755 9.930 ;
-        RECT 491.845 6.200 492.015 9.930 ;
-        RECT 497.105 6.200 497.275 9.930 ;
-        RECT 502.365 6.080 502.535 22.050 ;
-        RECT 511.085 6.080 511.255 22.050 ;
-        RECT 519.805 6.080 519.975 22.050 ;
-        RECT 522.705 6.170 522.875 29.960 ;
-        RECT 547.425 6.170 547.595 29.960 ;
-        RECT 572.145 6.170 572.315 29.960 ;
-        RECT 596.865 6.170 597.035 29.960 ;
-        RECT 621.585 6.170 621.755 29.960 ;
-        RECT 341.095 4.610 622.785 4.780 ;
-        RECT 341.095 30.750 622.785 30.920 ;
-        RECT 341.175 4.610 341.345 30.920 ;
-        RECT 622.535 4.610 622.705 30.920 ;
+        RECT 393.255 5.545 399.015 5.715 ;
+        RECT 420.385 6.230 420.555 6.900 ;
+        RECT 424.645 6.230 424.815 6.900 ;
+        RECT 428.905 6.170 429.075 29.960 ;
+        RECT 453.625 6.170 453.795 29.960 ;
+        RECT 478.345 6.170 478.515 29.960 ;
+        RECT 503.065 6.170 503.235 29.960 ;
+        RECT 527.785 6.170 527.955 29.960 ;
+        RECT 534.445 6.230 534.615 6.900 ;
+        RECT 538.205 6.080 538.375 22.050 ;
+        RECT 546.925 6.080 547.095 22.050 ;
+        RECT 555.645 6.080 555.815 22.050 ;
+        RECT 558.545 6.160 558.715 13.970 ;
+        RECT 573.805 6.160 573.975 13.970 ;
+        RECT 589.065 6.160 589.235 13.970 ;
+        RECT 604.325 6.160 604.495 13.970 ;
+        RECT 619.585 6.170 619.755 29.960 ;
+        RECT 628.305 6.170 628.475 29.960 ;
+        RECT 637.025 6.170 637.195 29.960 ;
+        RECT 645.745 6.170 645.915 29.960 ;
+        RECT 654.465 6.170 654.635 29.960 ;
+        RECT 657.365 6.170 657.535 29.960 ;
+        RECT 682.085 6.170 682.255 29.960 ;
+        RECT 706.805 6.170 706.975 29.960 ;
+        RECT 731.525 6.170 731.695 29.960 ;
+        RECT 756.245 6.170 756.415 29.960 ;
+        RECT 780.965 6.170 781.135 29.960 ;
+        RECT 805.685 6.170 805.855 29.960 ;
+        RECT 830.405 6.170 830.575 29.960 ;
+        RECT 855.125 6.170 855.295 29.960 ;
+        RECT 879.845 6.170 880.015 29.960 ;
+        RECT 904.565 6.170 904.735 29.960 ;
+        RECT 929.285 6.170 929.455 29.960 ;
+        RECT 954.005 6.170 954.175 29.960 ;
+        RECT 418.315 4.610 955.205 4.780 ;
+        RECT 418.315 30.750 955.205 30.920 ;
+        RECT 418.395 4.610 418.565 30.920 ;
+        RECT 954.955 4.610 955.125 30.920 ;
       LAYER met1 ;
-        RECT 318.415 5.425 318.845 5.835 ;
-        RECT 341.115 4.805 341.405 30.725 ;
-        RECT 318.500 5.425 318.760 44.835 ;
-        RECT 343.120 6.230 343.380 44.835 ;
-        RECT 347.380 6.230 347.640 44.835 ;
-        RECT 351.640 6.170 351.900 44.835 ;
-        RECT 376.360 6.170 376.620 44.835 ;
-        RECT 401.080 6.170 401.340 44.835 ;
-        RECT 425.800 6.170 426.060 44.835 ;
-        RECT 450.520 6.170 450.780 44.835 ;
-        RECT 457.180 6.230 457.440 44.835 ;
-        RECT 460.940 6.080 461.200 44.835 ;
-        RECT 469.660 6.080 469.920 44.835 ;
-        RECT 478.380 6.080 478.640 44.835 ;
-        RECT 481.280 6.200 481.540 44.835 ;
-        RECT 486.540 6.200 486.800 44.835 ;
-        RECT 491.800 6.200 492.060 44.835 ;
-        RECT 497.060 6.200 497.320 44.835 ;
-        RECT 502.320 6.080 502.580 44.835 ;
-        RECT 511.040 6.080 511.300 44.835 ;
-        RECT 519.760 6.080 520.020 44.835 ;
-        RECT 522.660 6.170 522.920 44.835 ;
-        RECT 547.380 6.170 547.640 44.835 ;
-        RECT 572.100 6.170 572.360 44.835 ;
-        RECT 596.820 6.170 597.080 44.835 ;
-        RECT 621.540 6.170 621.800 44.835 ;
-        RECT 341.130 30.425 341.390 44.835 ;
+        RECT 393.275 5.425 393.705 5.835 ;
+        RECT 418.335 4.805 418.625 30.725 ;
+        RECT 393.360 5.425 393.620 44.835 ;
+        RECT 420.340 6.230 420.600 44.835 ;
+        RECT 424.600 6.230 424.860 44.835 ;
+        RECT 428.860 6.170 429.120 44.835 ;
+        RECT 453.580 6.170 453.840 44.835 ;
+        RECT 478.300 6.170 478.560 44.835 ;
+        RECT 503.020 6.170 503.280 44.835 ;
+        RECT 527.740 6.170 528.000 44.835 ;
+        RECT 534.400 6.230 534.660 44.835 ;
+        RECT 538.160 6.080 538.420 44.835 ;
+        RECT 546.880 6.080 547.140 44.835 ;
+        RECT 555.600 6.080 555.860 44.835 ;
+        RECT 558.500 6.160 558.760 44.835 ;
+        RECT 573.760 6.160 574.020 44.835 ;
+        RECT 589.020 6.160 589.280 44.835 ;
+        RECT 604.280 6.160 604.540 44.835 ;
+        RECT 619.540 6.170 619.800 44.835 ;
+        RECT 628.260 6.170 628.520 44.835 ;
+        RECT 636.980 6.170 637.240 44.835 ;
+        RECT 645.700 6.170 645.960 44.835 ;
+        RECT 654.420 6.170 654.680 44.835 ;
+        RECT 657.320 6.170 657.580 44.835 ;
+        RECT 682.040 6.170 682.300 44.835 ;
+        RECT 706.760 6.170 707.020 44.835 ;
+        RECT 731.480 6.170 731.740 44.835 ;
+        RECT 756.200 6.170 756.460 44.835 ;
+        RECT 780.920 6.170 781.180 44.835 ;
+        RECT 805.640 6.170 805.900 44.835 ;
+        RECT 830.360 6.170 830.620 44.835 ;
+        RECT 855.080 6.170 855.340 44.835 ;
+        RECT 879.800 6.170 880.060 44.835 ;
+        RECT 904.520 6.170 904.780 44.835 ;
+        RECT 929.240 6.170 929.500 44.835 ;
+        RECT 953.960 6.170 954.220 44.835 ;
+        RECT 418.350 30.425 418.610 44.835 ;
       LAYER met2 ;
-        RECT 318.230 44.335 622.070 44.835 ;
+        RECT 393.090 44.335 954.490 44.835 ;
     END
   END vhv
   PIN vss
@@ -180,71 +200,71 @@ MACRO driver
         RECT 3.200 8.750 10.390 8.920 ;
         RECT 3.280 4.610 3.450 8.920 ;
         RECT 10.140 4.610 10.310 8.920 ;
-        RECT 64.010 6.220 64.180 7.910 ;
-        RECT 65.730 6.220 65.900 7.910 ;
-        RECT 68.630 6.220 68.800 7.910 ;
-        RECT 70.350 6.220 70.520 7.910 ;
-        RECT 73.250 6.200 73.420 9.930 ;
-        RECT 100.270 6.230 100.440 6.900 ;
-        RECT 104.030 6.200 104.200 9.930 ;
-        RECT 144.750 6.200 144.920 9.930 ;
-        RECT 185.470 6.200 185.640 9.930 ;
-        RECT 188.370 6.200 188.540 9.930 ;
-        RECT 229.090 6.200 229.260 9.930 ;
-        RECT 269.810 6.200 269.980 9.930 ;
-        RECT 283.950 6.200 284.120 9.930 ;
-        RECT 292.670 6.200 292.840 9.930 ;
-        RECT 295.570 6.200 295.740 9.930 ;
-        RECT 304.290 6.200 304.460 9.930 ;
-        RECT 307.190 6.140 307.360 15.990 ;
-        RECT 311.910 6.140 312.080 15.990 ;
-        RECT 316.630 6.140 316.800 15.990 ;
-        RECT 324.790 6.220 324.960 7.910 ;
-        RECT 328.550 6.230 328.720 6.900 ;
-        RECT 332.310 6.230 332.480 6.900 ;
-        RECT 336.070 6.230 336.240 6.900 ;
-        RECT 61.940 4.610 338.130 4.780 ;
-        RECT 61.940 16.750 338.130 16.920 ;
-        RECT 62.020 4.610 62.190 16.920 ;
-        RECT 337.880 4.610 338.050 16.920 ;
-        RECT 0.235 0.210 736.515 0.380 ;
-        RECT 0.235 48.420 736.515 48.590 ;
+        RECT 85.430 6.220 85.600 7.910 ;
+        RECT 87.150 6.220 87.320 7.910 ;
+        RECT 90.050 6.220 90.220 7.910 ;
+        RECT 91.770 6.220 91.940 7.910 ;
+        RECT 94.670 6.200 94.840 9.930 ;
+        RECT 121.690 6.230 121.860 6.900 ;
+        RECT 125.450 6.200 125.620 9.930 ;
+        RECT 166.170 6.200 166.340 9.930 ;
+        RECT 206.890 6.200 207.060 9.930 ;
+        RECT 209.790 6.200 209.960 9.930 ;
+        RECT 250.510 6.200 250.680 9.930 ;
+        RECT 291.230 6.200 291.400 9.930 ;
+        RECT 334.810 6.160 334.980 13.970 ;
+        RECT 355.530 6.160 355.700 13.970 ;
+        RECT 358.430 6.160 358.600 13.970 ;
+        RECT 379.150 6.160 379.320 13.970 ;
+        RECT 382.050 6.210 382.220 25.920 ;
+        RECT 386.770 6.210 386.940 25.920 ;
+        RECT 391.490 6.210 391.660 25.920 ;
+        RECT 402.010 6.220 402.180 7.910 ;
+        RECT 405.770 6.230 405.940 6.900 ;
+        RECT 409.530 6.230 409.700 6.900 ;
+        RECT 413.290 6.230 413.460 6.900 ;
+        RECT 83.360 4.610 415.350 4.780 ;
+        RECT 83.360 26.750 415.350 26.920 ;
+        RECT 83.440 4.610 83.610 26.920 ;
+        RECT 415.100 4.610 415.270 26.920 ;
+        RECT 0.235 0.210 1264.855 0.380 ;
+        RECT 0.235 48.420 1264.855 48.590 ;
         RECT 0.315 0.210 0.485 48.590 ;
-        RECT 736.265 0.210 736.435 48.590 ;
+        RECT 1264.605 0.210 1264.775 48.590 ;
       LAYER met1 ;
         RECT 3.220 4.805 3.510 8.725 ;
-        RECT 61.960 4.805 62.250 16.725 ;
+        RECT 83.380 4.805 83.670 26.725 ;
         RECT 5.225 6.150 5.485 32.835 ;
         RECT 8.635 6.220 8.895 32.835 ;
-        RECT 63.965 6.220 64.225 32.835 ;
-        RECT 65.685 6.220 65.945 32.835 ;
-        RECT 68.585 6.220 68.845 32.835 ;
-        RECT 70.305 6.220 70.565 32.835 ;
-        RECT 73.205 6.200 73.465 32.835 ;
-        RECT 100.225 6.230 100.485 32.835 ;
-        RECT 103.985 6.200 104.245 32.835 ;
-        RECT 144.705 6.200 144.965 32.835 ;
-        RECT 185.425 6.200 185.685 32.835 ;
-        RECT 188.325 6.200 188.585 32.835 ;
-        RECT 229.045 6.200 229.305 32.835 ;
-        RECT 269.765 6.200 270.025 32.835 ;
-        RECT 283.905 6.200 284.165 32.835 ;
-        RECT 292.625 6.200 292.885 32.835 ;
-        RECT 295.525 6.200 295.785 32.835 ;
-        RECT 304.245 6.200 304.505 32.835 ;
-        RECT 307.145 6.140 307.405 32.835 ;
-        RECT 311.865 6.140 312.125 32.835 ;
-        RECT 316.585 6.140 316.845 32.835 ;
-        RECT 324.745 6.220 325.005 32.835 ;
-        RECT 328.505 6.230 328.765 32.835 ;
-        RECT 332.265 6.230 332.525 32.835 ;
-        RECT 336.025 6.230 336.285 32.835 ;
+        RECT 85.385 6.220 85.645 32.835 ;
+        RECT 87.105 6.220 87.365 32.835 ;
+        RECT 90.005 6.220 90.265 32.835 ;
+        RECT 91.725 6.220 91.985 32.835 ;
+        RECT 94.625 6.200 94.885 32.835 ;
+        RECT 121.645 6.230 121.905 32.835 ;
+        RECT 125.405 6.200 125.665 32.835 ;
+        RECT 166.125 6.200 166.385 32.835 ;
+        RECT 206.845 6.200 207.105 32.835 ;
+        RECT 209.745 6.200 210.005 32.835 ;
+        RECT 250.465 6.200 250.725 32.835 ;
+        RECT 291.185 6.200 291.445 32.835 ;
+        RECT 334.765 6.160 335.025 32.835 ;
+        RECT 355.485 6.160 355.745 32.835 ;
+        RECT 358.385 6.160 358.645 32.835 ;
+        RECT 379.105 6.160 379.365 32.835 ;
+        RECT 382.005 6.210 382.265 32.835 ;
+        RECT 386.725 6.210 386.985 32.835 ;
+        RECT 391.445 6.210 391.705 32.835 ;
+        RECT 401.965 6.220 402.225 32.835 ;
+        RECT 405.725 6.230 405.985 32.835 ;
+        RECT 409.485 6.230 409.745 32.835 ;
+        RECT 413.245 6.230 413.505 32.835 ;
         RECT 3.235 8.425 3.495 32.835 ;
-        RECT 61.975 16.425 62.235 32.835 ;
+        RECT 83.395 26.425 83.655 32.835 ;
         RECT 0.270 31.335 0.530 32.835 ;
         RECT 0.255 0.405 0.545 48.395 ;
       LAYER met2 ;
-        RECT 0.000 32.335 336.555 32.835 ;
+        RECT 0.000 32.335 413.775 32.835 ;
     END
   END vss
   PIN ibias
@@ -252,16 +272,16 @@ MACRO driver
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 93.610 6.200 93.780 9.930 ;
-        RECT 72.115 5.545 93.515 5.715 ;
-        RECT 97.370 6.230 97.540 6.900 ;
+        RECT 115.030 6.200 115.200 9.930 ;
+        RECT 93.535 5.545 114.935 5.715 ;
+        RECT 118.790 6.230 118.960 6.900 ;
       LAYER met1 ;
-        RECT 72.135 5.425 72.565 5.835 ;
-        RECT 93.565 6.200 93.825 35.835 ;
-        RECT 72.220 5.425 72.480 35.835 ;
-        RECT 97.325 6.230 97.585 35.835 ;
+        RECT 93.555 5.425 93.985 5.835 ;
+        RECT 114.985 6.200 115.245 35.835 ;
+        RECT 93.640 5.425 93.900 35.835 ;
+        RECT 118.745 6.230 119.005 35.835 ;
       LAYER met2 ;
-        RECT 71.950 35.335 97.855 35.835 ;
+        RECT 93.370 35.335 119.275 35.835 ;
     END
   END ibias
   OBS
@@ -290,189 +310,279 @@ MACRO driver
       RECT 39.415 6.190 39.585 10.940 ;
       RECT 39.925 6.190 40.095 10.940 ;
       RECT 40.435 6.190 40.605 10.940 ;
-      RECT 28.590 5.545 40.340 5.715 ;
-      RECT 43.335 6.190 43.505 10.940 ;
-      RECT 43.845 6.190 44.015 10.940 ;
-      RECT 44.355 6.190 44.525 10.940 ;
-      RECT 44.865 6.190 45.035 10.940 ;
-      RECT 45.375 6.190 45.545 10.940 ;
-      RECT 45.885 6.190 46.055 10.940 ;
-      RECT 46.395 6.190 46.565 10.940 ;
-      RECT 46.905 6.190 47.075 10.940 ;
-      RECT 47.415 6.190 47.585 10.940 ;
-      RECT 47.925 6.190 48.095 10.940 ;
-      RECT 48.435 6.190 48.605 10.940 ;
-      RECT 48.945 6.190 49.115 10.940 ;
-      RECT 49.455 6.190 49.625 10.940 ;
-      RECT 49.965 6.190 50.135 10.940 ;
-      RECT 50.475 6.190 50.645 10.940 ;
-      RECT 50.985 6.190 51.155 10.940 ;
-      RECT 51.495 6.190 51.665 10.940 ;
-      RECT 52.005 6.190 52.175 10.940 ;
-      RECT 52.515 6.190 52.685 10.940 ;
-      RECT 53.025 6.190 53.195 10.940 ;
-      RECT 53.535 6.190 53.705 10.940 ;
+      RECT 40.945 6.190 41.115 10.940 ;
+      RECT 41.455 6.190 41.625 10.940 ;
+      RECT 41.965 6.190 42.135 10.940 ;
+      RECT 42.475 6.190 42.645 10.940 ;
+      RECT 42.985 6.190 43.155 10.940 ;
+      RECT 43.495 6.190 43.665 10.940 ;
+      RECT 44.005 6.190 44.175 10.940 ;
+      RECT 44.515 6.190 44.685 10.940 ;
+      RECT 45.025 6.190 45.195 10.940 ;
+      RECT 45.535 6.190 45.705 10.940 ;
+      RECT 46.045 6.190 46.215 10.940 ;
+      RECT 46.555 6.190 46.725 10.940 ;
+      RECT 47.065 6.190 47.235 10.940 ;
+      RECT 47.575 6.190 47.745 10.940 ;
+      RECT 48.085 6.190 48.255 10.940 ;
+      RECT 48.595 6.190 48.765 10.940 ;
+      RECT 49.105 6.190 49.275 10.940 ;
+      RECT 49.615 6.190 49.785 10.940 ;
+      RECT 50.125 6.190 50.295 10.940 ;
+      RECT 50.635 6.190 50.805 10.940 ;
+      RECT 51.145 6.190 51.315 10.940 ;
+      RECT 28.590 5.545 51.050 5.715 ;
       RECT 54.045 6.190 54.215 10.940 ;
-      RECT 42.200 5.545 53.950 5.715 ;
-      RECT 27.655 4.610 55.245 4.780 ;
-      RECT 27.655 11.750 55.245 11.920 ;
+      RECT 54.555 6.190 54.725 10.940 ;
+      RECT 55.065 6.190 55.235 10.940 ;
+      RECT 55.575 6.190 55.745 10.940 ;
+      RECT 56.085 6.190 56.255 10.940 ;
+      RECT 56.595 6.190 56.765 10.940 ;
+      RECT 57.105 6.190 57.275 10.940 ;
+      RECT 57.615 6.190 57.785 10.940 ;
+      RECT 58.125 6.190 58.295 10.940 ;
+      RECT 58.635 6.190 58.805 10.940 ;
+      RECT 59.145 6.190 59.315 10.940 ;
+      RECT 59.655 6.190 59.825 10.940 ;
+      RECT 60.165 6.190 60.335 10.940 ;
+      RECT 60.675 6.190 60.845 10.940 ;
+      RECT 61.185 6.190 61.355 10.940 ;
+      RECT 61.695 6.190 61.865 10.940 ;
+      RECT 62.205 6.190 62.375 10.940 ;
+      RECT 62.715 6.190 62.885 10.940 ;
+      RECT 63.225 6.190 63.395 10.940 ;
+      RECT 63.735 6.190 63.905 10.940 ;
+      RECT 64.245 6.190 64.415 10.940 ;
+      RECT 64.755 6.190 64.925 10.940 ;
+      RECT 65.265 6.190 65.435 10.940 ;
+      RECT 65.775 6.190 65.945 10.940 ;
+      RECT 66.285 6.190 66.455 10.940 ;
+      RECT 66.795 6.190 66.965 10.940 ;
+      RECT 67.305 6.190 67.475 10.940 ;
+      RECT 67.815 6.190 67.985 10.940 ;
+      RECT 68.325 6.190 68.495 10.940 ;
+      RECT 68.835 6.190 69.005 10.940 ;
+      RECT 69.345 6.190 69.515 10.940 ;
+      RECT 69.855 6.190 70.025 10.940 ;
+      RECT 70.365 6.190 70.535 10.940 ;
+      RECT 70.875 6.190 71.045 10.940 ;
+      RECT 71.385 6.190 71.555 10.940 ;
+      RECT 71.895 6.190 72.065 10.940 ;
+      RECT 72.405 6.190 72.575 10.940 ;
+      RECT 72.915 6.190 73.085 10.940 ;
+      RECT 73.425 6.190 73.595 10.940 ;
+      RECT 73.935 6.190 74.105 10.940 ;
+      RECT 74.445 6.190 74.615 10.940 ;
+      RECT 74.955 6.190 75.125 10.940 ;
+      RECT 75.465 6.190 75.635 10.940 ;
+      RECT 52.910 5.545 75.370 5.715 ;
+      RECT 27.655 4.610 76.665 4.780 ;
+      RECT 27.655 11.750 76.665 11.920 ;
       RECT 27.735 4.610 27.905 11.920 ;
-      RECT 54.995 4.610 55.165 11.920 ;
-      RECT 43.335 10.770 43.505 11.920 ;
-      RECT 44.355 10.770 44.525 11.920 ;
-      RECT 45.375 10.770 45.545 11.920 ;
-      RECT 46.395 10.770 46.565 11.920 ;
-      RECT 47.415 10.770 47.585 11.920 ;
-      RECT 48.435 10.770 48.605 11.920 ;
-      RECT 49.455 10.770 49.625 11.920 ;
-      RECT 50.475 10.770 50.645 11.920 ;
-      RECT 51.495 10.770 51.665 11.920 ;
-      RECT 52.515 10.770 52.685 11.920 ;
-      RECT 53.535 10.770 53.705 11.920 ;
-      RECT 64.870 6.220 65.040 7.910 ;
-      RECT 69.490 6.220 69.660 7.910 ;
-      RECT 67.495 5.545 70.255 5.715 ;
-      RECT 96.510 6.230 96.680 6.900 ;
-      RECT 95.375 5.545 97.275 5.715 ;
-      RECT 101.130 6.230 101.300 6.900 ;
-      RECT 99.135 5.545 101.035 5.715 ;
-      RECT 124.390 6.200 124.560 9.930 ;
-      RECT 165.110 6.200 165.280 9.930 ;
-      RECT 102.895 5.545 185.375 5.715 ;
-      RECT 208.730 6.200 208.900 9.930 ;
-      RECT 249.450 6.200 249.620 9.930 ;
-      RECT 187.235 5.545 269.715 5.715 ;
-      RECT 272.710 6.190 272.880 10.940 ;
-      RECT 274.070 6.190 274.240 10.940 ;
-      RECT 275.430 6.190 275.600 10.940 ;
-      RECT 271.575 5.545 275.335 5.715 ;
-      RECT 278.330 6.190 278.500 10.940 ;
-      RECT 279.690 6.190 279.860 10.940 ;
-      RECT 281.050 6.190 281.220 10.940 ;
-      RECT 288.310 6.200 288.480 9.930 ;
-      RECT 282.815 5.545 292.575 5.715 ;
-      RECT 299.930 6.200 300.100 9.930 ;
-      RECT 294.435 5.545 304.195 5.715 ;
-      RECT 309.550 6.140 309.720 15.990 ;
-      RECT 314.270 6.140 314.440 15.990 ;
-      RECT 306.055 5.545 316.535 5.715 ;
-      RECT 319.530 6.230 319.700 6.900 ;
-      RECT 321.890 6.230 322.060 6.900 ;
-      RECT 323.655 5.545 325.555 5.715 ;
-      RECT 329.410 6.230 329.580 6.900 ;
-      RECT 327.415 5.545 329.315 5.715 ;
-      RECT 333.170 6.230 333.340 6.900 ;
-      RECT 331.175 5.545 333.075 5.715 ;
-      RECT 336.930 6.230 337.100 6.900 ;
-      RECT 334.935 5.545 336.835 5.715 ;
-      RECT 344.525 6.230 344.695 6.900 ;
-      RECT 342.030 5.545 344.430 5.715 ;
-      RECT 348.785 6.230 348.955 6.900 ;
-      RECT 346.290 5.545 348.690 5.715 ;
-      RECT 364.045 6.170 364.215 29.960 ;
-      RECT 388.765 6.170 388.935 29.960 ;
-      RECT 413.485 6.170 413.655 29.960 ;
-      RECT 438.205 6.170 438.375 29.960 ;
-      RECT 350.550 5.545 450.470 5.715 ;
-      RECT 453.465 6.230 453.635 6.900 ;
-      RECT 454.325 6.230 454.495 6.900 ;
-      RECT 452.330 5.545 454.230 5.715 ;
-      RECT 458.085 6.230 458.255 6.900 ;
-      RECT 456.090 5.545 457.990 5.715 ;
-      RECT 465.345 6.080 465.515 22.050 ;
-      RECT 474.065 6.080 474.235 22.050 ;
-      RECT 459.850 5.545 478.330 5.715 ;
-      RECT 483.685 6.200 483.855 9.930 ;
-      RECT 480.190 5.545 483.590 5.715 ;
-      RECT 488.945 6.200 489.115 9.930 ;
-      RECT 485.450 5.545 488.850 5.715 ;
-      RECT 494.205 6.200 494.375 9.930 ;
-      RECT 490.710 5.545 494.110 5.715 ;
-      RECT 499.465 6.200 499.635 9.930 ;
-      RECT 495.970 5.545 499.370 5.715 ;
-      RECT 506.725 6.080 506.895 22.050 ;
-      RECT 515.445 6.080 515.615 22.050 ;
-      RECT 501.230 5.545 519.710 5.715 ;
-      RECT 535.065 6.170 535.235 29.960 ;
-      RECT 559.785 6.170 559.955 29.960 ;
-      RECT 584.505 6.170 584.675 29.960 ;
-      RECT 609.225 6.170 609.395 29.960 ;
-      RECT 521.570 5.545 621.490 5.715 ;
-      RECT 628.025 6.190 628.195 10.940 ;
-      RECT 630.385 6.190 630.555 10.940 ;
-      RECT 632.745 6.190 632.915 10.940 ;
-      RECT 635.105 6.190 635.275 10.940 ;
-      RECT 637.465 6.190 637.635 10.940 ;
-      RECT 626.890 5.545 637.370 5.715 ;
-      RECT 640.365 6.190 640.535 10.940 ;
-      RECT 642.725 6.190 642.895 10.940 ;
-      RECT 645.085 6.190 645.255 10.940 ;
-      RECT 647.445 6.190 647.615 10.940 ;
-      RECT 649.805 6.190 649.975 10.940 ;
-      RECT 625.955 4.610 651.005 4.780 ;
-      RECT 625.955 11.750 651.005 11.920 ;
-      RECT 626.035 4.610 626.205 11.920 ;
-      RECT 650.755 4.610 650.925 11.920 ;
-      RECT 656.245 6.140 656.415 15.990 ;
-      RECT 666.605 6.140 666.775 15.990 ;
-      RECT 676.965 6.140 677.135 15.990 ;
-      RECT 687.325 6.140 687.495 15.990 ;
-      RECT 655.110 5.545 687.230 5.715 ;
-      RECT 654.175 4.610 688.525 4.780 ;
-      RECT 654.175 16.750 688.525 16.920 ;
-      RECT 654.255 4.610 654.425 16.920 ;
-      RECT 688.275 4.610 688.445 16.920 ;
-      RECT 693.765 6.140 693.935 15.990 ;
-      RECT 704.125 6.140 704.295 15.990 ;
-      RECT 714.485 6.140 714.655 15.990 ;
-      RECT 724.845 6.140 725.015 15.990 ;
-      RECT 692.630 5.545 724.750 5.715 ;
-      RECT 691.695 4.610 726.045 4.780 ;
-      RECT 691.695 16.750 726.045 16.920 ;
-      RECT 691.775 4.610 691.945 16.920 ;
-      RECT 725.795 4.610 725.965 16.920 ;
-      RECT 731.285 6.200 731.455 9.930 ;
-      RECT 730.150 5.545 732.050 5.715 ;
-      RECT 729.215 4.610 733.345 4.780 ;
-      RECT 729.215 10.750 733.345 10.920 ;
-      RECT 729.295 4.610 729.465 10.920 ;
-      RECT 733.095 4.610 733.265 10.920 ;
+      RECT 76.415 4.610 76.585 11.920 ;
+      RECT 54.045 10.770 54.215 11.920 ;
+      RECT 55.065 10.770 55.235 11.920 ;
+      RECT 56.085 10.770 56.255 11.920 ;
+      RECT 57.105 10.770 57.275 11.920 ;
+      RECT 58.125 10.770 58.295 11.920 ;
+      RECT 59.145 10.770 59.315 11.920 ;
+      RECT 60.165 10.770 60.335 11.920 ;
+      RECT 61.185 10.770 61.355 11.920 ;
+      RECT 62.205 10.770 62.375 11.920 ;
+      RECT 63.225 10.770 63.395 11.920 ;
+      RECT 64.245 10.770 64.415 11.920 ;
+      RECT 65.265 10.770 65.435 11.920 ;
+      RECT 66.285 10.770 66.455 11.920 ;
+      RECT 67.305 10.770 67.475 11.920 ;
+      RECT 68.325 10.770 68.495 11.920 ;
+      RECT 69.345 10.770 69.515 11.920 ;
+      RECT 70.365 10.770 70.535 11.920 ;
+      RECT 71.385 10.770 71.555 11.920 ;
+      RECT 72.405 10.770 72.575 11.920 ;
+      RECT 73.425 10.770 73.595 11.920 ;
+      RECT 74.445 10.770 74.615 11.920 ;
+      RECT 75.465 10.770 75.635 11.920 ;
+      RECT 86.290 6.220 86.460 7.910 ;
+      RECT 90.910 6.220 91.080 7.910 ;
+      RECT 88.915 5.545 91.675 5.715 ;
+      RECT 117.930 6.230 118.100 6.900 ;
+      RECT 116.795 5.545 118.695 5.715 ;
+      RECT 122.550 6.230 122.720 6.900 ;
+      RECT 120.555 5.545 122.455 5.715 ;
+      RECT 145.810 6.200 145.980 9.930 ;
+      RECT 186.530 6.200 186.700 9.930 ;
+      RECT 124.315 5.545 206.795 5.715 ;
+      RECT 230.150 6.200 230.320 9.930 ;
+      RECT 270.870 6.200 271.040 9.930 ;
+      RECT 208.655 5.545 291.135 5.715 ;
+      RECT 294.130 6.090 294.300 21.040 ;
+      RECT 298.490 6.090 298.660 21.040 ;
+      RECT 302.850 6.090 303.020 21.040 ;
+      RECT 307.210 6.090 307.380 21.040 ;
+      RECT 311.570 6.090 311.740 21.040 ;
+      RECT 292.995 5.545 311.475 5.715 ;
+      RECT 314.470 6.090 314.640 21.040 ;
+      RECT 318.830 6.090 319.000 21.040 ;
+      RECT 323.190 6.090 323.360 21.040 ;
+      RECT 327.550 6.090 327.720 21.040 ;
+      RECT 331.910 6.090 332.080 21.040 ;
+      RECT 345.170 6.160 345.340 13.970 ;
+      RECT 333.675 5.545 355.435 5.715 ;
+      RECT 368.790 6.160 368.960 13.970 ;
+      RECT 357.295 5.545 379.055 5.715 ;
+      RECT 384.410 6.210 384.580 25.920 ;
+      RECT 389.130 6.210 389.300 25.920 ;
+      RECT 380.915 5.545 391.395 5.715 ;
+      RECT 394.390 6.200 394.560 9.930 ;
+      RECT 396.750 6.200 396.920 9.930 ;
+      RECT 399.110 6.200 399.280 9.930 ;
+      RECT 400.875 5.545 402.775 5.715 ;
+      RECT 406.630 6.230 406.800 6.900 ;
+      RECT 404.635 5.545 406.535 5.715 ;
+      RECT 410.390 6.230 410.560 6.900 ;
+      RECT 408.395 5.545 410.295 5.715 ;
+      RECT 414.150 6.230 414.320 6.900 ;
+      RECT 412.155 5.545 414.055 5.715 ;
+      RECT 421.745 6.230 421.915 6.900 ;
+      RECT 419.250 5.545 421.650 5.715 ;
+      RECT 426.005 6.230 426.175 6.900 ;
+      RECT 423.510 5.545 425.910 5.715 ;
+      RECT 441.265 6.170 441.435 29.960 ;
+      RECT 465.985 6.170 466.155 29.960 ;
+      RECT 490.705 6.170 490.875 29.960 ;
+      RECT 515.425 6.170 515.595 29.960 ;
+      RECT 427.770 5.545 527.690 5.715 ;
+      RECT 530.685 6.230 530.855 6.900 ;
+      RECT 531.545 6.230 531.715 6.900 ;
+      RECT 529.550 5.545 531.450 5.715 ;
+      RECT 535.305 6.230 535.475 6.900 ;
+      RECT 533.310 5.545 535.210 5.715 ;
+      RECT 542.565 6.080 542.735 22.050 ;
+      RECT 551.285 6.080 551.455 22.050 ;
+      RECT 537.070 5.545 555.550 5.715 ;
+      RECT 570.905 6.160 571.075 13.970 ;
+      RECT 557.410 5.545 570.810 5.715 ;
+      RECT 586.165 6.160 586.335 13.970 ;
+      RECT 572.670 5.545 586.070 5.715 ;
+      RECT 601.425 6.160 601.595 13.970 ;
+      RECT 587.930 5.545 601.330 5.715 ;
+      RECT 616.685 6.160 616.855 13.970 ;
+      RECT 603.190 5.545 616.590 5.715 ;
+      RECT 623.945 6.170 624.115 29.960 ;
+      RECT 632.665 6.170 632.835 29.960 ;
+      RECT 641.385 6.170 641.555 29.960 ;
+      RECT 650.105 6.170 650.275 29.960 ;
+      RECT 618.450 5.545 654.370 5.715 ;
+      RECT 669.725 6.170 669.895 29.960 ;
+      RECT 694.445 6.170 694.615 29.960 ;
+      RECT 719.165 6.170 719.335 29.960 ;
+      RECT 743.885 6.170 744.055 29.960 ;
+      RECT 768.605 6.170 768.775 29.960 ;
+      RECT 793.325 6.170 793.495 29.960 ;
+      RECT 818.045 6.170 818.215 29.960 ;
+      RECT 842.765 6.170 842.935 29.960 ;
+      RECT 867.485 6.170 867.655 29.960 ;
+      RECT 892.205 6.170 892.375 29.960 ;
+      RECT 916.925 6.170 917.095 29.960 ;
+      RECT 941.645 6.170 941.815 29.960 ;
+      RECT 656.230 5.545 953.910 5.715 ;
+      RECT 960.445 6.210 960.615 25.920 ;
+      RECT 964.805 6.210 964.975 25.920 ;
+      RECT 969.165 6.210 969.335 25.920 ;
+      RECT 973.525 6.210 973.695 25.920 ;
+      RECT 977.885 6.210 978.055 25.920 ;
+      RECT 982.245 6.210 982.415 25.920 ;
+      RECT 986.605 6.210 986.775 25.920 ;
+      RECT 990.965 6.210 991.135 25.920 ;
+      RECT 995.325 6.210 995.495 25.920 ;
+      RECT 959.310 5.545 995.230 5.715 ;
+      RECT 998.225 6.210 998.395 25.920 ;
+      RECT 1002.585 6.210 1002.755 25.920 ;
+      RECT 1006.945 6.210 1007.115 25.920 ;
+      RECT 1011.305 6.210 1011.475 25.920 ;
+      RECT 1015.665 6.210 1015.835 25.920 ;
+      RECT 1020.025 6.210 1020.195 25.920 ;
+      RECT 1024.385 6.210 1024.555 25.920 ;
+      RECT 1028.745 6.210 1028.915 25.920 ;
+      RECT 1033.105 6.210 1033.275 25.920 ;
+      RECT 958.375 4.610 1034.305 4.780 ;
+      RECT 958.375 26.750 1034.305 26.920 ;
+      RECT 958.455 4.610 958.625 26.920 ;
+      RECT 1034.055 4.610 1034.225 26.920 ;
+      RECT 1039.545 6.170 1039.715 29.960 ;
+      RECT 1049.905 6.170 1050.075 29.960 ;
+      RECT 1060.265 6.170 1060.435 29.960 ;
+      RECT 1070.625 6.170 1070.795 29.960 ;
+      RECT 1080.985 6.170 1081.155 29.960 ;
+      RECT 1091.345 6.170 1091.515 29.960 ;
+      RECT 1101.705 6.170 1101.875 29.960 ;
+      RECT 1112.065 6.170 1112.235 29.960 ;
+      RECT 1122.425 6.170 1122.595 29.960 ;
+      RECT 1132.785 6.170 1132.955 29.960 ;
+      RECT 1143.145 6.170 1143.315 29.960 ;
+      RECT 1038.410 5.545 1143.050 5.715 ;
+      RECT 1037.475 4.610 1144.345 4.780 ;
+      RECT 1037.475 30.750 1144.345 30.920 ;
+      RECT 1037.555 4.610 1037.725 30.920 ;
+      RECT 1144.095 4.610 1144.265 30.920 ;
+      RECT 1149.585 6.170 1149.755 29.960 ;
+      RECT 1159.945 6.170 1160.115 29.960 ;
+      RECT 1170.305 6.170 1170.475 29.960 ;
+      RECT 1180.665 6.170 1180.835 29.960 ;
+      RECT 1191.025 6.170 1191.195 29.960 ;
+      RECT 1201.385 6.170 1201.555 29.960 ;
+      RECT 1211.745 6.170 1211.915 29.960 ;
+      RECT 1222.105 6.170 1222.275 29.960 ;
+      RECT 1232.465 6.170 1232.635 29.960 ;
+      RECT 1242.825 6.170 1242.995 29.960 ;
+      RECT 1253.185 6.170 1253.355 29.960 ;
+      RECT 1148.450 5.545 1253.090 5.715 ;
+      RECT 1147.515 4.610 1254.385 4.780 ;
+      RECT 1147.515 30.750 1254.385 30.920 ;
+      RECT 1147.595 4.610 1147.765 30.920 ;
+      RECT 1254.135 4.610 1254.305 30.920 ;
+      RECT 1259.625 6.200 1259.795 9.930 ;
+      RECT 1258.490 5.545 1260.390 5.715 ;
+      RECT 1257.555 4.610 1261.685 4.780 ;
+      RECT 1257.555 10.750 1261.685 10.920 ;
+      RECT 1257.635 4.610 1257.805 10.920 ;
+      RECT 1261.435 4.610 1261.605 10.920 ;
     LAYER met1 ;
       RECT 28.610 5.425 29.040 5.835 ;
-      RECT 42.220 5.425 42.650 5.835 ;
-      RECT 67.515 5.425 67.945 5.835 ;
-      RECT 95.395 5.425 95.825 5.835 ;
-      RECT 99.155 5.425 99.585 5.835 ;
-      RECT 102.915 5.425 103.345 5.835 ;
-      RECT 187.255 5.425 187.685 5.835 ;
-      RECT 271.595 5.425 272.025 5.835 ;
-      RECT 282.835 5.425 283.265 5.835 ;
-      RECT 294.455 5.425 294.885 5.835 ;
-      RECT 306.075 5.425 306.505 5.835 ;
-      RECT 323.675 5.425 324.105 5.835 ;
-      RECT 327.435 5.425 327.865 5.835 ;
-      RECT 331.195 5.425 331.625 5.835 ;
-      RECT 334.955 5.425 335.385 5.835 ;
-      RECT 342.050 5.425 342.480 5.835 ;
-      RECT 346.310 5.425 346.740 5.835 ;
-      RECT 350.570 5.425 351.000 5.835 ;
-      RECT 452.350 5.425 452.780 5.835 ;
-      RECT 456.110 5.425 456.540 5.835 ;
-      RECT 459.870 5.425 460.300 5.835 ;
-      RECT 480.210 5.425 480.640 5.835 ;
-      RECT 485.470 5.425 485.900 5.835 ;
-      RECT 490.730 5.425 491.160 5.835 ;
-      RECT 495.990 5.425 496.420 5.835 ;
-      RECT 501.250 5.425 501.680 5.835 ;
-      RECT 521.590 5.425 522.020 5.835 ;
-      RECT 626.910 5.425 627.340 5.835 ;
-      RECT 625.975 4.805 626.265 11.725 ;
-      RECT 655.130 5.425 655.560 5.835 ;
-      RECT 654.195 4.805 654.485 16.725 ;
-      RECT 692.650 5.425 693.080 5.835 ;
-      RECT 691.715 4.805 692.005 16.725 ;
-      RECT 730.170 5.425 730.600 5.835 ;
-      RECT 729.235 4.805 729.525 10.725 ;
+      RECT 52.930 5.425 53.360 5.835 ;
+      RECT 88.935 5.425 89.365 5.835 ;
+      RECT 116.815 5.425 117.245 5.835 ;
+      RECT 120.575 5.425 121.005 5.835 ;
+      RECT 124.335 5.425 124.765 5.835 ;
+      RECT 208.675 5.425 209.105 5.835 ;
+      RECT 293.015 5.425 293.445 5.835 ;
+      RECT 333.695 5.425 334.125 5.835 ;
+      RECT 357.315 5.425 357.745 5.835 ;
+      RECT 380.935 5.425 381.365 5.835 ;
+      RECT 400.895 5.425 401.325 5.835 ;
+      RECT 404.655 5.425 405.085 5.835 ;
+      RECT 408.415 5.425 408.845 5.835 ;
+      RECT 412.175 5.425 412.605 5.835 ;
+      RECT 419.270 5.425 419.700 5.835 ;
+      RECT 423.530 5.425 423.960 5.835 ;
+      RECT 427.790 5.425 428.220 5.835 ;
+      RECT 529.570 5.425 530.000 5.835 ;
+      RECT 533.330 5.425 533.760 5.835 ;
+      RECT 537.090 5.425 537.520 5.835 ;
+      RECT 557.430 5.425 557.860 5.835 ;
+      RECT 572.690 5.425 573.120 5.835 ;
+      RECT 587.950 5.425 588.380 5.835 ;
+      RECT 603.210 5.425 603.640 5.835 ;
+      RECT 618.470 5.425 618.900 5.835 ;
+      RECT 656.250 5.425 656.680 5.835 ;
+      RECT 959.330 5.425 959.760 5.835 ;
+      RECT 958.395 4.805 958.685 26.725 ;
+      RECT 1038.430 5.425 1038.860 5.835 ;
+      RECT 1037.495 4.805 1037.785 30.725 ;
+      RECT 1148.470 5.425 1148.900 5.835 ;
+      RECT 1147.535 4.805 1147.825 30.725 ;
+      RECT 1258.510 5.425 1258.940 5.835 ;
+      RECT 1257.575 4.805 1257.865 10.725 ;
       RECT 5.735 6.150 5.995 33.835 ;
       RECT 15.740 6.230 16.000 33.835 ;
       RECT 29.680 6.190 29.940 35.835 ;
@@ -497,143 +607,222 @@ MACRO driver
       RECT 39.370 6.190 39.630 36.835 ;
       RECT 39.880 6.190 40.140 35.835 ;
       RECT 40.390 6.190 40.650 36.835 ;
+      RECT 40.900 6.190 41.160 35.835 ;
+      RECT 41.410 6.190 41.670 36.835 ;
+      RECT 41.920 6.190 42.180 35.835 ;
+      RECT 42.430 6.190 42.690 36.835 ;
+      RECT 42.940 6.190 43.200 35.835 ;
+      RECT 43.450 6.190 43.710 36.835 ;
+      RECT 43.960 6.190 44.220 35.835 ;
+      RECT 44.470 6.190 44.730 36.835 ;
+      RECT 44.980 6.190 45.240 35.835 ;
+      RECT 45.490 6.190 45.750 36.835 ;
+      RECT 46.000 6.190 46.260 35.835 ;
+      RECT 46.510 6.190 46.770 36.835 ;
+      RECT 47.020 6.190 47.280 35.835 ;
+      RECT 47.530 6.190 47.790 36.835 ;
+      RECT 48.040 6.190 48.300 35.835 ;
+      RECT 48.550 6.190 48.810 36.835 ;
+      RECT 49.060 6.190 49.320 35.835 ;
+      RECT 49.570 6.190 49.830 36.835 ;
+      RECT 50.080 6.190 50.340 35.835 ;
+      RECT 50.590 6.190 50.850 36.835 ;
+      RECT 51.100 6.190 51.360 35.835 ;
       RECT 28.695 5.425 28.955 36.835 ;
-      RECT 43.290 6.190 43.550 37.835 ;
-      RECT 43.800 6.190 44.060 35.835 ;
-      RECT 44.310 6.190 44.570 37.835 ;
-      RECT 44.820 6.190 45.080 35.835 ;
-      RECT 45.330 6.190 45.590 37.835 ;
-      RECT 45.840 6.190 46.100 35.835 ;
-      RECT 46.350 6.190 46.610 37.835 ;
-      RECT 46.860 6.190 47.120 35.835 ;
-      RECT 47.370 6.190 47.630 37.835 ;
-      RECT 47.880 6.190 48.140 35.835 ;
-      RECT 48.390 6.190 48.650 37.835 ;
-      RECT 48.900 6.190 49.160 35.835 ;
-      RECT 49.410 6.190 49.670 37.835 ;
-      RECT 49.920 6.190 50.180 35.835 ;
-      RECT 50.430 6.190 50.690 37.835 ;
-      RECT 50.940 6.190 51.200 35.835 ;
-      RECT 51.450 6.190 51.710 37.835 ;
-      RECT 51.960 6.190 52.220 35.835 ;
-      RECT 52.470 6.190 52.730 37.835 ;
-      RECT 52.980 6.190 53.240 35.835 ;
-      RECT 53.490 6.190 53.750 37.835 ;
-      RECT 54.000 6.190 54.260 35.835 ;
-      RECT 42.305 5.425 42.565 35.835 ;
-      RECT 64.825 6.220 65.085 34.835 ;
-      RECT 69.445 6.220 69.705 33.835 ;
-      RECT 67.600 5.425 67.860 33.835 ;
-      RECT 96.465 6.230 96.725 38.835 ;
-      RECT 95.480 5.425 95.740 33.835 ;
-      RECT 101.085 6.230 101.345 38.835 ;
-      RECT 99.240 5.425 99.500 34.835 ;
-      RECT 124.345 6.200 124.605 35.835 ;
-      RECT 165.065 6.200 165.325 35.835 ;
-      RECT 103.000 5.425 103.260 38.835 ;
-      RECT 208.685 6.200 208.945 38.835 ;
-      RECT 249.405 6.200 249.665 38.835 ;
-      RECT 187.340 5.425 187.600 38.835 ;
-      RECT 272.665 6.190 272.925 38.835 ;
-      RECT 274.025 6.190 274.285 39.835 ;
-      RECT 275.385 6.190 275.645 38.835 ;
-      RECT 271.680 5.425 271.940 37.835 ;
-      RECT 278.285 6.190 278.545 38.835 ;
-      RECT 279.645 6.190 279.905 40.835 ;
-      RECT 281.005 6.190 281.265 38.835 ;
-      RECT 288.265 6.200 288.525 38.835 ;
-      RECT 282.920 5.425 283.180 38.835 ;
-      RECT 299.885 6.200 300.145 42.835 ;
-      RECT 294.540 5.425 294.800 38.835 ;
-      RECT 309.505 6.140 309.765 37.835 ;
-      RECT 314.225 6.140 314.485 37.835 ;
-      RECT 306.160 5.425 306.420 42.835 ;
-      RECT 319.485 6.230 319.745 43.835 ;
-      RECT 321.845 6.230 322.105 42.835 ;
-      RECT 323.760 5.425 324.020 34.835 ;
-      RECT 329.365 6.230 329.625 42.835 ;
-      RECT 327.520 5.425 327.780 34.835 ;
-      RECT 333.125 6.230 333.385 37.835 ;
-      RECT 331.280 5.425 331.540 34.835 ;
-      RECT 336.885 6.230 337.145 36.835 ;
-      RECT 335.040 5.425 335.300 34.835 ;
-      RECT 344.480 6.230 344.740 34.835 ;
-      RECT 342.135 5.425 342.395 33.835 ;
-      RECT 348.740 6.230 349.000 33.835 ;
-      RECT 346.395 5.425 346.655 34.835 ;
-      RECT 364.000 6.170 364.260 35.835 ;
-      RECT 388.720 6.170 388.980 35.835 ;
-      RECT 413.440 6.170 413.700 35.835 ;
-      RECT 438.160 6.170 438.420 35.835 ;
-      RECT 350.655 5.425 350.915 35.835 ;
-      RECT 453.420 6.230 453.680 35.835 ;
-      RECT 454.280 6.230 454.540 32.835 ;
-      RECT 452.435 5.425 452.695 34.835 ;
-      RECT 458.040 6.230 458.300 32.835 ;
-      RECT 456.195 5.425 456.455 33.835 ;
-      RECT 465.300 6.080 465.560 33.835 ;
-      RECT 474.020 6.080 474.280 33.835 ;
-      RECT 459.955 5.425 460.215 32.835 ;
-      RECT 483.640 6.200 483.900 39.835 ;
-      RECT 480.295 5.425 480.555 39.835 ;
-      RECT 488.900 6.200 489.160 40.835 ;
-      RECT 485.555 5.425 485.815 40.835 ;
-      RECT 494.160 6.200 494.420 42.835 ;
-      RECT 490.815 5.425 491.075 39.835 ;
-      RECT 499.420 6.200 499.680 38.835 ;
-      RECT 496.075 5.425 496.335 40.835 ;
-      RECT 506.680 6.080 506.940 37.835 ;
-      RECT 515.400 6.080 515.660 37.835 ;
-      RECT 501.335 5.425 501.595 32.835 ;
-      RECT 535.020 6.170 535.280 36.835 ;
-      RECT 559.740 6.170 560.000 36.835 ;
-      RECT 584.460 6.170 584.720 36.835 ;
-      RECT 609.180 6.170 609.440 36.835 ;
-      RECT 521.675 5.425 521.935 32.835 ;
-      RECT 627.980 6.190 628.240 33.835 ;
-      RECT 630.340 6.190 630.600 38.835 ;
-      RECT 632.700 6.190 632.960 33.835 ;
-      RECT 635.060 6.190 635.320 38.835 ;
-      RECT 637.420 6.190 637.680 33.835 ;
-      RECT 626.995 5.425 627.255 37.835 ;
-      RECT 640.320 6.190 640.580 33.835 ;
-      RECT 642.680 6.190 642.940 42.835 ;
-      RECT 645.040 6.190 645.300 33.835 ;
-      RECT 647.400 6.190 647.660 42.835 ;
-      RECT 649.760 6.190 650.020 33.835 ;
-      RECT 656.200 6.140 656.460 37.835 ;
-      RECT 666.560 6.140 666.820 37.835 ;
-      RECT 676.920 6.140 677.180 37.835 ;
-      RECT 687.280 6.140 687.540 37.835 ;
-      RECT 655.215 5.425 655.475 43.835 ;
-      RECT 693.720 6.140 693.980 43.835 ;
-      RECT 704.080 6.140 704.340 43.835 ;
-      RECT 714.440 6.140 714.700 43.835 ;
-      RECT 724.800 6.140 725.060 43.835 ;
-      RECT 692.735 5.425 692.995 37.835 ;
-      RECT 731.240 6.200 731.500 36.835 ;
-      RECT 730.255 5.425 730.515 34.835 ;
-      RECT 625.990 11.425 626.250 33.835 ;
-      RECT 654.210 16.425 654.470 37.835 ;
-      RECT 691.730 16.425 691.990 43.835 ;
-      RECT 729.250 10.425 729.510 36.835 ;
+      RECT 54.000 6.190 54.260 37.835 ;
+      RECT 54.510 6.190 54.770 35.835 ;
+      RECT 55.020 6.190 55.280 37.835 ;
+      RECT 55.530 6.190 55.790 35.835 ;
+      RECT 56.040 6.190 56.300 37.835 ;
+      RECT 56.550 6.190 56.810 35.835 ;
+      RECT 57.060 6.190 57.320 37.835 ;
+      RECT 57.570 6.190 57.830 35.835 ;
+      RECT 58.080 6.190 58.340 37.835 ;
+      RECT 58.590 6.190 58.850 35.835 ;
+      RECT 59.100 6.190 59.360 37.835 ;
+      RECT 59.610 6.190 59.870 35.835 ;
+      RECT 60.120 6.190 60.380 37.835 ;
+      RECT 60.630 6.190 60.890 35.835 ;
+      RECT 61.140 6.190 61.400 37.835 ;
+      RECT 61.650 6.190 61.910 35.835 ;
+      RECT 62.160 6.190 62.420 37.835 ;
+      RECT 62.670 6.190 62.930 35.835 ;
+      RECT 63.180 6.190 63.440 37.835 ;
+      RECT 63.690 6.190 63.950 35.835 ;
+      RECT 64.200 6.190 64.460 37.835 ;
+      RECT 64.710 6.190 64.970 35.835 ;
+      RECT 65.220 6.190 65.480 37.835 ;
+      RECT 65.730 6.190 65.990 35.835 ;
+      RECT 66.240 6.190 66.500 37.835 ;
+      RECT 66.750 6.190 67.010 35.835 ;
+      RECT 67.260 6.190 67.520 37.835 ;
+      RECT 67.770 6.190 68.030 35.835 ;
+      RECT 68.280 6.190 68.540 37.835 ;
+      RECT 68.790 6.190 69.050 35.835 ;
+      RECT 69.300 6.190 69.560 37.835 ;
+      RECT 69.810 6.190 70.070 35.835 ;
+      RECT 70.320 6.190 70.580 37.835 ;
+      RECT 70.830 6.190 71.090 35.835 ;
+      RECT 71.340 6.190 71.600 37.835 ;
+      RECT 71.850 6.190 72.110 35.835 ;
+      RECT 72.360 6.190 72.620 37.835 ;
+      RECT 72.870 6.190 73.130 35.835 ;
+      RECT 73.380 6.190 73.640 37.835 ;
+      RECT 73.890 6.190 74.150 35.835 ;
+      RECT 74.400 6.190 74.660 37.835 ;
+      RECT 74.910 6.190 75.170 35.835 ;
+      RECT 75.420 6.190 75.680 37.835 ;
+      RECT 53.015 5.425 53.275 35.835 ;
+      RECT 86.245 6.220 86.505 34.835 ;
+      RECT 90.865 6.220 91.125 33.835 ;
+      RECT 89.020 5.425 89.280 33.835 ;
+      RECT 117.885 6.230 118.145 38.835 ;
+      RECT 116.900 5.425 117.160 33.835 ;
+      RECT 122.505 6.230 122.765 38.835 ;
+      RECT 120.660 5.425 120.920 34.835 ;
+      RECT 145.765 6.200 146.025 35.835 ;
+      RECT 186.485 6.200 186.745 35.835 ;
+      RECT 124.420 5.425 124.680 38.835 ;
+      RECT 230.105 6.200 230.365 38.835 ;
+      RECT 270.825 6.200 271.085 38.835 ;
+      RECT 208.760 5.425 209.020 38.835 ;
+      RECT 294.085 6.090 294.345 38.835 ;
+      RECT 298.445 6.090 298.705 39.835 ;
+      RECT 302.805 6.090 303.065 38.835 ;
+      RECT 307.165 6.090 307.425 39.835 ;
+      RECT 311.525 6.090 311.785 38.835 ;
+      RECT 293.100 5.425 293.360 37.835 ;
+      RECT 314.425 6.090 314.685 38.835 ;
+      RECT 318.785 6.090 319.045 40.835 ;
+      RECT 323.145 6.090 323.405 38.835 ;
+      RECT 327.505 6.090 327.765 40.835 ;
+      RECT 331.865 6.090 332.125 38.835 ;
+      RECT 345.125 6.160 345.385 38.835 ;
+      RECT 333.780 5.425 334.040 38.835 ;
+      RECT 368.745 6.160 369.005 42.835 ;
+      RECT 357.400 5.425 357.660 38.835 ;
+      RECT 384.365 6.210 384.625 37.835 ;
+      RECT 389.085 6.210 389.345 37.835 ;
+      RECT 381.020 5.425 381.280 42.835 ;
+      RECT 394.345 6.200 394.605 43.835 ;
+      RECT 396.705 6.200 396.965 42.835 ;
+      RECT 399.065 6.200 399.325 43.835 ;
+      RECT 400.980 5.425 401.240 34.835 ;
+      RECT 406.585 6.230 406.845 42.835 ;
+      RECT 404.740 5.425 405.000 34.835 ;
+      RECT 410.345 6.230 410.605 37.835 ;
+      RECT 408.500 5.425 408.760 34.835 ;
+      RECT 414.105 6.230 414.365 36.835 ;
+      RECT 412.260 5.425 412.520 34.835 ;
+      RECT 421.700 6.230 421.960 34.835 ;
+      RECT 419.355 5.425 419.615 33.835 ;
+      RECT 425.960 6.230 426.220 33.835 ;
+      RECT 423.615 5.425 423.875 34.835 ;
+      RECT 441.220 6.170 441.480 35.835 ;
+      RECT 465.940 6.170 466.200 35.835 ;
+      RECT 490.660 6.170 490.920 35.835 ;
+      RECT 515.380 6.170 515.640 35.835 ;
+      RECT 427.875 5.425 428.135 35.835 ;
+      RECT 530.640 6.230 530.900 35.835 ;
+      RECT 531.500 6.230 531.760 32.835 ;
+      RECT 529.655 5.425 529.915 34.835 ;
+      RECT 535.260 6.230 535.520 32.835 ;
+      RECT 533.415 5.425 533.675 33.835 ;
+      RECT 542.520 6.080 542.780 33.835 ;
+      RECT 551.240 6.080 551.500 33.835 ;
+      RECT 537.175 5.425 537.435 32.835 ;
+      RECT 570.860 6.160 571.120 39.835 ;
+      RECT 557.515 5.425 557.775 39.835 ;
+      RECT 586.120 6.160 586.380 40.835 ;
+      RECT 572.775 5.425 573.035 40.835 ;
+      RECT 601.380 6.160 601.640 42.835 ;
+      RECT 588.035 5.425 588.295 39.835 ;
+      RECT 616.640 6.160 616.900 38.835 ;
+      RECT 603.295 5.425 603.555 40.835 ;
+      RECT 623.900 6.170 624.160 37.835 ;
+      RECT 632.620 6.170 632.880 37.835 ;
+      RECT 641.340 6.170 641.600 37.835 ;
+      RECT 650.060 6.170 650.320 37.835 ;
+      RECT 618.555 5.425 618.815 32.835 ;
+      RECT 669.680 6.170 669.940 36.835 ;
+      RECT 694.400 6.170 694.660 36.835 ;
+      RECT 719.120 6.170 719.380 36.835 ;
+      RECT 743.840 6.170 744.100 36.835 ;
+      RECT 768.560 6.170 768.820 36.835 ;
+      RECT 793.280 6.170 793.540 36.835 ;
+      RECT 818.000 6.170 818.260 36.835 ;
+      RECT 842.720 6.170 842.980 36.835 ;
+      RECT 867.440 6.170 867.700 36.835 ;
+      RECT 892.160 6.170 892.420 36.835 ;
+      RECT 916.880 6.170 917.140 36.835 ;
+      RECT 941.600 6.170 941.860 36.835 ;
+      RECT 656.335 5.425 656.595 32.835 ;
+      RECT 960.400 6.210 960.660 33.835 ;
+      RECT 964.760 6.210 965.020 38.835 ;
+      RECT 969.120 6.210 969.380 33.835 ;
+      RECT 973.480 6.210 973.740 38.835 ;
+      RECT 977.840 6.210 978.100 33.835 ;
+      RECT 982.200 6.210 982.460 38.835 ;
+      RECT 986.560 6.210 986.820 33.835 ;
+      RECT 990.920 6.210 991.180 38.835 ;
+      RECT 995.280 6.210 995.540 33.835 ;
+      RECT 959.415 5.425 959.675 37.835 ;
+      RECT 998.180 6.210 998.440 33.835 ;
+      RECT 1002.540 6.210 1002.800 42.835 ;
+      RECT 1006.900 6.210 1007.160 33.835 ;
+      RECT 1011.260 6.210 1011.520 42.835 ;
+      RECT 1015.620 6.210 1015.880 33.835 ;
+      RECT 1019.980 6.210 1020.240 42.835 ;
+      RECT 1024.340 6.210 1024.600 33.835 ;
+      RECT 1028.700 6.210 1028.960 42.835 ;
+      RECT 1033.060 6.210 1033.320 33.835 ;
+      RECT 1039.500 6.170 1039.760 37.835 ;
+      RECT 1049.860 6.170 1050.120 37.835 ;
+      RECT 1060.220 6.170 1060.480 37.835 ;
+      RECT 1070.580 6.170 1070.840 37.835 ;
+      RECT 1080.940 6.170 1081.200 37.835 ;
+      RECT 1091.300 6.170 1091.560 37.835 ;
+      RECT 1101.660 6.170 1101.920 37.835 ;
+      RECT 1112.020 6.170 1112.280 37.835 ;
+      RECT 1122.380 6.170 1122.640 37.835 ;
+      RECT 1132.740 6.170 1133.000 37.835 ;
+      RECT 1143.100 6.170 1143.360 37.835 ;
+      RECT 1038.515 5.425 1038.775 43.835 ;
+      RECT 1149.540 6.170 1149.800 43.835 ;
+      RECT 1159.900 6.170 1160.160 43.835 ;
+      RECT 1170.260 6.170 1170.520 43.835 ;
+      RECT 1180.620 6.170 1180.880 43.835 ;
+      RECT 1190.980 6.170 1191.240 43.835 ;
+      RECT 1201.340 6.170 1201.600 43.835 ;
+      RECT 1211.700 6.170 1211.960 43.835 ;
+      RECT 1222.060 6.170 1222.320 43.835 ;
+      RECT 1232.420 6.170 1232.680 43.835 ;
+      RECT 1242.780 6.170 1243.040 43.835 ;
+      RECT 1253.140 6.170 1253.400 43.835 ;
+      RECT 1148.555 5.425 1148.815 37.835 ;
+      RECT 1259.580 6.200 1259.840 36.835 ;
+      RECT 1258.595 5.425 1258.855 34.835 ;
+      RECT 958.410 26.425 958.670 33.835 ;
+      RECT 1037.510 30.425 1037.770 37.835 ;
+      RECT 1147.550 30.425 1147.810 43.835 ;
+      RECT 1257.590 10.425 1257.850 36.835 ;
     LAYER met2 ;
-      RECT 5.465 33.335 68.130 33.835 ;
-      RECT 29.410 35.335 54.530 35.835 ;
-      RECT 28.425 36.335 731.770 36.835 ;
-      RECT 43.020 37.335 693.265 37.835 ;
-      RECT 64.555 34.335 730.785 34.835 ;
-      RECT 69.175 33.335 456.725 33.835 ;
-      RECT 96.195 38.335 187.870 38.835 ;
-      RECT 124.075 35.335 453.950 35.835 ;
-      RECT 208.415 38.335 281.535 38.835 ;
-      RECT 273.755 39.335 491.345 39.835 ;
-      RECT 279.375 40.335 496.605 40.835 ;
-      RECT 282.650 38.335 635.590 38.835 ;
-      RECT 299.615 42.335 647.930 42.835 ;
-      RECT 319.215 43.335 725.330 43.835 ;
-      RECT 454.010 32.335 522.205 32.835 ;
-      RECT 465.030 33.335 650.290 33.835 ;
+      RECT 5.465 33.335 89.550 33.835 ;
+      RECT 29.410 35.335 75.440 35.835 ;
+      RECT 28.425 36.335 1260.110 36.835 ;
+      RECT 53.730 37.335 1149.085 37.835 ;
+      RECT 85.975 34.335 1259.125 34.835 ;
+      RECT 90.595 33.335 533.945 33.835 ;
+      RECT 117.615 38.335 209.290 38.835 ;
+      RECT 145.495 35.335 531.170 35.835 ;
+      RECT 229.835 38.335 332.395 38.835 ;
+      RECT 298.175 39.335 588.565 39.835 ;
+      RECT 318.515 40.335 603.825 40.835 ;
+      RECT 333.510 38.335 991.450 38.835 ;
+      RECT 368.475 42.335 1029.230 42.835 ;
+      RECT 394.075 43.335 1253.670 43.835 ;
+      RECT 531.230 32.335 656.865 32.835 ;
+      RECT 542.250 33.335 1033.590 33.835 ;
   END
 END driver
 
