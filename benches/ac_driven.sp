@@ -7,6 +7,11 @@
 * cell by their extracted names.
 .include bench.spice
 
+* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
+* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
+* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
+.options gmin=1e-10
+
 .param on     = 1
 .param drive1 = 1
 .param drive2 = 0

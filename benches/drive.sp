@@ -7,6 +7,11 @@
 * cell at the same levels.
 .include bench.spice
 
+* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
+* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
+* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
+.options gmin=1e-10
+
 * gmin down from 1 pS, because across each of the extracted devices' junctions
 * it would pass about 90% of the OFF cell's current at tt
 .option gmin=1e-15
