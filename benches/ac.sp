@@ -6,10 +6,9 @@
 * and vsd.
 .include bench.spice
 
-* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
-* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
-* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
-.options gmin=1e-10
+* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
+* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
+.options reltol=1e-5
 
 .param on     = 1
 .param drive1 = 1
@@ -47,6 +46,9 @@ while p < 3
     alterparam drive2 = 1
   end
   reset
+  foreach dev $wells_off
+    alter $dev off = 1
+  end
   ac dec 20 1e6 50e9
   if p = 1
     wrdata ac_on_1.txt v(row) v(col) v(mid)
@@ -92,6 +94,9 @@ while p < 3
     alterparam drive2 = 1
   end
   reset
+  foreach dev $wells_off
+    alter $dev off = 1
+  end
   ac dec 20 1e6 50e9
   if p = 1
     wrdata ac_off_1.txt v(row) v(col) v(mid)
@@ -121,6 +126,9 @@ print isolation_db isolation_mid_db bw_mhz bw_lower_bound
 * operating point of the ON cell
 alterparam on = 1
 reset
+foreach dev $wells_off
+  alter $dev off = 1
+end
 op
 wrdata ac_op.txt v(row) v(col) v(mid) v(drv1)
 let ends[0] = v(row)

@@ -7,10 +7,9 @@
 * cell at the same levels.
 .include bench.spice
 
-* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
-* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
-* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
-.options gmin=1e-10
+* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
+* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
+.options reltol=1e-5
 
 * gmin down from 1 pS, because across each of the extracted devices' junctions
 * it would pass about 90% of the OFF cell's current at tt
@@ -44,11 +43,17 @@ while k < 9
   alterparam step = $&s
   alterparam on = 1
   reset
+  foreach dev $wells_off
+    alter $dev off = 1
+  end
   op
   let supply_on[k] = -i(vvhv) + i(vib)
   wrdata drive_on.txt -i(vvhv) i(vib)
   alterparam on = 0
   reset
+  foreach dev $wells_off
+    alter $dev off = 1
+  end
   op
   let supply_off[k] = -i(vvhv)
   wrdata drive_off.txt -i(vvhv)

@@ -15,12 +15,8 @@
 * the loop gain runs in loop_sweep.sp on copy a alone.
 .include bench.spice
 
-* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
-* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
-* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
-.options gmin=1e-10
-
-* KLU takes a third of the time of the default solver on the three copies
+* KLU at the default reltol: the loop's figures need no finer operating point. At ss_hot KLU with reltol
+* 1e-5 failed at 80% of vdd, and the default solver took about three times as long for each level
 .options klu
 
 .param step   = 1
@@ -71,6 +67,9 @@ while k < 9
   let s = k + 1
   alterparam step = $&s
   reset
+  foreach dev $wells_off
+    alter $dev off = 1
+  end
   ac dec 20 1 1e9
   wrdata loop_ac.txt v(ca) v(fba) i(vinja) v(fbb) i(vinjb) v(xc.xdriver_c) v(xc.mid)
 

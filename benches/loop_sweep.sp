@@ -8,12 +8,8 @@
 * where either tail carries between 5% and 95% of its largest current.
 .include sweep.spice
 
-* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
-* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
-* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
-.options gmin=1e-10
-
-* KLU takes a third of the time of the default solver
+* KLU at the default reltol: the loop's figures need no finer operating point. At ss_hot KLU with reltol
+* 1e-5 failed at 80% of vdd, and the default solver took about three times as long for each level
 .options klu
 
 Vvdd   vdd  0    {vdd}
@@ -41,6 +37,9 @@ let found[1] = 0
 let low = 0.1 * vdd_v
 let high = 0.9 * vdd_v
 let pitch = 0.8 * vdd_v / 32
+foreach dev $wells_off
+  alter $dev off = 1
+end
 dc vsrca $&low $&high $&pitch
 wrdata sweep_op.txt v(mida) i(vtpa) i(vtna)
 let share_p = abs(i(vtpa)) / vecmax(abs(i(vtpa)))

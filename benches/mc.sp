@@ -4,16 +4,16 @@
 * models, the extracted switch cell twice as Xa and Xb, the kit's junctions
 * of the isolated wells of each, and the bias current ibias. Each cell has
 * its own driver, ibias source and 50 ohm source and load; the bench drives
-* only en, the supplies, ibias and the ports. The three levels are points of
-* one dc sweep, so they share one draw of the sample's mismatch.
+* only en, the supplies, ibias and the ports. The three levels are three
+* operating points of one loaded circuit, so they share one draw of the
+* sample's mismatch.
 .include bench.spice
 
-* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
-* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
-* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
-.options gmin=1e-10
+* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
+* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
+.options reltol=1e-5
 
-* the level as a part of vdd, swept by the dc analysis below
+* the level as a part of vdd, set before each operating point below
 Vfrac   frac  0     0.5
 
 Vvdd    vdd   0     {vdd}
@@ -36,53 +36,60 @@ Bloadb  loadb 0     V = v(vdd) * v(frac) - 0.005
 .control
 shell rm -f mc_points.txt
 
-* 10% to 90% of vdd in steps of a tenth, each point started from the one before: a separate operating
-* point at each level failed to converge within minutes for some samples at ss_hot, and the sweep
-* gives the same figures to six digits where both converge
-dc vfrac 0.1 0.9 0.1
+* the three levels' node voltages, gathered outside the plots of the operating points
+let got_vs_a = vector(3)
+let got_vr_a = vector(3)
+let got_vc_a = vector(3)
+let got_vm_a = vector(3)
+let got_vd_a = vector(3)
+let got_vs_b = vector(3)
+let got_vr_b = vector(3)
+let got_vc_b = vector(3)
+let got_vm_b = vector(3)
+let got_vd_b = vector(3)
 
-* 10%, 50% and 90% of vdd are points 0, 4 and 8 of the sweep
-let pick = vector(3) * 4
-let vs_a = vector(3)
-let vr_a = vector(3)
-let vc_a = vector(3)
-let vm_a = vector(3)
-let vd_a = vector(3)
-let vs_b = vector(3)
-let vr_b = vector(3)
-let vc_b = vector(3)
-let vm_b = vector(3)
-let vd_b = vector(3)
+* the well junctions start each operating point search from zero bias (bench.spice)
+foreach dev $wells_off
+  alter $dev off = 1
+end
+
+* 10%, 50% and 90% of vdd
+let part = vector(3)
+let part[0] = 0.1
+let part[1] = 0.5
+let part[2] = 0.9
 let n = 0
 while n < 3
-  let k = pick[n]
-  let vs_a[n] = v(srca)[k]
-  let vr_a[n] = v(rowa)[k]
-  let vc_a[n] = v(cola)[k]
-  let vm_a[n] = v(xa.mid)[k]
-  let vd_a[n] = v(xa.drv1)[k]
-  let vs_b[n] = v(srcb)[k]
-  let vr_b[n] = v(rowb)[k]
-  let vc_b[n] = v(colb)[k]
-  let vm_b[n] = v(xb.mid)[k]
-  let vd_b[n] = v(xb.drv1)[k]
+  let f = part[n]
+  alter vfrac dc = $&f
+  op
+  let got_vs_a[n] = v(srca)
+  let got_vr_a[n] = v(rowa)
+  let got_vc_a[n] = v(cola)
+  let got_vm_a[n] = v(xa.mid)
+  let got_vd_a[n] = v(xa.drv1)
+  let got_vs_b[n] = v(srcb)
+  let got_vr_b[n] = v(rowb)
+  let got_vc_b[n] = v(colb)
+  let got_vm_b[n] = v(xb.mid)
+  let got_vd_b[n] = v(xb.drv1)
   let n = n + 1
 end
 
-* the three levels in a plot of their own, so that wrdata writes three rows
+* the three levels in a plot of their own, under new names, so that wrdata writes three rows
 setplot new
 let level_index = vector(3)
 setscale level_index
-let vs_a = dc1.vs_a
-let vr_a = dc1.vr_a
-let vc_a = dc1.vc_a
-let vm_a = dc1.vm_a
-let vd_a = dc1.vd_a
-let vs_b = dc1.vs_b
-let vr_b = dc1.vr_b
-let vc_b = dc1.vc_b
-let vm_b = dc1.vm_b
-let vd_b = dc1.vd_b
+let vs_a = got_vs_a
+let vr_a = got_vr_a
+let vc_a = got_vc_a
+let vm_a = got_vm_a
+let vd_a = got_vd_a
+let vs_b = got_vs_b
+let vr_b = got_vr_b
+let vc_b = got_vc_b
+let vm_b = got_vm_b
+let vd_b = got_vd_b
 let ron_a = (vr_a - vc_a) / ((vs_a - vr_a) / 50)
 let ron_b = (vr_b - vc_b) / ((vs_b - vr_b) / 50)
 let pair = (ron_a - ron_b) / ((ron_a + ron_b) / 2) * 100

@@ -7,10 +7,9 @@
 * are read inside the cell by their extracted names.
 .include bench.spice
 
-* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
-* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
-* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
-.options gmin=1e-10
+* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
+* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
+.options reltol=1e-5
 
 .param step  = 1
 .param level = {vdd * step / 10}
@@ -39,6 +38,9 @@ while k < 9
   let s = k + 1
   alterparam step = $&s
   reset
+  foreach dev $wells_off
+    alter $dev off = 1
+  end
   op
   let ron[k] = (v(row) - v(col)) / ((v(src) - v(row)) / 50)
   let over[k] = v(xdut.drv1) - v(xdut.mid)

@@ -8,10 +8,9 @@
 * mismatch across alterparam and reset, so the three levels share one draw.
 .include bench.spice
 
-* gmin of 1e-10 S: with the default 1e-12 S the operating point of the extracted cell did not converge at some
-* areas of the kit's pw2dn well junctions (an mc sample at ss_hot ran 8 min without converging; with this gmin it
-* converged in 107 s, to the figures that the same sample gave with its well areas moved by 0.1 um2, to four digits)
-.options gmin=1e-10
+* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
+* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
+.options reltol=1e-5
 
 .param step  = 5
 .param level = {vdd * step / 10}
@@ -42,6 +41,9 @@ while k < 3
   let s = steps[k]
   alterparam step = $&s
   reset
+  foreach dev $wells_off
+    alter $dev off = 1
+  end
   op
   let offset[k] = (v(xdut.xdriver_c) - v(xdut.mid)) * 1000
   let shift[k] = (v(xdut.xdriver_a) - v(xdut.xdriver_c)) * 1000

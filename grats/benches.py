@@ -29,6 +29,12 @@ NAMES = {
 NODES = ("row", "col", "mid", "drv1", "drv2", "vss", "vdd", "en", "vhv", "ibias")
 INNER = ("xdut.{net}", "xdut.xdriver_{net}")     # where an inner net of the extracted switch cell is named
 INCLUDE = "bench.spice"
+# The kit's well junctions hang on 1 ohm ties to the cell's nets. Their series resistance comes out in picoohms
+# at the drawn areas; tied straight to the nets it broke current conservation at the operating point, and on
+# 0 V sources the search could not settle the sources' currents: an mc sample at ss_hot found no operating
+# point at 90% of vdd, where with the ties it took 24 s. 1 ohm is far below the well's own spreading
+# resistance, which extraction leaves out, and puts its pole with the junction's tens of fF in the THz.
+WELL_TIE_OHM = 1
 TIMEOUT = 900
 
 
@@ -157,8 +163,7 @@ def include_text(bench, run, cell, ports, wells, wells_ports, drive, inside=None
         f".include {run['netlist']}",
         "",
         "* kit junctions of the isolated well, which Magic extracts as fixed capacitors without a diode.",
-        "* They hang on 0 V sources: the kit's series resistance falls to picoohms at these areas, and",
-        "* tied straight to the cell's nets it broke current conservation at the operating point.",
+        f"* They hang on {WELL_TIE_OHM} ohm resistors (see WELL_TIE_OHM in {GENERATOR}).",
         f".include {wells}",
         "",
         f"* gate drive, from {drive['source']}",
@@ -168,7 +173,7 @@ def include_text(bench, run, cell, ports, wells, wells_ports, drive, inside=None
         "",
         f"Xdut   {' '.join(ports)} {cell}",
         f"Xwells {' '.join('w' + port for port in wells_ports)} {cell}_wells",
-        *(f"Vw{port} {port} w{port} 0" for port in wells_ports),
+        *(f"Rw{port} {port} w{port} {WELL_TIE_OHM}" for port in wells_ports),
         *inside_lines(cell, inside or {}),
         *([f".param ibias = {ibias:.9g}"] if ibias is not None else []),
         "",
@@ -176,12 +181,68 @@ def include_text(bench, run, cell, ports, wells, wells_ports, drive, inside=None
 
 
 def inside_lines(cell, inside):
-    """The junctions on inner nets, on 0 V sources to the nets' extracted names."""
+    """The junctions on inner nets, on the tie resistors to the nets' extracted names."""
     if not inside:
         return []
     nets = list(inside)
     return [f"Xwells_inside {' '.join('w_' + net for net in nets)} {cell}_wells_inside",
-            *(f"Vw_{net} {inside[net]} w_{net} 0" for net in nets)]
+            *(f"Rw_{net} {inside[net]} w_{net} {WELL_TIE_OHM}" for net in nets)]
+
+
+def well_devices(kit, wells, instances):
+    """ngspice's names of the kit's junction diodes under the bench's instances (name, subcircuit) of the wells."""
+    bodies, current = {}, None
+    for line in Path(wells).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = words[1]
+            bodies[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            if not nets:
+                raise BenchError(f"unreadable junction line in {wells}: {line.strip()}")
+            bodies[current].append((words[0], nets[-1]))
+    found = []
+    for instance, subckt in instances:
+        if subckt not in bodies:
+            raise BenchError(f"{wells} has no subcircuit {subckt}")
+        for name, model in bodies[subckt]:
+            device = kit.WELL_DEVICES.get(model)
+            if device is None:
+                raise BenchError(f"the kit names no junction device inside {model} ({name} of {subckt})")
+            found.append(f"{device[0]}.{instance}.{name}.{device}".lower())
+    return found
+
+
+def wells_off_text(devices):
+    """The list of junction diodes that the decks set OFF after every reset."""
+    return "\n".join([
+        "",
+        "* SPICE's OFF on the kit's well junctions, which each deck sets after every reset: the operating point",
+        "* search then starts them at zero bias instead of at the forward bias where SPICE starts a junction. From",
+        "* that forward bias it found no operating point of the extracted switch cell in the loop bench at ss_hot",
+        "* and 80% of vdd. OFF moves only the starting point of the search.",
+        ".control",
+        f"set wells_off = ( {' '.join(devices)} )",
+        ".endc",
+        "",
+    ])
+
+
+def well_instances(cell, copies, inside):
+    """The bench's instances of the wells, as (name, subcircuit): one pair per copy, or one for a lone cell."""
+    found = []
+    for copy in copies:
+        suffix = f"_{copy}" if copy else ""
+        found.append((f"Xwells{suffix}", f"{cell}_wells"))
+        if inside:
+            found.append((f"Xwells_inside{suffix}", f"{cell}_wells_inside"))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -288,12 +349,14 @@ def run_loop(root, folder, kit, kit_name, run, cell, ports, wells, wells_ports, 
     """The nine levels on three copies, then the fine sweep on copy a; one log of both."""
     netlist = Path(run["netlist"]).read_text()
     (folder / LOOP_OPEN).write_text(open_loop(netlist, cell, kit, load_sizes(kit_name, sizes)))
-    (folder / INCLUDE).write_text(loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias))
+    off = wells_off_text(well_devices(kit, wells, well_instances(cell, LOOP_COPIES, inside_ports)))
+    (folder / INCLUDE).write_text(loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias) + off)
     levels = ngspice.run((root / "benches" / "loop.sp").read_text(), folder, kit, TIMEOUT, name="loop.sp")
     (folder / "loop.log").write_text(levels)
     least = ngspice.printed(levels, ["level_gain_min_db"])["level_gain_min_db"]
 
     include = loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias, copies=("a",))
+    include += wells_off_text(well_devices(kit, wells, well_instances(cell, ("a",), inside_ports)))
     (folder / SWEEP_INCLUDE).write_text(include + f"\n.csparam level_gain_min = {least:.9g}\n"
                                         f".csparam vdd_v = {run['vdd']:.9g}\n")
     sweep = ngspice.run((root / "benches" / "loop_sweep.sp").read_text(), folder, kit, TIMEOUT,
@@ -305,7 +368,7 @@ def loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias,
     """Header, cells, the copies of the cell and the kit junctions of each."""
     lines = [f"* Generated by {GENERATOR} for the loop bench at {run['corner']}, do not edit", "",
              "* corner and cells", f".include {run['header']}", f".include {run['netlist']}", f".include {LOOP_OPEN}",
-             "", "* kit junctions of the isolated wells of each copy, on 0 V sources (see the ron bench)",
+             "", f"* kit junctions of the isolated wells of each copy, on {WELL_TIE_OHM} ohm ties",
              f".include {wells}", f".param ibias = {ibias:.9g}", ""]
     for copy in copies:
         local = {"row": f"row{copy}", "col": f"col{copy}", "ibias": f"ib{copy}"}
@@ -318,7 +381,7 @@ def loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias,
             lines.append(f"X{copy} {' '.join(nets + added)} {cell}{OPEN_SUFFIX}")
             inner = {"c": f"c{copy}", "mid": f"mid{copy}"}
         lines.append(f"Xwells_{copy} {' '.join(f'w{port}_{copy}' for port in wells_ports)} {cell}_wells")
-        lines += [f"Vw{port}_{copy} {local.get(port, port)} w{port}_{copy} 0" for port in wells_ports]
+        lines += [f"Rw{port}_{copy} {local.get(port, port)} w{port}_{copy} {WELL_TIE_OHM}" for port in wells_ports]
         lines.append(f"Xwells_inside_{copy} {' '.join(f'w_{net}_{copy}' for net in inside_ports)} {cell}_wells_inside")
         for net in inside_ports:
             if net in inner:
@@ -327,7 +390,7 @@ def loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias,
                 node = local.get(net, net)
             else:
                 raise BenchError(f"the junction of the inner net {net} has no node in the loop bench")
-            lines.append(f"Vw_{net}_{copy} {node} w_{net}_{copy} 0")
+            lines.append(f"Rw_{net}_{copy} {node} w_{net}_{copy} {WELL_TIE_OHM}")
         lines.append("")
     return "\n".join(lines)
 
@@ -576,16 +639,16 @@ PAIR_SUFFIXES = ("_10", "", "_90")
 
 
 def pair_include_text(run, cell, ports, wells, wells_ports, inside, ibias):
-    """Header, the cell twice, and the kit junctions of each copy on 0 V sources (see the ron bench)."""
+    """Header, the cell twice, and the kit junctions of each copy on their ties (see WELL_TIE_OHM)."""
     lines = [f"* Generated by {GENERATOR} for the mc bench at {run['corner']}, do not edit", "",
              "* corner and cells", f".include {run['header']}", f".include {run['netlist']}", "",
-             "* kit junctions of the isolated wells of each copy, on 0 V sources",
+             f"* kit junctions of the isolated wells of each copy, on {WELL_TIE_OHM} ohm ties",
              f".include {wells}", f".param ibias = {ibias:.9g}", ""]
     for copy in PAIR_COPIES:
         local = {"row": f"row{copy}", "col": f"col{copy}", "ibias": f"ib{copy}"}
         lines.append(f"X{copy} {' '.join(local.get(port, port) for port in ports)} {cell}")
         lines.append(f"Xwells_{copy} {' '.join(f'w{port}_{copy}' for port in wells_ports)} {cell}_wells")
-        lines += [f"Vw{port}_{copy} {local.get(port, port)} w{port}_{copy} 0" for port in wells_ports]
+        lines += [f"Rw{port}_{copy} {local.get(port, port)} w{port}_{copy} {WELL_TIE_OHM}" for port in wells_ports]
         if inside:
             lines.append(f"Xwells_inside_{copy} {' '.join(f'w_{net}_{copy}' for net in inside)} {cell}_wells_inside")
         for net, node in inside.items():
@@ -595,7 +658,7 @@ def pair_include_text(run, cell, ports, wells, wells_ports, inside, ibias):
                 node = f"x{copy}." + node[len("xdut."):]
             else:
                 raise BenchError(f"the junction of the inner net {net} has no node in the mc bench")
-            lines.append(f"Vw_{net}_{copy} {node} w_{net}_{copy} 0")
+            lines.append(f"Rw_{net}_{copy} {node} w_{net}_{copy} {WELL_TIE_OHM}")
         lines.append("")
     return "\n".join(lines)
 
@@ -659,16 +722,18 @@ def run(bench, kit_name, cell, environ, root, wells=None, sizes=None):
             ibias = float(load_sizes(kit_name, sizes or root / "sizes" / f"{kit_name}.json")["driver"]["ibias_a"])
 
         deck = "" if bench == "loop" else (root / "benches" / f"{bench}.sp").read_text()
+        copies = PAIR_COPIES if bench == "mc" else ("",)
+        off = wells_off_text(well_devices(kit, wells, well_instances(cell, copies, inside)))
         if bench == "loop":
             run_loop(root, folder, kit, kit_name, conditions_now, cell, ports, wells, wells_ports, list(inside),
                      ibias, sizes or root / "sizes" / f"{kit_name}.json")
         elif bench == "mc":
             (folder / INCLUDE).write_text(pair_include_text(conditions_now, cell, ports, wells, wells_ports, inside,
-                                                            ibias))
+                                                            ibias) + off)
             ngspice.run(deck, folder, kit, TIMEOUT, name=f"{bench}.sp")
         else:
             (folder / INCLUDE).write_text(include_text(bench, conditions_now, cell, ports, wells, wells_ports,
-                                                       parameters, inside, ibias))
+                                                       parameters, inside, ibias) + off)
             ngspice.run(deck, folder, kit, TIMEOUT, name=f"{bench}.sp")
     except (BenchError, kits.KitError, ngspice.SimulationError, OSError, KeyError, TypeError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)

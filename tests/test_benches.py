@@ -270,7 +270,9 @@ def test_ron_run_passes_with_the_sized_drive(ron_run, needs_ngspice):
     include = (folder / "bench.spice").read_text()
     assert "Xdut   vdd row col mid drv1 drv2 vss tswitch" in include
     assert "Xwells wmid wvdd wvss tswitch_wells" in include
-    assert all(f"Vw{port} {port} w{port} 0" in include for port in ("mid", "vdd", "vss"))
+    assert all(f"Rw{port} {port} w{port} 1" in include for port in ("mid", "vdd", "vss"))
+    assert ("set wells_off = ( d.xwells.xpw.dsky130_fd_pr__model__parasitic__diode_pw2dn "
+            "d.xwells.xdn.dsky130_fd_pr__model__parasitic__diode_ps2dn )") in include
     assert ".param vls = 1.07109" in include
     _, (source, row, col, mid, drive) = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
     assert drive - mid == pytest.approx(np.full(9, 1.05109), abs=1e-6)
@@ -576,11 +578,65 @@ def test_inner_net_named_no_way_or_two_ways_fails(text):
         benches.inner_node("c", text)
 
 
-def test_inner_junctions_hang_on_sense_sources():
+def test_inner_junctions_hang_on_ties():
     lines = benches.inside_lines("switch_cell", {"c": "xdut.xdriver_c", "mid": "xdut.mid", "vdd": "vdd"})
     assert lines == ["Xwells_inside w_c w_mid w_vdd switch_cell_wells_inside",
-                     "Vw_c xdut.xdriver_c w_c 0", "Vw_mid xdut.mid w_mid 0", "Vw_vdd vdd w_vdd 0"]
+                     "Rw_c xdut.xdriver_c w_c 1", "Rw_mid xdut.mid w_mid 1", "Rw_vdd vdd w_vdd 1"]
     assert benches.inside_lines("tswitch", {}) == []
+
+
+WELLS_TEXT = """* two junction subcircuits as grats build writes them
+.subckt cell_wells vdd vss
+Xdn1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=363.5 perim=94.9
+.ends cell_wells
+.subckt cell_wells_inside c mid vdd
+Xpw1 mid vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=270.0 perim=86.7
+Xpw2 c vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=381.4 perim=114.0
+.ends cell_wells_inside
+"""
+
+
+def test_junctions_off_named_per_copy(tmp_path):
+    wells = tmp_path / "cell_wells.spice"
+    wells.write_text(WELLS_TEXT)
+    found = benches.well_devices(kits.load("sky130A"), wells, benches.well_instances("cell", ("a", "b"), True))
+    assert found == [f"d.{instance}.{name}.dsky130_fd_pr__model__parasitic__diode_{model}"
+                     for copy in ("a", "b")
+                     for instance, name, model in ((f"xwells_{copy}", "xdn1", "ps2dn"),
+                                                   (f"xwells_inside_{copy}", "xpw1", "pw2dn"),
+                                                   (f"xwells_inside_{copy}", "xpw2", "pw2dn"))]
+    lone = benches.well_devices(kits.load("sky130A"), wells, benches.well_instances("cell", ("",), False))
+    assert lone == ["d.xwells.xdn1.dsky130_fd_pr__model__parasitic__diode_ps2dn"]
+    assert f"set wells_off = ( {' '.join(lone)} )" in benches.wells_off_text(lone).splitlines()
+
+
+def test_junctions_off_of_wells_without_junctions_is_an_empty_list(tmp_path):
+    wells = tmp_path / "tswitch_wells.spice"
+    wells.write_text(".subckt tswitch_wells vss\n.ends tswitch_wells\n")
+    assert benches.well_devices(kits.load("ihp-sg13g2"), wells, [("Xwells", "tswitch_wells")]) == []
+    assert "set wells_off = (  )" in benches.wells_off_text([]).splitlines()
+
+
+@pytest.mark.parametrize("text, instances, message", [
+    (WELLS_TEXT, [("Xwells", "other_wells")], "has no subcircuit other_wells"),
+    (WELLS_TEXT.replace("diode_ps2dn", "diode_nokit"), [("Xwells", "cell_wells")], "names no junction device"),
+    (WELLS_TEXT.replace("Xdn1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn", "Xdn1"),
+     [("Xwells", "cell_wells")], "unreadable junction line"),
+])
+def test_junctions_off_refuses_what_it_cannot_name(tmp_path, text, instances, message):
+    wells = tmp_path / "cell_wells.spice"
+    wells.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        benches.well_devices(kits.load("sky130A"), wells, instances)
+
+
+def test_junction_devices_are_the_kits_own():
+    text = Path(os.path.expandvars(DIODES)).read_text()
+    kit = kits.load("sky130A")
+    assert set(kit.WELL_DEVICES) == set(kit.WELL_JUNCTIONS.values())
+    for subckt, device in kit.WELL_DEVICES.items():
+        body = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends {subckt}$", text, re.M | re.S)
+        assert body and re.search(rf"^{device}\s", body[0], re.M)
 
 
 def write_wrdata(path, columns):

@@ -133,9 +133,9 @@ def test_pair_include_holds_two_cells_with_their_own_junctions():
     assert "Xa rowa cola en vdd vhv vss iba switch_cell" in lines
     assert "Xb rowb colb en vdd vhv vss ibb switch_cell" in lines
     for copy in ("a", "b"):
-        assert f"Vw_c_{copy} x{copy}.xdriver_c w_c_{copy} 0" in lines
-        assert f"Vw_mid_{copy} x{copy}.mid w_mid_{copy} 0" in lines
-        assert f"Vw_vdd_{copy} vdd w_vdd_{copy} 0" in lines
+        assert f"Rw_c_{copy} x{copy}.xdriver_c w_c_{copy} 1" in lines
+        assert f"Rw_mid_{copy} x{copy}.mid w_mid_{copy} 1" in lines
+        assert f"Rw_vdd_{copy} vdd w_vdd_{copy} 1" in lines
         assert f"Xwells_{copy} wvdd_{copy} wvss_{copy} switch_cell_wells" in lines
     assert ".param ibias = 1e-06" in lines
     assert not any("xdut" in line for line in lines)

@@ -71,6 +71,7 @@ PMOS = "sg13_lv_pmos"
 HV_NMOS = "sg13_hv_nmos"
 SWITCH_BODY_TIED = False      # bulk on vss until the SG13G2 isolated well is drawn
 WELL_JUNCTIONS = {}
+WELL_DEVICES = {}
 SPICE_UNIT = "u"
 FINGERS = "ng"
 SWITCH_LENGTH_MIN = 0.13

@@ -110,6 +110,10 @@ ROWS = {
 SWITCH_BODY_TIED = True
 WELL_JUNCTIONS = {"pwell": "sky130_fd_pr__model__parasitic__diode_pw2dn",
                   "dnwell": "sky130_fd_pr__model__parasitic__diode_ps2dn"}
+# the diode inside each junction subcircuit, as the kit's continuous models_diodes.spice names it: the benches set
+# SPICE's OFF on it by this name
+WELL_DEVICES = {"sky130_fd_pr__model__parasitic__diode_pw2dn": "Dsky130_fd_pr__model__parasitic__diode_pw2dn",
+                "sky130_fd_pr__model__parasitic__diode_ps2dn": "Dsky130_fd_pr__model__parasitic__diode_ps2dn"}
 SWITCH_LENGTH_MIN = 0.15
 MODEL_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
