@@ -7,9 +7,8 @@
 * cell at the same levels.
 .include bench.spice
 
-* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
-* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
-.options reltol=1e-5
+* reltol stays at the default here: the currents need no finer operating point, and with reltol 1e-5 and
+* the gmin below the OFF cell settled at 9.1 nA from vhv against 8.9 pA at the default
 
 * gmin down from 1 pS, because across each of the extracted devices' junctions
 * it would pass about 90% of the OFF cell's current at tt

@@ -78,12 +78,13 @@ def ron_at(kit, folder, out, drive, name):
     try:
         ports = benches.subckt_ports(netlist, "tswitch")
         wells_ports = benches.subckt_ports(wells, "tswitch_wells")
+        off = benches.wells_off_text(benches.well_devices(kit, wells, benches.well_instances("tswitch", ("",), {})))
     except benches.BenchError as error:
         raise PairError(str(error)) from None
     run = {"corner": "tt", "header": str(header.resolve()), "netlist": str(netlist.resolve())}
     parameters = {"v_ls": drive, "offset": 0.0, "vsd": 0.0, "source": f"a step of the drive to {drive:.6f} V"}
     (out / benches.INCLUDE).write_text(benches.include_text("ron", run, "tswitch", ports, wells, wells_ports,
-                                                            parameters))
+                                                            parameters) + off)
     ngspice.run((ROOT / "benches" / "ron.sp").read_text(), out, kit, TIMEOUT, name="ron.sp")
     try:
         _, (source, row, col, _, _) = figures.read_wrdata(out / "ron_points.txt", 5, rows=9)

@@ -78,7 +78,7 @@ def test_sg13g2_drive_is_the_former_fixed_offset():
 
 def test_drive_from_sizes_file():
     drive = benches.bench_drive("sky130A", TT, SIZES)
-    assert (drive["v_ls"], drive["offset"], drive["vsd"]) == (1.07109, 0.02, 0.2)
+    assert (drive["v_ls"], drive["offset"], drive["vsd"]) == (1.10339, 0.02, 0.17)
 
 
 def test_drive_from_kit_table_without_sizes(tmp_path):
@@ -98,7 +98,7 @@ def test_kit_with_neither_fails(tmp_path):
 ], ids=["figures", "v_ls", "point"])
 def test_corner_just_missing_from_sizes_fails(tmp_path, change):
     ss_hot = {"corner": "ss_hot", "process": "ss", "vdd": 1.62, "vhv": 3.0, "temp": 125.0}
-    assert benches.bench_drive("sky130A", ss_hot, SIZES)["v_ls"] == 0.924614
+    assert benches.bench_drive("sky130A", ss_hot, SIZES)["v_ls"] == 0.968023
     with pytest.raises(BenchError, match="no V_LS for corner ss_hot"):
         benches.bench_drive("sky130A", ss_hot, sizes_copy(tmp_path, change))
 
@@ -273,9 +273,9 @@ def test_ron_run_passes_with_the_sized_drive(ron_run, needs_ngspice):
     assert all(f"Rw{port} {port} w{port} 1" in include for port in ("mid", "vdd", "vss"))
     assert ("set wells_off = ( d.xwells.xpw.dsky130_fd_pr__model__parasitic__diode_pw2dn "
             "d.xwells.xdn.dsky130_fd_pr__model__parasitic__diode_ps2dn )") in include
-    assert ".param vls = 1.07109" in include
+    assert ".param vls = 1.10339" in include
     _, (source, row, col, mid, drive) = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
-    assert drive - mid == pytest.approx(np.full(9, 1.05109), abs=1e-6)
+    assert drive - mid == pytest.approx(np.full(9, 1.08339), abs=1e-6)
 
     # the column end is lowest while the row source drives the path
     deck = ngspice.printed((folder / "ngspice.log").read_text(), benches.NAMES["ron"])
@@ -335,7 +335,7 @@ def test_ac_run_adds_the_well_junctions(built_sky130, tmp_path, needs_ngspice):
     assert frequency == pytest.approx(50e9)
     assert loaded < 0.9 * bare
     assert wells["stress_v"] == pytest.approx(plain["stress_v"], abs=1e-3)
-    assert wells["stress_v"] == pytest.approx(1.04984, abs=2e-3)
+    assert wells["stress_v"] == pytest.approx(1.08339, abs=2e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -398,10 +398,19 @@ def test_run_outside_signoff_fails(plain_env, key, capsys):
 
 
 def test_ngspice_error_fails_the_run(plain_env, tmp_path, needs_ngspice, capsys):
+    # the kit's junction with one node too few, which only ngspice notices
+    path = tmp_path / "wells.spice"
+    path.write_text(".subckt tswitch_wells mid vdd\n"
+                    "Xpw mid sky130_fd_pr__model__parasitic__diode_pw2dn area=1 perim=1\n.ends tswitch_wells\n")
+    assert benches.run("ron", "sky130A", "tswitch", plain_env, ROOT, wells=path, sizes=SIZES) == 1
+    assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_unknown_junction_fails_the_run_before_ngspice(plain_env, tmp_path, capsys):
     path = tmp_path / "wells.spice"
     path.write_text(".subckt tswitch_wells mid vdd\nXpw mid vdd no_such_diode area=1 perim=1\n.ends tswitch_wells\n")
     assert benches.run("ron", "sky130A", "tswitch", plain_env, ROOT, wells=path, sizes=SIZES) == 1
-    assert "ngspice failed" in capsys.readouterr().err
+    assert "the kit names no junction device inside no_such_diode" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector v(mid)", "  error: unknown subckt", "could not find x",
@@ -520,12 +529,11 @@ def test_junction_of_a_small_well(sky130, tmp_path, needs_ngspice):
 def test_well_junctions_against_hand_calculation(sky130, tmp_path, needs_ngspice):
     found = ngspice.printed(ngspice.run(junction_deck(sky130, WELLS, 0.9, 1.8), tmp_path, sky130),
                             ["c_mid", "c_vss", "g_mid"])
-    well = json.loads(SIZES.read_text())["well"]
     pw2dn = model_parameters("sky130_fd_pr__model__parasitic__diode_pw2dn")
     ps2dn = model_parameters("sky130_fd_pr__model__parasitic__diode_ps2dn")
 
-    # mid 0.9 V below the deep n-well, the substrate 1.8 V below it
-    hand_mid = hand_capacitance(pw2dn, well["area_um2"], well["perimeter_um"], 0.9)
+    # mid 0.9 V below the deep n-well, the substrate 1.8 V below it, at the areas of the case's two junctions
+    hand_mid = hand_capacitance(pw2dn, 287.64, 98.2, 0.9)
     hand_vss = hand_capacitance(ps2dn, 435.3, 109.4, 1.8)
     assert found["c_mid"] * 1e15 == pytest.approx(hand_mid * 1e15, rel=0.02)
     assert found["c_vss"] * 1e15 == pytest.approx(hand_vss * 1e15, rel=0.02)

@@ -3,6 +3,8 @@
 # Well junction view and footprint of the drawn cells
 # ============================================================================
 
+import re
+
 import klayout.db as db
 import pytest
 
@@ -73,10 +75,13 @@ def test_built_well_against_its_gds(sky130, built_sky130):
     pwell = deep - region("nwell")
     text = (built_sky130 / "spice" / "tswitch_wells.spice").read_text()
     um2, um = layout.dbu ** 2, layout.dbu
-    assert f"Xpw mid vdd sky130_fd_pr__model__parasitic__diode_pw2dn area={pwell.area() * um2:.4f} " \
-           f"perim={pwell.perimeter() * um:.4f}" in text
-    assert f"Xdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area={deep.area() * um2:.4f} " \
-           f"perim={deep.perimeter() * um:.4f}" in text
+    # the file gives four decimals, so a value on a rounding edge may differ in the last one
+    for name, nets, model, shape in (("Xpw", "mid vdd", "pw2dn", pwell), ("Xdn", "vss vdd", "ps2dn", deep)):
+        found = re.search(rf"^{name} {nets} sky130_fd_pr__model__parasitic__diode_{model} "
+                          r"area=(\S+) perim=(\S+)$", text, re.M)
+        assert found, name
+        assert float(found[1]) == pytest.approx(shape.area() * um2, abs=2e-4)
+        assert float(found[2]) == pytest.approx(shape.perimeter() * um, abs=2e-4)
     assert deep.count() == 1 and pwell.count() == 1
 
 
