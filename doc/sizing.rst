@@ -485,3 +485,104 @@ The first run was made before the script took ``--points`` and recorded the
 f_u column, and its two checks take that column from their points when the
 record is read. bias_mirrors_pairs was checked in an earlier run whose record
 was lost, so only its linearised sigmas are given here.
+
+
+9. Matched drive study
+======================
+
+This section records the sizing of the matched drive (plan, section 2.6) as
+far as it went. Its design is on the branch ``issue18-matched-drive``
+(commit 8ea0e17) and not on main, because its sign-off run did not finish
+within CI's time (section 9.4). The committed sizes and cells are those of
+sections 1 to 8.
+
+9.1 Follower
+------------
+
+The linearised run (each driver device drawn one kit sigma alone on the
+schematic switch cell at tt, ``benches/spread_run.py linear``) puts 1.18,
+1.02, 0.99, 0.97 and 0.94 mV of offset on the PMOS pair, the NMOS pair, the
+PMOS mirror of the folded branch, its diodes and the NMOS mirror, 3.24 mV in
+all at 50% of vdd. In strong inversion a mirror device's share referred to
+the input goes as its Pelgrom coefficient over L, whatever its width, so the
+mirrors were made long and the pairs large in gate area. The three recorded
+attempts are files of ``studies/follower_attempts/``, each run by
+``.venv/bin/python studies/follower_attempts.py ATTEMPT OUT --base
+build/base_sizes.json --jobs 3`` on the committed sizes of ed7667c (written
+to ``build/base_sizes.json``), which prints the linearised offset at tt and
+the H table with the loop bench at all seven points.
+
+==========  ===================================  ===================  =======================
+Attempt     Change against ed7667c               Offset at 10/50/90%  Loop
+                                                 (mV, linearised)
+==========  ===================================  ===================  =======================
+1           pairs 80/4 and 40/4 um, PMOS         1.10 / 0.94 / 0.89   phase margin 25.5 to
+            mirrors 4/8 um, NMOS mirror 8/12 um                       44.4 deg; H2 missed at
+                                                                      ff_hot; the two
+                                                                      openings disagree at
+                                                                      every point
+2           pairs 160/4 and 60/4 um, PMOS        0.87 / 0.81 / 0.79   phase margin 58.3 to
+            mirrors 6/8 um, NMOS mirror 16/10                         72.9 deg; the openings
+            um, output stage 20 uA, Miller                            disagree by 5 to 10 deg
+            capacitors 60/10 um                                       at six points
+3           pairs 160/4 and 60/4 um, PMOS        0.87 / 0.74 / 0.71   phase margin 56.2 to
+            mirrors 8/12 um, NMOS mirror 16/10                        61.9 deg, no
+            um, output stage 12 uA, Miller                            disagreement, H1 to H6
+            capacitors 240/10 um, Mzero 8/2 um                        held; f_u 1.26 to
+                                                                      1.71 MHz
+==========  ===================================  ===================  =======================
+
+The openings of attempt 2 disagree because the voltage injection at the
+follower's inverting input holds only while the output impedance at c is
+well below the input impedance there. A Middlebrook reading of the two
+injections of attempt 2 at ss_hot (output over input impedance, from the
+voltage and Tian loop gains) gave 4% at 10% of vdd and 13% at 60%. Mzero of
+1/2 um put the compensation's zero near the crossover, so the Miller path
+stopped holding c low there. Attempt 3 sets that zero well above the
+crossover with Mzero 8/2 um and four times the Miller capacitance; the cost
+is a slower follower, whose largest crossover falls from 13.1 to 1.7 MHz.
+
+9.2 Stack
+---------
+
+With a V_LS sigma of 1.81 mV at ss_hot and a sensitivity near 3.6% per 10 mV
+there, the pair rows cannot be met at ss_hot by the follower alone. On the
+branch, grats size ranks the stacks by the path sigma of Ron (sensitivity at
+50% of vdd times the drive sigma) at the sign-off corner where it is
+largest, with I_LS up to what 80% of the driver_current row leaves. It takes
+2 x 210/0.15 um at 12 uA: V_LS 0.968 V at ss_hot against 0.925 V, S 3.93%
+against 4.81% per 10 mV (equations), stack sigma 1.19 against 1.69 mV, for
+40 uA of static current by design.
+
+9.3 Extracted pair
+------------------
+
+``signoff run signoff/sky130.toml`` on that design (the tree of 8ea0e17 with
+the mc bench's three operating points; fingers of 15 to 24 um in the wide
+devices) gave:
+
+* follower offset sigma 0.715 mV at tt (30 samples) against 0.99 mV, and V_LS
+  sigma 1.763 mV;
+* pair statistic (3 sigma plus the absolute mean) at tt 1.66 / 1.66 / 1.67%
+  over 40 samples, under 2.76%;
+* at ss_hot 15 of 20 samples converged and gave 2.69 / 2.59 / 2.53%; the
+  other five timed out at 900 s. Four of them converged when rerun with the
+  dc sweep of the branch's mc deck, and the 19 samples give 3.25 / 3.19 /
+  3.29%, over 2.76%. The fifth converged only with its well areas moved by
+  0.1 um2 (0.65 / 0.41 / 0.35%, not counted);
+* Ron 40.8 ohm, flatness 1.46%, isolation 72.6 dB, isolation_mid 42.6 dB,
+  bandwidth 12.7 GHz, driver current 43.3 uA at most, H4 1.135 V;
+* the loop bench at ss_hot found no operating point at 80 and 90% of vdd.
+
+9.4 Why the branch is not on main
+---------------------------------
+
+The extracted cell's operating point fails to converge at ss_hot in some
+runs. In one stuck mc sample, moving the areas of the two pw2dn junctions by
+0.1 um2 (0.04%) let it converge in 2.5 min, where it had run for over 8 min.
+This is the conditioning error of the kit's pw2dn series resistance over
+the area that *SKY130 driver*, section 12, describes. Each stuck run costs
+its 900 s time-out, and with the wider devices each sample takes about
+three times as long, so the sign-off run of sky130 alone went past an hour.
+The next step is a form of the benches that converges at every area, then
+the same design again.
