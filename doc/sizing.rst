@@ -582,7 +582,17 @@ runs. In one stuck mc sample, moving the areas of the two pw2dn junctions by
 0.1 um2 (0.04%) let it converge in 2.5 min, where it had run for over 8 min.
 This is the conditioning error of the kit's pw2dn series resistance over
 the area that *SKY130 driver*, section 12, describes. Each stuck run costs
-its 900 s time-out, and with the wider devices each sample takes about
-three times as long, so the sign-off run of sky130 alone went past an hour.
-The next step is a form of the benches that converges at every area, then
-the same design again.
+its 900 s time-out, and a sample of the wider driver takes about three
+times as long as before (33 s for an mc sample of the earlier cell in the CI
+run of ed7667c, 90 to 150 s now with eight runs at once). The run above spent 1587 s in its spec check alone
+and had run 2007 s, with the faults still running, when it was stopped,
+against about 1130 s for the whole of CI on main.
+
+The same stuck sample, with its areas as drawn and ``.options gmin=1e-10``
+in the mc deck, converged in 107 s to the figures of the moved areas
+(0.6457 / 0.4130 / 0.3526% against 0.6457 / 0.4130 / 0.3525%).
+``.options abstol=1e-9`` and ``.options rshunt=1e12`` had not converged after
+more than 3 min and were stopped. The branch's commit 420c80d puts that gmin
+into every deck of the extracted cell; its sign-off run had not been made
+when this section was written. The next step is that run, then the design
+onto main.
