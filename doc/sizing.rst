@@ -492,8 +492,9 @@ was lost, so only its linearised sigmas are given here.
 
 This section records the sizing of the matched drive (plan, section 2.6) as
 far as it went. Its design is on the branch ``issue18-matched-drive``
-(commit 8ea0e17) and not on main, because its sign-off run did not finish
-within CI's time (section 9.4). The committed sizes and cells are those of
+(commits 8ea0e17 and 420c80d) and not on main, because the extracted cell
+finds no operating point at ss_hot at the top of the range and its sign-off
+run did not finish within CI's time (section 9.4). The committed sizes and cells are those of
 sections 1 to 8.
 
 9.1 Follower
@@ -547,7 +548,7 @@ is a slower follower, whose largest crossover falls from 13.1 to 1.7 MHz.
 
 With a V_LS sigma of 1.81 mV at ss_hot and a sensitivity near 3.6% per 10 mV
 there, the pair rows cannot be met at ss_hot by the follower alone. On the
-branch, grats size ranks the stacks by the path sigma of Ron (sensitivity at
+branch, grats size (run with ``--jobs 4`` on the tree of 8ea0e17) ranks the stacks by the path sigma of Ron (sensitivity at
 50% of vdd times the drive sigma) at the sign-off corner where it is
 largest, with I_LS up to what 80% of the driver_current row leaves. It takes
 2 x 210/0.15 um at 12 uA: V_LS 0.968 V at ss_hot against 0.925 V, S 3.93%
@@ -557,9 +558,9 @@ against 4.81% per 10 mV (equations), stack sigma 1.19 against 1.69 mV, for
 9.3 Extracted pair
 ------------------
 
-``signoff run signoff/sky130.toml`` on that design (the tree of 8ea0e17 with
-the mc bench's three operating points; fingers of 15 to 24 um in the wide
-devices) gave:
+``signoff run signoff/sky130.toml`` on that design, with the wide devices in
+fingers of 15 to 24 um and the mc deck still taking one operating point per
+level (the dc sweep of 8ea0e17 came later), gave:
 
 * follower offset sigma 0.715 mV at tt (30 samples) against 0.99 mV, and V_LS
   sigma 1.763 mV;
@@ -579,20 +580,23 @@ devices) gave:
 
 The extracted cell's operating point fails to converge at ss_hot in some
 runs. In one stuck mc sample, moving the areas of the two pw2dn junctions by
-0.1 um2 (0.04%) let it converge in 2.5 min, where it had run for over 8 min.
-This is the conditioning error of the kit's pw2dn series resistance over
-the area that *SKY130 driver*, section 12, describes. Each stuck run costs
-its 900 s time-out, and a sample of the wider driver takes about three
-times as long as before (33 s for an mc sample of the earlier cell in the CI
-run of ed7667c, 90 to 150 s now with eight runs at once). The run above spent 1587 s in its spec check alone
-and had run 2007 s, with the faults still running, when it was stopped,
-against about 1130 s for the whole of CI on main.
+0.1 um2 (0.04%) let it converge in 2.5 min, where it had run for over 8 min,
+which points at the conditioning error of the kit's pw2dn series resistance
+over the area (*SKY130 driver*, section 12). The same sample, with its areas
+as drawn and ``.options gmin=1e-10`` in the mc deck, converged in 107 s to
+the figures of the moved areas (0.6457 / 0.4130 / 0.3526% against 0.6457 /
+0.4130 / 0.3525%). ``.options abstol=1e-9`` and ``.options rshunt=1e12`` had
+not converged after more than 3 min and were stopped.
 
-The same stuck sample, with its areas as drawn and ``.options gmin=1e-10``
-in the mc deck, converged in 107 s to the figures of the moved areas
-(0.6457 / 0.4130 / 0.3526% against 0.6457 / 0.4130 / 0.3525%).
-``.options abstol=1e-9`` and ``.options rshunt=1e12`` had not converged after
-more than 3 min and were stopped. The branch's commit 420c80d puts that gmin
-into every deck of the extracted cell; its sign-off run had not been made
-when this section was written. The next step is that run, then the design
-onto main.
+Commit 420c80d puts that gmin into every deck of the extracted cell. Its
+sign-off run, stopped in the mc bench, gave 1.660 / 1.659 / 1.671% at tt
+(40 samples), but at ss_hot five of the first ten samples still ended their
+dc sweep at 70% of vdd, so gmin does not cure the top of the range and the
+cause there is not found. The loop bench had failed at the same levels.
+
+Each stuck run costs its 900 s time-out, and a sample of the wider driver
+takes about three times as long as before (33 s for an mc sample of the
+earlier cell in the CI run of ed7667c, 90 to 150 s now with eight runs at
+once). The run of section 9.3 spent 1587 s in its spec check alone and had
+run 2007 s, with the faults still running, when it was stopped, against
+about 1130 s for the whole of CI on main.
