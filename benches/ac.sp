@@ -6,10 +6,6 @@
 * and vsd.
 .include bench.spice
 
-* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
-* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
-.options reltol=1e-5
-
 .param on     = 1
 .param drive1 = 1
 .param drive2 = 0
@@ -46,8 +42,8 @@ while p < 3
     alterparam drive2 = 1
   end
   reset
-  foreach dev $wells_off
-    alter $dev off = 1
+  foreach mod $wells_rs
+    altermod $mod rs = $wells_rs_value
   end
   ac dec 20 1e6 50e9
   if p = 1
@@ -94,8 +90,8 @@ while p < 3
     alterparam drive2 = 1
   end
   reset
-  foreach dev $wells_off
-    alter $dev off = 1
+  foreach mod $wells_rs
+    altermod $mod rs = $wells_rs_value
   end
   ac dec 20 1e6 50e9
   if p = 1
@@ -126,8 +122,8 @@ print isolation_db isolation_mid_db bw_mhz bw_lower_bound
 * operating point of the ON cell
 alterparam on = 1
 reset
-foreach dev $wells_off
-  alter $dev off = 1
+foreach mod $wells_rs
+  altermod $mod rs = $wells_rs_value
 end
 op
 wrdata ac_op.txt v(row) v(col) v(mid) v(drv1)

@@ -7,9 +7,6 @@
 * cell at the same levels.
 .include bench.spice
 
-* reltol stays at the default here: the currents need no finer operating point, and with reltol 1e-5 and
-* the gmin below the OFF cell settled at 9.1 nA from vhv against 8.9 pA at the default
-
 * gmin down from 1 pS, because across each of the extracted devices' junctions
 * it would pass about 90% of the OFF cell's current at tt
 .option gmin=1e-15
@@ -42,16 +39,16 @@ while k < 9
   alterparam step = $&s
   alterparam on = 1
   reset
-  foreach dev $wells_off
-    alter $dev off = 1
+  foreach mod $wells_rs
+    altermod $mod rs = $wells_rs_value
   end
   op
   let supply_on[k] = -i(vvhv) + i(vib)
   wrdata drive_on.txt -i(vvhv) i(vib)
   alterparam on = 0
   reset
-  foreach dev $wells_off
-    alter $dev off = 1
+  foreach mod $wells_rs
+    altermod $mod rs = $wells_rs_value
   end
   op
   let supply_off[k] = -i(vvhv)

@@ -15,8 +15,7 @@
 * the loop gain runs in loop_sweep.sp on copy a alone.
 .include bench.spice
 
-* KLU at the default reltol: the loop's figures need no finer operating point. At ss_hot KLU with reltol
-* 1e-5 failed at 80% of vdd, and the default solver took about three times as long for each level
+* KLU takes a third of the time of the default solver on the three copies
 .options klu
 
 .param step   = 1
@@ -67,8 +66,8 @@ while k < 9
   let s = k + 1
   alterparam step = $&s
   reset
-  foreach dev $wells_off
-    alter $dev off = 1
+  foreach mod $wells_rs
+    altermod $mod rs = $wells_rs_value
   end
   ac dec 20 1 1e9
   wrdata loop_ac.txt v(ca) v(fba) i(vinja) v(fbb) i(vinjb) v(xc.xdriver_c) v(xc.mid)

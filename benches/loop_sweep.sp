@@ -8,8 +8,7 @@
 * where either tail carries between 5% and 95% of its largest current.
 .include sweep.spice
 
-* KLU at the default reltol: the loop's figures need no finer operating point. At ss_hot KLU with reltol
-* 1e-5 failed at 80% of vdd, and the default solver took about three times as long for each level
+* KLU takes a third of the time of the default solver
 .options klu
 
 Vvdd   vdd  0    {vdd}
@@ -37,8 +36,8 @@ let found[1] = 0
 let low = 0.1 * vdd_v
 let high = 0.9 * vdd_v
 let pitch = 0.8 * vdd_v / 32
-foreach dev $wells_off
-  alter $dev off = 1
+foreach mod $wells_rs
+  altermod $mod rs = $wells_rs_value
 end
 dc vsrca $&low $&high $&pitch
 wrdata sweep_op.txt v(mida) i(vtpa) i(vtna)

@@ -9,10 +9,6 @@
 * sample's mismatch.
 .include bench.spice
 
-* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
-* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
-.options reltol=1e-5
-
 * the level as a part of vdd, set before each operating point below
 Vfrac   frac  0     0.5
 
@@ -48,9 +44,9 @@ let got_vc_b = vector(3)
 let got_vm_b = vector(3)
 let got_vd_b = vector(3)
 
-* the well junctions start each operating point search from zero bias (bench.spice)
-foreach dev $wells_off
-  alter $dev off = 1
+* the series resistance of the kit's well junctions, as bench.spice sets it
+foreach mod $wells_rs
+  altermod $mod rs = $wells_rs_value
 end
 
 * 10%, 50% and 90% of vdd

@@ -6,10 +6,6 @@
 * and vsd.
 .include bench.spice
 
-* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
-* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
-.options reltol=1e-5
-
 .param step  = 1
 .param level = {vdd * step / 10}
 
@@ -39,8 +35,8 @@ while k < 9
   let s = k + 1
   alterparam step = $&s
   reset
-  foreach dev $wells_off
-    alter $dev off = 1
+  foreach mod $wells_rs
+    altermod $mod rs = $wells_rs_value
   end
   op
   let ron[k] = (v(row) - v(col)) / ((v(src) - v(row)) / 50)

@@ -8,10 +8,6 @@
 * mismatch across alterparam and reset, so the three levels share one draw.
 .include bench.spice
 
-* reltol 1e-5: with the well ties at the default 1e-3, the search stopped with the drive of an mc sample
-* at ss_hot 0.1 mV from where it settles, which moved its pair figure at 90% of vdd by 0.05%
-.options reltol=1e-5
-
 .param step  = 5
 .param level = {vdd * step / 10}
 
@@ -41,8 +37,8 @@ while k < 3
   let s = steps[k]
   alterparam step = $&s
   reset
-  foreach dev $wells_off
-    alter $dev off = 1
+  foreach mod $wells_rs
+    altermod $mod rs = $wells_rs_value
   end
   op
   let offset[k] = (v(xdut.xdriver_c) - v(xdut.mid)) * 1000

@@ -270,9 +270,10 @@ def test_ron_run_passes_with_the_sized_drive(ron_run, needs_ngspice):
     include = (folder / "bench.spice").read_text()
     assert "Xdut   vdd row col mid drv1 drv2 vss tswitch" in include
     assert "Xwells wmid wvdd wvss tswitch_wells" in include
-    assert all(f"Rw{port} {port} w{port} 1" in include for port in ("mid", "vdd", "vss"))
-    assert ("set wells_off = ( d.xwells.xpw.dsky130_fd_pr__model__parasitic__diode_pw2dn "
-            "d.xwells.xdn.dsky130_fd_pr__model__parasitic__diode_ps2dn )") in include
+    assert all(f"Vw{port} {port} w{port} 0" in include for port in ("mid", "vdd", "vss"))
+    assert ("set wells_rs = ( xwells.xpw:diodeint xwells.xdn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode )"
+            in include.splitlines())
+    assert "set wells_rs_value = 1" in include.splitlines()
     assert ".param vls = 1.10339" in include
     _, (source, row, col, mid, drive) = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
     assert drive - mid == pytest.approx(np.full(9, 1.08339), abs=1e-6)
@@ -410,7 +411,7 @@ def test_unknown_junction_fails_the_run_before_ngspice(plain_env, tmp_path, caps
     path = tmp_path / "wells.spice"
     path.write_text(".subckt tswitch_wells mid vdd\nXpw mid vdd no_such_diode area=1 perim=1\n.ends tswitch_wells\n")
     assert benches.run("ron", "sky130A", "tswitch", plain_env, ROOT, wells=path, sizes=SIZES) == 1
-    assert "the kit names no junction device inside no_such_diode" in capsys.readouterr().err
+    assert "the kit names no model inside no_such_diode" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector v(mid)", "  error: unknown subckt", "could not find x",
@@ -586,10 +587,10 @@ def test_inner_net_named_no_way_or_two_ways_fails(text):
         benches.inner_node("c", text)
 
 
-def test_inner_junctions_hang_on_ties():
+def test_inner_junctions_hang_on_sense_sources():
     lines = benches.inside_lines("switch_cell", {"c": "xdut.xdriver_c", "mid": "xdut.mid", "vdd": "vdd"})
     assert lines == ["Xwells_inside w_c w_mid w_vdd switch_cell_wells_inside",
-                     "Rw_c xdut.xdriver_c w_c 1", "Rw_mid xdut.mid w_mid 1", "Rw_vdd vdd w_vdd 1"]
+                     "Vw_c xdut.xdriver_c w_c 0", "Vw_mid xdut.mid w_mid 0", "Vw_vdd vdd w_vdd 0"]
     assert benches.inside_lines("tswitch", {}) == []
 
 
@@ -604,47 +605,59 @@ Xpw2 c vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=381.4 perim=114.0
 """
 
 
-def test_junctions_off_named_per_copy(tmp_path):
+def test_junction_models_named_per_copy(tmp_path):
     wells = tmp_path / "cell_wells.spice"
     wells.write_text(WELLS_TEXT)
-    found = benches.well_devices(kits.load("sky130A"), wells, benches.well_instances("cell", ("a", "b"), True))
-    assert found == [f"d.{instance}.{name}.dsky130_fd_pr__model__parasitic__diode_{model}"
+    kit = kits.load("sky130A")
+    found = benches.well_models(kit, wells, benches.well_instances("cell", ("a", "b"), True))
+    assert found == [f"{instance}.{name}:{model}"
                      for copy in ("a", "b")
-                     for instance, name, model in ((f"xwells_{copy}", "xdn1", "ps2dn"),
-                                                   (f"xwells_inside_{copy}", "xpw1", "pw2dn"),
-                                                   (f"xwells_inside_{copy}", "xpw2", "pw2dn"))]
-    lone = benches.well_devices(kits.load("sky130A"), wells, benches.well_instances("cell", ("",), False))
-    assert lone == ["d.xwells.xdn1.dsky130_fd_pr__model__parasitic__diode_ps2dn"]
-    assert f"set wells_off = ( {' '.join(lone)} )" in benches.wells_off_text(lone).splitlines()
+                     for instance, name, model in ((f"xwells_{copy}", "xdn1",
+                                                    "sky130_fd_pr__model__parasitic__diode_ps2dn_diode"),
+                                                   (f"xwells_inside_{copy}", "xpw1", "diodeint"),
+                                                   (f"xwells_inside_{copy}", "xpw2", "diodeint"))]
+    lone = benches.well_models(kit, wells, benches.well_instances("cell", ("",), False))
+    assert lone == ["xwells.xdn1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode"]
+    lines = benches.wells_rs_text(kit, lone).splitlines()
+    assert f"set wells_rs = ( {lone[0]} )" in lines and "set wells_rs_value = 1" in lines
 
 
-def test_junctions_off_of_wells_without_junctions_is_an_empty_list(tmp_path):
+def test_wells_without_junctions_give_an_empty_list(tmp_path):
     wells = tmp_path / "tswitch_wells.spice"
     wells.write_text(".subckt tswitch_wells vss\n.ends tswitch_wells\n")
-    assert benches.well_devices(kits.load("ihp-sg13g2"), wells, [("Xwells", "tswitch_wells")]) == []
-    assert "set wells_off = (  )" in benches.wells_off_text([]).splitlines()
+    kit = kits.load("ihp-sg13g2")
+    assert benches.well_models(kit, wells, [("Xwells", "tswitch_wells")]) == []
+    assert "set wells_rs = (  )" in benches.wells_rs_text(kit, []).splitlines()
 
 
 @pytest.mark.parametrize("text, instances, message", [
     (WELLS_TEXT, [("Xwells", "other_wells")], "has no subcircuit other_wells"),
-    (WELLS_TEXT.replace("diode_ps2dn", "diode_nokit"), [("Xwells", "cell_wells")], "names no junction device"),
+    (WELLS_TEXT.replace("diode_ps2dn", "diode_nokit"), [("Xwells", "cell_wells")], "names no model"),
     (WELLS_TEXT.replace("Xdn1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn", "Xdn1"),
      [("Xwells", "cell_wells")], "unreadable junction line"),
 ])
-def test_junctions_off_refuses_what_it_cannot_name(tmp_path, text, instances, message):
+def test_junction_models_refuse_what_they_cannot_name(tmp_path, text, instances, message):
     wells = tmp_path / "cell_wells.spice"
     wells.write_text(text)
     with pytest.raises(BenchError, match=message):
-        benches.well_devices(kits.load("sky130A"), wells, instances)
+        benches.well_models(kits.load("sky130A"), wells, instances)
 
 
-def test_junction_devices_are_the_kits_own():
+def test_junctions_without_a_series_resistance_fail():
+    kit = kits.load("ihp-sg13g2")
+    with pytest.raises(BenchError, match="no series resistance"):
+        benches.wells_rs_text(kit, ["xwells.xpw:somemodel"])
+
+
+def test_junction_models_are_the_kits_own():
     text = Path(os.path.expandvars(DIODES)).read_text()
     kit = kits.load("sky130A")
-    assert set(kit.WELL_DEVICES) == set(kit.WELL_JUNCTIONS.values())
-    for subckt, device in kit.WELL_DEVICES.items():
+    assert set(kit.WELL_MODELS) == set(kit.WELL_JUNCTIONS.values())
+    for subckt, model in kit.WELL_MODELS.items():
         body = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends {subckt}$", text, re.M | re.S)
-        assert body and re.search(rf"^{device}\s", body[0], re.M)
+        assert body and re.search(rf"^\.model {model} d\s", body[0], re.M)
+        # the kit's series resistance, far below the benches' value
+        assert re.search(r"^\+ rs = \{900\*1e-12\}", body[0], re.M)
 
 
 def write_wrdata(path, columns):

@@ -110,10 +110,16 @@ ROWS = {
 SWITCH_BODY_TIED = True
 WELL_JUNCTIONS = {"pwell": "sky130_fd_pr__model__parasitic__diode_pw2dn",
                   "dnwell": "sky130_fd_pr__model__parasitic__diode_ps2dn"}
-# the diode inside each junction subcircuit, as the kit's continuous models_diodes.spice names it: the benches set
-# SPICE's OFF on it by this name
-WELL_DEVICES = {"sky130_fd_pr__model__parasitic__diode_pw2dn": "Dsky130_fd_pr__model__parasitic__diode_pw2dn",
-                "sky130_fd_pr__model__parasitic__diode_ps2dn": "Dsky130_fd_pr__model__parasitic__diode_ps2dn"}
+# The model inside each junction subcircuit, as the kit's continuous models_diodes.spice names it, and the series
+# resistance that the benches give it. The kit sets rs to 900e-12 over the area: 3.3 pohm at the 270 um2 of the
+# switch cell's p-well, a conductance of 3e11 S, on which a volt's rounding error (1e-16) is 30 uA. Solves of the
+# extracted cell then lost up to 25 uA into a junction reverse biased by 1.2 V, or found no operating point at
+# ss_hot and 80 or 90% of vdd. rs 1 gives 2.6 to 3.7 mohm at the drawn areas, far below the well's own
+# resistance, which extraction leaves out; with it those operating points converge in seconds and the junctions
+# carry their leakage (Sizing of the SKY130 cell, section 9.5).
+WELL_MODELS = {"sky130_fd_pr__model__parasitic__diode_pw2dn": "diodeint",
+               "sky130_fd_pr__model__parasitic__diode_ps2dn": "sky130_fd_pr__model__parasitic__diode_ps2dn_diode"}
+WELL_RS = 1.0
 SWITCH_LENGTH_MIN = 0.15
 MODEL_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
