@@ -311,7 +311,7 @@ Wall time     14 s on 8 cores
 ============  ================================================================
 
 The record was run again on the sizes of the matched drive (commit
-CODECOMMIT: stack 2 x 210/0.15 um at 12 uA, series 166.24 um, shunt
+6a33d27: stack 2 x 210/0.15 um at 12 uA, series 166.24 um, shunt
 21.24 um, the follower of *Sizing of the SKY130 cell*, section 9) with the
 same command. Sections 5.1 to 5.3 keep the figures of the run of commit
 ac24a87 as they were; section 5.4 gives what the new run moved.
@@ -566,7 +566,7 @@ vhv arriving before vdd and ibias arriving after en were not worked.
 ----------------------------
 
 ``.venv/bin/python studies/matched_drive_review.py`` on the sizes of commit
-CODECOMMIT wrote the committed record. What moved:
+6a33d27 wrote the committed record. What moved:
 
 * Finding 3. The committed stack is now 2 x 210/0.15 um at 12 uA, chosen by
   grats size for the least path sigma of Ron at ss_hot (*Sizing of the

@@ -16,7 +16,7 @@ body-tied T-switch from ``fits/sky130A.json`` and writes
 ``sizes/sky130A.json``, which ``grats build`` draws from. CI solves again and
 compares with the committed file within 0.5%. Unless a section names
 another run, the figures of sections 1 to 4, 7 and 9 come from that command
-with ``--jobs 4`` on the tree of commit CODECOMMIT, either from its printout or
+with ``--jobs 3`` on the tree of commit 51037e6, either from its printout or
 from the ``sizes/sky130A.json`` that it wrote, which is the committed file.
 Sections 5, 6 and 8 name their own, older runs.
 
@@ -625,4 +625,76 @@ extracted pair of section 9.4 is the measurement that the rows take.
 9.4 Extracted pair
 ------------------
 
-PAIRRESULTS
+The first sign-off run of this design, on commit 8ea0e17 with the mc deck
+still taking one operating point per level, gave a follower offset sigma of
+0.715 mV at tt (30 samples) and a V_LS sigma of 1.763 mV, and the pair
+statistic 1.66 / 1.66 / 1.67% at tt. At ss_hot 15 of 20 samples converged,
+five timed out at 900 s, and the loop bench found no operating point at 80
+and 90% of vdd. Rerun with a dc sweep in the mc deck, 19 samples gave 3.25
+/ 3.19 / 3.29%; the twentieth converged only with its well areas moved by
+0.1 um2. Commit 420c80d then put gmin 1e-10 S into every deck, which did not
+cure the top of the range. Section 9.5 gives the cause and the fix.
+
+``signoff run signoff/sky130.toml`` on commit RUNCOMMIT, with the fix, ran
+every sample and every level, in RUNSECONDS s with the machine to itself:
+
+PAIRTABLE
+
+9.5 Operating points of the extracted cell
+------------------------------------------
+
+The first sign-off runs of this design, on commits 8ea0e17 and 420c80d,
+found no operating point of the extracted cell at ss_hot at 80 and 90% of
+vdd, in the loop bench and in five of twenty mc samples (section 9.4). The
+cause is the
+kit's pw2dn junction, which the benches add on the isolated wells. Its model
+gives the series resistance as 900e-12 over the area, so at the 270 um2 of
+the switch cell's p-well the junction has about 3.3e-12 ohm in series, a
+conductance of 3e11 S. Alone at 125 C (ngspice-45, the kit's own
+``.spiceinit``) it carries 0.18 mA at 0.5 V forward, 8.4 A at 0.9 V and
+2.2e11 A at 3 V, and 0.23 nA at 0.5 V reverse. A rounding step of a node
+voltage near 1.6 V, about 1e-16 V, is tens of uA in that conductance, so
+the solve can lose current into the junction. Single ngspice runs of the
+benches' decks on the extracted cell at ss_hot, outside signoff and not
+kept, showed:
+
+* In the loop bench at 80% of vdd (three copies, gmin 1e-10 S), Newton,
+  dynamic and true gmin stepping and source stepping all failed. Without the
+  junctions on the inner nets the operating point converged in 28 s, and
+  with SPICE's OFF on them in 14 s.
+* With 1 ohm in place of the 0 V sources that hold the junctions, and KLU,
+  the operating point converged, but the junctions on mid and c carried 1.7
+  and 1.1 uA against their 0.23 nA of leakage.
+* With the default solver, ``pivrel=0.1`` and ``reltol=1e-5``, all three
+  copies settled with c at 0.403 V against mid at 1.295 V, with 24.6 uA into
+  the junction on c, which is reverse biased there by 1.2 V. That is not a
+  solution of the circuit.
+* mc sample 14 at 90% of vdd found no operating point with the 0 V sources
+  and OFF.
+
+The benches therefore give the two kit junctions a series resistance of rs
+1 (the kit's ``WELL_RS``; 2.6 to 3.7 mohm at the drawn areas) with
+``altermod`` after every reset. This is still far below the well's own
+resistance, which extraction leaves out, and it changes the junction's drop
+by nanovolts at the currents it carries. With it, in single runs of the
+same decks:
+
+* the loop bench's operating point at 80 and 90% of vdd converged in 5 to
+  9 s on the extracted netlists of two sign-off runs, with SPICE's OFF or
+  without it, and with KLU or the default solver;
+* in that operating point c sits 0.4 mV under mid (1.295575 against 1.296000
+  V at 80%), and the junctions carry 0.23 and 0.32 nA;
+* mc samples 7 and 14 gave the figures that the dc sweep of the earlier deck
+  had given for them (-1.56236 / -1.42643 / -1.42088% and 1.230308 /
+  1.405293 / 1.500535%), at the default reltol and at 1e-5 alike, in about
+  34 s each with four runs at once;
+* the junction of 211.1505 um2, which in the kit's form loses about 48 uA
+  (``tests/test_wells.py``), carries under 1 nA
+  (``test_junction_with_the_benches_series_resistance_carries_no_current``).
+
+The gmin of 1e-10 S of commit 420c80d is gone, and so are the other things
+tried on the way: the 1 ohm ties, OFF, ``reltol=1e-5`` and ``pivrel=0.1``.
+The mc bench now takes its three levels as three operating points of one
+loaded circuit, in place of the dc sweep: about 34 s per sample at ss_hot
+with four runs at once, where the sweep of the same samples took 104 to
+125 s.

@@ -119,7 +119,7 @@ Mcla     nfet_g5v0d10v5  a       off_hv  vss     vss   1       0.5     1
 =======  ==============  ======  ======  ======  ====  ======  ======  =======
 
 The currents per ON cell by design are given below. Besides ibias they add
-up to 40 uA from vhv, as ``grats size`` prints it on commit CODECOMMIT.
+up to 40 uA from vhv, as ``grats size`` prints it on commit 51037e6.
 
 ==============================  =============================================
 Branch                          Current
@@ -147,35 +147,36 @@ the range (section 3) and the follower's error at 10% of vdd against the
 20 mV budget. H5 is drv1 of the OFF cell. H6 is the least margin to the
 rating over every terminal pair of every driver device, ON and OFF. The
 figures below come from ``grats size --kit sky130A --ports 4x4 --ron 50
---flat 10% --iso 50dB@100MHz --bw 400MHz --jobs 3`` on commit 5678fb6, whose
-output equals the ``sizes/sky130A.json`` of that commit. The run misses no H
-inequality. It exits with 1 on three disagreements between its equations and
-ngspice (*Sizing of the SKY130 cell*, section 3).
+--flat 10% --iso 50dB@100MHz --bw 400MHz --jobs 3`` on the tree of commit
+51037e6, whose output is the ``sizes/sky130A.json`` of that commit. The run
+misses no H inequality. It exits with 1 on five disagreements between its
+equations and ngspice (*Sizing of the SKY130 cell*, section 3).
 
 =======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
 Point    H1     H1      V_os    V_LS   Vsd    H2      H3     H3 os    H4     H4       H6 lv   H6 hv
          (V)    margin  (mV)    (V)    (V)    margin  (dB)   (mV)     (V)    margin   margin  margin
 =======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
-tt       2.851  0.449   0.58    1.070  0.160  0.229   69.4   0.66     1.070  0.910    0.180   0.300
-ss_hot   2.564  0.436   1.50    0.921  0.183  0.148   59.4   0.94     0.922  1.058    0.360   0.600
-ff_cold  3.038  0.562   0.45    1.113  0.143  0.291   76.1   0.56     1.113  0.867    0.000   0.000
-ss_cold  2.902  0.098   0.76    1.299  0.144  0.202   71.3   0.49     1.299  0.681    0.360   0.600
-ff_hot   2.421  0.579   0.87    0.781  0.182  0.110   58.6   1.19     0.782  1.198    0.360   0.600
-hv_hot   2.888  0.112   1.55    0.921  0.183  0.184   65.9   0.87     0.922  1.058    0.000   0.600
-hv_cold  3.226  -0.226  0.65    1.299  0.144  0.273   61.2   0.48     1.299  0.681    0.000   0.600
+tt       2.884  0.416   0.24    1.104  0.160  0.192   72.9   0.27     1.104  0.876    0.180   0.300
+ss_hot   2.608  0.392   0.34    0.966  0.183  0.110   59.2   0.52     0.967  1.013    0.360   0.600
+ff_cold  3.064  0.536   0.19    1.139  0.143  0.248   80.9   0.23     1.139  0.841    0.000   0.000
+ss_cold  2.928  0.072   0.17    1.326  0.144  0.257   75.9   0.18     1.327  0.653    0.360   0.600
+ff_hot   2.463  0.537   0.38    0.823  0.182  0.067   57.0   1.03     0.824  1.156    0.360   0.600
+hv_hot   2.932  0.068   0.33    0.966  0.183  0.146   67.0   0.42     0.967  1.013    0.000   0.600
+hv_cold  3.252  -0.252  0.18    1.326  0.144  0.279   72.7   0.17     1.326  0.654    0.000   0.600
 =======  =====  ======  ======  =====  =====  ======  =====  =======  =====  =======  ======  ======
 
 H5 holds at every point, with drv1 of the OFF cell below 1e-16 V. H1 is not
 required at hv_hot and hv_cold, where V_LS may fall at the top levels. H1
-binds at ss_cold, with 98 mV left. The H6 margins of 0 V come from the
+binds at ss_cold, with 72 mV left. The H6 margins of 0 V come from the
 supplies themselves: a 1.8 V inverter across vdd = 1.98 V, and at vhv =
 3.60 V the level shifter and the buffer across vhv while OFF. Vsd is 0.183 V at
-125 C, 17 mV below the 0.20 V that the sizing budgets for a simple source.
+125 C against the 0.17 V that the sizing budgets for a simple source; the H1
+sums above take the Vsd measured at each point.
 
 The input stages were compared in the same run with one pair's tail held off.
-A PMOS pair alone keeps 58.3 dB at hv_cold, but leaves saturation at the top
-level (H2 margin -0.073 V). An NMOS pair alone loses the bottom of the range
-(22.3 dB and 130 mV of error at hv_cold, 38.4 dB at ss_hot). The
+A PMOS pair alone keeps 69.4 dB at hv_cold, but leaves saturation at the top
+level (H2 margin -0.047 V). An NMOS pair alone loses the bottom of the range
+(12.4 dB and 150 mV of error at hv_cold, 40.6 dB at ss_hot). The
 complementary stage is therefore kept.
 
 3. Follower loop
@@ -189,7 +190,7 @@ range gives the loop gain at 1 Hz, and the hand-over is the span where either
 pair's tail carries between 5% and 95% of its largest current. The bench adds
 the depletion capacitance of both isolated wells from the kit's pw2dn
 parameters at tt. The figures below come from ``.venv/bin/python
-benches/driver_run.py loop`` on commit 5678fb6, which exits with 0. The bench
+benches/driver_run.py loop`` on commit 6a33d27, which exits with 0. The bench
 does not print the least gain of the fine sweep, which was read from its logs
 by the bench's own figure code.
 
@@ -197,20 +198,23 @@ by the bench's own figure code.
 Point    Gain at     Gain at    Least gain   Hand-over   Least PM   Largest
          10% (dB)    50% (dB)   (dB)         (V)         (deg)      f_u (MHz)
 =======  ==========  =========  ===========  ==========  =========  ==========
-tt       69.4        96.2       69.4         0.65-1.19   74.4       9.62
-ss_hot   59.4        90.0       59.4         0.51-1.15   81.8       9.12
-ff_cold  76.1        98.8       76.1         0.74-1.19   68.3       10.41
-ss_cold  71.3        93.8       71.3         0.81-1.24   91.7       13.08
-ff_hot   58.6        92.9       58.6         0.45-1.09   73.7       8.89
-hv_hot   65.9        90.6       65.9         0.52-1.78   82.0       9.19
-hv_cold  76.5        94.9       61.2         0.82-1.78   88.0       12.99
+tt       72.9        102.5      72.9         0.63-1.17   61.7       1.53
+ss_hot   59.2        98.7       59.2         0.47-1.13   63.0       1.29
+ff_cold  80.9        105.1      80.9         0.74-1.19   61.6       1.71
+ss_cold  75.9        102.2      75.9         0.79-1.24   66.4       1.57
+ff_hot   57.0        98.5       57.0         0.43-1.09   61.1       1.35
+hv_hot   67.0        100.4      67.0         0.47-1.14   63.0       1.29
+hv_cold  81.5        104.7      72.7         0.79-1.78   63.8       1.56
 =======  ==========  =========  ===========  ==========  =========  ==========
 
-The least gain lies at 10% of vdd, where ``Mout`` has 0.16 to 0.2 V across
-it, except at hv_cold, where it lies near the top of the range (1.71 V),
-where node a meets the source's compliance. The least phase margin is the
-lower of the voltage injection and Tian's method. Every point meets the
-50 dB row by 8.6 dB or more.
+The least gain lies at 10% of vdd, except at hv_cold, where it lies in the
+hand-over near the top of the range, where node a meets the source's
+compliance (81.5 and 77.6 dB at 80 and 90% of vdd). The least phase margin
+is the lower of the voltage injection and Tian's method. Every point meets
+the 50 dB row by 7.0 dB or more, and the 45 degree margin by 16.1 degrees
+or more. The Miller capacitors of the matched follower (*Sizing of the SKY130
+cell*, section 9.1) put f_u near 1.3 to 1.7 MHz, where the earlier follower
+had 8.9 to 13.1 MHz.
 
 Two second simulations run in the same deck. A copy with a current injected
 into fb gives Tian's loop gain, which is exact for any loading of fb. A closed
@@ -220,9 +224,9 @@ there the error holds the follower's common-mode term (about 3e-3 at 10% of
 vdd) as well as 1/T. The bench fails where the phase margins differ by more
 than 5 degrees, the unity-gain frequencies by more than 10% or the errors by
 more than 1 dB at any level. No level disagrees at any point. At 50% of vdd
-at tt the margins are 75.9 degrees by voltage injection and 74.4 degrees by
-Tian's method, f_u is 8.64 and 8.80 MHz, and the closed-loop error and
-1/(1 + T) are both -21.35 dB.
+at tt the margins are 65.9 degrees by voltage injection and 64.5 degrees by
+Tian's method, f_u is 1.413 and 1.442 MHz, and the closed-loop error and
+1/(1 + T) are -20.72 and -20.81 dB.
 
 The same loop is judged by signoff on the extracted switch cell, as the
 bench ``loop`` of ``signoff/sky130.toml`` (``benches/loop.sp`` and
@@ -238,7 +242,8 @@ injection, current injection for Tian's method, and the closed cell). A DC
 sweep of 33 levels on the voltage-injected copy alone gives the tail
 currents, and the loop gain at 1 Hz is taken at every level of the
 hand-over. The kit's junctions of both isolated wells are added to every
-copy. Both decks use the KLU solver, because each operating point of the
+copy, with the series resistance of *Sizing of the SKY130 cell*, section
+9.5. Both decks use the KLU solver, because each operating point of the
 three copies otherwise takes about 25 s. The runner
 computes every figure again from the wrdata files and fails where the two
 computations or the two openings disagree, with the tolerances given above.
@@ -246,24 +251,25 @@ The openings are compared only at levels where both phase margins reach
 30 degrees. Near instability the closed cell peaks and its error no longer
 follows 1/(1 + T), and such a level fails the 45 degree row by itself. The
 figures below come from ``signoff run signoff/sky130.toml`` on commit
-cc4983f, with the earlier I_LS chain (units of 2/2 um and 16/4 um, I_LS 3 uA)
-and a replica stack of 2 x 80/0.15 um. The bench has not been run on the
-resized cell.
+6a33d27.
 
 =======  ==========  =========  ===========  ==========  =========  ==========
 Corner   Gain at     Gain at    Least gain   Hand-over   Least PM   Largest
          10% (dB)    50% (dB)   (dB)         (V)         (deg)      f_u (MHz)
 =======  ==========  =========  ===========  ==========  =========  ==========
-tt       70.4        98.2       70.4         0.68-1.13   63.2       8.51
-ss_hot   60.4        90.9       60.4         0.53-1.01   67.8       8.70
-ff_cold  77.2        101.3      77.2         0.74-1.19   57.7       9.37
+tt       72.4        107.1      72.4         0.63-1.17   61.9       1.43
+ss_hot   58.4        100.9      58.4         0.49-1.13   61.3       1.20
+ff_cold  80.8        113.6      80.8         0.74-1.19   64.3       1.60
 =======  ==========  =========  ===========  ==========  =========  ==========
 
-At those sizes the loop gain agreed with the schematic bench within 0.1 dB.
-The phase margin was 7 to 13 degrees lower on the extracted cell and f_u
-about 9% lower. The extracted wiring was the only difference between the two
-runs, and no run has separated which of its nodes costs the margin. The least
-margin, 57.7 degrees at ff_cold, lay at 50% of vdd, inside the hand-over.
+At 10% of vdd the loop gain agrees with the schematic bench within 0.9 dB;
+from 50% of vdd up the extracted cell gives 2 to 12 dB more, which no run
+has explained. The least phase margin is within 2.7 degrees of the
+schematic's (61.9 against 61.7 degrees at tt, 61.3 against 63.0 at ss_hot,
+64.3 against 61.6 at ff_cold), and the largest f_u is 6 to 7% lower. On commit cc4983f, with
+the earlier follower and I_LS chain, the extracted cell had 7 to 13 degrees
+less margin than the schematic. The least margin lies at 60% of vdd at tt
+and ss_hot, inside the hand-over.
 
 4. Supply current
 =================
@@ -271,42 +277,46 @@ margin, 57.7 degrees at ff_cold, lay at 50% of vdd, inside the hand-over.
 ``benches/driver_drive.sp`` gives the vhv current and ibias of the ON switch
 cell at the nine levels, and the vhv current of the OFF cell at 10%, 50% and
 90% of vdd. The figures below, from ``.venv/bin/python benches/driver_run.py
-drive`` on commit 5678fb6, are given against the 50 uA of the specification's
+drive`` on commit 6a33d27, are given against the 50 uA of the specification's
 driver_current row. The run exits with 0.
 
 =======  ===========  ===========  ==========  ===========
 Point    ON, largest  ON, 10%      OFF vhv     OFF drv1
          (uA)         (uA)         (nA)
 =======  ===========  ===========  ==========  ===========
-tt       26.10        18.48        0.05        below 1 uV
-ss_hot   25.71        17.87        0.48        below 1 uV
-ff_cold  26.77        19.23        0.04        below 1 uV
-ss_cold  26.39        18.85        0.03        below 1 uV
-ff_hot   25.57        17.93        2.28        below 1 uV
-hv_hot   25.70        17.86        0.48        below 1 uV
-hv_cold  26.38        18.84        0.03        below 1 uV
+tt       42.95        36.13        0.05        below 1 uV
+ss_hot   41.90        34.87        0.48        below 1 uV
+ff_cold  44.31        37.71        0.04        below 1 uV
+ss_cold  43.36        36.82        0.03        below 1 uV
+ff_hot   41.97        34.99        2.28        below 1 uV
+hv_hot   41.89        34.84        0.48        below 1 uV
+hv_cold  43.39        36.78        0.03        below 1 uV
 =======  ===========  ===========  ==========  ===========
 
 The current is lowest at the bottom of the range, where the NMOS pair is off
-and its diodes and mirrors carry nothing. From 10% to 40% of vdd it stays
-within 0.2 uA of the figure at 10%. The largest current lies at 70% to 90% of
-vdd. At hv_cold the current falls to 21.03 uA at the top level, where the
-I_LS source leaves saturation (section 5). Note that the OFF cell still sinks
+and its diodes and mirrors carry nothing, and largest at 90% of vdd. The 12
+uA of I_LS and the 12 uA of the output stage of the matched drive make it
+about 17 uA more than before (26.10 uA at tt on commit 5678fb6). The least
+margin to the row is 5.69 uA, at ff_cold. At hv_cold the current falls to
+32.43 uA at the top level, where the I_LS source leaves saturation
+(section 5). Note that the OFF cell still sinks
 its 1 uA of ibias in ``Mbn0``, because the input diode stays connected to the
 reference.
 
 The OFF current was compared at tt and 50% of vdd with a second simulation
 by ``tests/test_off_current.py``, which fails where the two differ by more
 than 5%. The 13 driver devices that touch vhv, each held alone at the node
-voltages of the OFF cell, sum to 46.77 pA, and the cell draws 46.78 pA. Most
+voltages of the OFF cell, sum to 45.34 pA, and the cell draws 45.34 pA. Most
 of it is the gmin of ngspice (1 pS) across the junctions, and with gmin at
-1e-15 S the cell draws 8.88 pA. The extracted switch cell draws 113.35 pA at
-the same point and 8.79 pA with gmin at 1e-15 S. Magic extracts each finger
-as a device of its own (212 devices against 43), and each carries its own
-gmin, so the schematic with its fingers apart draws 113.79 pA. These figures
-come from ``.venv/bin/python -m pytest tests/test_off_current.py -s`` on
-commit 5678fb6, whose 16 tests pass. No well junction that the sign-off
-benches add reaches vhv.
+1e-15 S the cell draws 8.85 pA. The extracted switch cell draws 200.60 pA at
+the same point and 8.91 pA with gmin at 1e-15 S. Magic extracts each finger
+as a device of its own (285 devices against 43), and each carries its own
+gmin, so the schematic with its fingers apart draws 201.19 pA. These figures
+come from ``.venv/bin/python -m pytest tests/test_off_current.py -s`` on the
+tree of commit 6a33d27, whose 16 tests pass. No well junction that the
+sign-off benches add reaches vhv. The drive bench keeps ngspice's default
+reltol: with ``reltol=1e-5`` and gmin at 1e-15 S the extracted OFF cell of
+this test settled at 9.11 nA in place of 8.91 pA.
 
 At the bench's default gmin the OFF current at tt and ff_cold was almost all
 gmin (84.4 pA against 0.25 pA at ff_cold, in the runs of commit e6a42e2 with
@@ -324,36 +334,39 @@ The bench drives only en, the supplies, ibias and the 50 ohm source and load,
 as the ron bench of the T-switch does. The netlists are schematics, so the
 Ron figures hold neither the 4.2 ohm of contacts and buses nor the 5.48 ohm
 of tile lines. The limit below is 50 ohm less the tile lines. The figures
-come from ``.venv/bin/python benches/driver_run.py ron`` on commit 5678fb6,
+come from ``.venv/bin/python benches/driver_run.py ron`` on commit 6a33d27,
 which exits with 0.
 
 =======  ========  ========  ========  ==========  ===========
 Point    Ron max   Limit     Flatness  H4 stress   state_ok
          (ohm)     (ohm)     (%)       (V)
 =======  ========  ========  ========  ==========  ===========
-tt       17.42     44.52     1.17      1.070       1
-ss_hot   37.54     44.52     2.25      0.922       1
-ff_cold  11.51     44.52     1.04      1.113       1
-hv_hot   37.79     44.52     2.93      0.922       1
-hv_cold  12.43     44.52     17.92     1.299       1
+tt       19.17     44.52     1.05      1.104       1
+ss_hot   37.19     44.52     1.54      0.967       1
+ff_cold  12.58     44.52     0.98      1.139       1
+hv_hot   37.42     44.52     2.15      0.967       1
+hv_cold  14.82     44.52     21.56     1.326       1
 =======  ========  ========  ========  ==========  ===========
 
-With the contact allowance, hv_hot gives 42.0 ohm against 44.52 ohm. At
-hv_cold node a reaches 2.985 V at the top level on a 3.00 V rail, the I_LS
-source falls into triode and V_LS drops from 1.299 V to 1.204 V. The
+With the contact allowance, hv_hot gives 41.6 ohm against 44.52 ohm. At
+hv_cold node a reaches 2.990 V at the top level on a 3.00 V rail, the I_LS
+source falls into triode and V_LS drops from 1.326 V to 1.208 V. The
 flatness there misses the 10% row, which is the crossing miss that the
 architecture foresees. Node a, V_LS and Ron per level there are given below.
 
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Level   10%    20%    30%    40%    50%    60%    70%    80%    90%
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-a (V)   1.497  1.694  1.892  2.089  2.286  2.484  2.681  2.876  2.985
-V_LS    1.299  1.299  1.298  1.297  1.297  1.296  1.296  1.293  1.204
-Ron     10.54  10.55  10.56  10.57  10.58  10.60  10.61  10.65  12.43
+a (V)   1.524  1.721  1.919  2.116  2.314  2.511  2.708  2.901  2.990
+V_LS    1.326  1.326  1.325  1.324  1.324  1.323  1.322  1.317  1.208
+Ron     12.20  12.20  12.21  12.23  12.24  12.25  12.26  12.35  14.82
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-At hv_hot V_LS falls from 0.921 V to 0.915 V over the range, node a reaches
-2.696 V, and the flatness is 2.93%.
+At hv_hot V_LS falls from 0.966 V to 0.960 V over the range, node a reaches
+2.742 V, and the flatness is 2.15%. The series pair of the matched drive is
+166.24 um wide against 200.8 um before, so Ron at a given drive is higher;
+the higher V_LS of the denser stack at 125 C (0.966 against 0.921 V) makes
+up for it at hv_hot and ss_hot.
 
 6. Layout
 =========
@@ -371,7 +384,7 @@ above the devices, and every S/D region, gate pad and ring rail rises to its
 track in met1.
 
 The fingers of the replica stack and of the I_LS chain are given below. The
-PMOS unit of 48/12 um is drawn in two fingers of 24 um, because a single
+PMOS devices of the chain are drawn in fingers of 24 um, because a single
 48 um finger would put its diffusion more than 15 um from the n-well tap
 (LU.3).
 
@@ -379,11 +392,13 @@ PMOS unit of 48/12 um is drawn in two fingers of 24 um, because a single
 Device                Model           Finger W/L  Fingers
                                       (um)        each
 ====================  ==============  ==========  =======
-``Mrep1``, ``Mrep2``  nfet_01v8       5/0.15      21
+``Mrep1``, ``Mrep2``  nfet_01v8       5/0.15      42
 ``Mbn0``              nfet_g5v0d10v5  4/20        1
 ``Mbn1``, ``Mtn``     nfet_g5v0d10v5  4/20        4
-``Mbp0``, ``Mils``    pfet_g5v0d10v5  24/12       8
-``Mtp``, ``Mext``     pfet_g5v0d10v5  16/4        4
+``Mbp0``              pfet_g5v0d10v5  24/12       8
+``Mils``              pfet_g5v0d10v5  24/12       24
+``Mtp``               pfet_g5v0d10v5  16/4        4
+``Mext``              pfet_g5v0d10v5  24/4        8
 ====================  ==============  ==========  =======
 
 ``switch_cell`` is the T-switch with the driver placed 2.5 um to its right,
@@ -393,24 +408,22 @@ rise to the tracks of drv1, drv2, mid, vss and vdd. row and col stay on the
 T-switch's buses.
 
 The cells measure as given below. The sizes are the LEF SIZE of ``make
-build`` on commit 5678fb6. ``signoff run signoff/sky130.toml --only
-drc,lvs,lef -j 3`` on that build passes drc (the kit's KLayout deck and
-Magic's full rules), lvs and lef on all three cells and gives the areas and
-the LVS column. The pex check was not run on the resized cells.
+build`` on commit 6a33d27. ``signoff run signoff/sky130.toml`` on that build
+passes drc (the kit's KLayout deck and Magic's full rules), lvs, pex and lef
+on all three cells. The device counts are those of the built netlists.
 
 ============  ====================  ==========  ===================
 Cell          Size (um)             Area (um2)  LVS
 ============  ====================  ==========  ===================
-driver        736.6 x 48.8          35948       40 devices, 8 ports
-switch_cell   794.3 x 50.2          39880       43 devices, 7 ports
+driver        1265.0 x 48.8         61731       40 devices, 8 ports
+switch_cell   1314.5 x 50.2         65995       43 devices, 7 ports
 ============  ====================  ==========  ===================
 
-The one-line placement is not compact. In the rows that ``grats build``
-draws on commit 5678fb6, the five long devices of the I_LS chain take 388 um
-of the driver's 736.6 um (``Mbp0`` and ``Mils`` 100.3 um each, ``Mbn1`` and
-``Mtn`` 82.8 um each, ``Mbn0`` 21.8 um), and the two 30/10 um compensation
-capacitors 65 um. The rows of ``Mbp0`` and ``Mils``, 24.6 um high, are the
-highest in the cell and set its height.
+The one-line placement is not compact. On commit 5678fb6 the five long
+devices of the I_LS chain took 388 um of the driver's 736.6 um. The matched
+drive widens the driver to 1265.0 um, with ``Mils`` at 576/12 um in 24
+fingers, two Miller capacitors of 240/10 um and 84 replica fingers; the row
+widths of this build have not been measured.
 
 7. Sign-off benches on the extracted switch cell
 ================================================
@@ -491,17 +504,18 @@ faulted cell (section 12).
 The ron bench on the extracted switch cell was run at the crossings with
 ``signoff run studies/sky130_crossings.toml --only spec``, outside CI. The
 configuration holds tt and the crossings of grats size under their own
-names. The figures below come from that command on commit 5678fb6, on the
-resized I_LS chain and stack.
+names. The figures below come from that command on commit 6a33d27, the
+matched drive, in 174 s; it ends SIGNOFF FAIL on the two misses below, as
+it is meant to outside CI.
 
 =======  =====  ======  ======  ========  ==========  =========
 Point    T (C)  vdd     vhv     Ron max   Ron with    Flatness
                                 (ohm)     lines       (%)
 =======  =====  ======  ======  ========  ==========  =========
-hv_hot   125    1.98 V  3.00 V  41.28     46.76       2.73
-hv_cold  -40    1.98 V  3.00 V  16.19     21.67       13.95
-ss_cold  -40    1.62 V  3.00 V  14.28     19.76       0.51
-ff_hot   125    1.62 V  3.00 V  80.63     86.11       2.97
+hv_hot   125    1.98 V  3.00 V  41.00     46.48       2.03
+hv_cold  -40    1.98 V  3.00 V  18.67     24.15       17.36
+ss_cold  -40    1.62 V  3.00 V  15.98     21.46       0.48
+ff_hot   125    1.62 V  3.00 V  68.11     73.59       2.13
 =======  =====  ======  ======  ========  ==========  =========
 
 Ron holds the limit at vdd maximum with vhv minimum, hot and cold, and at
@@ -514,12 +528,15 @@ there only. Node a and V_LS per level are given below.
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Level    10%    20%    30%    40%    50%    60%    70%    80%    90%
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-a (V)    1.501  1.699  1.896  2.093  2.291  2.488  2.685  2.880  2.986
-V_LS (V) 1.304  1.303  1.302  1.302  1.301  1.300  1.300  1.297  1.204
+a (V)    1.526  1.724  1.921  2.118  2.316  2.513  2.710  2.902  2.989
+V_LS (V) 1.328  1.328  1.327  1.327  1.326  1.325  1.324  1.318  1.207
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-At hv_hot V_LS falls only from 0.926 V to 0.919 V, and node a reaches 2.70 V.
-At ff_hot the stack's V_LS is 0.77 to 0.78 V and Ron is 80.6 ohm. The specification
+At hv_hot V_LS falls only from 0.968 V to 0.962 V, and node a reaches 2.74 V.
+At ff_hot the stack's V_LS is 0.811 to 0.816 V and Ron is 68.1 ohm (80.6 ohm
+with the stack of commit 5678fb6). The flatness at hv_cold is 17.4%, against
+13.9% before: the denser stack's V_LS stands 24 mV higher there, so node a
+meets the source's compliance sooner. The specification
 holds no Ron there, and the miss stands in the crossings row of
 ``signoff/pending``.
 
@@ -530,18 +547,17 @@ The figures below come from the same run.
 Point    Least gain   Hand-over    Hand-over   Least PM   Largest
          (dB)         gain (dB)    (V)         (deg)      f_u (MHz)
 =======  ===========  ===========  ==========  =========  ==========
-ff_hot   58.3         85.4         0.45-1.09   60.9       7.72
-hv_hot   65.8         87.4         0.54-1.78   66.4       8.00
-hv_cold  61.9         61.9         0.84-1.78   70.7       11.83
-ss_cold  71.2         94.2         0.81-1.22   78.5       11.93
+ff_hot   56.0         90.6         0.45-1.09   59.5       1.26
+hv_hot   66.5         93.0         0.50-1.78   61.3       1.20
+hv_cold  81.5         86.4         0.79-1.78   66.0       1.46
+ss_cold  75.5         108.8        0.81-1.22   69.5       1.47
 =======  ===========  ===========  ==========  =========  ==========
 
 Every crossing meets the three loop rows. At hv_hot and hv_cold, with vdd at
 1.98 V on a vhv of 3.00 V, the current of the PMOS pair's tail falls at the
 top of the range (from 3.9 uA to 1.9 uA at 90% of vdd at hv_cold, in the
-run before the resize), so the
-hand-over span reaches 90% of vdd and holds the least gain of hv_cold at that
-level.
+run of commit 5678fb6), so the hand-over span reaches 90% of vdd; at hv_cold
+the loop gain falls there from 117.2 dB at 70% to 90.0 dB at 90%.
 
 9. Random offset and V_LS spread
 ================================

@@ -116,3 +116,16 @@ def test_reverse_biased_well_junction_carries_no_current(sky130, tmp_path, area)
     currents = ngspice.printed(log, ["i(vanode)", "i(vdeep)"])
     assert abs(currents["i(vanode)"]) < 1e-9
     assert abs(currents["i(vanode)"] + currents["i(vdeep)"]) < 1e-9
+
+
+@pytest.mark.parametrize("area", [211.15, 211.1505])
+def test_junction_with_the_benches_series_resistance_carries_no_current(sky130, tmp_path, area):
+    """The same junction with the series resistance that the benches give the kit's model (the kit's WELL_RS)."""
+    from grats import ngspice
+    libs = "\n".join(ngspice.lib_lines(sky130, "tt"))
+    deck = JUNCTION_DECK.format(libs=libs, area=area).replace(
+        ".control\n", f".control\naltermod xpw:diodeint rs = {sky130.WELL_RS:g}\n")
+    log = ngspice.run(deck, tmp_path, sky130)
+    currents = ngspice.printed(log, ["i(vanode)", "i(vdeep)"])
+    assert abs(currents["i(vanode)"]) < 1e-9
+    assert abs(currents["i(vanode)"] + currents["i(vdeep)"]) < 1e-9

@@ -14,8 +14,9 @@ the LEF check, and the ron and ac benches run on its extracted netlist. On
 SKY130 its series pair is body tied in an isolated p-well, and its driver
 and the switch cell (T-switch and driver) are built and signed off, with the
 benches run on the extracted switch cell. A Monte Carlo bench runs a pair of
-extracted SKY130 switch cells, and the pair's Ron matching still misses its
-row. Both kits' cells are drawn by one
+extracted SKY130 switch cells; with the driver sized for matching, the pair's
+Ron matching meets its rows at tt and still misses them at ss_hot. Both kits'
+cells are drawn by one
 circuit file through a kit-neutral drawing interface. On
 SG13G2 the project's own LU.b and wide-metal spacing scripts run on every
 build. Everything not yet built or not yet met is listed, with its reason,
@@ -42,7 +43,7 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## 4. Commands
 
-The commands below are built. `verify` is not built yet, and `size` solves SKY130 only, the driver included.
+The commands below are built. `verify` is not built yet, and `size` solves SKY130 only. Of the driver it solves the replica stack and I_LS; it checks the follower, which the kit's table sizes.
 
 | Command                                           | Result                            |
 |---------------------------------------------------|-----------------------------------|
