@@ -326,15 +326,16 @@ The five findings are listed below with what covers each.
    path has 0.70% against 0.65%.", high, "mc bench, signoff/sky130.toml
    (pair rows at tt and ss_hot), and the resize of the I_LS chain and the
    stack in grats size", "Fixed in the plan. The committed sizes hold the
-   2 x 105/0.15 um stack at 4 uA since the resize."
+   2 x 210/0.15 um stack at 12 uA since the matched drive (section 5.4)."
    2, "The split is set at tt, where the sensitivity is lower than at
    ss_hot.", high, "mc bench, signoff/sky130.toml (pair rows at tt and
    ss_hot)", "Fixed in the plan. The pair rows run at both corners."
    3, "Raising V_LS by a denser stack may be out of reach within H1, and stacks
    were chosen by sensitivity at tt.", high, "Section 5.1.
    test_a_denser_stack_raises_v_ls_within_h1 (an expected failure) and
-   test_binding_point_is_ss_hot", "Holds with the budgets of grats size. The
-   ranking does not change with the corner."
+   test_binding_point_is_ss_hot", "Holds with the budgets of grats size.
+   grats size now ranks the stacks by the path sigma of Ron at ss_hot, where
+   the pair rows still miss by 13 to 16% (section 5.4)."
    4, "The row-shared fallback has a high fault of its own.", high, "Section
    5.2. test_row_sensed_drive_within_per_path_budget (an expected
    failure)", "Holds. The asymmetry alone is 5.6 to 50 times the per-path
@@ -576,7 +577,10 @@ vhv arriving before vdd and ibias arriving after en were not worked.
   twelve narrower stacks at 12 uA holds H1, so the family again offers no
   raise of V_LS within H1, and the ranking by S is the same at tt and ss_hot.
   With the measured source the bound at ss -40 C is 1.378 V. The finding
-  holds, and grats size now ranks by sensitivity at the binding corner.
+  holds, and grats size now ranks by sensitivity at the binding corner. On
+  the extracted pair the matched drive gives 1.66 to 1.67% at tt and 3.11
+  to 3.20% at ss_hot against 2.76% (sign-off run of commit 91d18c1,
+  *Sizing of the SKY130 cell*, section 9.4).
 * Finding 4. At tt the row-sensed drive shifts Vgs by 14.0 mV at 10% of vdd
   and 125.9 mV at 90% (3.52% and 31.7% of Ron linear, -3.38 / +3.68% and
   -22.96 / +50.52% from the Ron*W table), 5.4 to 48.7 times the per-path

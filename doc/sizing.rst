@@ -635,10 +635,40 @@ and 90% of vdd. Rerun with a dc sweep in the mc deck, 19 samples gave 3.25
 0.1 um2. Commit 420c80d then put gmin 1e-10 S into every deck, which did not
 cure the top of the range. Section 9.5 gives the cause and the fix.
 
-``signoff run signoff/sky130.toml`` on commit RUNCOMMIT, with the fix, ran
-every sample and every level, in RUNSECONDS s with the machine to itself:
+``signoff run signoff/sky130.toml`` on commit 91d18c1, with the fix, ran
+every sample and every level, in 649 s with the machine to itself (363 s
+of it in the spec check, against 1587 s for the spec check of 8ea0e17):
 
-PAIRTABLE
+======================  =====================  =====================  =========
+Figure                  tt                     ss_hot                 Limit
+======================  =====================  =====================  =========
+Pair 10/50/90% (3       1.66 / 1.66 / 1.67     3.20 / 3.12 / 3.11     2.76
+sigma plus the mean)    (40 samples)           (20 samples)
+Follower offset sigma   0.715 mV (30 samples)                         0.99 mV
+V_LS sigma              1.763 mV                                      2.17 mV
+Ron max                 22.9 ohm               40.8 ohm               50 ohm
+Flatness                0.92%                  1.46%                  10%
+isolation_mid           45.4 dB                42.6 dB                40 dB
+Driver current          41.9 uA                40.9 uA                50 uA
+Least phase margin      61.9 deg               61.3 deg               45 deg
+H4 (ron bench)          1.104 V                0.972 V                1.98 V
+======================  =====================  =====================  =========
+
+The pair meets its rows at tt and misses them at ss_hot by 13 to 16%; the
+rows stay in ``signoff/pending`` with these figures. The follower offset
+and V_LS meet the split of the plan (1.1 and 1.9 mV), so the per-cell
+driver holds the split, and the miss comes from the sensitivity at ss_hot:
+with these sigmas the path's sigma there is about 0.39% per mV times 1.9 mV
+of drive, 0.74%, over the 0.65% per path that the split assumed at the tt
+sensitivity. The prediction of section 9.3 (2.82 to 2.92%) lies 6 to 10%
+under the measured 3.11 to 3.20%, mostly because the Monte Carlo V_LS
+sigma is 37% over the linearised one (*SKY130 driver*, section 9). The mc
+bench's agreement check at tt (``benches/mc_run.py linear``) gives 1.71 to
+1.81% linearised against 1.56 to 1.57% (3 sigma of the 40 samples), with
+the sensitivity stepped on the cell (1.96% per 10 mV, against 2.52% from the
+equations). The stack ranking of section 9.2 finds no stack of the kit's
+grid within the driver_current row and H1 with a lower path sigma at
+ss_hot, so no further attempt was made on the per-cell driver here.
 
 9.5 Operating points of the extracted cell
 ------------------------------------------

@@ -251,7 +251,7 @@ The openings are compared only at levels where both phase margins reach
 30 degrees. Near instability the closed cell peaks and its error no longer
 follows 1/(1 + T), and such a level fails the 45 degree row by itself. The
 figures below come from ``signoff run signoff/sky130.toml`` on commit
-6a33d27.
+91d18c1.
 
 =======  ==========  =========  ===========  ==========  =========  ==========
 Corner   Gain at     Gain at    Least gain   Hand-over   Least PM   Largest
@@ -408,7 +408,7 @@ rise to the tracks of drv1, drv2, mid, vss and vdd. row and col stay on the
 T-switch's buses.
 
 The cells measure as given below. The sizes are the LEF SIZE of ``make
-build`` on commit 6a33d27. ``signoff run signoff/sky130.toml`` on that build
+build`` on commit 91d18c1. ``signoff run signoff/sky130.toml`` on that build
 passes drc (the kit's KLayout deck and Magic's full rules), lvs, pex and lef
 on all three cells. The device counts are those of the built netlists.
 
@@ -436,67 +436,68 @@ They drive only en, vdd, vhv, ibias and the 50 ohm ports. No bench source sets
 drv1. The junctions of both isolated wells are added from the cell's
 junction file: the deep n-wells on the cell's ports, and the p-wells of the
 T-switch (mid) and the stack (c) on the extracted inner nets, all through
-0 V sources (*SKY130 T-switch cell*, section 5). The ron bench prints node a
-and V_LS at every level. The ac bench fails where, at 1 MHz, the far port
-takes more than 1% more or less current than the driven port gives. The
-figures below come from ``signoff run signoff/sky130.toml --only
-spec,faults`` on the sizes of commit 5678fb6 (the resized I_LS chain and
-stack, and the 25.65 um shunt).
+0 V sources (*SKY130 T-switch cell*, section 5), with the series
+resistance of *Sizing of the SKY130 cell*, section 9.5. The ron bench prints
+node a and V_LS at every level. The ac bench fails where, at 1 MHz, the far
+port takes more than 1% more or less current than the driven port gives.
+The figures below come from ``signoff run signoff/sky130.toml`` on commit
+91d18c1 (the matched drive, series 166.24 um, shunt 21.24 um).
 
 ==================  ======  ======  =======  ============  =======
 Figure              tt      ss_hot  ff_cold  Limit         Status
 ==================  ======  ======  =======  ============  =======
-ron_max_ohm         21.1    41.0    15.3     at most 50    met
-flatness_pct        1.02    2.11    0.84     at most 10    met
-isolation_db        71.6    70.1    72.5     at least 50   met
-isolation_mid_db    43.9    41.3    46.3     at least 40   met
-bw_mhz              14317   11323   17451    at least 400  met
-idrv_ua             25.85   25.40   26.66    at most 50    met
-ioff_na             0.0088  0.93    0.00028  printed
-loop_gain_db        69.2    59.2    75.9     at least 50   met
-handover_gain_db    93.2    87.4    95.6     at least 50   met
-phase_margin_deg    63.0    66.0    58.7     at least 45   met
-stress_v (ron)      1.070   0.926   1.109    at most 1.98  met
-stress_v (ac)       1.067   0.922   1.106    at most 1.98  met
+ron_max_ohm         22.9    40.8    16.4     at most 50    met
+flatness_pct        0.92    1.46    0.79     at most 10    met
+isolation_db        74.2    72.6    75.1     at least 50   met
+isolation_mid_db    45.4    42.6    47.6     at least 40   met
+bw_mhz              15994   12745   19441    at least 400  met
+idrv_ua             41.90   40.87   43.34    at most 50    met
+ioff_na             0.0089  1.26    0.00041  printed
+loop_gain_db        72.4    58.4    80.8     at least 50   met
+handover_gain_db    101.6   92.7    107.9    at least 50   met
+phase_margin_deg    61.9    61.3    64.3     at least 45   met
+stress_v (ron)      1.104   0.972   1.135    at most 1.98  met
+stress_v (ac)       1.101   0.968   1.132    at most 1.98  met
 ==================  ======  ======  =======  ============  =======
 
-With the tile's lines (5.48 ohm in grats size), ron_max at ss_hot is 46.5 ohm.
-isolation_mid at ss_hot is 1.3 dB above the row. Before the shunt was
-widened from 21.78 um to 25.65 um it was 0.6 dB above the row, and the first
-solve at the new driver sizes (21.6 um) gave 39.8 dB, under it, which is why
-grats size now keeps 7.5 dB of margin on mid in place of 6 dB. The bandwidth is about half that of the T-switch with
+With the tile's lines (5.48 ohm in grats size), ron_max at ss_hot is 46.3 ohm.
+isolation_mid at ss_hot is 2.6 dB above the row, with the shunt at 21.24 um
+(25.65 um on commit 5678fb6, when the series pair was 200.8 um). grats size
+keeps 7.5 dB of margin on mid in its equations. The bandwidth is about half that of the T-switch with
 the ideal bench source. The likely cause is that the real driver no longer
 bootstraps the gate capacitance at every frequency, which no run has
 separated. The drive bench runs at gmin 1e-15 S. Section 4 gives the
 second simulation of the OFF current and the causes of its difference from
 the schematic.
 
-The H1 terms of section 2 were compared at tt with the extracted run. At the
-top level (1.62 V) the ron bench gives node a = 2.685 V, and grats size gives
-1.62 + 0.0006 + 1.070 = 2.691 V for the signal, the follower offset and V_LS,
-which agree within 6 mV.
+The H1 terms of section 2 were compared at tt with the extracted run of
+commit 5678fb6. At the top level (1.62 V) the ron bench gave node a = 2.685
+V, and grats size gave 1.62 + 0.0006 + 1.070 = 2.691 V for the signal, the
+follower offset and V_LS, which agree within 6 mV. That comparison was not
+repeated on the matched drive.
 
 The planted fault ``level_shift_diode_shorted`` shorts the upper replica
 (drain, gate and source on node a) in the schematic and the layout. It is run
 as two entries. The ron_max entry is caught: V_LS falls to 0.42 to 0.52 V and
 Ron rises to 15.9 to 40.1 kohm. The ron_flatness entry is not caught, and is
 listed in ``signoff/pending``: the body tie keeps the path flat at any fixed
-drive, so the flatness stays at 5.2% (tt), 4.8% (ss_hot) and 6.6% (ff_cold),
-under the 10% row. The design was not changed to catch it.
+drive, so the flatness stays at 5.2% (tt), 3.5% (ss_hot) and 6.7% (ff_cold),
+under the 10% row, with V_LS at 0.44 to 0.53 V and Ron at 12.3 to 27.1 kohm
+(the sign-off run of 91d18c1). The design was not changed to catch it.
 
 The planted fault ``follower_compensation_small`` builds both compensation
-capacitors at a hundredth of their gate area (3/1 um in one finger) and runs
-the loop bench against the phase margin row. It is caught. The least margin
-falls to -26.7 degrees at tt, -25.3 at ss_hot and -27.3 at ff_cold, with f_u
-at 20 to 34 MHz, in the same run. Two earlier forms
+capacitors at a hundredth of their gate area (24/1 um in one finger against
+240/10 um in ten) and runs the loop bench against the phase margin row. It
+is caught: the least margin falls to -65.6 to -72.2 degrees over the three
+corners, in the same run. Two earlier forms
 of the fault were dropped, because their operating point at ff_cold fell to
 true gmin stepping and one level ran for more than ten minutes. One turned
 ``Mzero`` off, which leaves node z floating. The other put every terminal of
 each capacitor on one net.
 
-The planted fault ``series_quarter_width`` is no longer caught on the
-resized cell, because ngspice loses current in the p-well junction of the
-faulted cell (section 12).
+The planted fault ``series_quarter_width`` is caught again by ron_max (43.3
+to 104.8 ohm, two corners over 50 ohm, in the same run), now that the
+benches give the p-well junction its series resistance (section 12).
 
 8. Crossings
 ============
@@ -576,23 +577,23 @@ V_LS the replica stack (1.70 mV) with the I_LS chain taken at 125 C
 stretch rows, so they are printed and gate nothing.
 
 The sigmas are given below. The Monte Carlo figures come from ``signoff run
-signoff/sky130.toml`` on commit 5678fb6, as the sigma with n - 1 that signoff
-takes, and the linearised ones from ``.venv/bin/python benches/spread_run.py
-linear`` on the schematic of the same commit.
+signoff/sky130.toml`` on commit 91d18c1, as the sigma with n - 1 that signoff
+takes, and the linearised ones from the same method in ``grats size`` (the run
+of section 2), on the schematic.
 
 =====================  ======  ======  ======  ==============  ========
 Sigma (mV)             10%     50%     90%     Limit (50%)     Status
 =====================  ======  ======  ======  ==============  ========
-offset, Monte Carlo    4.18    3.99    4.16    at most 0.99    missed
-offset, linearised     3.24    3.24    3.38
-V_LS, Monte Carlo      1.73    1.73    1.73    at most 2.17    met
-V_LS, linearised       1.73    1.74    1.74
+offset, Monte Carlo    0.77    0.71    0.69    at most 0.99    met
+offset, linearised     0.87    0.74    0.71
+V_LS, Monte Carlo      1.76    1.76    1.77    at most 2.17    met
+V_LS, linearised       1.28    1.29    1.29
 =====================  ======  ======  ======  ==============  ========
 
-The follower's offset misses its 0.99 mV by a factor of 4.0, and its sizes
-were not changed here. The V_LS spread fell from 6.73 mV to 1.73 mV when the
-I_LS chain was rebuilt of long devices and the stack widened to 105/0.15 um
-per replica at 4 uA.
+The follower of the three recorded attempts (*Sizing of the SKY130 cell*,
+section 9.1) cut the offset from 3.99 mV to 0.71 mV at 50% of vdd. The V_LS
+spread rose from 1.73 mV to 1.76 mV with the denser stack, whose replicas
+have more area but whose I_LS chain carries three times the current.
 
 The linearised sigma draws each of the 40 driver devices by one kit sigma
 alone and adds the changes as a root sum of squares. The drawn device takes
@@ -603,61 +604,49 @@ and 3.356 mV um for nfet_01v8. The nfet_01v8 term is also scaled by the
 kit's L and W factors of its delvto. Every run checks that delvto of the
 drawn device moved by exactly that sigma. The tests hold the two sigmas
 within 35% of each other at every level, because the standard error of a
-30-sample sigma is about 13%. The offset lies 19 to 23% under its Monte
-Carlo figure, inside that bar. The Monte Carlo runs on the extracted cell,
-whose stack is drawn per finger of 5 um.
+30-sample sigma is about 13%. The offset lies within 12% of its Monte Carlo
+figure. V_LS lies 27% under it, so the Monte Carlo is 37% over the
+linearised figure, past the bar, and ``tests/test_spread.py`` keeps the
+case as a listed miss. The linearised run draws only the threshold of each
+device; grats size's own Monte Carlo of the stack alone, with the kit's
+whole mismatch model, gives 1.485 mV against the 1.192 mV of its Pelgrom
+sum, which accounts for much of the gap. The Monte Carlo runs on the
+extracted cell, whose stack is drawn per finger of 5 um.
 
-The devices that move either figure by more than 0.1 mV at 50% of vdd at tt
-are listed below, with the change for one sigma of each. Every other device
-moves both by less than 0.01 mV.
+The devices that move either figure by 0.1 mV or more at 50% of vdd at tt
+are listed below, with the change for one sigma of each, from the same run
+of grats size.
 
-=======  ==============  ========  ==========  ==========  ==========  ======
-Device   Model           W/L       Sigma Vth   Offset      V_LS        I_LS
-                         (um)      (mV)        (mV)        (mV)        (%)
-=======  ==============  ========  ==========  ==========  ==========  ======
-Mpm      pfet_g5v0d10v5  20/2      1.897       -1.178      0.004       0.004
-Mpc      pfet_g5v0d10v5  20/2      1.897       1.176       -0.004      -0.004
-Mnc      nfet_g5v0d10v5  10/1      2.593       1.024       -0.003      -0.004
-Mnm      nfet_g5v0d10v5  10/1      2.593       -1.021      0.003       0.004
-Mfc      pfet_g5v0d10v5  4/2       4.243       -0.996      0.003       0.004
-Mfm      pfet_g5v0d10v5  4/2       4.243       0.991       -0.003      -0.004
-Mdc      pfet_g5v0d10v5  4/2       4.243       0.971       -0.003      -0.004
-Mdm      pfet_g5v0d10v5  4/2       4.243       -0.964      0.003       0.004
-Mn4      nfet_g5v0d10v5  8/4       1.450       -0.948      0.003       0.004
-Mn3      nfet_g5v0d10v5  8/4       1.450       0.940       -0.003      -0.004
-Mbn0     nfet_g5v0d10v5  4/20      0.917       -0.001      0.442       0.538
-Mils     pfet_g5v0d10v5  192/12    0.250       0.001       0.285       0.346
-Mbp0     pfet_g5v0d10v5  192/12    0.250       0.000       -0.284      -0.344
-Mbn1     nfet_g5v0d10v5  16/20     0.458       0.000       -0.222      -0.269
-Mrep2    nfet_01v8       105/0.15  1.163       -0.000      1.202       -0.004
-Mrep1    nfet_01v8       105/0.15  1.163       -0.000      1.077       -0.004
-=======  ==============  ========  ==========  ==========  ==========  ======
+=======  ==============  ========  ==========  ==========  ==========
+Device   Model           W/L       Sigma Vth   Offset      V_LS
+                         (um)      (mV)        (mV)        (mV)
+=======  ==============  ========  ==========  ==========  ==========
+Mrep2    nfet_01v8       210/0.15  0.820       0.000       0.846
+Mrep1    nfet_01v8       210/0.15  0.820       0.000       0.760
+Mbn0     nfet_g5v0d10v5  4/20      0.917       0.000       0.447
+Mpc      pfet_g5v0d10v5  160/4     0.474       0.318       0.000
+Mpm      pfet_g5v0d10v5  160/4     0.474       -0.314      0.000
+Mn3      nfet_g5v0d10v5  16/10     0.648       0.315       0.000
+Mn4      nfet_g5v0d10v5  16/10     0.648       -0.317      0.000
+Mbp0     pfet_g5v0d10v5  192/12    0.250       0.000       -0.287
+Mbn1     nfet_g5v0d10v5  16/20     0.458       0.000       -0.224
+Mnc      nfet_g5v0d10v5  60/4      0.529       0.182       0.000
+Mnm      nfet_g5v0d10v5  60/4      0.529       -0.182      0.000
+Mils     pfet_g5v0d10v5  576/12    0.144       0.000       0.166
+Mfc      pfet_g5v0d10v5  8/12      1.225       -0.147      0.000
+Mfm      pfet_g5v0d10v5  8/12      1.225       0.147       0.000
+Mdc      pfet_g5v0d10v5  8/12      1.225       0.146       0.000
+Mdm      pfet_g5v0d10v5  8/12      1.225       -0.146      0.000
+=======  ==============  ========  ==========  ==========  ==========
 
-The offset comes from the input stage alone, spread over its ten devices
-much as before. In V_LS the stack gives 1.61 mV and the I_LS chain 0.64 mV
-at tt. The chain's I_LS sigma is 0.78% by the linearised table, and 0.83% in
-30 fixed-seed samples of the kit's mismatch on the schematic
-(``.venv/bin/python benches/spread_run.py current``, mean 4.048 uA), both
-under the 1.5% that the chain is built for.
-
-The chain's term is largest when hot, so the table was also run at ss_hot
-(125 C) with ``.venv/bin/python benches/spread_run.py linear --point
-ss_hot``. The figures are given below.
-
-=========================  ========  ========  ==========
-Term at ss_hot             Sigma     Budget    Status
-=========================  ========  ========  ==========
-I_LS chain in V_LS         0.70 mV   0.85 mV   met
-stack in V_LS              1.67 mV   1.70 mV   met
-V_LS                       1.81 mV   2.17 mV   met
-I_LS                       0.63%     1.5%      met
-=========================  ========  ========  ==========
+The offset is spread over the input stage, the long mirrors and the folds,
+none of them over 0.32 mV. In V_LS the stack gives 1.14 mV and the I_LS
+chain 0.60 mV at tt; I_LS moves by 0.72% (linearised), under the 1.5% that
+the chain is built for. At ss_hot the same run gives 1.35 mV of V_LS (stack
+1.18 mV, chain 0.65 mV), 0.77 mV of offset at 50% of vdd and 0.58% of I_LS.
 
 The bench runs at the three corners and in the 30 samples, 33 runs, each
-one ngspice thread. With the earlier driver it was timed in two pairs of
-runs of ``signoff run signoff/sky130.toml --only spec`` with and without it,
-on 8 cores that other simulations shared. It added 32 s and 68 s, and 6.3 to
-7.6 minutes of processor time.
+one ngspice thread.
 
 10. Pair Monte Carlo
 ====================
@@ -677,22 +666,24 @@ tile: architecture*, section 2.6). The locked ron_mismatch row runs the same
 bench at tt in 40 samples and stays open until the tile exists.
 
 The figures below come from ``signoff run signoff/sky130.toml`` on commit
-5678fb6. signoff reports the worst corner, ss_hot, as 3 sigma plus the
-absolute mean. The tt column is the same statistic of samples 1 to 20 at tt,
-computed from their logs.
+91d18c1. signoff reports the worst corner, ss_hot, as 3 sigma plus the absolute
+mean of its 20 samples; the tt column is the same statistic of the 40
+samples at tt, computed from their logs.
 
 =========  ============  ============  ==========  ========
 Level      tt (%)        ss_hot (%)    Limit (%)   Status
 =========  ============  ============  ==========  ========
-10%        3.50          6.31          2.76        missed
-50%        3.63          6.81          2.76        missed
-90%        3.93          7.46          2.76        missed
+10%        1.66      3.20          2.76        missed at ss_hot
+50%        1.66      3.12          2.76        missed at ss_hot
+90%        1.67      3.11          2.76        missed at ss_hot
 =========  ============  ============  ==========  ========
 
-The pair misses its rows by a factor of 2.5 to 2.7 at ss_hot. Before the
-I_LS chain and the stack were rebuilt, the same bench gave 6.96%, 8.11% and
-8.88% at ss_hot. The follower's random offset (section 9) is now the largest
-term of the drive error, 3.99 mV against 1.73 mV for V_LS at tt.
+With the matched drive the pair meets its rows at tt and misses them at
+ss_hot by 13 to 16%. On commit 5678fb6 the same bench gave 3.50 to 3.93% at
+tt and 6.31 to 7.46% at ss_hot. The drive error is now 0.71 mV of follower
+offset and 1.76 mV of V_LS (section 9), and at ss_hot Ron moves 3.9% per 10
+mV of drive against 2.5% at tt (the equations of grats size), which is what
+the ss_hot rows miss on (*Sizing of the SKY130 cell*, sections 9.2 to 9.4).
 
 The bench is compared with a linearised figure by ``.venv/bin/python
 benches/mc_run.py linear build/signoff/sky130``, which ``make test`` runs
@@ -703,21 +694,24 @@ offset and V_LS sigmas at the same level. The series pair adds the Vth
 sigma of its devices as a drive error and its Ron spread as grats size
 takes them. The linearised 3 sigma of the difference is 3 sqrt(2) times the
 path's sigma. The two must agree within 35% at tt. The figures are given
-below, from that command on commit 5678fb6 against the sign-off run of the
-same commit, with the Monte Carlo taken as 3 sigma of all 40 samples.
+below, from that command against the sign-off run of commit 91d18c1, with
+the Monte Carlo taken as 3 sigma of all 40 samples.
 
 =========  ==========  ============  ============  ============
 Level      S           Drive sigma   Linearised    Monte Carlo
            (%/10 mV)   (mV)          3 sigma (%)   3 sigma (%)
 =========  ==========  ============  ============  ============
-10%        2.19        4.33          4.09          3.33
-50%        2.19        4.36          4.11          3.35
-90%        2.19        4.56          4.30          3.69
+10%        1.96        1.86          1.71          1.57
+50%        1.96        1.96          1.79          1.56
+90%        1.96        1.98          1.81          1.57
 =========  ==========  ============  ============  ============
 
-The two agree within 14 to 19%. The sensitivity comes from one operating
-point at 50% of vdd and is used at all three levels, because the schematic
-bench steps a single drive.
+The two agree within 9 to 15%, and the command exits with 0. The
+sensitivity comes from one operating point at 50% of vdd and is used at all
+three levels, because the schematic bench steps a single drive. It is 1.96%
+per 10 mV on the cell, against the 2.52% of grats size's equations at tt
+(*Sizing of the SKY130 cell*, section 9.3), which therefore predict a pair
+statistic above the measured one.
 
 11. Commands
 ============
@@ -754,8 +748,8 @@ en, not from a latch. The follower's random offset and the V_LS spread are
 measured at tt only (section 9). In the schematic benches of sections 3 to 5
 the junction capacitance of the wells takes the tt parameters at every
 corner, while the sign-off benches of section 7 use the kit's diodes on 0 V
-sources. The loop bench on the extracted switch cell (section 3) has not been
-run at the resized I_LS chain and replica stack. H6 is checked at DC only.
+sources, with the series resistance of *Sizing of the SKY130 cell*, section
+9.5. H6 is checked at DC only.
 
 The saturation margins of H2 are read from the models' Vdsat.
 ``tests/test_h2_hand.py`` compares them with a hand Vdsat, (Vgst + 2 Vt) / n
@@ -779,22 +773,26 @@ kit's pw2dn diode in their place, the operating point at hv_cold settled with
 7.3 uA through the reverse-biased junction of the stack's well and c held at
 0.24 V, which is why the benches do not use it.
 
-The same diode misbehaves in the sign-off benches at some areas. In
+The same diode misbehaved in the sign-off benches at some areas. In
 ngspice-45 with the kit's pw2dn model, a junction of 211.1505 um2 held 0.18
 V in reverse sinks about 48 uA from its anode to ground, while one of 211.15
 um2 carries 0.2 pA (``tests/test_wells.py``, kept as an expected failure).
 The switch cell of the planted fault ``series_quarter_width`` draws its mid
-p-well at exactly that area, so its ron bench loses 8 to 59% of the path
-current into mid and stops on the 1% balance check instead of printing Ron.
-The fault is therefore not caught as a Ron failure and stands in
-``signoff/pending``. The loss goes with the model's series resistance. The
+p-well at exactly that area, so its ron bench lost 8 to 59% of the path
+current into mid and stopped on the 1% balance check instead of printing
+Ron. Since the benches give the junctions the series resistance of the
+kit's ``WELL_RS`` (*Sizing of the SKY130 cell*, section 9.5), the same
+junction carries under 1 nA and the fault is caught by ron_max (section 7).
+The loss goes with the model's series resistance. The
 kit's rs of 900e-12 ohm is divided by the area in um2, so the junction
 carries about 4e-12 ohm (2.3e11 S) in series, and one rounding step of a
 node voltage near 1.6 V (about 3.5e-16 V) is already 80 uA in it. A copy of
 the subcircuit without its rs line carries 0.2 pA at the same area, and the
 same deck with ``.option klu`` gives -16.7 uA in place of 48 uA (single
 ngspice runs of that deck, not kept). The error is therefore one of
-conditioning, and its size depends on the exact area. The ron and mc benches
+conditioning, and its size depends on the exact area; it is also what
+stopped the extracted cell's operating points at ss_hot at the top of the
+range. The ron and mc benches
 check the current balance of each path at every level, and the ac bench that
 of its ports at 1 MHz, so a loss of this kind stops them rather than
 passing. The spread bench has no such check.

@@ -156,7 +156,9 @@ and ron benches instantiate this file beside the cell, through 0 V sources,
 because the kit's series resistance falls to picoohms at these areas and a
 direct tie broke current conservation in the operating point by up to half
 the path current. The ron bench now fails a level whose load current departs
-from the source current by more than 1%.
+from the source current by more than 1%. Since commit 6a33d27 every deck of
+the benches also sets the junctions' series resistance to the kit's
+``WELL_RS`` after every reset (*Sizing of the SKY130 cell*, section 9.5).
 
 The added capacitance at tt is compared below with the hand calculation
 A Cj / (1 + V/Pb)^Mj + P Cjsw / (1 + V/Php)^Mjsw from the model file's
