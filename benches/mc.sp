@@ -4,13 +4,12 @@
 * models, the extracted switch cell twice as Xa and Xb, the kit's junctions
 * of the isolated wells of each, and the bias current ibias. Each cell has
 * its own driver, ibias source and 50 ohm source and load; the bench drives
-* only en, the supplies, ibias and the ports. The three levels are three
-* operating points of one loaded circuit, so they share one draw of the
-* sample's mismatch.
+* only en, the supplies, ibias and the ports. A signoff sample keeps its
+* mismatch across alterparam and reset, so the three levels share one draw.
 .include bench.spice
 
-* the level as a part of vdd, set before each operating point below
-Vfrac   frac  0     0.5
+.param step  = 5
+.param level = {vdd * step / 10}
 
 Vvdd    vdd   0     {vdd}
 Vvhv    vhv   0     {vhv}
@@ -18,78 +17,44 @@ Vss     vss   0     0
 Ven     en    0     {vdd}
 
 Iibiasa 0     iba   {ibias}
-Bsrca   srca  0     V = v(vdd) * v(frac) + 0.005
+Vsrca   srca  0     {level + 0.005}
 Rsrca   srca  rowa  50
 Rloada  cola  loada 50
-Bloada  loada 0     V = v(vdd) * v(frac) - 0.005
+Vloada  loada 0     {level - 0.005}
 
 Iibiasb 0     ibb   {ibias}
-Bsrcb   srcb  0     V = v(vdd) * v(frac) + 0.005
+Vsrcb   srcb  0     {level + 0.005}
 Rsrcb   srcb  rowb  50
 Rloadb  colb  loadb 50
-Bloadb  loadb 0     V = v(vdd) * v(frac) - 0.005
+Vloadb  loadb 0     {level - 0.005}
 
 .control
+set appendwrite
 shell rm -f mc_points.txt
-
-* the three levels' node voltages, gathered outside the plots of the operating points
-let got_vs_a = vector(3)
-let got_vr_a = vector(3)
-let got_vc_a = vector(3)
-let got_vm_a = vector(3)
-let got_vd_a = vector(3)
-let got_vs_b = vector(3)
-let got_vr_b = vector(3)
-let got_vc_b = vector(3)
-let got_vm_b = vector(3)
-let got_vd_b = vector(3)
-
-* the series resistance of the kit's well junctions, as bench.spice sets it
-foreach mod $wells_rs
-  altermod $mod rs = $wells_rs_value
-end
+let ron_a = vector(3)
+let ron_b = vector(3)
+let pair = vector(3)
+let steps = vector(3)
+let steps[0] = 1
+let steps[1] = 5
+let steps[2] = 9
 
 * 10%, 50% and 90% of vdd
-let part = vector(3)
-let part[0] = 0.1
-let part[1] = 0.5
-let part[2] = 0.9
-let n = 0
-while n < 3
-  let f = part[n]
-  alter vfrac dc = $&f
+let k = 0
+while k < 3
+  let s = steps[k]
+  alterparam step = $&s
+  reset
+  foreach mod $wells_rs
+    altermod $mod rs = $wells_rs_value
+  end
   op
-  let got_vs_a[n] = v(srca)
-  let got_vr_a[n] = v(rowa)
-  let got_vc_a[n] = v(cola)
-  let got_vm_a[n] = v(xa.mid)
-  let got_vd_a[n] = v(xa.drv1)
-  let got_vs_b[n] = v(srcb)
-  let got_vr_b[n] = v(rowb)
-  let got_vc_b[n] = v(colb)
-  let got_vm_b[n] = v(xb.mid)
-  let got_vd_b[n] = v(xb.drv1)
-  let n = n + 1
+  let ron_a[k] = (v(rowa) - v(cola)) / ((v(srca) - v(rowa)) / 50)
+  let ron_b[k] = (v(rowb) - v(colb)) / ((v(srcb) - v(rowb)) / 50)
+  let pair[k] = (ron_a[k] - ron_b[k]) / ((ron_a[k] + ron_b[k]) / 2) * 100
+  wrdata mc_points.txt v(srca) v(rowa) v(cola) v(xa.mid) v(xa.drv1) v(srcb) v(rowb) v(colb) v(xb.mid) v(xb.drv1)
+  let k = k + 1
 end
-
-* the three levels in a plot of their own, under new names, so that wrdata writes three rows
-setplot new
-let level_index = vector(3)
-setscale level_index
-let vs_a = got_vs_a
-let vr_a = got_vr_a
-let vc_a = got_vc_a
-let vm_a = got_vm_a
-let vd_a = got_vd_a
-let vs_b = got_vs_b
-let vr_b = got_vr_b
-let vc_b = got_vc_b
-let vm_b = got_vm_b
-let vd_b = got_vd_b
-let ron_a = (vr_a - vc_a) / ((vs_a - vr_a) / 50)
-let ron_b = (vr_b - vc_b) / ((vs_b - vr_b) / 50)
-let pair = (ron_a - ron_b) / ((ron_a + ron_b) / 2) * 100
-wrdata mc_points.txt vs_a vr_a vc_a vm_a vd_a vs_b vr_b vc_b vm_b vd_b
 
 * figures, percent of the pair's mean Ron
 let pair_mismatch_10_pct = pair[0]

@@ -724,7 +724,11 @@ same decks:
 
 The gmin of 1e-10 S of commit 420c80d is gone, and so are the other things
 tried on the way: the 1 ohm ties, OFF, ``reltol=1e-5`` and ``pivrel=0.1``.
-The mc bench now takes its three levels as three operating points of one
-loaded circuit, in place of the dc sweep: about 34 s per sample at ss_hot
-with four runs at once, where the sweep of the same samples took 104 to
-125 s.
+The mc deck is back to one operating point per level after a reset, as it
+was before commit 8ea0e17, with the series resistance set after each reset.
+On the netlists of the sign-off run of 91d18c1, ss_hot samples 1, 7 and 14
+gave the figures of that run to six digits, in about 26 s each with three
+runs at once, where the dc sweep of the branch took 104 to 125 s for
+samples 7 and 14. The run of 91d18c1 itself took its levels as three
+operating points of one loaded circuit, set by a source in place of a
+reset, which gave the same figures for those three samples.
