@@ -6,6 +6,7 @@
 import argparse
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +29,21 @@ TIMEOUT = 600
 
 class PairError(RuntimeError):
     pass
+
+
+CONFIG = ROOT / "signoff" / "sky130.toml"     # the project rows of the pair, beside the locked limits
+
+
+def pair_limit_pct(path=CONFIG):
+    """The pair_mismatch rows' 3 sigma limit, percent; every level must give the same one."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise PairError(f"unreadable configuration {path} ({error.__class__.__name__})") from None
+    limits = {row.get("max") for row in rows if str(row.get("name", "")).startswith("pair_mismatch")}
+    if len(limits) != 1 or not isinstance(next(iter(limits)), (int, float)):
+        raise PairError(f"{path} gives {len(limits)} pair_mismatch limits, expected one number")
+    return float(next(iter(limits)))
 
 
 # ----------------------------------------------------------------------------

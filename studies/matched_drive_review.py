@@ -9,7 +9,6 @@ import json
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from grats import kits, ngspice  # noqa: E402
+from grats import kits, ngspice, pair  # noqa: E402
 from grats import size as grats_size  # noqa: E402
 from grats.circuits import driver  # noqa: E402
 from grats.size import decks  # noqa: E402
@@ -122,15 +121,11 @@ def ports_per_row(sizes):
 
 
 def pair_limit_pct(path=LIMITS):
-    """The pair_mismatch rows' 3 sigma limit; every level must give the same one."""
+    """The pair_mismatch rows' 3 sigma limit (grats.pair.pair_limit_pct)."""
     try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ReviewError(f"unreadable limits {path} ({error.__class__.__name__})") from None
-    limits = {row.get("max") for row in rows if str(row.get("name", "")).startswith("pair_mismatch")}
-    if len(limits) != 1 or not isinstance(next(iter(limits)), (int, float)):
-        raise ReviewError(f"{path} gives {len(limits)} pair_mismatch limits, expected one number")
-    return float(next(iter(limits)))
+        return pair.pair_limit_pct(path)
+    except pair.PairError as error:
+        raise ReviewError(str(error)) from None
 
 
 def per_path_budget_pct(pair_limit):

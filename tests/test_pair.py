@@ -144,3 +144,30 @@ def test_sensitivity_of_the_ron_bench_against_grats_size(tmp_path):
     fitted = sizes["mismatch"]["sensitivity_per_10mv_pct"] / 10
     for name in pair.PAIR:
         assert slopes[name] == pytest.approx(fitted, rel=0.10), name
+
+
+# ----------------------------------------------------------------------------
+# Limit of the pair rows
+# ----------------------------------------------------------------------------
+
+def test_pair_limit_is_the_rows_one_number(tmp_path):
+    assert pair.pair_limit_pct() == pytest.approx(2.76)
+    path = tmp_path / "sky130.toml"
+    path.write_text('[[spec]]\nname = "pair_mismatch_10"\nmax = 2.76\n[[spec]]\nname = "pair_mismatch"\nmax = 2.76\n')
+    assert pair.pair_limit_pct(path) == pytest.approx(2.76)
+
+
+@pytest.mark.parametrize("text", [
+    '[[spec]]\nname = "pair_mismatch"\nmax = 2.76\n[[spec]]\nname = "pair_mismatch_90"\nmax = 2.77\n',
+    '[[spec]]\nname = "pair_mismatch_90"\nmax = 2.77\n[[spec]]\nname = "pair_mismatch"\nmax = 2.76\n',
+    '[[spec]]\nname = "ron_max"\nmax = 50\n',
+    '[[spec]]\nname = "pair_mismatch"\nmax = "2.76"\n',
+    "[[spec]\n",
+    None,
+])
+def test_pair_limit_missing_garbled_or_two_fails(tmp_path, text):
+    path = tmp_path / "sky130.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(PairError):
+        pair.pair_limit_pct(path)

@@ -590,7 +590,6 @@ def run_checks(kit, solved, folder, jobs):
 
 MATCHED_POINTS = ("tt", "ss_hot")       # where the mc bench runs the pair
 PAIR_LEVELS = (0, 4, 8)                  # 10%, 50% and 90% of vdd among the nine levels
-PAIR_LIMIT_PCT = 2.76
 SHOWN_MV = 0.05                          # devices that move a figure less than this are not printed
 NOISE_MV = 1e-3
 
@@ -618,11 +617,15 @@ def pair_prediction(linear, sensitivity_10mv, series_v, series_ron_rel):
 
 def matched_drive(kit, fits, solved, folder, jobs):
     """Each driver device drawn one kit sigma at tt and ss_hot, and the pair statistic that the sigmas predict."""
-    from grats import spread
+    from grats import pair, spread
 
     sensitivity = level_sensitivities(fits, solved["points"], solved["budget"], solved["figures"])
     terms = solved["mismatch"]
-    found = {"sensitivity_per_10mv_pct": sensitivity, "points": {}, "pair_limit_pct": PAIR_LIMIT_PCT}
+    try:
+        limit = pair.pair_limit_pct()
+    except pair.PairError as error:
+        raise SizeError(str(error)) from None
+    found = {"sensitivity_per_10mv_pct": sensitivity, "points": {}, "pair_limit_pct": limit}
     for name in MATCHED_POINTS:
         if name not in solved["points"]:
             raise SizeError(f"the sizing points hold no {name} for the matched drive")
