@@ -45,7 +45,7 @@ OFF capacitance  one OFF finger (gate at 0 V) with the layout's ad, pd, as,     
                  um fitted as cj0 / (1 + V / pb)^m from 0.2 V, overlap per um
                  kept as a table
 Replica Vgs      diode-connected, 1 um wide, four lengths, 2 to 26 uA, Vsb on   10 mV worst
-                 a grid; inverse EKV with a series term and DIBL
+                 a grid; inverse EKV with a series term
 3.3 V PMOS       W/L = 2/1 from vhv; gm/I and the Vsd at which the current is   none (table)
                  95% of its value at 1.2 V, at 2.5, 5, 10 and 20 uA
 Ron*W table      the triode sweep of the switch's own length kept as a table,   none (table)
@@ -59,21 +59,98 @@ Pelgrom table    tt_mm, 40 pairs each of six sizes at L = 0.15 um (seed 7):     
 ===============  =============================================================  ============
 
 A fit whose worst residual is above its limit stops ``grats fit`` with an
-error, and so does a missing or unreadable sweep file. CI runs ``grats fit
---kit KIT --against fits/KIT.json`` on both kits, which fails when any number
-of a fresh fit differs from the committed file by more than 0.5%.
+error, and so does a missing or unreadable sweep file.
 
-Both files were fitted again in commit 7a37ea5, because a fresh fit on the
-machine of that step differed from them in 22 places on sky130A and 44 on
-ihp-sg13g2. The same happened with the code of 28cfd03 and with scipy 1.17.0
-and 1.16.3 in place of 1.17.1, so the cause lies outside the fit code and
-was not found. Most of the differences are in the replica's series
-resistance and DIBL terms, which the replica data hardly constrain (r_ohm
-moved between 1e-10 and 0.6 ohm), and the largest in a well-defined term is
-1% on the ss_cold replica's vth0. The committed SKY130 sizes agree with a
-fresh solve on the new fits within 0.5%. The figures of sections 2 and 3
-come from the earlier files and were not rerun, while the tests that produce
-them pass on the new ones.
+1.1 Held parameters
+-------------------
+
+Every fit is a bounded least-squares problem run to tight tolerances, and a
+parameter that the sweep cannot determine is held and written down as held,
+with its reason, in the fit's ``held`` table. Two rules apply.
+
+* The diode's Vds is its Vgs, so a DIBL term divides the whole of the inverse
+  EKV, and 1 + dibl scales vth0, gamma, n and r_ohm together. No sweep of a
+  diode separates it, so dibl is held at 0 in every replica fit and the other
+  four absorb it. The lower bound of n is 2/3, the reach that n / (1 + dibl)
+  had while dibl was fitted up to 0.5.
+* A parameter that ends within 1% of its range from a bound is fitted again
+  held on that bound, and stays held where the fitted curve moves by less than
+  a hundredth of its comparison tolerance (section 1.2). On the sweeps of
+  the committed files the largest move of a held parameter is 0.0019 of that
+  hundredth and the smallest move that keeps a parameter free is 4.3 times
+  it, so no choice sits near its bar. The terms held this way are the series
+  term of the SKY130 body-tied replica at every corner and of 22 of the 28
+  SG13G2 replica fits, the drive term of 11 of the 21 SKY130 triode fits, phi2
+  on its floor in 12 SKY130 fits of the shortest length, and n of the 2 um
+  SKY130 replica at ss_hot and ff_hot.
+
+The triode fit uses the points at least 0.3 V above threshold. The first
+choice of points is the upper half of the Vgs range at each Vsb and each later
+one comes from the threshold of the fit before, until the choice repeats. A
+point near the floor can make two choices alternate (the 0.15 um SKY130 fit
+at ss_hot), and then the points common to both are fitted. The earlier first
+choice, a fit on every point, depended on where that fit started, because the
+clamped overdrive makes its cost rough below threshold.
+
+Each fit also records the condition number of its Jacobian over the free
+parameters, with every column scaled to unit length. A fit whose condition
+is over 1e5 stops ``grats fit``, because a flat direction is left. On the
+committed files the conditions lie between 58 and 2400. Before dibl was held
+the replica fits lay near 2e8.
+
+1.2 Comparison with the committed file
+--------------------------------------
+
+CI runs ``grats fit --kit KIT --against fits/KIT.json`` on both kits. The
+comparison reads what a fit is for. Each fitted curve is evaluated with the
+committed and with the fresh parameters at every point of its sweep grid
+(the triode fit on the grid points above its overdrive floor) and at the
+check point of section 2, and the two curves are compared in the units of the
+data. The tables of simulated data (the Ron*W table, the capacitance tables,
+the stack drops, the PMOS points and the Pelgrom sigmas) are compared in the
+same units. The tolerances are given once in the kit's ``FIT`` table, as
+follows.
+
+==============  ==========  ===================================================
+Key             Tolerance   Applies to
+==============  ==========  ===================================================
+vgs_mv          0.5 mV      replica curves, stack drops, PMOS Vsg and Vsat,
+                            V_LS and shift of the flatness study
+ron_pct         0.5%        triode curves, the Ron*W table, the series split at
+                            the check point, flatness (in points)
+cap_pct         0.5%        junction curves and the capacitance tables
+gain_pct        0.5%        PMOS gm/I
+sigma_pct       0.5%        Pelgrom coefficients and sigmas
+parameter_pct   0.5%        parameters that the fit determines
+==============  ==========  ===================================================
+
+A parameter is compared only where the fit determines it, which is taken to
+mean that the change of that parameter which moves the fitted curve by its
+tolerance (RMS over the grid, the other free parameters fitted again, from the
+linearised Jacobian) is under ``parameter_pct`` of its value. On the committed
+files no replica parameter passes that test, because vth0, n, ispec_a and
+r_ohm still trade against each other at the 0.5 mV level. The held
+parameters of both files must be the same, and so must every count, grid and
+name. A difference over its tolerance exits 1, and a missing or unreadable
+file or key exits 2.
+
+The earlier comparison held every number of the file to 0.5%. On this
+machine (8 cores of an AMD EPYC) a fresh fit with the code of commit 4a5ce72
+differed from the committed files in 22 places on sky130A and 44 on
+ihp-sg13g2, while the sweep data agreed to six digits. The differences lay on
+dibl and on terms at their bounds, and the files had already been fitted
+again once for that cause in commit 7a37ea5. With the held parameters, fits
+started from two other initial points give parameters within 0.2% and curves
+within the tolerances (``test_a_fresh_fit_from_other_starts_agrees`` of
+``tests/test_fit_compare.py``). Both files were then fitted again with the
+held parameters. Their replica, junction and stack curves lie within the
+tolerances of the old files. The triode fits take other points, so three
+triode curves move by 0.7 to 1.4% and the series split by up to 2.6%, and
+the flatness of the 2 um SKY130 replica at ff_cold moves by 1.0 point. The
+triode fits and the series split enter the check point and none of the
+sizes. A fresh ``grats size`` on the new fits agrees with the
+sizes file of commit 4a5ce72 within the tolerances of its figures (section 1
+of *Sizing of the SKY130 cell*), and the sizes file was written again from it.
 
 The replica fit does not reach 5 mV at the shortest lengths, where its
 residual is 6 to 8 mV on SKY130 at the corners above, so ``grats size`` must
@@ -86,16 +163,16 @@ Each fitted quantity is compared at a point on none of the fit grids with a
 separate ngspice run (an operating point for Ron, an AC run for the
 capacitances) in ``test_fit_against_second_simulation`` of
 ``tests/test_fit.py``, which requires 3% for Ron and 10% for capacitance. The
-values below come from ``grats.fit.second_check`` on the committed fits, the
-function that the test runs.
+values below come from ``grats.fit.second_check`` on the committed fits of the
+held parameters, the function that the test runs.
 
 =======  =======  ===========================  ============  ============  ===========
 Kit      Corner   Point                        Ron*W (ohm    C drain       C gate
                                                um) fit/sim   (aF/um)       (aF/um)
 =======  =======  ===========================  ============  ============  ===========
-SKY130   tt       Vgs 1.35, Vsb 0.75, V 0.55   1229 / 1237   604 / 604     246 / 246
+SKY130   tt       Vgs 1.35, Vsb 0.75, V 0.55   1230 / 1237   604 / 604     246 / 246
 SKY130   ss_hot   Vgs 1.35, Vsb 0.75, V 0.55   1730 / 1739   654 / 656     238 / 237
-SG13G2   tt       Vgs 1.05, Vsb 0.5, V 0.55    894 / 896     754 / 754     569 / 569
+SG13G2   tt       Vgs 1.05, Vsb 0.5, V 0.55    894 / 896     754 / 754     569 / 568
 SG13G2   ss_hot   Vgs 1.05, Vsb 0.5, V 0.55    1127 / 1128   761 / 761     555 / 554
 =======  =======  ===========================  ============  ============  ===========
 
@@ -110,16 +187,16 @@ device, the constant element being set so that V_LS is 1.34 V (SKY130) or
 ``fits/KIT.json``). The same replica and switch finger, joined through an
 ideal shift in one ngspice run over the nine levels
 (``test_replica_flatness_against_simulation``), give the second column of
-each pair.
+each pair. Both columns were run again on the fits of the held parameters.
 
 =======  ========  ==========================  ==========================
 Kit      Corner    Replica at switch L         Replica at 2 um
                    (fits / simulation)         (fits / simulation)
 =======  ========  ==========================  ==========================
-SKY130   tt        7.6% / 5.5%                 23.5% / 21.2%
-SKY130   ff_cold   7.0% / 7.1%                 33.5% / 28.4%
-SG13G2   tt        9.3% / 10.2%                5.7% / 6.3%
-SG13G2   ff_cold   11.4% / 12.4%               8.9% / 9.6%
+SKY130   tt        7.5% / 5.5%                 23.8% / 21.2%
+SKY130   ff_cold   7.0% / 7.1%                 33.0% / 28.4%
+SG13G2   tt        9.5% / 10.2%                5.9% / 6.3%
+SG13G2   ff_cold   11.7% / 12.4%               9.2% / 9.6%
 =======  ========  ==========================  ==========================
 
 These differ from the hand figures of the review. On SKY130 the short switch

@@ -14,7 +14,15 @@ Sizing of the SKY130 cell
 --bw 400MHz`` solves the series pair, the shunt and the replica stack of the
 body-tied T-switch from ``fits/sky130A.json`` and writes
 ``sizes/sky130A.json``, which ``grats build`` draws from. CI solves again and
-compares with the committed file within 0.5%. Unless a section names
+compares with the committed file, each figure in its own unit: 0.5% with a
+floor of 10 uV for voltages, 0.01 mV for the linearised sigmas in mV, 0.01
+points for percentages, 0.05 dB and 0.1 degree, and 0.5% for widths,
+currents, resistances, frequencies and capacitances (the ``tolerances`` of
+the kit's ``SIZE`` table). The file was written again on the fits of the
+held parameters (*Device fits*, section 1.2). The solve moved no width,
+finger count or choice, and no figure by more than 0.03%, except the
+difference between equations and ngspice of V_LS at ff_cold (0.0170% against
+0.0168%), which the earlier comparison would have failed. Unless a section names
 another run, the figures of sections 1 to 4, 7 and 9 come from that command
 with ``--jobs 3`` on the tree of commit 51037e6, either from its printout or
 from the ``sizes/sky130A.json`` that it wrote, which is the committed file.

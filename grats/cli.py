@@ -17,16 +17,20 @@ def main():
     """Grats crosspoint tile generator."""
 
 
-def compare_with(command, against, data):
-    """Exit 2 on an unreadable committed file and 1 on any difference from the fresh data."""
-    from grats import fit as fitter
-
+def read_committed(command, against):
+    """The committed file, or exit 2 where it cannot be read."""
     try:
-        committed = json.loads(Path(against).read_text())
-    except json.JSONDecodeError as error:
+        return json.loads(Path(against).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         click.echo(f"grats {command}: {against} is not readable JSON ({error})", err=True)
         sys.exit(2)
-    found = fitter.differences(committed, json.loads(json.dumps(fitter.round_floats(data))))
+
+
+def report_differences(command, against, found, error=None):
+    """Exit 2 where the files cannot be compared and 1 on any difference over its tolerance."""
+    if error is not None:
+        click.echo(f"grats {command}: {against} cannot be compared: {error}", err=True)
+        sys.exit(2)
     for line in found[:20]:
         click.echo(f"grats {command}: differs at {line}", err=True)
     if found:
@@ -59,16 +63,24 @@ def fit(kit_name, out, jobs, against):
     from grats import fit as fitter, kits
 
     try:
-        kits.load(kit_name)
+        kit = kits.load(kit_name)
         if against and not Path(against).is_file():
             raise fitter.FitError(f"no file {against} to compare with")
+        committed = read_committed("fit", against) if against else None
         data = fitter.fit_kit(kit_name, jobs)
     except (kits.KitError, fitter.FitError, RuntimeError) as error:
         click.echo(f"grats fit: {error}", err=True)
         sys.exit(2)
     if against:
-        compare_with("fit", against, data)
-        click.echo(f"{against} agrees with a fresh fit within 0.5%")
+        from grats.fit import compare
+
+        fresh = json.loads(json.dumps(fitter.round_floats(data)))
+        try:
+            found, error = compare.compare(kit, committed, fresh), None
+        except (compare.CompareError, KeyError, TypeError, ValueError) as problem:
+            found, error = [], problem
+        report_differences("fit", against, found, error)
+        click.echo(f"{against} agrees with a fresh fit within the tolerances of the kit")
         return
     path = fitter.write(data, out or f"fits/{kit_name}.json")
     click.echo(f"wrote {path}")
@@ -94,6 +106,7 @@ def size(kit_name, ports, ron, flat, iso, bw, out, jobs, against):
     try:
         if against and not Path(against).is_file():
             raise sizer.SizeError(f"no file {against} to compare with")
+        committed = read_committed("size", against) if against else None
         with tempfile.TemporaryDirectory(prefix="grats-size-") as folder:
             data = sizer.size_kit(kit_name, ports, ron, flat, iso, bw, folder, jobs or os.cpu_count() or 1)
     except (sizer.SizeError, RuntimeError) as error:
@@ -103,9 +116,17 @@ def size(kit_name, ports, ron, flat, iso, bw, out, jobs, against):
         click.echo(line)
     failures = sizer.check_failures(data)
     if against:
-        compare_with("size", against, data)
-        click.echo(f"{against} agrees with a fresh solve within 0.5%; {len(failures)} disagreements over the "
-                   "check limits are recorded in it")
+        from grats.fit import round_floats
+        from grats.size import compare
+
+        fresh = json.loads(json.dumps(round_floats(data)))
+        try:
+            found, error = compare.compare(sizer.load_kit(kit_name), committed, fresh), None
+        except (compare.CompareError, KeyError, TypeError, ValueError) as problem:
+            found, error = [], problem
+        report_differences("size", against, found, error)
+        click.echo(f"{against} agrees with a fresh solve within the tolerances of the kit; {len(failures)} "
+                   "disagreements over the check limits are recorded in it")
         return
     path = sizer.write(data, out or f"sizes/{kit_name}.json")
     click.echo(f"wrote {path}")

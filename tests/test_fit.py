@@ -33,7 +33,7 @@ TRIODE = dict(vth0=0.45, gamma=0.35, phi2=0.8, drive_ohm_um_v=600.0, field_ohm_u
 def test_triode_fit_recovers_synthetic_data():
     vgs, vsb = triode_grid()
     measured = eq.ron_w(vgs, vsb, *TRIODE.values())
-    found = eq.fit_ron_w(vgs, vsb, measured, 3.0)
+    found = eq.fit_ron_w(vgs, vsb, measured, 3.0, 0.005)
     assert found["residual_pct"] < 0.1
     fitted = eq.ron_w(vgs, vsb, *[found[k] for k in eq.TRIODE_KEYS])
     assert np.allclose(fitted, measured, rtol=1e-3)
@@ -44,7 +44,7 @@ def test_triode_residual_over_limit_fails():
     vgs, vsb = triode_grid()
     measured = eq.ron_w(vgs, vsb, *TRIODE.values()) * (1 + 0.08 * np.sin(7 * vgs + 3 * vsb))
     with pytest.raises(FitError, match="residual"):
-        eq.fit_ron_w(vgs, vsb, measured, 3.0)
+        eq.fit_ron_w(vgs, vsb, measured, 3.0, 0.005)
 
 
 def test_triode_bad_data_fails():
@@ -52,9 +52,9 @@ def test_triode_bad_data_fails():
     measured = eq.ron_w(vgs, vsb, *TRIODE.values())
     measured[3] = -1
     with pytest.raises(FitError):
-        eq.fit_ron_w(vgs, vsb, measured, 3.0)
+        eq.fit_ron_w(vgs, vsb, measured, 3.0, 0.005)
     with pytest.raises(FitError):
-        eq.fit_ron_w(vgs[:5], vsb[:5], measured[:5], 3.0)
+        eq.fit_ron_w(vgs[:5], vsb[:5], measured[:5], 3.0, 0.005)
 
 
 REPLICA = dict(vth0=0.5, gamma=0.4, phi2=0.8, n=1.35, ispec_a=1e-6, r_ohm=2000.0, dibl=0.02)
@@ -68,7 +68,7 @@ def replica_grid():
 def test_replica_fit_recovers_synthetic_data():
     current, vsb = replica_grid()
     vgs = eq.replica_vgs(current, vsb, 27, *REPLICA.values())
-    found = eq.fit_replica(current, vsb, vgs, 27, 10.0)
+    found = eq.fit_replica(current, vsb, vgs, 27, 10.0, 0.005)
     assert found["residual_mv"] < 0.5
     assert eq.replica_vgs(5e-6, 0.9, 27, *[found[k] for k in eq.REPLICA_KEYS]) == pytest.approx(
         eq.replica_vgs(5e-6, 0.9, 27, *REPLICA.values()), abs=1e-3)
@@ -78,18 +78,18 @@ def test_replica_residual_over_limit_fails():
     current, vsb = replica_grid()
     vgs = eq.replica_vgs(current, vsb, 27, *REPLICA.values()) + np.where(np.arange(len(current)) % 2, 0.03, -0.03)
     with pytest.raises(FitError, match="residual"):
-        eq.fit_replica(current, vsb, vgs, 27, 10.0)
+        eq.fit_replica(current, vsb, vgs, 27, 10.0, 0.005)
 
 
 def test_junction_fit_recovers_and_refuses():
     levels = np.arange(0.2, 2.01, 0.1)
     caps = eq.junction_cap(levels, 4e-16, 0.7, 0.35)
-    found = eq.fit_junction(levels, caps, 3.0)
+    found = eq.fit_junction(levels, caps, 3.0, 0.005)
     assert found["cj0_f_per_um"] == pytest.approx(4e-16, rel=1e-3)
     with pytest.raises(FitError):
-        eq.fit_junction(levels, caps * (1 + 0.2 * (levels > 1)), 3.0)
+        eq.fit_junction(levels, caps * (1 + 0.2 * (levels > 1)), 3.0, 0.005)
     with pytest.raises(FitError):
-        eq.fit_junction(levels, -caps, 3.0)
+        eq.fit_junction(levels, -caps, 3.0, 0.005)
 
 
 # ----------------------------------------------------------------------------
@@ -147,20 +147,6 @@ def test_repeated_headers_are_read(tmp_path):
     (tmp_path / "caps.txt").write_text(" a b\n 1 2\n a b\n 3 4\n")
     table = fit.read_table(tmp_path / "caps.txt")
     assert list(table["b"]) == [2.0, 4.0]
-
-
-@pytest.mark.parametrize("fresh", [1.0051, 0.9949])
-def test_differences_just_past_tolerance(fresh):
-    assert fit.differences({"a": 1.0}, {"a": fresh})
-    assert fit.differences({"a": fresh}, {"a": 1.0})
-    assert not fit.differences({"a": 1.0}, {"a": 1.0049})
-
-
-def test_differences_in_shape_fail():
-    assert fit.differences({"a": 1.0}, {"b": 1.0})
-    assert fit.differences({"a": [1.0, 2.0]}, {"a": [1.0]})
-    assert fit.differences({"a": "x"}, {"a": "y"})
-    assert fit.differences({"a": float("nan")}, {"a": float("nan")})
 
 
 def test_unknown_kit_fails_cleanly(tmp_path):

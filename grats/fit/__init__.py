@@ -24,6 +24,7 @@ STACK_LIMIT_MV = 15.0
 CAP_LIMIT_PCT = 3.0
 CAP_FROM_V = 0.2
 I_LS = 5e-6
+HOLD_SHARE = 0.01
 
 
 # ----------------------------------------------------------------------------
@@ -62,9 +63,15 @@ def read_table(path):
 # One corner
 # ----------------------------------------------------------------------------
 
+def hold_within(kit):
+    """Curve moves under which a parameter on its bound is held: a hundredth of each comparison tolerance."""
+    return {unit: HOLD_SHARE * value for unit, value in kit.FIT["tolerances"].items()}
+
+
 def fit_corner(kit, folder, temp_c):
     fit = kit.FIT
     finger = fit["finger"]
+    within = hold_within(kit)
     result = {}
 
     # triode
@@ -73,7 +80,7 @@ def fit_corner(kit, folder, temp_c):
     per_length = []
     for k, length in enumerate(fit["switch_lengths"]):
         ron = 0.0025 / np.abs(triode[f"i(vds{k})"]) * finger
-        per_length.append(fit_ron_w(vgs, vsb, ron, TRIODE_LIMIT_PCT))
+        per_length.append(fit_ron_w(vgs, vsb, ron, TRIODE_LIMIT_PCT, within["ron_pct"]))
     result["triode"] = {f"{length:g}": data for length, data in zip(fit["switch_lengths"], per_length)}
     result["series"] = split_constant(fit["switch_lengths"], per_length)
 
@@ -93,13 +100,14 @@ def fit_corner(kit, folder, temp_c):
     current, source = replica["i(vsense)"], replica["v(r)"]
     result["replica"] = {}
     for k, length in enumerate(fit["replica_lengths"]):
-        data = fit_replica(current / fit["replica_width"], source, replica[f"v(q{k})"] - source, temp_c, REPLICA_LIMIT_MV)
+        data = fit_replica(current / fit["replica_width"], source, replica[f"v(q{k})"] - source, temp_c,
+                           REPLICA_LIMIT_MV, within["vgs_mv"])
         result["replica"][f"{length:g}"] = data
 
     # body-tied replica finger and the reference stack
     tied = fit.get("body_tied")
     if tied:
-        result["body_tied"] = fit_body_tied(tied, folder, temp_c)
+        result["body_tied"] = fit_body_tied(tied, folder, temp_c, within["vgs_mv"])
 
     # OFF capacitances per um
     caps = read_table(folder / "caps.txt")
@@ -114,7 +122,8 @@ def fit_corner(kit, folder, temp_c):
         # the overlap bends sharply below 0.4 V when hot, so it is kept as a table;
         # the junction fit starts at 0.2 V, below which the OFF gate sits near threshold
         upper = levels >= CAP_FROM_V - 1e-9
-        result["off_caps"][name] = {"junction": fit_junction(levels[upper], junction[upper], CAP_LIMIT_PCT),
+        result["off_caps"][name] = {"junction": fit_junction(levels[upper], junction[upper], CAP_LIMIT_PCT,
+                                                             within["cap_pct"]),
                                     "levels_v": [float(v) for v in levels],
                                     "junction_f_per_um": [float(v) for v in junction],
                                     "overlap_f_per_um": [float(v) for v in gate / finger]}
@@ -141,12 +150,13 @@ def stack_drop(replica, density, count, temp_c, vsb=0.0):
     return total
 
 
-def fit_body_tied(tied, folder, temp_c):
+def fit_body_tied(tied, folder, temp_c, hold_within_mv):
     finger = tied["finger"]
     width = finger * tied["stack_fingers"]
     sweep = read_table(folder / "tied.txt")
     source = sweep["v(t)"]
-    replica = fit_replica(sweep["i(vfin)"] / width, source, sweep["v(qt)"] - source, temp_c, REPLICA_LIMIT_MV)
+    replica = fit_replica(sweep["i(vfin)"] / width, source, sweep["v(qt)"] - source, temp_c, REPLICA_LIMIT_MV,
+                          hold_within_mv)
 
     stack = read_table(folder / "stack.txt")
     current, simulated = stack["i(vks)"], stack["v(k0)"]
@@ -251,35 +261,6 @@ def round_floats(value, digits=6):
     if isinstance(value, list):
         return [round_floats(item, digits) for item in value]
     return value
-
-
-# ----------------------------------------------------------------------------
-# Comparison with the committed file
-# ----------------------------------------------------------------------------
-
-def differences(committed, fresh, relative=0.005, absolute=1e-18, where=""):
-    """Places where two fit files differ by more than the tolerance; keys must match."""
-    found = []
-    if isinstance(committed, dict) and isinstance(fresh, dict):
-        for key in sorted(set(committed) | set(fresh)):
-            if key not in committed or key not in fresh:
-                found.append(f"{where}{key}: only in the {'fresh' if key in fresh else 'committed'} file")
-            else:
-                found += differences(committed[key], fresh[key], relative, absolute, f"{where}{key}/")
-    elif isinstance(committed, list) and isinstance(fresh, list):
-        if len(committed) != len(fresh):
-            found.append(f"{where}: {len(committed)} against {len(fresh)} entries")
-        else:
-            for k, (one, other) in enumerate(zip(committed, fresh)):
-                found += differences(one, other, relative, absolute, f"{where}{k}/")
-    elif isinstance(committed, (int, float)) and isinstance(fresh, (int, float)) \
-            and not isinstance(committed, bool) and not isinstance(fresh, bool):
-        if not (math.isfinite(committed) and math.isfinite(fresh)) or \
-                abs(committed - fresh) > max(relative * max(abs(committed), abs(fresh)), absolute):
-            found.append(f"{where}: {committed} against {fresh}")
-    elif committed != fresh:
-        found.append(f"{where}: {committed!r} against {fresh!r}")
-    return found
 
 
 # ----------------------------------------------------------------------------

@@ -24,6 +24,89 @@ def threshold(vsb, vth0, gamma, phi2):
 
 
 # ----------------------------------------------------------------------------
+# Least squares with held parameters
+# ----------------------------------------------------------------------------
+
+CONDITION_LIMIT = 1e5
+NEAR_BOUND = 0.01
+MAX_EVALUATIONS = 20000
+TOLERANCES = dict(ftol=1e-12, xtol=1e-12, gtol=1e-12)
+ON_BOUND = "settles on its bound, so the sweep does not determine it"
+
+
+def condition(jacobian):
+    """Condition number of the Jacobian with its columns scaled to unit length."""
+    jacobian = np.asarray(jacobian, dtype=float)
+    norms = np.linalg.norm(jacobian, axis=0)
+    if jacobian.size == 0:
+        return 1.0
+    if np.any(norms == 0) or not np.all(np.isfinite(jacobian)):
+        return math.inf
+    values = np.linalg.svd(jacobian / norms, compute_uv=False)
+    return float(values[0] / values[-1]) if values[-1] > 0 else math.inf
+
+
+def solve_held(error, names, start, bounds, held):
+    """Parameters (all names) and the least-squares result over those not held."""
+    lower, upper = (np.asarray(bound, dtype=float) for bound in bounds)
+    full = np.array(start, dtype=float)
+    for k, name in enumerate(names):
+        if name in held:
+            full[k] = held[name][0]
+    free = np.array([name not in held for name in names])
+
+    def inner(x):
+        trial = full.copy()
+        trial[free] = x
+        return error(trial)
+
+    result = least_squares(inner, np.clip(full[free], lower[free], upper[free]), bounds=(lower[free], upper[free]),
+                           x_scale="jac", max_nfev=MAX_EVALUATIONS, **TOLERANCES)
+    if result.status <= 0:
+        raise FitError(f"the least-squares fit did not converge ({result.message})")
+    full[free] = result.x
+    return full, result
+
+
+def fit_held(error, names, start, bounds, held, hold_within):
+    """Fit with held parameters; returns (parameters by name, held with reasons, condition).
+
+    A free parameter that ends within NEAR_BOUND of its range from a bound is
+    refitted held there, and stays held when the fitted curve moves by less than
+    hold_within (in the units of error). The fit must end with the condition of
+    its free parameters under CONDITION_LIMIT.
+    """
+    held = dict(held)
+    lower, upper = (np.asarray(bound, dtype=float) for bound in bounds)
+    span = upper - lower
+    values, result = solve_held(error, names, start, bounds, held)
+    while True:
+        near = []
+        for k, name in enumerate(names):
+            if name in held:
+                continue
+            bound = lower[k] if values[k] - lower[k] <= upper[k] - values[k] else upper[k]
+            distance = abs(values[k] - bound) / span[k]
+            if distance <= NEAR_BOUND:
+                near.append((distance, k, name, float(bound)))
+        for _, k, name, bound in sorted(near):
+            trial_held = dict(held, **{name: (bound, ON_BOUND)})
+            trial_values, trial = solve_held(error, names, values, bounds, trial_held)
+            if np.max(np.abs(error(trial_values) - error(values))) < hold_within:
+                held, values, result = trial_held, trial_values, trial
+                break
+        else:
+            break
+    number = condition(result.jac)
+    if number > CONDITION_LIMIT:
+        free = [name for name in names if name not in held]
+        raise FitError(f"the fit of {', '.join(free)} has a condition of {number:.3g}, over {CONDITION_LIMIT:g}; "
+                       "a flat direction is left")
+    found = {name: float(value) for name, value in zip(names, values)}
+    return found, {name: reason for name, (_, reason) in sorted(held.items())}, number
+
+
+# ----------------------------------------------------------------------------
 # Triode Ron*W of the switch
 # ----------------------------------------------------------------------------
 
@@ -40,34 +123,57 @@ def ron_w(vgs, vsb, vth0, gamma, phi2, drive, field, constant):
 
 
 TRIODE_KEYS = ("vth0", "gamma", "phi2", "drive_ohm_um_v", "field_ohm_um", "constant_ohm_um")
+TRIODE_START = (0.5, 0.4, 0.8, 500.0, 50.0, 50.0)
+TRIODE_BOUNDS = ((-0.5, 0.0, 0.2, 0.0, 0.0, -2000.0), (1.5, 2.0, 2.0, 1e5, 1e5, 5000.0))
+SELECTION_ROUNDS = 10
 
 
-def fit_ron_w(vgs, vsb, measured, limit_pct, minimum_overdrive=0.3):
-    """Fit on points at least minimum_overdrive above a first threshold guess."""
+def fit_ron_w(vgs, vsb, measured, limit_pct, hold_within_pct, minimum_overdrive=0.3, start=TRIODE_START):
+    """Fit on the points at least minimum_overdrive above threshold.
+
+    The first choice of points is the upper half of the Vgs range at each Vsb,
+    and each later one comes from the threshold of the fit before, until the
+    choice repeats. A first choice from a fit on every point depended on the
+    start of that fit, because the clamped overdrive makes its cost rough below
+    threshold. A point near the floor can make the choices alternate, and then
+    the points common to the alternating choices are fitted.
+    """
     vgs, vsb, measured = (np.asarray(v, dtype=float) for v in (vgs, vsb, measured))
     if len(measured) < 10 or not np.all(np.isfinite(measured)) or np.any(measured <= 0):
         raise FitError("the triode sweep is short or holds a non-positive Ron")
 
-    def residual(p, use):
-        return ron_w(vgs[use], vsb[use], *p) / measured[use] - 1
-
-    start = [0.5, 0.4, 0.8, 500.0, 50.0, 50.0]
-    bounds = ([-0.5, 0.0, 0.2, 0.0, 0.0, -2000.0], [1.5, 2.0, 2.0, 1e5, 1e5, 5000.0])
-    use = np.ones(len(measured), bool)
-    for _ in range(3):
-        result = least_squares(residual, start, args=(use,), bounds=bounds, x_scale="jac", max_nfev=5000)
-        use = vgs - threshold(vsb, *result.x[:3]) >= minimum_overdrive
+    def fitted(use, start):
         if use.sum() < 10:
             raise FitError("fewer than 10 triode points lie above the overdrive floor")
-        start = result.x
-    result = least_squares(residual, start, args=(use,), bounds=bounds, x_scale="jac", max_nfev=5000)
-    worst = float(np.max(np.abs(residual(result.x, use))) * 100)
+
+        def error(p):
+            return (ron_w(vgs[use], vsb[use], *p) / measured[use] - 1) * 100
+
+        found, held, number = fit_held(error, TRIODE_KEYS, start, TRIODE_BOUNDS, {}, hold_within_pct)
+        return found, held, number, error
+
+    choices = [vgs >= (vgs.min() + vgs.max()) / 2]
+    for _ in range(SELECTION_ROUNDS):
+        found, held, number, error = fitted(choices[-1], start)
+        start = [found[key] for key in TRIODE_KEYS]
+        again = vgs - threshold(vsb, *start[:3]) >= minimum_overdrive
+        seen = [k for k, choice in enumerate(choices) if np.array_equal(choice, again)]
+        if seen and seen[0] == len(choices) - 1:
+            break
+        if seen:
+            common = np.logical_and.reduce(choices[seen[0]:])
+            found, held, number, error = fitted(common, start)
+            start = [found[key] for key in TRIODE_KEYS]
+            choices.append(common)
+            break
+        choices.append(again)
+    else:
+        raise FitError(f"the triode points above the overdrive floor still change after {SELECTION_ROUNDS} fits")
+    use = choices[-1]
+    worst = float(np.max(np.abs(error(start))))
     if worst > limit_pct:
         raise FitError(f"triode fit residual {worst:.2f}% over {limit_pct}%")
-    vth0, gamma, phi2, drive, field, constant = (float(v) for v in result.x)
-    return {"vth0": vth0, "gamma": gamma, "phi2": phi2, "drive_ohm_um_v": drive, "field_ohm_um": field,
-            "constant_ohm_um": constant,
-            "residual_pct": worst, "points": int(use.sum())}
+    return {**found, "residual_pct": worst, "points": int(use.sum()), "held": held, "condition": number}
 
 
 def split_constant(lengths, fits):
@@ -98,23 +204,27 @@ def replica_vgs(current, vsb, temp_c, vth0, gamma, phi2, n, ispec, resistance=0.
 REPLICA_KEYS = ("vth0", "gamma", "phi2", "n", "ispec_a", "r_ohm", "dibl")
 
 
-def fit_replica(current, vsb, vgs, temp_c, limit_mv):
+# n reaches down to 2/3, the reach that n / (1 + dibl) had while dibl was fitted up to 0.5
+REPLICA_START = (0.5, 0.4, 0.8, 1.3, 1e-6, 1e3, 0.0)
+REPLICA_BOUNDS = ((-0.5, 0.0, 0.1, 2 / 3, 1e-9, 0.0, 0.0), (1.5, 2.0, 2.0, 3.0, 1e-3, 1e6, 0.5))
+DIBL_HELD = ("the diode's Vds is its Vgs, so 1 + dibl scales vth0, gamma, n and r_ohm together and no sweep of a "
+             "diode separates it")
+
+
+def fit_replica(current, vsb, vgs, temp_c, limit_mv, hold_within_mv, start=REPLICA_START):
     current, vsb, vgs = (np.asarray(v, dtype=float) for v in (current, vsb, vgs))
     if len(vgs) < 10 or not np.all(np.isfinite(vgs)) or np.any(current <= 0):
         raise FitError("the replica sweep is short or holds a non-positive current")
 
-    def residual(p):
-        return replica_vgs(current, vsb, temp_c, *p) - vgs
+    def error(p):
+        return (replica_vgs(current, vsb, temp_c, *p) - vgs) * 1000
 
-    result = least_squares(residual, [0.5, 0.4, 0.8, 1.3, 1e-6, 1e3, 0.02],
-                           bounds=([-0.5, 0.0, 0.1, 1.0, 1e-9, 0.0, 0.0], [1.5, 2.0, 2.0, 3.0, 1e-3, 1e6, 0.5]),
-                           x_scale="jac", max_nfev=5000)
-    worst = float(np.max(np.abs(result.fun)) * 1000)
+    found, held, number = fit_held(error, REPLICA_KEYS, start, REPLICA_BOUNDS, {"dibl": (0.0, DIBL_HELD)},
+                                   hold_within_mv)
+    worst = float(np.max(np.abs(error([found[key] for key in REPLICA_KEYS]))))
     if worst > limit_mv:
         raise FitError(f"replica fit residual {worst:.1f} mV over {limit_mv} mV")
-    vth0, gamma, phi2, n, ispec, resistance, dibl = (float(v) for v in result.x)
-    return {"vth0": vth0, "gamma": gamma, "phi2": phi2, "n": n, "ispec_a": ispec, "r_ohm": resistance, "dibl": dibl,
-            "residual_mv": worst}
+    return {**found, "residual_mv": worst, "held": held, "condition": number}
 
 
 # ----------------------------------------------------------------------------
@@ -125,17 +235,23 @@ def junction_cap(v, cj0, pb, m):
     return cj0 / (1 + np.asarray(v) / pb) ** m
 
 
-def fit_junction(levels, caps, limit_pct):
+JUNCTION_KEYS = ("cj0_f_per_um", "pb_v", "m")
+JUNCTION_BOUNDS = ((0.0, 0.05, 0.01), (1e-12, 5.0, 1.5))
+
+
+def fit_junction(levels, caps, limit_pct, hold_within_pct):
     levels, caps = np.asarray(levels, dtype=float), np.asarray(caps, dtype=float)
     if len(caps) < 4 or np.any(caps <= 0):
         raise FitError("the capacitance sweep is short or holds a non-positive value")
-    result = least_squares(lambda p: junction_cap(levels, *p) / caps - 1, [caps[0], 0.8, 0.4],
-                           bounds=([0, 0.05, 0.01], [1e-12, 5.0, 1.5]), x_scale="jac")
-    worst = float(np.max(np.abs(result.fun)) * 100)
+
+    def error(p):
+        return (junction_cap(levels, *p) / caps - 1) * 100
+
+    found, held, number = fit_held(error, JUNCTION_KEYS, (caps[0], 0.8, 0.4), JUNCTION_BOUNDS, {}, hold_within_pct)
+    worst = float(np.max(np.abs(error([found[key] for key in JUNCTION_KEYS]))))
     if worst > limit_pct:
         raise FitError(f"junction fit residual {worst:.2f}% over {limit_pct}%")
-    cj0, pb, m = (float(v) for v in result.x)
-    return {"cj0_f_per_um": cj0, "pb_v": pb, "m": m, "residual_pct": worst}
+    return {**found, "residual_pct": worst, "held": held, "condition": number}
 
 
 # ----------------------------------------------------------------------------

@@ -111,6 +111,9 @@ FIT = {
     "vdd": {"tt": 1.2, "ff_cold": 1.32},
     "h4": 1.32,
     "v_ls_max": 1.1,
+    # fresh fit against the committed file, in the units of the data
+    "tolerances": {"vgs_mv": 0.5, "ron_pct": 0.5, "cap_pct": 0.5, "gain_pct": 0.5, "sigma_pct": 0.5,
+                   "parameter_pct": 0.5},
 }
 
 # ----------------------------------------------------------------------------

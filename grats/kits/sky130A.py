@@ -150,6 +150,9 @@ FIT = {
     "h4": 1.98,
     "v_ls_max": 1.34,
     "mismatch": True,
+    # fresh fit against the committed file, in the units of the data
+    "tolerances": {"vgs_mv": 0.5, "ron_pct": 0.5, "cap_pct": 0.5, "gain_pct": 0.5, "sigma_pct": 0.5,
+                   "parameter_pct": 0.5},
     "body_tied": {"finger": 5.0, "current": (0.5e-6, 20e-6, 0.5e-6), "vsb": (0.0, 1.2, 0.2),
                   "stack_fingers": 8, "stack_count": 2, "stack_current": (1e-6, 10e-6, 1e-6)},
 }
@@ -196,6 +199,13 @@ DRIVER = {
     },
 }
 SIZE = {
+    # fresh solve against the committed file: relative % and a floor in the figure's own unit
+    "tolerances": {
+        "v":     (0.5, 1e-5),   "mv":  (0.5, 0.01),  "um":  (0.5, 1e-3),  "um2":   (0.5, 1e-3),
+        "a":     (0.5, 1e-12),  "ohm": (0.5, 0.01),  "hz":  (0.5, 1.0),   "f":     (0.5, 1e-18),
+        "db":    (0.0, 0.05),   "deg": (0.0, 0.1),   "pct": (0.5, 0.01),  "ratio": (0.5, 1e-6),
+        "share": (0.5, 1e-3),
+    },
     # vdd at its maximum with vhv at its minimum, and the two crossings at low supply
     "crossings": {
         "ss_cold":   {"process": "ss", "temp": -40, "vdd": 1.62, "vhv": 3.00, "h1": True},
