@@ -740,3 +740,52 @@ runs at once, where the dc sweep of the branch took 104 to 125 s for
 samples 7 and 14. The run of 91d18c1 itself took its levels as three
 operating points of one loaded circuit, set by a source in place of a
 reset, which gave the same figures for those three samples.
+
+9.6 Split of the V_LS sigma
+---------------------------
+
+The Monte Carlo V_LS sigma of the sign-off run (1.763 mV at tt, 30 samples)
+lies 37% over the linearised one (1.286 mV), so before the candidates of the
+split at the binding corner are costed, the sigma was split by device group
+with ``studies/vls_split.py``. Each run switches the kit's mismatch on for
+one group of the switch cell's devices and off for the others, which take a
+copy of the kit's subcircuit without its random term, and draws fixed seeds
+from 1 up. The groups are the stack (``Mrep1``, ``Mrep2``), the I_LS chain
+(``Mbn0``, ``Mbn1``, ``Mbp0``, ``Mils``), the follower (pairs, folding and
+mirror devices, tails, output stage and compensation) and every other device.
+On the extracted cell the decks are those of the sign-off run's spread
+samples, and each extracted device is given its schematic name by its model
+and the schematic nets of its terminals. With every device drawn, seed 1
+gives the sign-off run's sample 1 to 1 uV. The figures below are 1 sigma at
+tt, from ``python studies/vls_split.py --point tt --samples 200`` and
+``python studies/vls_split.py --extracted build/signoff/sky130 --samples
+60`` on the tree of commit b489823 (``studies/vls_split.json``).
+
+==========  ==========  ==========  ==========  ==========  ==========
+Group       Linearised  Schematic   Schematic,  Extracted   Offset at
+            V_LS (mV)   (200)       fingers     (60)        50%, extr.
+                                    apart (200)                 (mV)
+==========  ==========  ==========  ==========  ==========  ==========
+stack       1.137       1.083       1.209       1.444       0.000
+chain       0.600       0.570                   0.620       0.002
+follower    0.000       0.002                   0.007       0.782
+rest        0.000       0.000                   0.000       0.001
+all         1.286       1.298                   1.478       0.700
+==========  ==========  ==========  ==========  ==========  ==========
+
+On the schematic the Monte Carlo of every device agrees with the linearised
+sum within 1%, so the linearisation holds and no group adds a term that the
+one-device draws miss. The stack is the group that grows on the extracted
+cell. The layout draws each replica as 42 fingers of 5 um, which extraction
+gives as separate devices, each with its own draw, and the kit scales the
+random Vth term of ``nfet_01v8`` with the device's own width (its delvto is
+the random term times 1.5445 at 5/0.15 um and 1.3717 at 210/0.15 um). The
+drawn stack therefore has 12.6% more sigma than one instance of 210 um,
+which the linearised run and grats size's stack check take. The schematic
+with the replicas split into fingers gives 11.6% more, which agrees. The
+extracted stack at 60 samples lies 13% over that, within the sampling error
+of 60 samples (about 9% of sigma). The chain and the follower agree with
+their linearised figures within 7%. With the finger scaling, the expected
+V_LS sigma of the extracted cell is about 1.41 mV, and the sign-off run's
+1.763 mV at 30 samples is a high draw (the extracted run of every device
+gives 1.478 mV at 60 samples).
