@@ -54,8 +54,9 @@ Body-tied        diode-connected, 8 fingers of 5 um at L = 0.15 um, 0.5 to      
 replica          20 uA, Vsb on a grid; the same inverse EKV
 Replica stack    two such replicas in one well on their bottom node, 1 to       15 mV worst
                  10 uA, against the stack drop from the body-tied fit
-Pelgrom table    tt_mm, 40 pairs each of six sizes at L = 0.15 um (seed 7):     none (table)
-                 diode Vgs at 0.3 uA/um and triode Ron at Vgs = 1.2 V
+Pelgrom table    tt_mm, 400 pairs each of six sizes at L = 0.15 um (40 a run,  none (table)
+                 seeds 7 to 16): diode Vgs at 0.3 uA/um and triode Ron at
+                 Vgs = 1.2 V
 ===============  =============================================================  ============
 
 A fit whose worst residual is above its limit stops ``grats fit`` with an
@@ -220,5 +221,22 @@ saturation voltage.
 5. Run time
 ===========
 
-On the 8-core machine of this step, ``grats fit`` took 17 s for sky130A and
-7 s for ihp-sg13g2.
+On the 8-core machine of this step (an AMD EPYC), ``grats fit`` took 39 s
+for sky130A and 7 s for ihp-sg13g2.
+
+6. Pelgrom table
+================
+
+The Pelgrom table holds the single-device sigma of the diode's Vgs and of
+the triode Ron at six sizes. ``grats size`` takes the single-finger rows at
+the finger width of a device and divides by the square root of its fingers,
+because the layout draws each finger as a device of its own and the kit
+scales each draw with that device's width. One seed of 40 pairs left the
+5/0.15 um row at 5.16 mV, 14% under the kit's own term (3.356 mV um times
+1.5445 over the root of the area, 5.985 mV), and with it the stack's sigma of
+``grats size`` 20% under its ngspice check. The table therefore takes ten
+seeds of 40 pairs, since one deck of 400 pairs did not reach its operating
+point within 600 s. The rows at 1, 2 and 5 um now lie 1.9% over, 4.6% under
+and 0.8% under the kit's term (20.79 against 20.41, 10.69 against 11.21 and
+5.94 against 5.985 mV), within the sampling error of 400 pairs (3.5%) or
+near it.

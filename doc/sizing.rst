@@ -135,9 +135,10 @@ the ON pair at the top level with its drive, the OFF cell with its ports at
 10% of vdd and the ON cell with the kit's pw2dn diode on mid. The equations
 take the same lumped model in a three-node solve. V_LS agrees within 0.6% and
 the channel Ron within 9.0% at every point (ff_hot is the 9.0%, where the
-top level leaves the drive nearest the threshold). Five rows differ by more than 10%,
+top level leaves the drive nearest the threshold). Four rows differ by more than 10%,
 which misses the agreement that grats size requires. They are listed below,
-with the difference taken against ngspice.
+with the difference taken against ngspice, and with the stack's sigma, which
+now agrees.
 
 ========  ===================  ==========  ==========  ==========
 Point     Quantity             Equations   ngspice     Difference
@@ -146,17 +147,21 @@ ff_cold   isolation_mid ratio  0.001384    0.001546    10.5%
 ff_cold   bandwidth            20.18 GHz   22.95 GHz   12.1%
 ff_hot    isolation_mid ratio  0.003544    0.002878    23.1%
 ff_hot    bandwidth            20.29 GHz   24.39 GHz   16.8%
-tt_mm     stack sigma          1.19 mV     1.49 mV     19.7%
+tt_mm     stack sigma          1.371 mV    1.375 mV    0.3%
 ========  ===================  ==========  ==========  ==========
 
-``grats size`` exits with 1 on these, and the test that requires none is an
-expected failure. The stack's sigma comes from the Pelgrom table of grats
-fit, taken per finger and over the square root of the fingers, because the
-kit draws one mismatch per instance. A 40-instance tt_mm run of the stack
-gives 1.49 mV, within the 1.70 mV budget, against the equations' 1.19 mV on
-which the stack is ranked. The extracted cell's Monte Carlo gives the V_LS
-spread with the I_LS chain (section 9). The equations were not brought
-within 10% of ngspice on these five rows, and they stay listed.
+``grats size`` exits with 1 on the first four, and the test that requires
+none is an expected failure. The stack's sigma comes from the Pelgrom table
+of grats fit, taken per finger and over the square root of the fingers,
+because the layout draws each finger as a device of its own and the kit draws
+each one alone. Its check is a tt_mm run of 200 stacks over five seeds, each
+replica drawn as its 42 fingers of 5 um as extraction gives it. The earlier
+check ran 40 stacks of one instance per replica and gave 1.49 mV against
+1.19 mV, 19.7% apart. That gap came from the Pelgrom table's one seed of 40
+pairs, which left the 5 um row 14% under the kit's own term (*Device fits*,
+section 6), and from the 11% sampling error of 40 stacks. The equations were
+not brought within 10% of ngspice on the other four rows, and they stay
+listed.
 
 A grid of eleven widths from 90% to 110% of the series width and three drives
 at hv_hot in ngspice gives a smallest passing width of 162.4 um at the
@@ -167,23 +172,24 @@ solved drive, 2.3% under the 166.1 um solved.
 
 The row's statistic is drawn at tt for 2000 repeats of 40 samples. In each
 sample every path and level gets its own draws of the replica stack
-(1.19 mV), the I_LS chain (0.85 mV, its budget), the follower (1.1 mV, its
-budget of the matched drive) and the series pair (0.63 mV in Vth, 0.12% in
+(1.37 mV), the I_LS chain (0.85 mV, its budget), the follower (1.1 mV, its
+budget of the matched drive) and the series pair (0.73 mV in Vth, 0.13% in
 Ron), on the 1% nominal spread, and Ron is taken from the fitted Ron*W table
-at the drive less the draw. The sensitivity at the solved drive of 1.08 V is
-2.52% per 10 mV, so one path has 0.50% of sigma. A second computation,
+at the drive less the draw. The sensitivity at the solved drive of 1.10 V is
+2.52% per 10 mV, so one path has 0.54% of sigma. A second computation,
 linear in one combined sigma with another seed, agrees within 1%. Both are
-given below.
+given below, from the solve on the Pelgrom table of ten seeds (commit of
+this section).
 
 ===============  ==========  ==========
 Statistic        First       Second
 ===============  ==========  ==========
-median           3.50%       3.51%
-95th percentile  3.77%       3.79%
+median           3.71%       3.72%
+95th percentile  3.99%       4.02%
 ===============  ==========  ==========
 
-The row's statistic is met before layout, 3.77% against 5% at the 95th
-percentile. It would hold 5% with the follower's offset up to 2.25 mV. The
+The row's statistic is met before layout, 3.99% against 5% at the 95th
+percentile. It would hold 5% with the follower's offset up to 2.11 mV. The
 tile's 16-path form of the row is not built, so the row itself stays
 pending; the pair rows of the mc bench stand in (section 9).
 
@@ -581,22 +587,25 @@ A V_LS sigma of 1.81 mV at ss_hot (stack 1.67 mV, I_LS chain 0.70 mV) and a
 sensitivity near 3.6% per 10 mV there leave no room for the pair rows at
 ss_hot even with no follower offset. grats size therefore ranks the stacks
 by the path sigma of Ron at the corner where it is largest (section 1), with
-I_LS up to the 12 uA that the current share leaves. The best eight of the 82
-candidates that hold H1, H4 and their sigma are printed and listed below.
-Every one binds at ss_hot and uses the simple source without a trim.
+I_LS up to the 12 uA that the current share leaves. The best eight of the 62
+candidates that hold H1, H4 and their sigma are printed and listed below,
+from the solve on the Pelgrom table of ten seeds (section 1), which raised
+every stack's sigma by 15% and left 62 of the 82 candidates of the earlier
+table within the 1.70 mV budget. Every one binds at ss_hot and uses the
+simple source without a trim, and the committed stack stays the best.
 
 =====  ======  ======  ======  =========  ========  ========  ======  =========
 Count  W (um)  I_LS    V_LS    S (% per   Stack     Drive     Path    Series
                (uA)    hot     10 mV)     (mV)      (mV)      (%)     (um)
 =====  ======  ======  ======  =========  ========  ========  ======  =========
-2      210     12      0.968   3.93       1.192     1.935     0.760   166.1
-2      240     12      0.954   4.19       1.115     1.883     0.790   176.1
-2      180     10      0.965   3.98       1.288     1.996     0.794   168.1
-2      210     10      0.948   4.30       1.193     1.927     0.828   180.0
-2      150     8       0.961   4.06       1.411     2.075     0.842   171.1
-2      240     10      0.934   4.59       1.116     1.876     0.862   191.8
-2      180     8       0.941   4.45       1.288     1.986     0.883   185.9
-2      105     6       0.968   3.93       1.686     2.273     0.892   166.1
+2      210     12      0.968   3.93       1.371     2.081     0.817   166.1
+2      240     12      0.954   4.19       1.283     2.017     0.845   176.1
+2      180     10      0.965   3.98       1.481     2.155     0.858   168.1
+2      210     10      0.948   4.30       1.371     2.071     0.890   180.0
+2      150     8       0.961   4.06       1.622     2.251     0.914   171.1
+2      240     10      0.934   4.59       1.283     2.008     0.922   191.8
+2      180     8       0.941   4.45       1.481     2.143     0.953   185.9
+2      210     8       0.925   4.81       1.372     2.060     0.990   200.6
 =====  ======  ======  ======  =========  ========  ========  ======  =========
 
 The denser stack raises V_LS at 125 C (0.968 V against 0.925 V of the old
@@ -616,15 +625,17 @@ grats size now also draws every driver device one kit sigma alone at tt and
 at ss_hot, prints the offset at 10, 50 and 90% of vdd and V_LS for each
 device that moves one by 0.05 mV or more, and predicts the pair statistic
 from those sigmas, the sensitivity of the equations and the series pair
-(3 sqrt 2 times the path sigma). The run of section 1 gives the figures
-below.
+(3 sqrt 2 times the path sigma). Each device is drawn by its kit sigma as
+drawn, that is one finger's draw, scaled by the kit at the finger's width,
+over the root of the fingers (section 9.6). The run of section 1 gives the
+figures below.
 
 ======  =====================  ========  ============  =====================
 Point   Offset 10/50/90%       V_LS      S (% per      Pair predicted
         (mV)                   (mV)      10 mV)        10/50/90% (%)
 ======  =====================  ========  ============  =====================
-tt      0.865 / 0.744 / 0.711  1.286     2.52          1.86 / 1.80 / 1.79
-ss_hot  0.875 / 0.774 / 0.742  1.346     3.93          2.92 / 2.84 / 2.82
+tt      0.865 / 0.744 / 0.711  1.414     2.52          2.01 / 1.96 / 1.95
+ss_hot  0.875 / 0.774 / 0.742  1.477     3.93          3.15 / 3.08 / 3.06
 ======  =====================  ========  ============  =====================
 
 The prediction at ss_hot misses 2.76% with the equations' sensitivity. The
@@ -668,9 +679,11 @@ and V_LS meet the split of the plan (1.1 and 1.9 mV), so the per-cell
 driver holds the split, and the miss comes from the sensitivity at ss_hot:
 with these sigmas the path's sigma there is about 0.39% per mV times 1.9 mV
 of drive, 0.74%, over the 0.65% per path that the split assumed at the tt
-sensitivity. The prediction of section 9.3 (2.82 to 2.92%) lies 6 to 10%
-under the measured 3.11 to 3.20%, mostly because the Monte Carlo V_LS
-sigma is 37% over the linearised one (*SKY130 driver*, section 9). The mc
+sensitivity. The prediction of section 9.3, made before the finger scaling
+of section 9.6, was 2.82 to 2.92%, 6 to 10% under the measured 3.11 to
+3.20%, and the Monte Carlo V_LS sigma was 37% over the linearised one. With
+the finger scaling the prediction is 3.06 to 3.15%, within 2% of the
+measured figures. The mc
 bench's agreement check at tt (``benches/mc_run.py linear``) gives 1.71 to
 1.81% linearised against 1.56 to 1.57% (3 sigma of the 40 samples), with
 the sensitivity stepped on the cell (1.96% per 10 mV, against 2.52% from the

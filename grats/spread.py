@@ -140,14 +140,28 @@ def arithmetic(expression, names):
 
 
 def kit_sigmas(devices):
-    """Per device the kit's one-sigma Vth shift, V."""
+    """Per device the kit's one-sigma Vth shift as drawn, V.
+
+    The layout draws each finger as a device of its own, which extraction
+    keeps, so the kit draws each finger alone and scales its draw with the
+    finger's width. The device's shift is then that of one finger over the
+    square root of the fingers.
+    """
     global_text, fet_text = read_kit("models_global.spice"), read_kit("models_fet.spice")
     sigmas = {}
     for device in devices:
         area = device.length * device.width
         sigmas[device.name] = (kit_coefficient(device.model, global_text) / math.sqrt(area)
-                               * geometry_factor(device.model, device.length, device.width, fet_text))
+                               * geometry_factor(device.model, device.length, device.finger_width, fet_text))
     return sigmas
+
+
+def draw_ratio(device, text=None):
+    """The draw that moves one instance of the whole device by its sigma as drawn, in the kit's sigmas of that
+    instance."""
+    text = read_kit("models_fet.spice") if text is None else text
+    return (geometry_factor(device.model, device.length, device.finger_width, text)
+            / geometry_factor(device.model, device.length, device.width, text))
 
 
 # ----------------------------------------------------------------------------
@@ -155,14 +169,15 @@ def kit_sigmas(devices):
 # ----------------------------------------------------------------------------
 
 def drawn_netlist(kit, sizes, name):
-    """Netlist of the switch cell whose driver device name takes one sigma of its kit draw (none for None)."""
+    """Netlist of the switch cell whose driver device name takes one sigma of its draw as drawn (none for None)."""
     cell = driver.switch_cell(kit, sizes)
+    devices = {device.name: device for device in driver.describe(kit, sizes).devices}
     lines = []
     for line in driver.netlist(cell, kit):
         words = line.split()
         if name and words and words[0] == f"X{name}":
             words[5] = f"{words[5]}__drawn"
-            line = " ".join(words + ["draw=1"])
+            line = " ".join(words + [f"draw={draw_ratio(devices[name]):.9g}"])
         lines.append(line)
     return lines
 

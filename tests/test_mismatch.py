@@ -140,6 +140,14 @@ def test_stack_bodies_sit_on_their_own_bottom_node(sky130):
         assert words[6:] == ["w=32", "l=0.15", "nf=8"]
 
 
+def test_stack_drawn_apart_keeps_its_width(sky130):
+    deck = mismatch.stack_deck(sky130, 32, 8, 0.15, 2, 5e-6, instances=3, seed=11, apart=True)
+    found = devices(deck)
+    assert len(found) == 3 * 2 * 8
+    assert all(words[6:] == ["w=4", "l=0.15", "nf=1"] for words in found)
+    assert len({words[0] for words in found}) == len(found)
+
+
 # ----------------------------------------------------------------------------
 # ngspice runs
 # ----------------------------------------------------------------------------
@@ -147,7 +155,7 @@ def test_stack_bodies_sit_on_their_own_bottom_node(sky130):
 @pytest.fixture(scope="module")
 def pair_runs(sky130, tmp_path_factory):
     folder = tmp_path_factory.mktemp("mismatch")
-    return [mismatch.fit_kit_mismatch(sky130, folder / name, seed=7) for name in ("first", "second")]
+    return [mismatch.fit_kit_mismatch(sky130, folder / name, seeds=(7,)) for name in ("first", "second")]
 
 
 def test_pairs_run_gives_plausible_avt(needs_ngspice, pair_runs):

@@ -194,12 +194,17 @@ def test_committed_sizes_equal_the_build(committed, sky130):
 
 
 EQUATION_MISSES = ("equations and ngspice differ by more than 10% at ff_cold (isolation_mid 10.5%, bandwidth "
-                   "12.1%), ff_hot (isolation_mid 23.1%, bandwidth 16.8%) and on the stack's sigma (19.7%)")
+                   "12.1%) and ff_hot (isolation_mid 23.1%, bandwidth 16.8%)")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=EQUATION_MISSES)
 def test_equations_agree_with_ngspice(committed):
     assert size.check_failures(committed) == []
+
+
+def test_stack_sigma_check_within_its_limit(committed):
+    row = next(row for row in committed["checks"]["rows"] if row["quantity"] == "stack_sigma_v")
+    assert row["difference"] < size.CHECK_LIMIT
 
 
 def test_mismatch_row_before_layout(committed):

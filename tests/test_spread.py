@@ -42,6 +42,24 @@ def test_geometry_factor_against_hand_values():
     assert spread.geometry_factor("sky130_fd_pr__pfet_g5v0d10v5", 2, 20) == 1.0
 
 
+def test_sigma_as_drawn_against_hand_values():
+    from grats.model import Device, Net
+
+    # 42 fingers of 5 um: each finger drawn alone and scaled at 5 um, so the device's sigma is c g(5 um) / sqrt(W L)
+    net = Net("x")
+    replica = Device("Mrep1", "sky130_fd_pr__nfet_01v8", net, net, net, net, 210.0, 0.15, 42)
+    finger = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 5 + 0.965) * (0.001 * 56 / 0.75 + 0.999)
+    whole = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 210 + 0.965) * (0.001 * 56 / 31.5 + 0.999)
+    sigma = spread.kit_sigmas([replica])["Mrep1"]
+    assert sigma == pytest.approx(3.356e-3 * finger / (0.15 * 210) ** 0.5, rel=1e-12)
+    assert sigma == pytest.approx(0.9235e-3, rel=1e-3)
+    assert spread.draw_ratio(replica) == pytest.approx(finger / whole, rel=1e-12)
+    assert spread.draw_ratio(replica) > 1.12
+    # a 5 V device adds its draw as it stands, so its fingers change nothing
+    mirror = Device("Mils", "sky130_fd_pr__pfet_g5v0d10v5", net, net, net, net, 576.0, 12.0, 24)
+    assert spread.draw_ratio(mirror) == 1.0
+
+
 def test_drawn_copy_changes_only_the_random_term():
     model = "sky130_fd_pr__nfet_g5v0d10v5"
     kit_lines = spread.kit_subckt(model).splitlines()
@@ -257,10 +275,6 @@ def linear(sky130, tmp_path_factory):
     return spread.linearised(sky130, load_sizes("sky130A"), tmp_path_factory.mktemp("spread"))
 
 
-@pytest.mark.xfail(strict=True, reason="V_LS sigma: Monte Carlo 1.763 mV against 1.286 mV linearised at 50% of vdd "
-                   "(37% apart, against 35%) in the signoff run of 6a33d27; the offsets agree within 12%. The "
-                   "linearised run draws each device's threshold alone, and grats size's own Monte Carlo of the "
-                   "stack also lies 25% above its Pelgrom sigma (1.485 against 1.192 mV)")
 def test_linearised_sigma_agrees_with_monte_carlo(linear, needs_ngspice):
     monte_carlo = spread.read_record()
     print()

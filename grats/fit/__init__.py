@@ -210,16 +210,17 @@ def run_corners(kit, folder, jobs, progress=sys.stderr):
         futures = {pool.submit(ngspice.run, decks.corner_deck(kit, process, temp), folder / name, kit, 600): name
                    for name, (process, temp) in corners.items()}
         if kit.FIT.get("mismatch"):
-            futures[pool.submit(mismatch.fit_kit_mismatch, kit, folder / "mismatch")] = "mismatch"
+            for seed in mismatch.SEEDS:
+                futures[pool.submit(mismatch.run_seed, kit, folder / "mismatch", seed)] = f"mismatch seed {seed}"
         for future in as_completed(futures):
-            result = future.result()
-            if futures[future] == "mismatch":
-                pelgrom = result
+            future.result()
             done += 1
             print(f"\rgrats fit {kit.NAME}: {done}/{len(futures)} runs", end="", file=progress, flush=True)
     print(file=progress)
     for name, (_, temp) in corners.items():
         found[name] = fit_corner(kit, folder / name, temp)
+    if kit.FIT.get("mismatch"):
+        pelgrom = mismatch.fit_kit_mismatch(kit, folder / "mismatch", run=False)
     return found, pelgrom
 
 

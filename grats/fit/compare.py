@@ -347,9 +347,9 @@ def compare_flatness(kit, committed, fresh, tolerances):
 
 def compare_mismatch(committed, fresh, tolerances):
     found, limit = [], tolerances["sigma_pct"]
-    same_keys(committed, fresh, "mismatch", {"section", "seed", "avt_mv_um", "aron_pct_um", "avt_residual_pct",
+    same_keys(committed, fresh, "mismatch", {"section", "seeds", "avt_mv_um", "aron_pct_um", "avt_residual_pct",
                                              "aron_residual_pct", "sizes"})
-    found += [f"mismatch/{key}: {committed[key]!r} against {fresh[key]!r}" for key in ("section", "seed")
+    found += [f"mismatch/{key}: {committed[key]!r} against {fresh[key]!r}" for key in ("section", "seeds")
               if committed[key] != fresh[key]]
     for key in ("avt_mv_um", "aron_pct_um"):
         found += over(f"mismatch/{key}", "the coefficient", relative_pct([number(committed, key, "mismatch")],

@@ -14,6 +14,9 @@ from grats.fit.equations import FitError
 SECTION       = "tt_mm"
 TRIODE_VDS    = 0.005
 MINIMUM_PAIRS = 10
+# 40 pairs a run, since one operating point of a larger deck takes minutes; ten seeds hold the sampling error of each
+# sigma near 3.5%, where one seed left the 5/0.15 um diode 14% under the kit's own term
+SEEDS         = tuple(range(7, 17))
 PAIR_COLUMNS  = ("w", "l", "nf", "vgs_a", "vgs_b", "ron_a", "ron_b")
 
 # pair sizes (W um, L um, nf)
@@ -80,11 +83,14 @@ def pairs_deck(kit, seed, sizes, pairs=40, current_density=0.3e-6, vgs=1.2):
 
 
 def read_pairs(path):
-    """Pair columns grouped by size (W, L, nf), smallest W L first."""
-    table = fit.read_table(path)
-    missing = [name for name in PAIR_COLUMNS if name not in table]
-    if missing:
-        raise FitError(f"{path} lacks the columns {', '.join(missing)}")
+    """Pair columns grouped by size (W, L, nf), smallest W L first; path may be a list of tables to join."""
+    paths = path if isinstance(path, (list, tuple)) else [path]
+    tables = [fit.read_table(one) for one in paths]
+    for one, table in zip(paths, tables):
+        missing = [name for name in PAIR_COLUMNS if name not in table]
+        if missing:
+            raise FitError(f"{one} lacks the columns {', '.join(missing)}")
+    table = {name: np.concatenate([table[name] for table in tables]) for name in PAIR_COLUMNS}
     keys = list(zip(table["w"], table["l"], table["nf"]))
     groups = []
     for key in sorted(set(keys), key=lambda size: (size[0] * size[1], size)):
@@ -136,25 +142,45 @@ def fit_pelgrom(path):
             "avt_residual_pct": avt_residual, "aron_residual_pct": aron_residual, "sizes": sizes}
 
 
-def fit_kit_mismatch(kit, folder, seed=7, sizes=PAIR_SIZES, timeout=300):
-    folder = Path(folder)
-    ngspice.run(pairs_deck(kit, seed, sizes), folder, kit, timeout)
-    return {"seed": seed, "section": SECTION, **fit_pelgrom(folder / "pairs.txt")}
+def seed_folder(folder, seed):
+    return Path(folder) / f"seed_{seed}"
+
+
+def run_seed(kit, folder, seed, sizes=PAIR_SIZES, timeout=300):
+    ngspice.run(pairs_deck(kit, seed, sizes), seed_folder(folder, seed), kit, timeout)
+
+
+def fit_kit_mismatch(kit, folder, seeds=SEEDS, run=True):
+    """The Pelgrom table from the pairs of every seed; run=False reads runs already made."""
+    if run:
+        for seed in seeds:
+            run_seed(kit, folder, seed)
+    return {"seeds": list(seeds), "section": SECTION,
+            **fit_pelgrom([seed_folder(folder, seed) / "pairs.txt" for seed in seeds])}
 
 
 # ----------------------------------------------------------------------------
 # Replica stack
 # ----------------------------------------------------------------------------
 
-def stack_deck(kit, width, fingers, length, count, current, instances=40, seed=7):
-    """V_LS of diode-connected replicas in series above c = 0.9 V, bodies at c."""
+def stack_deck(kit, width, fingers, length, count, current, instances=40, seed=7, apart=False):
+    """V_LS of diode-connected replicas in series above c = 0.9 V, bodies at c.
+
+    With apart, each replica is drawn as its fingers, one instance each, as
+    extraction gives the layout: the kit draws each instance's Vth on its own
+    and scales the draw with the instance's width.
+    """
     lines = header(kit, f"replica stack of {count}", seed)
     for one in range(instances):
         lines += [f"Vc{one} c{one} 0 0.9", f"Ifeed{one} 0 n{one}_{count} {current:g}"]
         for step in range(count):
             below = f"c{one}" if step == 0 else f"n{one}_{step}"
             above = f"n{one}_{step + 1}"
-            lines.append(instance(kit, f"R{one}_{step}", f"{above} {above} {below} c{one}", width, length, fingers))
+            nets = f"{above} {above} {below} c{one}"
+            if apart:
+                lines += [instance(kit, f"R{one}_{step}_{k}", nets, width / fingers, length, 1) for k in range(fingers)]
+            else:
+                lines.append(instance(kit, f"R{one}_{step}", nets, width, length, fingers))
     lines += ["", ".control", "op", f"let stack = vector({instances})", f"let v_ls = vector({instances})"]
     lines += [f"let v_ls[{one}] = v(n{one}_{count}) - v(c{one})" for one in range(instances)]
     lines += ["setscale stack", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -162,13 +188,24 @@ def stack_deck(kit, width, fingers, length, count, current, instances=40, seed=7
     return "\n".join(lines)
 
 
-def stack_sigma(kit, folder, width, fingers, length, count, current, instances=40, seed=7, timeout=300):
-    """Mean and sigma of V_LS over the instances, mV."""
+def stack_values(kit, folder, width, fingers, length, count, current, instances, seed, apart, timeout):
     folder = Path(folder)
-    ngspice.run(stack_deck(kit, width, fingers, length, count, current, instances, seed), folder, kit, timeout)
+    ngspice.run(stack_deck(kit, width, fingers, length, count, current, instances, seed, apart), folder, kit, timeout)
     table = fit.read_table(folder / "stack.txt")
     if "v_ls" not in table or len(table["v_ls"]) != instances:
         raise FitError(f"{folder / 'stack.txt'} does not hold {instances} values of v_ls")
-    values = table["v_ls"] * 1e3
+    return [float(v) * 1e3 for v in table["v_ls"]]
+
+
+def stack_sigma(kit, folder, width, fingers, length, count, current, instances=40, seeds=(7,), apart=False,
+                timeout=300, jobs=1):
+    """Mean and sigma of V_LS over the instances of every seed, mV; one ngspice run a seed."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda seed: stack_values(kit, folder / f"seed_{seed}", width, fingers, length, count,
+                                                       current, instances, seed, apart, timeout), seeds))
+    values = np.array([value for run in runs for value in run])
     return {"mean_mv": float(np.mean(values)), "sigma_mv": float(np.std(values, ddof=1)),
             "v_ls_mv": [float(v) for v in values]}

@@ -519,6 +519,9 @@ def document(kit, spec, solved, checks, command):
 # ----------------------------------------------------------------------------
 
 CHECK_LIMIT = 0.10
+# the stack check draws the replicas finger by finger, as extraction gives them, in 200 instances over five seeds,
+# because 40 instances leave 11% of sampling error on a sigma that the check holds to 10%
+STACK_SEEDS = tuple(range(7, 12))
 SWEEP_LIMIT = 0.05
 
 
@@ -551,7 +554,8 @@ def run_checks(kit, solved, folder, jobs):
         sweep = pool.submit(ngspice.run, decks.sweep_deck(kit, solved, worst, widths, drives), folder / "sweep", kit,
                             600)
         spread = pool.submit(pairs.stack_sigma, kit, folder / "stack", stack["width_um"], stack["fingers"],
-                             stack["length_um"], stack["count"], stack["i_ls_a"])
+                             stack["length_um"], stack["count"], stack["i_ls_a"], seeds=STACK_SEEDS, apart=True,
+                             jobs=min(jobs, len(STACK_SEEDS)))
         logs = {name: future.result() for name, future in runs.items()}
         sweep_log, spread = sweep.result(), spread.result()
 
