@@ -18,15 +18,21 @@ compares with the committed file, each figure in its own unit: 0.5% with a
 floor of 10 uV for voltages, 0.01 mV for the linearised sigmas in mV, 0.01
 points for percentages, 0.05 dB and 0.1 degree, and 0.5% for widths,
 currents, resistances, frequencies and capacitances (the ``tolerances`` of
-the kit's ``SIZE`` table). The file was written again on the fits of the
-held parameters (*Device fits*, section 1.2). The solve moved no width,
-finger count or choice, and no figure by more than 0.03%, except the
-difference between equations and ngspice of V_LS at ff_cold (0.0170% against
-0.0168%), which the earlier comparison would have failed. Unless a section names
-another run, the figures of sections 1 to 4, 7 and 9 come from that command
-with ``--jobs 3`` on the tree of commit 51037e6, either from its printout or
-from the ``sizes/sky130A.json`` that it wrote, which is the committed file.
-Sections 5, 6 and 8 name their own, older runs.
+the kit's ``SIZE`` table). The file was written again twice. On the fits of
+the held parameters (*Device fits*, section 1.2, commit b489823) the solve
+moved no width, finger count or choice, and no figure by more than 0.03%,
+except the difference between equations and ngspice of V_LS at ff_cold
+(0.0170% against 0.0168%), which the earlier comparison would have failed.
+On the Pelgrom table of ten seeds and with the linearised draws taken finger
+by finger (*Device fits*, section 6, and section 9.6 below, commit 20c3ffb)
+the stack's sigma rose by 15%, and with it the stack comparison, the
+mismatch row and the linearised figures of sections 3, 4, 9.2 and 9.3,
+again with no width, finger count or choice moved. Unless a section names
+another run, the figures of sections 3, 4, 9.2 and 9.3 come from that
+command on the tree of commit 20c3ffb, and those of sections 1, 2 and 7 and
+the rest of section 9 from the run with ``--jobs 3`` on the tree of commit
+51037e6, either from its printout or from the ``sizes/sky130A.json`` that it
+wrote. Sections 5, 6 and 8 name their own, older runs.
 
 The points of the solve are the sign-off corners of the specification and
 four crossings, listed below.
@@ -178,8 +184,7 @@ Ron), on the 1% nominal spread, and Ron is taken from the fitted Ron*W table
 at the drive less the draw. The sensitivity at the solved drive of 1.10 V is
 2.52% per 10 mV, so one path has 0.54% of sigma. A second computation,
 linear in one combined sigma with another seed, agrees within 1%. Both are
-given below, from the solve on the Pelgrom table of ten seeds (commit of
-this section).
+given below.
 
 ===============  ==========  ==========
 Statistic        First       Second
@@ -682,8 +687,12 @@ of drive, 0.74%, over the 0.65% per path that the split assumed at the tt
 sensitivity. The prediction of section 9.3, made before the finger scaling
 of section 9.6, was 2.82 to 2.92%, 6 to 10% under the measured 3.11 to
 3.20%, and the Monte Carlo V_LS sigma was 37% over the linearised one. With
-the finger scaling the prediction is 3.06 to 3.15%, within 2% of the
-measured figures. The mc
+the finger scaling the prediction is 3.06 to 3.15%. The rows now take 40
+samples at ss_hot, as the plan's split at the binding corner asks, and the
+sign-off run of commit 20c3ffb gives 2.79 / 2.80 / 2.83% there (and 1.66 /
+1.66 / 1.67% at tt), 1 to 3% over the rows; its first 20 samples are the
+3.20 / 3.12 / 3.11% above. The prediction lies 8 to 11% over the 40-sample
+figures, because the equations' sensitivity lies above the cell's. The mc
 bench's agreement check at tt (``benches/mc_run.py linear``) gives 1.71 to
 1.81% linearised against 1.56 to 1.57% (3 sigma of the 40 samples), with
 the sensitivity stepped on the cell (1.96% per 10 mV, against 2.52% from the

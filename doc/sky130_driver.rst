@@ -578,8 +578,8 @@ stretch rows, so they are printed and gate nothing.
 
 The sigmas are given below. The Monte Carlo figures come from ``signoff run
 signoff/sky130.toml`` on commit 91d18c1, as the sigma with n - 1 that signoff
-takes, and the linearised ones from the same method in ``grats size`` (the run
-of section 2), on the schematic.
+takes, and the linearised ones from the same method in ``grats size`` on the
+schematic (the solve on the tree of commit 20c3ffb).
 
 =====================  ======  ======  ======  ==============  ========
 Sigma (mV)             10%     50%     90%     Limit (50%)     Status
@@ -587,7 +587,7 @@ Sigma (mV)             10%     50%     90%     Limit (50%)     Status
 offset, Monte Carlo    0.77    0.71    0.69    at most 0.99    met
 offset, linearised     0.87    0.74    0.71
 V_LS, Monte Carlo      1.76    1.76    1.77    at most 2.17    met
-V_LS, linearised       1.28    1.29    1.29
+V_LS, linearised       1.41    1.41    1.42
 =====================  ======  ======  ======  ==============  ========
 
 The follower of the three recorded attempts (*Sizing of the SKY130 cell*,
@@ -601,17 +601,20 @@ a copy of the kit's subcircuit in which the random Vth term has a fixed draw
 in place of AGAUSS. The kit states that term as sw_mm_vth0 / sqrt(W L), with
 W and L in um: 8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5
 and 3.356 mV um for nfet_01v8. The nfet_01v8 term is also scaled by the
-kit's L and W factors of its delvto. Every run checks that delvto of the
-drawn device moved by exactly that sigma. The tests hold the two sigmas
+kit's L and W factors of its delvto. The layout draws each finger as a
+device of its own, which extraction keeps, and the kit scales each finger's
+draw at the finger's width, so a device's sigma as drawn is one finger's
+over the root of its fingers. For the replicas, 42 fingers of 5 um, that is
+12.6% over one instance of 210 um. The drawn copy takes the draw that moves
+the whole instance by that sigma, and every run checks that delvto of the
+drawn device moved by exactly that amount. The tests hold the two sigmas
 within 35% of each other at every level, because the standard error of a
 30-sample sigma is about 13%. The offset lies within 12% of its Monte Carlo
-figure. V_LS lies 27% under it, so the Monte Carlo is 37% over the
-linearised figure, past the bar, and ``tests/test_spread.py`` keeps the
-case as a listed miss. The linearised run draws only the threshold of each
-device; grats size's own Monte Carlo of the stack alone, with the kit's
-whole mismatch model, gives 1.485 mV against the 1.192 mV of its Pelgrom
-sum, which accounts for much of the gap. The Monte Carlo runs on the
-extracted cell, whose stack is drawn per finger of 5 um.
+figure and V_LS 20% under it. Before the finger scaling V_LS lay 27% under
+it, past the bar. The split by device group of *Sizing of the SKY130 cell*,
+section 9.6, finds the schematic's Monte Carlo within 1% of the linearised
+sum, and on the extracted cell 1.478 mV of V_LS at 60 samples, so the
+sign-off run's 30 samples (1.763 mV) are a high draw.
 
 The devices that move either figure by 0.1 mV or more at 50% of vdd at tt
 are listed below, with the change for one sigma of each, from the same run
@@ -621,8 +624,8 @@ of grats size.
 Device   Model           W/L       Sigma Vth   Offset      V_LS
                          (um)      (mV)        (mV)        (mV)
 =======  ==============  ========  ==========  ==========  ==========
-Mrep2    nfet_01v8       210/0.15  0.820       0.000       0.846
-Mrep1    nfet_01v8       210/0.15  0.820       0.000       0.760
+Mrep2    nfet_01v8       210/0.15  0.924       0.000       0.953
+Mrep1    nfet_01v8       210/0.15  0.924       0.000       0.855
 Mbn0     nfet_g5v0d10v5  4/20      0.917       0.000       0.447
 Mpc      pfet_g5v0d10v5  160/4     0.474       0.318       0.000
 Mpm      pfet_g5v0d10v5  160/4     0.474       -0.314      0.000
@@ -640,10 +643,10 @@ Mdm      pfet_g5v0d10v5  8/12      1.225       -0.146      0.000
 =======  ==============  ========  ==========  ==========  ==========
 
 The offset is spread over the input stage, the long mirrors and the folds,
-none of them over 0.32 mV. In V_LS the stack gives 1.14 mV and the I_LS
+none of them over 0.32 mV. In V_LS the stack gives 1.28 mV and the I_LS
 chain 0.60 mV at tt; I_LS moves by 0.72% (linearised), under the 1.5% that
-the chain is built for. At ss_hot the same run gives 1.35 mV of V_LS (stack
-1.18 mV, chain 0.65 mV), 0.77 mV of offset at 50% of vdd and 0.58% of I_LS.
+the chain is built for. At ss_hot the same run gives 1.48 mV of V_LS (stack
+1.33 mV, chain 0.65 mV), 0.77 mV of offset at 50% of vdd and 0.58% of I_LS.
 
 The bench runs at the three corners and in the 30 samples, 33 runs, each
 one ngspice thread.
@@ -660,26 +663,28 @@ pair's mean Ron in percent at each level and keeps its draw over the three
 levels. signoff runs it with fixed seeds at tt and at ss_hot, where Ron is
 most sensitive to the drive, and a sample whose header does not switch on
 the kit's mismatch fails. The project rows pair_mismatch_10, pair_mismatch
-and pair_mismatch_90 take 3 sigma of the 20 samples at each level against
-2.76%, the sum of two paths of 0.65% each at 3 sigma (*Grats crosspoint
-tile: architecture*, section 2.6). The locked ron_mismatch row runs the same
-bench at tt in 40 samples and stays open until the tile exists.
+and pair_mismatch_90 take 3 sigma of 40 samples at each level and at both
+corners against 2.76%, the sum of two paths of 0.65% each at 3 sigma
+(*Grats crosspoint tile: architecture*, sections 2.6 and 2.6.1). The locked
+ron_mismatch row runs the same bench in 40 samples at tt, ss_hot and ff_cold
+and stays open until the tile exists.
 
 The figures below come from ``signoff run signoff/sky130.toml`` on commit
-91d18c1. signoff reports the worst corner, ss_hot, as 3 sigma plus the absolute
-mean of its 20 samples; the tt column is the same statistic of the 40
-samples at tt, computed from their logs.
+20c3ffb. signoff reports the worst corner, ss_hot, as 3 sigma plus the
+absolute mean of its 40 samples; the tt column is the same statistic of the
+40 samples at tt, computed from their logs.
 
 =========  ============  ============  ==========  ========
 Level      tt (%)        ss_hot (%)    Limit (%)   Status
 =========  ============  ============  ==========  ========
-10%        1.66      3.20          2.76        missed at ss_hot
-50%        1.66      3.12          2.76        missed at ss_hot
-90%        1.67      3.11          2.76        missed at ss_hot
+10%        1.66          2.79          2.76        missed at ss_hot
+50%        1.66          2.80          2.76        missed at ss_hot
+90%        1.67          2.83          2.76        missed at ss_hot
 =========  ============  ============  ==========  ========
 
 With the matched drive the pair meets its rows at tt and misses them at
-ss_hot by 13 to 16%. On commit 5678fb6 the same bench gave 3.50 to 3.93% at
+ss_hot by 1 to 3%. The first 20 of the ss_hot samples, which the rows took
+until commit 20c3ffb, give 3.20 / 3.12 / 3.11%. On commit 5678fb6 the same bench gave 3.50 to 3.93% at
 tt and 6.31 to 7.46% at ss_hot. The drive error is now 0.71 mV of follower
 offset and 1.76 mV of V_LS (section 9), and at ss_hot Ron moves 3.9% per 10
 mV of drive against 2.5% at tt (the equations of grats size), which is what
