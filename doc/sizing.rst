@@ -811,3 +811,47 @@ their linearised figures within 7%. With the finger scaling, the expected
 V_LS sigma of the extracted cell is about 1.41 mV, and the sign-off run's
 1.763 mV at 30 samples is a high draw (the extracted run of every device
 gives 1.478 mV at 60 samples).
+
+9.7 Candidate A costed
+----------------------
+
+Candidate A of the split at the binding corner keeps one body-tied replica
+and puts an ``nfet_01v8_lvt`` element above it, diode connected in an
+isolated p-well on its own source. ``python studies/candidate_a.py`` on the
+tree of commit 32a8dc7 simulates today's stack and four elements on the
+schematic, each at the stack's 12 uA from an ideal source, at every point of
+the sizes file, and steps the current by 1% either way for each device's
+slope. The costing then takes, at tt and ss_hot, the sensitivity of the
+equations at 50% of vdd with the budget's follower offset and source, the
+element's and the replica's Vth sigma as drawn (the kit's term, the element
+adding it as it stands), the I_LS chain's current sigma of the linearised
+run (0.58% at ss_hot) through both slopes added, the worst follower offset
+of the three levels (0.875 mV at ss_hot) and the series pair's 0.73 mV. The
+H1 margin is what H1 leaves at ss_cold after the budget's 20 mV. The figures
+below are from ``studies/candidate_a.json``.
+
+================  ======  ======  ======  =====  =====  =====  ======  ======  ======  ======
+Stack             V_LS    V_LS    H1 m    S tt   S      S hot  Stack   Chain   Path    Pair
+                  cold    hot     (V)                   ff_c   (mV)    (mV)    hot     hot
+                  (V)     (V)                                                  (%)     (%)
+================  ======  ======  ======  =====  =====  =====  ======  ======  ======  ======
+today, 2 x 210    1.325   0.963   0.007   2.54   2.36   4.02   1.326   0.653   0.762   3.23
+A, 16/8 um        1.289   1.080   0.043   2.15   2.14   2.48   1.042   1.147   0.494   2.10
+A, 11.2/8 um      1.327   1.137   0.005   1.87   1.92   2.04   1.089   1.317   0.439   1.86
+A, 24/8 um        1.253   1.027   0.079   2.47   2.39   3.05   1.004   0.995   0.569   2.41
+A, 32/16 um       1.286   1.076   0.046   2.17   2.15   2.51   0.954   1.144   0.489   2.08
+================  ======  ======  ======  =====  =====  =====  ======  ======  ======  ======
+
+S is in % per 10 mV. The element of W/L 2 (16/8 um) raises V_LS at ss_hot by
+0.117 V, brings S there from 4.02 to 2.48% per 10 mV, and meets the 0.50%
+per path of the split at ss_hot (0.494%) and at tt (0.430%), where today's
+stack gives 0.762% and 0.487%. Its slope against current (144 mV per unit of
+ln I, the replica's 54 mV) nearly doubles the chain's term, which is now the
+largest after the stack, so the margin to 0.50% is small. The chain taken
+toward 0.4% of current sigma, as the plan asks, would bring it to about
+0.8 mV and the path near 0.45%. W/L 1.4 takes nearly all the H1 room for a
+lower S. The figures are estimates: the sensitivity of the equations lies
+above the extracted cell's (section 9.4), the stacks are not drawn, the
+element's well with its deep n-well on vhv is not built, and ff_cold is
+costed by S alone. No candidate was built or run through sign-off, so the
+pair rows stay pending.
