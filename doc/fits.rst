@@ -77,7 +77,7 @@ with its reason, in the fit's ``held`` table. Two rules apply.
 * A parameter that ends within 1% of its range from a bound is fitted again
   held on that bound, and stays held where the fitted curve moves by less than
   a hundredth of its comparison tolerance (section 1.2). On the sweeps of
-  the committed files the largest move of a held parameter is 0.0019 of that
+  ``grats fit`` on the tree of commit b489823 the largest move of a held parameter is 0.0019 of that
   hundredth and the smallest move that keeps a parameter free is 4.3 times
   it, so no choice sits near its bar. The terms held this way are the series
   term of the SKY130 body-tied replica at every corner and of 22 of the 28
@@ -95,8 +95,8 @@ clamped overdrive makes its cost rough below threshold.
 
 Each fit also records the condition number of its Jacobian over the free
 parameters, with every column scaled to unit length. A fit whose condition
-is over 1e5 stops ``grats fit``, because a flat direction is left. On the
-committed files the conditions lie between 58 and 2400. Before dibl was held
+is over 1e5 stops ``grats fit``, because a flat direction is left. In the
+files written by ``grats fit`` on commit b489823 the conditions lie between 58 and 2400. Before dibl was held
 the replica fits lay near 2e8.
 
 1.2 Comparison with the committed file
@@ -165,7 +165,7 @@ separate ngspice run (an operating point for Ron, an AC run for the
 capacitances) in ``test_fit_against_second_simulation`` of
 ``tests/test_fit.py``, which requires 3% for Ron and 10% for capacitance. The
 values below come from ``grats.fit.second_check`` on the committed fits of the
-held parameters, the function that the test runs.
+held parameters (commit b489823), the function that the test runs.
 
 =======  =======  ===========================  ============  ============  ===========
 Kit      Corner   Point                        Ron*W (ohm    C drain       C gate
@@ -188,7 +188,8 @@ device, the constant element being set so that V_LS is 1.34 V (SKY130) or
 ``fits/KIT.json``). The same replica and switch finger, joined through an
 ideal shift in one ngspice run over the nine levels
 (``test_replica_flatness_against_simulation``), give the second column of
-each pair. Both columns were run again on the fits of the held parameters.
+each pair. Both columns were run again on the fits of the held parameters
+(commit b489823).
 
 =======  ========  ==========================  ==========================
 Kit      Corner    Replica at switch L         Replica at 2 um
@@ -221,7 +222,8 @@ saturation voltage.
 5. Run time
 ===========
 
-On the 8-core machine of this step (an AMD EPYC), ``grats fit`` took 39 s
+On the 8-core machine of this step (an AMD EPYC), on the tree of commit
+20c3ffb, ``grats fit`` took 39 s
 for sky130A and 7 s for ihp-sg13g2.
 
 6. Pelgrom table
@@ -233,10 +235,11 @@ the finger width of a device and divides by the square root of its fingers,
 because the layout draws each finger as a device of its own and the kit
 scales each draw with that device's width. One seed of 40 pairs left the
 5/0.15 um row at 5.16 mV, 14% under the kit's own term (3.356 mV um times
-1.5445 over the root of the area, 5.985 mV), and with it the stack's sigma of
-``grats size`` 20% under its ngspice check. The table therefore takes ten
-seeds of 40 pairs, since one deck of 400 pairs did not reach its operating
-point within 600 s. The rows at 1, 2 and 5 um now lie 1.9% over, 4.6% under
-and 0.8% under the kit's term (20.79 against 20.41, 10.69 against 11.21 and
+1.5445 over the root of the area, 5.985 mV), which was one of the two causes
+of the 19.7% between the stack's sigma of ``grats size`` and its ngspice
+check (*Sizing of the SKY130 cell*, section 3). The table therefore takes
+ten seeds of 40 pairs, since one deck of 400 pairs did not reach its
+operating point within 600 s. In the table of commit 20c3ffb the rows at 1,
+2 and 5 um lie 1.9% over, 4.6% under and 0.8% under the kit's term (20.79 against 20.41, 10.69 against 11.21 and
 5.94 against 5.985 mV), within the sampling error of 400 pairs (3.5%) or
 near it.
