@@ -77,8 +77,14 @@ while k < 9
   let tdb = db(t)
   let tph = 180 * cph(t) / pi
   meas ac m_tlow find tdb at=1
-  meas ac m_tcross when tdb=0
-  meas ac m_tphase find tph when tdb=0
+  * a loop gain that stays over 0 dB to the end of the sweep claims no margin
+  if vecmin(tdb) < 0
+    meas ac m_tcross when tdb=0
+    meas ac m_tphase find tph when tdb=0
+  else
+    let m_tcross = 1e9
+    let m_tphase = -360
+  end
   let decade = m_tcross / 10
   set decade = "$&decade"
 
@@ -86,8 +92,13 @@ while k < 9
   let tian = -1 / (1 - 1 / (2 * (i(vinja) * v(fbb) - v(fba) * i(vinjb)) + v(fba) + i(vinjb)))
   let tiandb = db(tian)
   let tianph = 180 * cph(tian) / pi
-  meas ac m_ncross when tiandb=0
-  meas ac m_nphase find tianph when tiandb=0
+  if vecmin(tiandb) < 0
+    meas ac m_ncross when tiandb=0
+    meas ac m_nphase find tianph when tiandb=0
+  else
+    let m_ncross = 1e9
+    let m_nphase = -360
+  end
 
   * closed: the error 1 - H against 1 / (1 + T) a decade below the crossover
   let miss = 1 - v(xc.xdriver_c) / v(xc.mid)

@@ -30,9 +30,15 @@ The driver has four parts, all fed from vhv except the enable inverters.
    in each orientation, so that one of the two is accumulated at every level,
    behind the triode device ``Mzero``, whose resistance moves the
    right-half-plane zero into the left half-plane.
-2. Level shift. ``Mils`` sources I_LS from vhv into node a. The stack of two
-   diode-connected nfet_01v8 replicas (``Mrep1``, ``Mrep2``, the sizes of
-   grats size) runs from a to c with its body on c, in one isolated p-well.
+2. Level shift. ``Mils`` sources I_LS from vhv into node a. The stack from
+   a to c holds a diode-connected nfet_01v8_lvt element (``Mshift``) above one
+   diode-connected nfet_01v8 replica (``Mrep1``), at the sizes of grats size.
+   The replica sits in an isolated p-well on c, whose deep n-well is on vdd.
+   The element sits in an isolated p-well of its own on its source s1, whose
+   deep n-well is on vhv, because s1 rises above vdd at the top of the range.
+   The replica tracks the series pair's threshold, and the element adds a
+   shift that hardly drifts with temperature. grats size may instead choose
+   two replicas in one well on c, the form of the earlier cell.
 3. Buffer. ``Mbufp`` has its source and n-well on node a, ``Mbufn`` its source
    on vss, and the output is drv1. Its input is ``off_hv`` of the level
    shifter. drv2 comes from its own inverter in the vdd domain

@@ -295,7 +295,7 @@ def open_loop(text, cell, kit, sizes):
         if node not in NEW_NODES and node not in nodes:
             raise BenchError(f"the extracted {cell} has no node {node}")
 
-    entries = {entry[0]: entry for entry in driver.TOPOLOGY}
+    entries = {entry[0]: entry for entry in driver.topology(sizes["replica"])}
     signatures = {name: device_signature(kit, entry) for name, entry in entries.items()}
     wanted = list(driver.FOLLOWER_INPUTS) + list(driver.FOLLOWER_TAILS)
     for name in wanted:
@@ -384,6 +384,8 @@ def loop_include_text(run, cell, ports, wells, wells_ports, inside_ports, ibias,
                 node = inner[net]
             elif net in ports:
                 node = local.get(net, net)
+            elif isinstance(inside_ports, dict) and inside_ports[net].startswith("xdut."):
+                node = f"x{copy}." + inside_ports[net][len("xdut."):]
             else:
                 raise BenchError(f"the junction of the inner net {net} has no node in the loop bench")
             lines.append(f"Vw_{net}_{copy} {node} w_{net}_{copy} 0")
@@ -484,6 +486,9 @@ def degrees(values):
     return np.degrees(np.unwrap(np.angle(values)))
 
 
+NO_MARGIN_DEG = -180.0
+
+
 def loop_level(frequency, columns):
     """Figures of one level: opened by voltage, Tian's, and the closed copy's error a decade below f_u."""
     c_a, fb_a, i_a, fb_b, i_b, c_c, mid_c = columns
@@ -495,6 +500,11 @@ def loop_level(frequency, columns):
     for name, loop in (("", opened), ("tian_", tian)):
         gain = figures.db(loop)
         unity = crossing(frequency, gain)
+        if unity is None and gain.min() >= 0:
+            # over 0 dB to the end of the sweep: no margin is claimed
+            found[f"{name}unity_hz"] = float(frequency[-1])
+            found[f"{name or 'phase_'}margin_deg"] = NO_MARGIN_DEG
+            continue
         if unity is None:
             raise figures.FigureError(f"the {'Tian ' if name else ''}loop gain never crosses 0 dB")
         found[f"{name}unity_hz"] = unity
@@ -721,7 +731,7 @@ def run(bench, kit_name, cell, environ, root, wells=None, sizes=None):
         copies = PAIR_COPIES if bench == "mc" else ("",)
         rs = wells_rs_text(kit, well_models(kit, wells, well_instances(cell, copies, inside)))
         if bench == "loop":
-            run_loop(root, folder, kit, kit_name, conditions_now, cell, ports, wells, wells_ports, list(inside),
+            run_loop(root, folder, kit, kit_name, conditions_now, cell, ports, wells, wells_ports, inside,
                      ibias, sizes or root / "sizes" / f"{kit_name}.json")
         elif bench == "mc":
             (folder / INCLUDE).write_text(pair_include_text(conditions_now, cell, ports, wells, wells_ports, inside,

@@ -27,7 +27,8 @@ from grats.sizes_file import SizeError, load_sizes, read_json  # noqa: E402
 GENERATOR = "studies/matched_drive_review.py"
 COMMAND = "python studies/matched_drive_review.py"
 RECORD = ROOT / "studies" / "matched_drive_review.json"
-SIZES = ROOT / "sizes" / "sky130A.json"
+# the sizes of the reviewed drive, the two-replica stack, as grats size wrote them on commit ba384d6
+SIZES = ROOT / "studies" / "matched_drive_review_sizes.json"
 FITS = ROOT / "fits" / "sky130A.json"
 LIMITS = ROOT / "signoff" / "sky130.toml"
 KIT = "sky130A"
@@ -467,7 +468,7 @@ NBIAS_NETS = ("nbs",)
 
 def bias_gates(nets=BIAS_NETS):
     """Driver devices whose gate is on one of nets, by default the switched PMOS mirror node or its diode."""
-    return [name for name, _, _, gate, _, _ in driver.TOPOLOGY if gate in nets]
+    return [name for name, _, _, gate, _, _ in driver.FIXED if gate in nets]
 
 
 def startup_deck(kit, sizes, name):

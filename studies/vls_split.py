@@ -31,8 +31,8 @@ FIGURES = ("offset_10_mv", "offset_mv", "offset_90_mv", "v_ls_10_mv", "v_ls_mv",
 LINEAR_FIGURES = ("offset_10_mv", "offset_mv", "offset_90_mv", "v_ls_mv")
 
 # device groups of the driver; every other device of the switch cell is in rest
+STACK = ("Mshift", "Mrep1", "Mrep2")
 GROUPS = {
-    "stack": ("Mrep1", "Mrep2"),
     "chain": ("Mbn0", "Mbn1", "Mbp0", "Mils"),
     "follower": ("Mtp", "Mpc", "Mpm", "Mtn", "Mnc", "Mnm", "Mdc", "Mdm", "Mfc", "Mfm", "Mn3", "Mn4", "Mout", "Mext",
                  "Mzero", "Mcomp", "Mcomq"),
@@ -60,14 +60,15 @@ def instances(kit, sizes):
 
 def groups_of(names):
     """Each group's devices, rest holding every device of no named group; all holds every device."""
+    stack = tuple(name for name in STACK if name in names)
     named = [name for members in GROUPS.values() for name in members]
-    missing = sorted(set(named) - set(names))
+    missing = sorted(set(named + ["Mrep1"]) - set(names))
     if missing:
         raise StudyError(f"the switch cell has no device {', '.join(missing)}")
-    found = {group: tuple(members) for group, members in GROUPS.items()}
-    found["rest"] = tuple(name for name in names if name not in named)
+    found = {"stack": stack, **{group: tuple(members) for group, members in GROUPS.items()}}
+    found["rest"] = tuple(name for name in names if name not in named + list(stack))
     found["all"] = tuple(names)
-    found[SPLIT_FINGERS] = GROUPS["stack"]
+    found[SPLIT_FINGERS] = stack
     return found
 
 

@@ -78,7 +78,7 @@ def test_sg13g2_drive_is_the_former_fixed_offset():
 
 def test_drive_from_sizes_file():
     drive = benches.bench_drive("sky130A", TT, SIZES)
-    assert (drive["v_ls"], drive["offset"], drive["vsd"]) == (1.10339, 0.02, 0.17)
+    assert (drive["v_ls"], drive["offset"], drive["vsd"]) == (1.20424, 0.02, 0.17)
 
 
 def test_drive_from_kit_table_without_sizes(tmp_path):
@@ -98,7 +98,7 @@ def test_kit_with_neither_fails(tmp_path):
 ], ids=["figures", "v_ls", "point"])
 def test_corner_just_missing_from_sizes_fails(tmp_path, change):
     ss_hot = {"corner": "ss_hot", "process": "ss", "vdd": 1.62, "vhv": 3.0, "temp": 125.0}
-    assert benches.bench_drive("sky130A", ss_hot, SIZES)["v_ls"] == 0.968023
+    assert benches.bench_drive("sky130A", ss_hot, SIZES)["v_ls"] == 1.14832
     with pytest.raises(BenchError, match="no V_LS for corner ss_hot"):
         benches.bench_drive("sky130A", ss_hot, sizes_copy(tmp_path, change))
 
@@ -274,9 +274,9 @@ def test_ron_run_passes_with_the_sized_drive(ron_run, needs_ngspice):
     assert ("set wells_rs = ( xwells.xpw:diodeint xwells.xdn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode )"
             in include.splitlines())
     assert "set wells_rs_value = 1" in include.splitlines()
-    assert ".param vls = 1.10339" in include
+    assert ".param vls = 1.20424" in include
     _, (source, row, col, mid, drive) = figures.read_wrdata(folder / "ron_points.txt", 5, rows=9)
-    assert drive - mid == pytest.approx(np.full(9, 1.08339), abs=1e-6)
+    assert drive - mid == pytest.approx(np.full(9, 1.18424), abs=1e-6)
 
     # the column end is lowest while the row source drives the path
     deck = ngspice.printed((folder / "ngspice.log").read_text(), benches.NAMES["ron"])
@@ -336,7 +336,7 @@ def test_ac_run_adds_the_well_junctions(built_sky130, tmp_path, needs_ngspice):
     assert frequency == pytest.approx(50e9)
     assert loaded < 0.9 * bare
     assert wells["stress_v"] == pytest.approx(plain["stress_v"], abs=1e-3)
-    assert wells["stress_v"] == pytest.approx(1.08339, abs=2e-3)
+    assert wells["stress_v"] == pytest.approx(1.18424, abs=2e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -690,3 +690,19 @@ def test_driven_ron_prints_node_a_and_v_ls(tmp_path, capsys):
     table = capsys.readouterr().out.splitlines()
     assert len(table) == 10 and "=" not in "".join(table)
     assert table[1].split()[3] == "1.0700"
+
+
+# ----------------------------------------------------------------------------
+# Loop bench: junctions of inner nets on every copy
+# ----------------------------------------------------------------------------
+
+def test_loop_copies_reach_an_inner_well_net_by_its_extracted_name():
+    run = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice"}
+    ports = ["row", "col", "en", "vdd", "vhv", "vss", "ibias"]
+    inside = {"c": "xdut.xdriver_c", "s1": "xdut.xdriver_s1", "vdd": "vdd"}
+    text = benches.loop_include_text(run, "switch_cell", ports, "wells.spice", ["vdd", "vss"], inside, 1e-6)
+    for copy in benches.LOOP_COPIES:
+        assert f"Vw_s1_{copy} x{copy}.xdriver_s1 w_s1_{copy} 0" in text
+    assert "Vw_c_a ca w_c_a 0" in text and "Vw_c_c xc.xdriver_c w_c_c 0" in text
+    with pytest.raises(benches.BenchError, match="inner net s1 has no node"):
+        benches.loop_include_text(run, "switch_cell", ports, "wells.spice", ["vdd", "vss"], ["c", "s1"], 1e-6)

@@ -54,11 +54,14 @@ def test_follower_and_level_shift_devices(sky130, committed):
     for name in ("Mnc", "Mnm", "Mtn", "Mout", "Mbufn"):
         assert devices[name].model == sky130.HV_NMOS
     stack = committed["replica"]
-    for name in driver.STACK:
+    replicas = [name for name in driver.REPLICAS if name in devices]
+    assert len(replicas) == stack["count"]
+    for name in replicas:
         device = devices[name]
         assert device.model == sky130.SWITCH and device.bulk.name == "c"
         assert (device.width, device.length, device.fingers) == (stack["width_um"], stack["length_um"],
                                                                   stack["fingers"])
+    assert devices[replicas[-1]].source.name == "c"
     assert (devices["Mbufp"].source.name, devices["Mbufp"].bulk.name) == ("a", "a")
     assert devices["Mils"].drain.name == "a" and devices["Mils"].source.name == "vhv"
     table = sky130.SIZE["driver"]
@@ -66,6 +69,50 @@ def test_follower_and_level_shift_devices(sky130, committed):
     units = round(stack["i_ls_a"] / driver_size.unit_currents(table, committed["driver"]["ibias_a"])["hv_p"])
     assert devices["Mils"].fingers == units * unit[2]
     assert devices["Mils"].width == pytest.approx(units * unit[0])
+
+
+def stack_of(committed, element):
+    stack = {key: value for key, value in committed["replica"].items() if key != "element"}
+    if element:
+        stack.update(count=1, element={"model": "sky130_fd_pr__nfet_01v8_lvt", "width_um": 16.0, "length_um": 8.0,
+                                       "fingers": 2})
+    else:
+        stack["count"] = 2
+    return stack
+
+
+def test_both_stack_forms_between_a_and_c(sky130, committed):
+    replicas = driver.describe(sky130, dict(committed, replica=stack_of(committed, False)))
+    devices = {device.name: device for device in replicas.devices}
+    assert [(devices[name].drain.name, devices[name].source.name, devices[name].bulk.name)
+            for name in ("Mrep1", "Mrep2")] == [("a", "s1", "c"), ("s1", "c", "c")]
+    assert driver.ELEMENT not in devices
+
+    element = driver.describe(sky130, dict(committed, replica=stack_of(committed, True)))
+    devices = {device.name: device for device in element.devices}
+    shift, replica = devices[driver.ELEMENT], devices["Mrep1"]
+    assert shift.model == sky130.LVT_NMOS
+    assert (shift.drain.name, shift.gate.name, shift.source.name, shift.bulk.name) == ("a", "a", "s1", "s1")
+    assert (replica.drain.name, replica.source.name, replica.bulk.name) == ("s1", "c", "c")
+    assert (shift.width, shift.length, shift.fingers) == (16.0, 8.0, 2)
+    assert "Mrep2" not in devices
+
+
+@pytest.mark.parametrize("count, element", [(2, True), (1, False), (3, False)])
+def test_stack_count_that_does_not_fit_its_form_refused(sky130, committed, count, element):
+    stack = dict(stack_of(committed, element), count=count)
+    with pytest.raises(driver.DriverError, match="does not fit"):
+        driver.describe(sky130, dict(committed, replica=stack))
+
+
+def test_element_well_isolated_on_vhv_and_replica_well_on_vdd(sky130, committed):
+    from grats.views import wells
+
+    cell = driver.build(sky130, dict(committed, replica=stack_of(committed, True)))
+    found = {(anode, cathode) for name, anode, cathode, _, _ in wells.junctions(cell, sky130)
+             if name.startswith("Xpw")}
+    assert found == {("s1", "vhv"), ("c", "vdd")}
+    assert any(shape.layer == "lvtn" for shape in cell.shapes)
 
 
 def test_switched_mirror_gates_clamped_to_their_rails(sky130, committed):

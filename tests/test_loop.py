@@ -157,6 +157,15 @@ def test_loop_that_never_crosses_fails():
         benches.loop_level(frequency, ideal_columns(frequency, two_poles(frequency, gain_db=-3.0)))
 
 
+def test_loop_over_0_db_to_the_sweep_end_claims_no_margin():
+    # a floor of +2 dB above the second pole, as a Miller capacitor at a hundredth of its size leaves
+    frequency = np.logspace(0, 9, 181)
+    loop = two_poles(frequency) + 10 ** (2 / 20)
+    found = benches.loop_level(frequency, ideal_columns(frequency, loop))
+    assert found["phase_margin_deg"] == benches.NO_MARGIN_DEG
+    assert found["unity_hz"] == frequency[-1]
+
+
 def test_sweep_not_from_1_hz_fails():
     frequency = np.logspace(1, 9, 161)
     with pytest.raises(FigureError, match="not 1 Hz"):

@@ -46,7 +46,8 @@ def test_case5_h4_from_lowest_terminal(sky130, built_sky130, tmp_path, needs_ngs
     log = ngspice.run(h4_deck(sky130, built_sky130 / "spice" / "tswitch.spice"), tmp_path, sky130)
     values = ngspice.printed(log, ["from_mid", "from_col", "from_row", "ron", "current"])
     ron, current = values.pop("ron"), values.pop("current")
-    assert ron == pytest.approx(13.50, rel=0.03)
+    # the series pair of the committed sizes, 135.07 um
+    assert ron == pytest.approx(16.87, rel=0.03)
     assert values["from_mid"] == pytest.approx(V_LS, abs=1e-6)
 
     # the column end carries the highest oxide stress, by near half the path's drop; the column-side device has

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from click.testing import CliRunner
 
-from grats import size
+from grats import ngspice, size
 from grats.cli import main
 from grats.size import decks, mismatch
 from grats.size import equations as eq
@@ -125,6 +125,34 @@ def test_well_junction_against_hand_calculation():
     assert eq.well_junction_f(100, 40, junction, 0.9) == pytest.approx(hand, rel=1e-9)
 
 
+def test_well_junction_at_a_corner_by_hand():
+    junction = {"cj_f_per_um2": 0.4e-15, "mj": 0.5, "pb_v": 0.6, "cjsw_f_per_um": 0.3e-15, "mjsw": 0.25,
+                "php_v": 0.5, "process_cj_f_per_um2": {"tt": 0.4e-15, "ff": 0.3e-15}, "tnom_c": 27.0,
+                "cta": 0.002, "ctp": 0.001, "tpb": 0.003, "tphp": 0.002}
+    hot = eq.well_junction_at(junction, "ff", 127.0)
+    assert hot["cj_f_per_um2"] == pytest.approx(0.3e-15 * 1.2, rel=1e-12)
+    assert hot["cjsw_f_per_um"] == pytest.approx(0.3e-15 * 0.75 * 1.1, rel=1e-12)
+    assert (hot["pb_v"], hot["php_v"]) == (pytest.approx(0.3), pytest.approx(0.3))
+    assert eq.well_junction_at(junction, "tt", 27.0) == junction
+    with pytest.raises(SizeError, match="process nokit"):
+        eq.well_junction_at(junction, "nokit", 27.0)
+
+
+@pytest.mark.parametrize("process, temp", [("ff", 125), ("ss", -40)])
+def test_well_junction_at_a_corner_against_the_kit_diode(tmp_path, needs_ngspice, sky130, process, temp):
+    from grats import ngspice
+
+    area, perimeter, reverse = 300.0, 80.0, 0.9
+    deck = "\n".join([
+        "* pw2dn at a corner", ngspice.lib_line(sky130, process), f".temp {temp}",
+        f"Vr c 0 dc {reverse} ac 1",
+        f"Xd 0 c {sky130.SIZE['well_diode']} area={area} perim={perimeter}",
+        ".control", "ac lin 1 1e6 1e6", "let cap = imag(-i(vr)) / (2 * pi * 1e6)", "print cap", ".endc", ".end", ""])
+    simulated = ngspice.printed(ngspice.run(deck, tmp_path, sky130), ["cap"])["cap"]
+    junction = eq.well_junction_at(sky130.SIZE["well_junction"], process, temp)
+    assert eq.well_junction_f(area, perimeter, junction, reverse) == pytest.approx(simulated, rel=0.01)
+
+
 # ----------------------------------------------------------------------------
 # mismatch statistic
 # ----------------------------------------------------------------------------
@@ -193,8 +221,8 @@ def test_committed_sizes_equal_the_build(committed, sky130):
     assert sizes.series_width < committed["series"]["needed_um"] * 1.01
 
 
-EQUATION_MISSES = ("equations and ngspice differ by more than 10% at ff_cold (isolation_mid 10.5%, bandwidth "
-                   "12.1%) and ff_hot (isolation_mid 23.1%, bandwidth 16.8%)")
+EQUATION_MISSES = ("equations and ngspice differ by more than 10% at ff_hot (isolation_mid 15.2%) and hv_hot "
+                   "(bandwidth 10.1%)")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=EQUATION_MISSES)
@@ -302,6 +330,94 @@ def test_no_stack_within_a_share_below_the_other_currents(kit, fits):
     fits, points, budget = stack_inputs(kit, fits, 28e-6 / 50e-6)
     with pytest.raises(SizeError, match="current share"):
         size.choose_stack(kit, fits, points, budget, 50.0)
+
+
+# ----------------------------------------------------------------------------
+# stack elements
+# ----------------------------------------------------------------------------
+
+def small_grid(kit):
+    """The kit with the stack grid cut to one finger count and two currents, to keep the search short."""
+    import types
+
+    fields = {name: getattr(kit, name) for name in dir(kit) if name.isupper()}
+    grid = dict(kit.SIZE["replica"], counts=[2], fingers=[42], currents_a=[10e-6, 12e-6], trims_ohm=[0.0])
+    fields["SIZE"] = dict(kit.SIZE, replica=grid)
+    return types.SimpleNamespace(**fields)
+
+
+def element_entry(committed, sigma_v, width_um=11.2, shift_v=0.0):
+    element = committed["replica"]["element"]
+    return {"model": element["model"], "width_um": width_um, "length_um": element["length_um"],
+            "fingers": element["fingers"], "sigma_v": sigma_v,
+            "points": {name: {current: (element["vgs_v"][name] + shift_v, element["slope_v"][name])
+                              for current in (10e-6, 12e-6)} for name in element["vgs_v"]}}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_stack_choice_takes_the_element_of_least_sigma_in_either_order(kit, fits, committed, flip):
+    fits, points, budget = stack_inputs(kit, fits, 0.8)
+    quiet, loud = element_entry(committed, 0.2e-3, 11.2), element_entry(committed, 1.0e-3, 16.0)
+    elements = [loud, quiet] if flip else [quiet, loud]
+    stack, _, compared = size.choose_stack(small_grid(kit), fits, points, budget, 50.0, elements)
+    assert stack["element"]["width_um"] == 11.2 and stack["count"] == 1
+    labels = {entry["element"] for entry in compared}
+    assert {"11.2/8", "16/8", "-"} <= labels
+
+
+def test_element_that_breaks_h1_is_not_a_candidate(kit, fits, committed):
+    # 0.5 V more than the simulated element leaves no H1 room at ss_cold
+    fits, points, budget = stack_inputs(kit, fits, 0.8)
+    stack, _, compared = size.choose_stack(small_grid(kit), fits, points, budget, 50.0,
+                                           [element_entry(committed, 0.2e-3, shift_v=0.5)])
+    assert "element" not in stack and {entry["element"] for entry in compared} == {"-"}
+
+
+def test_stack_sigma_and_slope_with_an_element_by_hand(kit, fits, committed):
+    stack = committed["replica"]
+    bare = {key: value for key, value in stack.items() if key != "element"}
+    replica = size.stack_sigma(fits["mismatch"], bare)
+    assert size.stack_sigma(fits["mismatch"], stack) == pytest.approx(math.hypot(replica,
+                                                                                 stack["element"]["sigma_v"]))
+    point = committed["points"]["ss_hot"]
+    alone = size.stack_slope(fits, point, bare)
+    assert size.stack_slope(fits, point, stack, "ss_hot") == pytest.approx(alone + stack["element"]["slope_v"]["ss_hot"])
+    # the chain's term is its current sigma through that slope
+    chain = size.chain_sigma(dict(fits, points=committed["points"]), committed["budget"], stack, "ss_hot")
+    assert chain == pytest.approx(committed["budget"]["i_ls_current_sigma"] * (alone + stack["element"]["slope_v"]["ss_hot"]))
+
+
+def test_element_missing_a_point_or_a_current_fails(committed):
+    stack = committed["replica"]
+    with pytest.raises(SizeError, match="no simulated Vgs at nowhere"):
+        size.element_drop(stack, "nowhere")
+    assert size.element_drop({key: value for key, value in stack.items() if key != "element"}, "nowhere") == 0.0
+    with pytest.raises(SizeError, match="not simulated at 7e-06"):
+        size.element_at(element_entry(committed, 1e-3), 7e-6)
+
+
+def test_element_values_need_every_printed_line():
+    currents = [10e-6, 12e-6]
+    lines = [f"vgs_{k}_{tag} = {0.69 + 0.001 * k + step:.6f}" for k in range(2)
+             for tag, step in (("lo", -0.0014), ("mid", 0.0), ("hi", 0.0014))]
+    values = decks.element_values("\n".join(lines), currents)
+    assert values[12e-6][0] == pytest.approx(0.691)
+    # 2.8 mV over 2% of current: 140 mV per unit of ln I
+    assert values[10e-6][1] == pytest.approx(0.14)
+    with pytest.raises(ngspice.SimulationError, match="vgs_1_hi"):
+        decks.element_values("\n".join(lines[:-1]), currents)
+    with pytest.raises(ngspice.SimulationError, match="unreadable"):
+        decks.element_values("\n".join(lines[:-1] + ["vgs_1_hi = nan?"]), currents)
+    with pytest.raises(ngspice.SimulationError, match="Vgs at 1e-05 A"):
+        decks.element_values("\n".join(line.replace("vgs_0_mid = 0.690000", "vgs_0_mid = 2.500000")
+                                        for line in lines), currents)
+
+
+def test_committed_element_stack_agrees_with_its_ngspice_stack(committed):
+    # each point's V_LS, the element simulated alone plus the replica's fit, against the whole stack in ngspice
+    rows = [row for row in committed["checks"]["rows"] if row["quantity"] == "v_ls_v"]
+    assert committed["replica"].get("element") and len(rows) == len(committed["points"])
+    assert all(row["difference"] < 0.01 for row in rows)
 
 
 def test_solve_refuses_limits_without_a_driver_current_row(kit, fits, monkeypatch):

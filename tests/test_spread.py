@@ -287,9 +287,10 @@ def test_linearised_run_draws_every_driver_device(linear, sky130, needs_ngspice)
 
     names = [device.name for device in driver.describe(sky130, load_sizes("sky130A")).devices]
     assert list(linear["contributions"]) == names
-    assert linear["nominal"]["v_ls_mv"] == pytest.approx(1101.6, abs=1.0)
+    assert linear["nominal"]["v_ls_mv"] == pytest.approx(1202.6, abs=1.0)
     assert abs(linear["nominal"]["offset_mv"]) < 1.0
-    stack = [linear["contributions"][name]["v_ls_mv"] for name in ("Mrep1", "Mrep2")]
+    stack = [linear["contributions"][name]["v_ls_mv"] for name in ("Mshift", "Mrep1", "Mrep2")
+             if name in linear["contributions"]]
     assert all(0.5 < abs(change) < 2.0 for change in stack)
 
 

@@ -30,8 +30,9 @@ def test_every_device_in_one_group(cell):
     groups = study.groups_of(names)
     parts = [name for group in ("stack", "chain", "follower", "rest") for name in groups[group]]
     assert sorted(parts) == sorted(names) and len(parts) == len(set(parts))
-    with pytest.raises(study.StudyError, match="Mrep2"):
-        study.groups_of([name for name in names if name != "Mrep2"])
+    for gone in ("Mrep1", "Mils"):
+        with pytest.raises(study.StudyError, match=gone):
+            study.groups_of([name for name in names if name != gone])
 
 
 def test_sigma_by_hand():
@@ -44,7 +45,7 @@ def test_sigma_by_hand():
 
 def test_quiet_devices_lose_their_draw(cell):
     kit, sizes = cell
-    lines = study.netlist(kit, sizes, {"Mrep1", "Mrep2"})
+    lines = study.netlist(kit, sizes, {"Mrep1"})
     rows = {line.split()[0]: line for line in lines if line.startswith("XM")}
     assert rows["XMrep1"].split()[5] == "sky130_fd_pr__nfet_01v8"
     assert rows["XMils"].split()[5].endswith("__drawn") and rows["XMils"].endswith("draw=0")
@@ -68,7 +69,8 @@ def test_extracted_devices_named_and_stranger_fails(cell):
     cells = ("X1 xdriver_s1__a_1t95 xdriver_s1__a_1t94 xdriver_c__w_1t54 xdriver_c__w_1t53 "
              "sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
              "X2 xdriver_a__a_2t1 xdriver_pbs__a_3t2 vhv__a_4 vhv__w_5 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=12\n")
-    assert study.extracted_devices(cells, keys) == {0: "Mrep2", 1: "Mils"}
+    lowest = "Mrep2" if sizes["replica"]["count"] == 2 else "Mrep1"
+    assert study.extracted_devices(cells, keys) == {0: lowest, 1: "Mils"}
     with pytest.raises(study.StudyError, match="matches no schematic device"):
         study.extracted_devices(cells + "X3 nowhere__a g__b s__c b__d sky130_fd_pr__nfet_01v8 w=1 l=1\n", keys)
 

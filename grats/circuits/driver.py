@@ -18,6 +18,7 @@ class DriverError(ValueError):
 
 
 # name, model role, drain, gate, source, bulk
+STACK_PLACE = ("stack",)
 TOPOLOGY = [
     # enable in the vdd domain
     ("Minvp",  "lv_p", "enb",    "en",     "vdd",  "vdd"),
@@ -59,10 +60,9 @@ TOPOLOGY = [
     ("Mcomp",  "hv_p", "c",      "z",      "c",    "c"),
     ("Mcomq",  "hv_p", "z",      "c",      "z",    "z"),
 
-    # level shift: I_LS source and the replica stack in one well on c
+    # level shift: I_LS source above the stack, which stack_topology fills in
     ("Mils",   "hv_p", "a",      "pbs",    "vhv",  "vhv"),
-    ("Mrep1",  "lv_n", "a",      "a",      "s1",   "c"),
-    ("Mrep2",  "lv_n", "s1",     "s1",     "c",    "c"),
+    STACK_PLACE,
 
     # buffer on node a
     ("Mbufp",  "hv_p", "drv1",   "off_hv", "a",    "a"),
@@ -74,22 +74,54 @@ TOPOLOGY = [
     ("Mcla",   "hv_n", "a",      "off_hv", "vss",  "vss"),
 ]
 
-# replica stack devices take their size from the solved stack
-STACK = ("Mrep1", "Mrep2")
+# the stack between a and c: two replicas in one well on c, or an element in a well on its own source above one
+# replica on c, whose deep n-well is on vhv because s1 rises above vdd at the top of the range
+STACKS = {
+    "replicas": [("Mrep1",  "lv_n",  "a",  "a",  "s1", "c"),
+                 ("Mrep2",  "lv_n",  "s1", "s1", "c",  "c")],
+    "element":  [("Mshift", "lvt_n", "a",  "a",  "s1", "s1"),
+                 ("Mrep1",  "lv_n",  "s1", "s1", "c",  "c")],
+}
+REPLICAS = ("Mrep1", "Mrep2")
+ELEMENT = "Mshift"
+WELL_ISOLATION = {"c": "vdd", "s1": "vhv"}
+
+
+def stack_form(stack):
+    """'element' where the solved stack holds an element, else 'replicas'; the count must fit the form."""
+    form = "element" if stack.get("element") else "replicas"
+    if stack.get("count") != len(STACKS[form]) - (form == "element"):
+        raise DriverError(f"a stack of {stack.get('count')} replicas does not fit the {form} form")
+    return form
+
+
+def topology(stack):
+    rows = []
+    for entry in TOPOLOGY:
+        rows += STACKS[stack_form(stack)] if entry is STACK_PLACE else [entry]
+    return rows
+
 
 # where a loop bench opens the follower: the gates of its inverting inputs, and the drains of its two tails
-FOLLOWER_INPUTS = tuple(name for name, _, _, gate, _, _ in TOPOLOGY if gate == "fb")
+FIXED = [entry for entry in TOPOLOGY if entry is not STACK_PLACE]
+FOLLOWER_INPUTS = tuple(name for name, _, _, gate, _, _ in FIXED if gate == "fb")
 FOLLOWER_TAILS = ("Mtp", "Mtn")
 
 
 def models(kit):
-    return {"lv_n": kit.SWITCH, "lv_p": kit.PMOS, "hv_n": kit.HV_NMOS, "hv_p": kit.HV_PMOS}
+    found = {"lv_n": kit.SWITCH, "lv_p": kit.PMOS, "hv_n": kit.HV_NMOS, "hv_p": kit.HV_PMOS}
+    if hasattr(kit, "LVT_NMOS"):
+        found["lvt_n"] = kit.LVT_NMOS
+    return found
 
 
 def ratings(kit):
     """Largest voltage across any terminal pair, per model."""
-    return {kit.SWITCH: kit.DRIVER_RATINGS["lv"], kit.PMOS: kit.DRIVER_RATINGS["lv"],
-            kit.HV_NMOS: kit.DRIVER_RATINGS["hv"], kit.HV_PMOS: kit.DRIVER_RATINGS["hv"]}
+    found = {kit.SWITCH: kit.DRIVER_RATINGS["lv"], kit.PMOS: kit.DRIVER_RATINGS["lv"],
+             kit.HV_NMOS: kit.DRIVER_RATINGS["hv"], kit.HV_PMOS: kit.DRIVER_RATINGS["hv"]}
+    if hasattr(kit, "LVT_NMOS"):
+        found[kit.LVT_NMOS] = kit.DRIVER_RATINGS["lv"]
+    return found
 
 
 def driver_sizes(kit, sizes=None):
@@ -117,12 +149,17 @@ def describe(kit, sizes=None, name="driver", feedback="c", pairs="np"):
     by_role = models(kit)
     ports = list(PORTS) + (["c", feedback] if feedback != "c" else [])
     cell = Cell(name, ports)
-    for device_name, role, *nets in TOPOLOGY:
+    for device_name, role, *nets in topology(stack):
         nets = [feedback if net == "fb" else net for net in nets]
         if device_name in LONE_PAIR[pairs]:
             nets[1] = LONE_PAIR[pairs][device_name]
-        if device_name in STACK:
+        if role not in by_role:
+            raise DriverError(f"{kit.NAME} has no model for {device_name} ({role})")
+        if device_name in REPLICAS:
             width, length, fingers = stack["width_um"], stack["length_um"], stack["fingers"]
+        elif device_name == ELEMENT:
+            element = stack["element"]
+            width, length, fingers = element["width_um"], element["length_um"], element["fingers"]
         else:
             try:
                 entry = table[device_name]
@@ -209,6 +246,9 @@ def place(draw, kit, devices, x):
                     + kit.RULES["nwell_out_dnwell"]}[kind]
         if previous is not None:
             x += DEEP_GAP if "isolated" in (kind, previous) else WELL_GAP
+            # two deep n-wells keep dnwell.3 between them
+            if kind == previous == "isolated":
+                x += max(0, kit.RULES["dnwell_space"] - 2 * kit.RULES["nwell_out_dnwell"] - DEEP_GAP)
         x += overhead
 
         # rows, gate pad on the left
@@ -229,10 +269,13 @@ def place(draw, kit, devices, x):
             rings.append((ring, Net(body)))
             edge = ring.well
         elif kind == "isolated":
-            well = draw.isolated_well(inner, Net(body), Net("vdd"))
+            if body not in WELL_ISOLATION:
+                raise DriverError(f"no isolation net for a p-well on {body}")
+            isolation = Net(WELL_ISOLATION[body])
+            well = draw.isolated_well(inner, Net(body), isolation)
             for row in rows:
                 draw.body_tie(row, well.body, Net(body))
-            rings.append((well.isolation, Net("vdd")))
+            rings.append((well.isolation, isolation))
             edge = well.outer
         else:
             # a p-tap ring round every substrate group, for the latch-up rule LU.2

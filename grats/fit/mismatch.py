@@ -30,10 +30,10 @@ PAIR_SIZES = (
 )
 
 
-def instance(kit, name, nets, width, length, fingers):
+def instance(kit, name, nets, width, length, fingers, model=None):
     unit = getattr(kit, "SPICE_UNIT", "")
     label = getattr(kit, "FINGERS", "nf")
-    return f"X{name} {nets} {kit.SWITCH} w={width:g}{unit} l={length:g}{unit} {label}={fingers}"
+    return f"X{name} {nets} {model or kit.SWITCH} w={width:g}{unit} l={length:g}{unit} {label}={fingers}"
 
 
 def header(kit, title, seed):
@@ -163,34 +163,43 @@ def fit_kit_mismatch(kit, folder, seeds=SEEDS, run=True):
 # Replica stack
 # ----------------------------------------------------------------------------
 
-def stack_deck(kit, width, fingers, length, count, current, instances=40, seed=7, apart=False):
-    """V_LS of diode-connected replicas in series above c = 0.9 V, bodies at c.
+def stack_deck(kit, width, fingers, length, count, current, instances=40, seed=7, apart=False, element=None):
+    """V_LS of diode-connected replicas in series above c = 0.9 V, bodies at c, and any element above them with
+    its body on its own source.
 
-    With apart, each replica is drawn as its fingers, one instance each, as
+    With apart, each device is drawn as its fingers, one instance each, as
     extraction gives the layout: the kit draws each instance's Vth on its own
     and scales the draw with the instance's width.
     """
-    lines = header(kit, f"replica stack of {count}", seed)
+    lines = header(kit, f"replica stack of {count}" + (" under an element" if element else ""), seed)
+    top = count + (1 if element else 0)
     for one in range(instances):
-        lines += [f"Vc{one} c{one} 0 0.9", f"Ifeed{one} 0 n{one}_{count} {current:g}"]
-        for step in range(count):
+        lines += [f"Vc{one} c{one} 0 0.9", f"Ifeed{one} 0 n{one}_{top} {current:g}"]
+        for step in range(top):
             below = f"c{one}" if step == 0 else f"n{one}_{step}"
             above = f"n{one}_{step + 1}"
-            nets = f"{above} {above} {below} c{one}"
-            if apart:
-                lines += [instance(kit, f"R{one}_{step}_{k}", nets, width / fingers, length, 1) for k in range(fingers)]
+            if step == count:
+                model, size = element["model"], (element["width_um"], element["length_um"], element["fingers"])
+                nets = f"{above} {above} {below} {below}"
             else:
-                lines.append(instance(kit, f"R{one}_{step}", nets, width, length, fingers))
+                model, size = None, (width, length, fingers)
+                nets = f"{above} {above} {below} c{one}"
+            if apart:
+                lines += [instance(kit, f"R{one}_{step}_{k}", nets, size[0] / size[2], size[1], 1, model)
+                          for k in range(size[2])]
+            else:
+                lines.append(instance(kit, f"R{one}_{step}", nets, *size, model))
     lines += ["", ".control", "op", f"let stack = vector({instances})", f"let v_ls = vector({instances})"]
-    lines += [f"let v_ls[{one}] = v(n{one}_{count}) - v(c{one})" for one in range(instances)]
+    lines += [f"let v_ls[{one}] = v(n{one}_{top}) - v(c{one})" for one in range(instances)]
     lines += ["setscale stack", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "wrdata stack.txt v_ls", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def stack_values(kit, folder, width, fingers, length, count, current, instances, seed, apart, timeout):
+def stack_values(kit, folder, width, fingers, length, count, current, instances, seed, apart, timeout, element=None):
     folder = Path(folder)
-    ngspice.run(stack_deck(kit, width, fingers, length, count, current, instances, seed, apart), folder, kit, timeout)
+    ngspice.run(stack_deck(kit, width, fingers, length, count, current, instances, seed, apart, element), folder, kit,
+                timeout)
     table = fit.read_table(folder / "stack.txt")
     if "v_ls" not in table or len(table["v_ls"]) != instances:
         raise FitError(f"{folder / 'stack.txt'} does not hold {instances} values of v_ls")
@@ -198,14 +207,14 @@ def stack_values(kit, folder, width, fingers, length, count, current, instances,
 
 
 def stack_sigma(kit, folder, width, fingers, length, count, current, instances=40, seeds=(7,), apart=False,
-                timeout=300, jobs=1):
+                timeout=300, jobs=1, element=None):
     """Mean and sigma of V_LS over the instances of every seed, mV; one ngspice run a seed."""
     from concurrent.futures import ThreadPoolExecutor
 
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(lambda seed: stack_values(kit, folder / f"seed_{seed}", width, fingers, length, count,
-                                                       current, instances, seed, apart, timeout), seeds))
+                                                       current, instances, seed, apart, timeout, element), seeds))
     values = np.array([value for run in runs for value in run])
     return {"mean_mv": float(np.mean(values)), "sigma_mv": float(np.std(values, ddof=1)),
             "v_ls_mv": [float(v) for v in values]}

@@ -30,6 +30,7 @@ LAYERS = {
     "met2":  (69, 20),
     "hvi":   (75, 20),
     "hvntm": (125, 20),
+    "lvtn":  (125, 44),
 }
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 PINS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16)}
@@ -89,6 +90,7 @@ RULES = {
     "hv_nwell_space":     2000,      # hvnwell.8, to any n-well
     "hvi_enclosure":       185,      # hvdifftap.22 asks 180, and 185 keeps hvntm inside
     "hvntm_enclosure":     185,      # hvntm.3
+    "lvtn_enclosure":      180,      # lvtn.4b
 }
 
 # ----------------------------------------------------------------------------
@@ -99,14 +101,18 @@ SWITCH = "sky130_fd_pr__nfet_01v8"
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
 HV_NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+LVT_NMOS = "sky130_fd_pr__nfet_01v8_lvt"
 
 # polarity and thick oxide of each device that the drawer's rows draw
 ROWS = {
     "sky130_fd_pr__nfet_01v8":      ("n", False),
+    "sky130_fd_pr__nfet_01v8_lvt":  ("n", False),
     "sky130_fd_pr__pfet_01v8":      ("p", False),
     "sky130_fd_pr__nfet_g5v0d10v5": ("n", True),
     "sky130_fd_pr__pfet_g5v0d10v5": ("p", True),
 }
+# threshold implant over a row of these models
+VT_IMPLANTS = {"sky130_fd_pr__nfet_01v8_lvt": "lvtn"}
 SWITCH_BODY_TIED = True
 WELL_JUNCTIONS = {"pwell": "sky130_fd_pr__model__parasitic__diode_pw2dn",
                   "dnwell": "sky130_fd_pr__model__parasitic__diode_ps2dn"}
@@ -220,7 +226,8 @@ SIZE = {
         "h1_margin_v":       0.02,
         "h4_v":              1.98,
         "stack_sigma_v":     1.70e-3,  # V_LS line of 1.9 mV less the I_LS chain
-        "i_ls_source_v":     0.85e-3,  # I_LS chain through the stack at 125 C
+        # I_LS chain's current sigma: 0.85 mV through the slope of two replicas at 125 C (112 mV per unit of ln I)
+        "i_ls_current_sigma": 0.0076,
         "follower_v":        1.1e-3,   # follower offset of the matched drive's split, worst of 10, 50 and 90%
         "i_ls_sigma":        0.015,    # I_LS chain's current sigma at its limit, for a trim's I_LS * R term
         # the driver's static current by design held to this share of the driver_current row: the measured
@@ -235,16 +242,23 @@ SIZE = {
     "lines": {"pitches": 7, "pitch_um": 50.0, "width_um": 3.0, "sheet_ohm": 0.047},
     "finger_um": 5.0,
     "shunt_vgs_from": "vdd",
+    # elements above one replica as W, L (um) and fingers, in a p-well on their own source
     "replica": {"counts": [1, 2, 3], "fingers": [2, 4, 6, 8, 10, 12, 16, 20, 21, 24, 30, 36, 42, 48],
                 "currents_a": [2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 8e-6, 10e-6, 12e-6], "trims_ohm": [0.0, 5e3, 10e3],
-                "trim_tolerance": 0.2},
+                "trim_tolerance": 0.2,
+                "elements": {"model": LVT_NMOS,
+                             "sizes": [(11.2, 8.0, 2), (16.0, 8.0, 2), (24.0, 8.0, 2), (32.0, 16.0, 2)]}},
     # row to mid wiring of the extracted T-switch (26.4 fF at 110 um) and the direct row to column coupling
     "wiring_row_mid_f_per_um": 0.24e-15,
     "wiring_row_col_f":        0.38e-15,
     "wiring_ground_f_per_um":  0.6e-15,
-    # p-well to deep n-well junction of the kit's pw2dn diode at tt
+    # p-well to deep n-well junction of the kit's pw2dn diode at tt and 27 C, its bottom capacitance per process
+    # (sw_pw_dnw_cj, which scales the sidewall too) and its temperature terms (tlevc = 1)
     "well_junction": {"cj_f_per_um2": 0.3824e-15, "mj": 0.33982, "pb_v": 0.58758,
-                      "cjsw_f_per_um": 0.3743e-15, "mjsw": 0.23357, "php_v": 0.5348},
+                      "cjsw_f_per_um": 0.3743e-15, "mjsw": 0.23357, "php_v": 0.5348,
+                      "process_cj_f_per_um2": {"tt": 0.3824e-15, "ff": 0.3015e-15, "ss": 0.4631e-15,
+                                               "sf": 0.2687e-15, "fs": 0.4985e-15},
+                      "tnom_c": 27.0, "cta": 0.0016157, "ctp": 0.0008, "tpb": 0.0025003, "tphp": 0.001675},
     "well_overhead_um": 0.57,
     "cox_f_per_um2": 8.3e-15,      # 4.15 nm gate oxide
     "well_diode": "sky130_fd_pr__model__parasitic__diode_pw2dn",

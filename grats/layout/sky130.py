@@ -135,6 +135,8 @@ class Drawer:
             self.cell.add("hvi", grown(row.extent, R["hvi_enclosure"]))
             if polarity == "n":
                 self.cell.add("hvntm", grown(row.extent, R["hvntm_enclosure"]))
+        if model in kit.VT_IMPLANTS:
+            self.cell.add(kit.VT_IMPLANTS[model], grown(row.extent, R["lvtn_enclosure"]))
         return row
 
     def gate_strap(self, row, net):

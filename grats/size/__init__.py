@@ -131,8 +131,10 @@ def pelgrom_sigma(pelgrom, width_um, length_um, fingers, key):
 
 
 def stack_sigma(pelgrom, stack, replica=None, temp_c=27):
-    """Vgs sigma of the stack (V). The well on c lets each replica's error raise the Vsb, and so the Vgs, of those above."""
+    """Vgs sigma of the stack (V). The well on c lets each replica's error raise the Vsb, and so the Vgs, of those
+    above; an element sits on its own source, so its error adds alone."""
     single = pelgrom_sigma(pelgrom, stack["width_um"], stack["length_um"], stack["fingers"], "sigma_vgs_mv") * 1e-3
+    element = stack.get("element")
     lift = 0.0
     if replica is not None and stack["count"] > 1:
         density = stack["i_ls_a"] / stack["width_um"]
@@ -142,7 +144,8 @@ def stack_sigma(pelgrom, stack, replica=None, temp_c=27):
         lift = float((replica_vgs(density, below + step, temp_c, *parameters)
                       - replica_vgs(density, below - step, temp_c, *parameters)) / (2 * step))
     weights = [(1 + lift) ** (stack["count"] - 1 - k) for k in range(stack["count"])]
-    return single * math.sqrt(sum(w * w for w in weights))
+    replicas = single * math.sqrt(sum(w * w for w in weights))
+    return math.hypot(replicas, element["sigma_v"]) if element else replicas
 
 
 def tied_replica(fits, points):
@@ -150,12 +153,37 @@ def tied_replica(fits, points):
     return fits["corners"][points[tt]["fit"]]["body_tied"]["replica"]
 
 
-def stack_range(kit, fits, point, stack):
+def element_drop(stack, name):
+    """The element's simulated Vgs at a sizing point, 0 for a stack of replicas alone."""
+    element = stack.get("element")
+    if not element:
+        return 0.0
+    if name not in element.get("vgs_v", {}):
+        raise SizeError(f"the stack's element has no simulated Vgs at {name}")
+    return element["vgs_v"][name]
+
+
+def stack_range(kit, fits, point, stack, name=None):
     """(least, greatest) V_LS over the trim's resistor corners at one point."""
     tied = fits["corners"][point["fit"]]["body_tied"]["replica"]
     tolerance = kit.SIZE["replica"]["trim_tolerance"]
-    values = [eq.v_ls(tied, stack, point["temp"], factor) for factor in (1 - tolerance, 1, 1 + tolerance)]
+    above = element_drop(stack, name)
+    values = [eq.v_ls(tied, stack, point["temp"], factor) + above for factor in (1 - tolerance, 1, 1 + tolerance)]
     return min(values), max(values)
+
+
+def stack_slope(fits, point, stack, name=None, step=0.01):
+    """d V_LS / d ln I_LS of the devices of the stack at one point (V), the trim left out."""
+    tied = fits["corners"][point["fit"]]["body_tied"]["replica"]
+    bare = dict(stack, trim_ohm=0.0)
+    up = eq.v_ls(tied, dict(bare, i_ls_a=stack["i_ls_a"] * (1 + step)), point["temp"])
+    down = eq.v_ls(tied, dict(bare, i_ls_a=stack["i_ls_a"] * (1 - step)), point["temp"])
+    slope = (up - down) / (2 * step)
+    if stack.get("element"):
+        if name not in stack["element"].get("slope_v", {}):
+            raise SizeError(f"the stack's element has no simulated slope at {name}")
+        slope += stack["element"]["slope_v"][name]
+    return slope
 
 
 def judge_stack(kit, fits, points, budget, stack, source):
@@ -164,7 +192,7 @@ def judge_stack(kit, fits, points, budget, stack, source):
         return None
     found = {}
     for name, point in points.items():
-        low, high = stack_range(kit, fits, point, stack)
+        low, high = stack_range(kit, fits, point, stack, name)
         room = eq.h1_room(point, budget, source)
         if point["h1"] and high > room - budget["h1_margin_v"]:
             return None
@@ -192,12 +220,20 @@ def whole_units(kit, current):
 MID_LEVEL = 4       # index of 50% of vdd among the nine levels
 
 
-def drive_sigma(fits, budget, stack, series_width):
-    """One-sigma drive error of a path (V): stack, I_LS chain (with any trim's I_LS * R), follower and series pair."""
+def chain_sigma(fits, budget, stack, name):
+    """The I_LS chain's term of V_LS at a point (V): its current sigma through the stack's slope, and any trim's
+    I_LS * R at the trim's own current sigma."""
+    point = fits["points"][name]
+    return math.hypot(budget["i_ls_current_sigma"] * stack_slope(fits, point, stack, name),
+                      stack["i_ls_a"] * stack["trim_ohm"] * budget["i_ls_sigma"])
+
+
+def drive_sigma(fits, budget, stack, series_width, name):
+    """One-sigma drive error of a path at a point (V): stack, I_LS chain, follower and series pair."""
     pelgrom = fits["mismatch"]
     width, fingers = series_width_fingers(series_width, fits)
     series = pelgrom_sigma(pelgrom, width, fits["switch_length"], fingers, "sigma_vgs_mv") * 1e-3 / math.sqrt(2)
-    chain = math.hypot(budget["i_ls_source_v"], stack["i_ls_a"] * stack["trim_ohm"] * budget["i_ls_sigma"])
+    chain = chain_sigma(fits, budget, stack, name)
     terms = {"replica_stack": stack_sigma(pelgrom, stack, tied_replica(fits, fits["points"])),
              "i_ls_chain": chain, "follower": budget["follower_v"], "series_pair": series}
     return math.sqrt(sum(value * value for value in terms.values())), terms
@@ -222,25 +258,86 @@ def binding_sensitivity(fits, points, budget, found):
     return worst
 
 
-def choose_stack(kit, fits, points, budget, ron_limit):
+def element_sizes(kit):
+    """The stack elements that the kit offers, each in its own well on its source."""
+    offered = kit.SIZE["replica"].get("elements")
+    if not offered:
+        return []
+    return [{"model": offered["model"], "width_um": width, "length_um": length, "fingers": fingers}
+            for width, length, fingers in offered["sizes"]]
+
+
+def element_sigma(element):
+    """The element's Vth sigma (V) from the kit's own term, as drawn finger by finger."""
+    from grats import spread
+    from grats.model import Device, Net
+
+    net = Net("x")
+    device = Device("E", element["model"], net, net, net, net, element["width_um"], element["length_um"],
+                    element["fingers"])
+    return spread.kit_sigmas([device])["E"]
+
+
+def simulate_elements(kit, points, folder, jobs):
+    """Vgs and slope of every element at every sizing point and every I_LS of the grid, from ngspice."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from grats import ngspice
+    from grats.size import decks
+
+    currents = kit.SIZE["replica"]["currents_a"]
+    elements = element_sizes(kit)
+    work = [(k, name) for k in range(len(elements)) for name in points]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        logs = list(pool.map(lambda job: ngspice.run(decks.element_deck(kit, elements[job[0]], points[job[1]],
+                                                                        currents),
+                                                     Path(folder) / f"element_{job[0]}" / job[1], kit, 300), work))
+    table = [dict(element, sigma_v=element_sigma(element), points={}) for element in elements]
+    for (k, name), log in zip(work, logs):
+        table[k]["points"][name] = decks.element_values(log, currents)
+    return table
+
+
+def element_at(entry, current):
+    """One element of the simulated table at one I_LS, as a stack holds it."""
+    try:
+        values = {name: by_current[current] for name, by_current in entry["points"].items()}
+    except KeyError:
+        raise SizeError(f"the element was not simulated at {current:g} A") from None
+    return {"model": entry["model"], "width_um": entry["width_um"], "length_um": entry["length_um"],
+            "fingers": entry["fingers"], "sigma_v": entry["sigma_v"],
+            "vgs_v": {name: value[0] for name, value in values.items()},
+            "slope_v": {name: value[1] for name, value in values.items()}}
+
+
+def element_label(stack):
+    element = stack.get("element")
+    return f"{element['width_um']:g}/{element['length_um']:g}" if element else "-"
+
+
+def choose_stack(kit, fits, points, budget, ron_limit, elements=()):
     """The stack whose path sigma of Ron (sensitivity times drive sigma) is least at the corner where it is largest.
 
-    A candidate must hold H1, H4, its sigma budget, a whole number of I_LS source units and the driver's
-    static current within its share of the driver_current row; ties go to the narrower series pair.
+    A candidate is a stack of replicas, or one replica under an element of the simulated table. It must hold H1,
+    H4, its sigma budget, a whole number of I_LS source units and the driver's static current within its share of
+    the driver_current row; ties go to the narrower series pair.
     """
     grid = kit.SIZE["replica"]
     finger = kit.SIZE["finger_um"]
     room_a = budget["driver_current_a"] * budget["driver_current_share"] - static_without_source(kit)
     fits = dict(fits, points=points, finger_um=finger)
+    forms = [(None, count) for count in grid["counts"]] + [(entry, 1) for entry in elements]
     ranked, tried = [], 0
     for source in ("cascoded", "simple"):
-        for count in grid["counts"]:
+        for element, count in forms:
             for fingers in grid["fingers"]:
                 for current in grid["currents_a"]:
                     for trim in grid["trims_ohm"]:
                         stack = {"count": count, "fingers": fingers, "finger_um": finger,
                                  "width_um": fingers * finger, "length_um": kit.SWITCH_LENGTH_MIN,
                                  "i_ls_a": current, "trim_ohm": trim, "source": source}
+                        if element is not None:
+                            stack["element"] = element_at(element, current)
                         tried += 1
                         if current > room_a * (1 + 1e-9) or not whole_units(kit, current):
                             continue
@@ -253,15 +350,17 @@ def choose_stack(kit, fits, points, budget, ron_limit):
                             continue    # drive off the Ron*W table: no Ron known, so not a candidate
                         needed = max(widths[name] for name in ron_points(points))
                         sensitivity, corner = binding_sensitivity(fits, points, dict(budget, source=source), found)
-                        sigma, terms = drive_sigma(fits, budget, stack, needed)
+                        sigma, terms = drive_sigma(fits, budget, stack, needed, corner)
                         path_pct = sensitivity * sigma * 100
                         score = (-round(path_pct, 4), -round(needed, 1), source == "cascoded", -trim,
                                  -count * stack["width_um"], -current)
                         ranked.append((score, stack, found, {
-                            "count": count, "width_um": stack["width_um"], "i_ls_a": current, "trim_ohm": trim,
+                            "count": count, "element": element_label(stack), "width_um": stack["width_um"],
+                            "i_ls_a": current, "trim_ohm": trim,
                             "source": source, "corner": corner, "v_ls_v": found[corner][0],
                             "sensitivity_per_10mv_pct": sensitivity * 1e-2 * 100, "drive_sigma_v": sigma,
-                            "stack_sigma_v": terms["replica_stack"], "path_sigma_pct": path_pct,
+                            "stack_sigma_v": terms["replica_stack"], "chain_sigma_v": terms["i_ls_chain"],
+                            "path_sigma_pct": path_pct,
                             "series_needed_um": needed,
                             "h1_margin_min_v": min(found[name][2] - found[name][1] for name, point in points.items()
                                                    if point["h1"])}))
@@ -271,6 +370,12 @@ def choose_stack(kit, fits, points, budget, ron_limit):
     ranked.sort(key=lambda item: item[0], reverse=True)
     _, stack, found, _ = ranked[0]
     compared = [entry for _, _, _, entry in ranked[:STACKS_PRINTED]]
+    # and the best of every form that the first ones leave out
+    forms_shown = {(entry["count"], entry["element"]) for entry in compared}
+    for _, _, _, entry in ranked:
+        if (entry["count"], entry["element"]) not in forms_shown:
+            forms_shown.add((entry["count"], entry["element"]))
+            compared.append(entry)
     return dict(stack, candidates=tried, passing=len(ranked)), found, compared
 
 
@@ -376,7 +481,8 @@ def point_figures(kit, fits, point, budget, stack_low, room, series, shunt, spec
 
     # ON cell at half of vdd, the gates following mid, the well junction on mid
     well = well_geometry(kit, series)
-    c_well = eq.well_junction_f(well["area_um2"], well["perimeter_um"], kit.SIZE["well_junction"], 0.5 * vdd)
+    junction = eq.well_junction_at(kit.SIZE["well_junction"], point["process"], point["temp"])
+    c_well = eq.well_junction_f(well["area_um2"], well["perimeter_um"], junction, 0.5 * vdd)
     c_bridge = junction_at(drain, width, 0.0) + overlap_at(drain, width, 0.0) \
         + width * series["length_um"] * kit.SIZE["cox_f_per_um2"] / 2
     c_mid_on = c_well + junction_at(drain, narrow, 0.5 * vdd) + overlap_at(drain, narrow, 0.5 * vdd)
@@ -396,18 +502,21 @@ def point_figures(kit, fits, point, budget, stack_low, room, series, shunt, spec
 # Mismatch statistic
 # ----------------------------------------------------------------------------
 
-def mismatch_terms(fits, budget, stack, series, replica):
+def mismatch_terms(fits, budget, stack, series, replica, chain):
     pelgrom = fits["mismatch"]
     width, length, fingers = series["width_um"], series["length_um"], series["fingers"]
     pair = pelgrom_sigma(pelgrom, width, length, fingers, "sigma_vgs_mv") * 1e-3 / math.sqrt(2)
     pair_ron = pelgrom_sigma(pelgrom, width, length, fingers, "sigma_ron_pct") / 100 / math.sqrt(2)
-    terms = {"replica_stack": stack_sigma(pelgrom, stack, replica), "i_ls_source": budget["i_ls_source_v"],
+    terms = {"replica_stack": stack_sigma(pelgrom, stack, replica), "i_ls_source": chain,
              "follower": budget["follower_v"], "series_pair": pair}
     return terms, pair_ron
 
 
-def mismatch_row(fits, budget, stack, series, point, drive, repeats=2000):
-    terms, pair_ron = mismatch_terms(fits, budget, stack, series, fits["corners"][point["fit"]]["body_tied"]["replica"])
+def mismatch_row(fits, budget, stack, series, points, name, drive, repeats=2000):
+    point = points[name]
+    chain = chain_sigma(dict(fits, points=points), budget, stack, name)
+    terms, pair_ron = mismatch_terms(fits, budget, stack, series, fits["corners"][point["fit"]]["body_tied"]["replica"],
+                                     chain)
     triode = fits["corners"][point["fit"]]["triode_table"]
     first = mismatch.nonlinear(triode, drive, terms, pair_ron, budget["nominal_spread"], repeats=repeats)
     sensitivity = eq.ron_sensitivity(triode, drive)
@@ -437,7 +546,7 @@ def follower_for_row(triode, drive, terms, pair_ron, budget, repeats, limit_pct=
 # Whole solve
 # ----------------------------------------------------------------------------
 
-def solve(kit, fits, spec, limits, rows):
+def solve(kit, fits, spec, limits, rows, elements=()):
     budget = dict(kit.SIZE["budget"], lines_ohm=lines_ohm(kit))
     if "driver_current" not in rows or "max" not in rows["driver_current"]:
         raise SizeError("the limits hold no driver_current row with a max")
@@ -446,7 +555,7 @@ def solve(kit, fits, spec, limits, rows):
         raise SizeError("the fits hold no Pelgrom table (mismatch); run grats fit first")
     fits = dict(fits, switch_length=kit.SWITCH_LENGTH_MIN)
     points = sizing_points(kit, fits, limits)
-    stack, ranges, compared = choose_stack(kit, fits, points, budget, spec["ron_ohm"])
+    stack, ranges, compared = choose_stack(kit, fits, points, budget, spec["ron_ohm"], elements)
     budget["source"] = stack["source"]
     series = solve_series(kit, fits, points, budget, ranges, spec["ron_ohm"])
     iso_mid_db = rows["isolation_mid"]["min"]
@@ -464,7 +573,7 @@ def solve(kit, fits, spec, limits, rows):
         figures[name]["h4_margin_v"] = budget["h4_v"] - figures[name]["h4_v"]
 
     tt = "tt" if "tt" in points else sorted(points)[0]
-    row = mismatch_row(fits, budget, stack, series, points[tt], figures[tt]["drive_top_v"])
+    row = mismatch_row(fits, budget, stack, series, points, tt, figures[tt]["drive_top_v"])
     return {"spec": spec, "fits_mismatch": fits["mismatch"], "driver": driver_size.solve_driver(kit, stack),
             "points": points, "budget": budget, "stack": stack, "series": series, "shunt": shunt,
             "well": well_geometry(kit, series), "figures": figures, "mismatch": row,
@@ -555,7 +664,7 @@ def run_checks(kit, solved, folder, jobs):
                             600)
         spread = pool.submit(pairs.stack_sigma, kit, folder / "stack", stack["width_um"], stack["fingers"],
                              stack["length_um"], stack["count"], stack["i_ls_a"], seeds=STACK_SEEDS, apart=True,
-                             jobs=min(jobs, len(STACK_SEEDS)))
+                             jobs=min(jobs, len(STACK_SEEDS)), element=stack.get("element"))
         logs = {name: future.result() for name, future in runs.items()}
         sweep_log, spread = sweep.result(), spread.result()
 
@@ -692,7 +801,9 @@ def size_kit(kit_name, ports, ron, flat, iso, bw, folder, jobs):
     kit = load_kit(kit_name)
     fits = read_json(ROOT / "fits" / f"{kit_name}.json", "fits")
     limits, rows = read_limits(kit)
-    solved = solve(kit, fits, spec, limits, rows)
+    points = sizing_points(kit, fits, limits)
+    elements = simulate_elements(kit, points, Path(folder) / "elements", jobs)
+    solved = solve(kit, fits, spec, limits, rows, elements)
     solved["replica"] = solved["stack"]
     checks = run_checks(kit, solved, folder, jobs)
     solved["driver"]["headroom"] = driver_size.check_driver(kit, solved, Path(folder) / "driver", jobs)
@@ -729,13 +840,15 @@ def stack_report(compared):
     """The best stacks by path sigma of Ron at the corner where it is largest."""
     lines = ["  replica stacks compared: Ron sensitivity to the drive at 50% of vdd where it is largest, times the "
              "drive sigma (stack, I_LS chain, follower, series pair)",
-             f"  {'count':>5} {'W (um)':>7} {'I_LS uA':>7} {'trim':>6} {'source':<9} {'corner':<7} {'V_LS':>6} "
-             f"{'%/10mV':>7} {'stack mV':>8} {'drive mV':>8} {'path %':>7} {'series um':>9} {'H1 m':>6}"]
+             f"  {'element':>8} {'count':>5} {'W (um)':>7} {'I_LS uA':>7} {'trim':>6} {'source':<9} {'corner':<7} "
+             f"{'V_LS':>6} {'%/10mV':>7} {'stack mV':>8} {'chain mV':>8} {'drive mV':>8} {'path %':>7} "
+             f"{'series um':>9} {'H1 m':>6}"]
     for entry in compared:
-        lines.append(f"  {entry['count']:5d} {entry['width_um']:7g} {entry['i_ls_a'] * 1e6:7g} {entry['trim_ohm']:6g} "
-                     f"{entry['source']:<9} {entry['corner']:<7} {entry['v_ls_v']:6.3f} "
+        lines.append(f"  {entry['element']:>8} {entry['count']:5d} {entry['width_um']:7g} {entry['i_ls_a'] * 1e6:7g} "
+                     f"{entry['trim_ohm']:6g} {entry['source']:<9} {entry['corner']:<7} {entry['v_ls_v']:6.3f} "
                      f"{entry['sensitivity_per_10mv_pct']:7.2f} {entry['stack_sigma_v'] * 1e3:8.3f} "
-                     f"{entry['drive_sigma_v'] * 1e3:8.3f} {entry['path_sigma_pct']:7.3f} "
+                     f"{entry['chain_sigma_v'] * 1e3:8.3f} {entry['drive_sigma_v'] * 1e3:8.3f} "
+                     f"{entry['path_sigma_pct']:7.3f} "
                      f"{entry['series_needed_um']:9.1f} {entry['h1_margin_min_v']:6.3f}")
     return lines
 
@@ -747,7 +860,10 @@ def report(data):
     lines = [f"grats size {data['kit']}",
              f"  replica stack   {replica['count']} x {replica['width_um']:g}/{replica['length_um']:g} um "
              f"({replica['fingers']} fingers), I_LS {replica['i_ls_a'] * 1e6:g} uA, trim {replica['trim_ohm']:g} ohm, "
-             f"{replica['source']} I_LS source",
+             f"{replica['source']} I_LS source"
+             + (f", under an element of {replica['element']['width_um']:g}/{replica['element']['length_um']:g} um "
+                f"({replica['element']['model']}, {replica['element']['fingers']} fingers)"
+                if replica.get("element") else ""),
              f"  series          {series['width_um']:g} um ({series['fingers']} x {series['finger_um']:g} um), "
              f"needed {series['needed_um']:.1f} um at {series['worst']}",
              f"  shunt           {shunt['width_um']:g} um ({shunt['fingers']} x {shunt['finger_um']:g} um), "

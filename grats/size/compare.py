@@ -14,7 +14,7 @@ SUFFIX = re.compile(r"_(um2|um|mv|v|a|ohm|hz|f|db|deg|pct|ratio)$")
 KEY_UNITS = {
     "vdd": "v", "vhv": "v", "needed_by": "um",
     "difference": "share", "i_ls_sag": "share", "i_ls_sigma": "share", "nominal_spread": "share",
-    "driver_current_share": "share", "series_pair_ron_rel": "share",
+    "driver_current_share": "share", "series_pair_ron_rel": "share", "i_ls_current_sigma": "share",
 }
 
 

@@ -20,6 +20,11 @@ def device(kit, name, nets, width, length, fingers, junctions=False):
 
 def stack_lines(kit, stack, top="a", bottom="c"):
     lines = [f"Ils 0 {top} {stack['i_ls_a']:g}"]
+    element = stack.get("element")
+    if element:
+        lines.append(f"XE {top} {top} e e {element['model']} w={element['width_um']:g} l={element['length_um']:g} "
+                     f"nf={element['fingers']}")
+        top = "e"
     nodes = [top] + [f"s{k}" for k in range(1, stack["count"])] + [bottom]
     if stack["trim_ohm"] > 0:
         lines.append(f"Rtrim {nodes[-1]}t {bottom} {stack['trim_ohm']:g}")
@@ -28,6 +33,37 @@ def stack_lines(kit, stack, top="a", bottom="c"):
         lines.append(device(kit, f"R{k}", f"{nodes[k]} {nodes[k]} {nodes[k + 1]} {bottom}", stack["width_um"],
                             stack["length_um"], stack["fingers"]))
     return lines
+
+
+ELEMENT_STEP = 0.01     # current step either way for the element's slope
+
+
+def element_deck(kit, element, point, currents):
+    """Vgs of a diode-connected element with its body on its source at each current, and 1% either side."""
+    lines = [f"* grats size element, {kit.NAME} {element['model']} {element['width_um']:g}/{element['length_um']:g}",
+             ngspice.lib_line(kit, point["process"]), f".temp {point['temp']}", ".param current=1e-6",
+             "Ie 0 a {current}",
+             f"XE a a 0 0 {element['model']} w={element['width_um']:g} l={element['length_um']:g} "
+             f"nf={element['fingers']}", ".control", "set numdgt=12"]
+    for k, current in enumerate(currents):
+        for tag, factor in (("lo", 1 - ELEMENT_STEP), ("mid", 1.0), ("hi", 1 + ELEMENT_STEP)):
+            lines += [f"alterparam current={current * factor:.9g}", "reset", "op", f"let vgs_{k}_{tag} = v(a)",
+                      f"print vgs_{k}_{tag}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def element_values(log, currents):
+    """{current: (Vgs, slope per unit of ln I)} from the printed run of element_deck."""
+    names = [f"vgs_{k}_{tag}" for k in range(len(currents)) for tag in ("lo", "mid", "hi")]
+    found = ngspice.printed(log, names)
+    values = {}
+    for k, current in enumerate(currents):
+        vgs = found[f"vgs_{k}_mid"]
+        if not 0 < vgs < 2:
+            raise ngspice.SimulationError(f"the element's Vgs at {current:g} A is {vgs:g} V")
+        values[current] = (vgs, (found[f"vgs_{k}_hi"] - found[f"vgs_{k}_lo"]) / (2 * ELEMENT_STEP))
+    return values
 
 
 def point_deck(kit, sizes, name, point, figures):
@@ -42,7 +78,7 @@ def point_deck(kit, sizes, name, point, figures):
         ngspice.lib_line(kit, point["process"]),
         f".temp {point['temp']}",
         "",
-        "* replica stack in one well on c",
+        "* replica stack in one well on c, under any element",
         f"Vc c 0 {0.5 * vdd:g}",
         *stack_lines(kit, sizes["replica"]),
         "",

@@ -190,7 +190,7 @@ def headroom(kit, sizes, name, log, cell, loop):
 
     # H6: every terminal pair of every driver device, ON and OFF
     rating = driver.ratings(kit)
-    classes = {"lv": (kit.SWITCH, kit.PMOS), "hv": (kit.HV_NMOS, kit.HV_PMOS)}
+    classes = {"lv": (kit.SWITCH, kit.PMOS, getattr(kit, "LVT_NMOS", kit.SWITCH)), "hv": (kit.HV_NMOS, kit.HV_PMOS)}
     worst = {label: (math.inf, None, None) for label in classes}
     for device in cell.devices:
         label = next(label for label, models in classes.items() if device.model in models)

@@ -133,6 +133,18 @@ def to_db(ratio):
     return -20 * math.log10(ratio)
 
 
+def well_junction_at(junction, process, temp_c):
+    """The junction's parameters at a process and temperature, as the kit's diode takes them."""
+    try:
+        scale = junction["process_cj_f_per_um2"][process] / junction["cj_f_per_um2"]
+    except KeyError:
+        raise SizeError(f"the well junction has no capacitance for process {process}") from None
+    step = temp_c - junction["tnom_c"]
+    return dict(junction, cj_f_per_um2=junction["cj_f_per_um2"] * scale * (1 + junction["cta"] * step),
+                cjsw_f_per_um=junction["cjsw_f_per_um"] * scale * (1 + junction["ctp"] * step),
+                pb_v=junction["pb_v"] - junction["tpb"] * step, php_v=junction["php_v"] - junction["tphp"] * step)
+
+
 def well_junction_f(area_um2, perimeter_um, junction, reverse_v):
     """Isolated p-well to deep n-well capacitance from the kit's diode parameters."""
     bottom = junction["cj_f_per_um2"] * area_um2 / (1 + reverse_v / junction["pb_v"]) ** junction["mj"]

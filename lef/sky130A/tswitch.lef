@@ -6,7 +6,7 @@ MACRO tswitch
   CLASS BLOCK ;
   FOREIGN tswitch ;
   ORIGIN 0 0 ;
-  SIZE 47.040 BY 15.965 ;
+  SIZE 39.900 BY 15.965 ;
   PIN row
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -26,9 +26,6 @@ MACRO tswitch
         RECT 27.480 4.555 27.650 9.645 ;
         RECT 29.520 4.555 29.690 9.645 ;
         RECT 31.560 4.555 31.730 9.645 ;
-        RECT 33.600 4.555 33.770 9.645 ;
-        RECT 35.640 4.555 35.810 9.645 ;
-        RECT 37.680 4.555 37.850 9.645 ;
       LAYER met1 ;
         RECT 4.995 4.555 5.255 12.100 ;
         RECT 7.035 4.555 7.295 12.100 ;
@@ -44,11 +41,8 @@ MACRO tswitch
         RECT 27.435 4.555 27.695 12.100 ;
         RECT 29.475 4.555 29.735 12.100 ;
         RECT 31.515 4.555 31.775 12.100 ;
-        RECT 33.555 4.555 33.815 12.100 ;
-        RECT 35.595 4.555 35.855 12.100 ;
-        RECT 37.635 4.555 37.895 12.100 ;
       LAYER met2 ;
-        RECT 4.945 10.100 37.945 12.100 ;
+        RECT 4.945 10.100 31.825 12.100 ;
     END
   END row
   PIN col
@@ -69,9 +63,6 @@ MACRO tswitch
         RECT 26.460 4.555 26.630 9.645 ;
         RECT 28.500 4.555 28.670 9.645 ;
         RECT 30.540 4.555 30.710 9.645 ;
-        RECT 32.580 4.555 32.750 9.645 ;
-        RECT 34.620 4.555 34.790 9.645 ;
-        RECT 36.660 4.555 36.830 9.645 ;
       LAYER met1 ;
         RECT 6.015 1.505 6.275 9.645 ;
         RECT 8.055 1.505 8.315 9.645 ;
@@ -86,11 +77,8 @@ MACRO tswitch
         RECT 26.415 1.505 26.675 9.645 ;
         RECT 28.455 1.505 28.715 9.645 ;
         RECT 30.495 1.505 30.755 9.645 ;
-        RECT 32.535 1.505 32.795 9.645 ;
-        RECT 34.575 1.505 34.835 9.645 ;
-        RECT 36.615 1.505 36.875 9.645 ;
       LAYER met2 ;
-        RECT 4.945 1.505 37.945 3.505 ;
+        RECT 4.945 1.505 31.825 3.505 ;
     END
   END col
   PIN mid
@@ -124,16 +112,10 @@ MACRO tswitch
         RECT 29.010 4.555 29.180 9.645 ;
         RECT 30.030 4.555 30.200 9.645 ;
         RECT 31.050 4.555 31.220 9.645 ;
-        RECT 32.070 4.555 32.240 9.645 ;
-        RECT 33.090 4.555 33.260 9.645 ;
-        RECT 34.110 4.555 34.280 9.645 ;
-        RECT 35.130 4.555 35.300 9.645 ;
-        RECT 36.150 4.555 36.320 9.645 ;
-        RECT 37.170 4.555 37.340 9.645 ;
-        RECT 3.030 3.110 38.550 3.280 ;
-        RECT 3.030 10.055 38.550 10.225 ;
+        RECT 3.030 3.110 32.430 3.280 ;
+        RECT 3.030 10.055 32.430 10.225 ;
         RECT 3.110 3.110 3.280 10.225 ;
-        RECT 38.300 3.110 38.470 10.225 ;
+        RECT 32.180 3.110 32.350 10.225 ;
         RECT 5.550 9.475 5.720 10.225 ;
         RECT 6.570 9.475 6.740 10.225 ;
         RECT 7.590 9.475 7.760 10.225 ;
@@ -160,15 +142,8 @@ MACRO tswitch
         RECT 29.010 9.475 29.180 10.225 ;
         RECT 30.030 9.475 30.200 10.225 ;
         RECT 31.050 9.475 31.220 10.225 ;
-        RECT 32.070 9.475 32.240 10.225 ;
-        RECT 33.090 9.475 33.260 10.225 ;
-        RECT 34.110 9.475 34.280 10.225 ;
-        RECT 35.130 9.475 35.300 10.225 ;
-        RECT 36.150 9.475 36.320 10.225 ;
-        RECT 37.170 9.475 37.340 10.225 ;
-        RECT 41.720 4.580 41.890 7.970 ;
-        RECT 42.740 4.580 42.910 7.970 ;
-        RECT 43.760 4.580 43.930 7.970 ;
+        RECT 35.600 4.625 35.770 8.695 ;
+        RECT 36.620 4.625 36.790 8.695 ;
       LAYER met1 ;
         RECT 5.505 4.555 5.765 14.500 ;
         RECT 6.525 4.555 6.785 14.500 ;
@@ -196,17 +171,10 @@ MACRO tswitch
         RECT 28.965 4.555 29.225 14.500 ;
         RECT 29.985 4.555 30.245 14.500 ;
         RECT 31.005 4.555 31.265 14.500 ;
-        RECT 32.025 4.555 32.285 14.500 ;
-        RECT 33.045 4.555 33.305 14.500 ;
-        RECT 34.065 4.555 34.325 14.500 ;
-        RECT 35.085 4.555 35.345 14.500 ;
-        RECT 36.105 4.555 36.365 14.500 ;
-        RECT 37.125 4.555 37.385 14.500 ;
-        RECT 41.675 4.580 41.935 14.500 ;
-        RECT 42.695 4.580 42.955 14.500 ;
-        RECT 43.715 4.580 43.975 14.500 ;
+        RECT 35.555 4.625 35.815 14.500 ;
+        RECT 36.575 4.625 36.835 14.500 ;
       LAYER met2 ;
-        RECT 4.945 12.500 44.535 14.500 ;
+        RECT 4.945 12.500 37.395 14.500 ;
     END
   END mid
   PIN drv1
@@ -214,7 +182,7 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.905 3.985 37.585 4.155 ;
+        RECT 3.905 3.985 31.465 4.155 ;
       LAYER met1 ;
         RECT 3.925 3.865 4.355 4.275 ;
     END
@@ -224,9 +192,9 @@ MACRO tswitch
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 41.475 3.985 45.575 4.155 ;
+        RECT 35.355 3.985 38.435 4.155 ;
       LAYER met1 ;
-        RECT 45.125 3.865 45.555 4.275 ;
+        RECT 37.985 3.865 38.415 4.275 ;
     END
   END drv2
   PIN vss
@@ -234,20 +202,18 @@ MACRO tswitch
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 41.210 4.580 41.380 7.970 ;
-        RECT 42.230 4.580 42.400 7.970 ;
-        RECT 43.250 4.580 43.420 7.970 ;
-        RECT 44.270 4.580 44.440 7.970 ;
-        RECT 0.130 0.210 46.910 0.380 ;
-        RECT 0.130 15.585 46.910 15.755 ;
+        RECT 35.090 4.625 35.260 8.695 ;
+        RECT 36.110 4.625 36.280 8.695 ;
+        RECT 37.130 4.625 37.300 8.695 ;
+        RECT 0.130 0.210 39.770 0.380 ;
+        RECT 0.130 15.585 39.770 15.755 ;
         RECT 0.210 0.210 0.380 15.755 ;
-        RECT 46.660 0.210 46.830 15.755 ;
+        RECT 39.520 0.210 39.690 15.755 ;
       LAYER met1 ;
-        RECT 0.405 0.150 46.635 0.440 ;
-        RECT 41.165 0.150 41.425 7.970 ;
-        RECT 42.185 0.150 42.445 7.970 ;
-        RECT 43.205 0.150 43.465 7.970 ;
-        RECT 44.225 0.150 44.485 7.970 ;
+        RECT 0.405 0.150 39.495 0.440 ;
+        RECT 35.045 0.150 35.305 8.695 ;
+        RECT 36.065 0.150 36.325 8.695 ;
+        RECT 37.085 0.150 37.345 8.695 ;
     END
   END vss
   PIN vdd
@@ -255,10 +221,10 @@ MACRO tswitch
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 2.015 2.095 39.565 2.265 ;
-        RECT 2.015 11.070 39.565 11.240 ;
+        RECT 2.015 2.095 33.445 2.265 ;
+        RECT 2.015 11.070 33.445 11.240 ;
         RECT 2.095 2.095 2.265 11.240 ;
-        RECT 39.315 2.095 39.485 11.240 ;
+        RECT 33.195 2.095 33.365 11.240 ;
       LAYER met1 ;
         RECT 2.035 2.290 2.325 11.045 ;
     END

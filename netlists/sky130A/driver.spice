@@ -37,8 +37,8 @@ XMzero g vhv z vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2
 XMcomp c z c c sky130_fd_pr__pfet_g5v0d10v5 w=240 l=10 nf=10
 XMcomq z c z z sky130_fd_pr__pfet_g5v0d10v5 w=240 l=10 nf=10
 XMils a pbs vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=576 l=12 nf=24
-XMrep1 a a s1 c sky130_fd_pr__nfet_01v8 w=210 l=0.15 nf=42
-XMrep2 s1 s1 c c sky130_fd_pr__nfet_01v8 w=210 l=0.15 nf=42
+XMshift a a s1 s1 sky130_fd_pr__nfet_01v8_lvt w=11.2 l=8 nf=2
+XMrep1 s1 s1 c c sky130_fd_pr__nfet_01v8 w=210 l=0.15 nf=42
 XMbufp drv1 off_hv a a sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 XMbufn drv1 off_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 XMclg g off_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1

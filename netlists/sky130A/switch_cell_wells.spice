@@ -3,13 +3,15 @@
 * well junctions of switch_cell on sky130A, measured on the drawn layout by grats build
 * ==========================================================================
 
-* cell 1314.525 x 50.205 um, footprint 1314.525 x 50.205 um at the deep n-well spacing
+* cell 1311.685 x 50.205 um, footprint 1311.685 x 50.205 um at the deep n-well spacing
 
-.subckt switch_cell_wells vdd vss
-Xdn1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=363.5493 perim=94.9100
-Xdn2 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=503.1320 perim=122.2800
+.subckt switch_cell_wells vdd vhv vss
+Xdn1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=304.7667 perim=82.6700
+Xdn2 vss vhv sky130_fd_pr__model__parasitic__diode_ps2dn area=232.1280 perim=65.4400
+Xdn3 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=264.7960 perim=73.6400
 .ends switch_cell_wells
-.subckt switch_cell_wells_inside c mid vdd
-Xpw1 mid vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=270.0356 perim=86.6700
-Xpw2 c vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=381.4272 perim=114.0400
+.subckt switch_cell_wells_inside c mid s1 vdd vhv
+Xpw1 mid vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=223.8602 perim=74.4300
+Xpw2 s1 vhv sky130_fd_pr__model__parasitic__diode_pw2dn area=168.9684 perim=57.2000
+Xpw3 c vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=193.1904 perim=65.4000
 .ends switch_cell_wells_inside
