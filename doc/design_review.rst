@@ -288,7 +288,7 @@ The review of the matched drive (*Design review of the crosspoint tile plan*,
 section 4) raised five findings. Findings 1 and 2 came with their worked cases
 and are fixed in section 2.6 of the plan. Findings 3 to 5 came as a summary,
 so their cases are worked by ``studies/matched_drive_review.py``, which writes
-``studies/matched_drive_review.json``. The script reads the committed sizes,
+``studies/matched_drive_review.json``. The script reads the sizes of the reviewed drive (section 5.5),
 the fits and the pair rows of signoff/sky130.toml at run time and makes seven
 ngspice runs on the schematic, one thread each and at most three at once.
 tests/test_matched_drive_review.py checks each hand formula against a hand
@@ -325,8 +325,8 @@ The five findings are listed below with what covers each.
    1, "The V_LS line is spent by the two 80/0.15 um replicas alone, so one
    path has 0.70% against 0.65%.", high, "mc bench, signoff/sky130.toml
    (pair rows at tt and ss_hot), and the resize of the I_LS chain and the
-   stack in grats size", "Fixed in the plan. The committed sizes hold the
-   2 x 210/0.15 um stack at 12 uA since the matched drive (section 5.4)."
+   stack in grats size", "Fixed. The pair rows are met at tt and ss_hot
+   with the stack of candidate A since commit ddefdb1 (section 5.5)."
    2, "The split is set at tt, where the sensitivity is lower than at
    ss_hot.", high, "mc bench, signoff/sky130.toml (pair rows at tt and
    ss_hot)", "Fixed in the plan. The pair rows run at both corners."
@@ -334,8 +334,9 @@ The five findings are listed below with what covers each.
    were chosen by sensitivity at tt.", high, "Section 5.1.
    test_a_denser_stack_raises_v_ls_within_h1 (an expected failure) and
    test_binding_point_is_ss_hot", "Holds with the budgets of grats size.
-   grats size now ranks the stacks by the path sigma of Ron at ss_hot, where
-   the pair rows still miss by 13 to 16% (section 5.4)."
+   grats size now ranks the stacks by the path sigma of Ron at ss_hot. A
+   stack of one replica under an nfet_01v8_lvt element raises V_LS at ss_hot
+   by 0.18 V within H1 (section 5.5)."
    4, "The row-shared fallback has a high fault of its own.", high, "Section
    5.2. test_row_sensed_drive_within_per_path_budget (an expected
    failure)", "Holds. The asymmetry alone is 5.6 to 50 times the per-path
@@ -591,4 +592,21 @@ vhv arriving before vdd and ibias arriving after en were not worked.
   settles 4.84 to 5.42 us after en. Node a goes down to -0.378 to -0.509 V
   and the H4 peak is 0.965 to 1.137 V against 1.98 V. The boost of the next
   issue must cover it.
+
+5.5 Candidate A
+---------------
+
+Candidate A of the plan's split at the binding corner was built on commit
+ddefdb1 (*Sizing of the SKY130 cell*, section 9.8). grats size chose an
+nfet_01v8_lvt element of 11.2/8 um above one replica of 210/0.15 um at
+12 uA. It gives V_LS 1.204, 1.148 and 1.332 V at tt, ss_hot and ss -40 C,
+with H1 at its 20 mV margin at ss -40 C, and S of 1.83 and 1.96% per 10 mV
+at tt and ss_hot. The element's well on its own source has its deep n-well
+on vhv, as the plan asks, and the replica's well stays on c with its deep
+n-well on vdd. On the extracted pair the sign-off run of ddefdb1 gives 1.16
+to 1.19% at tt and 1.34 to 1.38% at ss_hot against 2.76%, so finding 1 is
+closed and finding 3 no longer binds. The review record was not rerun on
+these sizes. It keeps the two-replica sizes of commit ba384d6 as its input,
+in ``studies/matched_drive_review_sizes.json``, so that sections 5.1 to 5.4
+stay the review of that drive.
 

@@ -17,10 +17,11 @@ junction diodes of both isolated wells (*SKY130 driver*, section 7). On SG13G2
 they are those of the T-switch alone, whose bench holds drv1 with a
 controlled source at V(mid) + 1.1 V from the kit's fixed bench table and
 drives drv2 from 0 V or vdd. The SG13G2 pair has its bulk on vss and no
-isolated well. The figures come from ``signoff run signoff/sky130.toml`` on
-the commit that adds the drive bench and ``signoff run signoff/sg13g2.toml``
-on the commit that draws the body-tied SKY130 cell, read from each run's
-spec/values.csv, at the three sign-off corners of each kit.
+isolated well. The SKY130 figures come from ``signoff run signoff/sky130.toml`` on commit
+ddefdb1, the driver of candidate A, and the SG13G2 figures from ``signoff
+run signoff/sg13g2.toml`` on the commit that draws the body-tied SKY130
+cell, read from each run's spec/values.csv, at the three sign-off corners
+of each kit.
 
 2. Figures
 ==========
@@ -30,14 +31,14 @@ The table gives each figure at tt, ss_hot and ff_cold.
 .. csv-table::
    :header: "Figure", "SKY130 tt", "ss_hot", "ff_cold", "SG13G2 tt", "ss_hot", "ff_cold", "Limit"
 
-   "ron_max (ohm)",       20.9,   40.3,   15.0,   30.7,     37.0,     28.1,     "at most 50"
-   "flatness (%)",        0.74,   1.78,   0.56,   24.6,     19.8,     27.1,     "at most 10"
-   "isolation (dB)",      71.5,   69.8,   72.4,   93.8,     93.8,     93.8,     "at least 50"
-   "isolation_mid (dB)",  43.4,   40.6,   45.6,   59.8,     56.6,     61.4,     "at least 40"
-   "bw (MHz)",            14981,  12087,  18159,  ">50000", ">50000", ">50000", "at least 400"
-   "driver current (uA)", 21.34,  21.46,  21.48,  "none",   "none",   "none",   "at most 50"
-   "H4 stress, ron (V)",  1.071,  0.927,  1.109,  1.101,    1.101,    1.101,    "at most 1.98, 1.32"
-   "H4 stress, ac (V)",   1.068,  0.923,  1.107,  1.100,    1.100,    1.100,    "at most 1.98, 1.32"
+   "ron_max (ohm)",       23.5,   33.3,   17.6,   30.7,     37.0,     28.1,     "at most 50"
+   "flatness (%)",        1.47,   1.59,   1.44,   24.6,     19.8,     27.1,     "at most 10"
+   "isolation (dB)",      77.4,   75.6,   78.5,   93.8,     93.8,     93.8,     "at least 50"
+   "isolation_mid (dB)",  46.5,   43.6,   49.4,   59.8,     56.6,     61.4,     "at least 40"
+   "bw (MHz)",            21771,  17597,  27244,  ">50000", ">50000", ">50000", "at least 400"
+   "driver current (uA)", 41.86,  40.80,  43.30,  "none",   "none",   "none",   "at most 50"
+   "H4 stress, ron (V)",  1.205,  1.150,  1.209,  1.101,    1.101,    1.101,    "at most 1.98, 1.32"
+   "H4 stress, ac (V)",   1.199,  1.144,  1.203,  1.100,    1.100,    1.100,    "at most 1.98, 1.32"
 
 On SG13G2 no ON path falls 3 dB below its 1 MHz value within the sweep, so
 the bench reports the sweep end (50 GHz) as a lower bound.
@@ -49,6 +50,8 @@ Flatness is missed on SG13G2 because its series devices have their bulk on
 vss and the bench drive holds one offset over the signal range, which leaves
 the body effect uncancelled. That row stays in ``signoff/pending`` until the
 SG13G2 pair is body tied and driven. On SKY130 every row that one switch cell
-can measure is met on its own driver. Mismatch and read-back need the tile
-and are not measured, and the driver current is that of one cell, not of the
-tile with four cells ON.
+can measure is met on its own driver, and the pair rows of the mc bench
+are met at tt and ss_hot (1.16 to 1.19% and 1.34 to 1.38% against 2.76%,
+the same run). The 16-path mismatch row and read-back need the tile and are
+not measured, and the driver current is that of one cell, not of the tile
+with four cells ON.

@@ -49,10 +49,11 @@ hv_hot     ss       125     1.98    3.00    Ron, V_LS falls at the top
 hv_cold    ss       -40     1.98    3.00    Ron, V_LS falls at the top
 =========  =======  ======  ======  ======  ==========================
 
-The replica stack is chosen from 2016 candidates (one to three replicas of
-fourteen finger counts from 2 to 48 of 5 um at L = 0.15 um, 2 to 12 uA in
-whole units of the I_LS source, trims of 0 to 10 kohm at +-20%, a cascoded or
-a simple I_LS source). A candidate must hold H1 with 20 mV of margin at every
+The stack is chosen from 4704 candidates: one to three replicas, or one
+replica under one of four nfet_01v8_lvt elements (section 9.8), of fourteen
+finger counts from 2 to 48 of 5 um at L = 0.15 um, 2 to 12 uA in whole units
+of the I_LS source, trims of 0 to 10 kohm at +-20%, a cascoded or a simple
+I_LS source. A candidate must hold H1 with 20 mV of margin at every
 point but the two hv points, H4 at every point, its own Vgs sigma within
 1.70 mV, and the driver's static current by design (28 uA of mirror, tails
 and output stage, plus I_LS) within 80% of the 50 uA driver_current row,
@@ -61,7 +62,8 @@ the 0.85 mV of the I_LS chain taken out as a root sum of squares. Of those,
 the one whose path sigma of Ron is least at the sign-off corner where it is
 largest is taken: the Ron sensitivity to the drive at 50% of vdd from the
 fitted Ron*W table, times the root sum of squares of the stack's sigma, the
-I_LS chain (with any trim's I_LS * R at 1.5% of current sigma), the
+I_LS chain (0.76% of current sigma through the stack's slope against ln I,
+with any trim's I_LS * R at 1.5% of current sigma), the
 follower's 1.1 mV and the series pair's thresholds (section 9). The series
 width then holds 50 ohm
 with the drive at the top of the range, which is the stack's least V_LS over
@@ -90,21 +92,21 @@ row to mid wiring               0.24 fF per um of series width
 2. Solved point
 ===============
 
-The solved sizes are listed below.
+The solved sizes of ``grats size`` on commit ddefdb1 are listed below.
 
 ==============  ==========================================================
 Part            Size
 ==============  ==========================================================
-replica stack   2 x 210/0.15 um (42 fingers each), I_LS 12 uA, no trim
+stack           nfet_01v8_lvt element 11.2/8 um (2 fingers) above one
+                replica 210/0.15 um (42 fingers), I_LS 12 uA, no trim
 I_LS source     simple
-series pair     166.24 um each (32 x 5.195 um), 166.1 um needed at hv_hot
-shunt           21.24 um (6 x 3.54 um), 21.2 um needed at ss_hot
+series pair     135.07 um each (26 x 5.195 um), 135.1 um needed at hv_hot
+shunt           17.26 um (4 x 4.315 um), 17.3 um needed at ss_hot
 ==============  ==========================================================
 
-The solve of commit 22c0612, on the earlier candidates, took the simple
-source because no stack then met H1 at ss_cold with a cascode. The present
-solve takes the simple source again, and the comparison of section 9 lists
-no cascoded stack among its best eight.
+The solve takes the simple source, as every solve since commit 22c0612
+has, and the comparison of section 9.8 lists no cascoded stack among its
+best eight.
 
 The headroom table below gives V_LS, the node a sum of H1 and its margin,
 drv1 less mid (H4, against 1.98 V), the path Ron at its worst level, the
@@ -114,87 +116,90 @@ flatness of the path, and the OFF and ON figures of the cell.
 Point      V_LS    H1 (V)  H1 mrg   H4 (V)  Ron max  Flat    iso_mid   iso    BW
                                             (ohm)    (%)     (dB)      (dB)   (GHz)
 =========  ======  ======  =======  ======  =======  ======  ========  =====  ======
-tt         1.103   2.913   0.387    1.123   29.9     0.00    52.0      90.5   19.36
-ss_hot     0.968   2.616   0.384    0.988   50.0     0.00    47.5      87.9   18.10
-ff_cold    1.136   3.108   0.492    1.156   23.4     0.00    57.2      91.9   20.18
-ss_cold    1.326   2.974   0.026    1.346   22.4     0.00    51.3      90.0   19.87
-ff_hot     0.823   2.471   0.529    0.843   85.4     0.00    49.0      89.6   20.29
-hv_hot     0.968   2.940   0.060    0.988   50.0     0.00    49.1      88.9   18.39
-hv_cold    1.326   3.298   -0.298   1.346   36.4     62.65   53.1      90.7   18.96
+tt         1.204   3.014   0.286    1.224   29.7     0.00    52.0      91.1   23.70
+ss_hot     1.148   2.796   0.204    1.168   39.8     0.00    47.5      88.9   20.86
+ff_cold    1.208   3.180   0.420    1.228   24.2     0.00    57.2      92.1   26.67
+ss_cold    1.332   2.980   0.020    1.352   25.2     0.00    51.3      90.7   22.92
+ff_hot     1.043   2.691   0.309    1.063   46.8     0.00    49.0      90.4   24.07
+hv_hot     1.148   3.120   -0.120   1.168   50.0     25.75   49.1      89.8   20.71
+hv_cold    1.332   3.304   -0.304   1.352   42.6     69.05   53.1      91.2   21.71
 =========  ======  ======  =======  ======  =======  ======  ========  =====  ======
 
-H1 binds at ss_cold, where the stack's drop is highest and 26 mV is left
-against the 20 mV required. The stack's tempco then leaves 0.968 V at
-125 C, so the width is set at the hot points, where hv_hot and ss_hot need
-the same 166.1 um. At hv_cold node a meets the source's compliance at the
-upper levels and V_LS falls there. The equations give a flatness of 62.65%
-at that crossing, which misses the 10% row. This is the crossing miss that
-the plan foresees. At ff_hot, where the specification asks for no Ron, the
-pair gives 85.4 ohm, because the stack falls to 0.82 V. That miss is listed in the
-crossings row of the pending list.
+H1 binds at ss_cold, where V_LS is highest and exactly the 20 mV margin is
+left. The element drifts little, so V_LS is still 1.148 V at ss_hot, and
+the width is set at hv_hot, where the top level of the signal leaves node a
+at the source's compliance. At hv_hot and hv_cold node a meets the
+source's compliance at the upper levels and V_LS falls there, so the
+equations give flatness of 25.75% and 69.05% at those crossings, which miss
+the 10% row. This is the crossing miss that the plan foresees, and it now
+reaches hv_hot as well, because the higher V_LS meets the compliance
+sooner. At ff_hot, where the specification asks for no Ron, the pair gives
+46.8 ohm (85.4 ohm with the two-replica stack of commit ba384d6).
 
 3. Checks against ngspice
 =========================
 
-Each point is run in one ngspice deck: the stack as sized in one well on c,
-the ON pair at the top level with its drive, the OFF cell with its ports at
-10% of vdd and the ON cell with the kit's pw2dn diode on mid. The equations
-take the same lumped model in a three-node solve. V_LS agrees within 0.6% and
-the channel Ron within 9.0% at every point (ff_hot is the 9.0%, where the
-top level leaves the drive nearest the threshold). Four rows differ by more than 10%,
-which misses the agreement that grats size requires. They are listed below,
-with the difference taken against ngspice, and with the stack's sigma, which
-now agrees.
+Each point is run in one ngspice deck: the stack as sized (the element in a
+well on its own source above the replica in one well on c), the ON pair at
+the top level with its drive, the OFF cell with its ports at 10% of vdd and
+the ON cell with the kit's pw2dn diode on mid. The equations take the same
+lumped model in a three-node solve, with the well junction at the point's
+process and temperature. In the run of ``grats size`` on commit ddefdb1, V_LS
+agrees within 0.4% and the channel Ron within 4.4% at every point (ff_cold is
+the 4.4%). Two rows differ by more than 10%, which misses the agreement that
+grats size requires. They are listed below, with the difference taken
+against ngspice, and with the stack's sigma, which agrees.
 
 ========  ===================  ==========  ==========  ==========
 Point     Quantity             Equations   ngspice     Difference
 ========  ===================  ==========  ==========  ==========
-ff_cold   isolation_mid ratio  0.001384    0.001546    10.5%
-ff_cold   bandwidth            20.18 GHz   22.95 GHz   12.1%
-ff_hot    isolation_mid ratio  0.003544    0.002878    23.1%
-ff_hot    bandwidth            20.29 GHz   24.39 GHz   16.8%
-tt_mm     stack sigma          1.371 mV    1.375 mV    0.3%
+ff_hot    isolation_mid ratio  0.003544    0.003077    15.2%
+hv_hot    bandwidth            20.71 GHz   23.03 GHz   10.1%
+tt_mm     stack sigma          1.082 mV    1.067 mV    1.4%
 ========  ===================  ==========  ==========  ==========
 
-``grats size`` exits with 1 on the first four, and the test that requires
-none is an expected failure. The stack's sigma comes from the Pelgrom table
-of grats fit, taken per finger and over the square root of the fingers,
-because the layout draws each finger as a device of its own and the kit draws
-each one alone. Its check is a tt_mm run of 200 stacks over five seeds, each
-replica drawn as its 42 fingers of 5 um as extraction gives it. The earlier
-check ran 40 stacks of one instance per replica and gave 1.49 mV against
-1.19 mV, 19.7% apart. That gap came from the Pelgrom table's one seed of 40
-pairs, which left the 5 um row 14% under the kit's own term (*Device fits*,
-section 6), and from the 11% sampling error of 40 stacks. The equations were
-not brought within 10% of ngspice on the other four rows, and they stay
-listed.
+``grats size`` exits with 1 on the first two, and the test that requires
+none is an expected failure. Before the well junction followed the process
+and temperature (commit ba384d6, two replicas), four rows differed: the
+isolation_mid ratio at ff_cold (10.5%) and ff_hot (23.1%), and the bandwidth
+at ff_cold (12.1%) and ff_hot (16.8%). The bandwidth of the equations now
+lies 4.5 to 10.1% under ngspice at every point, which no run has
+separated. The isolation_mid ratio at ff_hot is not explained either.
+
+The stack's sigma comes from the Pelgrom table of grats fit for the replica,
+taken per finger and over the square root of the fingers, because the layout
+draws each finger as a device of its own and the kit draws each one alone,
+and from the kit's own term for the element. Its check is a tt_mm run of 200
+stacks over five seeds, each device drawn as its fingers, as extraction gives
+it.
 
 A grid of eleven widths from 90% to 110% of the series width and three drives
-at hv_hot in ngspice gives a smallest passing width of 162.4 um at the
-solved drive, 2.3% under the 166.1 um solved.
+at hv_hot in ngspice gives a smallest passing width of 132.7 um at the
+solved drive, 1.8% under the 135.1 um solved.
 
 4. Mismatch row before layout
 =============================
 
 The row's statistic is drawn at tt for 2000 repeats of 40 samples. In each
-sample every path and level gets its own draws of the replica stack
-(1.37 mV), the I_LS chain (0.85 mV, its budget), the follower (1.1 mV, its
-budget of the matched drive) and the series pair (0.73 mV in Vth, 0.13% in
-Ron), on the 1% nominal spread, and Ron is taken from the fitted Ron*W table
-at the drive less the draw. The sensitivity at the solved drive of 1.10 V is
-2.52% per 10 mV, so one path has 0.54% of sigma. A second computation,
-linear in one combined sigma with another seed, agrees within 1%. Both are
-given below.
+sample every path and level gets its own draws of the stack (1.08 mV, the
+element and one replica), the I_LS chain (1.33 mV, its current sigma through
+the stack's slope at tt), the follower (1.1 mV, its budget of the matched
+drive) and the series pair (0.81 mV in Vth, 0.15% in Ron), on the 1%
+nominal spread, and Ron is taken from the fitted Ron*W table at the drive
+less the draw. The sensitivity at the solved drive of 1.18 V is 1.83% per
+10 mV, so one path has 0.43% of sigma. A second computation, linear in one
+combined sigma with another seed, agrees within 1%. Both are given below,
+from ``grats size`` on commit ddefdb1.
 
 ===============  ==========  ==========
 Statistic        First       Second
 ===============  ==========  ==========
-median           3.71%       3.72%
-95th percentile  3.99%       4.02%
+median           3.09%       3.10%
+95th percentile  3.33%       3.34%
 ===============  ==========  ==========
 
-The row's statistic is met before layout, 3.99% against 5% at the 95th
-percentile. It would hold 5% with the follower's offset up to 2.11 mV. The
+The row's statistic is met before layout, 3.33% against 5% at the 95th
+percentile. It would hold 5% with the follower's offset up to 3.26 mV. The
 tile's 16-path form of the row is not built, so the row itself stays
 pending; the pair rows of the mc bench stand in (section 9).
 
@@ -855,3 +860,98 @@ above the extracted cell's (section 9.4), the stacks are not drawn, the
 element's well with its deep n-well on vhv is not built, and ff_cold is
 costed by S alone. No candidate was built or run through sign-off, so the
 pair rows stay pending.
+
+9.8 Candidate A built
+---------------------
+
+grats size now offers the stack of candidate A beside the stacks of
+replicas. The kit lists four elements of ``nfet_01v8_lvt`` (11.2/8, 16/8,
+24/8 and 32/16 um, two fingers each). Each sits above one replica, in an
+isolated p-well tied to its own source, so its Vgs depends only on the
+process, the temperature and I_LS. grats size simulates that Vgs in ngspice
+at every point of the sizes file and every I_LS of the grid, and 1% of
+current either side for its slope, and adds it to the replica's V_LS from
+the fits. The element's threshold sigma is the kit's own term as drawn. The
+I_LS chain is charged as a current sigma of 0.76% through the stack's slope
+against ln I_LS, which gives the 0.85 mV of the former budget through two
+replicas at 125 C and grows with the element's steeper slope. The stack is
+then chosen as before, by the least path sigma of Ron at the binding corner
+among the stacks that hold H1 with its 20 mV margin, H4, the stack's sigma
+budget and the current share.
+
+The best stacks of the run of ``grats size`` on commit ddefdb1 are given
+below, with the best stack of two replicas last. S is in % per 10 mV at
+ss_hot, the binding corner of every row, and the H1 margin is what is left
+after the 20 mV budget at the tightest point (ss_cold).
+
+=========  ===============  =====  ======  =====  ======  ======  ======  ======  ========  ======
+Element    Replicas         I_LS   V_LS    S      Stack   Chain   Drive   Path    Series    H1 m
+(um)       (um)             (uA)   hot     hot    (mV)    (mV)    (mV)    (%)     (um)      (V)
+                                   (V)
+=========  ===============  =====  ======  =====  ======  ======  ======  ======  ========  ======
+11.2/8     1 x 210/0.15     12     1.148   1.96   1.082   1.705   2.433   0.477   135.1     0.020
+11.2/8     1 x 240/0.15     12     1.142   2.01   1.033   1.703   2.410   0.483   135.1     0.024
+11.2/8     1 x 100/0.15     10     1.146   1.98   1.447   1.593   2.544   0.502   135.1     0.022
+32/16      1 x 80/0.15      12     1.130   2.08   1.504   1.485   2.511   0.523   135.1     0.033
+16/8       1 x 80/0.15      12     1.134   2.05   1.561   1.490   2.549   0.524   135.1     0.030
+24/8       1 x 210/0.15     12     1.079   2.48   0.997   1.563   2.297   0.570   135.1     0.024
+none       2 x 210/0.15     12     0.968   3.93   1.371   0.818   2.068   0.812   166.1     0.026
+=========  ===============  =====  ======  =====  ======  ======  ======  ======  ========  ======
+
+The element of 11.2/8 um over one replica of 210/0.15 um at 12 uA is
+chosen, of 4704 candidates of which 909 pass. It raises V_LS at ss_hot from
+0.968 to 1.148 V, and so lowers S there from 3.93 to 1.96% per 10 mV. Its
+chain term is twice that of two replicas, but the path sigma still falls
+from 0.812 to 0.477%. The element is 0.660 to 0.716 V over the points (ff
+125 C to ss -40 C), so V_LS now moves 184 mV between ss_cold and ss_hot
+against 358 mV before. It takes H1 to its 20 mV margin at ss_cold, where
+the driver's headroom deck with the real devices leaves 65 mV. The higher
+drive at the hot corners lets the series pair fall from 166.24 to 135.07 um
+and the shunt from 21.24 to 17.26 um for the same Ron and isolation_mid
+targets. The mismatch row before layout falls from 3.99 to 3.33% at the
+95th percentile.
+
+The stack's sigma with the element agrees with its ngspice check, drawn
+finger by finger over 200 stacks: 1.082 against 1.067 mV. V_LS of the
+whole stack in ngspice agrees with the sum of the simulated element and the
+replica's fit within 0.4% at every point. The linearised draws of grats size
+give a V_LS sigma of 1.64 mV at tt and 1.69 mV at ss_hot, of which the
+reference diode ``Mbn0`` is now the largest term (0.96 and 0.97 mV), ahead
+of the replica (0.85 mV) and the element (0.58 mV). The pair predicted from
+them is 1.69, 1.66 and 1.65% at tt and 1.83, 1.80 and 1.78% at ss_hot.
+
+The cell was drawn at these sizes and run through ``signoff run
+signoff/sky130.toml`` on commit ddefdb1. The pair rows are met at both
+corners, as given below with the statistic of the row (the mean plus 3 sigma
+of 40 samples).
+
+=======  =====  =====  =====  ===================
+Corner   10%    50%    90%    Before (91d18c1)
+=======  =====  =====  =====  ===================
+tt       1.19   1.16   1.18   1.66 to 1.67
+ss_hot   1.38   1.34   1.37   2.79 to 2.83 (20c3ffb)
+=======  =====  =====  =====  ===================
+
+The measured pair lies 25 to 30% under the prediction, as it did for the
+two-replica stack at tt (section 9.4), because the equations' sensitivity
+lies above that of the extracted cell. An earlier build with the element of
+16/8 um, the old series pair and shunt, drawn to check the layout before
+grats size was changed, gave 1.33 to 1.38% at tt and 1.65 to 1.71% at
+ss_hot in the same rows. It was not committed.
+
+The V_LS sigma of the sign-off run is 1.61 mV (30 samples at tt), within
+the 2.17 mV row. The follower offset is 1.03 mV in the same 30 samples,
+over its 0.99 mV stretch row. The follower is unchanged, and samples 31 to
+130 of the same bench and extracted netlist, run outside signoff, give
+0.72 mV, and all 130 give 0.81 mV, against 0.74 mV linearised. The first 30
+samples are a high draw of the new netlist's random sequence, which the
+element's and the narrower pair's devices moved.
+
+Every other row measured at the three CI corners stays met. The
+equations and ngspice still differ by more than 10% at two points (section
+3), isolation_mid at ff_hot (15.2%) and the bandwidth at hv_hot (10.1%).
+The equations now take the well junction at each process and temperature
+from the kit's own terms (``sw_pw_dnw_cj``, cta, ctp, tpb and tphp), which
+removed the disagreements of the bandwidth at ff_cold and ff_hot. Two tests
+compare that junction with the kit's diode in ngspice at ff 125 C and
+ss -40 C within 1%.

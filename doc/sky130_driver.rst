@@ -380,9 +380,12 @@ up for it at hv_hot and ss_hot.
 The driver is drawn by ``grats/circuits/driver.py`` through the interface of
 *Drawing interface*. Its devices stand in one line, grouped by the well they
 sit in. From left to right these are the 1.8 V NMOS devices, the 1.8 V PMOS
-devices in an n-well on vdd, the replica stack in an isolated p-well on c
-whose deep n-well is tied to vdd, the 3.3 V NMOS devices, and the 3.3 V PMOS
-devices in n-wells on vhv, tp, c, z and a. Each device is one row of fingers
+devices in an n-well on vdd, the element in an isolated p-well on s1 whose
+deep n-well is tied to vhv, the replica in an isolated p-well on c whose deep
+n-well is tied to vdd, the 3.3 V NMOS devices, and the 3.3 V PMOS devices in
+n-wells on vhv, tp, c, z and a. The element's row lies under an lvtn implant
+that encloses its gates by 0.18 um (lvtn.4b), and the two deep n-wells keep
+the 6.3 um of dnwell.3 between them. Each device is one row of fingers
 with its gate pad on the left. Every substrate group has a p-tap ring on vss
 of its own, for the latch-up rule LU.2, every n-well its n-tap ring, and a
 p-tap ring on vss surrounds the cell. Each net runs on a 0.5 um met2 track
@@ -398,7 +401,8 @@ PMOS devices of the chain are drawn in fingers of 24 um, because a single
 Device                Model           Finger W/L  Fingers
                                       (um)        each
 ====================  ==============  ==========  =======
-``Mrep1``, ``Mrep2``  nfet_01v8       5/0.15      42
+``Mshift``            nfet_01v8_lvt   5.6/8       2
+``Mrep1``             nfet_01v8       5/0.15      42
 ``Mbn0``              nfet_g5v0d10v5  4/20        1
 ``Mbn1``, ``Mtn``     nfet_g5v0d10v5  4/20        4
 ``Mbp0``              pfet_g5v0d10v5  24/12       8
@@ -414,15 +418,15 @@ rise to the tracks of drv1, drv2, mid, vss and vdd. row and col stay on the
 T-switch's buses.
 
 The cells measure as given below. The sizes are the LEF SIZE of ``make
-build`` on commit 91d18c1. ``signoff run signoff/sky130.toml`` on that build
+build`` on commit ddefdb1. ``signoff run signoff/sky130.toml`` on that build
 passes drc (the kit's KLayout deck and Magic's full rules), lvs, pex and lef
 on all three cells. The device counts are those of the built netlists.
 
 ============  ====================  ==========  ===================
 Cell          Size (um)             Area (um2)  LVS
 ============  ====================  ==========  ===================
-driver        1265.0 x 48.8         61731       40 devices, 8 ports
-switch_cell   1314.5 x 50.2         65995       43 devices, 7 ports
+driver        1269.3 x 48.8         61941       40 devices, 8 ports
+switch_cell   1311.7 x 50.2         65853       43 devices, 7 ports
 ============  ====================  ==========  ===================
 
 The one-line placement is not compact. On commit 5678fb6 the five long
@@ -447,28 +451,37 @@ resistance of *Sizing of the SKY130 cell*, section 9.5. The ron bench prints
 node a and V_LS at every level. The ac bench fails where, at 1 MHz, the far
 port takes more than 1% more or less current than the driven port gives.
 The figures below come from ``signoff run signoff/sky130.toml`` on commit
-91d18c1 (the matched drive, series 166.24 um, shunt 21.24 um).
+ddefdb1 (candidate A: the element of 11.2/8 um above one replica, series
+135.07 um, shunt 17.26 um).
 
 ==================  ======  ======  =======  ============  =======
 Figure              tt      ss_hot  ff_cold  Limit         Status
 ==================  ======  ======  =======  ============  =======
-ron_max_ohm         22.9    40.8    16.4     at most 50    met
-flatness_pct        0.92    1.46    0.79     at most 10    met
-isolation_db        74.2    72.6    75.1     at least 50   met
-isolation_mid_db    45.4    42.6    47.6     at least 40   met
-bw_mhz              15994   12745   19441    at least 400  met
-idrv_ua             41.90   40.87   43.34    at most 50    met
-ioff_na             0.0089  1.26    0.00041  printed
+ron_max_ohm         23.5    33.3    17.6     at most 50    met
+flatness_pct        1.47    1.59    1.44     at most 10    met
+isolation_db        77.4    75.6    78.5     at least 50   met
+isolation_mid_db    46.5    43.6    49.4     at least 40   met
+bw_mhz              21771   17597   27244    at least 400  met
+idrv_ua             41.86   40.80   43.30    at most 50    met
+ioff_na             0.0090  4.82    0.00042  printed
 loop_gain_db        72.4    58.4    80.8     at least 50   met
-handover_gain_db    101.6   92.7    107.9    at least 50   met
-phase_margin_deg    61.9    61.3    64.3     at least 45   met
-stress_v (ron)      1.104   0.972   1.135    at most 1.98  met
-stress_v (ac)       1.101   0.968   1.132    at most 1.98  met
+handover_gain_db    101.5   92.7    107.8    at least 50   met
+phase_margin_deg    61.8    61.4    64.1     at least 45   met
+stress_v (ron)      1.205   1.150   1.209    at most 1.98  met
+stress_v (ac)       1.199   1.144   1.203    at most 1.98  met
 ==================  ======  ======  =======  ============  =======
 
-With the tile's lines (5.48 ohm in grats size), ron_max at ss_hot is 46.3 ohm.
-isolation_mid at ss_hot is 2.6 dB above the row, with the shunt at 21.24 um
-(25.65 um on commit 5678fb6, when the series pair was 200.8 um). grats size
+Against the two-replica drive of commit 91d18c1, Ron at ss_hot falls from
+40.8 to 33.3 ohm with a narrower pair, because V_LS there rises from 0.968
+to 1.148 V. isolation_mid at ss_hot rises from 42.6 to 43.6 dB with the
+narrower pair and shunt, and the bandwidth from 12.7 to 17.6 GHz. The OFF
+current at ss_hot rises from 1.26 to 4.82 nA, which was not separated
+between the element's well, whose deep n-well now stands on vhv, and the
+element itself.
+
+With the tile's lines (5.48 ohm in grats size), ron_max at ss_hot is 38.8 ohm.
+isolation_mid at ss_hot is 3.6 dB above the row, with the shunt at 17.26 um
+(21.24 um on commit 91d18c1, when the series pair was 166.24 um). grats size
 keeps 7.5 dB of margin on mid in its equations. The bandwidth is about half that of the T-switch with
 the ideal bench source. The likely cause is that the real driver no longer
 bootstraps the gate capacitance at every frequency, which no run has
@@ -482,27 +495,33 @@ V, and grats size gave 1.62 + 0.0006 + 1.070 = 2.691 V for the signal, the
 follower offset and V_LS, which agree within 6 mV. That comparison was not
 repeated on the matched drive.
 
-The planted fault ``level_shift_diode_shorted`` shorts the upper replica
-(drain, gate and source on node a) in the schematic and the layout. It is run
-as two entries. The ron_max entry is caught: V_LS falls to 0.42 to 0.52 V and
-Ron rises to 15.9 to 40.1 kohm. The ron_flatness entry is not caught, and is
-listed in ``signoff/pending``: the body tie keeps the path flat at any fixed
-drive, so the flatness stays at 5.2% (tt), 3.5% (ss_hot) and 6.7% (ff_cold),
-under the 10% row, with V_LS at 0.44 to 0.53 V and Ron at 12.3 to 27.1 kohm
-(the sign-off run of 91d18c1). The design was not changed to catch it.
+The planted fault ``level_shift_diode_shorted`` shorts the element (drain,
+gate, source and well on node a) in the schematic and the layout, or the
+upper replica of a stack of two. It is run as two entries. The ron_max
+entry is caught: V_LS falls to 0.44 to 0.53 V and Ron rises to 15.2 to
+33.3 kohm. The ron_flatness entry is not caught, and is listed in
+``signoff/pending``: the body tie keeps the path flat at any fixed drive,
+so the flatness stays at 5.2% (tt), 3.4% (ss_hot) and 6.7% (ff_cold), under
+the 10% row (the sign-off run of ddefdb1). The design was not changed to
+catch it.
 
 The planted fault ``follower_compensation_small`` builds both compensation
 capacitors at a hundredth of their gate area (24/1 um in one finger against
 240/10 um in ten) and runs the loop bench against the phase margin row. It
-is caught: the least margin falls to -65.6 to -72.2 degrees over the three
-corners, in the same run. Two earlier forms
+is caught: in the sign-off run of ddefdb1 the least margin falls to -94.1
+degrees at ff_cold and to -180 degrees at tt and ss_hot. There the
+voltage-injected loop gain of one level (two at ss_hot) stays 1 to 4 dB over
+0 dB from about 30 MHz to the 1 GHz end of the sweep, so it has no
+crossover, and the loop bench claims no margin at that level (-180 degrees)
+rather than failing to run. At tt Tian's opening of the same level crosses
+at 10.9 MHz with -42 degrees. Two earlier forms
 of the fault were dropped, because their operating point at ff_cold fell to
 true gmin stepping and one level ran for more than ten minutes. One turned
 ``Mzero`` off, which leaves node z floating. The other put every terminal of
 each capacitor on one net.
 
-The planted fault ``series_quarter_width`` is caught again by ron_max (43.3
-to 104.8 ohm, two corners over 50 ohm, in the same run), now that the
+The planted fault ``series_quarter_width`` is caught again by ron_max (50.6
+to 92.8 ohm, all three corners over 50 ohm, in the sign-off run of ddefdb1), now that the
 benches give the p-well junction its series resistance (section 12).
 
 8. Crossings
