@@ -28,7 +28,7 @@ build: install
 test: pytest fits sizes rules signoff
 
 pytest: build
-	$(BIN)/python -m pytest -rx
+	$(BIN)/python -m pytest -rx --durations=20
 
 fits: install
 	for kit in $(KITS); do $(BIN)/grats fit --kit $$kit --against fits/$$kit.json || exit 1; done

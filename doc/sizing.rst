@@ -164,7 +164,13 @@ and temperature (commit ba384d6, two replicas), four rows differed: the
 isolation_mid ratio at ff_cold (10.5%) and ff_hot (23.1%), and the bandwidth
 at ff_cold (12.1%) and ff_hot (16.8%). The bandwidth of the equations now
 lies 4.5 to 10.1% under ngspice at every point, which no run has
-separated. The isolation_mid ratio at ff_hot is not explained either.
+separated. The isolation_mid ratio at ff_hot follows from the shunt's
+fingers. They are 4.315 um wide, no wider than the 5 um finger of the fitted
+Ron*W table, and so fall in the kit's width bin below the table's. One
+finger of each in ngspice at vgs 1.62 V and Vds 5 mV gives a Ron*W 14.6%
+lower at 4.315 um than at 5 um at ff 125 C, and 0.3% higher at tt 27 C,
+which matches the 15.2% at ff_hot and the 0.2% at tt. The equations do not
+yet take the shunt's own bin.
 
 The stack's sigma comes from the Pelgrom table of grats fit for the replica,
 taken per finger and over the square root of the fingers, because the layout

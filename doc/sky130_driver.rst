@@ -530,60 +530,59 @@ benches give the p-well junction its series resistance (section 12).
 The ron bench on the extracted switch cell was run at the crossings with
 ``signoff run studies/sky130_crossings.toml --only spec``, outside CI. The
 configuration holds tt and the crossings of grats size under their own
-names. The figures below come from that command on commit 6a33d27, the
-matched drive, in 174 s; it ends SIGNOFF FAIL on the two misses below, as
-it is meant to outside CI.
+names. The figures below come from that command on commit a2c1524, the
+driver of candidate A (built as on ddefdb1), in 221 s; it ends SIGNOFF FAIL
+on the miss below, as it is meant to outside CI.
 
 =======  =====  ======  ======  ========  ==========  =========
 Point    T (C)  vdd     vhv     Ron max   Ron with    Flatness
                                 (ohm)     lines       (%)
 =======  =====  ======  ======  ========  ==========  =========
-hv_hot   125    1.98 V  3.00 V  41.00     46.48       2.03
-hv_cold  -40    1.98 V  3.00 V  18.67     24.15       17.36
-ss_cold  -40    1.62 V  3.00 V  15.98     21.46       0.48
-ff_hot   125    1.62 V  3.00 V  68.11     73.59       2.13
+hv_hot   125    1.98 V  3.00 V  35.29     40.77       7.57
+hv_cold  -40    1.98 V  3.00 V  22.94     28.42       20.67
+ss_cold  -40    1.62 V  3.00 V  19.21     24.69       1.07
+ff_hot   125    1.62 V  3.00 V  38.80     44.28       1.89
 =======  =====  ======  ======  ========  ==========  =========
 
-Ron holds the limit at vdd maximum with vhv minimum, hot and cold, and at
-slow and cold with vdd 1.62 V. At hv_cold the
-flatness misses, as the architecture foresees at vdd maximum with vhv
-minimum (*Grats crosspoint tile: architecture*, section 2.3): node a meets
-the compliance of the I_LS source at the top of the range and V_LS falls
-there only. Node a and V_LS per level are given below.
+Ron holds the limit at every crossing. At hv_cold the flatness misses, as
+the architecture foresees at vdd maximum with vhv minimum (*Grats
+crosspoint tile: architecture*, section 2.3): node a meets the compliance
+of the I_LS source at the top of the range and V_LS falls there only. Node
+a and V_LS per level are given below.
 
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Level    10%    20%    30%    40%    50%    60%    70%    80%    90%
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-a (V)    1.526  1.724  1.921  2.118  2.316  2.513  2.710  2.902  2.989
-V_LS (V) 1.328  1.328  1.327  1.327  1.326  1.325  1.324  1.318  1.207
+a (V)    1.529  1.726  1.922  2.119  2.316  2.512  2.708  2.896  2.975
+V_LS (V) 1.331  1.330  1.329  1.327  1.326  1.324  1.322  1.312  1.193
 =======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-At hv_hot V_LS falls only from 0.968 V to 0.962 V, and node a reaches 2.74 V.
-At ff_hot the stack's V_LS is 0.811 to 0.816 V and Ron is 68.1 ohm (80.6 ohm
-with the stack of commit 5678fb6). The flatness at hv_cold is 17.4%, against
-13.9% before: the denser stack's V_LS stands 24 mV higher there, so node a
-meets the source's compliance sooner. The specification
-holds no Ron there, and the miss stands in the crossings row of
-``signoff/pending``.
+At hv_hot V_LS now stands at 1.149 V and falls to 1.106 V at the top level,
+where node a reaches 2.887 V, so the flatness there rises from 2.03% with
+the two-replica stack (run of 6a33d27) to 7.57%, inside the row. At hv_cold
+it rises from 17.4% to 20.7%. At ff_hot V_LS is 1.032 to 1.042 V and Ron
+38.8 ohm, against 0.811 to 0.816 V and 68.1 ohm with the two-replica stack.
+The specification holds no Ron at the crossings, and the hv_cold miss
+stands in the crossings row of ``signoff/pending``.
 
 The same configuration runs the loop bench of section 3 at the crossings.
 The figures below come from the same run.
 
-=======  ===========  ===========  ==========  =========  ==========
-Point    Least gain   Hand-over    Hand-over   Least PM   Largest
-         (dB)         gain (dB)    (V)         (deg)      f_u (MHz)
-=======  ===========  ===========  ==========  =========  ==========
-ff_hot   56.0         90.6         0.45-1.09   59.5       1.26
-hv_hot   66.5         93.0         0.50-1.78   61.3       1.20
-hv_cold  81.5         86.4         0.79-1.78   66.0       1.46
-ss_cold  75.5         108.8        0.81-1.22   69.5       1.47
-=======  ===========  ===========  ==========  =========  ==========
+=======  ===========  ===========  =========
+Point    Least gain   Hand-over    Least PM
+         (dB)         gain (dB)    (deg)
+=======  ===========  ===========  =========
+ff_hot   56.1         90.5         59.6
+hv_hot   66.5         78.3         61.4
+hv_cold  81.5         90.1         67.5
+ss_cold  75.5         108.7        69.3
+=======  ===========  ===========  =========
 
 Every crossing meets the three loop rows. At hv_hot and hv_cold, with vdd at
 1.98 V on a vhv of 3.00 V, the current of the PMOS pair's tail falls at the
 top of the range (from 3.9 uA to 1.9 uA at 90% of vdd at hv_cold, in the
-run of commit 5678fb6), so the hand-over span reaches 90% of vdd; at hv_cold
-the loop gain falls there from 117.2 dB at 70% to 90.0 dB at 90%.
+run of commit 5678fb6), so the hand-over span reaches 90% of vdd. The
+hand-over spans and crossover frequencies of this run were not read.
 
 9. Random offset and V_LS spread
 ================================

@@ -23,6 +23,8 @@ from grats.sizes_file import load_sizes, read_json  # noqa: E402
 
 GENERATOR = "studies/candidate_a.py"
 RECORD = ROOT / "studies" / "candidate_a.json"
+# the two-replica drive that candidate A was costed against, as grats size wrote it on commit ba384d6
+SIZES = ROOT / "studies" / "matched_drive_review_sizes.json"
 KIT = "sky130A"
 ELEMENT = "sky130_fd_pr__nfet_01v8_lvt"
 # element W/L (um) at the stack's I_LS; W/L 2 is the plan's, 1.4 takes part of the H1 room
@@ -147,7 +149,7 @@ def cost(kit, sizes, fits, runs, v_ls_key, slopes, stack_sigma_v):
 
 
 def study(folder, jobs):
-    kit, sizes = kits.load(KIT), load_sizes(KIT)
+    kit, sizes = kits.load(KIT), load_sizes(KIT, SIZES)
     fits = read_json(ROOT / "fits" / f"{KIT}.json", "fits")
     stack = sizes["replica"]
     jobs_list = [(element, name) for element in ((None,) + ELEMENTS) for name in POINTS]

@@ -34,7 +34,7 @@ def test_element_sigma_against_the_kit_term():
 
 def test_element_sits_in_a_well_on_its_own_source():
     kit = kits.load("sky130A")
-    sizes = load_sizes("sky130A")
+    sizes = load_sizes("sky130A", study.SIZES)
     lines = study.stack_lines(kit, sizes, (16.0, 8.0))
     element = next(line for line in lines if line.startswith("Xe "))
     drain, gate, source, bulk = element.split()[1:5]
