@@ -23,11 +23,13 @@ Z0 = 50.0
 @pytest.fixture(scope="module")
 def bench(needs_signoff, tmp_path_factory):
     """The ac bench on the T-switch alone, extracted, with the bench source on drv1, at tt."""
-    done = subprocess.run(["signoff", "extract", "signoff/sky130.toml", "tswitch"],
+    # its own folders, so that a sign-off run beside the tests keeps build/signoff/sky130
+    folder = tmp_path_factory.mktemp("ac_hand")
+    done = subprocess.run(["signoff", "extract", "signoff/sky130.toml", "tswitch", "--out", str(folder / "signoff"),
+                           "--to", str(folder / "extracted")],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
-    netlist = ROOT / "build/extracted/tswitch.spice"
-    folder = tmp_path_factory.mktemp("ac_hand")
+    netlist = folder / "extracted" / "tswitch.spice"
     env = environment(kits.load("sky130A"), folder, netlist)
     assert benches.run("ac", "sky130A", "tswitch", env, ROOT) == 0
     found = ngspice.printed((folder / "run" / "ngspice.log").read_text(), ["isolation_db", "bw_mhz"])

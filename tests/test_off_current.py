@@ -255,10 +255,12 @@ def test_extracted_cell_differs_only_by_gmin_of_its_fingers(needs_ngspice, needs
     schematic at tt. With gmin at 1e-15 S the two agree, and the schematic with its fingers
     apart reads what the extracted cell reads.
     """
-    done = subprocess.run(["signoff", "extract", "signoff/sky130.toml", "switch_cell"],
+    # its own folders, so that a sign-off run beside the tests keeps build/signoff/sky130
+    done = subprocess.run(["signoff", "extract", "signoff/sky130.toml", "switch_cell",
+                           "--out", str(tmp_path / "signoff"), "--to", str(tmp_path / "extracted")],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
-    netlist = ROOT / "build" / "extracted" / "switch_cell.spice"
+    netlist = tmp_path / "extracted" / "switch_cell.spice"
     ports = signoff_benches.subckt_ports(netlist, "switch_cell")
     cell, _, nets = schematic
 

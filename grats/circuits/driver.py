@@ -60,7 +60,7 @@ TOPOLOGY = [
     ("Mcomp",  "hv_p", "c",      "z",      "c",    "c"),
     ("Mcomq",  "hv_p", "z",      "c",      "z",    "z"),
 
-    # level shift: I_LS source above the stack, which stack_topology fills in
+    # level shift: I_LS source above the stack, which topology() fills in
     ("Mils",   "hv_p", "a",      "pbs",    "vhv",  "vhv"),
     STACK_PLACE,
 
