@@ -164,11 +164,20 @@ def test_missing_or_garbled_sizes_refused(sky130, committed):
 # Sizing
 # ----------------------------------------------------------------------------
 
+SHARE = 40e-6     # the driver_current row's 50 uA at the design share of 0.8
+
+
+def solved_driver(sky130, committed, stack=None, share=SHARE):
+    section = committed["driver"]
+    return driver_size.solve_driver(sky130, stack or committed["replica"], share, section["follower"]["choice"],
+                                    section["compensation"]["shape"])
+
+
 def test_level_shift_current_must_be_a_multiple_of_ibias(sky130, committed):
     stack = dict(committed["replica"], i_ls_a=2.5e-6)
     with pytest.raises(SizeError):
-        driver_size.solve_driver(sky130, stack)
-    solved = driver_size.solve_driver(sky130, committed["replica"])
+        solved_driver(sky130, committed, stack)
+    solved = solved_driver(sky130, committed)
     # 12 uA from PMOS units of 1 uA, each drawn in two fingers
     assert committed["replica"]["i_ls_a"] == pytest.approx(12e-6)
     assert solved["devices"]["Mils"]["nf"] == 24
@@ -176,9 +185,38 @@ def test_level_shift_current_must_be_a_multiple_of_ibias(sky130, committed):
 
 
 def test_committed_driver_section_is_the_solved_one(sky130, committed):
-    solved = driver_size.solve_driver(sky130, committed["replica"])
+    solved = solved_driver(sky130, committed)
     for key in ("devices", "currents_a", "ibias_a", "stack_well"):
         assert _close(solved[key], committed["driver"][key]), key
+
+
+def test_tails_take_what_the_share_leaves(sky130, committed):
+    # by hand: 40 uA less Mbn1 4, Mext 12 and I_LS 12 leaves 12 uA for three tails of 1 uA units: 4 each
+    assert driver_size.solve_tails(sky130, committed["replica"], 40e-6) == {"Mtp": 4, "Mtn": 4}
+    # 3 uA more of share buys one unit more; 2.9 uA does not
+    assert driver_size.solve_tails(sky130, committed["replica"], 43e-6) == {"Mtp": 5, "Mtn": 5}
+    assert driver_size.solve_tails(sky130, committed["replica"], 42.9e-6) == {"Mtp": 4, "Mtn": 4}
+    # just under the kit's least of four units each
+    with pytest.raises(SizeError):
+        driver_size.solve_tails(sky130, committed["replica"], 39.9e-6)
+    # five units: Mtp drawn at the unit's W/L in one finger per unit
+    solved = solved_driver(sky130, committed, share=43e-6)
+    assert solved["devices"]["Mtp"] == {"w_um": 80.0, "l_um": 4.0, "nf": 5}
+    assert solved["currents_a"]["Mtn"] == pytest.approx(5e-6)
+    assert solved["static_vhv_a"] == pytest.approx(43e-6)
+
+
+def test_solved_driver_takes_the_follower_shapes(sky130, committed):
+    stage = {"p": (100.0, 4.0, 5), "n": (45.0, 4.0, 3), "fold": (4.0, 6.0, 1), "mirror": (8.0, 5.0, 1)}
+    solved = driver_size.solve_driver(sky130, committed["replica"], SHARE, stage, (60.0, 10.0, 3))
+    assert solved["devices"]["Mpm"] == {"w_um": 100.0, "l_um": 4.0, "nf": 5}
+    assert solved["devices"]["Mnc"] == {"w_um": 45.0, "l_um": 4.0, "nf": 3}
+    assert solved["devices"]["Mfm"] == {"w_um": 4.0, "l_um": 6.0, "nf": 1}
+    assert solved["devices"]["Mn4"] == {"w_um": 8.0, "l_um": 5.0, "nf": 1}
+    assert solved["devices"]["Mcomq"] == {"w_um": 60.0, "l_um": 10.0, "nf": 3}
+    with pytest.raises(SizeError, match="fold"):
+        driver_size.solve_driver(sky130, committed["replica"], SHARE, {"p": stage["p"], "n": stage["n"],
+                                                                        "mirror": stage["mirror"]}, (60.0, 10.0, 3))
 
 
 def _close(fresh, stored):

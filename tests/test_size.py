@@ -119,6 +119,24 @@ def test_bandwidth_against_single_pole():
     assert eq.on_bandwidth_hz(1e-3, 0.0, 1e-18, 0.0, stop=1e9) == 1e9
 
 
+def test_bandwidth_gate_follows_mid():
+    # the gates follow mid: with the channel near zero the port and mid move together, so the port's
+    # capacitance to the gates carries no current, while the same capacitance to ground makes one pole of
+    # 25 ohm against both ports' capacitance
+    c = 200e-15
+    assert eq.on_bandwidth_hz(1e-3, 0.0, 1e-18, 0.0, c_gate=c, stop=1e9) == 1e9
+    hand = 1 / (2 * math.pi * 25 * 2 * c)
+    assert eq.on_bandwidth_hz(1e-3, 0.0, 1e-18, c) == pytest.approx(hand, rel=0.02)
+    # through a channel the gates, held at V(mid), feed the column: the band differs from that with no gate
+    # capacitance and lies above that with the same capacitance to ground (the size check compares the figure
+    # with ngspice at every point)
+    c, c_mid = 400e-15, 400e-15
+    gate = eq.on_bandwidth_hz(20.0, 0.0, c_mid, 0.0, c_gate=c)
+    none = eq.on_bandwidth_hz(20.0, 0.0, c_mid, 0.0)
+    assert eq.on_bandwidth_hz(20.0, 0.0, c_mid, c) < gate
+    assert abs(gate - none) > 0.05 * none
+
+
 def test_well_junction_against_hand_calculation():
     junction = {"cj_f_per_um2": 0.4e-15, "mj": 0.5, "pb_v": 0.6, "cjsw_f_per_um": 0.3e-15, "mjsw": 0.25, "php_v": 0.5}
     hand = 0.4e-15 * 100 / math.sqrt(1 + 0.9 / 0.6) + 0.3e-15 * 40 / (1 + 0.9 / 0.5) ** 0.25
@@ -221,11 +239,6 @@ def test_committed_sizes_equal_the_build(committed, sky130):
     assert sizes.series_width < committed["series"]["needed_um"] * 1.01
 
 
-EQUATION_MISSES = ("equations and ngspice differ by more than 10% at ff_hot (isolation_mid 15.2%) and hv_hot "
-                   "(bandwidth 10.1%)")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=EQUATION_MISSES)
 def test_equations_agree_with_ngspice(committed):
     assert size.check_failures(committed) == []
 
@@ -259,6 +272,24 @@ def test_fingers_reach_the_width_on_the_grid():
         count, finger = eq.fingers_for(100.001, 5.0, at_least)
         assert count % 2 == 0 and count * finger >= 100.001
         assert (finger >= 5.0) == at_least
+
+
+def test_shunt_fingers_stay_in_the_fitted_bin():
+    # 17.26 um: two fingers of 8.63 um leave the bin, so four of 5 um (20 um) are drawn
+    assert size.shunt_fingers(17.26, (5.0, 7.0)) == (4, 5.0)
+    assert size.shunt_fingers(21.8, (5.0, 7.0)) == (4, 5.45)
+    # just under and at the bin's top
+    assert size.shunt_fingers(13.99, (5.0, 7.0)) == (2, 6.995)
+    assert size.shunt_fingers(14.0, (5.0, 7.0)) == (4, 5.0)
+    # a tie in total width goes to fewer fingers, whichever count is tried first
+    assert size.shunt_fingers(100.0, (5.0, 7.0)) == (16, 6.25)
+    assert size.shunt_fingers(60.0, (5.0, 7.0)) == (10, 6.0)
+
+
+def test_shunt_fingers_refuse_garbled_input():
+    for width, bin_um in ((0.0, (5.0, 7.0)), (-1.0, (5.0, 7.0)), (10.0, (7.0, 5.0)), (10.0, (0.0, 7.0))):
+        with pytest.raises(SizeError):
+            size.shunt_fingers(width, bin_um)
 
 
 # ----------------------------------------------------------------------------

@@ -178,11 +178,15 @@ DRIVER = {
     # long units so that the I_LS chain holds about 1% of sigma; the PMOS unit carries 1 uA and is drawn in
     # two fingers of 24 um, because a 48 um finger puts its diffusion over 15 um from the n-well tap (LU.3)
     "units": {"hv_n": (4.0, 20.0), "hv_p": (48.0, 12.0, 2)},
+    # the tails Mtp and Mtn at their least unit counts: grats size gives them what the current share leaves
     "mirrors": {"Mbn0": ("hv_n", 1), "Mbn1": ("hv_n", 4), "Mtn": ("hv_n", 4),
                 "Mbp0": ("hv_p", 4), "Mtp": ("hv_p", 4), "Mext": ("hv_p", 12)},
-    # PMOS tails at L = 4 um with the W/L of their units, so the follower's headroom stays as it was; the output
-    # stage carries 12 uA so that its output impedance stays well below the follower's input at the crossover
-    "mirror_shapes": {"Mtp": (64.0, 4.0, 4), "Mext": (192.0, 4.0, 8)},
+    # the output stage carries 12 uA so that its output impedance stays well below the follower's input at the
+    # crossover, drawn at L = 4 um with the W/L of its units
+    "mirror_shapes": {"Mext": (192.0, 4.0, 8)},
+    # the PMOS tail at L = 4 um with the W/L of its units, so the follower's headroom stays as it was: one unit
+    # per finger
+    "unit_shapes": {"Mtp": (16.0, 4.0, 1)},
     "devices": {
         "Minvp":   (1.0, 0.15, 1),  "Minvn":   (0.5, 0.15, 1),
         "Mdrv2p":  (4.0, 0.15, 2),  "Mdrv2n":  (2.0, 0.15, 1),
@@ -190,20 +194,36 @@ DRIVER = {
         "Mlsp1":   (1.0, 1.0, 1),   "Mlsp2":   (1.0, 1.0, 1),
         "Mnpass":  (1.0, 0.5, 1),   "Mnclamp": (1.0, 0.5, 1),
         "Mppass":  (1.0, 0.5, 1),   "Mpclamp": (1.0, 0.5, 1),
-        # input pairs sized by gate area for offset; the folding and mirroring devices long, at low gm/ID
-        "Mpc":     (160.0, 4.0, 8), "Mpm":     (160.0, 4.0, 8),
-        "Mnc":     (60.0, 4.0, 4),  "Mnm":     (60.0, 4.0, 4),
-        "Mdc":     (8.0, 12.0, 1),  "Mdm":     (8.0, 12.0, 1),
-        "Mfc":     (8.0, 12.0, 1),  "Mfm":     (8.0, 12.0, 1),
-        "Mn3":     (16.0, 10.0, 2), "Mn4":     (16.0, 10.0, 2),
+        # the input pairs, their fold and mirror and the Miller capacitors are solved (FOLLOWER below)
         "Mout":    (80.0, 2.0, 4),
-        # Miller capacitance as two MOS capacitors in anti-parallel, its zero set by Mzero well above the crossover;
-        # the wide devices are drawn in fingers of 15 to 24 um, which keeps the extracted cell's network small
-        "Mzero":   (8.0, 2.0, 2),   "Mcomp":   (240.0, 10.0, 10), "Mcomq":  (240.0, 10.0, 10),
+        # the compensation's zero set by Mzero well above the crossover
+        "Mzero":   (8.0, 2.0, 2),
         "Mbufp":   (4.0, 0.5, 1),   "Mbufn":   (2.0, 0.5, 1),
         "Mclg":    (1.0, 0.5, 1),   "Mclc":    (1.0, 0.5, 1),   "Mcla":    (1.0, 0.5, 1),
     },
 }
+# The follower's solved devices (grats.size.follower). Shapes are W (um, all fingers), L (um) and fingers; the
+# wide devices are drawn in fingers of 15 to 24 um, which keeps the extracted cell's network small.
+FOLLOWER = {
+    # the offset target: the split's follower share less 20%, because the 30-sample sigma of the sign-off run
+    # spreads by 13% at one sigma (1 / sqrt(2 x 29))
+    "offset_share": 0.8,
+    "pair_p": {"devices": ("Mpc", "Mpm"), "finger_um": 20.0, "l_um": 4.0, "fingers": [2, 4, 6, 8, 10, 12, 16]},
+    "pair_n": {"devices": ("Mnc", "Mnm"), "finger_um": 15.0, "l_um": 4.0, "fingers": [2, 4, 6, 8]},
+    # the fold's W/L of 2/3 and the mirror's 1.6 set their Vgs where the headroom of the pairs (H2) asks; only
+    # their length is chosen, in fingers of at most 8 um
+    "fold": {"devices": ("Mdc", "Mdm", "Mfc", "Mfm"),
+             "shapes": [(4.0, 6.0, 1), (6.0, 9.0, 1), (8.0, 12.0, 1), (10.0, 15.0, 2), (12.0, 18.0, 2)]},
+    "mirror": {"devices": ("Mn3", "Mn4"),
+               "shapes": [(8.0, 5.0, 1), (16.0, 10.0, 2), (24.0, 15.0, 3), (32.0, 20.0, 4)]},
+    # folds and mirrors at low gm/ID, so that their share of the offset goes as their Pelgrom coefficient over L
+    "gm_id_max": 12.0,
+    # Miller capacitance as two MOS capacitors in anti-parallel; 10 degrees over the 45 of the row, for the
+    # extracted cell's wiring
+    "compensation": {"devices": ("Mcomp", "Mcomq"), "phase_margin_deg": 55.0,
+                     "shapes": [(60.0, 10.0, 3), (120.0, 10.0, 5), (240.0, 10.0, 10), (360.0, 10.0, 15)]},
+}
+
 SIZE = {
     # fresh solve against the committed file: relative % and a floor in the figure's own unit
     "tolerances": {
@@ -241,6 +261,8 @@ SIZE = {
     # tile lines: seven pitches of 50 um on 3 um met3 at 0.047 ohm per square
     "lines": {"pitches": 7, "pitch_um": 50.0, "width_um": 3.0, "sheet_ohm": 0.047},
     "finger_um": 5.0,
+    # the width bin of the kit's nfet_01v8 that holds the fitted finger: from 5 um up to, not including, 7 um
+    "finger_bin_um": (5.0, 7.0),
     "shunt_vgs_from": "vdd",
     # elements above one replica as W, L (um) and fingers, in a p-well on their own source
     "replica": {"counts": [1, 2, 3], "fingers": [2, 4, 6, 8, 10, 12, 16, 20, 21, 24, 30, 36, 42, 48],
@@ -263,4 +285,5 @@ SIZE = {
     "cox_f_per_um2": 8.3e-15,      # 4.15 nm gate oxide
     "well_diode": "sky130_fd_pr__model__parasitic__diode_pw2dn",
     "driver": DRIVER,
+    "follower": FOLLOWER,
 }

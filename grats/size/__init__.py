@@ -14,6 +14,7 @@ import numpy as np
 from grats import kits
 from grats.fit.equations import REPLICA_KEYS, replica_vgs
 from grats.size import driver as driver_size
+from grats.size import follower as follower_size
 from grats.size import equations as eq
 from grats.size import mismatch
 from grats.size.equations import SizeError, well_geometry
@@ -435,9 +436,30 @@ def solve_shunt(kit, fits, points, budget, series_width, iso_mid_db, frequency_h
         shunt_max = x / (2 * math.pi * frequency_hz * coupling)
         needed[name] = shunt_ron_w(fits, point) / shunt_max
     worst_name, width = eq.worst(needed)
-    fingers, finger = eq.fingers_for(width, kit.SIZE["finger_um"], False)
+    fingers, finger = shunt_fingers(width, kit.SIZE["finger_bin_um"])
     return {"width_um": round(fingers * finger, 3), "fingers": fingers, "finger_um": finger,
             "length_um": kit.SWITCH_LENGTH_MIN, "needed_um": width, "worst": worst_name, "needed_by": needed}
+
+
+def shunt_fingers(width_um, bin_um, grid_um=0.005):
+    """(even finger count, finger width) of least total width reaching width_um with every finger in bin_um.
+
+    The kit bins its models by finger width, and the Ron*W table is fitted at a finger of the bin
+    (low, high): a finger outside it has another Ron*W, so the shunt's fingers stay within the bin, a
+    little wider than needed where no even count fits the bin exactly. A tie goes to fewer fingers.
+    """
+    low, high = bin_um
+    if width_um <= 0 or not 0 < low < high:
+        raise SizeError("a shunt width and a finger bin must be positive")
+    found = []
+    for fingers in range(2, 2 * math.ceil(width_um / low / 2) + 1, 2):
+        finger = max(low, math.ceil(width_um / fingers / grid_um - 1e-9) * grid_um)
+        if finger < high - 1e-9:
+            found.append((round(fingers * finger, 6), fingers, round(finger, 3)))
+    if not found:
+        raise SizeError(f"no even finger count draws {width_um:g} um with fingers from {low:g} to {high:g} um")
+    _, fingers, finger = min(found)
+    return fingers, finger
 
 
 
@@ -483,8 +505,10 @@ def point_figures(kit, fits, point, budget, stack_low, room, series, shunt, spec
     well = well_geometry(kit, series)
     junction = eq.well_junction_at(kit.SIZE["well_junction"], point["process"], point["temp"])
     c_well = eq.well_junction_f(well["area_um2"], well["perimeter_um"], junction, 0.5 * vdd)
-    c_bridge = junction_at(drain, width, 0.0) + overlap_at(drain, width, 0.0) \
-        + width * series["length_um"] * kit.SIZE["cox_f_per_um2"] / 2
+    # the junction of each port's diffusion bridges it to mid (the body); its overlap and its half of the
+    # channel's charge couple it to the series gates, which follow mid
+    c_bridge = junction_at(drain, width, 0.0)
+    c_gate = overlap_at(drain, width, 0.0) + width * series["length_um"] * kit.SIZE["cox_f_per_um2"] / 2
     c_mid_on = c_well + junction_at(drain, narrow, 0.5 * vdd) + overlap_at(drain, narrow, 0.5 * vdd)
     c_ground = kit.SIZE["wiring_ground_f_per_um"] * width
     channel_top = 2 * eq.ron_w_at(triode, top, 0.0) / width
@@ -493,8 +517,8 @@ def point_figures(kit, fits, point, budget, stack_low, room, series, shunt, spec
         "ron_ohm": ron, "ron_max_ohm": max(ron.values()), "channel_ohm": channel,
         "flatness_pct": eq.flatness_pct(list(ron.values())),
         "coupling_row_mid_f": coupling, "shunt_ohm": shunt_ohm, "isolation_mid_db": iso_mid, "isolation_db": iso,
-        "c_well_f": c_well, "c_bridge_f": c_bridge, "c_mid_on_f": c_mid_on, "c_row_f": c_ground,
-        "bandwidth_hz": eq.on_bandwidth_hz(channel_top, c_bridge, c_mid_on, c_ground),
+        "c_well_f": c_well, "c_bridge_f": c_bridge, "c_gate_f": c_gate, "c_mid_on_f": c_mid_on, "c_row_f": c_ground,
+        "bandwidth_hz": eq.on_bandwidth_hz(channel_top, c_bridge, c_mid_on, c_ground, c_gate),
     }
 
 
@@ -574,7 +598,7 @@ def solve(kit, fits, spec, limits, rows, elements=()):
 
     tt = "tt" if "tt" in points else sorted(points)[0]
     row = mismatch_row(fits, budget, stack, series, points, tt, figures[tt]["drive_top_v"])
-    return {"spec": spec, "fits_mismatch": fits["mismatch"], "driver": driver_size.solve_driver(kit, stack),
+    return {"spec": spec, "fits_mismatch": fits["mismatch"],
             "points": points, "budget": budget, "stack": stack, "series": series, "shunt": shunt,
             "well": well_geometry(kit, series), "figures": figures, "mismatch": row,
             "comparison": bulk_comparison(kit, fits, points, budget, ranges, spec, iso_mid_db, series),
@@ -790,6 +814,22 @@ def matched_report(found):
 # Command
 # ----------------------------------------------------------------------------
 
+def solve_follower(kit, solved, folder, jobs):
+    """The driver's table with the tails, the follower's input stage and its Miller capacitors solved."""
+    stack, budget = solved["stack"], solved["budget"]
+    share = budget["driver_current_a"] * budget["driver_current_share"]
+    table = kit.SIZE["driver"]
+    unit = driver_size.unit_currents(table, table["ibias_a"])
+    tails = driver_size.solve_tails(kit, stack, share)
+    currents = {name: count * unit[table["mirrors"][name][0]] for name, count in tails.items()}
+    stage = follower_size.solve_stage(kit, solved["points"], currents, folder / "gm", jobs)
+    first = kit.SIZE["follower"]["compensation"]["shapes"][0]
+    trial = dict(solved, driver=driver_size.solve_driver(kit, stack, share, stage["choice"], first))
+    compensation = follower_size.solve_compensation(kit, trial, folder / "compensation", jobs)
+    driver = driver_size.solve_driver(kit, stack, share, stage["choice"], compensation["shape"])
+    return dict(driver, follower=stage, compensation=compensation)
+
+
 def size_kit(kit_name, ports, ron, flat, iso, bw, folder, jobs):
     from grats import build as builder
 
@@ -805,6 +845,7 @@ def size_kit(kit_name, ports, ron, flat, iso, bw, folder, jobs):
     elements = simulate_elements(kit, points, Path(folder) / "elements", jobs)
     solved = solve(kit, fits, spec, limits, rows, elements)
     solved["replica"] = solved["stack"]
+    solved["driver"] = solve_follower(kit, solved, Path(folder) / "follower", jobs)
     checks = run_checks(kit, solved, folder, jobs)
     solved["driver"]["headroom"] = driver_size.check_driver(kit, solved, Path(folder) / "driver", jobs)
     solved["driver"]["input_stages"] = driver_size.compare_stages(kit, solved, Path(folder) / "stages", jobs)
@@ -883,7 +924,10 @@ def report(data):
                   f"{row['statistic']['p95_pct']:.2f}% against 5% ({row['repeats']} repeats of 40 samples), "
                   f"{row['sigma_path_pct']:.2f}% per path; follower offset for the row "
                   f"{row['follower_for_row_v'] * 1e3:.2f} mV"]
-    lines += [""] + driver_size.driver_report(data["driver"]) + [""] + driver_size.h_report(data["driver"]["headroom"])
+    lines += [""] + driver_size.driver_report(data["driver"])
+    lines += [""] + follower_size.stage_report(data["driver"]["follower"])
+    lines += [""] + follower_size.compensation_report(data["driver"]["compensation"])
+    lines += [""] + driver_size.h_report(data["driver"]["headroom"])
     lines += [""] + driver_size.stages_report(data["driver"]["input_stages"], data["driver"]["headroom"],
                                               data["driver"]["loop_gain_min_db"], budget["follower_offset_v"])
     lines += [""] + matched_report(data["matched_drive"])

@@ -15,6 +15,7 @@ KEY_UNITS = {
     "vdd": "v", "vhv": "v", "needed_by": "um",
     "difference": "share", "i_ls_sag": "share", "i_ls_sigma": "share", "nominal_spread": "share",
     "driver_current_share": "share", "series_pair_ron_rel": "share", "i_ls_current_sigma": "share",
+    "gm_id_max": "ratio", "gm_id_limit": "ratio",
 }
 
 

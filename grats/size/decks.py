@@ -66,6 +66,38 @@ def element_values(log, currents):
     return values
 
 
+def gm_deck(kit, point, work):
+    """gm of each device alone, diode-connected at its current with its body on its source, at one point.
+
+    work holds (role, (W, L, fingers), model, current); an NMOS sits on vss, a PMOS under vhv.
+    """
+    lines = [f"* grats size follower gm, {kit.NAME}", ngspice.lib_line(kit, point["process"]),
+             f".temp {point['temp']}", f"Vhv vhv 0 {point['vhv']:g}"]
+    probes = []
+    for k, (_, (width, length, fingers), model, current) in enumerate(work):
+        if model == kit.HV_NMOS:
+            lines += [f"I{k} 0 d{k} {current:g}", f"X{k} d{k} d{k} 0 0 {model} w={width:g} l={length:g} nf={fingers}"]
+        elif model == kit.HV_PMOS:
+            lines += [f"I{k} d{k} 0 {current:g}",
+                      f"X{k} d{k} d{k} vhv vhv {model} w={width:g} l={length:g} nf={fingers}"]
+        else:
+            raise ValueError(f"the gm deck holds no model {model}")
+        probes.append(f"@m.x{k}.m{model}[gm]")
+    lines += [".control", "op"] + [f"let gm_{k} = {probe}\nprint gm_{k}" for k, probe in enumerate(probes)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gm_values(log, count):
+    """The printed gm of gm_deck's devices in order, each positive."""
+    found = ngspice.printed(log, [f"gm_{k}" for k in range(count)])
+    values = [found[f"gm_{k}"] for k in range(count)]
+    for k, value in enumerate(values):
+        if not (math.isfinite(value) and value > 0):
+            raise ngspice.SimulationError(f"device {k} of the gm deck has gm {value:g}")
+    return values
+
+
 def point_deck(kit, sizes, name, point, figures):
     """Stack drop, ON Ron at the top level, OFF isolation_mid and ON bandwidth at one point."""
     series, shunt, well = sizes["series"], sizes["shunt"], sizes["well"]

@@ -38,8 +38,35 @@ def unit_currents(table, ibias):
     return {"hv_n": unit_n, "hv_p": unit_n * mirrors["Mbn1"][1] / mirrors["Mbp0"][1]}
 
 
-def solve_driver(kit, stack):
-    """Device table of the driver; the I_LS source is the PMOS unit repeated I_LS / (unit current) times."""
+def solve_tails(kit, stack, share_a):
+    """Unit counts of the tails Mtp and Mtn: what the current share leaves after I_LS, the output stage and the
+    reference, at the kit's least counts or more. The NMOS tail's current flows twice from vhv (the fold's
+    diodes and their mirror), so three tails are paid."""
+    from grats.size.follower import tail_count
+
+    table = kit.SIZE["driver"]
+    unit = unit_currents(table, table["ibias_a"])
+    mirrors = table["mirrors"]
+    if not math.isclose(unit["hv_n"], unit["hv_p"], rel_tol=1e-9):
+        raise SizeError("the tails are solved for equal NMOS and PMOS units only")
+    fixed = (unit[mirrors["Mbn1"][0]] * mirrors["Mbn1"][1] + unit[mirrors["Mext"][0]] * mirrors["Mext"][1]
+             + stack["i_ls_a"])
+    count = tail_count(share_a, fixed, unit["hv_p"])
+    least = max(mirrors["Mtp"][1], mirrors["Mtn"][1])
+    if count < least:
+        raise SizeError(f"the current share leaves {count} units for each tail, under the kit's least of {least}")
+    return {"Mtp": count, "Mtn": count}
+
+
+def solve_driver(kit, stack, share_a, stage, compensation):
+    """Device table of the driver.
+
+    The I_LS source is the PMOS unit repeated I_LS / (unit current) times, the tails take what the current share
+    share_a leaves, and the follower's input stage (role to shape) and Miller capacitors (a shape) come from
+    grats.size.follower; every other device is the kit's.
+    """
+    from grats.size import follower
+
     table = kit.SIZE["driver"]
     ibias = table["ibias_a"]
     unit = unit_currents(table, ibias)
@@ -49,18 +76,28 @@ def solve_driver(kit, stack):
         raise SizeError(f"I_LS {stack['i_ls_a'] * 1e6:g} uA is not a whole number of PMOS units of "
                         f"{unit['hv_p'] * 1e6:g} uA")
 
+    counts = {name: fingers for name, (_, fingers) in table["mirrors"].items()}
+    counts.update(solve_tails(kit, stack, share_a))
     devices = {name: {"w_um": w, "l_um": l, "nf": nf} for name, (w, l, nf) in table["devices"].items()}
     shapes = table.get("mirror_shapes", {})
-    for name, (role, fingers) in table["mirrors"].items():
+    unit_shapes = table.get("unit_shapes", {})
+    for name, (role, _) in table["mirrors"].items():
         if name in shapes:
-            devices[name] = mirror_shape(name, table["units"][role], fingers, shapes[name])
+            devices[name] = mirror_shape(name, table["units"][role], counts[name], shapes[name])
+        elif name in unit_shapes:
+            width, length, fingers = unit_shapes[name]
+            devices[name] = mirror_shape(name, table["units"][role], counts[name],
+                                         (width * counts[name], length, fingers * counts[name]))
         else:
-            devices[name] = mirror_entry(table["units"][role], fingers)
+            devices[name] = mirror_entry(table["units"][role], counts[name])
     devices["Mils"] = mirror_entry(table["units"]["hv_p"], count)
+    devices.update(follower.stage_devices(kit, stage))
+    devices.update(follower.compensation_devices(kit, compensation))
 
-    currents = {name: unit[role] * fingers for name, (role, fingers) in table["mirrors"].items()}
+    currents = {name: unit[role] * counts[name] for name, (role, _) in table["mirrors"].items()}
     currents["Mils"] = stack["i_ls_a"]
-    return {"ibias_a": ibias, "loop_gain_min_db": table["loop_gain_min_db"], "devices": devices, "currents_a": currents, "stack_well": stack_well(kit, stack),
+    return {"ibias_a": ibias, "loop_gain_min_db": table["loop_gain_min_db"], "devices": devices,
+            "currents_a": currents, "stack_well": stack_well(kit, stack),
             "static_vhv_a": currents["Mbn1"] + currents["Mtp"] + 2 * currents["Mtn"] + currents["Mext"]
             + currents["Mils"]}
 

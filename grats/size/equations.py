@@ -174,10 +174,12 @@ def levels(vdd, count=9):
 ROW, MID, COL = range(3)
 
 
-def node_voltages(frequency, conductance, capacitance, port_ohm=50.0):
+def node_voltages(frequency, conductance, capacitance, port_ohm=50.0, follow=None):
     """Row, mid and column voltages with 1 V behind port_ohm at the row and port_ohm at the column.
 
-    conductance and capacitance map (node, node) pairs to a value; (n, n) is to ground.
+    conductance and capacitance map (node, node) pairs to a value; (n, n) is to ground. follow maps a node to
+    the capacitance from it to a gate that a source holds at V(mid) plus a constant: the node's current
+    flows through it, and mid's does not.
     """
     admittance = np.zeros((3, 3), dtype=complex)
     omega = 2j * math.pi * frequency
@@ -191,6 +193,9 @@ def node_voltages(frequency, conductance, capacitance, port_ohm=50.0):
                 admittance[b, b] += y
                 admittance[a, b] -= y
                 admittance[b, a] -= y
+    for node, value in (follow or {}).items():
+        admittance[node, node] += omega * value
+        admittance[node, MID] -= omega * value
     admittance[ROW, ROW] += 1 / port_ohm
     admittance[COL, COL] += 1 / port_ohm
     return np.linalg.solve(admittance, np.array([1 / port_ohm, 0, 0], dtype=complex))
@@ -205,13 +210,19 @@ def off_figures(frequency, shunt_ohm, c_row_mid, c_mid, c_row, c_row_col):
     return to_db(abs(mid / row)), to_db(2 * abs(col))
 
 
-def on_bandwidth_hz(channel_ohm, c_bridge, c_mid, c_row, stop=50e9):
-    """-3 dB point of 2 V(col) against its 1 MHz value, or stop where the sweep finds none."""
+def on_bandwidth_hz(channel_ohm, c_bridge, c_mid, c_row, c_gate=0.0, stop=50e9):
+    """-3 dB point of 2 V(col) against its 1 MHz value, or stop where the sweep finds none.
+
+    c_bridge joins row and column to mid (the junctions of the body-tied pair); c_gate joins each to the
+    series gates, which the driver holds at V(mid) + V_LS, so that it loads the port and not mid.
+    """
     conductance = {(ROW, MID): 2 / channel_ohm, (COL, MID): 2 / channel_ohm}
     capacitance = {(ROW, MID): c_bridge, (COL, MID): c_bridge, (MID, MID): c_mid, (ROW, ROW): c_row,
                    (COL, COL): c_row}
+    follow = {ROW: c_gate, COL: c_gate}
     grid = np.logspace(6, math.log10(stop), 401)
-    gain = np.array([20 * math.log10(2 * abs(node_voltages(f, conductance, capacitance)[COL])) for f in grid])
+    gain = np.array([20 * math.log10(2 * abs(node_voltages(f, conductance, capacitance, follow=follow)[COL]))
+                     for f in grid])
     below = np.nonzero(gain < gain[0] - 3)[0]
     if len(below) == 0:
         return stop

@@ -6,7 +6,7 @@ MACRO driver
   CLASS BLOCK ;
   FOREIGN driver ;
   ORIGIN 0 0 ;
-  SIZE 1269.285 BY 48.800 ;
+  SIZE 1273.125 BY 48.800 ;
   PIN en
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -37,15 +37,15 @@ MACRO driver
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 317.635 5.545 336.115 5.715 ;
-        RECT 1001.390 5.545 1037.310 5.715 ;
+        RECT 308.915 5.545 318.675 5.715 ;
+        RECT 1013.950 5.545 1041.150 5.715 ;
       LAYER met1 ;
-        RECT 317.655 5.425 318.085 5.835 ;
-        RECT 1001.410 5.425 1001.840 5.835 ;
-        RECT 317.740 5.425 318.000 41.835 ;
-        RECT 1001.495 5.425 1001.755 41.835 ;
+        RECT 308.935 5.425 309.365 5.835 ;
+        RECT 1013.970 5.425 1014.400 5.835 ;
+        RECT 309.020 5.425 309.280 41.835 ;
+        RECT 1014.055 5.425 1014.315 41.835 ;
       LAYER met2 ;
-        RECT 317.470 41.335 1002.025 41.835 ;
+        RECT 308.750 41.335 1014.585 41.835 ;
     END
   END mid
   PIN drv1
@@ -53,13 +53,13 @@ MACRO driver
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 407.170 6.220 407.340 7.910 ;
-        RECT 1264.785 6.200 1264.955 9.930 ;
+        RECT 440.450 6.220 440.620 7.910 ;
+        RECT 1268.625 6.200 1268.795 9.930 ;
       LAYER met1 ;
-        RECT 407.125 6.220 407.385 45.835 ;
-        RECT 1264.740 6.200 1265.000 45.835 ;
+        RECT 440.405 6.220 440.665 45.835 ;
+        RECT 1268.580 6.200 1268.840 45.835 ;
       LAYER met2 ;
-        RECT 406.855 45.335 1265.270 45.835 ;
+        RECT 440.135 45.335 1269.110 45.835 ;
     END
   END drv1
   PIN drv2
@@ -113,86 +113,86 @@ MACRO driver
         RECT 26.640 13.365 48.660 13.535 ;
         RECT 26.720 3.595 26.890 13.535 ;
         RECT 48.410 3.595 48.580 13.535 ;
-        RECT 397.555 5.545 403.315 5.715 ;
-        RECT 424.685 6.230 424.855 6.900 ;
-        RECT 428.945 6.230 429.115 6.900 ;
-        RECT 433.205 6.170 433.375 29.960 ;
-        RECT 457.925 6.170 458.095 29.960 ;
-        RECT 482.645 6.170 482.815 29.960 ;
-        RECT 507.365 6.170 507.535 29.960 ;
-        RECT 532.085 6.170 532.255 29.960 ;
-        RECT 538.745 6.230 538.915 6.900 ;
-        RECT 542.505 6.080 542.675 22.050 ;
-        RECT 551.225 6.080 551.395 22.050 ;
-        RECT 559.945 6.080 560.115 22.050 ;
-        RECT 562.845 6.160 563.015 13.970 ;
-        RECT 578.105 6.160 578.275 13.970 ;
-        RECT 593.365 6.160 593.535 13.970 ;
-        RECT 608.625 6.160 608.795 13.970 ;
-        RECT 623.885 6.170 624.055 29.960 ;
-        RECT 632.605 6.170 632.775 29.960 ;
-        RECT 641.325 6.170 641.495 29.960 ;
-        RECT 650.045 6.170 650.215 29.960 ;
-        RECT 658.765 6.170 658.935 29.960 ;
-        RECT 661.665 6.170 661.835 29.960 ;
-        RECT 686.385 6.170 686.555 29.960 ;
-        RECT 711.105 6.170 711.275 29.960 ;
-        RECT 735.825 6.170 735.995 29.960 ;
-        RECT 760.545 6.170 760.715 29.960 ;
-        RECT 785.265 6.170 785.435 29.960 ;
-        RECT 809.985 6.170 810.155 29.960 ;
-        RECT 834.705 6.170 834.875 29.960 ;
-        RECT 859.425 6.170 859.595 29.960 ;
-        RECT 884.145 6.170 884.315 29.960 ;
-        RECT 908.865 6.170 909.035 29.960 ;
-        RECT 933.585 6.170 933.755 29.960 ;
-        RECT 958.305 6.170 958.475 29.960 ;
-        RECT 422.615 4.610 959.505 4.780 ;
-        RECT 422.615 30.750 959.505 30.920 ;
-        RECT 422.695 4.610 422.865 30.920 ;
-        RECT 959.255 4.610 959.425 30.920 ;
+        RECT 430.835 5.545 436.595 5.715 ;
+        RECT 457.965 6.230 458.135 6.900 ;
+        RECT 462.225 6.230 462.395 6.900 ;
+        RECT 466.485 6.170 466.655 29.960 ;
+        RECT 491.205 6.170 491.375 29.960 ;
+        RECT 515.925 6.170 516.095 29.960 ;
+        RECT 540.645 6.170 540.815 29.960 ;
+        RECT 565.365 6.170 565.535 29.960 ;
+        RECT 572.025 6.230 572.195 6.900 ;
+        RECT 575.785 6.080 575.955 22.050 ;
+        RECT 584.505 6.080 584.675 22.050 ;
+        RECT 593.225 6.080 593.395 22.050 ;
+        RECT 596.125 6.180 596.295 11.950 ;
+        RECT 608.385 6.180 608.555 11.950 ;
+        RECT 620.645 6.180 620.815 11.950 ;
+        RECT 632.905 6.180 633.075 11.950 ;
+        RECT 645.165 6.170 645.335 29.960 ;
+        RECT 653.885 6.170 654.055 29.960 ;
+        RECT 662.605 6.170 662.775 29.960 ;
+        RECT 671.325 6.170 671.495 29.960 ;
+        RECT 680.045 6.170 680.215 29.960 ;
+        RECT 682.945 6.170 683.115 29.960 ;
+        RECT 707.665 6.170 707.835 29.960 ;
+        RECT 732.385 6.170 732.555 29.960 ;
+        RECT 757.105 6.170 757.275 29.960 ;
+        RECT 781.825 6.170 781.995 29.960 ;
+        RECT 806.545 6.170 806.715 29.960 ;
+        RECT 831.265 6.170 831.435 29.960 ;
+        RECT 855.985 6.170 856.155 29.960 ;
+        RECT 880.705 6.170 880.875 29.960 ;
+        RECT 905.425 6.170 905.595 29.960 ;
+        RECT 930.145 6.170 930.315 29.960 ;
+        RECT 954.865 6.170 955.035 29.960 ;
+        RECT 979.585 6.170 979.755 29.960 ;
+        RECT 455.895 4.610 980.785 4.780 ;
+        RECT 455.895 30.750 980.785 30.920 ;
+        RECT 455.975 4.610 456.145 30.920 ;
+        RECT 980.535 4.610 980.705 30.920 ;
       LAYER met1 ;
         RECT 26.660 3.790 26.950 13.340 ;
-        RECT 397.575 5.425 398.005 5.835 ;
-        RECT 422.635 4.805 422.925 30.725 ;
-        RECT 397.660 5.425 397.920 44.835 ;
-        RECT 424.640 6.230 424.900 44.835 ;
-        RECT 428.900 6.230 429.160 44.835 ;
-        RECT 433.160 6.170 433.420 44.835 ;
-        RECT 457.880 6.170 458.140 44.835 ;
-        RECT 482.600 6.170 482.860 44.835 ;
-        RECT 507.320 6.170 507.580 44.835 ;
-        RECT 532.040 6.170 532.300 44.835 ;
-        RECT 538.700 6.230 538.960 44.835 ;
-        RECT 542.460 6.080 542.720 44.835 ;
-        RECT 551.180 6.080 551.440 44.835 ;
-        RECT 559.900 6.080 560.160 44.835 ;
-        RECT 562.800 6.160 563.060 44.835 ;
-        RECT 578.060 6.160 578.320 44.835 ;
-        RECT 593.320 6.160 593.580 44.835 ;
-        RECT 608.580 6.160 608.840 44.835 ;
-        RECT 623.840 6.170 624.100 44.835 ;
-        RECT 632.560 6.170 632.820 44.835 ;
-        RECT 641.280 6.170 641.540 44.835 ;
-        RECT 650.000 6.170 650.260 44.835 ;
-        RECT 658.720 6.170 658.980 44.835 ;
-        RECT 661.620 6.170 661.880 44.835 ;
-        RECT 686.340 6.170 686.600 44.835 ;
-        RECT 711.060 6.170 711.320 44.835 ;
-        RECT 735.780 6.170 736.040 44.835 ;
-        RECT 760.500 6.170 760.760 44.835 ;
-        RECT 785.220 6.170 785.480 44.835 ;
-        RECT 809.940 6.170 810.200 44.835 ;
-        RECT 834.660 6.170 834.920 44.835 ;
-        RECT 859.380 6.170 859.640 44.835 ;
-        RECT 884.100 6.170 884.360 44.835 ;
-        RECT 908.820 6.170 909.080 44.835 ;
-        RECT 933.540 6.170 933.800 44.835 ;
-        RECT 958.260 6.170 958.520 44.835 ;
+        RECT 430.855 5.425 431.285 5.835 ;
+        RECT 455.915 4.805 456.205 30.725 ;
+        RECT 430.940 5.425 431.200 44.835 ;
+        RECT 457.920 6.230 458.180 44.835 ;
+        RECT 462.180 6.230 462.440 44.835 ;
+        RECT 466.440 6.170 466.700 44.835 ;
+        RECT 491.160 6.170 491.420 44.835 ;
+        RECT 515.880 6.170 516.140 44.835 ;
+        RECT 540.600 6.170 540.860 44.835 ;
+        RECT 565.320 6.170 565.580 44.835 ;
+        RECT 571.980 6.230 572.240 44.835 ;
+        RECT 575.740 6.080 576.000 44.835 ;
+        RECT 584.460 6.080 584.720 44.835 ;
+        RECT 593.180 6.080 593.440 44.835 ;
+        RECT 596.080 6.180 596.340 44.835 ;
+        RECT 608.340 6.180 608.600 44.835 ;
+        RECT 620.600 6.180 620.860 44.835 ;
+        RECT 632.860 6.180 633.120 44.835 ;
+        RECT 645.120 6.170 645.380 44.835 ;
+        RECT 653.840 6.170 654.100 44.835 ;
+        RECT 662.560 6.170 662.820 44.835 ;
+        RECT 671.280 6.170 671.540 44.835 ;
+        RECT 680.000 6.170 680.260 44.835 ;
+        RECT 682.900 6.170 683.160 44.835 ;
+        RECT 707.620 6.170 707.880 44.835 ;
+        RECT 732.340 6.170 732.600 44.835 ;
+        RECT 757.060 6.170 757.320 44.835 ;
+        RECT 781.780 6.170 782.040 44.835 ;
+        RECT 806.500 6.170 806.760 44.835 ;
+        RECT 831.220 6.170 831.480 44.835 ;
+        RECT 855.940 6.170 856.200 44.835 ;
+        RECT 880.660 6.170 880.920 44.835 ;
+        RECT 905.380 6.170 905.640 44.835 ;
+        RECT 930.100 6.170 930.360 44.835 ;
+        RECT 954.820 6.170 955.080 44.835 ;
+        RECT 979.540 6.170 979.800 44.835 ;
         RECT 26.675 13.040 26.935 44.835 ;
-        RECT 422.650 30.425 422.910 44.835 ;
+        RECT 455.930 30.425 456.190 44.835 ;
       LAYER met2 ;
-        RECT 26.405 44.335 958.790 44.835 ;
+        RECT 26.405 44.335 980.070 44.835 ;
     END
   END vhv
   PIN vss
@@ -218,25 +218,25 @@ MACRO driver
         RECT 214.090 6.200 214.260 9.930 ;
         RECT 254.810 6.200 254.980 9.930 ;
         RECT 295.530 6.200 295.700 9.930 ;
-        RECT 339.110 6.160 339.280 13.970 ;
-        RECT 359.830 6.160 360.000 13.970 ;
-        RECT 362.730 6.160 362.900 13.970 ;
-        RECT 383.450 6.160 383.620 13.970 ;
-        RECT 386.350 6.210 386.520 25.920 ;
-        RECT 391.070 6.210 391.240 25.920 ;
-        RECT 395.790 6.210 395.960 25.920 ;
-        RECT 406.310 6.220 406.480 7.910 ;
-        RECT 410.070 6.230 410.240 6.900 ;
-        RECT 413.830 6.230 414.000 6.900 ;
-        RECT 417.590 6.230 417.760 6.900 ;
-        RECT 87.660 4.610 419.650 4.780 ;
-        RECT 87.660 26.750 419.650 26.920 ;
+        RECT 321.670 6.160 321.840 13.970 ;
+        RECT 352.390 6.160 352.560 13.970 ;
+        RECT 370.650 6.160 370.820 13.970 ;
+        RECT 401.370 6.160 401.540 13.970 ;
+        RECT 419.630 6.210 419.800 25.920 ;
+        RECT 424.350 6.210 424.520 25.920 ;
+        RECT 429.070 6.210 429.240 25.920 ;
+        RECT 439.590 6.220 439.760 7.910 ;
+        RECT 443.350 6.230 443.520 6.900 ;
+        RECT 447.110 6.230 447.280 6.900 ;
+        RECT 450.870 6.230 451.040 6.900 ;
+        RECT 87.660 4.610 452.930 4.780 ;
+        RECT 87.660 26.750 452.930 26.920 ;
         RECT 87.740 4.610 87.910 26.920 ;
-        RECT 419.400 4.610 419.570 26.920 ;
-        RECT 0.235 0.210 1269.155 0.380 ;
-        RECT 0.235 48.420 1269.155 48.590 ;
+        RECT 452.680 4.610 452.850 26.920 ;
+        RECT 0.235 0.210 1272.995 0.380 ;
+        RECT 0.235 48.420 1272.995 48.590 ;
         RECT 0.315 0.210 0.485 48.590 ;
-        RECT 1268.905 0.210 1269.075 48.590 ;
+        RECT 1272.745 0.210 1272.915 48.590 ;
       LAYER met1 ;
         RECT 3.220 4.805 3.510 8.725 ;
         RECT 87.680 4.805 87.970 26.725 ;
@@ -254,23 +254,23 @@ MACRO driver
         RECT 214.045 6.200 214.305 32.835 ;
         RECT 254.765 6.200 255.025 32.835 ;
         RECT 295.485 6.200 295.745 32.835 ;
-        RECT 339.065 6.160 339.325 32.835 ;
-        RECT 359.785 6.160 360.045 32.835 ;
-        RECT 362.685 6.160 362.945 32.835 ;
-        RECT 383.405 6.160 383.665 32.835 ;
-        RECT 386.305 6.210 386.565 32.835 ;
-        RECT 391.025 6.210 391.285 32.835 ;
-        RECT 395.745 6.210 396.005 32.835 ;
-        RECT 406.265 6.220 406.525 32.835 ;
-        RECT 410.025 6.230 410.285 32.835 ;
-        RECT 413.785 6.230 414.045 32.835 ;
-        RECT 417.545 6.230 417.805 32.835 ;
+        RECT 321.625 6.160 321.885 32.835 ;
+        RECT 352.345 6.160 352.605 32.835 ;
+        RECT 370.605 6.160 370.865 32.835 ;
+        RECT 401.325 6.160 401.585 32.835 ;
+        RECT 419.585 6.210 419.845 32.835 ;
+        RECT 424.305 6.210 424.565 32.835 ;
+        RECT 429.025 6.210 429.285 32.835 ;
+        RECT 439.545 6.220 439.805 32.835 ;
+        RECT 443.305 6.230 443.565 32.835 ;
+        RECT 447.065 6.230 447.325 32.835 ;
+        RECT 450.825 6.230 451.085 32.835 ;
         RECT 3.235 8.425 3.495 32.835 ;
         RECT 87.695 26.425 87.955 32.835 ;
         RECT 0.270 31.335 0.530 32.835 ;
         RECT 0.255 0.405 0.545 48.395 ;
       LAYER met2 ;
-        RECT 0.000 32.335 418.075 32.835 ;
+        RECT 0.000 32.335 451.355 32.835 ;
     END
   END vss
   PIN ibias
@@ -390,135 +390,129 @@ MACRO driver
       RECT 298.430 6.090 298.600 21.040 ;
       RECT 302.790 6.090 302.960 21.040 ;
       RECT 307.150 6.090 307.320 21.040 ;
-      RECT 311.510 6.090 311.680 21.040 ;
-      RECT 315.870 6.090 316.040 21.040 ;
-      RECT 297.295 5.545 315.775 5.715 ;
+      RECT 297.295 5.545 307.055 5.715 ;
+      RECT 310.050 6.090 310.220 21.040 ;
+      RECT 314.410 6.090 314.580 21.040 ;
       RECT 318.770 6.090 318.940 21.040 ;
-      RECT 323.130 6.090 323.300 21.040 ;
-      RECT 327.490 6.090 327.660 21.040 ;
-      RECT 331.850 6.090 332.020 21.040 ;
-      RECT 336.210 6.090 336.380 21.040 ;
-      RECT 349.470 6.160 349.640 13.970 ;
-      RECT 337.975 5.545 359.735 5.715 ;
-      RECT 373.090 6.160 373.260 13.970 ;
-      RECT 361.595 5.545 383.355 5.715 ;
-      RECT 388.710 6.210 388.880 25.920 ;
-      RECT 393.430 6.210 393.600 25.920 ;
-      RECT 385.215 5.545 395.695 5.715 ;
-      RECT 398.690 6.200 398.860 9.930 ;
-      RECT 401.050 6.200 401.220 9.930 ;
-      RECT 403.410 6.200 403.580 9.930 ;
-      RECT 405.175 5.545 407.075 5.715 ;
-      RECT 410.930 6.230 411.100 6.900 ;
-      RECT 408.935 5.545 410.835 5.715 ;
-      RECT 414.690 6.230 414.860 6.900 ;
-      RECT 412.695 5.545 414.595 5.715 ;
-      RECT 418.450 6.230 418.620 6.900 ;
-      RECT 416.455 5.545 418.355 5.715 ;
-      RECT 426.045 6.230 426.215 6.900 ;
-      RECT 423.550 5.545 425.950 5.715 ;
-      RECT 430.305 6.230 430.475 6.900 ;
-      RECT 427.810 5.545 430.210 5.715 ;
-      RECT 445.565 6.170 445.735 29.960 ;
-      RECT 470.285 6.170 470.455 29.960 ;
-      RECT 495.005 6.170 495.175 29.960 ;
-      RECT 519.725 6.170 519.895 29.960 ;
-      RECT 432.070 5.545 531.990 5.715 ;
-      RECT 534.985 6.230 535.155 6.900 ;
-      RECT 535.845 6.230 536.015 6.900 ;
-      RECT 533.850 5.545 535.750 5.715 ;
-      RECT 539.605 6.230 539.775 6.900 ;
-      RECT 537.610 5.545 539.510 5.715 ;
-      RECT 546.865 6.080 547.035 22.050 ;
-      RECT 555.585 6.080 555.755 22.050 ;
-      RECT 541.370 5.545 559.850 5.715 ;
-      RECT 575.205 6.160 575.375 13.970 ;
-      RECT 561.710 5.545 575.110 5.715 ;
-      RECT 590.465 6.160 590.635 13.970 ;
-      RECT 576.970 5.545 590.370 5.715 ;
-      RECT 605.725 6.160 605.895 13.970 ;
-      RECT 592.230 5.545 605.630 5.715 ;
-      RECT 620.985 6.160 621.155 13.970 ;
-      RECT 607.490 5.545 620.890 5.715 ;
-      RECT 628.245 6.170 628.415 29.960 ;
-      RECT 636.965 6.170 637.135 29.960 ;
-      RECT 645.685 6.170 645.855 29.960 ;
-      RECT 654.405 6.170 654.575 29.960 ;
-      RECT 622.750 5.545 658.670 5.715 ;
-      RECT 674.025 6.170 674.195 29.960 ;
-      RECT 698.745 6.170 698.915 29.960 ;
-      RECT 723.465 6.170 723.635 29.960 ;
-      RECT 748.185 6.170 748.355 29.960 ;
-      RECT 772.905 6.170 773.075 29.960 ;
-      RECT 797.625 6.170 797.795 29.960 ;
-      RECT 822.345 6.170 822.515 29.960 ;
-      RECT 847.065 6.170 847.235 29.960 ;
-      RECT 871.785 6.170 871.955 29.960 ;
-      RECT 896.505 6.170 896.675 29.960 ;
-      RECT 921.225 6.170 921.395 29.960 ;
-      RECT 945.945 6.170 946.115 29.960 ;
-      RECT 660.530 5.545 958.210 5.715 ;
-      RECT 964.745 6.210 964.915 25.920 ;
-      RECT 969.105 6.210 969.275 25.920 ;
-      RECT 973.465 6.210 973.635 25.920 ;
-      RECT 977.825 6.210 977.995 25.920 ;
-      RECT 982.185 6.210 982.355 25.920 ;
-      RECT 986.545 6.210 986.715 25.920 ;
-      RECT 990.905 6.210 991.075 25.920 ;
-      RECT 995.265 6.210 995.435 25.920 ;
-      RECT 999.625 6.210 999.795 25.920 ;
-      RECT 963.610 5.545 999.530 5.715 ;
-      RECT 1002.525 6.210 1002.695 25.920 ;
-      RECT 1006.885 6.210 1007.055 25.920 ;
-      RECT 1011.245 6.210 1011.415 25.920 ;
-      RECT 1015.605 6.210 1015.775 25.920 ;
-      RECT 1019.965 6.210 1020.135 25.920 ;
-      RECT 1024.325 6.210 1024.495 25.920 ;
-      RECT 1028.685 6.210 1028.855 25.920 ;
-      RECT 1033.045 6.210 1033.215 25.920 ;
-      RECT 1037.405 6.210 1037.575 25.920 ;
-      RECT 962.675 4.610 1038.605 4.780 ;
-      RECT 962.675 26.750 1038.605 26.920 ;
-      RECT 962.755 4.610 962.925 26.920 ;
-      RECT 1038.355 4.610 1038.525 26.920 ;
-      RECT 1043.845 6.170 1044.015 29.960 ;
-      RECT 1054.205 6.170 1054.375 29.960 ;
-      RECT 1064.565 6.170 1064.735 29.960 ;
-      RECT 1074.925 6.170 1075.095 29.960 ;
-      RECT 1085.285 6.170 1085.455 29.960 ;
-      RECT 1095.645 6.170 1095.815 29.960 ;
-      RECT 1106.005 6.170 1106.175 29.960 ;
-      RECT 1116.365 6.170 1116.535 29.960 ;
-      RECT 1126.725 6.170 1126.895 29.960 ;
-      RECT 1137.085 6.170 1137.255 29.960 ;
-      RECT 1147.445 6.170 1147.615 29.960 ;
-      RECT 1042.710 5.545 1147.350 5.715 ;
-      RECT 1041.775 4.610 1148.645 4.780 ;
-      RECT 1041.775 30.750 1148.645 30.920 ;
-      RECT 1041.855 4.610 1042.025 30.920 ;
-      RECT 1148.395 4.610 1148.565 30.920 ;
-      RECT 1153.885 6.170 1154.055 29.960 ;
-      RECT 1164.245 6.170 1164.415 29.960 ;
-      RECT 1174.605 6.170 1174.775 29.960 ;
-      RECT 1184.965 6.170 1185.135 29.960 ;
-      RECT 1195.325 6.170 1195.495 29.960 ;
-      RECT 1205.685 6.170 1205.855 29.960 ;
-      RECT 1216.045 6.170 1216.215 29.960 ;
-      RECT 1226.405 6.170 1226.575 29.960 ;
-      RECT 1236.765 6.170 1236.935 29.960 ;
-      RECT 1247.125 6.170 1247.295 29.960 ;
-      RECT 1257.485 6.170 1257.655 29.960 ;
-      RECT 1152.750 5.545 1257.390 5.715 ;
-      RECT 1151.815 4.610 1258.685 4.780 ;
-      RECT 1151.815 30.750 1258.685 30.920 ;
-      RECT 1151.895 4.610 1152.065 30.920 ;
-      RECT 1258.435 4.610 1258.605 30.920 ;
-      RECT 1263.925 6.200 1264.095 9.930 ;
-      RECT 1262.790 5.545 1264.690 5.715 ;
-      RECT 1261.855 4.610 1265.985 4.780 ;
-      RECT 1261.855 10.750 1265.985 10.920 ;
-      RECT 1261.935 4.610 1262.105 10.920 ;
-      RECT 1265.735 4.610 1265.905 10.920 ;
+      RECT 337.030 6.160 337.200 13.970 ;
+      RECT 367.750 6.160 367.920 13.970 ;
+      RECT 320.535 5.545 367.655 5.715 ;
+      RECT 386.010 6.160 386.180 13.970 ;
+      RECT 416.730 6.160 416.900 13.970 ;
+      RECT 369.515 5.545 416.635 5.715 ;
+      RECT 421.990 6.210 422.160 25.920 ;
+      RECT 426.710 6.210 426.880 25.920 ;
+      RECT 418.495 5.545 428.975 5.715 ;
+      RECT 431.970 6.200 432.140 9.930 ;
+      RECT 434.330 6.200 434.500 9.930 ;
+      RECT 436.690 6.200 436.860 9.930 ;
+      RECT 438.455 5.545 440.355 5.715 ;
+      RECT 444.210 6.230 444.380 6.900 ;
+      RECT 442.215 5.545 444.115 5.715 ;
+      RECT 447.970 6.230 448.140 6.900 ;
+      RECT 445.975 5.545 447.875 5.715 ;
+      RECT 451.730 6.230 451.900 6.900 ;
+      RECT 449.735 5.545 451.635 5.715 ;
+      RECT 459.325 6.230 459.495 6.900 ;
+      RECT 456.830 5.545 459.230 5.715 ;
+      RECT 463.585 6.230 463.755 6.900 ;
+      RECT 461.090 5.545 463.490 5.715 ;
+      RECT 478.845 6.170 479.015 29.960 ;
+      RECT 503.565 6.170 503.735 29.960 ;
+      RECT 528.285 6.170 528.455 29.960 ;
+      RECT 553.005 6.170 553.175 29.960 ;
+      RECT 465.350 5.545 565.270 5.715 ;
+      RECT 568.265 6.230 568.435 6.900 ;
+      RECT 569.125 6.230 569.295 6.900 ;
+      RECT 567.130 5.545 569.030 5.715 ;
+      RECT 572.885 6.230 573.055 6.900 ;
+      RECT 570.890 5.545 572.790 5.715 ;
+      RECT 580.145 6.080 580.315 22.050 ;
+      RECT 588.865 6.080 589.035 22.050 ;
+      RECT 574.650 5.545 593.130 5.715 ;
+      RECT 605.485 6.180 605.655 11.950 ;
+      RECT 594.990 5.545 605.390 5.715 ;
+      RECT 617.745 6.180 617.915 11.950 ;
+      RECT 607.250 5.545 617.650 5.715 ;
+      RECT 630.005 6.180 630.175 11.950 ;
+      RECT 619.510 5.545 629.910 5.715 ;
+      RECT 642.265 6.180 642.435 11.950 ;
+      RECT 631.770 5.545 642.170 5.715 ;
+      RECT 649.525 6.170 649.695 29.960 ;
+      RECT 658.245 6.170 658.415 29.960 ;
+      RECT 666.965 6.170 667.135 29.960 ;
+      RECT 675.685 6.170 675.855 29.960 ;
+      RECT 644.030 5.545 679.950 5.715 ;
+      RECT 695.305 6.170 695.475 29.960 ;
+      RECT 720.025 6.170 720.195 29.960 ;
+      RECT 744.745 6.170 744.915 29.960 ;
+      RECT 769.465 6.170 769.635 29.960 ;
+      RECT 794.185 6.170 794.355 29.960 ;
+      RECT 818.905 6.170 819.075 29.960 ;
+      RECT 843.625 6.170 843.795 29.960 ;
+      RECT 868.345 6.170 868.515 29.960 ;
+      RECT 893.065 6.170 893.235 29.960 ;
+      RECT 917.785 6.170 917.955 29.960 ;
+      RECT 942.505 6.170 942.675 29.960 ;
+      RECT 967.225 6.170 967.395 29.960 ;
+      RECT 681.810 5.545 979.490 5.715 ;
+      RECT 986.025 6.210 986.195 25.920 ;
+      RECT 990.385 6.210 990.555 25.920 ;
+      RECT 994.745 6.210 994.915 25.920 ;
+      RECT 999.105 6.210 999.275 25.920 ;
+      RECT 1003.465 6.210 1003.635 25.920 ;
+      RECT 1007.825 6.210 1007.995 25.920 ;
+      RECT 1012.185 6.210 1012.355 25.920 ;
+      RECT 984.890 5.545 1012.090 5.715 ;
+      RECT 1015.085 6.210 1015.255 25.920 ;
+      RECT 1019.445 6.210 1019.615 25.920 ;
+      RECT 1023.805 6.210 1023.975 25.920 ;
+      RECT 1028.165 6.210 1028.335 25.920 ;
+      RECT 1032.525 6.210 1032.695 25.920 ;
+      RECT 1036.885 6.210 1037.055 25.920 ;
+      RECT 1041.245 6.210 1041.415 25.920 ;
+      RECT 983.955 4.610 1042.445 4.780 ;
+      RECT 983.955 26.750 1042.445 26.920 ;
+      RECT 984.035 4.610 984.205 26.920 ;
+      RECT 1042.195 4.610 1042.365 26.920 ;
+      RECT 1047.685 6.170 1047.855 29.960 ;
+      RECT 1058.045 6.170 1058.215 29.960 ;
+      RECT 1068.405 6.170 1068.575 29.960 ;
+      RECT 1078.765 6.170 1078.935 29.960 ;
+      RECT 1089.125 6.170 1089.295 29.960 ;
+      RECT 1099.485 6.170 1099.655 29.960 ;
+      RECT 1109.845 6.170 1110.015 29.960 ;
+      RECT 1120.205 6.170 1120.375 29.960 ;
+      RECT 1130.565 6.170 1130.735 29.960 ;
+      RECT 1140.925 6.170 1141.095 29.960 ;
+      RECT 1151.285 6.170 1151.455 29.960 ;
+      RECT 1046.550 5.545 1151.190 5.715 ;
+      RECT 1045.615 4.610 1152.485 4.780 ;
+      RECT 1045.615 30.750 1152.485 30.920 ;
+      RECT 1045.695 4.610 1045.865 30.920 ;
+      RECT 1152.235 4.610 1152.405 30.920 ;
+      RECT 1157.725 6.170 1157.895 29.960 ;
+      RECT 1168.085 6.170 1168.255 29.960 ;
+      RECT 1178.445 6.170 1178.615 29.960 ;
+      RECT 1188.805 6.170 1188.975 29.960 ;
+      RECT 1199.165 6.170 1199.335 29.960 ;
+      RECT 1209.525 6.170 1209.695 29.960 ;
+      RECT 1219.885 6.170 1220.055 29.960 ;
+      RECT 1230.245 6.170 1230.415 29.960 ;
+      RECT 1240.605 6.170 1240.775 29.960 ;
+      RECT 1250.965 6.170 1251.135 29.960 ;
+      RECT 1261.325 6.170 1261.495 29.960 ;
+      RECT 1156.590 5.545 1261.230 5.715 ;
+      RECT 1155.655 4.610 1262.525 4.780 ;
+      RECT 1155.655 30.750 1262.525 30.920 ;
+      RECT 1155.735 4.610 1155.905 30.920 ;
+      RECT 1262.275 4.610 1262.445 30.920 ;
+      RECT 1267.765 6.200 1267.935 9.930 ;
+      RECT 1266.630 5.545 1268.530 5.715 ;
+      RECT 1265.695 4.610 1269.825 4.780 ;
+      RECT 1265.695 10.750 1269.825 10.920 ;
+      RECT 1265.775 4.610 1265.945 10.920 ;
+      RECT 1269.575 4.610 1269.745 10.920 ;
     LAYER met1 ;
       RECT 28.610 5.425 29.040 5.835 ;
       RECT 57.230 5.425 57.660 5.835 ;
@@ -528,33 +522,33 @@ MACRO driver
       RECT 128.635 5.425 129.065 5.835 ;
       RECT 212.975 5.425 213.405 5.835 ;
       RECT 297.315 5.425 297.745 5.835 ;
-      RECT 337.995 5.425 338.425 5.835 ;
-      RECT 361.615 5.425 362.045 5.835 ;
-      RECT 385.235 5.425 385.665 5.835 ;
-      RECT 405.195 5.425 405.625 5.835 ;
-      RECT 408.955 5.425 409.385 5.835 ;
-      RECT 412.715 5.425 413.145 5.835 ;
-      RECT 416.475 5.425 416.905 5.835 ;
-      RECT 423.570 5.425 424.000 5.835 ;
-      RECT 427.830 5.425 428.260 5.835 ;
-      RECT 432.090 5.425 432.520 5.835 ;
-      RECT 533.870 5.425 534.300 5.835 ;
-      RECT 537.630 5.425 538.060 5.835 ;
-      RECT 541.390 5.425 541.820 5.835 ;
-      RECT 561.730 5.425 562.160 5.835 ;
-      RECT 576.990 5.425 577.420 5.835 ;
-      RECT 592.250 5.425 592.680 5.835 ;
-      RECT 607.510 5.425 607.940 5.835 ;
-      RECT 622.770 5.425 623.200 5.835 ;
-      RECT 660.550 5.425 660.980 5.835 ;
-      RECT 963.630 5.425 964.060 5.835 ;
-      RECT 962.695 4.805 962.985 26.725 ;
-      RECT 1042.730 5.425 1043.160 5.835 ;
-      RECT 1041.795 4.805 1042.085 30.725 ;
-      RECT 1152.770 5.425 1153.200 5.835 ;
-      RECT 1151.835 4.805 1152.125 30.725 ;
-      RECT 1262.810 5.425 1263.240 5.835 ;
-      RECT 1261.875 4.805 1262.165 10.725 ;
+      RECT 320.555 5.425 320.985 5.835 ;
+      RECT 369.535 5.425 369.965 5.835 ;
+      RECT 418.515 5.425 418.945 5.835 ;
+      RECT 438.475 5.425 438.905 5.835 ;
+      RECT 442.235 5.425 442.665 5.835 ;
+      RECT 445.995 5.425 446.425 5.835 ;
+      RECT 449.755 5.425 450.185 5.835 ;
+      RECT 456.850 5.425 457.280 5.835 ;
+      RECT 461.110 5.425 461.540 5.835 ;
+      RECT 465.370 5.425 465.800 5.835 ;
+      RECT 567.150 5.425 567.580 5.835 ;
+      RECT 570.910 5.425 571.340 5.835 ;
+      RECT 574.670 5.425 575.100 5.835 ;
+      RECT 595.010 5.425 595.440 5.835 ;
+      RECT 607.270 5.425 607.700 5.835 ;
+      RECT 619.530 5.425 619.960 5.835 ;
+      RECT 631.790 5.425 632.220 5.835 ;
+      RECT 644.050 5.425 644.480 5.835 ;
+      RECT 681.830 5.425 682.260 5.835 ;
+      RECT 984.910 5.425 985.340 5.835 ;
+      RECT 983.975 4.805 984.265 26.725 ;
+      RECT 1046.570 5.425 1047.000 5.835 ;
+      RECT 1045.635 4.805 1045.925 30.725 ;
+      RECT 1156.610 5.425 1157.040 5.835 ;
+      RECT 1155.675 4.805 1155.965 30.725 ;
+      RECT 1266.650 5.425 1267.080 5.835 ;
+      RECT 1265.715 4.805 1266.005 10.725 ;
       RECT 5.735 6.150 5.995 33.835 ;
       RECT 15.740 6.230 16.000 33.835 ;
       RECT 29.680 6.150 29.940 35.835 ;
@@ -621,140 +615,134 @@ MACRO driver
       RECT 298.385 6.090 298.645 38.835 ;
       RECT 302.745 6.090 303.005 39.835 ;
       RECT 307.105 6.090 307.365 38.835 ;
-      RECT 311.465 6.090 311.725 39.835 ;
-      RECT 315.825 6.090 316.085 38.835 ;
       RECT 297.400 5.425 297.660 36.835 ;
+      RECT 310.005 6.090 310.265 38.835 ;
+      RECT 314.365 6.090 314.625 40.835 ;
       RECT 318.725 6.090 318.985 38.835 ;
-      RECT 323.085 6.090 323.345 40.835 ;
-      RECT 327.445 6.090 327.705 38.835 ;
-      RECT 331.805 6.090 332.065 40.835 ;
-      RECT 336.165 6.090 336.425 38.835 ;
-      RECT 349.425 6.160 349.685 38.835 ;
-      RECT 338.080 5.425 338.340 38.835 ;
-      RECT 373.045 6.160 373.305 42.835 ;
-      RECT 361.700 5.425 361.960 38.835 ;
-      RECT 388.665 6.210 388.925 36.835 ;
-      RECT 393.385 6.210 393.645 36.835 ;
-      RECT 385.320 5.425 385.580 42.835 ;
-      RECT 398.645 6.200 398.905 43.835 ;
-      RECT 401.005 6.200 401.265 42.835 ;
-      RECT 403.365 6.200 403.625 43.835 ;
-      RECT 405.280 5.425 405.540 34.835 ;
-      RECT 410.885 6.230 411.145 42.835 ;
-      RECT 409.040 5.425 409.300 34.835 ;
-      RECT 414.645 6.230 414.905 36.835 ;
-      RECT 412.800 5.425 413.060 34.835 ;
-      RECT 418.405 6.230 418.665 37.835 ;
-      RECT 416.560 5.425 416.820 34.835 ;
-      RECT 426.000 6.230 426.260 34.835 ;
-      RECT 423.655 5.425 423.915 33.835 ;
-      RECT 430.260 6.230 430.520 33.835 ;
-      RECT 427.915 5.425 428.175 34.835 ;
-      RECT 445.520 6.170 445.780 35.835 ;
-      RECT 470.240 6.170 470.500 35.835 ;
-      RECT 494.960 6.170 495.220 35.835 ;
-      RECT 519.680 6.170 519.940 35.835 ;
-      RECT 432.175 5.425 432.435 35.835 ;
-      RECT 534.940 6.230 535.200 35.835 ;
-      RECT 535.800 6.230 536.060 32.835 ;
-      RECT 533.955 5.425 534.215 34.835 ;
-      RECT 539.560 6.230 539.820 32.835 ;
-      RECT 537.715 5.425 537.975 33.835 ;
-      RECT 546.820 6.080 547.080 33.835 ;
-      RECT 555.540 6.080 555.800 33.835 ;
-      RECT 541.475 5.425 541.735 32.835 ;
-      RECT 575.160 6.160 575.420 39.835 ;
-      RECT 561.815 5.425 562.075 39.835 ;
-      RECT 590.420 6.160 590.680 40.835 ;
-      RECT 577.075 5.425 577.335 40.835 ;
-      RECT 605.680 6.160 605.940 42.835 ;
-      RECT 592.335 5.425 592.595 39.835 ;
-      RECT 620.940 6.160 621.200 38.835 ;
-      RECT 607.595 5.425 607.855 40.835 ;
-      RECT 628.200 6.170 628.460 36.835 ;
-      RECT 636.920 6.170 637.180 36.835 ;
-      RECT 645.640 6.170 645.900 36.835 ;
-      RECT 654.360 6.170 654.620 36.835 ;
-      RECT 622.855 5.425 623.115 32.835 ;
-      RECT 673.980 6.170 674.240 37.835 ;
-      RECT 698.700 6.170 698.960 37.835 ;
-      RECT 723.420 6.170 723.680 37.835 ;
-      RECT 748.140 6.170 748.400 37.835 ;
-      RECT 772.860 6.170 773.120 37.835 ;
-      RECT 797.580 6.170 797.840 37.835 ;
-      RECT 822.300 6.170 822.560 37.835 ;
-      RECT 847.020 6.170 847.280 37.835 ;
-      RECT 871.740 6.170 872.000 37.835 ;
-      RECT 896.460 6.170 896.720 37.835 ;
-      RECT 921.180 6.170 921.440 37.835 ;
-      RECT 945.900 6.170 946.160 37.835 ;
-      RECT 660.635 5.425 660.895 32.835 ;
-      RECT 964.700 6.210 964.960 33.835 ;
-      RECT 969.060 6.210 969.320 38.835 ;
-      RECT 973.420 6.210 973.680 33.835 ;
-      RECT 977.780 6.210 978.040 38.835 ;
-      RECT 982.140 6.210 982.400 33.835 ;
-      RECT 986.500 6.210 986.760 38.835 ;
-      RECT 990.860 6.210 991.120 33.835 ;
-      RECT 995.220 6.210 995.480 38.835 ;
-      RECT 999.580 6.210 999.840 33.835 ;
-      RECT 963.715 5.425 963.975 36.835 ;
-      RECT 1002.480 6.210 1002.740 33.835 ;
-      RECT 1006.840 6.210 1007.100 42.835 ;
-      RECT 1011.200 6.210 1011.460 33.835 ;
-      RECT 1015.560 6.210 1015.820 42.835 ;
-      RECT 1019.920 6.210 1020.180 33.835 ;
-      RECT 1024.280 6.210 1024.540 42.835 ;
-      RECT 1028.640 6.210 1028.900 33.835 ;
-      RECT 1033.000 6.210 1033.260 42.835 ;
-      RECT 1037.360 6.210 1037.620 33.835 ;
-      RECT 1043.800 6.170 1044.060 36.835 ;
-      RECT 1054.160 6.170 1054.420 36.835 ;
-      RECT 1064.520 6.170 1064.780 36.835 ;
-      RECT 1074.880 6.170 1075.140 36.835 ;
-      RECT 1085.240 6.170 1085.500 36.835 ;
-      RECT 1095.600 6.170 1095.860 36.835 ;
-      RECT 1105.960 6.170 1106.220 36.835 ;
-      RECT 1116.320 6.170 1116.580 36.835 ;
-      RECT 1126.680 6.170 1126.940 36.835 ;
-      RECT 1137.040 6.170 1137.300 36.835 ;
-      RECT 1147.400 6.170 1147.660 36.835 ;
-      RECT 1042.815 5.425 1043.075 43.835 ;
-      RECT 1153.840 6.170 1154.100 43.835 ;
-      RECT 1164.200 6.170 1164.460 43.835 ;
-      RECT 1174.560 6.170 1174.820 43.835 ;
-      RECT 1184.920 6.170 1185.180 43.835 ;
-      RECT 1195.280 6.170 1195.540 43.835 ;
-      RECT 1205.640 6.170 1205.900 43.835 ;
-      RECT 1216.000 6.170 1216.260 43.835 ;
-      RECT 1226.360 6.170 1226.620 43.835 ;
-      RECT 1236.720 6.170 1236.980 43.835 ;
-      RECT 1247.080 6.170 1247.340 43.835 ;
-      RECT 1257.440 6.170 1257.700 43.835 ;
-      RECT 1152.855 5.425 1153.115 36.835 ;
-      RECT 1263.880 6.200 1264.140 37.835 ;
-      RECT 1262.895 5.425 1263.155 34.835 ;
-      RECT 962.710 26.425 962.970 33.835 ;
-      RECT 1041.810 30.425 1042.070 36.835 ;
-      RECT 1151.850 30.425 1152.110 43.835 ;
-      RECT 1261.890 10.425 1262.150 37.835 ;
+      RECT 336.985 6.160 337.245 38.835 ;
+      RECT 367.705 6.160 367.965 38.835 ;
+      RECT 320.640 5.425 320.900 38.835 ;
+      RECT 385.965 6.160 386.225 42.835 ;
+      RECT 416.685 6.160 416.945 42.835 ;
+      RECT 369.620 5.425 369.880 38.835 ;
+      RECT 421.945 6.210 422.205 36.835 ;
+      RECT 426.665 6.210 426.925 36.835 ;
+      RECT 418.600 5.425 418.860 42.835 ;
+      RECT 431.925 6.200 432.185 43.835 ;
+      RECT 434.285 6.200 434.545 42.835 ;
+      RECT 436.645 6.200 436.905 43.835 ;
+      RECT 438.560 5.425 438.820 34.835 ;
+      RECT 444.165 6.230 444.425 42.835 ;
+      RECT 442.320 5.425 442.580 34.835 ;
+      RECT 447.925 6.230 448.185 36.835 ;
+      RECT 446.080 5.425 446.340 34.835 ;
+      RECT 451.685 6.230 451.945 37.835 ;
+      RECT 449.840 5.425 450.100 34.835 ;
+      RECT 459.280 6.230 459.540 34.835 ;
+      RECT 456.935 5.425 457.195 33.835 ;
+      RECT 463.540 6.230 463.800 33.835 ;
+      RECT 461.195 5.425 461.455 34.835 ;
+      RECT 478.800 6.170 479.060 35.835 ;
+      RECT 503.520 6.170 503.780 35.835 ;
+      RECT 528.240 6.170 528.500 35.835 ;
+      RECT 552.960 6.170 553.220 35.835 ;
+      RECT 465.455 5.425 465.715 35.835 ;
+      RECT 568.220 6.230 568.480 35.835 ;
+      RECT 569.080 6.230 569.340 32.835 ;
+      RECT 567.235 5.425 567.495 34.835 ;
+      RECT 572.840 6.230 573.100 32.835 ;
+      RECT 570.995 5.425 571.255 33.835 ;
+      RECT 580.100 6.080 580.360 33.835 ;
+      RECT 588.820 6.080 589.080 33.835 ;
+      RECT 574.755 5.425 575.015 32.835 ;
+      RECT 605.440 6.180 605.700 39.835 ;
+      RECT 595.095 5.425 595.355 39.835 ;
+      RECT 617.700 6.180 617.960 40.835 ;
+      RECT 607.355 5.425 607.615 40.835 ;
+      RECT 629.960 6.180 630.220 42.835 ;
+      RECT 619.615 5.425 619.875 39.835 ;
+      RECT 642.220 6.180 642.480 38.835 ;
+      RECT 631.875 5.425 632.135 40.835 ;
+      RECT 649.480 6.170 649.740 36.835 ;
+      RECT 658.200 6.170 658.460 36.835 ;
+      RECT 666.920 6.170 667.180 36.835 ;
+      RECT 675.640 6.170 675.900 36.835 ;
+      RECT 644.135 5.425 644.395 32.835 ;
+      RECT 695.260 6.170 695.520 37.835 ;
+      RECT 719.980 6.170 720.240 37.835 ;
+      RECT 744.700 6.170 744.960 37.835 ;
+      RECT 769.420 6.170 769.680 37.835 ;
+      RECT 794.140 6.170 794.400 37.835 ;
+      RECT 818.860 6.170 819.120 37.835 ;
+      RECT 843.580 6.170 843.840 37.835 ;
+      RECT 868.300 6.170 868.560 37.835 ;
+      RECT 893.020 6.170 893.280 37.835 ;
+      RECT 917.740 6.170 918.000 37.835 ;
+      RECT 942.460 6.170 942.720 37.835 ;
+      RECT 967.180 6.170 967.440 37.835 ;
+      RECT 681.915 5.425 682.175 32.835 ;
+      RECT 985.980 6.210 986.240 33.835 ;
+      RECT 990.340 6.210 990.600 38.835 ;
+      RECT 994.700 6.210 994.960 33.835 ;
+      RECT 999.060 6.210 999.320 38.835 ;
+      RECT 1003.420 6.210 1003.680 33.835 ;
+      RECT 1007.780 6.210 1008.040 38.835 ;
+      RECT 1012.140 6.210 1012.400 33.835 ;
+      RECT 984.995 5.425 985.255 36.835 ;
+      RECT 1015.040 6.210 1015.300 33.835 ;
+      RECT 1019.400 6.210 1019.660 42.835 ;
+      RECT 1023.760 6.210 1024.020 33.835 ;
+      RECT 1028.120 6.210 1028.380 42.835 ;
+      RECT 1032.480 6.210 1032.740 33.835 ;
+      RECT 1036.840 6.210 1037.100 42.835 ;
+      RECT 1041.200 6.210 1041.460 33.835 ;
+      RECT 1047.640 6.170 1047.900 36.835 ;
+      RECT 1058.000 6.170 1058.260 36.835 ;
+      RECT 1068.360 6.170 1068.620 36.835 ;
+      RECT 1078.720 6.170 1078.980 36.835 ;
+      RECT 1089.080 6.170 1089.340 36.835 ;
+      RECT 1099.440 6.170 1099.700 36.835 ;
+      RECT 1109.800 6.170 1110.060 36.835 ;
+      RECT 1120.160 6.170 1120.420 36.835 ;
+      RECT 1130.520 6.170 1130.780 36.835 ;
+      RECT 1140.880 6.170 1141.140 36.835 ;
+      RECT 1151.240 6.170 1151.500 36.835 ;
+      RECT 1046.655 5.425 1046.915 43.835 ;
+      RECT 1157.680 6.170 1157.940 43.835 ;
+      RECT 1168.040 6.170 1168.300 43.835 ;
+      RECT 1178.400 6.170 1178.660 43.835 ;
+      RECT 1188.760 6.170 1189.020 43.835 ;
+      RECT 1199.120 6.170 1199.380 43.835 ;
+      RECT 1209.480 6.170 1209.740 43.835 ;
+      RECT 1219.840 6.170 1220.100 43.835 ;
+      RECT 1230.200 6.170 1230.460 43.835 ;
+      RECT 1240.560 6.170 1240.820 43.835 ;
+      RECT 1250.920 6.170 1251.180 43.835 ;
+      RECT 1261.280 6.170 1261.540 43.835 ;
+      RECT 1156.695 5.425 1156.955 36.835 ;
+      RECT 1267.720 6.200 1267.980 37.835 ;
+      RECT 1266.735 5.425 1266.995 34.835 ;
+      RECT 983.990 26.425 984.250 33.835 ;
+      RECT 1045.650 30.425 1045.910 36.835 ;
+      RECT 1155.690 30.425 1155.950 43.835 ;
+      RECT 1265.730 10.425 1265.990 37.835 ;
     LAYER met2 ;
       RECT 5.465 33.335 93.850 33.835 ;
       RECT 29.410 35.335 79.740 35.835 ;
-      RECT 28.425 37.335 1264.410 37.835 ;
-      RECT 58.030 36.335 1153.385 36.835 ;
-      RECT 90.275 34.335 1263.425 34.835 ;
-      RECT 94.895 33.335 538.245 33.835 ;
+      RECT 28.425 37.335 1268.250 37.835 ;
+      RECT 58.030 36.335 1157.225 36.835 ;
+      RECT 90.275 34.335 1267.265 34.835 ;
+      RECT 94.895 33.335 571.525 33.835 ;
       RECT 121.915 38.335 213.590 38.835 ;
-      RECT 149.795 35.335 535.470 35.835 ;
-      RECT 234.135 38.335 336.695 38.835 ;
-      RECT 302.475 39.335 592.865 39.835 ;
-      RECT 322.815 40.335 608.125 40.835 ;
-      RECT 337.810 38.335 995.750 38.835 ;
-      RECT 372.775 42.335 1033.530 42.835 ;
-      RECT 398.375 43.335 1257.970 43.835 ;
-      RECT 535.530 32.335 661.165 32.835 ;
-      RECT 546.550 33.335 1037.890 33.835 ;
+      RECT 149.795 35.335 568.750 35.835 ;
+      RECT 234.135 38.335 319.255 38.835 ;
+      RECT 302.475 39.335 620.145 39.835 ;
+      RECT 314.095 40.335 632.405 40.835 ;
+      RECT 320.370 38.335 1008.310 38.835 ;
+      RECT 385.695 42.335 1037.370 42.835 ;
+      RECT 431.655 43.335 1261.810 43.835 ;
+      RECT 568.810 32.335 682.445 32.835 ;
+      RECT 579.830 33.335 1041.730 33.835 ;
   END
 END driver
 

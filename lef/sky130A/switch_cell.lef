@@ -6,7 +6,7 @@ MACRO switch_cell
   CLASS BLOCK ;
   FOREIGN switch_cell ;
   ORIGIN 0 0 ;
-  SIZE 1311.685 BY 50.205 ;
+  SIZE 1315.525 BY 50.205 ;
   PIN row
     DIRECTION INOUT ;
     USE SIGNAL ;
@@ -149,86 +149,86 @@ MACRO switch_cell
         RECT 69.040 14.770 91.060 14.940 ;
         RECT 69.120 5.000 69.290 14.940 ;
         RECT 90.810 5.000 90.980 14.940 ;
-        RECT 439.955 6.950 445.715 7.120 ;
-        RECT 467.085 7.635 467.255 8.305 ;
-        RECT 471.345 7.635 471.515 8.305 ;
-        RECT 475.605 7.575 475.775 31.365 ;
-        RECT 500.325 7.575 500.495 31.365 ;
-        RECT 525.045 7.575 525.215 31.365 ;
-        RECT 549.765 7.575 549.935 31.365 ;
-        RECT 574.485 7.575 574.655 31.365 ;
-        RECT 581.145 7.635 581.315 8.305 ;
-        RECT 584.905 7.485 585.075 23.455 ;
-        RECT 593.625 7.485 593.795 23.455 ;
-        RECT 602.345 7.485 602.515 23.455 ;
-        RECT 605.245 7.565 605.415 15.375 ;
-        RECT 620.505 7.565 620.675 15.375 ;
-        RECT 635.765 7.565 635.935 15.375 ;
-        RECT 651.025 7.565 651.195 15.375 ;
-        RECT 666.285 7.575 666.455 31.365 ;
-        RECT 675.005 7.575 675.175 31.365 ;
-        RECT 683.725 7.575 683.895 31.365 ;
-        RECT 692.445 7.575 692.615 31.365 ;
-        RECT 701.165 7.575 701.335 31.365 ;
-        RECT 704.065 7.575 704.235 31.365 ;
-        RECT 728.785 7.575 728.955 31.365 ;
-        RECT 753.505 7.575 753.675 31.365 ;
-        RECT 778.225 7.575 778.395 31.365 ;
-        RECT 802.945 7.575 803.115 31.365 ;
-        RECT 827.665 7.575 827.835 31.365 ;
-        RECT 852.385 7.575 852.555 31.365 ;
-        RECT 877.105 7.575 877.275 31.365 ;
-        RECT 901.825 7.575 901.995 31.365 ;
-        RECT 926.545 7.575 926.715 31.365 ;
-        RECT 951.265 7.575 951.435 31.365 ;
-        RECT 975.985 7.575 976.155 31.365 ;
-        RECT 1000.705 7.575 1000.875 31.365 ;
-        RECT 465.015 6.015 1001.905 6.185 ;
-        RECT 465.015 32.155 1001.905 32.325 ;
-        RECT 465.095 6.015 465.265 32.325 ;
-        RECT 1001.655 6.015 1001.825 32.325 ;
+        RECT 473.235 6.950 478.995 7.120 ;
+        RECT 500.365 7.635 500.535 8.305 ;
+        RECT 504.625 7.635 504.795 8.305 ;
+        RECT 508.885 7.575 509.055 31.365 ;
+        RECT 533.605 7.575 533.775 31.365 ;
+        RECT 558.325 7.575 558.495 31.365 ;
+        RECT 583.045 7.575 583.215 31.365 ;
+        RECT 607.765 7.575 607.935 31.365 ;
+        RECT 614.425 7.635 614.595 8.305 ;
+        RECT 618.185 7.485 618.355 23.455 ;
+        RECT 626.905 7.485 627.075 23.455 ;
+        RECT 635.625 7.485 635.795 23.455 ;
+        RECT 638.525 7.585 638.695 13.355 ;
+        RECT 650.785 7.585 650.955 13.355 ;
+        RECT 663.045 7.585 663.215 13.355 ;
+        RECT 675.305 7.585 675.475 13.355 ;
+        RECT 687.565 7.575 687.735 31.365 ;
+        RECT 696.285 7.575 696.455 31.365 ;
+        RECT 705.005 7.575 705.175 31.365 ;
+        RECT 713.725 7.575 713.895 31.365 ;
+        RECT 722.445 7.575 722.615 31.365 ;
+        RECT 725.345 7.575 725.515 31.365 ;
+        RECT 750.065 7.575 750.235 31.365 ;
+        RECT 774.785 7.575 774.955 31.365 ;
+        RECT 799.505 7.575 799.675 31.365 ;
+        RECT 824.225 7.575 824.395 31.365 ;
+        RECT 848.945 7.575 849.115 31.365 ;
+        RECT 873.665 7.575 873.835 31.365 ;
+        RECT 898.385 7.575 898.555 31.365 ;
+        RECT 923.105 7.575 923.275 31.365 ;
+        RECT 947.825 7.575 947.995 31.365 ;
+        RECT 972.545 7.575 972.715 31.365 ;
+        RECT 997.265 7.575 997.435 31.365 ;
+        RECT 1021.985 7.575 1022.155 31.365 ;
+        RECT 498.295 6.015 1023.185 6.185 ;
+        RECT 498.295 32.155 1023.185 32.325 ;
+        RECT 498.375 6.015 498.545 32.325 ;
+        RECT 1022.935 6.015 1023.105 32.325 ;
       LAYER met1 ;
         RECT 69.060 5.195 69.350 14.745 ;
-        RECT 439.975 6.830 440.405 7.240 ;
-        RECT 465.035 6.210 465.325 32.130 ;
-        RECT 440.060 6.830 440.320 47.240 ;
-        RECT 467.040 7.635 467.300 47.240 ;
-        RECT 471.300 7.635 471.560 47.240 ;
-        RECT 475.560 7.575 475.820 47.240 ;
-        RECT 500.280 7.575 500.540 47.240 ;
-        RECT 525.000 7.575 525.260 47.240 ;
-        RECT 549.720 7.575 549.980 47.240 ;
-        RECT 574.440 7.575 574.700 47.240 ;
-        RECT 581.100 7.635 581.360 47.240 ;
-        RECT 584.860 7.485 585.120 47.240 ;
-        RECT 593.580 7.485 593.840 47.240 ;
-        RECT 602.300 7.485 602.560 47.240 ;
-        RECT 605.200 7.565 605.460 47.240 ;
-        RECT 620.460 7.565 620.720 47.240 ;
-        RECT 635.720 7.565 635.980 47.240 ;
-        RECT 650.980 7.565 651.240 47.240 ;
-        RECT 666.240 7.575 666.500 47.240 ;
-        RECT 674.960 7.575 675.220 47.240 ;
-        RECT 683.680 7.575 683.940 47.240 ;
-        RECT 692.400 7.575 692.660 47.240 ;
-        RECT 701.120 7.575 701.380 47.240 ;
-        RECT 704.020 7.575 704.280 47.240 ;
-        RECT 728.740 7.575 729.000 47.240 ;
-        RECT 753.460 7.575 753.720 47.240 ;
-        RECT 778.180 7.575 778.440 47.240 ;
-        RECT 802.900 7.575 803.160 47.240 ;
-        RECT 827.620 7.575 827.880 47.240 ;
-        RECT 852.340 7.575 852.600 47.240 ;
-        RECT 877.060 7.575 877.320 47.240 ;
-        RECT 901.780 7.575 902.040 47.240 ;
-        RECT 926.500 7.575 926.760 47.240 ;
-        RECT 951.220 7.575 951.480 47.240 ;
-        RECT 975.940 7.575 976.200 47.240 ;
-        RECT 1000.660 7.575 1000.920 47.240 ;
+        RECT 473.255 6.830 473.685 7.240 ;
+        RECT 498.315 6.210 498.605 32.130 ;
+        RECT 473.340 6.830 473.600 47.240 ;
+        RECT 500.320 7.635 500.580 47.240 ;
+        RECT 504.580 7.635 504.840 47.240 ;
+        RECT 508.840 7.575 509.100 47.240 ;
+        RECT 533.560 7.575 533.820 47.240 ;
+        RECT 558.280 7.575 558.540 47.240 ;
+        RECT 583.000 7.575 583.260 47.240 ;
+        RECT 607.720 7.575 607.980 47.240 ;
+        RECT 614.380 7.635 614.640 47.240 ;
+        RECT 618.140 7.485 618.400 47.240 ;
+        RECT 626.860 7.485 627.120 47.240 ;
+        RECT 635.580 7.485 635.840 47.240 ;
+        RECT 638.480 7.585 638.740 47.240 ;
+        RECT 650.740 7.585 651.000 47.240 ;
+        RECT 663.000 7.585 663.260 47.240 ;
+        RECT 675.260 7.585 675.520 47.240 ;
+        RECT 687.520 7.575 687.780 47.240 ;
+        RECT 696.240 7.575 696.500 47.240 ;
+        RECT 704.960 7.575 705.220 47.240 ;
+        RECT 713.680 7.575 713.940 47.240 ;
+        RECT 722.400 7.575 722.660 47.240 ;
+        RECT 725.300 7.575 725.560 47.240 ;
+        RECT 750.020 7.575 750.280 47.240 ;
+        RECT 774.740 7.575 775.000 47.240 ;
+        RECT 799.460 7.575 799.720 47.240 ;
+        RECT 824.180 7.575 824.440 47.240 ;
+        RECT 848.900 7.575 849.160 47.240 ;
+        RECT 873.620 7.575 873.880 47.240 ;
+        RECT 898.340 7.575 898.600 47.240 ;
+        RECT 923.060 7.575 923.320 47.240 ;
+        RECT 947.780 7.575 948.040 47.240 ;
+        RECT 972.500 7.575 972.760 47.240 ;
+        RECT 997.220 7.575 997.480 47.240 ;
+        RECT 1021.940 7.575 1022.200 47.240 ;
         RECT 69.075 14.445 69.335 47.240 ;
-        RECT 465.050 31.830 465.310 47.240 ;
+        RECT 498.330 31.830 498.590 47.240 ;
       LAYER met2 ;
-        RECT 68.805 46.740 1001.190 47.240 ;
+        RECT 68.805 46.740 1022.470 47.240 ;
     END
   END vhv
   PIN vss
@@ -236,9 +236,9 @@ MACRO switch_cell
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 38.160 7.590 38.330 11.660 ;
-        RECT 39.180 7.590 39.350 11.660 ;
-        RECT 40.200 7.590 40.370 11.660 ;
+        RECT 38.160 7.595 38.330 12.345 ;
+        RECT 39.180 7.595 39.350 12.345 ;
+        RECT 40.200 7.595 40.370 12.345 ;
         RECT 3.200 3.175 42.840 3.345 ;
         RECT 3.200 18.550 42.840 18.720 ;
         RECT 3.280 3.175 3.450 18.720 ;
@@ -261,30 +261,30 @@ MACRO switch_cell
         RECT 256.490 7.605 256.660 11.335 ;
         RECT 297.210 7.605 297.380 11.335 ;
         RECT 337.930 7.605 338.100 11.335 ;
-        RECT 381.510 7.565 381.680 15.375 ;
-        RECT 402.230 7.565 402.400 15.375 ;
-        RECT 405.130 7.565 405.300 15.375 ;
-        RECT 425.850 7.565 426.020 15.375 ;
-        RECT 428.750 7.615 428.920 27.325 ;
-        RECT 433.470 7.615 433.640 27.325 ;
-        RECT 438.190 7.615 438.360 27.325 ;
-        RECT 448.710 7.625 448.880 9.315 ;
-        RECT 452.470 7.635 452.640 8.305 ;
-        RECT 456.230 7.635 456.400 8.305 ;
-        RECT 459.990 7.635 460.160 8.305 ;
-        RECT 130.060 6.015 462.050 6.185 ;
-        RECT 130.060 28.155 462.050 28.325 ;
+        RECT 364.070 7.565 364.240 15.375 ;
+        RECT 394.790 7.565 394.960 15.375 ;
+        RECT 413.050 7.565 413.220 15.375 ;
+        RECT 443.770 7.565 443.940 15.375 ;
+        RECT 462.030 7.615 462.200 27.325 ;
+        RECT 466.750 7.615 466.920 27.325 ;
+        RECT 471.470 7.615 471.640 27.325 ;
+        RECT 481.990 7.625 482.160 9.315 ;
+        RECT 485.750 7.635 485.920 8.305 ;
+        RECT 489.510 7.635 489.680 8.305 ;
+        RECT 493.270 7.635 493.440 8.305 ;
+        RECT 130.060 6.015 495.330 6.185 ;
+        RECT 130.060 28.155 495.330 28.325 ;
         RECT 130.140 6.015 130.310 28.325 ;
-        RECT 461.800 6.015 461.970 28.325 ;
-        RECT 0.235 0.210 1311.555 0.380 ;
-        RECT 0.235 49.825 1311.555 49.995 ;
+        RECT 495.080 6.015 495.250 28.325 ;
+        RECT 0.235 0.210 1315.395 0.380 ;
+        RECT 0.235 49.825 1315.395 49.995 ;
         RECT 0.315 0.210 0.485 49.995 ;
-        RECT 1311.305 0.210 1311.475 49.995 ;
+        RECT 1315.145 0.210 1315.315 49.995 ;
       LAYER met1 ;
         RECT 3.475 3.115 42.565 3.405 ;
-        RECT 38.115 3.115 38.375 11.660 ;
-        RECT 39.135 3.115 39.395 11.660 ;
-        RECT 40.155 3.115 40.415 11.660 ;
+        RECT 38.115 3.115 38.375 12.345 ;
+        RECT 39.135 3.115 39.395 12.345 ;
+        RECT 40.155 3.115 40.415 12.345 ;
         RECT 45.620 6.210 45.910 10.130 ;
         RECT 130.080 6.210 130.370 28.130 ;
         RECT 3.475 3.115 3.735 37.240 ;
@@ -302,23 +302,23 @@ MACRO switch_cell
         RECT 256.445 7.605 256.705 37.240 ;
         RECT 297.165 7.605 297.425 37.240 ;
         RECT 337.885 7.605 338.145 37.240 ;
-        RECT 381.465 7.565 381.725 37.240 ;
-        RECT 402.185 7.565 402.445 37.240 ;
-        RECT 405.085 7.565 405.345 37.240 ;
-        RECT 425.805 7.565 426.065 37.240 ;
-        RECT 428.705 7.615 428.965 37.240 ;
-        RECT 433.425 7.615 433.685 37.240 ;
-        RECT 438.145 7.615 438.405 37.240 ;
-        RECT 448.665 7.625 448.925 37.240 ;
-        RECT 452.425 7.635 452.685 37.240 ;
-        RECT 456.185 7.635 456.445 37.240 ;
-        RECT 459.945 7.635 460.205 37.240 ;
+        RECT 364.025 7.565 364.285 37.240 ;
+        RECT 394.745 7.565 395.005 37.240 ;
+        RECT 413.005 7.565 413.265 37.240 ;
+        RECT 443.725 7.565 443.985 37.240 ;
+        RECT 461.985 7.615 462.245 37.240 ;
+        RECT 466.705 7.615 466.965 37.240 ;
+        RECT 471.425 7.615 471.685 37.240 ;
+        RECT 481.945 7.625 482.205 37.240 ;
+        RECT 485.705 7.635 485.965 37.240 ;
+        RECT 489.465 7.635 489.725 37.240 ;
+        RECT 493.225 7.635 493.485 37.240 ;
         RECT 45.635 9.830 45.895 37.240 ;
         RECT 130.095 27.830 130.355 37.240 ;
         RECT 0.270 32.740 0.530 37.240 ;
         RECT 0.255 0.405 0.545 49.800 ;
       LAYER met2 ;
-        RECT 0.000 36.740 460.475 37.240 ;
+        RECT 0.000 36.740 493.755 37.240 ;
     END
   END vss
   PIN ibias
@@ -397,8 +397,8 @@ MACRO switch_cell
       RECT 32.080 12.440 32.250 13.190 ;
       RECT 33.100 12.440 33.270 13.190 ;
       RECT 34.120 12.440 34.290 13.190 ;
-      RECT 38.670 7.590 38.840 11.660 ;
-      RECT 39.690 7.590 39.860 11.660 ;
+      RECT 38.670 7.595 38.840 12.345 ;
+      RECT 39.690 7.595 39.860 12.345 ;
       RECT 38.425 6.950 41.505 7.120 ;
       RECT 48.180 7.555 48.350 7.885 ;
       RECT 51.590 7.625 51.760 9.315 ;
@@ -500,139 +500,133 @@ MACRO switch_cell
       RECT 340.830 7.495 341.000 22.445 ;
       RECT 345.190 7.495 345.360 22.445 ;
       RECT 349.550 7.495 349.720 22.445 ;
-      RECT 353.910 7.495 354.080 22.445 ;
-      RECT 358.270 7.495 358.440 22.445 ;
-      RECT 339.695 6.950 358.175 7.120 ;
+      RECT 339.695 6.950 349.455 7.120 ;
+      RECT 352.450 7.495 352.620 22.445 ;
+      RECT 356.810 7.495 356.980 22.445 ;
       RECT 361.170 7.495 361.340 22.445 ;
-      RECT 365.530 7.495 365.700 22.445 ;
-      RECT 369.890 7.495 370.060 22.445 ;
-      RECT 374.250 7.495 374.420 22.445 ;
-      RECT 378.610 7.495 378.780 22.445 ;
-      RECT 360.035 6.950 378.515 7.120 ;
-      RECT 391.870 7.565 392.040 15.375 ;
-      RECT 380.375 6.950 402.135 7.120 ;
-      RECT 415.490 7.565 415.660 15.375 ;
-      RECT 403.995 6.950 425.755 7.120 ;
-      RECT 431.110 7.615 431.280 27.325 ;
-      RECT 435.830 7.615 436.000 27.325 ;
-      RECT 427.615 6.950 438.095 7.120 ;
-      RECT 441.090 7.605 441.260 11.335 ;
-      RECT 443.450 7.605 443.620 11.335 ;
-      RECT 445.810 7.605 445.980 11.335 ;
-      RECT 449.570 7.625 449.740 9.315 ;
-      RECT 447.575 6.950 449.475 7.120 ;
-      RECT 453.330 7.635 453.500 8.305 ;
-      RECT 451.335 6.950 453.235 7.120 ;
-      RECT 457.090 7.635 457.260 8.305 ;
-      RECT 455.095 6.950 456.995 7.120 ;
-      RECT 460.850 7.635 461.020 8.305 ;
-      RECT 458.855 6.950 460.755 7.120 ;
-      RECT 468.445 7.635 468.615 8.305 ;
-      RECT 465.950 6.950 468.350 7.120 ;
-      RECT 472.705 7.635 472.875 8.305 ;
-      RECT 470.210 6.950 472.610 7.120 ;
-      RECT 487.965 7.575 488.135 31.365 ;
-      RECT 512.685 7.575 512.855 31.365 ;
-      RECT 537.405 7.575 537.575 31.365 ;
-      RECT 562.125 7.575 562.295 31.365 ;
-      RECT 474.470 6.950 574.390 7.120 ;
-      RECT 577.385 7.635 577.555 8.305 ;
-      RECT 578.245 7.635 578.415 8.305 ;
-      RECT 576.250 6.950 578.150 7.120 ;
-      RECT 582.005 7.635 582.175 8.305 ;
-      RECT 580.010 6.950 581.910 7.120 ;
-      RECT 589.265 7.485 589.435 23.455 ;
-      RECT 597.985 7.485 598.155 23.455 ;
-      RECT 583.770 6.950 602.250 7.120 ;
-      RECT 617.605 7.565 617.775 15.375 ;
-      RECT 604.110 6.950 617.510 7.120 ;
-      RECT 632.865 7.565 633.035 15.375 ;
-      RECT 619.370 6.950 632.770 7.120 ;
-      RECT 648.125 7.565 648.295 15.375 ;
-      RECT 634.630 6.950 648.030 7.120 ;
-      RECT 663.385 7.565 663.555 15.375 ;
-      RECT 649.890 6.950 663.290 7.120 ;
-      RECT 670.645 7.575 670.815 31.365 ;
-      RECT 679.365 7.575 679.535 31.365 ;
-      RECT 688.085 7.575 688.255 31.365 ;
-      RECT 696.805 7.575 696.975 31.365 ;
-      RECT 665.150 6.950 701.070 7.120 ;
-      RECT 716.425 7.575 716.595 31.365 ;
-      RECT 741.145 7.575 741.315 31.365 ;
-      RECT 765.865 7.575 766.035 31.365 ;
-      RECT 790.585 7.575 790.755 31.365 ;
-      RECT 815.305 7.575 815.475 31.365 ;
-      RECT 840.025 7.575 840.195 31.365 ;
-      RECT 864.745 7.575 864.915 31.365 ;
-      RECT 889.465 7.575 889.635 31.365 ;
-      RECT 914.185 7.575 914.355 31.365 ;
-      RECT 938.905 7.575 939.075 31.365 ;
-      RECT 963.625 7.575 963.795 31.365 ;
-      RECT 988.345 7.575 988.515 31.365 ;
-      RECT 702.930 6.950 1000.610 7.120 ;
-      RECT 1007.145 7.615 1007.315 27.325 ;
-      RECT 1011.505 7.615 1011.675 27.325 ;
-      RECT 1015.865 7.615 1016.035 27.325 ;
-      RECT 1020.225 7.615 1020.395 27.325 ;
-      RECT 1024.585 7.615 1024.755 27.325 ;
-      RECT 1028.945 7.615 1029.115 27.325 ;
-      RECT 1033.305 7.615 1033.475 27.325 ;
-      RECT 1037.665 7.615 1037.835 27.325 ;
-      RECT 1042.025 7.615 1042.195 27.325 ;
-      RECT 1006.010 6.950 1041.930 7.120 ;
-      RECT 1044.925 7.615 1045.095 27.325 ;
-      RECT 1049.285 7.615 1049.455 27.325 ;
-      RECT 1053.645 7.615 1053.815 27.325 ;
-      RECT 1058.005 7.615 1058.175 27.325 ;
-      RECT 1062.365 7.615 1062.535 27.325 ;
-      RECT 1066.725 7.615 1066.895 27.325 ;
-      RECT 1071.085 7.615 1071.255 27.325 ;
-      RECT 1075.445 7.615 1075.615 27.325 ;
-      RECT 1079.805 7.615 1079.975 27.325 ;
-      RECT 1043.790 6.950 1079.710 7.120 ;
-      RECT 1005.075 6.015 1081.005 6.185 ;
-      RECT 1005.075 28.155 1081.005 28.325 ;
-      RECT 1005.155 6.015 1005.325 28.325 ;
-      RECT 1080.755 6.015 1080.925 28.325 ;
-      RECT 1086.245 7.575 1086.415 31.365 ;
-      RECT 1096.605 7.575 1096.775 31.365 ;
-      RECT 1106.965 7.575 1107.135 31.365 ;
-      RECT 1117.325 7.575 1117.495 31.365 ;
-      RECT 1127.685 7.575 1127.855 31.365 ;
-      RECT 1138.045 7.575 1138.215 31.365 ;
-      RECT 1148.405 7.575 1148.575 31.365 ;
-      RECT 1158.765 7.575 1158.935 31.365 ;
-      RECT 1169.125 7.575 1169.295 31.365 ;
-      RECT 1179.485 7.575 1179.655 31.365 ;
-      RECT 1189.845 7.575 1190.015 31.365 ;
-      RECT 1085.110 6.950 1189.750 7.120 ;
-      RECT 1084.175 6.015 1191.045 6.185 ;
-      RECT 1084.175 32.155 1191.045 32.325 ;
-      RECT 1084.255 6.015 1084.425 32.325 ;
-      RECT 1190.795 6.015 1190.965 32.325 ;
-      RECT 1196.285 7.575 1196.455 31.365 ;
-      RECT 1206.645 7.575 1206.815 31.365 ;
-      RECT 1217.005 7.575 1217.175 31.365 ;
-      RECT 1227.365 7.575 1227.535 31.365 ;
-      RECT 1237.725 7.575 1237.895 31.365 ;
-      RECT 1248.085 7.575 1248.255 31.365 ;
-      RECT 1258.445 7.575 1258.615 31.365 ;
-      RECT 1268.805 7.575 1268.975 31.365 ;
-      RECT 1279.165 7.575 1279.335 31.365 ;
-      RECT 1289.525 7.575 1289.695 31.365 ;
-      RECT 1299.885 7.575 1300.055 31.365 ;
-      RECT 1195.150 6.950 1299.790 7.120 ;
-      RECT 1194.215 6.015 1301.085 6.185 ;
-      RECT 1194.215 32.155 1301.085 32.325 ;
-      RECT 1194.295 6.015 1194.465 32.325 ;
-      RECT 1300.835 6.015 1301.005 32.325 ;
-      RECT 1306.325 7.605 1306.495 11.335 ;
-      RECT 1307.185 7.605 1307.355 11.335 ;
-      RECT 1305.190 6.950 1307.090 7.120 ;
-      RECT 1304.255 6.015 1308.385 6.185 ;
-      RECT 1304.255 12.155 1308.385 12.325 ;
-      RECT 1304.335 6.015 1304.505 12.325 ;
-      RECT 1308.135 6.015 1308.305 12.325 ;
+      RECT 351.315 6.950 361.075 7.120 ;
+      RECT 379.430 7.565 379.600 15.375 ;
+      RECT 410.150 7.565 410.320 15.375 ;
+      RECT 362.935 6.950 410.055 7.120 ;
+      RECT 428.410 7.565 428.580 15.375 ;
+      RECT 459.130 7.565 459.300 15.375 ;
+      RECT 411.915 6.950 459.035 7.120 ;
+      RECT 464.390 7.615 464.560 27.325 ;
+      RECT 469.110 7.615 469.280 27.325 ;
+      RECT 460.895 6.950 471.375 7.120 ;
+      RECT 474.370 7.605 474.540 11.335 ;
+      RECT 476.730 7.605 476.900 11.335 ;
+      RECT 479.090 7.605 479.260 11.335 ;
+      RECT 482.850 7.625 483.020 9.315 ;
+      RECT 480.855 6.950 482.755 7.120 ;
+      RECT 486.610 7.635 486.780 8.305 ;
+      RECT 484.615 6.950 486.515 7.120 ;
+      RECT 490.370 7.635 490.540 8.305 ;
+      RECT 488.375 6.950 490.275 7.120 ;
+      RECT 494.130 7.635 494.300 8.305 ;
+      RECT 492.135 6.950 494.035 7.120 ;
+      RECT 501.725 7.635 501.895 8.305 ;
+      RECT 499.230 6.950 501.630 7.120 ;
+      RECT 505.985 7.635 506.155 8.305 ;
+      RECT 503.490 6.950 505.890 7.120 ;
+      RECT 521.245 7.575 521.415 31.365 ;
+      RECT 545.965 7.575 546.135 31.365 ;
+      RECT 570.685 7.575 570.855 31.365 ;
+      RECT 595.405 7.575 595.575 31.365 ;
+      RECT 507.750 6.950 607.670 7.120 ;
+      RECT 610.665 7.635 610.835 8.305 ;
+      RECT 611.525 7.635 611.695 8.305 ;
+      RECT 609.530 6.950 611.430 7.120 ;
+      RECT 615.285 7.635 615.455 8.305 ;
+      RECT 613.290 6.950 615.190 7.120 ;
+      RECT 622.545 7.485 622.715 23.455 ;
+      RECT 631.265 7.485 631.435 23.455 ;
+      RECT 617.050 6.950 635.530 7.120 ;
+      RECT 647.885 7.585 648.055 13.355 ;
+      RECT 637.390 6.950 647.790 7.120 ;
+      RECT 660.145 7.585 660.315 13.355 ;
+      RECT 649.650 6.950 660.050 7.120 ;
+      RECT 672.405 7.585 672.575 13.355 ;
+      RECT 661.910 6.950 672.310 7.120 ;
+      RECT 684.665 7.585 684.835 13.355 ;
+      RECT 674.170 6.950 684.570 7.120 ;
+      RECT 691.925 7.575 692.095 31.365 ;
+      RECT 700.645 7.575 700.815 31.365 ;
+      RECT 709.365 7.575 709.535 31.365 ;
+      RECT 718.085 7.575 718.255 31.365 ;
+      RECT 686.430 6.950 722.350 7.120 ;
+      RECT 737.705 7.575 737.875 31.365 ;
+      RECT 762.425 7.575 762.595 31.365 ;
+      RECT 787.145 7.575 787.315 31.365 ;
+      RECT 811.865 7.575 812.035 31.365 ;
+      RECT 836.585 7.575 836.755 31.365 ;
+      RECT 861.305 7.575 861.475 31.365 ;
+      RECT 886.025 7.575 886.195 31.365 ;
+      RECT 910.745 7.575 910.915 31.365 ;
+      RECT 935.465 7.575 935.635 31.365 ;
+      RECT 960.185 7.575 960.355 31.365 ;
+      RECT 984.905 7.575 985.075 31.365 ;
+      RECT 1009.625 7.575 1009.795 31.365 ;
+      RECT 724.210 6.950 1021.890 7.120 ;
+      RECT 1028.425 7.615 1028.595 27.325 ;
+      RECT 1032.785 7.615 1032.955 27.325 ;
+      RECT 1037.145 7.615 1037.315 27.325 ;
+      RECT 1041.505 7.615 1041.675 27.325 ;
+      RECT 1045.865 7.615 1046.035 27.325 ;
+      RECT 1050.225 7.615 1050.395 27.325 ;
+      RECT 1054.585 7.615 1054.755 27.325 ;
+      RECT 1027.290 6.950 1054.490 7.120 ;
+      RECT 1057.485 7.615 1057.655 27.325 ;
+      RECT 1061.845 7.615 1062.015 27.325 ;
+      RECT 1066.205 7.615 1066.375 27.325 ;
+      RECT 1070.565 7.615 1070.735 27.325 ;
+      RECT 1074.925 7.615 1075.095 27.325 ;
+      RECT 1079.285 7.615 1079.455 27.325 ;
+      RECT 1083.645 7.615 1083.815 27.325 ;
+      RECT 1056.350 6.950 1083.550 7.120 ;
+      RECT 1026.355 6.015 1084.845 6.185 ;
+      RECT 1026.355 28.155 1084.845 28.325 ;
+      RECT 1026.435 6.015 1026.605 28.325 ;
+      RECT 1084.595 6.015 1084.765 28.325 ;
+      RECT 1090.085 7.575 1090.255 31.365 ;
+      RECT 1100.445 7.575 1100.615 31.365 ;
+      RECT 1110.805 7.575 1110.975 31.365 ;
+      RECT 1121.165 7.575 1121.335 31.365 ;
+      RECT 1131.525 7.575 1131.695 31.365 ;
+      RECT 1141.885 7.575 1142.055 31.365 ;
+      RECT 1152.245 7.575 1152.415 31.365 ;
+      RECT 1162.605 7.575 1162.775 31.365 ;
+      RECT 1172.965 7.575 1173.135 31.365 ;
+      RECT 1183.325 7.575 1183.495 31.365 ;
+      RECT 1193.685 7.575 1193.855 31.365 ;
+      RECT 1088.950 6.950 1193.590 7.120 ;
+      RECT 1088.015 6.015 1194.885 6.185 ;
+      RECT 1088.015 32.155 1194.885 32.325 ;
+      RECT 1088.095 6.015 1088.265 32.325 ;
+      RECT 1194.635 6.015 1194.805 32.325 ;
+      RECT 1200.125 7.575 1200.295 31.365 ;
+      RECT 1210.485 7.575 1210.655 31.365 ;
+      RECT 1220.845 7.575 1221.015 31.365 ;
+      RECT 1231.205 7.575 1231.375 31.365 ;
+      RECT 1241.565 7.575 1241.735 31.365 ;
+      RECT 1251.925 7.575 1252.095 31.365 ;
+      RECT 1262.285 7.575 1262.455 31.365 ;
+      RECT 1272.645 7.575 1272.815 31.365 ;
+      RECT 1283.005 7.575 1283.175 31.365 ;
+      RECT 1293.365 7.575 1293.535 31.365 ;
+      RECT 1303.725 7.575 1303.895 31.365 ;
+      RECT 1198.990 6.950 1303.630 7.120 ;
+      RECT 1198.055 6.015 1304.925 6.185 ;
+      RECT 1198.055 32.155 1304.925 32.325 ;
+      RECT 1198.135 6.015 1198.305 32.325 ;
+      RECT 1304.675 6.015 1304.845 32.325 ;
+      RECT 1310.165 7.605 1310.335 11.335 ;
+      RECT 1311.025 7.605 1311.195 11.335 ;
+      RECT 1309.030 6.950 1310.930 7.120 ;
+      RECT 1308.095 6.015 1312.225 6.185 ;
+      RECT 1308.095 12.155 1312.225 12.325 ;
+      RECT 1308.175 6.015 1308.345 12.325 ;
+      RECT 1311.975 6.015 1312.145 12.325 ;
     LAYER met1 ;
       RECT 8.575 7.520 8.835 17.465 ;
       RECT 9.595 7.520 9.855 17.465 ;
@@ -660,8 +654,8 @@ MACRO switch_cell
       RECT 32.035 7.520 32.295 17.465 ;
       RECT 33.055 7.520 33.315 17.465 ;
       RECT 34.075 7.520 34.335 17.465 ;
-      RECT 38.625 7.590 38.885 17.465 ;
-      RECT 39.645 7.590 39.905 17.465 ;
+      RECT 38.625 7.595 38.885 17.465 ;
+      RECT 39.645 7.595 39.905 17.465 ;
       RECT 6.995 6.830 7.425 7.240 ;
       RECT 41.055 6.830 41.485 7.240 ;
       RECT 71.010 6.830 71.440 7.240 ;
@@ -672,35 +666,35 @@ MACRO switch_cell
       RECT 171.035 6.830 171.465 7.240 ;
       RECT 255.375 6.830 255.805 7.240 ;
       RECT 339.715 6.830 340.145 7.240 ;
-      RECT 360.055 6.830 360.485 7.240 ;
-      RECT 380.395 6.830 380.825 7.240 ;
-      RECT 404.015 6.830 404.445 7.240 ;
-      RECT 427.635 6.830 428.065 7.240 ;
-      RECT 447.595 6.830 448.025 7.240 ;
-      RECT 451.355 6.830 451.785 7.240 ;
-      RECT 455.115 6.830 455.545 7.240 ;
-      RECT 458.875 6.830 459.305 7.240 ;
-      RECT 465.970 6.830 466.400 7.240 ;
-      RECT 470.230 6.830 470.660 7.240 ;
-      RECT 474.490 6.830 474.920 7.240 ;
-      RECT 576.270 6.830 576.700 7.240 ;
-      RECT 580.030 6.830 580.460 7.240 ;
-      RECT 583.790 6.830 584.220 7.240 ;
-      RECT 604.130 6.830 604.560 7.240 ;
-      RECT 619.390 6.830 619.820 7.240 ;
-      RECT 634.650 6.830 635.080 7.240 ;
-      RECT 649.910 6.830 650.340 7.240 ;
-      RECT 665.170 6.830 665.600 7.240 ;
-      RECT 702.950 6.830 703.380 7.240 ;
-      RECT 1006.030 6.830 1006.460 7.240 ;
-      RECT 1043.810 6.830 1044.240 7.240 ;
-      RECT 1005.095 6.210 1005.385 28.130 ;
-      RECT 1085.130 6.830 1085.560 7.240 ;
-      RECT 1084.195 6.210 1084.485 32.130 ;
-      RECT 1195.170 6.830 1195.600 7.240 ;
-      RECT 1194.235 6.210 1194.525 32.130 ;
-      RECT 1305.210 6.830 1305.640 7.240 ;
-      RECT 1304.275 6.210 1304.565 12.130 ;
+      RECT 351.335 6.830 351.765 7.240 ;
+      RECT 362.955 6.830 363.385 7.240 ;
+      RECT 411.935 6.830 412.365 7.240 ;
+      RECT 460.915 6.830 461.345 7.240 ;
+      RECT 480.875 6.830 481.305 7.240 ;
+      RECT 484.635 6.830 485.065 7.240 ;
+      RECT 488.395 6.830 488.825 7.240 ;
+      RECT 492.155 6.830 492.585 7.240 ;
+      RECT 499.250 6.830 499.680 7.240 ;
+      RECT 503.510 6.830 503.940 7.240 ;
+      RECT 507.770 6.830 508.200 7.240 ;
+      RECT 609.550 6.830 609.980 7.240 ;
+      RECT 613.310 6.830 613.740 7.240 ;
+      RECT 617.070 6.830 617.500 7.240 ;
+      RECT 637.410 6.830 637.840 7.240 ;
+      RECT 649.670 6.830 650.100 7.240 ;
+      RECT 661.930 6.830 662.360 7.240 ;
+      RECT 674.190 6.830 674.620 7.240 ;
+      RECT 686.450 6.830 686.880 7.240 ;
+      RECT 724.230 6.830 724.660 7.240 ;
+      RECT 1027.310 6.830 1027.740 7.240 ;
+      RECT 1056.370 6.830 1056.800 7.240 ;
+      RECT 1026.375 6.210 1026.665 28.130 ;
+      RECT 1088.970 6.830 1089.400 7.240 ;
+      RECT 1088.035 6.210 1088.325 32.130 ;
+      RECT 1199.010 6.830 1199.440 7.240 ;
+      RECT 1198.075 6.210 1198.365 32.130 ;
+      RECT 1309.050 6.830 1309.480 7.240 ;
+      RECT 1308.115 6.210 1308.405 12.130 ;
       RECT 7.080 6.830 7.340 34.240 ;
       RECT 41.140 6.830 41.400 35.240 ;
       RECT 39.645 15.465 39.905 36.240 ;
@@ -772,148 +766,142 @@ MACRO switch_cell
       RECT 340.785 7.495 341.045 42.240 ;
       RECT 345.145 7.495 345.405 43.240 ;
       RECT 349.505 7.495 349.765 42.240 ;
-      RECT 353.865 7.495 354.125 43.240 ;
-      RECT 358.225 7.495 358.485 42.240 ;
       RECT 339.800 6.830 340.060 38.240 ;
+      RECT 352.405 7.495 352.665 42.240 ;
+      RECT 356.765 7.495 357.025 44.240 ;
       RECT 361.125 7.495 361.385 42.240 ;
-      RECT 365.485 7.495 365.745 44.240 ;
-      RECT 369.845 7.495 370.105 42.240 ;
-      RECT 374.205 7.495 374.465 44.240 ;
-      RECT 378.565 7.495 378.825 42.240 ;
-      RECT 360.140 6.830 360.400 36.240 ;
-      RECT 391.825 7.565 392.085 42.240 ;
-      RECT 380.480 6.830 380.740 42.240 ;
-      RECT 415.445 7.565 415.705 45.240 ;
-      RECT 404.100 6.830 404.360 42.240 ;
-      RECT 431.065 7.615 431.325 38.240 ;
-      RECT 435.785 7.615 436.045 38.240 ;
-      RECT 427.720 6.830 427.980 45.240 ;
-      RECT 441.045 7.605 441.305 46.240 ;
-      RECT 443.405 7.605 443.665 45.240 ;
-      RECT 445.765 7.605 446.025 46.240 ;
-      RECT 449.525 7.625 449.785 34.240 ;
-      RECT 447.680 6.830 447.940 35.240 ;
-      RECT 453.285 7.635 453.545 45.240 ;
-      RECT 451.440 6.830 451.700 35.240 ;
-      RECT 457.045 7.635 457.305 38.240 ;
-      RECT 455.200 6.830 455.460 35.240 ;
-      RECT 460.805 7.635 461.065 41.240 ;
-      RECT 458.960 6.830 459.220 35.240 ;
-      RECT 468.400 7.635 468.660 35.240 ;
-      RECT 466.055 6.830 466.315 39.240 ;
-      RECT 472.660 7.635 472.920 39.240 ;
-      RECT 470.315 6.830 470.575 35.240 ;
-      RECT 487.920 7.575 488.180 40.240 ;
-      RECT 512.640 7.575 512.900 40.240 ;
-      RECT 537.360 7.575 537.620 40.240 ;
-      RECT 562.080 7.575 562.340 40.240 ;
-      RECT 474.575 6.830 474.835 40.240 ;
-      RECT 577.340 7.635 577.600 40.240 ;
-      RECT 578.200 7.635 578.460 37.240 ;
-      RECT 576.355 6.830 576.615 35.240 ;
-      RECT 581.960 7.635 582.220 37.240 ;
-      RECT 580.115 6.830 580.375 39.240 ;
-      RECT 589.220 7.485 589.480 39.240 ;
-      RECT 597.940 7.485 598.200 39.240 ;
-      RECT 583.875 6.830 584.135 37.240 ;
-      RECT 617.560 7.565 617.820 43.240 ;
-      RECT 604.215 6.830 604.475 43.240 ;
-      RECT 632.820 7.565 633.080 44.240 ;
-      RECT 619.475 6.830 619.735 44.240 ;
-      RECT 648.080 7.565 648.340 45.240 ;
-      RECT 634.735 6.830 634.995 43.240 ;
-      RECT 663.340 7.565 663.600 42.240 ;
-      RECT 649.995 6.830 650.255 44.240 ;
-      RECT 670.600 7.575 670.860 38.240 ;
-      RECT 679.320 7.575 679.580 38.240 ;
-      RECT 688.040 7.575 688.300 38.240 ;
-      RECT 696.760 7.575 697.020 38.240 ;
-      RECT 665.255 6.830 665.515 37.240 ;
-      RECT 716.380 7.575 716.640 41.240 ;
-      RECT 741.100 7.575 741.360 41.240 ;
-      RECT 765.820 7.575 766.080 41.240 ;
-      RECT 790.540 7.575 790.800 41.240 ;
-      RECT 815.260 7.575 815.520 41.240 ;
-      RECT 839.980 7.575 840.240 41.240 ;
-      RECT 864.700 7.575 864.960 41.240 ;
-      RECT 889.420 7.575 889.680 41.240 ;
-      RECT 914.140 7.575 914.400 41.240 ;
-      RECT 938.860 7.575 939.120 41.240 ;
-      RECT 963.580 7.575 963.840 41.240 ;
-      RECT 988.300 7.575 988.560 41.240 ;
-      RECT 703.035 6.830 703.295 37.240 ;
-      RECT 1007.100 7.615 1007.360 39.240 ;
-      RECT 1011.460 7.615 1011.720 42.240 ;
-      RECT 1015.820 7.615 1016.080 39.240 ;
-      RECT 1020.180 7.615 1020.440 42.240 ;
-      RECT 1024.540 7.615 1024.800 39.240 ;
-      RECT 1028.900 7.615 1029.160 42.240 ;
-      RECT 1033.260 7.615 1033.520 39.240 ;
-      RECT 1037.620 7.615 1037.880 42.240 ;
-      RECT 1041.980 7.615 1042.240 39.240 ;
-      RECT 1006.115 6.830 1006.375 38.240 ;
-      RECT 1044.880 7.615 1045.140 39.240 ;
-      RECT 1049.240 7.615 1049.500 45.240 ;
-      RECT 1053.600 7.615 1053.860 39.240 ;
-      RECT 1057.960 7.615 1058.220 45.240 ;
-      RECT 1062.320 7.615 1062.580 39.240 ;
-      RECT 1066.680 7.615 1066.940 45.240 ;
-      RECT 1071.040 7.615 1071.300 39.240 ;
-      RECT 1075.400 7.615 1075.660 45.240 ;
-      RECT 1079.760 7.615 1080.020 39.240 ;
-      RECT 1043.895 6.830 1044.155 36.240 ;
-      RECT 1086.200 7.575 1086.460 38.240 ;
-      RECT 1096.560 7.575 1096.820 38.240 ;
-      RECT 1106.920 7.575 1107.180 38.240 ;
-      RECT 1117.280 7.575 1117.540 38.240 ;
-      RECT 1127.640 7.575 1127.900 38.240 ;
-      RECT 1138.000 7.575 1138.260 38.240 ;
-      RECT 1148.360 7.575 1148.620 38.240 ;
-      RECT 1158.720 7.575 1158.980 38.240 ;
-      RECT 1169.080 7.575 1169.340 38.240 ;
-      RECT 1179.440 7.575 1179.700 38.240 ;
-      RECT 1189.800 7.575 1190.060 38.240 ;
-      RECT 1085.215 6.830 1085.475 46.240 ;
-      RECT 1196.240 7.575 1196.500 46.240 ;
-      RECT 1206.600 7.575 1206.860 46.240 ;
-      RECT 1216.960 7.575 1217.220 46.240 ;
-      RECT 1227.320 7.575 1227.580 46.240 ;
-      RECT 1237.680 7.575 1237.940 46.240 ;
-      RECT 1248.040 7.575 1248.300 46.240 ;
-      RECT 1258.400 7.575 1258.660 46.240 ;
-      RECT 1268.760 7.575 1269.020 46.240 ;
-      RECT 1279.120 7.575 1279.380 46.240 ;
-      RECT 1289.480 7.575 1289.740 46.240 ;
-      RECT 1299.840 7.575 1300.100 46.240 ;
-      RECT 1195.255 6.830 1195.515 38.240 ;
-      RECT 1306.280 7.605 1306.540 41.240 ;
-      RECT 1307.140 7.605 1307.400 34.240 ;
-      RECT 1305.295 6.830 1305.555 35.240 ;
-      RECT 1005.110 27.830 1005.370 39.240 ;
-      RECT 1084.210 31.830 1084.470 38.240 ;
-      RECT 1194.250 31.830 1194.510 46.240 ;
-      RECT 1304.290 11.830 1304.550 41.240 ;
+      RECT 351.420 6.830 351.680 36.240 ;
+      RECT 379.385 7.565 379.645 42.240 ;
+      RECT 410.105 7.565 410.365 42.240 ;
+      RECT 363.040 6.830 363.300 42.240 ;
+      RECT 428.365 7.565 428.625 45.240 ;
+      RECT 459.085 7.565 459.345 45.240 ;
+      RECT 412.020 6.830 412.280 42.240 ;
+      RECT 464.345 7.615 464.605 38.240 ;
+      RECT 469.065 7.615 469.325 38.240 ;
+      RECT 461.000 6.830 461.260 45.240 ;
+      RECT 474.325 7.605 474.585 46.240 ;
+      RECT 476.685 7.605 476.945 45.240 ;
+      RECT 479.045 7.605 479.305 46.240 ;
+      RECT 482.805 7.625 483.065 34.240 ;
+      RECT 480.960 6.830 481.220 35.240 ;
+      RECT 486.565 7.635 486.825 45.240 ;
+      RECT 484.720 6.830 484.980 35.240 ;
+      RECT 490.325 7.635 490.585 38.240 ;
+      RECT 488.480 6.830 488.740 35.240 ;
+      RECT 494.085 7.635 494.345 41.240 ;
+      RECT 492.240 6.830 492.500 35.240 ;
+      RECT 501.680 7.635 501.940 35.240 ;
+      RECT 499.335 6.830 499.595 39.240 ;
+      RECT 505.940 7.635 506.200 39.240 ;
+      RECT 503.595 6.830 503.855 35.240 ;
+      RECT 521.200 7.575 521.460 40.240 ;
+      RECT 545.920 7.575 546.180 40.240 ;
+      RECT 570.640 7.575 570.900 40.240 ;
+      RECT 595.360 7.575 595.620 40.240 ;
+      RECT 507.855 6.830 508.115 40.240 ;
+      RECT 610.620 7.635 610.880 40.240 ;
+      RECT 611.480 7.635 611.740 37.240 ;
+      RECT 609.635 6.830 609.895 35.240 ;
+      RECT 615.240 7.635 615.500 37.240 ;
+      RECT 613.395 6.830 613.655 39.240 ;
+      RECT 622.500 7.485 622.760 39.240 ;
+      RECT 631.220 7.485 631.480 39.240 ;
+      RECT 617.155 6.830 617.415 37.240 ;
+      RECT 647.840 7.585 648.100 43.240 ;
+      RECT 637.495 6.830 637.755 43.240 ;
+      RECT 660.100 7.585 660.360 44.240 ;
+      RECT 649.755 6.830 650.015 44.240 ;
+      RECT 672.360 7.585 672.620 45.240 ;
+      RECT 662.015 6.830 662.275 43.240 ;
+      RECT 684.620 7.585 684.880 42.240 ;
+      RECT 674.275 6.830 674.535 44.240 ;
+      RECT 691.880 7.575 692.140 38.240 ;
+      RECT 700.600 7.575 700.860 38.240 ;
+      RECT 709.320 7.575 709.580 38.240 ;
+      RECT 718.040 7.575 718.300 38.240 ;
+      RECT 686.535 6.830 686.795 37.240 ;
+      RECT 737.660 7.575 737.920 41.240 ;
+      RECT 762.380 7.575 762.640 41.240 ;
+      RECT 787.100 7.575 787.360 41.240 ;
+      RECT 811.820 7.575 812.080 41.240 ;
+      RECT 836.540 7.575 836.800 41.240 ;
+      RECT 861.260 7.575 861.520 41.240 ;
+      RECT 885.980 7.575 886.240 41.240 ;
+      RECT 910.700 7.575 910.960 41.240 ;
+      RECT 935.420 7.575 935.680 41.240 ;
+      RECT 960.140 7.575 960.400 41.240 ;
+      RECT 984.860 7.575 985.120 41.240 ;
+      RECT 1009.580 7.575 1009.840 41.240 ;
+      RECT 724.315 6.830 724.575 37.240 ;
+      RECT 1028.380 7.615 1028.640 39.240 ;
+      RECT 1032.740 7.615 1033.000 42.240 ;
+      RECT 1037.100 7.615 1037.360 39.240 ;
+      RECT 1041.460 7.615 1041.720 42.240 ;
+      RECT 1045.820 7.615 1046.080 39.240 ;
+      RECT 1050.180 7.615 1050.440 42.240 ;
+      RECT 1054.540 7.615 1054.800 39.240 ;
+      RECT 1027.395 6.830 1027.655 38.240 ;
+      RECT 1057.440 7.615 1057.700 39.240 ;
+      RECT 1061.800 7.615 1062.060 45.240 ;
+      RECT 1066.160 7.615 1066.420 39.240 ;
+      RECT 1070.520 7.615 1070.780 45.240 ;
+      RECT 1074.880 7.615 1075.140 39.240 ;
+      RECT 1079.240 7.615 1079.500 45.240 ;
+      RECT 1083.600 7.615 1083.860 39.240 ;
+      RECT 1056.455 6.830 1056.715 36.240 ;
+      RECT 1090.040 7.575 1090.300 38.240 ;
+      RECT 1100.400 7.575 1100.660 38.240 ;
+      RECT 1110.760 7.575 1111.020 38.240 ;
+      RECT 1121.120 7.575 1121.380 38.240 ;
+      RECT 1131.480 7.575 1131.740 38.240 ;
+      RECT 1141.840 7.575 1142.100 38.240 ;
+      RECT 1152.200 7.575 1152.460 38.240 ;
+      RECT 1162.560 7.575 1162.820 38.240 ;
+      RECT 1172.920 7.575 1173.180 38.240 ;
+      RECT 1183.280 7.575 1183.540 38.240 ;
+      RECT 1193.640 7.575 1193.900 38.240 ;
+      RECT 1089.055 6.830 1089.315 46.240 ;
+      RECT 1200.080 7.575 1200.340 46.240 ;
+      RECT 1210.440 7.575 1210.700 46.240 ;
+      RECT 1220.800 7.575 1221.060 46.240 ;
+      RECT 1231.160 7.575 1231.420 46.240 ;
+      RECT 1241.520 7.575 1241.780 46.240 ;
+      RECT 1251.880 7.575 1252.140 46.240 ;
+      RECT 1262.240 7.575 1262.500 46.240 ;
+      RECT 1272.600 7.575 1272.860 46.240 ;
+      RECT 1282.960 7.575 1283.220 46.240 ;
+      RECT 1293.320 7.575 1293.580 46.240 ;
+      RECT 1303.680 7.575 1303.940 46.240 ;
+      RECT 1199.095 6.830 1199.355 38.240 ;
+      RECT 1310.120 7.605 1310.380 41.240 ;
+      RECT 1310.980 7.605 1311.240 34.240 ;
+      RECT 1309.135 6.830 1309.395 35.240 ;
+      RECT 1026.390 27.830 1026.650 39.240 ;
+      RECT 1088.050 31.830 1088.310 38.240 ;
+      RECT 1198.090 31.830 1198.350 46.240 ;
+      RECT 1308.130 11.830 1308.390 41.240 ;
     LAYER met2 ;
       RECT 8.015 15.465 40.465 17.465 ;
-      RECT 6.810 33.740 1307.670 34.240 ;
+      RECT 6.810 33.740 1311.510 34.240 ;
       RECT 40.870 34.740 62.080 35.240 ;
-      RECT 39.375 35.740 1044.425 36.240 ;
+      RECT 39.375 35.740 1056.985 36.240 ;
       RECT 47.865 38.740 136.250 39.240 ;
       RECT 71.810 34.740 122.140 35.240 ;
-      RECT 70.825 40.740 1306.810 41.240 ;
-      RECT 100.430 37.740 1195.785 38.240 ;
-      RECT 132.675 34.740 1305.825 35.240 ;
-      RECT 137.295 38.740 580.645 39.240 ;
+      RECT 70.825 40.740 1310.650 41.240 ;
+      RECT 100.430 37.740 1199.625 38.240 ;
+      RECT 132.675 34.740 1309.665 35.240 ;
+      RECT 137.295 38.740 613.925 39.240 ;
       RECT 164.315 41.740 255.990 42.240 ;
-      RECT 192.195 39.740 577.870 40.240 ;
-      RECT 276.535 41.740 379.095 42.240 ;
-      RECT 344.875 42.740 635.265 43.240 ;
-      RECT 365.215 43.740 650.525 44.240 ;
-      RECT 380.210 41.740 1038.150 42.240 ;
-      RECT 415.175 44.740 1075.930 45.240 ;
-      RECT 440.775 45.740 1300.370 46.240 ;
-      RECT 577.930 36.740 703.565 37.240 ;
-      RECT 588.950 38.740 1080.290 39.240 ;
+      RECT 192.195 39.740 611.150 40.240 ;
+      RECT 276.535 41.740 361.655 42.240 ;
+      RECT 344.875 42.740 662.545 43.240 ;
+      RECT 356.495 43.740 674.805 44.240 ;
+      RECT 362.770 41.740 1050.710 42.240 ;
+      RECT 428.095 44.740 1079.770 45.240 ;
+      RECT 474.055 45.740 1304.210 46.240 ;
+      RECT 611.210 36.740 724.845 37.240 ;
+      RECT 622.230 38.740 1084.130 39.240 ;
   END
 END switch_cell
 

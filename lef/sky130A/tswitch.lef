@@ -142,8 +142,8 @@ MACRO tswitch
         RECT 29.010 9.475 29.180 10.225 ;
         RECT 30.030 9.475 30.200 10.225 ;
         RECT 31.050 9.475 31.220 10.225 ;
-        RECT 35.600 4.625 35.770 8.695 ;
-        RECT 36.620 4.625 36.790 8.695 ;
+        RECT 35.600 4.630 35.770 9.380 ;
+        RECT 36.620 4.630 36.790 9.380 ;
       LAYER met1 ;
         RECT 5.505 4.555 5.765 14.500 ;
         RECT 6.525 4.555 6.785 14.500 ;
@@ -171,8 +171,8 @@ MACRO tswitch
         RECT 28.965 4.555 29.225 14.500 ;
         RECT 29.985 4.555 30.245 14.500 ;
         RECT 31.005 4.555 31.265 14.500 ;
-        RECT 35.555 4.625 35.815 14.500 ;
-        RECT 36.575 4.625 36.835 14.500 ;
+        RECT 35.555 4.630 35.815 14.500 ;
+        RECT 36.575 4.630 36.835 14.500 ;
       LAYER met2 ;
         RECT 4.945 12.500 37.395 14.500 ;
     END
@@ -202,18 +202,18 @@ MACRO tswitch
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 35.090 4.625 35.260 8.695 ;
-        RECT 36.110 4.625 36.280 8.695 ;
-        RECT 37.130 4.625 37.300 8.695 ;
+        RECT 35.090 4.630 35.260 9.380 ;
+        RECT 36.110 4.630 36.280 9.380 ;
+        RECT 37.130 4.630 37.300 9.380 ;
         RECT 0.130 0.210 39.770 0.380 ;
         RECT 0.130 15.585 39.770 15.755 ;
         RECT 0.210 0.210 0.380 15.755 ;
         RECT 39.520 0.210 39.690 15.755 ;
       LAYER met1 ;
         RECT 0.405 0.150 39.495 0.440 ;
-        RECT 35.045 0.150 35.305 8.695 ;
-        RECT 36.065 0.150 36.325 8.695 ;
-        RECT 37.085 0.150 37.345 8.695 ;
+        RECT 35.045 0.150 35.305 9.380 ;
+        RECT 36.065 0.150 36.325 9.380 ;
+        RECT 37.085 0.150 37.345 9.380 ;
     END
   END vss
   PIN vdd

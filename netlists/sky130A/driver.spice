@@ -20,17 +20,17 @@ XMbp0 pb pb vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=192 l=12 nf=8
 XMppass pbs off_hv pb vhv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMpclamp pbs on_hv vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMtp tp pbs vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=4
-XMpc x1 c tp tp sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8
-XMpm g mid tp tp sky130_fd_pr__pfet_g5v0d10v5 w=160 l=4 nf=8
+XMpc x1 c tp tp sky130_fd_pr__pfet_g5v0d10v5 w=120 l=4 nf=6
+XMpm g mid tp tp sky130_fd_pr__pfet_g5v0d10v5 w=120 l=4 nf=6
 XMtn tn nbs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 nf=4
-XMnc dc c tn vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 nf=4
-XMnm dm mid tn vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=4 nf=4
-XMdc dc dc vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=12 nf=1
-XMdm dm dm vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=12 nf=1
-XMfc g dc vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=12 nf=1
-XMfm x1 dm vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=8 l=12 nf=1
-XMn3 x1 x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=10 nf=2
-XMn4 g x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=10 nf=2
+XMnc dc c tn vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=4 nf=2
+XMnm dm mid tn vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=4 nf=2
+XMdc dc dc vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=6 l=9 nf=1
+XMdm dm dm vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=6 l=9 nf=1
+XMfc g dc vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=6 l=9 nf=1
+XMfm x1 dm vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=6 l=9 nf=1
+XMn3 x1 x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=15 nf=3
+XMn4 g x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=15 nf=3
 XMout c g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4
 XMext c pbs vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=192 l=4 nf=8
 XMzero g vhv z vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=2

@@ -3,7 +3,7 @@
 * well junctions of driver on sky130A, measured on the drawn layout by grats build
 * ==========================================================================
 
-* cell 1269.285 x 48.800 um, footprint 1269.285 x 48.800 um at the deep n-well spacing
+* cell 1273.125 x 48.800 um, footprint 1273.125 x 48.800 um at the deep n-well spacing
 
 .subckt driver_wells vdd vhv vss
 Xdn1 vss vhv sky130_fd_pr__model__parasitic__diode_ps2dn area=232.1280 perim=65.4400

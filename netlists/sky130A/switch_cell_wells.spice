@@ -3,7 +3,7 @@
 * well junctions of switch_cell on sky130A, measured on the drawn layout by grats build
 * ==========================================================================
 
-* cell 1311.685 x 50.205 um, footprint 1311.685 x 50.205 um at the deep n-well spacing
+* cell 1315.525 x 50.205 um, footprint 1315.525 x 50.205 um at the deep n-well spacing
 
 .subckt switch_cell_wells vdd vhv vss
 Xdn1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=304.7667 perim=82.6700
