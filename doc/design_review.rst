@@ -610,3 +610,29 @@ these sizes. It keeps the two-replica sizes of commit ba384d6 as its input,
 in ``studies/matched_drive_review_sizes.json``, so that sections 5.1 to 5.4
 stay the review of that drive.
 
+
+5.6 Follower solved
+-------------------
+
+On commit 2cd8ecf grats size solves the follower's tails, input stage and
+Miller capacitors, which the kit's table held since the three recorded
+attempts (*Sizing of the SKY130 cell*, section 9.9). It takes the stage of
+least gate area whose hand offset meets 0.880 mV at tt and ss_hot with the
+fold and the mirror at gm/ID of 12 1/V or less: 120/4 um PMOS pairs, 30/4
+um NMOS pairs, folds of 6/9 um and a mirror of 24/15 um, 2136 um2 against
+2464 um2 for attempt 3, and keeps the Miller capacitors of 240/10 um, the
+smallest of its list that hold 55 degrees at every point. The sign-off run
+of that commit meets the pair rows at tt (1.08 to 1.19%) and ss_hot (1.25
+to 1.38%), the follower's 0.99 mV row at 50% of vdd (0.87 mV) and the V_LS
+row at the split's 1.9 mV (1.67 mV). The split's follower term, the worst
+of 10, 50 and 90% of vdd, misses at 10% in the same 30 samples (1.12 mV
+against 1.1 mV; 0.87 mV linearised) and stands in ``signoff/pending``. The
+bandwidth on the extracted cell falls from 21.8 to 12.8 GHz at tt (*SKY130
+driver*, section 7), still 32 times the specification.
+
+The same commit brings the equations of grats size within 4.8% of ngspice
+at every point: the shunt's fingers stay in the kit's width bin of the
+fitted finger (the shunt grows from 17.26 to 20 um), and the bandwidth
+equation holds the series gates on mid, as the driver and the check's
+deck do (*Sizing of the SKY130 cell*, section 3). The README's command of
+grats size now exits with 0.

@@ -27,12 +27,16 @@ On the Pelgrom table of ten seeds and with the linearised draws taken finger
 by finger (*Device fits*, section 6, and section 9.6 below, commit 20c3ffb)
 the stack's sigma rose by 15%, and with it the stack comparison, the
 mismatch row and the linearised figures of sections 3, 4, 9.2 and 9.3,
-again with no width, finger count or choice moved. Unless a section names
-another run, the figures of sections 3, 4, 9.2 and 9.3 come from that
-command on the tree of commit 20c3ffb, and those of sections 1, 2 and 7 and
-the rest of section 9 from the run with ``--jobs 3`` on the tree of commit
-51037e6, either from its printout or from the ``sizes/sky130A.json`` that it
-wrote. Sections 5, 6 and 8 name their own, older runs.
+again with no width, finger count or choice moved. The file was last
+written by the run of that command on the tree of commit 2cd8ecf, with one
+ngspice run per core on 8 cores, which took 936 s. That commit solves the
+follower's input stage and its Miller capacitors (section 9.9), keeps the
+shunt's fingers in the kit's width bin of the fitted finger and holds the
+series gates on mid in the bandwidth equation (section 3). Unless a section
+names another run, the figures of sections 1 to 4, 7, 9.3 and 9.9 come from
+that run, either from its printout or from the ``sizes/sky130A.json`` that it
+wrote, and those of section 9.2 from the run on the tree of commit 20c3ffb.
+Sections 5, 6 and 8 and the rest of section 9 name their own, older runs.
 
 The points of the solve are the sign-off corners of the specification and
 four crossings, listed below.
@@ -92,7 +96,7 @@ row to mid wiring               0.24 fF per um of series width
 2. Solved point
 ===============
 
-The solved sizes of ``grats size`` on commit ddefdb1 are listed below.
+The solved sizes of ``grats size`` on commit 2cd8ecf are listed below.
 
 ==============  ==========================================================
 Part            Size
@@ -101,7 +105,8 @@ stack           nfet_01v8_lvt element 11.2/8 um (2 fingers) above one
                 replica 210/0.15 um (42 fingers), I_LS 12 uA, no trim
 I_LS source     simple
 series pair     135.07 um each (26 x 5.195 um), 135.1 um needed at hv_hot
-shunt           17.26 um (4 x 4.315 um), 17.3 um needed at ss_hot
+shunt           20 um (4 x 5 um), 17.3 um needed at ss_hot, every finger
+                in the kit's width bin of the fitted 5 um finger (section 3)
 ==============  ==========================================================
 
 The solve takes the simple source, as every solve since commit 22c0612
@@ -116,13 +121,13 @@ flatness of the path, and the OFF and ON figures of the cell.
 Point      V_LS    H1 (V)  H1 mrg   H4 (V)  Ron max  Flat    iso_mid   iso    BW
                                             (ohm)    (%)     (dB)      (dB)   (GHz)
 =========  ======  ======  =======  ======  =======  ======  ========  =====  ======
-tt         1.204   3.014   0.286    1.224   29.7     0.00    52.0      91.1   23.70
-ss_hot     1.148   2.796   0.204    1.168   39.8     0.00    47.5      88.9   20.86
-ff_cold    1.208   3.180   0.420    1.228   24.2     0.00    57.2      92.1   26.67
-ss_cold    1.332   2.980   0.020    1.352   25.2     0.00    51.3      90.7   22.92
-ff_hot     1.043   2.691   0.309    1.063   46.8     0.00    49.0      90.4   24.07
-hv_hot     1.148   3.120   -0.120   1.168   50.0     25.75   49.1      89.8   20.71
-hv_cold    1.332   3.304   -0.304   1.352   42.6     69.05   53.1      91.2   21.71
+tt         1.204   3.014   0.286    1.224   29.7     0.00    53.3      91.4   25.12
+ss_hot     1.148   2.796   0.204    1.168   39.8     0.00    48.8      89.6   22.51
+ff_cold    1.208   3.180   0.420    1.228   24.2     0.00    58.5      92.2   27.71
+ss_cold    1.332   2.980   0.020    1.352   25.2     0.00    52.6      91.1   23.97
+ff_hot     1.043   2.691   0.309    1.063   46.8     0.00    50.3      90.8   26.75
+hv_hot     1.148   3.120   -0.120   1.168   50.0     25.75   50.4      90.3   22.68
+hv_cold    1.332   3.304   -0.304   1.352   42.6     69.05   54.4      91.5   23.63
 =========  ======  ======  =======  ======  =======  ======  ========  =====  ======
 
 H1 binds at ss_cold, where V_LS is highest and exactly the 20 mV margin is
@@ -144,33 +149,46 @@ well on its own source above the replica in one well on c), the ON pair at
 the top level with its drive, the OFF cell with its ports at 10% of vdd and
 the ON cell with the kit's pw2dn diode on mid. The equations take the same
 lumped model in a three-node solve, with the well junction at the point's
-process and temperature. In the run of ``grats size`` on commit ddefdb1, V_LS
-agrees within 0.4% and the channel Ron within 4.4% at every point (ff_cold is
-the 4.4%). Two rows differ by more than 10%, which misses the agreement that
-grats size requires. They are listed below, with the difference taken
-against ngspice, and with the stack's sigma, which agrees.
+process and temperature. In the run of ``grats size`` on commit 2cd8ecf,
+V_LS agrees within 0.4%, the channel Ron within 4.4% (ff_cold), the
+isolation_mid ratio within 2.0% (ss_hot) and the bandwidth within 4.8%
+(hv_hot) at every point, and the stack's sigma within 1.4% (1.082 mV of the
+equations against 1.067 mV of the tt_mm run). No row differs by more than
+10%, so the command exits with 0, and the test that requires no disagreement
+passes.
 
-========  ===================  ==========  ==========  ==========
-Point     Quantity             Equations   ngspice     Difference
-========  ===================  ==========  ==========  ==========
-ff_hot    isolation_mid ratio  0.003544    0.003077    15.2%
-hv_hot    bandwidth            20.71 GHz   23.03 GHz   10.1%
-tt_mm     stack sigma          1.082 mV    1.067 mV    1.4%
-========  ===================  ==========  ==========  ==========
+Two changes of that commit brought the last two rows in. On commit ddefdb1
+the isolation_mid ratio differed by 15.2% at ff_hot (0.003544 against
+0.003077) and the bandwidth by 10.1% at hv_hot (20.71 against 23.03 GHz),
+and the bandwidth of the equations lay 4.5 to 10.1% under ngspice at every
+point.
 
-``grats size`` exits with 1 on the first two, and the test that requires
-none is an expected failure. Before the well junction followed the process
-and temperature (commit ba384d6, two replicas), four rows differed: the
-isolation_mid ratio at ff_cold (10.5%) and ff_hot (23.1%), and the bandwidth
-at ff_cold (12.1%) and ff_hot (16.8%). The bandwidth of the equations now
-lies 4.5 to 10.1% under ngspice at every point, which no run has
-separated. The isolation_mid ratio at ff_hot follows from the shunt's
-fingers. They are 4.315 um wide, no wider than the 5 um finger of the fitted
-Ron*W table, and so fall in the kit's width bin below the table's. One
-finger of each in ngspice at vgs 1.62 V and Vds 5 mV gives a Ron*W 14.6%
-lower at 4.315 um than at 5 um at ff 125 C, and 0.3% higher at tt 27 C,
-which matches the 15.2% at ff_hot and the 0.2% at tt. The equations do not
-yet take the shunt's own bin.
+1. The shunt's fingers were 4.315 um wide, no wider than the 5 um finger of
+   the fitted Ron*W table, and so fell in the kit's width bin below the
+   table's. One finger of each in ngspice at vgs 1.62 V and Vds 5 mV gave a
+   Ron*W 14.6% lower at 4.315 um than at 5 um at ff 125 C, and 0.3% higher
+   at tt 27 C, which matched the 15.2% at ff_hot and the 0.2% at tt. The
+   shunt now takes the least total width whose even count of fingers lies
+   in the bin of the fitted finger, from 5 um up to 7 um (``finger_bin_um``
+   of the kit's ``SIZE`` table, from the bins of the kit's nfet_01v8): four
+   fingers of 5 um, 20 um where 17.3 um is needed, because two fingers of
+   8.63 um would leave the bin.
+2. The equations took the series pair's overlap and half its channel charge
+   as a capacitance from each port to mid. The gates follow mid, through the
+   driver in the cell and through a behavioural source at V(mid) plus the
+   drive in the check's deck, so that charge flows between the port and the
+   gates and not into mid. The ngspice operating point of one series device
+   of that deck at tt gives 90.6 fF from drain to its other terminals
+   (cdd) and 65.3 fF of junction (capbd), 156 fF in all, against a bridge of
+   185.7 fF in the equations. The equations now hold that charge's
+   capacitance from each port to a node at V(mid), and only the junctions
+   bridge the ports to mid.
+
+Both the equations and the deck hold the gates on mid at every frequency,
+which the driver does only within its loop's bandwidth (f_u up to
+1.6 MHz, section 9.9). The ac bench of sign-off measures the extracted cell
+with its driver. The bandwidth of both lies near 23 GHz, far above the
+400 MHz of the specification.
 
 The stack's sigma comes from the Pelgrom table of grats fit for the replica,
 taken per finger and over the square root of the fingers, because the layout
@@ -195,7 +213,8 @@ nominal spread, and Ron is taken from the fitted Ron*W table at the drive
 less the draw. The sensitivity at the solved drive of 1.18 V is 1.83% per
 10 mV, so one path has 0.43% of sigma. A second computation, linear in one
 combined sigma with another seed, agrees within 1%. Both are given below,
-from ``grats size`` on commit ddefdb1.
+from ``grats size`` on commit 2cd8ecf, which gives the figures of the run on
+commit ddefdb1 again.
 
 ===============  ==========  ==========
 Statistic        First       Second
@@ -280,24 +299,27 @@ and the extracted wiring of the resized cell was not read for this document.
 
 grats size also writes the ``driver`` section of ``sizes/sky130A.json``. The
 device table comes from the kit's driver table, with the mirror ratios as
-counts of one unit; grats size solves the stack, I_LS and the I_LS source,
-but not yet the follower's devices, which are the kit's table of section 9.
-The NMOS unit is 4/20 um in one finger and the PMOS unit 48/12 um in two
-fingers of 24 um. ``Mbn0`` holds one NMOS unit, ``Mbn1`` and ``Mtn`` four,
-and ``Mbp0`` four PMOS units, so that ``Mbn1`` feeds 4 uA into ``Mbp0`` and a
-PMOS unit carries 1 uA. The I_LS source ``Mils`` is I_LS over that unit
-current, twelve units at 12 uA (576/12 um in 24 fingers). The PMOS tail
-``Mtp`` keeps 64/4 um in four fingers and the output stage's ``Mext``
-192/4 um in twelve, the W/L of four and twelve units (4 and 12 uA). The
-static current by design is 40 uA. grats size then runs the switch cell with
-its driver in ngspice at every point and prints H1 to H6 with the real
-devices, the loop gain of the follower and a comparison of the input stages
-(*SKY130 driver*, sections 2 and 3). A missed H inequality is listed with the
-disagreements and makes grats size exit with 1. None is missed in the run of
-section 1. The real I_LS source needs 0.143 to 0.183 V (0.183 V at 125 C),
-within the 0.17 V that the sizing budgets except at the hot points, where
-H1 has 384 to 537 mV in hand; the H1 margin at ss_cold is 72 mV with the
-real source and follower, against the 26 mV of section 2.
+counts of one unit. grats size solves the stack, I_LS and the I_LS source,
+the follower's two tails, its input stage and its Miller capacitors
+(section 9.9); the other devices are the kit's. The NMOS unit is 4/20 um in
+one finger and the PMOS unit 48/12 um in two fingers of 24 um. ``Mbn0``
+holds one NMOS unit, ``Mbn1`` four, and ``Mbp0`` four PMOS units, so that
+``Mbn1`` feeds 4 uA into ``Mbp0`` and a PMOS unit carries 1 uA. The I_LS
+source ``Mils`` is I_LS over that unit current, twelve units at 12 uA
+(576/12 um in 24 fingers). The tails ``Mtn`` and ``Mtp`` take what the
+current share leaves, four units each (4 uA); ``Mtp`` is drawn at
+L = 4 um with one finger of 16/4 um per unit (64/4 um in four fingers), the
+W/L of its units. The output stage's ``Mext`` keeps 192/4 um in eight
+fingers, the W/L of twelve units (12 uA). The static current by design is
+40 uA. grats size then runs the switch cell with its driver in ngspice at
+every point and prints H1 to H6 with the real devices, the loop gain of the
+follower and a comparison of the input stages (*SKY130 driver*, sections 2
+and 3). A missed H inequality is listed with the disagreements and makes
+grats size exit with 1. None is missed in the run of section 1. The real
+I_LS source needs 0.143 to 0.183 V (0.183 V at 125 C), within the 0.17 V
+that the sizing budgets except at the hot points, where H1 has 208 to
+314 mV in hand; the H1 margin at ss_cold is 65 mV with the real source and
+follower, against the 20 mV of section 2.
 
 
 8. Driver mismatch study
@@ -650,12 +672,16 @@ figures below.
 Point   Offset 10/50/90%       V_LS      S (% per      Pair predicted
         (mV)                   (mV)      10 mV)        10/50/90% (%)
 ======  =====================  ========  ============  =====================
-tt      0.865 / 0.744 / 0.711  1.414     2.52          2.01 / 1.96 / 1.95
-ss_hot  0.875 / 0.774 / 0.742  1.477     3.93          3.15 / 3.08 / 3.06
+tt      0.869 / 0.809 / 0.827  1.641     1.83          1.69 / 1.67 / 1.68
+ss_hot  0.874 / 0.845 / 0.865  1.689     1.96          1.83 / 1.82 / 1.82
 ======  =====================  ========  ============  =====================
 
-The prediction at ss_hot misses 2.76% with the equations' sensitivity. The
-extracted pair of section 9.4 is the measurement that the rows take.
+These are the figures of the solved follower (section 9.9) over the stack
+of candidate A (section 9.8). The prediction meets 2.76% at both points; on
+the two-replica stack and the follower of attempt 3 it gave 2.01 to 1.95%
+at tt and 3.15 to 3.06% at ss_hot (run on commit 20c3ffb). The extracted
+pair of sign-off is the measurement that the rows take (sections 9.4, 9.8
+and 9.9).
 
 9.4 Extracted pair
 ------------------
@@ -794,17 +820,17 @@ tt, from ``python studies/vls_split.py --point tt --samples 200`` and
 ``python studies/vls_split.py --extracted build/signoff/sky130 --samples
 60`` on the tree of commit b489823 (``studies/vls_split.json``).
 
-==========  ==========  ==========  ==========  ==========  ==========
-Group       Linearised  Schematic   Schematic,  Extracted   Offset at
-            V_LS (mV)   (200)       fingers     (60)        50%, extr.
-                                    apart (200)                 (mV)
-==========  ==========  ==========  ==========  ==========  ==========
-stack       1.137       1.083       1.209       1.444       0.000
-chain       0.600       0.570                   0.620       0.002
-follower    0.000       0.002                   0.007       0.782
-rest        0.000       0.000                   0.000       0.001
-all         1.286       1.298                   1.478       0.700
-==========  ==========  ==========  ==========  ==========  ==========
+==========  ==========  ==========  ===========  ==========  ==========
+Group       Linearised  Schematic   Schematic,   Extracted   Offset at
+            V_LS (mV)   (200)       fingers      (60)        50%, extr.
+                                    apart (200)              (mV)
+==========  ==========  ==========  ===========  ==========  ==========
+stack       1.137       1.083       1.209        1.444       0.000
+chain       0.600       0.570                    0.620       0.002
+follower    0.000       0.002                    0.007       0.782
+rest        0.000       0.000                    0.000       0.001
+all         1.286       1.298                    1.478       0.700
+==========  ==========  ==========  ===========  ==========  ==========
 
 On the schematic the Monte Carlo of every device agrees with the linearised
 sum within 1%, so the linearisation holds and no group adds a term that the
@@ -961,3 +987,124 @@ from the kit's own terms (``sw_pw_dnw_cj``, cta, ctp, tpb and tphp), which
 removed the disagreements of the bandwidth at ff_cold and ff_hot. Two tests
 compare that junction with the kit's diode in ngspice at ff 125 C and
 ss -40 C within 1%.
+
+9.9 Follower solved
+-------------------
+
+grats size now solves the follower's devices that the kit's table held
+(``grats/size/follower.py``). The run of section 1 gives the figures of this
+section.
+
+Tails. Each pair's tail is the PMOS or NMOS unit repeated as often as the
+driver's share of the driver_current row (80% of 50 uA) allows once
+``Mbn1`` (4 uA), the output stage (12 uA) and I_LS (12 uA) are paid. The
+NMOS pair's current flows twice from vhv, through the fold's diodes and
+through their mirror, so three tails are paid, and each gets four units
+(4 uA), as before.
+
+Offset. Every device of the input stage moves the offset by its threshold's
+sigma times its gm over the gm of the pairs that serve the level. Both
+pairs sum into one NMOS mirror (``Mn3``, ``Mn4``) through the PMOS fold
+(``Mdc``, ``Mdm``, ``Mfc``, ``Mfm``), so where both pairs serve
+
+    sigma^2 = (2 (gp sp)^2 + 2 (gn sn)^2 + 4 (gf sf)^2 + 2 (g3 s3)^2) / (gp + gn)^2
+
+and at the bottom, where the NMOS pair is off and the mirror carries only
+the PMOS pair's current,
+
+    sigma^2 = (2 (gp sp)^2 + 2 (g3' s3)^2) / gp^2.
+
+Each s is the kit's Vth sigma as drawn, and each g comes from one ngspice
+operating point per point (tt and ss_hot) with every candidate device alone,
+diode-connected at its branch current with its body on its source. The
+candidates are the PMOS pair in 2 to 16 fingers of 20/4 um, the NMOS pair in
+2 to 8 fingers of 15/4 um, five folds at W/L 2/3 (4/6 to 12/18 um) and four
+mirrors at W/L 1.6 (8/5 to 32/20 um): the fold's and the mirror's W/L hold
+their Vgs where the pairs' headroom (H2) asks, so only their length is
+chosen. The target is the split's 1.1 mV less 20%, 0.880 mV, because a
+30-sample sigma spreads by 13% at one sigma (1 / sqrt(2 x 29)). The stage
+of least gate area whose worse figure at tt and ss_hot meets the target,
+with the fold and the mirror at gm/ID of 12 1/V or less, is taken; a tie in
+area goes to the lower offset. 256 of the 560 candidates pass, and the
+nearest six are given below, with the stage of attempt 3 (section 9.1) last.
+
+==========  ==========  =====  =======  =========  ========
+PMOS pair   NMOS pair   Fold   Mirror   Worst      Area
+(um)        (um)        (um)   (um)     (mV)       (um2)
+==========  ==========  =====  =======  =========  ========
+120/4       30/4        6/9    24/15    0.861      2136
+160/4       30/4        8/12   16/10    0.868      2224
+160/4       60/4        6/9    16/10    0.868      2296
+120/4       30/4        8/12   24/15    0.861      2304
+120/4       60/4        6/9    24/15    0.861      2376
+200/4       30/4        6/9    16/10    0.863      2376
+160/4       60/4        8/12   16/10    0.868      2464
+==========  ==========  =====  =======  =========  ========
+
+The solve takes 120/4 um pairs of PMOS in six fingers, 30/4 um NMOS pairs
+in two, folds of 6/9 um and a mirror of 24/15 um in three fingers. The
+PMOS pair and the mirror set the bottom of the range, where the figure is
+worst, so the solve moves area from the NMOS pair and the fold to the
+mirror. The gm/ID of the fold and the mirror is at most 10.86 1/V over
+both points.
+
+The hand sum and the linearised run (each device drawn alone on the
+schematic switch cell, section 9.3) agree within 2.6% for the solved stage:
+
+=======  ======================  ======================
+Point    Hand: bottom / both     Linearised: 10 / 50 /
+         (mV)                    90% (mV)
+=======  ======================  ======================
+tt       0.861 / 0.830           0.869 / 0.809 / 0.827
+ss_hot   0.859 / 0.850           0.874 / 0.845 / 0.865
+=======  ======================  ======================
+
+The hand sum leaves out the NMOS pair's body effect (its body is on vss),
+which the gm deck does not take, and the hand-over between the pairs, where
+neither formula holds alone. Against the stage of attempt 3 the offset at
+the bottom is the same (0.861 against 0.868 mV), and the offset where both
+pairs serve is higher (0.830 against 0.719 mV by hand at tt), for 13% less
+gate area.
+
+Compensation. The Miller capacitors are the smallest of the kit's list
+(60/10, 120/10, 240/10 and 360/10 um) for which the loop bench on the
+schematic switch cell holds 55 degrees (the row's 45 and 10 for the
+extracted cell's wiring), its loop gain of 50 dB and the agreement of its
+two openings at all seven points.
+
+============  ============  ==========  =========  ==============  ========
+Capacitors    Least margin  Loop gain   Largest    Disagreements   Verdict
+(um)          (deg)         (dB)        f_u (MHz)
+============  ============  ==========  =========  ==============  ========
+60/10         34.5          58.2        4.61       11              fails
+120/10        48.9          58.2        2.83       0               fails
+240/10        62.8          58.2        1.60       0               passes
+============  ============  ==========  =========  ==============  ========
+
+The solve keeps 240/10 um, the size of attempt 3. Each size tried runs the
+loop bench at seven points, three at once, which took about 2 minutes per
+size in this run.
+No input stage of other devices of the kit was compared in this run: the
+comparison of PMOS alone, NMOS alone and both pairs of section 7 stands.
+
+The cell was drawn at these sizes and run through ``signoff run
+signoff/sky130.toml`` on commit 2cd8ecf (SIGNOFF OPEN, on the pending rows
+only). Every row measured at the three CI corners is met, the pair rows
+at both corners (the mean plus 3 sigma of 40 samples):
+
+=======  =====  =====  =====  =====================
+Corner   10%    50%    90%    With attempt 3
+                              (ddefdb1)
+=======  =====  =====  =====  =====================
+tt       1.08   1.15   1.19   1.19 / 1.16 / 1.18
+ss_hot   1.25   1.34   1.38   1.38 / 1.34 / 1.37
+=======  =====  =====  =====  =====================
+
+The 30 samples of the spread bench give a follower offset of 0.87 mV at
+50% of vdd, within the 0.99 mV row (1.03 mV on ddefdb1), and V_LS 1.67 mV,
+within the row of 1.9 mV that this commit sets from the split. At 10% of
+vdd the same samples give 1.12 mV of offset, over the split's 1.1 mV, which
+takes the worst of the three levels; the linearised figure there is
+0.87 mV, and the miss is listed in ``signoff/pending``. The least phase
+margin on the extracted cell is 62.6 degrees (ss_hot), against 61.4 with
+attempt 3.

@@ -75,9 +75,11 @@ in one finger for the NMOS and 48/12 um in two fingers of 24 um for the PMOS.
 A PMOS unit carries 1 uA, so the I_LS source holds I_LS / 1 uA units. The
 PMOS tails ``Mtp`` and ``Mext`` are drawn at L = 4 um with the W/L of four
 and twelve PMOS units, so that the follower keeps its headroom. The input
-pairs are sized by gate area for offset and the devices that fold and
-mirror their current are long (*Sizing of the SKY130 cell*, section 9). The
-devices are listed below, with W the total width of all fingers.
+pairs, the devices that fold and mirror their current, the tails and the
+Miller capacitors are solved by grats size, the pairs by gate area for offset
+and the fold and mirror long, at low gm/ID (*Sizing of the SKY130 cell*,
+section 9.9). The devices are listed below as ``netlists/sky130A/driver.spice``
+of commit 2cd8ecf holds them, with W the total width of all fingers.
 
 =======  ==============  ======  ======  ======  ====  ======  ======  =======
 Device   Model           Drain   Gate    Source  Bulk  W (um)  L (um)  Fingers
@@ -98,25 +100,25 @@ Mbp0     pfet_g5v0d10v5  pb      pb      vhv     vhv   192     12      8
 Mppass   pfet_g5v0d10v5  pbs     off_hv  pb      vhv   1       0.5     1
 Mpclamp  pfet_g5v0d10v5  pbs     on_hv   vhv     vhv   1       0.5     1
 Mtp      pfet_g5v0d10v5  tp      pbs     vhv     vhv   64      4       4
-Mpc      pfet_g5v0d10v5  x1      c       tp      tp    160     4       16
-Mpm      pfet_g5v0d10v5  g       mid     tp      tp    160     4       16
+Mpc      pfet_g5v0d10v5  x1      c       tp      tp    120     4       6
+Mpm      pfet_g5v0d10v5  g       mid     tp      tp    120     4       6
 Mtn      nfet_g5v0d10v5  tn      nbs     vss     vss   16      20      4
-Mnc      nfet_g5v0d10v5  dc      c       tn      vss   60      4       6
-Mnm      nfet_g5v0d10v5  dm      mid     tn      vss   60      4       6
-Mdc      pfet_g5v0d10v5  dc      dc      vhv     vhv   8       12      1
-Mdm      pfet_g5v0d10v5  dm      dm      vhv     vhv   8       12      1
-Mfc      pfet_g5v0d10v5  g       dc      vhv     vhv   8       12      1
-Mfm      pfet_g5v0d10v5  x1      dm      vhv     vhv   8       12      1
-Mn3      nfet_g5v0d10v5  x1      x1      vss     vss   16      10      2
-Mn4      nfet_g5v0d10v5  g       x1      vss     vss   16      10      2
-Mout     nfet_g5v0d10v5  c       g       vss     vss   80      2       8
-Mext     pfet_g5v0d10v5  c       pbs     vhv     vhv   192     4       12
+Mnc      nfet_g5v0d10v5  dc      c       tn      vss   30      4       2
+Mnm      nfet_g5v0d10v5  dm      mid     tn      vss   30      4       2
+Mdc      pfet_g5v0d10v5  dc      dc      vhv     vhv   6       9       1
+Mdm      pfet_g5v0d10v5  dm      dm      vhv     vhv   6       9       1
+Mfc      pfet_g5v0d10v5  g       dc      vhv     vhv   6       9       1
+Mfm      pfet_g5v0d10v5  x1      dm      vhv     vhv   6       9       1
+Mn3      nfet_g5v0d10v5  x1      x1      vss     vss   24      15      3
+Mn4      nfet_g5v0d10v5  g       x1      vss     vss   24      15      3
+Mout     nfet_g5v0d10v5  c       g       vss     vss   80      2       4
+Mext     pfet_g5v0d10v5  c       pbs     vhv     vhv   192     4       8
 Mzero    nfet_g5v0d10v5  g       vhv     z       vss   8       2       2
-Mcomp    pfet_g5v0d10v5  c       z       c       c     240     10      24
-Mcomq    pfet_g5v0d10v5  z       c       z       z     240     10      24
+Mcomp    pfet_g5v0d10v5  c       z       c       c     240     10      10
+Mcomq    pfet_g5v0d10v5  z       c       z       z     240     10      10
 Mils     pfet_g5v0d10v5  a       pbs     vhv     vhv   576     12      24
-Mrep1    nfet_01v8       a       a       s1      c     210     0.15    42
-Mrep2    nfet_01v8       s1      s1      c       c     210     0.15    42
+Mshift   nfet_01v8_lvt   a       a       s1      s1    11.2    8       2
+Mrep1    nfet_01v8       s1      s1      c       c     210     0.15    42
 Mbufp    pfet_g5v0d10v5  drv1    off_hv  a       a     4       0.5     1
 Mbufn    nfet_g5v0d10v5  drv1    off_hv  vss     vss   2       0.5     1
 Mclg     nfet_g5v0d10v5  g       off_hv  vss     vss   1       0.5     1
@@ -418,15 +420,15 @@ rise to the tracks of drv1, drv2, mid, vss and vdd. row and col stay on the
 T-switch's buses.
 
 The cells measure as given below. The sizes are the LEF SIZE of ``make
-build`` on commit ddefdb1. ``signoff run signoff/sky130.toml`` on that build
+build`` on commit 2cd8ecf. ``signoff run signoff/sky130.toml`` on that build
 passes drc (the kit's KLayout deck and Magic's full rules), lvs, pex and lef
 on all three cells. The device counts are those of the built netlists.
 
 ============  ====================  ==========  ===================
 Cell          Size (um)             Area (um2)  LVS
 ============  ====================  ==========  ===================
-driver        1269.3 x 48.8         61941       40 devices, 8 ports
-switch_cell   1311.7 x 50.2         65853       43 devices, 7 ports
+driver        1273.1 x 48.8         62128       40 devices, 8 ports
+switch_cell   1315.5 x 50.2         66046       43 devices, 7 ports
 ============  ====================  ==========  ===================
 
 The one-line placement is not compact. On commit 5678fb6 the five long
@@ -451,22 +453,23 @@ resistance of *Sizing of the SKY130 cell*, section 9.5. The ron bench prints
 node a and V_LS at every level. The ac bench fails where, at 1 MHz, the far
 port takes more than 1% more or less current than the driven port gives.
 The figures below come from ``signoff run signoff/sky130.toml`` on commit
-ddefdb1 (candidate A: the element of 11.2/8 um above one replica, series
-135.07 um, shunt 17.26 um).
+2cd8ecf (candidate A: the element of 11.2/8 um above one replica, series
+135.07 um, shunt 20 um, and the follower that grats size solves, *Sizing of
+the SKY130 cell*, section 9.9).
 
 ==================  ======  ======  =======  ============  =======
 Figure              tt      ss_hot  ff_cold  Limit         Status
 ==================  ======  ======  =======  ============  =======
 ron_max_ohm         23.5    33.3    17.6     at most 50    met
-flatness_pct        1.47    1.59    1.44     at most 10    met
-isolation_db        77.4    75.6    78.5     at least 50   met
-isolation_mid_db    46.5    43.6    49.4     at least 40   met
-bw_mhz              21771   17597   27244    at least 400  met
-idrv_ua             41.86   40.80   43.30    at most 50    met
-ioff_na             0.0090  4.82    0.00042  printed
-loop_gain_db        72.4    58.4    80.8     at least 50   met
-handover_gain_db    101.5   92.7    107.8    at least 50   met
-phase_margin_deg    61.8    61.4    64.1     at least 45   met
+flatness_pct        1.47    1.61    1.45     at most 10    met
+isolation_db        78.2    76.3    79.2     at least 50   met
+isolation_mid_db    47.0    44.1    49.5     at least 40   met
+bw_mhz              12781   10850   14740    at least 400  met
+idrv_ua             41.88   40.77   43.32    at most 50    met
+ioff_na             0.0089  4.47    0.00039  printed
+loop_gain_db        72.9    59.2    81.6     at least 50   met
+handover_gain_db    109.9   96.2    111.6    at least 50   met
+phase_margin_deg    63.1    62.6    65.0     at least 45   met
 stress_v (ron)      1.205   1.150   1.209    at most 1.98  met
 stress_v (ac)       1.199   1.144   1.203    at most 1.98  met
 ==================  ======  ======  =======  ============  =======
@@ -479,13 +482,29 @@ current at ss_hot rises from 1.26 to 4.82 nA, which was not separated
 between the element's well, whose deep n-well now stands on vhv, and the
 element itself.
 
+Against the sign-off run of ddefdb1, the solved follower and the shunt of
+20 um (17.26 um before) raise isolation_mid at ss_hot from 43.6 to 44.1 dB
+and the phase margin by 0.9 to 1.3 degrees, and leave Ron and the flatness
+where they were. The bandwidth falls from 21.8 to 12.8 GHz at tt (17.6 to
+10.8 GHz at ss_hot). The ac bench's deck of this run, rerun by hand with
+the extracted cell of ddefdb1 in place of this one, gives 21.78 GHz again,
+so the fall is the cell's. Its gain 2|V(col)| is within 1.3% of the old up
+to 3.4 GHz and then falls faster (0.599 against 0.663 at 11 GHz), so the
+fall lies where the driver no longer bootstraps the gates. The same deck
+with a third extracted cell, built on the tree of ddefdb1 with this
+commit's driver devices and the old shunt of 17.26 um, gives 14.30 GHz. Of
+the fall from 21.8 to 12.8 GHz the driver's new devices therefore take 7.5
+GHz and the wider shunt 1.5 GHz. Which of the driver's devices couples mid
+to the gates at these frequencies was not separated. The bandwidth stays 32
+times the specification's 400 MHz at tt and 27 times at ss_hot.
+
 With the tile's lines (5.48 ohm in grats size), ron_max at ss_hot is 38.8 ohm.
-isolation_mid at ss_hot is 3.6 dB above the row, with the shunt at 17.26 um
+isolation_mid at ss_hot is 4.1 dB above the row, with the shunt at 20 um
 (21.24 um on commit 91d18c1, when the series pair was 166.24 um). grats size
-keeps 7.5 dB of margin on mid in its equations. The bandwidth is about half that of the T-switch with
-the ideal bench source. The likely cause is that the real driver no longer
-bootstraps the gate capacitance at every frequency, which no run has
-separated. The drive bench runs at gmin 1e-15 S. Section 4 gives the
+keeps 7.5 dB of margin on mid in its equations. The bandwidth is about half
+that of the T-switch with the ideal bench source. The likely cause is that
+the real driver no longer bootstraps the gate capacitance at every
+frequency, which no run has separated. The drive bench runs at gmin 1e-15 S. Section 4 gives the
 second simulation of the OFF current and the causes of its difference from
 the schematic.
 
@@ -501,15 +520,17 @@ upper replica of a stack of two. It is run as two entries. The ron_max
 entry is caught: V_LS falls to 0.44 to 0.53 V and Ron rises to 15.2 to
 33.3 kohm. The ron_flatness entry is not caught, and is listed in
 ``signoff/pending``: the body tie keeps the path flat at any fixed drive,
-so the flatness stays at 5.2% (tt), 3.4% (ss_hot) and 6.7% (ff_cold), under
-the 10% row (the sign-off run of ddefdb1). The design was not changed to
-catch it.
+so the flatness stays at 5.3% (tt), 3.5% (ss_hot) and 6.9% (ff_cold), under
+the 10% row (the sign-off run of 2cd8ecf; 5.2, 3.4 and 6.7% on ddefdb1). The
+design was not changed to catch it.
 
 The planted fault ``follower_compensation_small`` builds both compensation
 capacitors at a hundredth of their gate area (24/1 um in one finger against
 240/10 um in ten) and runs the loop bench against the phase margin row. It
-is caught: in the sign-off run of ddefdb1 the least margin falls to -94.1
-degrees at ff_cold and to -180 degrees at tt and ss_hot. There the
+is caught: in the sign-off run of 2cd8ecf the least margin falls to -35.7
+degrees at tt, -37.7 at ss_hot and -33.2 at ff_cold. In the run of ddefdb1,
+with the follower of attempt 3, it fell to -94.1 degrees at ff_cold and to
+-180 degrees at tt and ss_hot. There the
 voltage-injected loop gain of one level (two at ss_hot) stays 1 to 4 dB over
 0 dB from about 30 MHz to the 1 GHz end of the sweep, so it has no
 crossover, and the loop bench claims no margin at that level (-180 degrees)
@@ -521,7 +542,7 @@ true gmin stepping and one level ran for more than ten minutes. One turned
 each capacitor on one net.
 
 The planted fault ``series_quarter_width`` is caught again by ron_max (50.6
-to 92.8 ohm, all three corners over 50 ohm, in the sign-off run of ddefdb1), now that the
+to 92.7 ohm, all three corners over 50 ohm, in the sign-off run of 2cd8ecf), now that the
 benches give the p-well junction its series resistance (section 12).
 
 8. Crossings
@@ -530,18 +551,18 @@ benches give the p-well junction its series resistance (section 12).
 The ron bench on the extracted switch cell was run at the crossings with
 ``signoff run studies/sky130_crossings.toml --only spec``, outside CI. The
 configuration holds tt and the crossings of grats size under their own
-names. The figures below come from that command on commit a2c1524, the
-driver of candidate A (built as on ddefdb1), in 221 s; it ends SIGNOFF FAIL
-on the miss below, as it is meant to outside CI.
+names. The figures below come from that command on commit 2cd8ecf, the
+driver of candidate A with the follower that grats size solves, in 385 s;
+it ends SIGNOFF FAIL on the miss below, as it is meant to outside CI.
 
 =======  =====  ======  ======  ========  ==========  =========
 Point    T (C)  vdd     vhv     Ron max   Ron with    Flatness
                                 (ohm)     lines       (%)
 =======  =====  ======  ======  ========  ==========  =========
-hv_hot   125    1.98 V  3.00 V  35.29     40.77       7.57
-hv_cold  -40    1.98 V  3.00 V  22.94     28.42       20.67
-ss_cold  -40    1.62 V  3.00 V  19.21     24.69       1.07
-ff_hot   125    1.62 V  3.00 V  38.80     44.28       1.89
+hv_hot   125    1.98 V  3.00 V  35.29     40.77       7.63
+hv_cold  -40    1.98 V  3.00 V  22.95     28.43       20.73
+ss_cold  -40    1.62 V  3.00 V  19.20     24.68       1.07
+ff_hot   125    1.62 V  3.00 V  38.78     44.26       1.93
 =======  =====  ======  ======  ========  ==========  =========
 
 Ron holds the limit at every crossing. At hv_cold the flatness misses, as
@@ -550,16 +571,17 @@ crosspoint tile: architecture*, section 2.3): node a meets the compliance
 of the I_LS source at the top of the range and V_LS falls there only. Node
 a and V_LS per level are given below.
 
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Level    10%    20%    30%    40%    50%    60%    70%    80%    90%
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-a (V)    1.529  1.726  1.922  2.119  2.316  2.512  2.708  2.896  2.975
-V_LS (V) 1.331  1.330  1.329  1.327  1.326  1.324  1.322  1.312  1.193
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Level     10%    20%    30%    40%    50%    60%    70%    80%    90%
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+a (V)     1.529  1.726  1.923  2.119  2.316  2.512  2.709  2.896  2.975
+V_LS (V)  1.332  1.330  1.329  1.328  1.326  1.325  1.323  1.312  1.193
+========  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 At hv_hot V_LS now stands at 1.149 V and falls to 1.106 V at the top level,
 where node a reaches 2.887 V, so the flatness there rises from 2.03% with
-the two-replica stack (run of 6a33d27) to 7.57%, inside the row. At hv_cold
+the two-replica stack (run of 6a33d27) to 7.63%, inside the row (7.57% on
+a2c1524, with the follower of attempt 3). At hv_cold
 it rises from 17.4% to 20.7%. At ff_hot V_LS is 1.032 to 1.042 V and Ron
 38.8 ohm, against 0.811 to 0.816 V and 68.1 ohm with the two-replica stack.
 The specification holds no Ron at the crossings, and the hv_cold miss
@@ -572,10 +594,10 @@ The figures below come from the same run.
 Point    Least gain   Hand-over    Least PM
          (dB)         gain (dB)    (deg)
 =======  ===========  ===========  =========
-ff_hot   56.1         90.5         59.6
-hv_hot   66.5         78.3         61.4
-hv_cold  81.5         90.1         67.5
-ss_cold  75.5         108.7        69.3
+ff_hot   57.1         94.0         60.8
+hv_hot   67.1         92.1         62.5
+hv_cold  77.2         77.2         68.6
+ss_cold  76.0         110.8        70.4
 =======  ===========  ===========  =========
 
 Every crossing meets the three loop rows. At hv_hot and hv_cold, with vdd at
@@ -594,30 +616,39 @@ prints the follower offset V(c) - V(mid) and V_LS = V(a) - V(c) at each
 level in mV. signoff runs it in 30 samples at tt, each with its own seed and
 the kit's mismatch section, and every sample keeps its draw over the three
 levels. A sample whose header does not switch on the kit's mismatch
-(MC_MM_SWITCH = 1) fails. The limits are the budgets of the mismatch row
-(*Sizing of the SKY130 cell*, section 4): 0.99 mV for the follower, and for
-V_LS the replica stack (1.70 mV) with the I_LS chain taken at 125 C
-(0.85 mV), about 1.9 mV together, under the row's 2.17 mV. Both rows are
-stretch rows, so they are printed and gate nothing.
+(MC_MM_SWITCH = 1) fails. The follower's row keeps the 0.99 mV of the
+mismatch row (*Sizing of the SKY130 cell*, section 4), under the 1.1 mV of
+the matched drive split, and the V_LS row takes the split's 1.9 mV (*Grats
+crosspoint tile: architecture*, section 2.6); it stood at 2.17 mV until
+commit 2cd8ecf. Both rows are stretch rows, so they are printed and gate
+nothing.
 
 The sigmas are given below. The Monte Carlo figures come from ``signoff run
-signoff/sky130.toml`` on commit 91d18c1, as the sigma with n - 1 that signoff
-takes, and the linearised ones from the same method in ``grats size`` on the
-schematic (the solve on the tree of commit 20c3ffb).
+signoff/sky130.toml`` on commit 2cd8ecf, as the sigma with n - 1 that signoff
+takes (the 10% and 90% columns computed the same way from the samples'
+logs), and the linearised ones from the same method in ``grats size`` on the
+schematic (the run of *Sizing of the SKY130 cell*, section 1).
 
 =====================  ======  ======  ======  ==============  ========
 Sigma (mV)             10%     50%     90%     Limit (50%)     Status
 =====================  ======  ======  ======  ==============  ========
-offset, Monte Carlo    0.77    0.71    0.69    at most 0.99    met
-offset, linearised     0.87    0.74    0.71
-V_LS, Monte Carlo      1.76    1.76    1.77    at most 2.17    met
-V_LS, linearised       1.41    1.41    1.42
+offset, Monte Carlo    1.12    0.87    0.82    at most 0.99    met
+offset, linearised     0.87    0.81    0.83
+V_LS, Monte Carlo      1.67    1.67    1.66    at most 1.9     met
+V_LS, linearised               1.64
 =====================  ======  ======  ======  ==============  ========
 
-The follower of the three recorded attempts (*Sizing of the SKY130 cell*,
-section 9.1) cut the offset from 3.99 mV to 0.71 mV at 50% of vdd. The V_LS
-spread rose from 1.73 mV to 1.76 mV with the denser stack, whose replicas
-have more area but whose I_LS chain carries three times the current.
+Both rows are met at 50% of vdd. At 10% of vdd the 30 samples give 1.12 mV
+of offset, over the split's 1.1 mV, which takes the worst of the three
+levels, and 29% over the linearised 0.87 mV; a 30-sample sigma has a
+standard error of about 13%, so this is a draw 2.2 standard errors high or a
+term that the linearised sum does not hold, which no run has separated. It
+stands in ``signoff/pending``. The follower that grats size solves (*Sizing
+of the SKY130 cell*, section 9.9) holds the offset at the bottom of the
+range as the follower of attempt 3 did (0.861 against 0.868 mV by hand) and
+lets it rise where both pairs serve (0.81 against 0.74 mV linearised at
+50%). In the sign-off run of ddefdb1, with the follower of attempt 3, the
+30 samples gave 1.03 mV at 50% of vdd.
 
 The linearised sigma draws each of the 40 driver devices by one kit sigma
 alone and adds the changes as a root sum of squares. The drawn device takes
@@ -633,12 +664,18 @@ over the root of its fingers. For the replicas, 42 fingers of 5 um, that is
 the whole instance by that sigma, and every run checks that delvto of the
 drawn device moved by exactly that amount. The tests hold the two sigmas
 within 35% of each other at every level, because the standard error of a
-30-sample sigma is about 13%. The offset lies within 12% of its Monte Carlo
-figure and V_LS 20% under it. Before the finger scaling V_LS lay 27% under
-it, past the bar. The split by device group of *Sizing of the SKY130 cell*,
-section 9.6, finds the schematic's Monte Carlo within 1% of the linearised
-sum, and on the extracted cell 1.478 mV of V_LS at 60 samples, so the
-sign-off run's 30 samples (1.763 mV) are a high draw.
+30-sample sigma is about 13%. Against the record of the sign-off run of
+2cd8ecf (``tests/fixtures/spread_sky130A.json``, written by
+``.venv/bin/python benches/spread_run.py record build/signoff/sky130``) the
+offset lies 22% under its Monte Carlo figure at 10% of vdd, 7% under at 50%
+and within 1% at 90%, and V_LS 2% under at every level. On the two-replica
+drive of commit 91d18c1 V_LS lay 20% under it, and before the finger scaling
+27%, past the bar. On ddefdb1 the Monte Carlo offset lay 38% over the
+linearised at 50% and 90% (1.03 and 0.98 mV against 0.74 and 0.71 mV), past
+the bar, and samples 31 to 130 of that run gave 0.72 mV at 50%.
+The split by device group of *Sizing of the SKY130 cell*, section 9.6,
+finds the schematic's Monte Carlo within 1% of the linearised sum, and on
+the two-replica cell 1.478 mV of V_LS at 60 samples.
 
 The devices that move either figure by 0.1 mV or more at 50% of vdd at tt
 are listed below, with the change for one sigma of each, from the same run
@@ -648,29 +685,31 @@ of grats size.
 Device   Model           W/L       Sigma Vth   Offset      V_LS
                          (um)      (mV)        (mV)        (mV)
 =======  ==============  ========  ==========  ==========  ==========
-Mrep2    nfet_01v8       210/0.15  0.924       0.000       0.953
-Mrep1    nfet_01v8       210/0.15  0.924       0.000       0.855
-Mbn0     nfet_g5v0d10v5  4/20      0.917       0.000       0.447
-Mpc      pfet_g5v0d10v5  160/4     0.474       0.318       0.000
-Mpm      pfet_g5v0d10v5  160/4     0.474       -0.314      0.000
-Mn3      nfet_g5v0d10v5  16/10     0.648       0.315       0.000
-Mn4      nfet_g5v0d10v5  16/10     0.648       -0.317      0.000
-Mbp0     pfet_g5v0d10v5  192/12    0.250       0.000       -0.287
-Mbn1     nfet_g5v0d10v5  16/20     0.458       0.000       -0.224
-Mnc      nfet_g5v0d10v5  60/4      0.529       0.182       0.000
-Mnm      nfet_g5v0d10v5  60/4      0.529       -0.182      0.000
-Mils     pfet_g5v0d10v5  576/12    0.144       0.000       0.166
-Mfc      pfet_g5v0d10v5  8/12      1.225       -0.147      0.000
-Mfm      pfet_g5v0d10v5  8/12      1.225       0.147       0.000
-Mdc      pfet_g5v0d10v5  8/12      1.225       0.146       0.000
-Mdm      pfet_g5v0d10v5  8/12      1.225       -0.146      0.000
+Mbn0     nfet_g5v0d10v5  4/20      0.917       0.000       0.956
+Mrep1    nfet_01v8       210/0.15  0.924       0.000       0.846
+Mbp0     pfet_g5v0d10v5  192/12    0.250       0.000       -0.613
+Mshift   nfet_01v8_lvt   11.2/8    0.576       0.000       0.576
+Mbn1     nfet_g5v0d10v5  16/20     0.458       0.000       -0.478
+Mpc      pfet_g5v0d10v5  120/4     0.548       0.386       -0.003
+Mpm      pfet_g5v0d10v5  120/4     0.548       -0.386      0.003
+Mils     pfet_g5v0d10v5  576/12    0.144       0.000       0.355
+Mnc      nfet_g5v0d10v5  30/4      0.749       0.232       -0.002
+Mnm      nfet_g5v0d10v5  30/4      0.749       -0.231      0.002
+Mn3      nfet_g5v0d10v5  24/15     0.432       0.221       -0.001
+Mn4      nfet_g5v0d10v5  24/15     0.432       -0.222      0.001
+Mfc      pfet_g5v0d10v5  6/9       1.633       -0.196      0.001
+Mfm      pfet_g5v0d10v5  6/9       1.633       0.195       -0.001
+Mdc      pfet_g5v0d10v5  6/9       1.633       0.194       -0.001
+Mdm      pfet_g5v0d10v5  6/9       1.633       -0.193      0.001
 =======  ==============  ========  ==========  ==========  ==========
 
-The offset is spread over the input stage, the long mirrors and the folds,
-none of them over 0.32 mV. In V_LS the stack gives 1.28 mV and the I_LS
-chain 0.60 mV at tt; I_LS moves by 0.72% (linearised), under the 1.5% that
-the chain is built for. At ss_hot the same run gives 1.48 mV of V_LS (stack
-1.33 mV, chain 0.65 mV), 0.77 mV of offset at 50% of vdd and 0.58% of I_LS.
+The offset is spread over the input stage, the long mirror and the folds,
+none of them over 0.39 mV. In V_LS the stack (the replica and the element)
+gives 1.02 mV and the I_LS chain (``Mbn0``, ``Mbp0``, ``Mbn1`` and
+``Mils``) 1.28 mV at tt; I_LS moves by 0.72% (linearised), under the 1.5%
+that the chain is built for. At ss_hot the same run gives 1.69 mV of V_LS
+(stack 1.05 mV, chain 1.32 mV), 0.85 mV of offset at 50% of vdd and 0.58%
+of I_LS.
 
 The bench runs at the three corners and in the 30 samples, 33 runs, each
 one ngspice thread.
@@ -694,25 +733,25 @@ ron_mismatch row runs the same bench in 40 samples at tt, ss_hot and ff_cold
 and stays open until the tile exists.
 
 The figures below come from ``signoff run signoff/sky130.toml`` on commit
-20c3ffb. signoff reports the worst corner, ss_hot, as 3 sigma plus the
-absolute mean of its 40 samples; the tt column is the same statistic of the
-40 samples at tt, computed from their logs.
+2cd8ecf, as the statistic of the rows, the mean plus 3 sigma of the 40
+samples at each corner, the larger of its two signs.
 
 =========  ============  ============  ==========  ========
 Level      tt (%)        ss_hot (%)    Limit (%)   Status
 =========  ============  ============  ==========  ========
-10%        1.66          2.79          2.76        missed at ss_hot
-50%        1.66          2.80          2.76        missed at ss_hot
-90%        1.67          2.83          2.76        missed at ss_hot
+10%        1.08          1.25          2.76        met
+50%        1.15          1.34          2.76        met
+90%        1.19          1.38          2.76        met
 =========  ============  ============  ==========  ========
 
-With the matched drive the pair meets its rows at tt and misses them at
-ss_hot by 1 to 3%. The first 20 of the ss_hot samples, which the rows took
-until commit 20c3ffb, give 3.20 / 3.12 / 3.11%. On commit 5678fb6 the same bench gave 3.50 to 3.93% at
-tt and 6.31 to 7.46% at ss_hot. The drive error is now 0.71 mV of follower
-offset and 1.76 mV of V_LS (section 9), and at ss_hot Ron moves 3.9% per 10
-mV of drive against 2.5% at tt (the equations of grats size), which is what
-the ss_hot rows miss on (*Sizing of the SKY130 cell*, sections 9.2 to 9.4).
+The pair meets its rows at both corners, with the stack of candidate A and
+the solved follower. On commit ddefdb1, with the follower of attempt 3, the
+same rows gave 1.16 to 1.19% at tt and 1.34 to 1.38% at ss_hot; on commit
+20c3ffb, with the two-replica stack, 1.66 to 1.67% at tt and 2.79 to 2.83%
+at ss_hot, which missed, because Ron moved 3.9% per 10 mV of drive there
+against 2.0% with candidate A (*Sizing of the SKY130 cell*, sections 9.2 to
+9.8). On commit 5678fb6 the same bench gave 3.50 to 3.93% at tt and 6.31 to
+7.46% at ss_hot.
 
 The bench is compared with a linearised figure by ``.venv/bin/python
 benches/mc_run.py linear build/signoff/sky130``, which ``make test`` runs
@@ -723,24 +762,26 @@ offset and V_LS sigmas at the same level. The series pair adds the Vth
 sigma of its devices as a drive error and its Ron spread as grats size
 takes them. The linearised 3 sigma of the difference is 3 sqrt(2) times the
 path's sigma. The two must agree within 35% at tt. The figures are given
-below, from that command against the sign-off run of commit 91d18c1, with
+below, from that command against the sign-off run of commit 2cd8ecf, with
 the Monte Carlo taken as 3 sigma of all 40 samples.
 
 =========  ==========  ============  ============  ============
 Level      S           Drive sigma   Linearised    Monte Carlo
            (%/10 mV)   (mV)          3 sigma (%)   3 sigma (%)
 =========  ==========  ============  ============  ============
-10%        1.96        1.86          1.71          1.57
-50%        1.96        1.96          1.79          1.56
-90%        1.96        1.98          1.81          1.57
+10%        1.44        1.92          1.41          1.08
+50%        1.44        1.84          1.37          1.15
+90%        1.44        1.88          1.39          1.18
 =========  ==========  ============  ============  ============
 
-The two agree within 9 to 15%, and the command exits with 0. The
+The two agree within 17 to 30%, and the command exits with 0; the
+linearised figure lies above the Monte Carlo at every level. The
 sensitivity comes from one operating point at 50% of vdd and is used at all
-three levels, because the schematic bench steps a single drive. It is 1.96%
-per 10 mV on the cell, against the 2.52% of grats size's equations at tt
+three levels, because the schematic bench steps a single drive. It is 1.44%
+per 10 mV on the cell, against the 1.83% of grats size's equations at tt
 (*Sizing of the SKY130 cell*, section 9.3), which therefore predict a pair
-statistic above the measured one.
+statistic above the measured one. On the two-replica drive of commit
+91d18c1 it was 1.96% per 10 mV on the cell against 2.52% in the equations.
 
 11. Commands
 ============

@@ -31,9 +31,9 @@ TOLERANCE = 0.15
 LOOP = {"gain_min_db": 60.0, "gain_margin_db": 10.0, "handover_v": (0.5, 1.0), "handover_gain_min_db": 60.0,
         "margin_min_deg": 60.0, "unity_max_hz": 1e7, "disagreements": []}
 
-SS_HOT_MISS = ("at ss_hot the hand Vdsat of Mtp is 176 mV against the model's 144 mV (+23%), at every level; the "
-               "model's Vdsat there implies a bulk-charge factor near 1.6 for pfet_g5v0d10v5 at 64/4 um, where the "
-               "hand takes the slope factor 1.32 from gmbs/gm; at tt the same device is +11%")
+SS_HOT_MISS = ("at ss_hot and 50% of vdd the hand Vdsat of Mtp is 178 mV against the model's 145 mV (+22%), and "
+               "that of the PMOS pair 119 mV against 92 mV (+30%); the model's Vdsat of pfet_g5v0d10v5 there implies a "
+               "bulk-charge factor above the slope factor that the hand takes from gmbs/gm")
 
 
 # ----------------------------------------------------------------------------
@@ -310,8 +310,9 @@ def test_pairs_served_against_hand_at_tt(tt_run):
     assert binding_of(points, hand) == (0, "Mpc")
 
 
-TT_H2_MISS = ("at tt and 10% of vdd the hand H2 margin of Mpc is 0.179 V against 0.191 V read from the model, 12 mV "
-              "apart against 15% of its Vdsat of 69.5 mV (10.4 mV), since the PMOS pair is 160/4 um in weak inversion")
+TT_H2_MISS = ("at tt and 10% of vdd the hand H2 margin of Mpc is 0.188 V against 0.201 V read from the model, 12.5 "
+              "mV apart against 15% of its Vdsat of 76.0 mV (11.4 mV); the PMOS pair, 120/4 um at 2 uA, runs at an "
+              "inversion coefficient near 0.2, where the hand's Vdsat holds least")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=TT_H2_MISS)

@@ -275,12 +275,6 @@ def linear(sky130, tmp_path_factory):
     return spread.linearised(sky130, load_sizes("sky130A"), tmp_path_factory.mktemp("spread"))
 
 
-HIGH_DRAW = ("the sign-off run's 30 samples on commit ddefdb1 give a follower offset of 1.03 and 0.98 mV at 50% and "
-             "90% of vdd against 0.74 and 0.71 mV linearised, 38% apart; samples 31 to 130 of the same bench and "
-             "extracted netlist, run outside signoff, give 0.72 mV at 50%")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=HIGH_DRAW)
 def test_linearised_sigma_agrees_with_monte_carlo(linear, needs_ngspice):
     monte_carlo = spread.read_record()
     print()

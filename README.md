@@ -43,14 +43,14 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## 4. Commands
 
-The commands below are built. `verify` is not built yet, and `size` solves SKY130 only. Of the driver it solves the level-shift stack (two replicas, or one replica under an nfet_01v8_lvt element) and I_LS; it checks the follower, which the kit's table sizes.
+The commands below are built. `verify` is not built yet, and `size` solves SKY130 only. Of the driver it solves the level-shift stack (two replicas, or one replica under an nfet_01v8_lvt element), I_LS, the follower's tails, its input stage for offset and its Miller capacitors for phase margin; the other devices are the kit's table.
 
 | Command                                           | Result                            |
 |---------------------------------------------------|-----------------------------------|
 | `grats build --kit KIT --ports 4x4 --out DIR`     | SPICE, GDS and LEF of every built cell in DIR, and each cell's well junctions and footprint (`spice/CELL_wells.spice`) |
 | `grats fit --kit KIT`                             | `fits/KIT.json`: device fits per corner, from batch ngspice sweeps |
 | `grats fit --kit KIT --against FILE`              | a fresh fit compared with FILE by its fitted curves and data, in their units and within the kit's tolerances; exit 1 on a difference, exit 2 on a missing or unreadable file or key |
-| `grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz` | `sizes/sky130A.json`: series, shunt and level-shift stack sizes from the fits, checked in ngspice; exit 1 where equations and ngspice differ by more than 10% |
+| `grats size --kit sky130A --ports 4x4 --ron 50 --flat 10% --iso 50dB@100MHz --bw 400MHz` | `sizes/sky130A.json`: series, shunt, level-shift stack and follower sizes from the fits, checked in ngspice; exit 1 where equations and ngspice differ by more than 10% |
 | `grats size ... --against FILE`                   | a fresh solve compared with FILE, each figure in its own unit within the kit's tolerance; exit 1 on a difference, exit 2 on a missing or unreadable file or key |
 | `.venv/bin/python benches/driver_run.py loop\|drive\|ron` | the driver's loop gain and phase margin, its supply current, and the switch cell's Ron on its own driver, at every point of `sizes/sky130A.json`; exit 1 on a miss |
 | `.venv/bin/python benches/spread_run.py linear` | the follower offset and V_LS sigmas linearised over the driver's devices at tt, against the Monte Carlo record `tests/fixtures/spread_sky130A.json`; exit 1 where they lie over 35% apart |
