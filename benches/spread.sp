@@ -8,6 +8,10 @@
 * mismatch across alterparam and reset, so the three levels share one draw.
 .include bench.spice
 
+* KLU takes 8 s against 12 s of the default solver for one sample at tt, with the same figures
+* to six digits
+.options klu
+
 .param step  = 5
 .param level = {vdd * step / 10}
 

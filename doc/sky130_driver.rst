@@ -640,10 +640,15 @@ V_LS, linearised               1.64
 
 Both rows are met at 50% of vdd. At 10% of vdd the 30 samples give 1.12 mV
 of offset, over the split's 1.1 mV, which takes the worst of the three
-levels, and 29% over the linearised 0.87 mV; a 30-sample sigma has a
-standard error of about 13%, so this is a draw 2.2 standard errors high or a
-term that the linearised sum does not hold, which no run has separated. It
-stands in ``signoff/pending``. The follower that grats size solves (*Sizing
+levels, and 29% over the linearised 0.87 mV. The same bench on the same
+extracted cell in 130 samples with fixed seeds (``signoff run
+studies/sky130_offset_samples.toml --only spec``, outside CI, on the build
+of commit 2cd8ecf, in 264 s with the KLU solver that the spread and mc
+decks now take; a first run with the default solver gave the same four
+figures to six digits) gives 0.94, 0.80 and 0.79 mV of offset at 10, 50
+and 90% of vdd and 1.74 mV of V_LS at 50%, all within the split; so the 30
+samples are a high draw at 10% of vdd, as a 30-sample sigma with a standard
+error of about 13% allows. The follower that grats size solves (*Sizing
 of the SKY130 cell*, section 9.9) holds the offset at the bottom of the
 range as the follower of attempt 3 did (0.861 against 0.868 mV by hand) and
 lets it rise where both pairs serve (0.81 against 0.74 mV linearised at
@@ -712,7 +717,9 @@ that the chain is built for. At ss_hot the same run gives 1.69 mV of V_LS
 of I_LS.
 
 The bench runs at the three corners and in the 30 samples, 33 runs, each
-one ngspice thread.
+one ngspice thread. From the commit after 2cd8ecf it takes the KLU solver,
+which ran one sample in 8 s against 12 s with the same figures to six
+digits.
 
 10. Pair Monte Carlo
 ====================
@@ -730,7 +737,10 @@ and pair_mismatch_90 take 3 sigma of 40 samples at each level and at both
 corners against 2.76%, the sum of two paths of 0.65% each at 3 sigma
 (*Grats crosspoint tile: architecture*, sections 2.6 and 2.6.1). The locked
 ron_mismatch row runs the same bench in 40 samples at tt, ss_hot and ff_cold
-and stays open until the tile exists.
+and stays open until the tile exists. From the commit after 2cd8ecf the deck
+takes the KLU solver: one sample took 14 s against 34 s with the default
+solver, side by side on this machine, with the same figures to six digits
+at tt, ss_hot and ff_cold.
 
 The figures below come from ``signoff run signoff/sky130.toml`` on commit
 2cd8ecf, as the statistic of the rows, the mean plus 3 sigma of the 40

@@ -248,3 +248,30 @@ def test_committed_compensation_is_the_first_that_passes(committed):
     assert found["tried"][-1]["phase_margin_min_deg"] >= found["phase_margin_limit_deg"]
     devices = committed["driver"]["devices"]
     assert devices["Mcomp"] == found["shape"] and devices["Mcomq"] == found["shape"]
+
+
+def test_committed_compensation_holds_its_margin_at_every_point(committed):
+    # the passing size's loop figures at each sizing point: the least of them is the row's least
+    found = committed["driver"]["compensation"]
+    points = found["points"]
+    assert sorted(points) == sorted(committed["points"])
+    least = min(point["phase_margin_min_deg"] for point in points.values())
+    assert least == pytest.approx(found["tried"][-1]["phase_margin_min_deg"])
+    assert least >= found["phase_margin_limit_deg"]
+    assert min(point["gain_min_db"] for point in points.values()) >= committed["driver"]["loop_gain_min_db"]
+
+
+def test_compensation_report_prints_every_point():
+    shape = {"w_um": 240.0, "l_um": 10.0, "nf": 10}
+    row = {"shape": shape, "passes": True, "phase_margin_min_deg": 62.8, "gain_min_db": 58.2, "unity_max_hz": 1.6e6,
+           "disagreements": []}
+    points = {"tt": {"phase_margin_min_deg": 64.4, "gain_min_db": 72.9, "handover_gain_min_db": 99.4,
+                     "unity_max_hz": 1.53e6},
+              "ss_hot": {"phase_margin_min_deg": 62.8, "gain_min_db": 58.2, "handover_gain_min_db": 93.2,
+                         "unity_max_hz": 1.29e6}}
+    lines = follower.compensation_report({"shape": shape, "phase_margin_limit_deg": 55.0, "tried": [row],
+                                          "points": points})
+    text = "\n".join(lines)
+    assert "tt" in text and "ss_hot" in text and "64.4" in text and "62.8" in text and "1.29" in text
+    with pytest.raises(KeyError):
+        follower.compensation_report({"shape": shape, "phase_margin_limit_deg": 55.0, "tried": [row]})

@@ -276,17 +276,26 @@ def solve_compensation(kit, sizes, folder, jobs):
                     loops[name] = driver_benches.loop_figures(run.result(), limit)
                 except (driver_benches.BenchError, ValueError) as error:
                     loops[name] = {"margin_min_deg": -math.inf, "gain_min_db": -math.inf,
-                                   "disagreements": [f"no loop figures ({error})"], "unity_max_hz": math.nan}
+                                   "disagreements": [f"no loop figures ({error})"], "unity_max_hz": math.nan,
+                                   "handover_gain_min_db": -math.inf}
         passes, least, gain, disagreements = compensation_verdict(loops, margin, limit)
         tried.append({"shape": as_entry(shape), "passes": passes, "phase_margin_min_deg": least,
                       "gain_min_db": gain, "unity_max_hz": max(loop["unity_max_hz"] for loop in loops.values()),
                       "disagreements": disagreements})
         if passes:
-            return {"shape": as_entry(shape), "phase_margin_limit_deg": margin, "tried": tried}
+            return {"shape": as_entry(shape), "phase_margin_limit_deg": margin, "tried": tried,
+                    "points": point_loops(loops)}
     raise SizeError(f"no Miller capacitor of the kit's list holds {margin:g} degrees, the loop gain and the openings' "
                     f"agreement at every point: " + "; ".join(
                         f"{shape_label(as_shape(row['shape']))} {row['phase_margin_min_deg']:.1f} deg"
                         for row in tried))
+
+
+def point_loops(loops):
+    """Least phase margin, least loop gain, hand-over gain and largest f_u of the loop bench at each point."""
+    return {name: {"phase_margin_min_deg": loop["margin_min_deg"], "gain_min_db": loop["gain_min_db"],
+                   "handover_gain_min_db": loop["handover_gain_min_db"], "unity_max_hz": loop["unity_max_hz"]}
+            for name, loop in loops.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -320,4 +329,9 @@ def compensation_report(found):
         lines.append(f"  {'':2}{shape_label(row['shape']):>8} um x{as_shape(row['shape'])[2]}: least margin "
                      f"{row['phase_margin_min_deg']:.1f} deg, loop gain {row['gain_min_db']:.1f} dB, largest f_u "
                      f"{row['unity_max_hz'] / 1e6:.2f} MHz, {len(row['disagreements'])} disagreements, {verdict}")
+    lines.append(f"  {'':2}with {shape_label(as_shape(found['shape']))} um, at each sign-off corner and crossing:")
+    lines.append(f"  {'':2}{'point':<8} {'PM deg':>7} {'gain dB':>8} {'hand-over dB':>13} {'f_u MHz':>8}")
+    for name, point in found["points"].items():
+        lines.append(f"  {'':2}{name:<8} {point['phase_margin_min_deg']:7.1f} {point['gain_min_db']:8.1f} "
+                     f"{point['handover_gain_min_db']:13.1f} {point['unity_max_hz'] / 1e6:8.2f}")
     return lines
