@@ -1085,7 +1085,7 @@ The solve keeps 240/10 um, the size of attempt 3. Each size tried runs the
 loop bench at seven points, three at once, which took about 2 minutes per
 size in this run. grats size prints the loop figures of the size it keeps at
 every sign-off corner and crossing, as below, from its run with ``--jobs 4``
-on the tree of the commit after 2cd8ecf, which wrote them into the sizes
+on the tree of commit 6f84501, which wrote them into the sizes
 file and moved no other figure.
 
 =======  ======  =======  ===========  =======

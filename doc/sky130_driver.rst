@@ -717,7 +717,7 @@ that the chain is built for. At ss_hot the same run gives 1.69 mV of V_LS
 of I_LS.
 
 The bench runs at the three corners and in the 30 samples, 33 runs, each
-one ngspice thread. From the commit after 2cd8ecf it takes the KLU solver,
+one ngspice thread. From commit 6f84501 it takes the KLU solver,
 which ran one sample in 8 s against 12 s with the same figures to six
 digits.
 
@@ -737,7 +737,7 @@ and pair_mismatch_90 take 3 sigma of 40 samples at each level and at both
 corners against 2.76%, the sum of two paths of 0.65% each at 3 sigma
 (*Grats crosspoint tile: architecture*, sections 2.6 and 2.6.1). The locked
 ron_mismatch row runs the same bench in 40 samples at tt, ss_hot and ff_cold
-and stays open until the tile exists. From the commit after 2cd8ecf the deck
+and stays open until the tile exists. From commit 6f84501 the deck
 takes the KLU solver: one sample took 14 s against 34 s with the default
 solver, side by side on this machine, with the same figures to six digits
 at tt, ss_hot and ff_cold.
