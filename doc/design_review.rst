@@ -268,12 +268,23 @@ Body-tied SKY130 T-switch  494 s      8
 Driver and switch cell     1078 s     8
 Loop and spread benches    2032 s     8
 Pair bench, I_LS chain     1006 s     8
+Follower solved            1595 s     8
 =========================  =========  =====
 
 The loop and spread benches' run shared the machine with a study that ran
 three ngspice runs at once for part of its length. Its fault check took
 666 s, because the faults run each configuration on one core and the loop
 bench runs there at three corners, clean and planted.
+
+The follower's run (commit 69c3566) had the machine to itself. From
+commit 0db7cb4 ``make test`` runs the tests, grats fit with grats size, and
+the rules with both sign-offs side by side, so the time is that of the
+longest branch, not the sum. In this run the tests took 1394 s, the spec
+check of the SKY130 sign-off 781 s and its fault check 638 s. An earlier
+clean-clone run of commit d0fc759 stopped after 38 minutes on the sign-off's
+lock check, because a pending row's key was not on the locked list; in it
+the SKY130 spec check took 1431 s, before the mc and spread decks took the
+KLU solver in commit 6f84501.
 
 The pair bench's run (commit 7d924f6, with the regenerated fits)
 had the machine to itself. It adds 60 samples of two extracted switch cells

@@ -149,7 +149,7 @@ grats size checks H1 to H6 of *Grats crosspoint tile: architecture*
 10%, 50% and 90% of vdd. V_os is V(c) - V(mid) at the top level. Vsd is the
 compliance of the I_LS source, read on a copy of ``Mils`` at the cell's gate
 bias where its current falls 2% below the saturated line through 0.8 V and
-1 V. H2 is the least saturation margin |Vds| - |Vdsat| of the worst device of
+1 V. H2 is the least saturation margin abs(Vds) - abs(Vdsat) of the worst device of
 the pair that serves each level, tail included. H3 is the least loop gain over
 the range (section 3) and the follower's error at 10% of vdd against the
 20 mV budget. H5 is drv1 of the OFF cell. H6 is the least margin to the
@@ -193,7 +193,7 @@ complementary stage is therefore kept.
 ``benches/driver_loop.sp`` opens the loop with a series source between c and
 fb in a copy of the switch cell whose 50 ohm source and load sit at the level.
 The loop gain T = -V(c)/V(fb) is read at 1 Hz, and the phase margin and the
-unity-gain frequency f_u where |T| = 1. A fine sweep of 65 levels over the
+unity-gain frequency f_u where abs(T) = 1. A fine sweep of 65 levels over the
 range gives the loop gain at 1 Hz, and the hand-over is the span where either
 pair's tail carries between 5% and 95% of its largest current. The bench adds
 the depletion capacitance of both isolated wells from the kit's pw2dn
@@ -818,6 +818,9 @@ Command                                                             Result
 ``.venv/bin/python benches/spread_run.py current``                  sigma of I_LS at tt
 ``.venv/bin/python benches/mc_run.py linear build/signoff/sky130``  pair statistic against its
                                                                     linearised figure
+``signoff run studies/sky130_offset_samples.toml --only spec``      offset and V_LS sigmas in 130
+                                                                    samples, section 9
+``signoff run studies/sky130_crossings.toml --only spec``           section 8
 ==================================================================  ==============================
 
 12. Not yet measured
@@ -839,13 +842,16 @@ and n = 1 + gmbs/gm, for the six devices of both input pairs (``Mtp``,
 grats size at tt and holds every device margin within 15% of the hand Vdsat
 at 10% and 50% of vdd, and it checks that the pairs served at each of the
 nine levels and the H2 margin follow from the hand margins. The same
-comparison at ss_hot and 50% of vdd misses on ``Mtp`` and is kept as a strict
-expected failure. The reason recorded with it gives the hand Vdsat there as
-176 mV against the model's 144 mV (+23%), and 11% apart at tt. The model's
-Vdsat implies a bulk-charge factor near 1.6 for pfet_g5v0d10v5 at 64/4 um,
-where the hand takes 1.32 from gmbs/gm. On commit 5678fb6 ``.venv/bin/python
--m pytest -rx tests/test_h2_hand.py`` gives 20 passes and this expected
-failure.
+comparison at ss_hot and 50% of vdd misses and is kept as a strict expected
+failure. On the follower of commit 2cd8ecf the hand Vdsat there is 178 mV
+against the model's 145 mV for ``Mtp`` (+22%) and 119 mV against 92 mV for
+the PMOS pair (+30%): the model's Vdsat of pfet_g5v0d10v5 implies a
+bulk-charge factor above the slope factor that the hand takes from
+gmbs/gm. The H2 margin at tt and 10% of vdd also misses, by 12.5 mV against
+its bar of 11.4 mV (15% of the Vdsat of ``Mpc``, whose 120/4 um run at an
+inversion coefficient near 0.2), and is kept as a second strict expected
+failure. On that commit ``.venv/bin/python -m pytest -rx
+tests/test_h2_hand.py`` gives 20 passes and these two expected failures.
 
 The behavioural capacitors of the well junctions stop a transient at its
 first step, so the transient benches need another form of them. With the

@@ -178,15 +178,21 @@ MODERATE = ("160/4 um at 2 uA gives gm/ID 18.1 1/V, under 1 / (1.6 Ut): the 5 V 
             "near 0.17; the case assumed n from 1.2 to 1.6")
 
 
+THERMAL = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+def pmos_gm_over_id(kit, folder, current):
+    """gm/ID (1/V) of 160/4 um of pfet_g5v0d10v5 in eight fingers at tt 27 C, diode-connected at current."""
+    point = {"process": "tt", "temp": 27, "vhv": 3.3}
+    log = ngspice.run(decks.gm_deck(kit, point, [("p", (160.0, 4.0, 8), kit.HV_PMOS, current)]), folder, kit, 120)
+    return decks.gm_values(log, 1)[0] / current
+
+
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=MODERATE)
 def test_gm_of_a_weak_inversion_pair_by_hand(kit, tmp_path, needs_ngspice):
     # 160/4 um at 2 uA sits in weak inversion: gm/ID near 1 / (n Ut) with n between 1.2 and 1.6 at 27 C
-    point = {"process": "tt", "temp": 27, "vhv": 3.3}
-    work = [("p", (160.0, 4.0, 8), kit.HV_PMOS, 2e-6)]
-    log = ngspice.run(decks.gm_deck(kit, point, work), tmp_path, kit, 120)
-    ratio = decks.gm_values(log, 1)[0] / 2e-6
-    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
-    assert 1 / (1.6 * thermal) < ratio < 1 / (1.2 * thermal)
+    ratio = pmos_gm_over_id(kit, tmp_path, 2e-6)
+    assert 1 / (1.6 * THERMAL) < ratio < 1 / (1.2 * THERMAL)
 
 
 STEEP = ("the 5 V PMOS's slope factor is higher than the case assumed: gm/ID is 20.8 1/V at 20 nA, which gives "
@@ -197,12 +203,8 @@ STEEP = ("the 5 V PMOS's slope factor is higher than the case assumed: gm/ID is 
 def test_gm_deep_in_weak_inversion_by_hand(kit, tmp_path, needs_ngspice):
     # the same device at 20 nA (an inversion coefficient near 0.01): gm/ID within 5% of 1 / (n Ut), n from
     # 1.1 to 1.6 at 27 C
-    point = {"process": "tt", "temp": 27, "vhv": 3.3}
-    work = [("p", (160.0, 4.0, 8), kit.HV_PMOS, 20e-9)]
-    log = ngspice.run(decks.gm_deck(kit, point, work), tmp_path, kit, 120)
-    ratio = decks.gm_values(log, 1)[0] / 20e-9
-    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
-    assert 0.95 / (1.6 * thermal) < ratio < 1 / (1.1 * thermal)
+    ratio = pmos_gm_over_id(kit, tmp_path, 20e-9)
+    assert 0.95 / (1.6 * THERMAL) < ratio < 1 / (1.1 * THERMAL)
 
 
 def test_gm_against_the_slope_of_a_second_simulation(kit, tmp_path, needs_ngspice):

@@ -58,7 +58,8 @@ The commands below are built. `verify` is not built yet, and `size` solves SKY13
 | `.venv/bin/python benches/spread_run.py current` | I_LS of the schematic switch cell in 30 fixed-seed samples of the kit's mismatch at tt; exit 1 where its sigma reaches 1.5% |
 | `.venv/bin/python benches/mc_run.py linear build/signoff/sky130` | 3 sigma of the mc bench's pair difference at tt against the spread bench's sigmas times the Ron sensitivity to a 5 mV step of drive; exit 1 where they lie over 35% apart (run by `make test` after the sign-off) |
 | `.venv/bin/python studies/driver_mismatch.py --only NAMES --check NAMES --record` | linearised sigmas and schematic checks (H1 to H6, loop, drive) of driver size candidates, merged into `studies/driver_mismatch.json`, outside CI |
-| `signoff run studies/sky130_crossings.toml --only spec` | the ron bench of the extracted SKY130 switch cell at the crossings, outside CI |
+| `signoff run studies/sky130_crossings.toml --only spec` | the ron and loop benches of the extracted SKY130 switch cell at the crossings, outside CI |
+| `signoff run studies/sky130_offset_samples.toml --only spec` | the spread bench of the extracted SKY130 switch cell in 130 samples at tt, against the matched drive split, outside CI |
 
 KIT is sky130A or ihp-sg13g2. Any other kit, or a malformed `--ports`, ends
 with a one-line error, exit code 2 and no output folder.
