@@ -27,15 +27,18 @@ On the Pelgrom table of ten seeds and with the linearised draws taken finger
 by finger (*Device fits*, section 6, and section 9.6 below, commit 20c3ffb)
 the stack's sigma rose by 15%, and with it the stack comparison, the
 mismatch row and the linearised figures of sections 3, 4, 9.2 and 9.3,
-again with no width, finger count or choice moved. The file was last
-written by the run of that command on the tree of commit 2cd8ecf, with one
-ngspice run per core on 8 cores, which took 936 s. That commit solves the
+again with no width, finger count or choice moved. The file was written
+by the run of that command on the tree of commit 2cd8ecf, with one ngspice
+run per core on 8 cores, which took 936 s. That commit solves the
 follower's input stage and its Miller capacitors (section 9.9), keeps the
 shunt's fingers in the kit's width bin of the fitted finger and holds the
-series gates on mid in the bandwidth equation (section 3). Unless a section
-names another run, the figures of sections 1 to 4, 7, 9.3 and 9.9 come from
-that run, either from its printout or from the ``sizes/sky130A.json`` that it
-wrote, and those of section 9.2 from the run on the tree of commit 20c3ffb.
+series gates on mid in the bandwidth equation (section 3). The file was
+last written by the run with ``--jobs 4`` on the tree of commit 6f84501
+(1160 s), which added the loop figures at each point (section 9.9) and
+moved no other figure. Unless a section names another run, the figures of
+sections 1 to 4, 7, 9.3 and 9.9 come from the run on 2cd8ecf, either from
+its printout or from the ``sizes/sky130A.json`` that it wrote, and those of
+section 9.2 from the run on the tree of commit 20c3ffb.
 Sections 5, 6 and 8 and the rest of section 9 name their own, older runs.
 
 The points of the solve are the sign-off corners of the specification and
