@@ -1029,7 +1029,10 @@ chosen. The target is the split's 1.1 mV less 20%, 0.880 mV, because a
 of least gate area whose worse figure at tt and ss_hot meets the target,
 with the fold and the mirror at gm/ID of 12 1/V or less, is taken; a tie in
 area goes to the lower offset. 256 of the 560 candidates pass, and the
-nearest six are given below, with the stage of attempt 3 (section 9.1) last.
+nearest six are given below as the run printed them. The stage of attempt 3
+(section 9.1) is given last, from the same hand sum and gm deck
+(``grats.size.follower``) run on its shapes alone on the tree of commit
+1abc6a3; its gm/ID of fold and mirror is 10.89 1/V.
 
 ==========  ==========  =====  =======  =========  ========
 PMOS pair   NMOS pair   Fold   Mirror   Worst      Area
@@ -1067,7 +1070,7 @@ which the gm deck does not take, and the hand-over between the pairs, where
 neither formula holds alone. Against the stage of attempt 3 the offset at
 the bottom is the same (0.861 against 0.868 mV), and the offset where both
 pairs serve is higher (0.830 against 0.719 mV by hand at tt), for 13% less
-gate area.
+gate area. At ss_hot that run gives 0.865 and 0.736 mV for attempt 3.
 
 Compensation. The Miller capacitors are the smallest of the kit's list
 (60/10, 120/10, 240/10 and 360/10 um) for which the loop bench on the
