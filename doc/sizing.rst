@@ -181,9 +181,10 @@ point.
    driver in the cell and through a behavioural source at V(mid) plus the
    drive in the check's deck, so that charge flows between the port and the
    gates and not into mid. The ngspice operating point of one series device
-   of that deck at tt gives 90.6 fF from drain to its other terminals
-   (cdd) and 65.3 fF of junction (capbd), 156 fF in all, against a bridge of
-   185.7 fF in the equations. The equations now hold that charge's
+   of that deck at tt (one run of the deck on the sizes of ddefdb1, not
+   kept) gives 90.6 fF from drain to its other terminals (cdd) and 65.3 fF
+   of junction (capbd), 156 fF in all, against a bridge of 185.7 fF in the
+   equations. The equations now hold that charge's
    capacitance from each port to a node at V(mid), and only the junctions
    bridge the ports to mid.
 
@@ -1106,6 +1107,7 @@ ff_hot   62.8    58.2     90.9         1.27
 hv_hot   64.6    67.6     93.0         1.21
 hv_cold  66.9    75.9     75.9         1.48
 =======  ======  =======  ===========  =======
+
 No input stage of other devices of the kit was compared in this run: the
 comparison of PMOS alone, NMOS alone and both pairs of section 7 stands.
 

@@ -717,9 +717,9 @@ that the chain is built for. At ss_hot the same run gives 1.69 mV of V_LS
 of I_LS.
 
 The bench runs at the three corners and in the 30 samples, 33 runs, each
-one ngspice thread. From commit 6f84501 it takes the KLU solver,
-which ran one sample in 8 s against 12 s with the same figures to six
-digits.
+one ngspice thread. From commit 6f84501 it takes the KLU solver, which
+ran the deck of sample 1 of the sign-off run of 2cd8ecf in 8 s against
+12 s, with the same figures to six digits.
 
 10. Pair Monte Carlo
 ====================
@@ -738,9 +738,10 @@ corners against 2.76%, the sum of two paths of 0.65% each at 3 sigma
 (*Grats crosspoint tile: architecture*, sections 2.6 and 2.6.1). The locked
 ron_mismatch row runs the same bench in 40 samples at tt, ss_hot and ff_cold
 and stays open until the tile exists. From commit 6f84501 the deck
-takes the KLU solver: one sample took 14 s against 34 s with the default
-solver, side by side on this machine, with the same figures to six digits
-at tt, ss_hot and ff_cold.
+takes the KLU solver: the deck of sample 1 at tt of the sign-off run of
+2cd8ecf took 14 s against 34 s with the default solver, the two run side by
+side on this machine, with the same figures to six digits, and sample 3 at
+ss_hot and at ff_cold gave the same figures to six digits as well.
 
 The figures below come from ``signoff run signoff/sky130.toml`` on commit
 2cd8ecf, as the statistic of the rows, the mean plus 3 sigma of the 40
