@@ -355,7 +355,8 @@ The five findings are listed below with what covers each.
    5, "A start-up case of medium severity.", medium, "Section 5.3.
    test_turn_on_holds_h4", "Worked for en rising. The start-up is more than
    twice as long with the resized chain. The boost and the switching bench are not
-   built."
+   built. Without the boost, the extracted cell exceeds H4 at turn-on at ss,
+   -40 C with vdd at 1.62 V (*SKY130 driver*, section 12)."
 
 5.1 Denser stacks
 -----------------

@@ -17,6 +17,11 @@ grats size writes into ``sizes/sky130A.json``. The cell ``switch_cell`` holds
 one ``tswitch`` and one ``driver`` as two instances. Every device is a kit
 device, and the cells hold no ideal element and no m=.
 
+The gates track slow signals only. The follower is slew limited, because
+its 4 uA tails charge the Miller capacitors, so a 1 MHz signal over the full
+range is not tracked, and drv1 less mid, and with it Ron, moves over the
+signal's cycle.
+
 The driver has four parts, all fed from vhv except the enable inverters.
 
 1. Follower. A two-stage amplifier copies mid to node c. The input stage
@@ -568,8 +573,13 @@ ff_hot   125    1.62 V  3.00 V  38.78     44.26       1.93
 Ron holds the limit at every crossing. At hv_cold the flatness misses, as
 the architecture foresees at vdd maximum with vhv minimum (*Grats
 crosspoint tile: architecture*, section 2.3): node a meets the compliance
-of the I_LS source at the top of the range and V_LS falls there only. Node
-a and V_LS per level are given below.
+of the I_LS source at the top of the range and V_LS falls there only. The
+configuration holds vdd maximum with vhv minimum at slow transistors at
+125 C and -40 C only. With the same rails the flatness row also fails at
+slow transistors at 27 C and at typical transistors at -40 C, for the same
+cause, in runs of the ron bench on the extracted cell that are outside the
+configuration and not kept. Node a and V_LS per level at hv_cold are given
+below.
 
 ========  =====  =====  =====  =====  =====  =====  =====  =====  =====
 Level     10%    20%    30%    40%    50%    60%    70%    80%    90%
@@ -584,8 +594,8 @@ the two-replica stack (run of 6a33d27) to 7.63%, inside the row (7.57% on
 a2c1524, with the follower of attempt 3). At hv_cold
 it rises from 17.4% to 20.7%. At ff_hot V_LS is 1.032 to 1.042 V and Ron
 38.8 ohm, against 0.811 to 0.816 V and 68.1 ohm with the two-replica stack.
-The specification holds no Ron at the crossings, and the hv_cold miss
-stands in the crossings row of ``signoff/pending``.
+The flatness row binds at the worst corner, so the misses at vdd maximum
+with vhv minimum stand in the crossings row of ``signoff/pending``.
 
 The same configuration runs the loop bench of section 3 at the crossings.
 The figures below come from the same run.
@@ -828,8 +838,14 @@ Command                                                             Result
 ====================
 
 The driver has no guard ring or turn-on boost yet, and its input comes from
-en, not from a latch. The follower's random offset and the V_LS spread are
-measured at tt only (section 9). In the schematic benches of sections 3 to 5
+en, not from a latch. Without the boost, drv1 less the lowest of row, mid
+and column exceeds the 1.98 V of H4 at turn-on at ss and -40 C with vdd at
+1.62 V, with vhv at 3.00 V and at 3.60 V and the signal at 10% of vdd, in
+transient runs of the extracted cell that are not kept. While pbs settles, node a is pulled below vss, and when the bias arrives
+the follower's output overshoots before it settles through the Miller
+capacitors. The switching bench that must report this peak is not built.
+The follower's random offset and the V_LS spread are measured at tt only
+(section 9). In the schematic benches of sections 3 to 5
 the junction capacitance of the wells takes the tt parameters at every
 corner, while the sign-off benches of section 7 use the kit's diodes on 0 V
 sources, with the series resistance of *Sizing of the SKY130 cell*, section

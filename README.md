@@ -2,8 +2,10 @@
 
 Grats sizes, generates and signs off a 4x4 analog crosspoint tile on SKY130
 (sky130A) and IHP SG13G2 (ihp-sg13g2). Each crosspoint is a T-switch (series,
-shunt, series) whose ON gate drive tracks the signal with a fixed positive
-offset, so that Ron stays flat over the signal range. The tile holds a state
+shunt, series) whose ON gate drive tracks a slow signal with a fixed positive
+offset, so that Ron stays flat over the signal range. The drive comes
+through a slew-limited follower, so a full-range signal at 1 MHz is not
+tracked and Ron moves over its cycle. The tile holds a state
 latch per cell, a 2+2 address decoder with write and read-back, and a guard
 ring around every driver.
 
