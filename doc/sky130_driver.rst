@@ -841,12 +841,12 @@ The driver has no guard ring or turn-on boost yet, and its input comes from
 en, not from a latch. Without the boost, drv1 less the lowest of row, mid
 and column exceeds the 1.98 V of H4 at turn-on at ss and -40 C with vdd at
 1.62 V, with vhv at 3.00 V and at 3.60 V and the signal at 10% of vdd, in
-transient runs of the extracted cell that are not kept. While pbs settles, node a is pulled below vss, and when the bias arrives
-the follower's output overshoots before it settles through the Miller
-capacitors. The switching bench that must report this peak is not built.
-The follower's random offset and the V_LS spread are measured at tt only
-(section 9). In the schematic benches of sections 3 to 5
-the junction capacitance of the wells takes the tt parameters at every
+transient runs of the extracted cell that are not kept. While pbs settles,
+node a is pulled below vss, and when the bias arrives the follower's output
+overshoots before it settles through the Miller capacitors. The switching
+bench that must report this peak is not built. The follower's random
+offset and the V_LS spread are measured at tt only (section 9). In the
+schematic benches of sections 3 to 5 the junction capacitance of the wells takes the tt parameters at every
 corner, while the sign-off benches of section 7 use the kit's diodes on 0 V
 sources, with the series resistance of *Sizing of the SKY130 cell*, section
 9.5. H6 is checked at DC only.
