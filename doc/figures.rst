@@ -20,9 +20,9 @@ drives drv2 from 0 V or vdd. The SG13G2 pair has its bulk on vss and no
 isolated well. The SKY130 figures come from ``signoff run
 signoff/sky130.toml`` on commit 2cd8ecf, the driver of candidate A with the
 follower that grats size solves (*SKY130 driver*, section 7), and the SG13G2
-figures from ``signoff run signoff/sg13g2.toml`` on the commit that draws
-the body-tied SKY130 cell, read from each run's spec/values.csv, at the
-three sign-off corners of each kit.
+figures from ``signoff run signoff/sg13g2.toml`` in the clean-clone CI run
+of commit 3332df9, read from each run's spec/values.csv, at the three
+sign-off corners of each kit.
 
 2. Figures
 ==========
